@@ -1,0 +1,65 @@
+# ==============================================================================
+# Makefile                    Gamrel build, runs and tests
+# ==============================================================================
+PYTHON  ?= python3
+BUILD   ?= build
+CORNER  ?= tt
+
+.PHONY: all build run test signoff dr3 loop-dev tables vco-plot divider div-margin clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+build: $(BUILD)/rtl/gamrel_frac.vvp $(BUILD)/rtl/gamrel_frac_synth.json
+
+$(BUILD)/rtl/gamrel_frac.vvp: rtl/gamrel_frac.sv rtl/sim/gamrel_frac_cosim.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -s gamrel_frac_cosim -o $@ $^
+
+$(BUILD)/rtl/gamrel_frac_synth.json: rtl/gamrel_frac.sv
+	mkdir -p $(BUILD)/rtl
+	yosys -q -l $(BUILD)/rtl/synth.log -p "read_verilog -sv $<; synth -top gamrel_frac; check -assert; write_json $@"
+
+# ------------------------------------------------------------------------------
+# Main job and tests
+# ------------------------------------------------------------------------------
+
+run: build
+	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Design runs outside CI, whose results are recorded in doc/design_notes.rst
+# ------------------------------------------------------------------------------
+
+dr3: build
+	$(PYTHON) benches/dr3.py --corner tt
+
+loop-dev: build
+	$(PYTHON) benches/dev/loop_behavioural.py --corner tt
+
+tables:
+	$(PYTHON) benches/sweeps/gmid.py
+	$(PYTHON) benches/sweeps/delay.py
+
+vco-plot:
+	$(PYTHON) benches/vco.py --corner tt --plot doc/plots/vco_tuning_tt.png
+
+divider:
+	for corner in tt ss ff; do $(PYTHON) benches/divider.py --corner $$corner || exit 1; done
+
+div-margin:
+	$(PYTHON) benches/sweeps/div_margin.py
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,90 @@
+# ==============================================================================
+# dtc.py                      DTC bench: all 512 codes, one transient
+# ==============================================================================
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from gamrel import dtc_fit, measure, spice
+
+
+def figures(rise, fall):
+    """Bench figures in ps from the rising and falling delay of every code in binary order."""
+    rise = np.asarray(rise, dtype=float)
+    if rise.size != dtc_fit.CODES:
+        raise ValueError(f"{rise.size} delays, expected {dtc_fit.CODES}")
+    span, step = measure.dtc_range_step(rise)
+    steps = np.diff(rise)
+    boundary = np.arange(dtc_fit.FINE - 1, dtc_fit.CODES - 1, dtc_fit.FINE)
+    fine = np.delete(steps, boundary)
+    taps = np.diff(rise[::dtc_fit.FINE])
+    return {
+        "range_ps":             span * 1e12,
+        "step_ps":              step * 1e12,
+        "lsb_ps":               np.mean(fine) * 1e12,
+        "tap_ps":               np.mean(taps) * 1e12,
+        "boundary_step_max_ps": np.max(np.abs(steps[boundary])) * 1e12,
+        "delay0_ps":            rise[0] * 1e12,
+        "fall_range_ps":        (fall[-1] - fall[0]) * 1e12,
+        "fall_step_ps":         np.max(np.abs(np.diff(fall))) * 1e12,
+    }
+
+
+def write_table(path, codes, rise, fall):
+    rows = ["code,rise_ps,fall_ps"]
+    rows += [f"{code},{r * 1e12:.4f},{f * 1e12:.4f}" for code, r, f in zip(codes, rise, fall)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def plot(path, codes, rise, corner_name):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    top.plot(codes, (rise - rise[0]) * 1e12, lw=1)
+    top.set_ylabel("delay - delay(0) (ps)")
+    bottom.plot(codes[1:], np.diff(rise) * 1e12, lw=0.8)
+    bottom.axhline(3, color="r", lw=0.8, ls="--")
+    bottom.axhline(-3, color="r", lw=0.8, ls="--")
+    bottom.set_ylabel("step (ps)")
+    bottom.set_xlabel("code")
+    top.set_title(f"DTC rising-edge delay, schematic, benches/dtc.py --corner {corner_name}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="DTC code-to-delay bench")
+    parser.add_argument("--corner", choices=sorted(spice.DEV_CORNERS), help="design run outside signoff")
+    parser.add_argument("--plot", help="PNG of delay and step against code")
+    args = parser.parse_args()
+
+    if args.corner:
+        corner = spice.dev_corner(args.corner, ["dtc"], spice.ROOT / "build" / "dtc" / args.corner)
+    else:
+        corner = spice.corner_from_env()
+
+    codes = np.arange(dtc_fit.CODES)
+    try:
+        result = dtc_fit.sweep(corner, codes)
+        values = figures(result.rise, result.fall)
+    except (spice.SimulationError, ValueError) as failure:
+        print(f"dtc bench failed: {failure}", file=sys.stderr)
+        return 1
+
+    write_table(corner.workdir / "dtc_table.csv", codes, result.rise, result.fall)
+    values["power_uw"] = result.power * 1e6
+    if args.plot:
+        plot(args.plot, codes, result.rise, corner.name)
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

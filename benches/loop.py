@@ -1,0 +1,344 @@
+# ==============================================================================
+# loop.py                     Whole transistor loop from a phase step
+# ==============================================================================
+import argparse
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from gamrel import cosim, dtc_fit, measure, spice, vco_fit  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Channel and run
+# ------------------------------------------------------------------------------
+
+REF_HZ       = 100e6
+NINT         = 29
+FRACTION     = 0.5
+CHANNEL_HZ   = REF_HZ * (NINT + FRACTION)
+PHASE_STEP   = 300e-12          # divider edge late at the first comparison
+RUN_TIME     = 2.0e-6
+TIME_STEP    = 8e-12            # 42 steps a cycle at 2.95 GHz
+HOLD         = 50               # reference cycles in the hold window
+EDGE         = 100e-12
+SOURCE_R     = 50
+
+REGISTERS = dict(vg=2, vb=2, pump=2, trim=16, preset_level=0)
+FIT_CODES = (0, 8, 16, 24, 31)
+FIT_SPAN  = 0.1                 # V either side of the lock voltage for Kvco
+IN_PLACE_STOP = 14e-9           # growth, vtune recovery, then the measured window
+IN_PLACE_FROM = 8e-9
+LEVELS    = [spice.ROOT / "circuits" / name for name in ("vco.spice", "divider.spice", "synth.spice")]
+CELLS     = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer", "div_cml23",
+             "cml2cmos", "div_tspc23", "dtc", "pfd", "cp", "bbpd", "loop_filter", "bias_gen"]
+
+
+# ------------------------------------------------------------------------------
+# Lean fits at the corner
+# ------------------------------------------------------------------------------
+
+def fit_oscillator(corner, workdir):
+    """Bank code from the oscillator bench's fixture, then lock voltage and Kvco in place."""
+    centre = round(corner.vdd / 2, 4)
+    coarse = vco_fit.frequencies(corner, FIT_CODES, [centre], workdir, TIME_STEP)[:, 0]
+    order = np.argsort(coarse)
+    estimate = np.interp(CHANNEL_HZ, coarse[order], np.asarray(FIT_CODES, float)[order])
+    candidates = sorted({int(np.clip(round(estimate) + shift, 0, 31)) for shift in (-1, 0, 1)})
+    near = vco_fit.frequencies(corner, candidates, [centre], workdir, TIME_STEP)[:, 0]
+    code = candidates[int(np.argmin(np.abs(near - CHANNEL_HZ)))]
+
+    lock = centre
+    for attempt in range(3):
+        around = [round(lock - FIT_SPAN, 4), round(lock, 4), round(lock + FIT_SPAN, 4)]
+        local = np.array([in_place_frequency(corner, code, vtune, workdir) for vtune in around])
+        kvco = (local[2] - local[0]) / (around[2] - around[0])
+        if kvco <= 0:
+            raise spice.SimulationError(f"code {code}: frequency does not rise with vtune in place")
+        lock = around[1] + (CHANNEL_HZ - local[1]) / kvco
+        if abs(lock - around[1]) <= FIT_SPAN:
+            break
+    else:
+        raise spice.SimulationError(f"code {code}: no lock voltage for {CHANNEL_HZ / 1e9:.3f} GHz in place")
+    if not 0.3 <= lock <= corner.vdd - 0.3:
+        raise spice.SimulationError(f"code {code}: lock voltage {lock:.3f} V is outside the usable range")
+    return dict(code=code, lock_v=float(lock), kvco=float(kvco), f_centre=float(near[candidates.index(code)]))
+
+
+def in_place_body(corner, code, vtune, kick=0.05):
+    """The oscillator with every block that loads it or feeds it, and vtune held behind the filter."""
+    level = register_levels(code)
+    bank = " ".join("reg_high" if level[f"b{bit}"] else "reg_low" for bit in range(5))
+    vg = " ".join("reg_high" if level[f"vg{bit}"] else "reg_low" for bit in range(4))
+    vb = " ".join("reg_high" if level[f"vb{bit}"] else "reg_low" for bit in range(3))
+    pump = " ".join("reg_high" if level[f"i{bit}"] else "reg_low" for bit in range(3))
+    return f"""
+vsup   vdd  0 {corner.vdd}
+vdig   vdig 0 {corner.vdd}
+xreg_high vdig 0 0 vdig vdig reg_high sky130_fd_sc_hd__buf_2
+xreg_low  0    0 0 vdig vdig reg_low  sky130_fd_sc_hd__buf_2
+
+* bias, oscillator and its loads as in the synthesizer; divider at ratio 30
+xbias  reg_high iref_cp iref_cml iref_vco vpreset reg_low reg_low vdd 0 bias_gen
+xvco   outp outn vtune {bank} {vg} {vb} iref_vco vdd 0 vco
+xlo    outp outn lop lon vdd 0 lo_buffer
+xlop   lop 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xlon   lon 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xdiv   outp outn div reg_low reg_high reg_high reg_high iref_cml vdd 0 divider
+xdivld div 0 0 vdig vdig divq sky130_fd_sc_hd__buf_2
+
+* idle pump on the filter, whose input is held through a kit resistor
+xcp    reg_low reg_high reg_low reg_high cpout iref_cp {pump} vdd 0 cp
+xlf    cpout vtune vpreset reg_low 0 loop_filter
+vhold  hold 0 {vtune}
+xhold  hold cpout 0 sky130_fd_pr__res_xhigh_po w=20 l=1
+xwtune vtune 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+.ic v(vtune)={vtune} v(cpout)={vtune} v(xlf.plate)={vtune}
+.ic v(outp)={0.6 * corner.vdd + kick:.4f} v(outn)={0.6 * corner.vdd - kick:.4f}
+"""
+
+
+def in_place_frequency(corner, code, vtune, workdir):
+    """Oscillator frequency with vtune held at one level behind the loop filter."""
+    name = f"in_place_{code}_{round(vtune * 1000)}"
+    control = f"""
+option method=trap bypass=1 reltol=3e-3
+save v(outp) v(outn) v(vtune)
+tran {TIME_STEP:.3e} {IN_PLACE_STOP:.4e} 0 {TIME_STEP:.3e}
+wrdata {name}.data v(outp)-v(outn) v(vtune)
+"""
+    text = spice.deck(corner, f"oscillator in place, code {code}, vtune {vtune:.3f} V",
+                      in_place_body(corner, code, vtune), control, std_cells=True, includes=LEVELS[:2])
+    spice.run(text, workdir, name)
+    t, (vd, held) = cosim.read_trace(Path(workdir) / f"{name}.data", 2)
+    window = t >= IN_PLACE_FROM
+    if abs(np.mean(held[window]) - vtune) > 5e-3:
+        raise spice.SimulationError(f"{name}: vtune not held at {vtune:.3f} V")
+    edges = measure.crossings(t[window], vd[window], 0.0, "both")
+    if edges.size < 8:
+        raise spice.SimulationError(f"{name}: {edges.size} zero crossings; the oscillator did not run")
+    return (edges.size - 1) / (2 * (edges[-1] - edges[0]))
+
+
+def fit_converter(corner, workdir):
+    """Fine step and tap ratio of the DTC from a few codes."""
+    sub = spice.Corner(corner.name, corner.vdd, corner.temp, corner.coil_q, corner.header,
+                       corner.netlist, Path(workdir) / "dtc_fit")
+    result = dtc_fit.sweep(sub, dtc_fit.FIT_CODES, name="dtc_fit")
+    codes = result.codes.astype(float)
+    fine = codes < dtc_fit.FINE
+    lsb = np.polyfit(codes[fine], result.rise[fine], 1)[0]
+    tap = (result.rise[codes == 480][0] - result.rise[codes == 0][0]) / 15
+    if lsb <= 0 or tap <= 0:
+        raise spice.SimulationError("the DTC delay does not rise with its code")
+    return dict(lsb=lsb, ratio=tap / lsb, gain=1 / (CHANNEL_HZ * lsb))
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def bits(value, count):
+    return [(value >> bit) & 1 for bit in range(count)]
+
+
+def register_levels(code):
+    """Level of each register bit held through the run."""
+    fields = [("b", code, 5), ("vg", REGISTERS["vg"], 4), ("vb", REGISTERS["vb"], 3),
+              ("i", REGISTERS["pump"], 3), ("t", REGISTERS["trim"], 5), ("s", REGISTERS["preset_level"], 2)]
+    level = {f"{prefix}{bit}": value for prefix, word, count in fields for bit, value in enumerate(bits(word, count))}
+    level.update(en=1, preset=0)
+    return level
+
+
+def synth_instance(code):
+    """The synthesizer with each static register bit on the kit buffer of its level.
+
+    One buffer a level, not one a bit, because the bits are static and every
+    buffer costs six transistors in each time step of the longest run.
+    """
+    level = register_levels(code)
+    ports = ("ref lop lon div refd early vtune b0 b1 b2 b3 b4 vg0 vg1 vg2 vg3 vb0 vb1 vb2 p0 p1 p2 p3 "
+             "c0 c1 c2 c3 c4 c5 c6 c7 c8 i0 i1 i2 t0 t1 t2 t3 t4 s0 s1 en preset").split()
+    nodes = [("reg_high" if level[port] else "reg_low") if port in level else port for port in ports]
+    return ("xreg_high vdig 0 0 vdig vdig reg_high sky130_fd_sc_hd__buf_2\n"
+            "xreg_low  0    0 0 vdig vdig reg_low  sky130_fd_sc_hd__buf_2\n"
+            f"xsynth {' '.join(nodes[:23])}\n+ {' '.join(nodes[23:])} vdd 0 synth")
+
+
+def loop_body(corner, code, lock_v, ref_delay, kick=0.05):
+    """Supplies, reference, register bits, logic and the synthesizer, started at the lock voltage."""
+    ref = (f"pulse(0 {corner.vdd} {ref_delay:.6e} {EDGE:.1e} {EDGE:.1e} "
+           f"{0.5 / REF_HZ - EDGE:.6e} {1 / REF_HZ:.6e})") if ref_delay is not None else "dc 0"
+    return f"""
+* supplies: vsup feeds the analog blocks, vdig the logic's kit cells
+vsup   vdd  0 {corner.vdd}
+vdig   vdig 0 {corner.vdd}
+
+* reference generator with real edges and 50 Ohm, then a kit buffer
+vref   refsrc 0 {ref}
+rref   refsrc ref_a {SOURCE_R}
+xrefb  ref_a 0 0 vdig vdig ref sky130_fd_sc_hd__buf_2
+
+
+* fractional logic, released before the first divider edge
+vreset rst_n 0 pwl(0 {corner.vdd} 0.2n {corner.vdd} 0.3n 0 1n 0 1.1n {corner.vdd})
+xlogic div rst_n p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 c8 vdig 0 gamrel_frac
+
+* synthesizer, static register bits on one kit buffer a level
+{synth_instance(code)}
+
+* LO loads, 100 fF a side
+xlop   lop 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xlon   lon 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* start: filter at the lock voltage, tank kicked
+.ic v(vtune)={lock_v:.4f} v(xsynth.cpout)={lock_v:.4f} v(xsynth.xlf.plate)={lock_v:.4f}
+.ic v(xsynth.outp)={0.6 * corner.vdd + kick:.4f} v(xsynth.outn)={0.6 * corner.vdd - kick:.4f}
+"""
+
+
+def loop_deck(corner, logic, code, lock_v, ref_delay, stop, name):
+    control = f"""
+option method=trap bypass=1 reltol=3e-3
+save v(refd) v(div) v(vtune) vsup#branch
+tran {TIME_STEP:.3e} {stop:.6e} 0 {TIME_STEP:.3e}
+wrdata {name}.data v(refd) v(div) v(vtune) vsup#branch
+"""
+    return spice.deck(corner, f"gamrel loop, {name}", loop_body(corner, code, lock_v, ref_delay),
+                      control, std_cells=True, includes=LEVELS + [logic])
+
+
+def run_loop(corner, logic, code, lock_v, ref_delay, stop, workdir, name):
+    spice.run(loop_deck(corner, logic, code, lock_v, ref_delay, stop, name), workdir, name)
+    t, (refd, div, vtune, isup) = cosim.read_trace(Path(workdir) / f"{name}.data", 4)
+    return t, refd, div, vtune, isup
+
+
+# ------------------------------------------------------------------------------
+# Phase step timing
+# ------------------------------------------------------------------------------
+
+def first_divider_edge(corner, logic, code, lock_v, workdir):
+    """Time of the first divider rising edge, with no reference edge yet."""
+    t, _, div, _, _ = run_loop(corner, logic, code, lock_v, None, 20e-9, workdir, "timing")
+    edges = measure.crossings(t, div, corner.vdd / 2, "rise")
+    if edges.size == 0:
+        raise spice.SimulationError("the divider gave no edge in the first 20 ns")
+    return float(edges[0])
+
+
+def reference_delay(corner, logic, code, lock_v, workdir):
+    """Generator delay that puts the first ref_d edge PHASE_STEP ahead of the first divider edge."""
+    divider_edge = first_divider_edge(corner, logic, code, lock_v, workdir)
+    guess = divider_edge - PHASE_STEP - 0.4e-9
+    if divider_edge < 1.5e-9 or guess < 0.5e-9:
+        raise spice.SimulationError(f"the first divider edge at {divider_edge * 1e9:.2f} ns comes before "
+                                    "the logic leaves reset")
+    t, refd, div, _, _ = run_loop(corner, logic, code, lock_v, guess, divider_edge + 1e-9, workdir, "aim")
+    ref_edges = measure.crossings(t, refd, corner.vdd / 2, "rise")
+    div_edges = measure.crossings(t, div, corner.vdd / 2, "rise")
+    if ref_edges.size == 0 or div_edges.size == 0:
+        raise spice.SimulationError("no reference or divider edge in the aiming run")
+    error = div_edges[0] - ref_edges[0]
+    return guess - (PHASE_STEP - error)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def loop_figures(t, refd, div, isup, vdd):
+    level = vdd / 2
+    t_ref = measure.crossings(t, refd, level, "rise")
+    t_div = measure.crossings(t, div, level, "rise")
+    if t_div.size == 0:
+        raise ValueError("the divider gave no edge")
+    inside = (t_ref > t_div[0] - 0.5 / REF_HZ) & (t_ref < t_div[-1] + 0.5 / REF_HZ)
+    if np.count_nonzero(t_ref <= t_div[0] - 0.5 / REF_HZ) or np.count_nonzero(t_ref >= t_div[-1] + 0.5 / REF_HZ) > 1:
+        raise ValueError("reference edges without divider edges: the divider started late or stopped")
+    t_ref = t_ref[inside]
+    errors = measure.phase_errors(t_div, t_ref)
+    start, wander = measure.lock_figures(errors, HOLD)
+    hold_from = t_ref[-HOLD]
+    power = measure.mean_power(t, isup, vdd, hold_from, t_ref[-1])
+    return errors, t_ref, dict(start_error_ps=start * 1e12, hold_wander_ps=wander * 1e12,
+                               power_mw=power * 1e3, cycles=float(errors.size))
+
+
+def plot(png, t_ref, errors, t, vtune, corner_name):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=100)
+    top.plot(t_ref * 1e6, (errors - np.mean(errors[-HOLD:])) * 1e12, ".-", markersize=2, linewidth=0.8)
+    top.set_ylabel("phase error (ps)")
+    top.grid(alpha=0.3)
+    bottom.plot(t[::20] * 1e6, vtune[::20], linewidth=0.8)
+    bottom.set_ylabel("vtune (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(alpha=0.3)
+    top.set_title(f"Gamrel loop on transistors, {corner_name}, 2.95 GHz (schematic)", fontsize=9)
+    figure.tight_layout()
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(png)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", choices=sorted(spice.DEV_CORNERS), help="design run outside signoff")
+    parser.add_argument("--workdir", default="build/loop")
+    parser.add_argument("--plot", help="PNG of the lock transient")
+    args = parser.parse_args()
+    if args.corner:
+        corner = spice.dev_corner(args.corner, CELLS, Path(args.workdir) / args.corner)
+    else:
+        corner = spice.corner_from_env()
+    workdir = corner.workdir
+    started = time.process_time()
+
+    oscillator = fit_oscillator(corner, workdir / "vco_fit")
+    converter = fit_converter(corner, workdir)
+    settings = cosim.FracSettings(nint=NINT, frac=FRACTION, gain=converter["gain"], ratio=converter["ratio"])
+    logic = cosim.frac_block(workdir, settings)
+
+    ref_delay = reference_delay(corner, logic, oscillator["code"], oscillator["lock_v"], workdir)
+    stop = ref_delay + RUN_TIME
+    t, refd, div, vtune, isup = run_loop(corner, logic, oscillator["code"], oscillator["lock_v"],
+                                         ref_delay, stop, workdir, "loop")
+    errors, t_ref, figures = loop_figures(t, refd, div, isup, corner.vdd)
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_minutes = (time.process_time() - started + children.ru_utime + children.ru_stime) / 60
+    np.savetxt(workdir / "phase_error.csv", np.column_stack([t_ref, errors]), delimiter=",",
+               header="ref_d edge time (s), divider edge minus ref_d edge (s)")
+
+    print(f"bank_code = {oscillator['code']}")
+    print(f"lock_vtune_v = {oscillator['lock_v']:.4f}")
+    print(f"kvco_mhz_v = {oscillator['kvco'] / 1e6:.2f}")
+    print(f"dtc_lsb_ps = {converter['lsb'] * 1e12:.4f}")
+    print(f"dtc_gain_steps = {converter['gain']:.3f}")
+    print(f"dtc_ratio_steps = {converter['ratio']:.3f}")
+    for name in ("start_error_ps", "hold_wander_ps", "power_mw", "cycles"):
+        print(f"{name} = {figures[name]:.4f}")
+    print(f"cpu_minutes = {cpu_minutes:.2f}")
+    if args.plot:
+        plot(args.plot, t_ref, errors, t, vtune, corner.name)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,189 @@
+.. ============================================================================
+.. design_review.rst           Faults found in the plan and their cover
+.. ============================================================================
+
+=============================
+Gamrel design review findings
+=============================
+
+1. Findings on the plan
+=======================
+
+The plan was read by reviewers who had no part in it and worked concrete cases
+through it by arithmetic. Each fault they could show is listed below with the
+fix taken into the design and the test or run that covers it. Where the cover
+is not built yet, the row says so and names the part of the work that will
+build it. Every such row also stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR-1
+     - The first filter (C1 35 pF, C2 1.5 pF, R3 4 kOhm, C3 2 pF) gave 48.5 degrees
+       at Kvco 60 MHz/V and 41 degrees at 90 MHz/V, because C3 loads C2.
+     - Blocks phase_margin
+     - Filter sized on its exact network: R1 12 kOhm, C1 40 pF, C2 1.0 pF,
+       R3 4 kOhm, C3 0.3 pF with the varactor load included (``loop_filter``).
+     - Not yet covered. The model bench rows bandwidth and phase_margin and a
+       model test on a hand-computed network come with the Python model.
+   * - DR-2
+     - Kvco 40 to 90 MHz/V, Icp x R1 following vdd and N 29 to 30.4 spread the
+       loop gain 2.37:1 against the 2.08:1 that 1.3 to 2.7 MHz allows.
+     - Blocks bandwidth at ss or ff
+     - V/R bias on the filter's resistor type (``bias_gen``), a varactor in
+       staggered-bias sections, pump code set from verify counts.
+     - The vco bench prints Kvco at vdd/2 and at plus and minus 0.45 V for
+       every code at every corner (kvco_min_mhz_v, kvco_max_mhz_v). The
+       bandwidth rows come with the model.
+   * - DR-3
+     - The DTC word floor(g x r) delays the reference the wrong way. At
+       N 29.5 the PFD error jumps by 339 ps every other cycle.
+     - Blocks lock_typical, lock_settle, frac_spur
+     - x = floor(g x (1 - r)) in ``rtl/gamrel_frac.sv``.
+     - ``make dr3``: d_cosim at fractional parts 0.25 and 0.5, PFD error flat
+       within one DTC step, with the wrong-sign word shown not flat. The
+       loop bench row lock_typical.
+   * - DR-4
+     - Fine MIM steps against taps set by gate capacitance leave a 9 ps
+       boundary step at ss and ff.
+     - Blocks dtc_step
+     - Each tap stage loaded by fixed MIM of the fine unit, fine span 3%
+       above one tap.
+     - The dtc bench rows dtc_range and dtc_step at tt, ss and ff. The tap
+       ratio LMS and frac_spur with the extracted table come later.
+   * - DR-5
+     - f(code + 1) at 0.3 V minus f(code) at vdd - 0.3 V reads -88 MHz on a
+       bank that overlaps by 52 MHz.
+     - Blocks vco_overlap
+     - Overlap = min(fmax) - max(fmin) over each adjacent pair.
+     - ``tests/test_measure.py``: codes ascending and descending, both Kvco
+       signs, and a gapped pair that reads negative.
+   * - DR-6
+     - Lock that needs the sampler to toggle is never declared in a noiseless
+       integer-mode run, and a reference-domain window can slip a cycle.
+     - Risks logic_bench
+     - Lock from four 256-cycle counts exact within one, sampler centring in
+       its own bounded state, windows on the divider clock's falling edge.
+     - Not yet covered. The cocotb cases come with the logic bench.
+   * - DR-7
+     - Band search accepts a target 25 MHz below code 31 that vtune can't
+       reach, and nothing is reported.
+     - Risks logic_bench
+     - A verify count at both ends of the control range, a lock time-out and
+       bounded retries.
+     - Not yet covered. The cocotb cases 10 MHz outside the band and far
+       outside come with the logic bench.
+   * - DR-8
+     - With the core stopped no count returns, so a dead oscillator is never
+       reported.
+     - Risks logic_bench
+     - Reference-domain watchdog, a flat-count check and relock through kick.
+     - Not yet covered. The cocotb case of a core that never starts comes
+       with the logic bench.
+   * - DR-9
+     - Full block fits plus the whole-loop deck took 30 minutes a run.
+     - Risks lock_corners and CI time
+     - Lean fits only, a 2.0 us run, faults on short rows.
+     - The loop bench at tt, timed (``doc/design_notes.rst``, section 3).
+   * - DR-10
+     - A 100 ps start with vtune preset to vdd/2 leaves up to 9 MHz of
+       frequency error, which alone spoils the 20% agreement.
+     - Risks model_agreement and lock_typical_start
+     - vtune preset to the channel's lock voltage from the run's own
+       oscillator fit, divider edge 300 ps late.
+     - The loop bench prints start_error_ps (row lock_typical_start). The
+       agreement figure comes with the model.
+
+2. Findings of the second reading
+=================================
+
+A second reading of the plan and the specification worked six more cases by
+arithmetic. The table below gives each case, its status in this design and
+the rule that the part which covers it must follow. Each case that is not
+closed stands in ``signoff/pending`` under its own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule for the fix
+     - Status and cover
+   * - R2-1
+     - A loop locked at 3.00 GHz whose vtune drifts to the end of the pump's
+       range settles 8 MHz low. Each 256-cycle window counts 255 or 256, so
+       lock stays asserted while the loop slips a cycle every 3.75 us. A dead
+       pump that leaves vtune within 0.19 V of the right value also reads as
+       locked.
+     - Risks logic_bench
+     - The lock detector keeps a running difference of reference and divider
+       edges that is never restarted at a window, drops lock when it moves by
+       two, and needs a phase-error check before lock is first declared.
+     - Not built yet (``review_lock_drift``). Two cocotb cases, a drifting
+       loop and a dead pump, come with the logic bench.
+   * - R2-2
+     - At fraction 0.001 with g 10% off, the 1.85 MHz loop tracks each 34 ps
+       residue wrap, so the PFD error reverses after about 19 cycles while
+       sign(r - 1/2) stays constant. The wrong votes win and g walks away,
+       leaving an in-band sawtooth near -20 dBc. At fraction 0 any sampler
+       offset walks g to its limit.
+     - Blocks frac_spur
+     - The LMS regressors are filtered with the loop's error response before
+       their signs are taken, LMS is frozen while the residue is constant,
+       and frac_spur is measured on words from 10 kHz to several MHz off an
+       integer channel.
+     - Not built yet (``review_lms_near_integer``). Comes with the
+       calibration logic and the model.
+   * - R2-3
+     - With the divider 1 ns ahead of ref_d, a code change can reach the tap
+       multiplexer after the reference edge has passed the old tap but before
+       it reaches the new one, so the DTC gives two edges and the PFD sees the
+       divider 9 ns late. The same holds for the falling reference edge when
+       the code moves on the divider's falling edge.
+     - Risks lock from an arbitrary phase
+     - The code moves only after the reference's falling edge has left the
+       last tap, and a transistor run starts with the divider 1 ns early.
+     - Still open (``review_dtc_double_edge``). The code moves on the
+       divider's falling edge, which clears the falling reference edge by
+       0.59 ns in lock (development loop, behavioural) but not with the
+       divider 1 ns early. The early-start run is not built yet.
+   * - R2-4
+     - Kvco at three lock points says nothing of a channel that locks
+       0.4 V from vdd/2, where the varactor may give 40 MHz/V and a
+       bandwidth of 1.2 MHz.
+     - Risks bandwidth_low
+     - Kvco is measured across the whole permitted lock range for the codes
+       used at both band ends, and the bandwidth and margin rows take its
+       minimum and maximum.
+     - The vco bench prints Kvco at vdd/2 and at plus and minus 0.45 V for
+       every code. The model rows that use them are not built yet
+       (``review_bandwidth_lock_range``).
+   * - R2-5
+     - A channel change takes up to three 16-bit writes, so writing Nint first
+       gives a 100 MHz jump, and nothing restarts the band search when the new
+       channel lies beyond the fine range.
+     - Risks logic_bench
+     - Mode, Nint and the fraction sit in shadow registers that one commit
+       write transfers together, clearing lock and the retry count and
+       restarting the search with preset on and pump off.
+     - Not built yet (``review_channel_commit``). Comes with the register
+       block and its cocotb cases.
+   * - R2-6
+     - With one tap at 31 fine steps and p at 32, the ratio update as written
+       raises p, away from 31, and p above 32 overflows the fine field.
+       Flipping the meaning of early instead breaks the gain LMS.
+     - Blocks frac_spur
+     - early is +1 when the divider edge leads ref_d, the ratio update
+       subtracts its product, and p is limited so that the fine code never
+       exceeds 31.
+     - Not built yet (``review_ratio_lms_sign``). The accumulator already
+       clamps the fine code at 31. The ratio LMS comes with the calibration
+       logic.

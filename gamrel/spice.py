@@ -1,0 +1,139 @@
+# ==============================================================================
+# spice.py                    ngspice decks for corner benches
+# ==============================================================================
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corner
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    coil_q: float
+    header: Path
+    netlist: Path
+    workdir: Path
+
+
+def corner_from_env():
+    """The corner that signoff hands a command bench."""
+    try:
+        return Corner(
+            name=os.environ["SIGNOFF_CORNER"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            coil_q=float(os.environ.get("SIGNOFF_COIL_Q", "11")),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            workdir=Path(os.environ["SIGNOFF_DIR"]),
+        )
+    except KeyError as missing:
+        raise SimulationError(f"corner variable {missing} is not set") from None
+
+
+# ------------------------------------------------------------------------------
+# Deck and run
+# ------------------------------------------------------------------------------
+
+def deck(corner, title, body, control, std_cells=False, includes=()):
+    """A whole deck: title, models, cells, the body and a control block on one thread."""
+    lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
+    if std_cells:
+        lines.append(f".include {STD_CELLS}")
+    lines += [f".include {path}" for path in includes]
+    lines += [body.strip(), ".control", "set num_threads=1", control.strip(), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(text, workdir, name, timeout=3600):
+    """Run one deck in batch mode and return its log; any ngspice error raises."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    path.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from None
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not installed") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    fatal = re.search(r"(?im)^.*(error|could not find|singular matrix|timestep too small|"
+                      r"simulation interrupted|no such vector).*$", output)
+    if result.returncode != 0 or fatal:
+        reason = fatal.group(0).strip() if fatal else f"exit {result.returncode}"
+        raise SimulationError(f"{name}: {reason} (see {log})")
+    return output
+
+
+def measures(output):
+    """Values of .meas and print lines ('name = number') in an ngspice log."""
+    found = {}
+    for key, value in re.findall(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", output):
+        found[key.lower()] = float(value)
+    return found
+
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file (time and value pairs) as arrays: time, then each vector."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns:
+        raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * columns}")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+# ------------------------------------------------------------------------------
+# Corners outside signoff, for design work
+# ------------------------------------------------------------------------------
+
+DEV_CORNERS = {
+    "tt": dict(process="tt", vdd=1.80, temp=27, rescap="res_typical__cap_typical", fet="tt", res="nom", cap="nom", coil_q=11),
+    "ss": dict(process="ss", vdd=1.71, temp=105, rescap="res_high__cap_high", fet="ss", res="high", cap="high", coil_q=10),
+    "ff": dict(process="ff", vdd=1.89, temp=-40, rescap="res_low__cap_low", fet="ff", res="low", cap="low", coil_q=12),
+}
+
+
+def dev_corner(name, cells, workdir, vdd=None, temp=None):
+    """A corner like signoff's, with the named leaf cells from circuits/, for design runs."""
+    spec = DEV_CORNERS[name]
+    combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    vdd = spec["vdd"] if vdd is None else vdd
+    temp = spec["temp"] if temp is None else temp
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = [f"* {name}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+              ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    header += [f".include {combined}/continuous/{part}.spice" for part in (
+        f"parameters_fet_{spec['fet']}", f"parameters_res_{spec['res']}", f"parameters_cap_{spec['cap']}",
+        "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
+    header += [f".include {combined}/corners/{spec['fet']}.spice",
+               f".include {combined}/corners/{spec['fet']}/specialized_cells.spice",
+               f".include {combined}/rescap/{spec['rescap']}.spice",
+               f".include {combined}/rescap/{spec['rescap']}__lin.spice",
+               ".option seed=1", f".temp {temp}", f".param vdd={vdd}", f".param coil_q={spec['coil_q']}"]
+    (workdir / "header.spice").write_text("\n".join(header) + "\n")
+    (workdir / "cells.spice").write_text("\n".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in cells))
+    return Corner(name, vdd, temp, spec["coil_q"], workdir / "header.spice", workdir / "cells.spice", workdir)

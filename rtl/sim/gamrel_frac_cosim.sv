@@ -1,0 +1,51 @@
+// =============================================================================
+// gamrel_frac_cosim.sv        Fixed settings around gamrel_frac for d_cosim
+// =============================================================================
+`timescale 1ps / 1fs
+
+module gamrel_frac_cosim (
+    input  logic       clk,
+    input  logic       rst_n,
+    output logic [3:0] p,
+    output logic [8:0] code
+);
+
+    // -------------------------------------------------------------------------
+    // Settings
+    // -------------------------------------------------------------------------
+
+    logic        frac_mode;
+    logic [4:0]  nint;
+    logic [23:0] frac;
+    logic [11:0] gain;
+    logic [8:0]  ratio;
+
+    int unsigned value;
+
+    initial begin
+        frac_mode = 1'b1;
+        nint      = 5'd29;
+        frac      = 24'h800000;
+        gain      = 12'd3616;
+        ratio     = 9'd256;
+
+        if ($value$plusargs("mode=%d", value))  frac_mode = value[0];
+        if ($value$plusargs("nint=%d", value))  nint      = value[4:0];
+        if ($value$plusargs("frac=%d", value))  frac      = value[23:0];
+        if ($value$plusargs("gain=%d", value))  gain      = value[11:0];
+        if ($value$plusargs("ratio=%d", value)) ratio     = value[8:0];
+    end
+
+    gamrel_frac core (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .frac_mode (frac_mode),
+        .nint      (nint),
+        .frac      (frac),
+        .gain      (gain),
+        .ratio     (ratio),
+        .p         (p),
+        .code      (code)
+    );
+
+endmodule

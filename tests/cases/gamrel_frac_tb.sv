@@ -1,0 +1,71 @@
+// =============================================================================
+// gamrel_frac_tb.sv           Cycle trace of gamrel_frac for pytest
+// =============================================================================
+`timescale 1ns / 1ps
+
+module gamrel_frac_tb;
+
+    logic        clk;
+    logic        rst_n;
+    logic        frac_mode;
+    logic [4:0]  nint;
+    logic [23:0] frac;
+    logic [11:0] gain;
+    logic [8:0]  ratio;
+    logic [3:0]  p;
+    logic [8:0]  code;
+
+    int unsigned value;
+    int          cycles;
+
+    gamrel_frac dut (.*);
+
+    // -------------------------------------------------------------------------
+    // Settings
+    // -------------------------------------------------------------------------
+
+    initial begin
+        frac_mode = 1'b1;
+        nint      = 5'd29;
+        frac      = 24'h800000;
+        gain      = 12'd3616;
+        ratio     = 9'd256;
+        cycles    = 64;
+        if ($value$plusargs("mode=%d", value))   frac_mode = value[0];
+        if ($value$plusargs("nint=%d", value))   nint      = value[4:0];
+        if ($value$plusargs("frac=%d", value))   frac      = value[23:0];
+        if ($value$plusargs("gain=%d", value))   gain      = value[11:0];
+        if ($value$plusargs("ratio=%d", value))  ratio     = value[8:0];
+        if ($value$plusargs("cycles=%d", value)) cycles    = value;
+    end
+
+    // -------------------------------------------------------------------------
+    // Clock, reset and trace
+    // -------------------------------------------------------------------------
+
+    // Each line: cycle, p and code 2 ns after the rising edge, code 2 ns
+    // after the falling edge. The clock period is 8 ns (125 MHz).
+    initial begin
+        clk   = 1'b0;
+        rst_n = 1'b1;
+        #1;
+        rst_n = 1'b0;
+        #1;
+        $display("reset %b %b", p, code);
+        #2;
+        rst_n = 1'b1;
+        #4;
+        for (int cycle = 0; cycle < cycles; cycle++) begin
+            clk = 1'b1;
+            #2;
+            $display("rise %0d %b %b", cycle, p, code);
+            #2;
+            clk = 1'b0;
+            #2;
+            $display("fall %0d %b %b", cycle, p, code);
+            #2;
+        end
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,112 @@
+# ==============================================================================
+# test_loop_figures.py        Loop bench figures on known edge trains
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+
+VDD = 1.8
+PERIOD = 10e-9
+STEP = 5e-12
+
+
+def square(t, rises, width=5e-9, edge=50e-12):
+    """A 0 to vdd wave with linear edges starting at the given rise times."""
+    v = np.zeros_like(t)
+    for start in rises:
+        up = np.clip((t - start) / edge, 0, 1)
+        down = np.clip((t - start - width) / edge, 0, 1)
+        v += VDD * (up - down)
+    return v
+
+
+def traces(errors, current=-10e-3):
+    """Reference and divider waves whose divider edge k trails ref_d by errors[k]."""
+    count = len(errors)
+    ref = 20e-9 + PERIOD * np.arange(count)
+    div = ref + np.asarray(errors)
+    t = np.arange(0, ref[-1] + 2 * PERIOD, STEP)
+    # crossings sit half an edge after the start of each ramp
+    return t, square(t, ref - 25e-12), square(t, div - 25e-12), np.full_like(t, current)
+
+
+def settling(count=120, step=300e-12, tau=8.0, offset=-12e-12):
+    k = np.arange(count)
+    return offset + step * np.exp(-k / tau)
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+
+def test_settled_step_gives_start_and_small_wander():
+    errors = settling()
+    t, refd, div, isup = traces(errors)
+    measured, _, figures = loop.loop_figures(t, refd, div, isup, VDD)
+    assert measured == pytest.approx(errors, abs=0.2e-12)
+    assert figures["start_error_ps"] == pytest.approx(300.0, abs=0.5)
+    assert figures["hold_wander_ps"] < 0.5
+    assert figures["power_mw"] == pytest.approx(18.0, rel=1e-3)
+
+
+def test_late_divider_reads_positive():
+    errors = np.full(80, 40e-12)
+    errors[0] = 340e-12
+    t, refd, div, isup = traces(errors)
+    measured, _, _ = loop.loop_figures(t, refd, div, isup, VDD)
+    assert measured[0] == pytest.approx(340e-12, abs=0.2e-12)
+    assert measured[-1] == pytest.approx(40e-12, abs=0.2e-12)
+
+
+def test_wander_takes_the_worst_of_either_sign():
+    for sign in (1, -1):
+        errors = np.zeros(100)
+        errors[0] = 300e-12
+        errors[70] = sign * 30e-12
+        errors[90] = -sign * 10e-12
+        t, refd, div, isup = traces(errors)
+        _, _, figures = loop.loop_figures(t, refd, div, isup, VDD)
+        mean = (30e-12 - 10e-12) * sign / loop.HOLD
+        assert figures["hold_wander_ps"] == pytest.approx(abs(sign * 30e-12 - mean) * 1e12, abs=0.3)
+
+
+def test_wander_outside_the_hold_window_is_not_counted():
+    errors = np.zeros(100)
+    errors[0] = 300e-12
+    errors[30] = 80e-12
+    t, refd, div, isup = traces(errors)
+    _, _, figures = loop.loop_figures(t, refd, div, isup, VDD)
+    assert figures["hold_wander_ps"] < 0.3
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+def test_too_short_a_run_fails():
+    t, refd, div, isup = traces(settling(count=40))
+    with pytest.raises(ValueError):
+        loop.loop_figures(t, refd, div, isup, VDD)
+
+
+def test_stopped_divider_fails():
+    for stop in (400e-9, 1000e-9):
+        t, refd, div, isup = traces(settling())
+        div[t > stop] = 0.0
+        with pytest.raises(ValueError, match="stopped"):
+            loop.loop_figures(t, refd, div, isup, VDD)
+
+
+def test_garbled_trace_fails():
+    t, refd, div, isup = traces(settling())
+    refd[100] = np.nan
+    with pytest.raises(ValueError):
+        loop.loop_figures(t, refd, div, isup, VDD)

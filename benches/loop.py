@@ -31,8 +31,6 @@ SOURCE_R     = 50
 REGISTERS = dict(vg=2, vb=2, pump=2, trim=16, preset_level=0)
 FIT_CODES = (0, 8, 16, 24, 31)
 FIT_SPAN  = 0.1                 # V either side of the lock voltage for Kvco
-IN_PLACE_STOP = 14e-9           # growth, vtune recovery, then the measured window
-IN_PLACE_FROM = 8e-9
 LEVELS    = [spice.ROOT / "circuits" / name for name in ("vco.spice", "divider.spice", "synth.spice")]
 CELLS     = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer", "div_cml23",
              "cml2cmos", "div_tspc23", "dtc", "pfd", "cp", "bbpd", "loop_filter", "bias_gen"]
@@ -43,7 +41,13 @@ CELLS     = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_
 # ------------------------------------------------------------------------------
 
 def fit_oscillator(corner, workdir):
-    """Bank code from the oscillator bench's fixture, then lock voltage and Kvco in place."""
+    """Bank code, lock voltage and Kvco for the channel from a few short oscillator runs.
+
+    The runs use the oscillator bench's fixture, whose reference current is
+    settled from the start. The same oscillator inside the synthesizer takes
+    some hundreds of nanoseconds for its bias to settle after a cold start, so
+    a short run in place reads up to 2% low and would misplace the lock voltage.
+    """
     centre = round(corner.vdd / 2, 4)
     coarse = vco_fit.frequencies(corner, FIT_CODES, [centre], workdir, TIME_STEP)[:, 0]
     order = np.argsort(coarse)
@@ -52,77 +56,14 @@ def fit_oscillator(corner, workdir):
     near = vco_fit.frequencies(corner, candidates, [centre], workdir, TIME_STEP)[:, 0]
     code = candidates[int(np.argmin(np.abs(near - CHANNEL_HZ)))]
 
-    lock = centre
-    for attempt in range(3):
-        around = [round(lock - FIT_SPAN, 4), round(lock, 4), round(lock + FIT_SPAN, 4)]
-        local = np.array([in_place_frequency(corner, code, vtune, workdir) for vtune in around])
-        kvco = (local[2] - local[0]) / (around[2] - around[0])
-        if kvco <= 0:
-            raise spice.SimulationError(f"code {code}: frequency does not rise with vtune in place")
-        lock = around[1] + (CHANNEL_HZ - local[1]) / kvco
-        if abs(lock - around[1]) <= FIT_SPAN:
-            break
-    else:
-        raise spice.SimulationError(f"code {code}: no lock voltage for {CHANNEL_HZ / 1e9:.3f} GHz in place")
-    if not 0.3 <= lock <= corner.vdd - 0.3:
-        raise spice.SimulationError(f"code {code}: lock voltage {lock:.3f} V is outside the usable range")
-    return dict(code=code, lock_v=float(lock), kvco=float(kvco), f_centre=float(near[candidates.index(code)]))
-
-
-def in_place_body(corner, code, vtune, kick=0.05):
-    """The oscillator with every block that loads it or feeds it, and vtune held behind the filter."""
-    level = register_levels(code)
-    bank = " ".join("reg_high" if level[f"b{bit}"] else "reg_low" for bit in range(5))
-    vg = " ".join("reg_high" if level[f"vg{bit}"] else "reg_low" for bit in range(4))
-    vb = " ".join("reg_high" if level[f"vb{bit}"] else "reg_low" for bit in range(3))
-    pump = " ".join("reg_high" if level[f"i{bit}"] else "reg_low" for bit in range(3))
-    return f"""
-vsup   vdd  0 {corner.vdd}
-vdig   vdig 0 {corner.vdd}
-xreg_high vdig 0 0 vdig vdig reg_high sky130_fd_sc_hd__buf_2
-xreg_low  0    0 0 vdig vdig reg_low  sky130_fd_sc_hd__buf_2
-
-* bias, oscillator and its loads as in the synthesizer; divider at ratio 30
-xbias  reg_high iref_cp iref_cml iref_vco vpreset reg_low reg_low vdd 0 bias_gen
-xvco   outp outn vtune {bank} {vg} {vb} iref_vco vdd 0 vco
-xlo    outp outn lop lon vdd 0 lo_buffer
-xlop   lop 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xlon   lon 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xdiv   outp outn div reg_low reg_high reg_high reg_high iref_cml vdd 0 divider
-xdivld div 0 0 vdig vdig divq sky130_fd_sc_hd__buf_2
-
-* idle pump on the filter, whose input is held through a kit resistor
-xcp    reg_low reg_high reg_low reg_high cpout iref_cp {pump} vdd 0 cp
-xlf    cpout vtune vpreset reg_low 0 loop_filter
-vhold  hold 0 {vtune}
-xhold  hold cpout 0 sky130_fd_pr__res_xhigh_po w=20 l=1
-xwtune vtune 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-
-.ic v(vtune)={vtune} v(cpout)={vtune} v(xlf.plate)={vtune}
-.ic v(outp)={0.6 * corner.vdd + kick:.4f} v(outn)={0.6 * corner.vdd - kick:.4f}
-"""
-
-
-def in_place_frequency(corner, code, vtune, workdir):
-    """Oscillator frequency with vtune held at one level behind the loop filter."""
-    name = f"in_place_{code}_{round(vtune * 1000)}"
-    control = f"""
-option method=trap bypass=1 reltol=3e-3
-save v(outp) v(outn) v(vtune)
-tran {TIME_STEP:.3e} {IN_PLACE_STOP:.4e} 0 {TIME_STEP:.3e}
-wrdata {name}.data v(outp)-v(outn) v(vtune)
-"""
-    text = spice.deck(corner, f"oscillator in place, code {code}, vtune {vtune:.3f} V",
-                      in_place_body(corner, code, vtune), control, std_cells=True, includes=LEVELS[:2])
-    spice.run(text, workdir, name)
-    t, (vd, held) = cosim.read_trace(Path(workdir) / f"{name}.data", 2)
-    window = t >= IN_PLACE_FROM
-    if abs(np.mean(held[window]) - vtune) > 5e-3:
-        raise spice.SimulationError(f"{name}: vtune not held at {vtune:.3f} V")
-    edges = measure.crossings(t[window], vd[window], 0.0, "both")
-    if edges.size < 8:
-        raise spice.SimulationError(f"{name}: {edges.size} zero crossings; the oscillator did not run")
-    return (edges.size - 1) / (2 * (edges[-1] - edges[0]))
+    vtunes = [round(centre + offset, 4) for offset in (-0.4, -0.2, 0.0, 0.2, 0.4)]
+    curve = vco_fit.frequencies(corner, [code], vtunes, workdir, TIME_STEP)[0]
+    lock = vco_fit.lock_voltage(vtunes, curve, CHANNEL_HZ)
+    around = [round(lock - FIT_SPAN, 4), round(lock, 4), round(lock + FIT_SPAN, 4)]
+    local = vco_fit.frequencies(corner, [code], around, workdir, TIME_STEP)[0]
+    lock = vco_fit.lock_voltage(around, local, CHANNEL_HZ)
+    kvco = (local[2] - local[0]) / (around[2] - around[0])
+    return dict(code=code, lock_v=lock, level=lock, kvco=kvco, f_centre=float(near[candidates.index(code)]))
 
 
 def fit_converter(corner, workdir):
@@ -171,7 +112,7 @@ def synth_instance(code):
             f"xsynth {' '.join(nodes[:23])}\n+ {' '.join(nodes[23:])} vdd 0 synth")
 
 
-def loop_body(corner, code, lock_v, ref_delay, kick=0.05):
+def loop_body(corner, start, ref_delay, kick=0.05):
     """Supplies, reference, register bits, logic and the synthesizer, started at the lock voltage."""
     ref = (f"pulse(0 {corner.vdd} {ref_delay:.6e} {EDGE:.1e} {EDGE:.1e} "
            f"{0.5 / REF_HZ - EDGE:.6e} {1 / REF_HZ:.6e})") if ref_delay is not None else "dc 0"
@@ -191,31 +132,31 @@ vreset rst_n 0 pwl(0 {corner.vdd} 0.2n {corner.vdd} 0.3n 0 1n 0 1.1n {corner.vdd
 xlogic div rst_n p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 c8 vdig 0 gamrel_frac
 
 * synthesizer, static register bits on one kit buffer a level
-{synth_instance(code)}
+{synth_instance(start['code'])}
 
 * LO loads, 100 fF a side
 xlop   lop 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xlon   lon 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * start: filter at the lock voltage, tank kicked
-.ic v(vtune)={lock_v:.4f} v(xsynth.cpout)={lock_v:.4f} v(xsynth.xlf.plate)={lock_v:.4f}
+.ic v(vtune)={start['lock_v']:.4f} v(xsynth.cpout)={start['level']:.4f} v(xsynth.xlf.plate)={start['level']:.4f}
 .ic v(xsynth.outp)={0.6 * corner.vdd + kick:.4f} v(xsynth.outn)={0.6 * corner.vdd - kick:.4f}
 """
 
 
-def loop_deck(corner, logic, code, lock_v, ref_delay, stop, name):
+def loop_deck(corner, logic, start, ref_delay, stop, name):
     control = f"""
-option method=trap bypass=1 reltol=3e-3
+option method=trap bypass=1 reltol=2e-3
 save v(refd) v(div) v(vtune) vsup#branch
 tran {TIME_STEP:.3e} {stop:.6e} 0 {TIME_STEP:.3e}
 wrdata {name}.data v(refd) v(div) v(vtune) vsup#branch
 """
-    return spice.deck(corner, f"gamrel loop, {name}", loop_body(corner, code, lock_v, ref_delay),
+    return spice.deck(corner, f"gamrel loop, {name}", loop_body(corner, start, ref_delay),
                       control, std_cells=True, includes=LEVELS + [logic])
 
 
-def run_loop(corner, logic, code, lock_v, ref_delay, stop, workdir, name):
-    spice.run(loop_deck(corner, logic, code, lock_v, ref_delay, stop, name), workdir, name)
+def run_loop(corner, logic, start, ref_delay, stop, workdir, name):
+    spice.run(loop_deck(corner, logic, start, ref_delay, stop, name), workdir, name)
     t, (refd, div, vtune, isup) = cosim.read_trace(Path(workdir) / f"{name}.data", 4)
     return t, refd, div, vtune, isup
 
@@ -224,23 +165,23 @@ def run_loop(corner, logic, code, lock_v, ref_delay, stop, workdir, name):
 # Phase step timing
 # ------------------------------------------------------------------------------
 
-def first_divider_edge(corner, logic, code, lock_v, workdir):
+def first_divider_edge(corner, logic, start, workdir):
     """Time of the first divider rising edge, with no reference edge yet."""
-    t, _, div, _, _ = run_loop(corner, logic, code, lock_v, None, 20e-9, workdir, "timing")
+    t, _, div, _, _ = run_loop(corner, logic, start, None, 20e-9, workdir, "timing")
     edges = measure.crossings(t, div, corner.vdd / 2, "rise")
     if edges.size == 0:
         raise spice.SimulationError("the divider gave no edge in the first 20 ns")
     return float(edges[0])
 
 
-def reference_delay(corner, logic, code, lock_v, workdir):
+def reference_delay(corner, logic, start, workdir):
     """Generator delay that puts the first ref_d edge PHASE_STEP ahead of the first divider edge."""
-    divider_edge = first_divider_edge(corner, logic, code, lock_v, workdir)
+    divider_edge = first_divider_edge(corner, logic, start, workdir)
     guess = divider_edge - PHASE_STEP - 0.4e-9
     if divider_edge < 1.5e-9 or guess < 0.5e-9:
         raise spice.SimulationError(f"the first divider edge at {divider_edge * 1e9:.2f} ns comes before "
                                     "the logic leaves reset")
-    t, refd, div, _, _ = run_loop(corner, logic, code, lock_v, guess, divider_edge + 1e-9, workdir, "aim")
+    t, refd, div, _, _ = run_loop(corner, logic, start, guess, divider_edge + 1e-9, workdir, "aim")
     ref_edges = measure.crossings(t, refd, corner.vdd / 2, "rise")
     div_edges = measure.crossings(t, div, corner.vdd / 2, "rise")
     if ref_edges.size == 0 or div_edges.size == 0:
@@ -272,19 +213,24 @@ def loop_figures(t, refd, div, isup, vdd):
 
 
 def plot(png, t_ref, errors, t, vtune, corner_name):
+    """Phase error and vtune, the latter averaged over each reference period to hide the 2f ripple."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    bounds = np.searchsorted(t, t_ref)
+    mean_vtune = [np.trapezoid(vtune[a:b], t[a:b]) / (t[b - 1] - t[a]) for a, b in zip(bounds[:-1], bounds[1:])]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=100)
     top.plot(t_ref * 1e6, (errors - np.mean(errors[-HOLD:])) * 1e12, ".-", markersize=2, linewidth=0.8)
+    top.axvspan(t_ref[-HOLD] * 1e6, t_ref[-1] * 1e6, color="0.9")
     top.set_ylabel("phase error (ps)")
     top.grid(alpha=0.3)
-    bottom.plot(t[::20] * 1e6, vtune[::20], linewidth=0.8)
-    bottom.set_ylabel("vtune (V)")
+    bottom.plot(t_ref[:-1] * 1e6, mean_vtune, linewidth=0.9)
+    bottom.set_ylabel("vtune, period mean (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title(f"Gamrel loop on transistors, {corner_name}, 2.95 GHz (schematic)", fontsize=9)
+    top.set_title(f"loop bench, {corner_name}, 2.95 GHz, transistors (schematic); hold window shaded",
+                  fontsize=8)
     figure.tight_layout()
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png)
@@ -312,10 +258,9 @@ def main():
     settings = cosim.FracSettings(nint=NINT, frac=FRACTION, gain=converter["gain"], ratio=converter["ratio"])
     logic = cosim.frac_block(workdir, settings)
 
-    ref_delay = reference_delay(corner, logic, oscillator["code"], oscillator["lock_v"], workdir)
+    ref_delay = reference_delay(corner, logic, oscillator, workdir)
     stop = ref_delay + RUN_TIME
-    t, refd, div, vtune, isup = run_loop(corner, logic, oscillator["code"], oscillator["lock_v"],
-                                         ref_delay, stop, workdir, "loop")
+    t, refd, div, vtune, isup = run_loop(corner, logic, oscillator, ref_delay, stop, workdir, "loop")
     errors, t_ref, figures = loop_figures(t, refd, div, isup, corner.vdd)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

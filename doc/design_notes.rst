@@ -96,7 +96,83 @@ and runs with uic.
 input edge behind each out edge (1.94 ns at ss, 3.04 GHz), so it must stay
 static. It is 1 for every ratio from 24 to 31, which covers 29 to 31.
 
-1.4 Fractional logic
+1.4 Digital-to-time converter
+-----------------------------
+
+**MIM units pushed the slow tap too far.** MIM units on the DTC line
+stretched the slow-corner tap to 93 to 105 ps, so the fine step exceeded 3 ps.
+The line's bare stages already give 75 ps a tap at ss. The line now carries
+device capacitance only, and each fine unit is the gate of an NMOS whose
+source and drain are switched between vss and vdd. The fine step and the tap
+then move together within 1.3% from ff to ss, where MIM units move 28% and
+PMOS units 16% (``benches/sweeps/dtc_track.py``). This departs from the plan's
+MIM-loaded taps but keeps its aim, since tap and fine step scale with the same
+device type.
+
+**Mixed fine units.** With mixed NMOS and PMOS fine units the step-to-tap
+ratio ran from 0.89 at ff to 1.10 at ss, which gave boundary steps of +6.6
+and -5.0 ps. NMOS-only units fixed this.
+
+**Stale tristate nodes.** With stacked tristate inverters as tap multiplexer
+inputs, the first edge after a code change came 1 ps early when the enable sat
+next to the output, and 17 ps early when it sat at the rail, because the
+floating inner nodes loaded the shared node according to their history. Each
+input is now an inverter that always runs, followed by a transmission gate.
+
+**Bench step error from the time step.** The dtc bench read a 3.37 ps step at
+codes 399 to 400 at tt, where a run capped at 1 ps reads 1.93 ps. The default
+charge tolerance of 10 fC is larger than the line's node charges, so the
+truncation error never limited the time step. Every point sat at the 20 ps
+cap, and each delay carried 4 to 6 ps of error that changed by up to 1.5 ps
+from code to code. The bench now sets chgtol to 0.2 fC and raises the cap to
+100 ps, so the step follows the edges. It drives the converter with a 0.4 ns
+pulse in a 3.5 ns period, so that both edges cross the line in one busy
+window. Each delay then lies within 0.3 ps of a 2 ps capped run, and adjacent
+steps agree within 0.1 ps. A 0.3 ns pulse was rejected because its falling
+edge moves the rising delay by up to 0.7 ps. Device bypass saved 22% but let
+code errors grow to 0.37 ps, so the dtc bench runs without it.
+
+1.5 Pump, phase detector and bias
+---------------------------------
+
+**Pump servo left the dump node floating.** The amplifier first trimmed the
+up current instead of driving the dump node, so the dump node held the charge
+of unequal pulses and the net charge depended on the previous cycle. The
+amplifier now drives the dump node directly as a unity-gain buffer.
+
+**Dump buffer could not hold the dump node.** At 10 and 25 uA tails the
+buffer could not supply the up and down difference, and the dump node sat 50
+to 270 mV from the output. The tails are now 50 uA, the PMOS switches wider,
+and 2 pF sits on both bias lines against drain kickback. The dump node still
+misses by 0.15 V at an output of 0.3 V.
+
+**PFD edges misaligned with the pump.** The PMOS switches loaded up and upb
+six times more than the NMOS switches loaded dn and dnb, so dn turned on about
+50 ps before up. Dummy gate loads on dn and dnb, new driver ratios and a
+weaker complement pull-up brought the untrimmed static error from 313 ps to
+57 to 110 ps at tt.
+
+**Bandgap output followed the supply.** The amplifier output sat on the
+mirror gates, which follow vdd, and its systematic offset moved Icp x R1 by
+7% between 1.71 and 1.89 V. The amplifier now drives an NMOS into a PMOS
+master diode, so its output rests at a fixed NMOS threshold, and the spread
+fell to 0.4%.
+
+**Bandgap amplifier headroom at slow and cold.** VBE is 0.83 V at -40 C, so a
+PMOS pair and its tail do not fit under 1.71 V. The amplifier inputs are taken
+at 0.6 VBE taps of the emitter resistor.
+
+**Kit model bins that stop the run.** nfet_01v8 with 2 um fingers at l = 1
+(Dsub negative at tt), w = 0.42 at l = 20 (Pclm at ss) and 2 or 3 um fingers at
+l = 0.15 (u0 at tt and ff) fail the model's parameter checks. Other finger
+widths are used.
+
+**Preset switch range.** The filter's preset switches are NMOS pass gates, so
+vtune stalls at 1.16 V at tt when vdd - 0.3 V is asked. A full transmission
+gate needs a vdd port on the filter. This is not fixed and stands in
+``signoff/pending`` as ``loop_filter_preset``.
+
+1.6 Fractional logic
 --------------------
 
 **One Icarus simulation a process.** A second d_cosim instance in one ngspice
@@ -128,11 +204,173 @@ reset continues the reset code's phase.
 2. Closing the loop
 ===================
 
-The loop was closed first on behavioural blocks (``benches/dev``), then block
-by block on transistors. What each swap broke and how it was mended is given
-below.
+The loop was closed first on behavioural blocks (``benches/dev``), then on
+transistors. What broke on the way and how it was mended is given below.
+
+**Behavioural loop.** The development loop (``benches/dev/loop_behavioural.py``,
+ideal blocks around the RTL through d_cosim) locked at 2.95 GHz from a 300 ps
+start, undershot to -37 ps and held a wander of 0.06 ps. The oscillator model
+is XSPICE ``d_osc`` rather than a B-source integrator, because only its edges
+reach the divider at their exact times.
+
+**Whole loop too slow.** The first transistor loop (972 MOSFETs, 6.5 ps steps)
+ran at about 16 ms a time point, so 2.0 us would have taken 80 minutes. Three
+changes brought it to about 35 minutes. Device bypass (``bypass=1``) with
+``reltol=2e-3`` cut the evaluation work by a third. The static register bits
+now come from one kit buffer a level instead of one a bit (132 transistors
+fewer). The time step is 8 ps, 42 steps a cycle, and the oscillator fit takes
+the same step, because the trapezoidal rule's frequency error grows with the
+step and the fit must match the run. The DTC alone still costs 31% of the run
+and the sampler 11% (20 ns profiles with and without each block).
+
+**Numerical wander from device bypass.** A first choice of ``reltol=3e-3``
+with bypass gave a hold wander of 38 ps at tt, from a slow wobble with a
+1.2 us period. A 2.5 us run of the oscillator alone with its bias showed the
+cause: with bypass the gate bias node wandered by 6 mV and the frequency by
+0.5 MHz, and with ``reltol=1e-3`` and no bypass both held within 0.004 mV and
+4 kHz, as they did with ``reltol=2e-3`` and no bypass. The loop bench keeps
+bypass for its speed at ``reltol=2e-3``, where the whole loop held 10 to 13 ps
+in three runs. The numerical wander only adds to hold_wander_ps, so the figure
+errs on the pessimistic side.
+
+**Oscillator fit off in place.** The oscillator inside the synthesizer reads
+up to 2% below the oscillator bench for the first tens of nanoseconds, because
+its bias from ``bias_gen`` and the gate and body nodes behind their hold
+capacitors settle over some hundreds of nanoseconds. A fit run in place
+therefore misplaced the lock voltage by almost 1 V. The lock voltage comes
+from the oscillator bench's fixture, whose bias is settled, at the loop's own
+time step. The start is still not a pure phase step: the loop sees the
+frequency settle as well, and the phase error swings to about 1.5 ns before it
+settles (``doc/plots/lock_tt.png``).
+
+**Varactor current under swing.** Under full tank swing the kit's varactor
+models pass 12 to 24 uA of DC current from the tank into vtune (transient runs
+of the varactor alone over whole periods, none at DC), so vtune sits about
+50 mV below the filter input and the pump must return that charge every cycle.
+In the loop this shows as a static phase error of about 150 ps (divider late).
+It is listed in ``signoff/pending`` as ``vco_varactor_leakage``.
+
+**Divider edge before reset release.** The first divider edge came 3.5 ns
+after start with the 8 ps step, before the logic left reset at 3.1 ns, and the
+aiming run refused it. Reset now releases at 1.1 ns and the aiming run only
+requires the first divider edge after 1.5 ns.
 
 3. Runs recorded
 ================
 
-The runs below were made outside CI and are recorded here.
+The runs below were made outside CI and are recorded here. Every figure is
+from the schematic (kit models, estimated wire loads, no layout).
+
+3.1 Oscillator at three corners
+-------------------------------
+
+The oscillator bench was run once at each corner with
+``python3 benches/vco.py --corner X``. The results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Coverage (GHz)
+     - 2.722 to 3.433
+     - 2.604 to 3.302
+     - 2.846 to 3.560
+   * - Smallest overlap of adjacent codes (MHz)
+     - 42.7
+     - 32.3
+     - 52.7
+   * - Kvco, all 32 codes (MHz/V)
+     - 41.3 to 99.6
+     - 29.3 to 92.0
+     - 44.0 to 103.0
+   * - Kvco, codes that reach 2.90 to 3.04 GHz (MHz/V)
+     - 47.9 to 76.9
+     - 44.2 to 78.7
+     - 44.0 to 73.1
+   * - Core current at register codes (mA)
+     - 3.45
+     - 3.39
+     - 3.75
+   * - Core current at kick codes (mA)
+     - 4.92
+     - 4.78
+     - 6.10
+   * - Start-up to 90% amplitude (ns)
+     - 9.6
+     - 14.4
+     - 5.9
+   * - Amplitude at kick and after the step back (V differential peak)
+     - 1.82 and 1.80
+     - 1.59 and 1.58
+     - 2.01 and 1.99
+   * - CPU time (s)
+     - 233
+     - 221
+     - 231
+
+At ss and ff the channel Kvco dips to about 44 MHz/V at one lock point, below
+the 46 MHz/V that the bandwidth budget assumes. A 400 ns run of code 19 at
+0.9 V (tt) showed the frequency settle from 2.9499 to 2.9442 GHz and the
+differential amplitude from 1.695 to 1.734 V with a time constant of about
+50 ns, with no sign of squegging.
+
+3.2 DTC code sign (DR-3)
+------------------------
+
+``make dr3`` runs the accumulator and DTC code path through d_cosim in open
+loop against a behavioural converter and oscillator at tt. At fractional parts
+0.25 and 0.5 the PFD error is flat to 0.001 ps and 0.000 ps peak to peak
+(one DTC step is 0.756 and 0.750 ps), with no code change while a reference
+edge is inside the converter. With the planted sign error
+(``tests/faults/dtc_code_sign.patch``) the same run is far from flat, which
+``tests/test_rtl_dr3.py`` checks.
+
+3.3 DTC at three corners
+------------------------
+
+The dtc bench was run once at each corner with
+``python3 benches/dtc.py --corner X``. The results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Range (ps)
+     - 912.8
+     - 1167.7
+     - 737.8
+   * - Largest step (ps)
+     - 2.25
+     - 2.89
+     - 1.76
+   * - Mean fine step (ps)
+     - 1.889
+     - 2.423
+     - 1.499
+   * - Mean tap (ps)
+     - 56.95
+     - 72.81
+     - 46.09
+   * - Largest boundary step (ps)
+     - 2.25
+     - 2.89
+     - 0.92
+   * - Power at 100 MHz (uW)
+     - 138.1
+     - 127.9
+     - 147.7
+   * - CPU time (s)
+     - 808
+     - 805
+     - 941
+
+At ss the largest step is a tap boundary where the fine span overshoots the
+tap, 0.11 ps inside the 3 ps limit (2.93 ps in a run capped at 2 ps). The
+falling edge is not trimmed by the fine bank and steps by 15 to 44 ps at the
+tap boundaries, which no row judges.

@@ -12,16 +12,24 @@ CODES     = 2 ** BITS
 FINE      = 32
 EDGE      = 100e-12
 SOURCE_R  = 50
-PERIOD    = 5e-9
-RISE_AT   = 0.25e-9
-HIGH      = 2e-9
-CODE_AT   = 4.4e-9
 FIT_CODES = (0, 1, 15, 16, 31, 32, 480, 511)
 
-# Cap the time step at 20 ps and tighten trtol to 1. With the default trtol the
-# step taken at an edge follows which code bits switched before it, and fast-corner
-# boundary steps read up to 4.6 ps where a 5 ps step run reads 0.3 ps.
-STEP      = 20e-12
+# The input pulse is short so that both edges cross the line in one busy window,
+# which halves the time points a code. The falling edge must trail by 0.4 ns or
+# more: at 0.3 ns it moves the rising delay by up to 0.7 ps, unevenly over the codes,
+# and at 0.4 ns by 0.16 ps, the same for every code.
+PERIOD    = 3.5e-9
+RISE_AT   = 0.25e-9
+HIGH      = 0.4e-9
+CODE_AT   = 2.8e-9
+
+# The time step is set by the truncation error, not by a cap. With chgtol at its
+# default of 10 fC the line's node charges (a few fC) never limit the step, which
+# then sits at the cap, and a 20 ps cap puts up to 1.5 ps of code-to-code error on
+# the delay. At 0.2 fC each delay lies 0.22 to 0.29 ps above a 2 ps capped run, so
+# the steps agree within 0.05 ps.
+STEP      = 100e-12
+CHGTOL    = 2e-16
 
 
 # ------------------------------------------------------------------------------
@@ -80,8 +88,10 @@ def body(codes, vdd):
 def control(periods):
     stop = (periods - 1) * PERIOD + CODE_AT
     return "\n".join([
-        "option method=trap klu trtol=1",
+        "save v(in) v(out) i(vsup)",
+        f"option method=trap klu trtol=1 chgtol={CHGTOL:.0e}",
         f"tran {STEP:.0e} {stop:.6e}",
+        "set numdgt=15",
         "wrdata dtc_wave.txt v(in) v(out) i(vsup)",
     ])
 
@@ -109,19 +119,22 @@ def sweep(corner, codes, name="dtc"):
 
 
 def pair_delays(t_in, t_out, count):
-    """Delay from each input edge to the first output edge after it, which must come within HIGH."""
+    """Delay from each input edge to the first output edge after it, which must come before the code moves."""
+    t_in = np.asarray(t_in, dtype=float)
+    t_out = np.asarray(t_out, dtype=float)
     if t_in.size != count:
         raise ValueError(f"{t_in.size} input edges, expected {count}")
     following = np.searchsorted(t_out, t_in)
     if np.any(following >= t_out.size):
         raise ValueError("an input edge has no output edge after it")
-    delay = t_out[following] - t_in
-    if np.any(delay > HIGH):
-        k = int(np.flatnonzero(delay > HIGH)[0])
-        raise ValueError(f"edge {k}: output follows {delay[k] * 1e12:.0f} ps late, over {HIGH * 1e12:.0f} ps")
+    deadline = np.floor(t_in / PERIOD) * PERIOD + CODE_AT
+    late = t_out[following] >= deadline
+    if np.any(late):
+        k = int(np.flatnonzero(late)[0])
+        raise ValueError(f"edge {k}: output at {t_out[following[k]] * 1e9:.3f} ns comes after the code moves")
     if np.unique(following).size != count:
         raise ValueError("two input edges share one output edge")
-    return delay
+    return t_out[following] - t_in
 
 
 # ------------------------------------------------------------------------------

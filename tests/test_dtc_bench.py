@@ -69,20 +69,49 @@ def test_short_or_garbled_table_fails():
 # Edge pairing
 # ------------------------------------------------------------------------------
 
+def periods(*offsets):
+    return np.array([k * dtc_fit.PERIOD + offset for k, offset in enumerate(offsets)])
+
+
 def test_pairing_takes_the_next_output_edge():
-    t_in = np.array([1e-9, 6e-9, 11e-9])
-    t_out = np.array([0.2e-9, 1.5e-9, 6.7e-9, 11.9e-9])
+    t_in = periods(0.35e-9, 0.35e-9, 0.35e-9)
+    t_out = np.concatenate(([0.1e-9], periods(0.85e-9, 1.05e-9, 1.25e-9)))
     assert dtc_fit.pair_delays(t_in, t_out, 3) == pytest.approx([0.5e-9, 0.7e-9, 0.9e-9])
 
 
 def test_pairing_fails_on_a_missing_or_late_edge():
-    t_in = np.array([1e-9, 6e-9, 11e-9])
+    t_in = periods(0.35e-9, 0.35e-9, 0.35e-9)
     with pytest.raises(ValueError):
-        dtc_fit.pair_delays(t_in, np.array([1.5e-9, 6.7e-9]), 3)
+        dtc_fit.pair_delays(t_in, periods(0.85e-9, 1.05e-9), 3)
     with pytest.raises(ValueError):
-        dtc_fit.pair_delays(t_in, np.array([1.5e-9, 9.5e-9, 11.9e-9]), 3)
+        dtc_fit.pair_delays(t_in, periods(0.85e-9, dtc_fit.CODE_AT + 10e-12, 1.25e-9), 3)
     with pytest.raises(ValueError):
-        dtc_fit.pair_delays(t_in[:2], np.array([1.5e-9, 6.7e-9, 11.9e-9]), 3)
+        dtc_fit.pair_delays(t_in[:2], periods(0.85e-9, 1.05e-9, 1.25e-9), 3)
+
+
+def test_output_edge_just_before_the_code_moves_is_kept():
+    t_in = periods(0.35e-9, 0.35e-9)
+    t_out = periods(0.85e-9, dtc_fit.CODE_AT - 10e-12)
+    assert dtc_fit.pair_delays(t_in, t_out, 2) == pytest.approx([0.5e-9, dtc_fit.CODE_AT - 0.36e-9])
+
+
+# ------------------------------------------------------------------------------
+# Time step
+# ------------------------------------------------------------------------------
+
+def test_step_follows_the_truncation_error_on_the_line_charges():
+    text = dtc_fit.control(3)
+    option = next(line for line in text.splitlines() if line.startswith("option"))
+    chgtol = float(option.split("chgtol=")[1].split()[0])
+    assert chgtol == pytest.approx(2e-16)
+    assert "trtol=1" in option.split()
+    tran = next(line for line in text.splitlines() if line.startswith("tran")).split()
+    assert float(tran[2]) == pytest.approx(2 * dtc_fit.PERIOD + dtc_fit.CODE_AT)
+
+
+def test_falling_input_edge_trails_far_enough():
+    assert dtc_fit.HIGH >= 0.4e-9
+    assert dtc_fit.RISE_AT + dtc_fit.HIGH + 2e-9 < dtc_fit.CODE_AT
 
 
 # ------------------------------------------------------------------------------

@@ -250,6 +250,12 @@ of the varactor alone over whole periods, none at DC), so vtune sits about
 In the loop this shows as a static phase error of about 150 ps (divider late).
 It is listed in ``signoff/pending`` as ``vco_varactor_leakage``.
 
+**Loop bench at ss and ff.** In CI the loop bench stops at ss because the
+divider output crosses mid-rail at time zero from its operating point, which
+the aiming run takes as the first divider edge and refuses. At ff the 20 ns
+aiming run had not finished after 25 CPU minutes, stalled on small time
+steps. Neither is mended yet, and lock_corners stays in ``signoff/pending``.
+
 **Divider edge before reset release.** The first divider edge came 3.5 ns
 after start with the 8 ps step, before the logic left reset at 3.1 ns, and the
 aiming run refused it. Reset now releases at 1.1 ns and the aiming run only
@@ -374,3 +380,46 @@ At ss the largest step is a tap boundary where the fine span overshoots the
 tap, 0.11 ps inside the 3 ps limit (2.93 ps in a run capped at 2 ps). The
 falling edge is not trimmed by the fine bank and steps by 15 to 44 ps at the
 tap boundaries, which no row judges.
+
+3.4 Whole loop at typical (DR-9)
+--------------------------------
+
+The loop bench was run outside CI with ``python3 benches/loop.py --corner tt``
+under four numerical settings, each a whole run with its own fits. The results
+are given below. CPU minutes are for the whole bench on one thread, with up to
+eight runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time step, tolerance
+     - hold_wander_ps
+     - start_error_ps
+     - power_mw
+     - CPU minutes
+   * - 6.5 ps, reltol 2e-3, bypass
+     - 12.9
+     - 152.1
+     - 17.2
+     - 44.5
+   * - 8 ps, reltol 3e-3, bypass
+     - 38.3
+     - 174.0
+     - 17.5
+     - 35.2
+   * - 8 ps, reltol 2e-3, bypass (the bench's setting)
+     - 10.1
+     - 115.2
+     - 17.4
+     - 34.4
+   * - 10 ps, reltol 1e-3, bypass
+     - 8.5
+     - 135.3
+     - 16.7
+     - 39.8
+
+The first run used the accumulator's earlier reset and 6.5 ps in the
+oscillator fit as well. The plan estimated 20 minutes for 500 transistors. The
+loop has about 840 (DTC 247, divider 192, PFD 88, logic buffers 78,
+bias_gen 61, pump 53, sampler 48, oscillator and buffer 53), which with the
+8 ps step leaves about 15% of the 40-minute bench limit in hand.

@@ -90,7 +90,8 @@ build it. Every such row also stands in ``signoff/pending``.
      - Full block fits plus the whole-loop deck took 30 minutes a run.
      - Risks lock_corners and CI time
      - Lean fits only, a 2.0 us run, faults on short rows.
-     - The loop bench at tt, timed (``doc/design_notes.rst``, section 3).
+     - The loop bench at tt, timed at 34.4 CPU minutes for about 840
+       transistors (``doc/design_notes.rst``, section 3.4).
    * - DR-10
      - A 100 ps start with vtune preset to vdd/2 leaves up to 9 MHz of
        frequency error, which alone spoils the 20% agreement.
@@ -98,7 +99,9 @@ build it. Every such row also stands in ``signoff/pending``.
      - vtune preset to the channel's lock voltage from the run's own
        oscillator fit, divider edge 300 ps late.
      - The loop bench prints start_error_ps (row lock_typical_start). The
-       agreement figure comes with the model.
+       start is still not a pure phase step, because the oscillator's bias
+       settles after a cold start (``loop_start_frequency`` in
+       ``signoff/pending``). The agreement figure comes with the model.
 
 2. Findings of the second reading
 =================================

@@ -418,6 +418,13 @@ eight runs sharing the machine.
      - 16.7
      - 39.8
 
+The same bench in CI (``signoff run`` on a clean clone of commit 4e3540a, with
+the ss and ff loop runs beside it) read a fitted lock voltage of 0.914 V, a
+hold wander of 25.6 ps, a start error of 137.3 ps and 17.3 mW in 41.7 CPU
+minutes. The hold wander misses the 25 ps limit and stands in
+``signoff/pending``. Between runs the fits move by a few millivolts and a
+tenth of a fine step, and the numerical part of the wander moves with them.
+
 The first run used the accumulator's earlier reset and 6.5 ps in the
 oscillator fit as well. The plan estimated 20 minutes for 500 transistors. The
 loop has about 840 (DTC 247, divider 192, PFD 88, logic buffers 78,

@@ -34,25 +34,29 @@ met or not yet built stand in `signoff/pending`.
 
 | Row | Limit | Figure at tt | Run that made it | Status |
 |---|---|---|---|---|
-| Lock on transistors, hold wander (lock_typical) | at most 25 ps | 10.1 ps | `benches/loop.py --corner tt`, schematic | met |
-| Lock on transistors, start error (lock_typical_start) | at least 100 ps | 115.2 ps | same run | met |
-| Power of the whole loop in lock (power) | at most 50 mW | 17.4 mW | same run | met |
-| Coverage, low end (vco_low) | at most 2.90 GHz | 2.722 GHz (ss 2.604, ff 2.846) | `benches/vco.py --corner X`, schematic | met |
-| Coverage, high end (vco_high) | at least 3.04 GHz | 3.433 GHz (ss 3.302, ff 3.560) | same runs | met |
-| Overlap of adjacent bank codes (vco_overlap) | at least 10 MHz | 42.7 MHz (ss 32.3, ff 52.7) | same runs | met |
-| DTC range (dtc_range) | at least 380 ps | 912.8 ps (ss 1167.7, ff 737.8) | `benches/dtc.py --corner X`, schematic | met |
-| DTC step (dtc_step) | at most 3 ps | 2.25 ps (ss 2.89, ff 1.76) | same runs | met |
+| Lock on transistors, hold wander (lock_typical) | at most 25 ps | 25.6 ps in CI; 10.1 ps in a design run | `signoff run`, loop bench at tt; `benches/loop.py --corner tt`, schematic | not met in CI, pending |
+| Lock on transistors, start error (lock_typical_start) | at least 100 ps | 137.3 ps in CI; 115.2 ps in the design run | same runs | met |
+| Power of the whole loop in lock (power) | at most 50 mW | 17.3 mW in CI; 17.4 mW in the design run | same runs | met |
+| Coverage, low end (vco_low) | at most 2.90 GHz | 2.721 GHz (ss 2.603, ff 2.845) | `signoff run`, vco bench at each corner, schematic | met |
+| Coverage, high end (vco_high) | at least 3.04 GHz | 3.430 GHz (ss 3.300, ff 3.558) | same runs | met |
+| Overlap of adjacent bank codes (vco_overlap) | at least 10 MHz | 42.4 MHz (ss 32.0, ff 52.6) | same runs | met |
+| DTC range (dtc_range) | at least 380 ps | 912.7 ps (ss 1166.4, ff 735.1) | `signoff run`, dtc bench at each corner, schematic | met |
+| DTC step (dtc_step) | at most 3 ps | 2.11 ps (ss 2.70, ff 1.79) | same runs | met |
 | Whole loop at ss and ff (lock_corners) | at most 25 ps | not closed | loop bench at ss and ff in CI | pending |
 | All other rows (model, pump, logic, flow, settle and in-lock runs) | | not built | | pending |
 
-The loop run starts at 2.95 GHz (Nint 29, fraction 0.5) on bank code 19 with
-vtune preset to 0.897 V and the divider edge 300 ps late. It settles within
-about 0.5 us (`doc/plots/lock_tt.png`) and took 34 CPU minutes on one thread.
-The static phase offset in lock is about 185 ps (divider late), set by the
-pump's untrimmed mismatch and by a DC current that the varactor model passes
-under full swing, so the start error reads 115 ps of the 300 ps step. The
-figures of CI's own runs stand in `build/signoff/gamrel/report.json` after
-`signoff run`.
+The CI figures come from `signoff run signoff/gamrel.toml` on a clean clone
+of commit 4e3540a (sources as in this commit), the design-run figures from
+`python3 benches/loop.py --corner tt` on the same sources. The loop run starts
+at 2.95 GHz (Nint 29, fraction 0.5) on bank code 19 with vtune preset to the
+fitted lock voltage (0.897 V in the design run, 0.914 V in CI) and the divider
+edge 300 ps late. It settles within about 0.5 us (`doc/plots/lock_tt.png`,
+from the design run) and took 34 CPU minutes in the design run and 42 in CI.
+The hold wander of the CI run, 25.6 ps, misses the 25 ps limit. Part of the
+wander is numerical, from the device bypass that keeps the run near its time
+limit. The static phase offset in lock is 150 to 185 ps (divider late), set by
+the pump's untrimmed mismatch and by a DC current that the varactor model
+passes under full swing, so the start error reads less than the 300 ps step.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 

@@ -63,7 +63,7 @@ def fit_oscillator(corner, workdir):
     local = vco_fit.frequencies(corner, [code], around, workdir, TIME_STEP)[0]
     lock = vco_fit.lock_voltage(around, local, CHANNEL_HZ)
     kvco = (local[2] - local[0]) / (around[2] - around[0])
-    return dict(code=code, lock_v=lock, level=lock, kvco=kvco, f_centre=float(near[candidates.index(code)]))
+    return dict(code=code, lock_v=lock, kvco=kvco, f_centre=float(near[candidates.index(code)]))
 
 
 def fit_converter(corner, workdir):
@@ -139,7 +139,7 @@ xlop   lop 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xlon   lon 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * start: filter at the lock voltage, tank kicked
-.ic v(vtune)={start['lock_v']:.4f} v(xsynth.cpout)={start['level']:.4f} v(xsynth.xlf.plate)={start['level']:.4f}
+.ic v(vtune)={start['lock_v']:.4f} v(xsynth.cpout)={start['lock_v']:.4f} v(xsynth.xlf.plate)={start['lock_v']:.4f}
 .ic v(xsynth.outp)={0.6 * corner.vdd + kick:.4f} v(xsynth.outn)={0.6 * corner.vdd - kick:.4f}
 """
 

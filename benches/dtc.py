@@ -1,5 +1,5 @@
 # ==============================================================================
-# dtc.py                      DTC bench: all 512 codes, one transient
+# dtc.py                      DTC bench: all 512 codes, one run each
 # ==============================================================================
 import argparse
 import sys
@@ -61,11 +61,13 @@ def plot(path, codes, rise, corner_name):
 def main():
     parser = argparse.ArgumentParser(description="DTC code-to-delay bench")
     parser.add_argument("--corner", choices=sorted(spice.DEV_CORNERS), help="design run outside signoff")
+    parser.add_argument("--workdir", help="run folder for a design run (default build/dtc/CORNER)")
     parser.add_argument("--plot", help="PNG of delay and step against code")
     args = parser.parse_args()
 
     if args.corner:
-        corner = spice.dev_corner(args.corner, ["dtc"], spice.ROOT / "build" / "dtc" / args.corner)
+        workdir = Path(args.workdir) if args.workdir else spice.ROOT / "build" / "dtc" / args.corner
+        corner = spice.dev_corner(args.corner, ["dtc"], workdir)
     else:
         corner = spice.corner_from_env()
 
@@ -81,6 +83,7 @@ def main():
     values["power_uw"] = result.power * 1e6
     if args.plot:
         plot(args.plot, codes, result.rise, corner.name)
+    values["cpu_minutes"] = spice.cpu_minutes()
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
     return 0

@@ -2,9 +2,7 @@
 # loop.py                     Whole transistor loop from a phase step
 # ==============================================================================
 import argparse
-import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -21,16 +19,16 @@ REF_HZ       = 100e6
 NINT         = 29
 FRACTION     = 0.5
 CHANNEL_HZ   = REF_HZ * (NINT + FRACTION)
-PHASE_STEP   = 300e-12          # divider edge late at the first comparison
-RUN_TIME     = 2.0e-6
+PHASE_STEP   = 500e-12          # divider edge late at the first comparison
+RUN_TIME     = 1.0e-6
 TIME_STEP    = 8e-12            # 42 steps a cycle at 2.95 GHz
 HOLD         = 50               # reference cycles in the hold window
+TIMING_STOP  = 20e-9            # first divider edge, no reference
+RESET_DONE   = 1.5e-9           # logic out of reset
 EDGE         = 100e-12
 SOURCE_R     = 50
 
 REGISTERS = dict(vg=2, vb=2, pump=2, trim=16, preset_level=0)
-FIT_CODES = (0, 8, 16, 24, 31)
-FIT_SPAN  = 0.1                 # V either side of the lock voltage for Kvco
 LEVELS    = [spice.ROOT / "circuits" / name for name in ("vco.spice", "divider.spice", "synth.spice")]
 CELLS     = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer", "div_cml23",
              "cml2cmos", "div_tspc23", "dtc", "pfd", "cp", "bbpd", "loop_filter", "bias_gen"]
@@ -41,29 +39,9 @@ CELLS     = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_
 # ------------------------------------------------------------------------------
 
 def fit_oscillator(corner, workdir):
-    """Bank code, lock voltage and Kvco for the channel from a few short oscillator runs.
-
-    The runs use the oscillator bench's fixture, whose reference current is
-    settled from the start. The same oscillator inside the synthesizer takes
-    some hundreds of nanoseconds for its bias to settle after a cold start, so
-    a short run in place reads up to 2% low and would misplace the lock voltage.
-    """
-    centre = round(corner.vdd / 2, 4)
-    coarse = vco_fit.frequencies(corner, FIT_CODES, [centre], workdir, TIME_STEP)[:, 0]
-    order = np.argsort(coarse)
-    estimate = np.interp(CHANNEL_HZ, coarse[order], np.asarray(FIT_CODES, float)[order])
-    candidates = sorted({int(np.clip(round(estimate) + shift, 0, 31)) for shift in (-1, 0, 1)})
-    near = vco_fit.frequencies(corner, candidates, [centre], workdir, TIME_STEP)[:, 0]
-    code = candidates[int(np.argmin(np.abs(near - CHANNEL_HZ)))]
-
-    vtunes = [round(centre + offset, 4) for offset in (-0.4, -0.2, 0.0, 0.2, 0.4)]
-    curve = vco_fit.frequencies(corner, [code], vtunes, workdir, TIME_STEP)[0]
-    lock = vco_fit.lock_voltage(vtunes, curve, CHANNEL_HZ)
-    around = [round(lock - FIT_SPAN, 4), round(lock, 4), round(lock + FIT_SPAN, 4)]
-    local = vco_fit.frequencies(corner, [code], around, workdir, TIME_STEP)[0]
-    lock = vco_fit.lock_voltage(around, local, CHANNEL_HZ)
-    kvco = (local[2] - local[0]) / (around[2] - around[0])
-    return dict(code=code, lock_v=lock, kvco=kvco, f_centre=float(near[candidates.index(code)]))
+    """Bank code, lock voltage and Kvco for the channel, with the loop's bias chain settled."""
+    registers = dict(vg=REGISTERS["vg"], vb=REGISTERS["vb"])
+    return vco_fit.fit(corner, CHANNEL_HZ, registers, TIME_STEP, workdir)
 
 
 def fit_converter(corner, workdir):
@@ -112,41 +90,66 @@ def synth_instance(code):
             f"xsynth {' '.join(nodes[:23])}\n+ {' '.join(nodes[23:])} vdd 0 synth")
 
 
-def loop_body(corner, start, ref_delay, kick=0.05):
+def reference(vdd, first_edge):
+    """Crystal sine through 50 Ohm, squared by kit cells and enabled a quarter period before first_edge.
+
+    A sine has no breakpoints. At the corners of a pulse source the step
+    restarts, and at one of them every run stopped with a time step too small
+    in the core's p-well diode, somewhere between 60 and 140 ns.
+    """
+    period = 1 / REF_HZ
+    if first_edge is None:
+        source, enable = f"sin({vdd / 2} {vdd / 2} {REF_HZ:.6g} 0 0 0)", "dc 0"
+    else:
+        if first_edge < period / 4 + 0.5e-9:
+            raise spice.SimulationError(f"a first reference edge at {first_edge * 1e9:.2f} ns leaves no "
+                                        "room for the enable")
+        phase = -360 * ((first_edge % period) / period)
+        opens = first_edge - period / 4
+        source = f"sin({vdd / 2} {vdd / 2} {REF_HZ:.6g} 0 0 {phase:.6f})"
+        enable = f"pwl(0 0 {opens:.6e} 0 {opens + EDGE:.6e} {vdd})"
+    return f"""* reference: crystal sine with 50 Ohm, enabled and squared by kit cells
+vref   refsine 0 {source}
+rref   refsine ref_a {SOURCE_R}
+vrefen ref_en 0 {enable}
+xrefg  ref_a ref_en 0 0 vdig vdig ref_g sky130_fd_sc_hd__and2_1
+xrefb  ref_g 0 0 vdig vdig ref sky130_fd_sc_hd__buf_2
+"""
+
+
+def loop_body(corner, start, ref_delay, kick=vco_fit.KICK):
     """Supplies, reference, register bits, logic and the synthesizer, started at the lock voltage."""
-    ref = (f"pulse(0 {corner.vdd} {ref_delay:.6e} {EDGE:.1e} {EDGE:.1e} "
-           f"{0.5 / REF_HZ - EDGE:.6e} {1 / REF_HZ:.6e})") if ref_delay is not None else "dc 0"
+    bias = " ".join(f"v(xsynth.xvco.{name})={value:.4f}" for name, value in start.bias.items())
     return f"""
 * supplies: vsup feeds the analog blocks, vdig the logic's kit cells
 vsup   vdd  0 {corner.vdd}
 vdig   vdig 0 {corner.vdd}
 
-* reference generator with real edges and 50 Ohm, then a kit buffer
-vref   refsrc 0 {ref}
-rref   refsrc ref_a {SOURCE_R}
-xrefb  ref_a 0 0 vdig vdig ref sky130_fd_sc_hd__buf_2
-
+{reference(corner.vdd, ref_delay)}
 
 * fractional logic, released before the first divider edge
 vreset rst_n 0 pwl(0 {corner.vdd} 0.2n {corner.vdd} 0.3n 0 1n 0 1.1n {corner.vdd})
 xlogic div rst_n p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 c8 vdig 0 gamrel_frac
 
 * synthesizer, static register bits on one kit buffer a level
-{synth_instance(start['code'])}
+{synth_instance(start.code)}
 
 * LO loads, 100 fF a side
 xlop   lop 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xlon   lon 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* start: filter at the lock voltage, tank kicked
-.ic v(vtune)={start['lock_v']:.4f} v(xsynth.cpout)={start['lock_v']:.4f} v(xsynth.xlf.plate)={start['lock_v']:.4f}
+* start: filter at the lock voltage, bias at its settled levels, detector
+* flops cleared, tank kicked
+.ic v(vtune)={start.lock_v:.4f} v(xsynth.cpout)={start.lock_v:.4f} v(xsynth.xlf.plate)={start.lock_v:.4f}
+.ic {bias}
+.ic v(xsynth.xpfd.qup)=0 v(xsynth.xpfd.qdn)=0
 .ic v(xsynth.outp)={0.6 * corner.vdd + kick:.4f} v(xsynth.outn)={0.6 * corner.vdd - kick:.4f}
 """
 
 
 def loop_deck(corner, logic, start, ref_delay, stop, name):
     control = f"""
-option method=trap bypass=1 reltol=2e-3
+{spice.LOOP_OPTIONS}
 save v(refd) v(div) v(vtune) vsup#branch
 tran {TIME_STEP:.3e} {stop:.6e} 0 {TIME_STEP:.3e}
 wrdata {name}.data v(refd) v(div) v(vtune) vsup#branch
@@ -166,11 +169,16 @@ def run_loop(corner, logic, start, ref_delay, stop, workdir, name):
 # ------------------------------------------------------------------------------
 
 def first_divider_edge(corner, logic, start, workdir):
-    """Time of the first divider rising edge, with no reference edge yet."""
-    t, _, div, _, _ = run_loop(corner, logic, start, None, 20e-9, workdir, "timing")
+    """Time of the first divider rising edge after the logic leaves reset, with no reference edge yet.
+
+    From its operating point the divider output can cross mid-rail at once
+    (slow corner); that crossing is no count and is skipped.
+    """
+    t, _, div, _, _ = run_loop(corner, logic, start, None, TIMING_STOP, workdir, "timing")
     edges = measure.crossings(t, div, corner.vdd / 2, "rise")
+    edges = edges[edges > RESET_DONE]
     if edges.size == 0:
-        raise spice.SimulationError("the divider gave no edge in the first 20 ns")
+        raise spice.SimulationError(f"the divider gave no edge in the first {TIMING_STOP * 1e9:.0f} ns")
     return float(edges[0])
 
 
@@ -178,12 +186,10 @@ def reference_delay(corner, logic, start, workdir):
     """Generator delay that puts the first ref_d edge PHASE_STEP ahead of the first divider edge."""
     divider_edge = first_divider_edge(corner, logic, start, workdir)
     guess = divider_edge - PHASE_STEP - 0.4e-9
-    if divider_edge < 1.5e-9 or guess < 0.5e-9:
-        raise spice.SimulationError(f"the first divider edge at {divider_edge * 1e9:.2f} ns comes before "
-                                    "the logic leaves reset")
     t, refd, div, _, _ = run_loop(corner, logic, start, guess, divider_edge + 1e-9, workdir, "aim")
     ref_edges = measure.crossings(t, refd, corner.vdd / 2, "rise")
     div_edges = measure.crossings(t, div, corner.vdd / 2, "rise")
+    div_edges = div_edges[div_edges > RESET_DONE]
     if ref_edges.size == 0 or div_edges.size == 0:
         raise spice.SimulationError("no reference or divider edge in the aiming run")
     error = div_edges[0] - ref_edges[0]
@@ -251,7 +257,6 @@ def main():
     else:
         corner = spice.corner_from_env()
     workdir = corner.workdir
-    started = time.process_time()
 
     oscillator = fit_oscillator(corner, workdir / "vco_fit")
     converter = fit_converter(corner, workdir)
@@ -262,19 +267,21 @@ def main():
     stop = ref_delay + RUN_TIME
     t, refd, div, vtune, isup = run_loop(corner, logic, oscillator, ref_delay, stop, workdir, "loop")
     errors, t_ref, figures = loop_figures(t, refd, div, isup, corner.vdd)
+    figures["lock_vtune_error_mv"] = (measure.window_mean(t, vtune, t_ref[-HOLD], t_ref[-1])
+                                      - oscillator.lock_v) * 1e3
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_minutes = (time.process_time() - started + children.ru_utime + children.ru_stime) / 60
+    cpu_minutes = spice.cpu_minutes()
     np.savetxt(workdir / "phase_error.csv", np.column_stack([t_ref, errors]), delimiter=",",
                header="ref_d edge time (s), divider edge minus ref_d edge (s)")
 
-    print(f"bank_code = {oscillator['code']}")
-    print(f"lock_vtune_v = {oscillator['lock_v']:.4f}")
-    print(f"kvco_mhz_v = {oscillator['kvco'] / 1e6:.2f}")
+    print(f"bank_code = {oscillator.code}")
+    print(f"lock_vtune_v = {oscillator.lock_v:.4f}")
+    print(f"kvco_mhz_v = {oscillator.kvco / 1e6:.2f}")
+    print(f"fit_drift_mhz = {oscillator.drift / 1e6:.4f}")
     print(f"dtc_lsb_ps = {converter['lsb'] * 1e12:.4f}")
     print(f"dtc_gain_steps = {converter['gain']:.3f}")
     print(f"dtc_ratio_steps = {converter['ratio']:.3f}")
-    for name in ("start_error_ps", "hold_wander_ps", "power_mw", "cycles"):
+    for name in ("start_error_ps", "hold_wander_ps", "lock_vtune_error_mv", "power_mw", "cycles"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"cpu_minutes = {cpu_minutes:.2f}")
     if args.plot:

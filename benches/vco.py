@@ -4,7 +4,6 @@
 import argparse
 import csv
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -346,16 +345,15 @@ def main():
             corner = spice.dev_corner(args.corner, CELLS, Path(args.workdir) / args.corner)
         else:
             corner = spice.corner_from_env()
-        started = time.process_time()
         figures = bench(corner, corner.workdir)
     except (spice.SimulationError, ValueError) as failure:
         print(f"vco bench failed: {failure}", file=sys.stderr)
         return 1
+    figures["cpu_minutes"] = spice.cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.plot:
         plot_bands(Path(corner.workdir) / "vco_bands.csv", args.plot, corner.name)
-    print(f"bench python cpu s: {time.process_time() - started:.1f}", file=sys.stderr)
     return 0
 
 

@@ -60,6 +60,36 @@ onto vtune (50 mV through a bare resistor). The vco bench holds vtune with a
 bins end at 100 um total width, so the native section is split into two
 instances a side.
 
+**Bias DAC units off their ratio.** The kit picks a model bin from a device's
+whole width, so DAC units drawn as one wider or many-fingered device missed
+their ratio by up to 30% (w=4 nf=4 gave 0.98 uA a finger against 1.42 uA, and
+code 4 read below code 3), and the gate DAC stopped at 1.18 V. Every DAC
+current in ``vco_bias`` is now a whole number of identical 1 um by 2 um
+fingers, and the gate DAC reads 0.4995 to 1.2009 V, each code within 1 mV
+(tt, ideal 50 uA reference).
+
+**Bias nodes slow under swing.** The gate and body DAC outputs were resistor
+nodes with hold capacitors, and under full swing they settled over hundreds of
+nanoseconds. Both are now buffered (``benches/vco_bias_step.py``). The gate
+buffer holds its feedback node at 0.35 V so that one PMOS pair serves every
+code, and a feed-forward capacitor across the feedback resistor first made
+every code step settle with 11 ns instead of 3 ns, until it was cut to 76 fF.
+At tt every single-code step settles within 24 to 41 ns and the frequency
+within 0.5 MHz in 50 ns. At ss the body step takes 68 ns (``vco_bias_buffer``
+in ``signoff/pending``), at ff 27.5 ns.
+
+**Well current under swing.** With a stiff source the p-well current under
+full swing moved by several microamperes over a few millivolts of vbody, with
+slopes up to about 1 mS that act as a negative conductance, and its sign
+changed between 3 and 6 ps steps. A body buffer with 0.5 to 0.8 pF on its
+output fell into a relaxation cycle of 50 to 80 ns at ss. The output stage
+now sinks and sources (NMOS sink against a 48 uA pull-up) into 2 pF.
+
+**Slower kick.** The gate buffer slews at about 40 mV/ns and the body sink at
+about 5 mV/ns, so the start-up to 90% amplitude grew from 9.6 to 15.7 ns and
+the body takes about 60 ns from code 0 to 7. The old DAC never reached its
+kick values within the kick.
+
 1.3 Divider
 -----------
 
@@ -131,6 +161,20 @@ window. Each delay then lies within 0.3 ps of a 2 ps capped run, and adjacent
 steps agree within 0.1 ps. A 0.3 ns pulse was rejected because its falling
 edge moves the rising delay by up to 0.7 ps. Device bypass saved 22% but let
 code errors grow to 0.37 ps, so the dtc bench runs without it.
+
+**Bench time.** The 512-code transient took 805 to 941 CPU seconds a corner,
+a fifth of its time points spent on code changes, quiet time and the line's
+tail. Each code now runs from its own operating point in one ngspice session
+and stops at the first time point after the output falls, with the same
+edges, step cap, ``chgtol`` and ``trtol``, so every delay stays within 0.085 ps
+(tt) and 0.072 ps (ff) of the long transient. Every 17th run goes on to 4 ns
+for the energy of both edges, and a separate 17 ns run of code steps gives the
+energy of a code change. Settings that save points move the delays by more:
+``trtol=1.5`` saves 9% but moves them by up to 0.18 ps, ``chgtol`` of 0.4 fC
+saves 11% but shifts them by -0.12 ps. The Newton count is set by
+``reltol`` (3.3 iterations a point even with a 10 mV ``vntol``). At ff every
+operating point needs gmin stepping, about 400 iterations a code. The bench
+takes 0.73 to 0.81 of its old CPU time.
 
 1.5 Pump, phase detector and bias
 ---------------------------------
@@ -214,52 +258,84 @@ is XSPICE ``d_osc`` rather than a B-source integrator, because only its edges
 reach the divider at their exact times.
 
 **Whole loop too slow.** The first transistor loop (972 MOSFETs, 6.5 ps steps)
-ran at about 16 ms a time point, so 2.0 us would have taken 80 minutes. Three
-changes brought it to about 35 minutes. Device bypass (``bypass=1``) with
-``reltol=2e-3`` cut the evaluation work by a third. The static register bits
-now come from one kit buffer a level instead of one a bit (132 transistors
-fewer). The time step is 8 ps, 42 steps a cycle, and the oscillator fit takes
-the same step, because the trapezoidal rule's frequency error grows with the
-step and the fit must match the run. The DTC alone still costs 31% of the run
-and the sampler 11% (20 ns profiles with and without each block).
+ran at about 16 ms a time point, so 2.0 us would have taken 80 minutes. The
+static register bits now come from one kit buffer a level instead of one a bit
+(132 transistors fewer), and the first cut ran with device bypass
+(``bypass=1``) and ``reltol=2e-3``. Bypass is gone from every deck since (next
+note). Without it the loop costs about 3.6 Newton iterations a time point,
+each about 2.2 to 4 ms of device evaluation on one thread (``rusage`` of 30 ns
+runs at tt, more when the machine is loaded), and the oscillator alone needs
+3.4 iterations a point, so the count is set by the tank's swing and not by the
+logic. KLU cut the factor and solve time by half (a tenth of the run).
+``vntol=1e-4`` and ``abstol=1e-9`` cut the iterations at a 12 ps step by a
+quarter and moved the oscillator's frequency by less than 0.3 MHz. A larger
+step cap buys little: XSPICE forces ``trtol`` to 1, and the truncation error
+then holds the loop near 8.4 ps whatever the cap. ``chgtol=1e-13`` let the loop
+run at a 12 ps cap, but every such run stopped with ``timestep too small`` in
+the core's p-well diode between 126 and 137 ns, with every node quiet up to
+that point, so it was dropped. The loop runs at an 8 ps cap, 42 steps a cycle.
 
-**Numerical wander from device bypass.** A first choice of ``reltol=3e-3``
-with bypass gave a hold wander of 38 ps at tt, from a slow wobble with a
-1.2 us period. A 2.5 us run of the oscillator alone with its bias showed the
-cause: with bypass the gate bias node wandered by 6 mV and the frequency by
-0.5 MHz, and with ``reltol=1e-3`` and no bypass both held within 0.004 mV and
-4 kHz, as they did with ``reltol=2e-3`` and no bypass. The loop bench keeps
-bypass for its speed at ``reltol=2e-3``, where the whole loop held 10 to 13 ps
-in three runs. The numerical wander only adds to hold_wander_ps, so the figure
-errs on the pessimistic side.
+**Device bypass.** Bypass skips BSIM4 evaluations and loses charge. With it
+the gate bias node wandered by 6 mV and the frequency by 0.5 MHz in a 2.5 us
+run of the oscillator with its bias, and the whole loop's hold wander went
+from 10 to 38 ps when ``reltol`` moved from 2e-3 to 3e-3. The first cut kept
+bypass for speed and read 25.6 ps in CI. No deck uses it now. This build of
+ngspice has bypass off by default (30 ns loop runs with and without
+``bypass=0`` gave the same iterations and time points).
 
-**Oscillator fit off in place.** The oscillator inside the synthesizer reads
-up to 2% below the oscillator bench for the first tens of nanoseconds, because
-its bias from ``bias_gen`` and the gate and body nodes behind their hold
-capacitors settle over some hundreds of nanoseconds. A fit run in place
-therefore misplaced the lock voltage by almost 1 V. The lock voltage comes
-from the oscillator bench's fixture, whose bias is settled, at the loop's own
-time step. The start is still not a pure phase step: the loop sees the
-frequency settle as well, and the phase error swings to about 1.5 ns before it
-settles (``doc/plots/lock_tt.png``).
+**Varactor current under swing (measurement error).** The first cut recorded
+12 to 24 uA of DC current from the tank into vtune under full swing. That
+sweep ramped vtune while it averaged the current, so it measured C dV/dt and
+not a leakage. Held at a fixed vtune without bypass the varactor passes
+0.04 to 0.26 uA. The pending row on it was withdrawn.
 
-**Varactor current under swing.** Under full tank swing the kit's varactor
-models pass 12 to 24 uA of DC current from the tank into vtune (transient runs
-of the varactor alone over whole periods, none at DC), so vtune sits about
-50 mV below the filter input and the pump must return that charge every cycle.
-In the loop this shows as a static phase error of about 150 ps (divider late).
-It is listed in ``signoff/pending`` as ``vco_varactor_leakage``.
+**Detector started with its down flop set.** From the operating point the
+PFD's down flop could settle set, so the pump sank 500 uA from t = 0 until the
+first reference edge 12 ns later and pulled vtune from its preset of 1.04 V to
+0.10 V. The loop then had to recover a large frequency error, which the first
+cut took for the bias settling (a phase excursion of about 1.5 ns). The loop
+deck now clears both detector flops by ``.ic`` at the start.
 
-**Loop bench at ss and ff.** In CI the loop bench stops at ss because the
-divider output crosses mid-rail at time zero from its operating point, which
-the aiming run takes as the first divider edge and refuses. At ff the 20 ns
-aiming run had not finished after 25 CPU minutes, stalled on small time
-steps. Neither is mended yet, and lock_corners stays in ``signoff/pending``.
+**Oscillator fit off in place.** A fit 2 to 8 ns after a kick read up to 14 MHz
+off the settled oscillator, because the core and its bias settle over some
+tens to hundreds of nanoseconds, and the lock voltage then missed by up to
+0.2 V. The fit (``gamrel/vco_fit.py``) now scans five bank codes at vdd/2
+in one ngspice process and then holds the chosen code for 100 ns at the
+estimated lock voltage with the loop's own bias chain (``bias_gen``,
+``vco_bias``), its LO buffer and its loop filter, before it reads the
+frequency at that voltage and 0.15 V either side. It fails if the frequency
+still moves by more than 0.3 MHz over 5 ns at the end of the first hold. The
+settled gate and body levels start the loop deck by ``.ic``.
+
+**Divider operating point at ff.** With the divider in the fit fixture the
+operating point at ff took over 200 000 iterations (five minutes a code), and
+at ss source stepping warned of a singular matrix at the CML clock bias before
+the transient operating point succeeded. The fit now carries the divider's
+input as the estimated 25 fF a side of the oscillator bench, and its
+operating point takes about 10 000 iterations at ff. A source-stepping warning
+no longer voids a run; a failed operating point still does.
+
+**Capital letters in a work path.** ngspice lower-cases the deck, the quoted
+path in ``sim_args`` too, so a work folder with a capital letter left Icarus
+unable to open its vvp file. ngspice only warned (``mismatched XSPICE/co-simulator
+input counts: 2/0``), the logic never ran, and the divider divided by 16. Such
+a warning and ``Unable to open`` now void a run, and the logic block refuses a
+path with capitals.
+
+**Loop bench at ss and ff.** In the first cut's CI the loop bench stopped at
+ss because the divider output crosses mid-rail at time zero from its operating
+point, which the aiming run took as the first divider edge. The aiming run
+now counts only edges after the logic leaves reset. At ff the 20 ns aiming run
+stalled in its operating point, like the fit above.
+
+**First divider edge after 10 ns.** With the logic running from reset the
+divider first counts 29 and its output falls at 5 ns, so the first rising edge
+comes near 15 ns. The timing run lasts 20 ns.
 
 **Divider edge before reset release.** The first divider edge came 3.5 ns
 after start with the 8 ps step, before the logic left reset at 3.1 ns, and the
 aiming run refused it. Reset now releases at 1.1 ns and the aiming run only
-requires the first divider edge after 1.5 ns.
+takes divider edges after 1.5 ns.
 
 3. Runs recorded
 ================

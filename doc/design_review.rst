@@ -190,3 +190,66 @@ closed stands in ``signoff/pending`` under its own key.
      - Not built yet (``review_ratio_lms_sign``). The accumulator already
        clamps the fine code at 31. The ratio LMS comes with the calibration
        logic.
+
+3. Findings on the first loop
+=============================
+
+The first loop on transistors was read against its netlists, benches and lock
+waveforms, with short runs of the varactor alone and of the oscillator fit at
+tt. The table below gives each finding, its fix and its cover in this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR-11
+     - With device bypass the varactor under full swing passes 3.2 to 4.6 uA
+       into vtune (0.04 to 0.26 uA without), about 70 ps of static offset,
+       and bias nodes wander by millivolts.
+     - Blocks lock_typical
+     - No deck uses bypass. The recorded varactor leakage was C dV/dt of a
+       ramped sweep and is withdrawn.
+     - lock_typical without bypass. The short varactor test (mean vtune
+       current at most 0.5 uA under full swing) is not built yet.
+   * - DR-12
+     - The oscillator fit read 2 to 8 ns after a kick, so at tt the loop
+       settled 0.2 V from the fitted lock voltage and started with a
+       frequency step.
+     - Blocks model_agreement, risks lock_corners
+     - Settled fit with the loop's bias chain (``gamrel/vco_fit.py``), the
+       loop deck started from ``.ic`` on the settled gate and body levels,
+       the detector flops cleared at the start, buffered VG and body
+       outputs.
+     - The loop bench prints lock_vtune_error_mv and fit_drift_mhz. The
+       15 mV bound at every corner is not met yet (``signoff/pending``).
+   * - DR-13
+     - The pump bench reads the reference spur at zero offset, where the loop
+       never sits.
+     - Blocks ref_spur
+     - Spur at the offset of zero net charge, with the measured C3 and Kvco.
+     - Not yet covered. Comes with the pump bench in the configuration.
+   * - DR-14
+     - The loop at 34 to 42 CPU minutes and the dtc bench at 14 to 16 a
+       corner break CI on a slower machine of this kind.
+     - Breaks CI
+     - A 1.0 us loop run, KLU, no time limit in seconds inside the project,
+       no time-out multiplier, every bench printing cpu_minutes.
+     - Every bench prints cpu_minutes. The loop bench still takes more than
+       15 CPU minutes a corner (``loop_bench_time`` in ``signoff/pending``).
+   * - DR-15
+     - A 300 ps start less the static offset left start_error at 115 to
+       137 ps against 100 ps.
+     - Blocks lock_typical_start
+     - The divider starts 500 ps late.
+     - start_error_ps of the loop bench (row lock_typical_start).
+   * - DR-16
+     - The trim outruns the body node, and the NMOS preset stalls short of
+       vdd - 0.3 V.
+     - Risks logic_bench, lock_corners
+     - Buffered bias outputs, a transmission-gate preset.
+     - Not yet covered (``loop_filter_preset`` in ``signoff/pending``).

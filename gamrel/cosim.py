@@ -86,6 +86,9 @@ def frac_block(workdir, settings, sources=FRAC_SOURCES, top="gamrel_frac_cosim",
     Icarus also misses a reset edge at time zero, so rst_n must fall after it.
     """
     vvp = compile_vvp(sources, workdir, name, top)
+    # ngspice lower-cases the deck, the quoted path in sim_args too
+    if str(vvp.resolve()) != str(vvp.resolve()).lower():
+        raise SimulationError(f"{vvp.resolve()}: ngspice lower-cases the path, so it must hold no capitals")
     modulus = [f"p{bit}" for bit in range(MODULUS_BITS)]
     code = [f"c{bit}" for bit in range(CODE_BITS)]
     outputs = modulus + code

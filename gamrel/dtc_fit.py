@@ -2,6 +2,7 @@
 # dtc_fit.py                  DTC code-to-delay transients and lean fit
 # ==============================================================================
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -13,23 +14,46 @@ FINE      = 32
 EDGE      = 100e-12
 SOURCE_R  = 50
 FIT_CODES = (0, 1, 15, 16, 31, 32, 480, 511)
+REF_HZ    = 100e6
 
+# Each code gets a transient of its own from its DC operating point, all in one
+# ngspice session, and the run stops at the first time point after the output
+# has fallen. The converter keeps no state from one edge to the next, and one
+# long transient spent a fifth of its time points on code changes, quiet time
+# and the line's tail after the output had fallen.
 # The input pulse is short so that both edges cross the line in one busy window,
 # which halves the time points a code. The falling edge must trail by 0.4 ns or
 # more: at 0.3 ns it moves the rising delay by up to 0.7 ps, unevenly over the codes,
 # and at 0.4 ns by 0.16 ps, the same for every code.
-PERIOD    = 3.5e-9
-RISE_AT   = 0.25e-9
-HIGH      = 0.4e-9
-CODE_AT   = 2.8e-9
+RISE_AT    = 0.25e-9
+HIGH       = 0.4e-9
+RUN_MAX    = 4e-9
+
+# Every 17th run goes on to RUN_MAX for the energy of both edges. As 17 and 32
+# share no factor, these runs over all 512 codes hold every fine code once.
+FULL_EVERY = 17
 
 # The time step is set by the truncation error, not by a cap. With chgtol at its
 # default of 10 fC the line's node charges (a few fC) never limit the step, which
 # then sits at the cap, and a 20 ps cap puts up to 1.5 ps of code-to-code error on
 # the delay. At 0.2 fC each delay lies 0.22 to 0.29 ps above a 2 ps capped run, so
-# the steps agree within 0.05 ps.
-STEP      = 100e-12
-CHGTOL    = 2e-16
+# the steps agree within 0.05 ps. The cap is given explicitly, since a short run
+# would otherwise cap the step at a fiftieth of its length. vntol and abstol ten
+# times looser than their defaults save 4% of the Newton iterations and move no
+# delay; a hundred times looser they move the delays by 0.07 ps on average.
+# The operating point goes straight to gmin stepping (noopiter): the direct
+# solve fails on leakage-held nodes at every ff code and a third of the tt codes,
+# after 100 wasted iterations.
+STEP       = 100e-12
+CHGTOL     = 2e-16
+OPTIONS    = f"method=trap klu trtol=1 chgtol={CHGTOL:.0e} vntol=1e-5 abstol=1e-11 noopiter"
+
+# Code changes for the energy run, one every SETTLE: each +1 step that ends a
+# carry chain of every length, with the codes between them
+SETTLE     = 1e-9
+# Code changes for the energy run: each +1 step that ends a carry chain of every
+# length, with the codes between them
+STEP_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 255, 256)
 
 
 # ------------------------------------------------------------------------------
@@ -44,35 +68,38 @@ class Sweep:
     power: float
 
 
+def bit_level(code, bit, vdd):
+    return ((int(code) >> bit) & 1) * vdd
+
+
 def code_pwl(codes, bit, vdd):
-    """PWL of one code bit; code k is set CODE_AT into period k - 1, after the falling edge has left."""
-    level = (int(codes[0]) >> bit) & 1
-    points = [(0.0, level * vdd)]
+    """PWL of one code bit that steps through codes, one every SETTLE."""
+    level = bit_level(codes[0], bit, vdd)
+    points = [(0.0, level)]
     for k, code in enumerate(codes[1:], start=1):
-        new = (int(code) >> bit) & 1
+        new = bit_level(code, bit, vdd)
         if new != level:
-            start = (k - 1) * PERIOD + CODE_AT
-            points += [(start, level * vdd), (start + EDGE, new * vdd)]
+            points += [(k * SETTLE, level), (k * SETTLE + EDGE, new)]
             level = new
     return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
 
 
-def body(codes, vdd):
-    """Reference, code buffers, converter and its loads for one pass over codes."""
+def body(code_sources, vdd, reference):
+    """Reference, code bits through kit buffers, converter and its loads."""
     lines = [
         "* supplies: vdd feeds the converter alone, vdig the fixture's kit cells",
         f"vsup   vdd   0  {vdd}",
         f"vdig   vdig  0  {vdd}",
         "",
         "* reference: generator with real edges and 50 Ohm, then a kit buffer",
-        f"vref   src   0  pulse(0 {vdd} {RISE_AT:.4e} {EDGE:.1e} {EDGE:.1e} {HIGH - EDGE:.4e} {PERIOD:.4e})",
+        f"vref   src   0  {reference}",
         f"rsrc   src   ref_a  {SOURCE_R}",
         "xref   ref_a 0 0 vdig vdig in  sky130_fd_sc_hd__buf_2",
         "",
         "* code bits through kit buffers",
     ]
-    for bit in range(BITS):
-        lines.append(f"vc{bit}    s{bit}  0  {code_pwl(codes, bit, vdd)}")
+    for bit, source in enumerate(code_sources):
+        lines.append(f"vc{bit}    s{bit}  0  {source}")
         lines.append(f"xc{bit}    s{bit}  0 0 vdig vdig c{bit}  sky130_fd_sc_hd__buf_2")
     lines += [
         "",
@@ -85,56 +112,131 @@ def body(codes, vdd):
     return "\n".join(lines)
 
 
-def control(periods):
-    stop = (periods - 1) * PERIOD + CODE_AT
-    return "\n".join([
+def pulse(vdd):
+    return f"pulse(0 {vdd} {RISE_AT:.4e} {EDGE:.1e} {EDGE:.1e} {HIGH - EDGE:.4e} {2 * RUN_MAX:.4e})"
+
+
+def control(codes, vdd, full):
+    """One transient a code; every run but the full ones stops once the output has fallen."""
+    lines = [
         "save v(in) v(out) i(vsup)",
-        f"option method=trap klu trtol=1 chgtol={CHGTOL:.0e}",
-        f"tran {STEP:.0e} {stop:.6e}",
+        f"option {OPTIONS}",
         "set numdgt=15",
-        "wrdata dtc_wave.txt v(in) v(out) i(vsup)",
+        "set appendwrite",
+    ]
+    previous = codes[0]
+    for k, code in enumerate(codes):
+        lines += [f"alter vc{bit} dc = {bit_level(code, bit, vdd):.4g}" for bit in range(BITS)
+                  if bit_level(code, bit, vdd) != bit_level(previous, bit, vdd)]
+        tran = f"tran {STEP:.0e} {RUN_MAX:.4e} 0 {STEP:.0e}"
+        if k in full:
+            lines.append(tran)
+        else:
+            lines += [f"stop when v(out) > {0.9 * vdd:.4g}", tran, "delete all",
+                      f"stop when v(out) < {0.4 * vdd:.4g}", "resume", "delete all"]
+        lines += ["wrdata dtc_wave.txt v(in) v(out) i(vsup)", "destroy all"]
+        previous = code
+    return "\n".join(lines)
+
+
+def step_control():
+    stop = len(STEP_CODES) * SETTLE
+    return "\n".join([
+        "save i(vsup)",
+        f"option {OPTIONS}",
+        f"tran {STEP:.0e} {stop:.4e} 0 {STEP:.0e}",
+        "set numdgt=15",
+        "wrdata dtc_steps.txt i(vsup)",
     ])
 
 
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def segments(path, count):
+    """The runs of an appended wrdata file, split where time starts again."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 6:
+        raise spice.SimulationError(f"{path}: {data.shape[1]} columns, expected 6")
+    starts = np.flatnonzero(np.diff(data[:, 0]) <= 0) + 1
+    parts = np.split(data, starts)
+    if len(parts) != count:
+        raise spice.SimulationError(f"{path}: {len(parts)} runs, expected {count}")
+    return [(part[:, 0], part[:, 1], part[:, 3], part[:, 5]) for part in parts]
+
+
+def edge_delays(t, v_in, v_out, level):
+    """Rising and falling delay of one run, which must hold one clean pulse at input and output."""
+    edges = {(node, edge): measure.crossings(t, v, level, edge)
+             for node, v in (("in", v_in), ("out", v_out)) for edge in ("rise", "fall")}
+    for (node, edge), times in edges.items():
+        if times.size != 1:
+            raise ValueError(f"{times.size} {edge} edges at {node}, expected 1")
+    rise = edges["out", "rise"][0] - edges["in", "rise"][0]
+    fall = edges["out", "fall"][0] - edges["in", "fall"][0]
+    if rise <= 0 or fall <= 0 or edges["out", "fall"][0] <= edges["out", "rise"][0]:
+        raise ValueError("output edges out of order")
+    return rise, fall
+
+
+def energy(t, i, vdd, t0, t1):
+    """Energy drawn from a supply over [t0, t1] above its current at t0."""
+    window = (t >= t0) & (t <= t1)
+    return -vdd * np.trapezoid(i[window] - i[window][0], t[window])
+
+
+def carry_weights():
+    """Share of the +1 code changes over a binary count that end a carry chain of each length."""
+    counts = np.zeros(BITS)
+    for code in range(CODES - 1):
+        counts[(code ^ (code + 1)).bit_length() - 1] += 1
+    return counts / CODES
+
+
+def step_energy(corner):
+    """Mean energy of a code change over a binary count of all codes."""
+    sources = [code_pwl(STEP_CODES, bit, corner.vdd) for bit in range(BITS)]
+    text = spice.deck(corner, "dtc code steps", body(sources, corner.vdd, "0"), step_control(),
+                      std_cells=True)
+    spice.run(text, corner.workdir, "dtc_steps", stops=True)
+    t, (i_sup,) = spice.read_wrdata(corner.workdir / "dtc_steps.txt", 1)
+
+    chain = {}
+    for k in range(1, len(STEP_CODES)):
+        before, after = STEP_CODES[k - 1], STEP_CODES[k]
+        if after == before + 1:
+            chain[(before ^ after).bit_length() - 1] = energy(t, i_sup, corner.vdd, k * SETTLE - EDGE,
+                                                              (k + 1) * SETTLE - EDGE)
+    return sum(weight * chain[length] for length, weight in enumerate(carry_weights()) if weight)
+
+
 def sweep(corner, codes, name="dtc"):
-    """Rising and falling delay for each code, in one transient after a warm-up period at the first code."""
+    """Rising and falling delay for each code, each from its own transient at that code."""
     codes = np.asarray(codes, dtype=int)
     if codes.size == 0 or np.any((codes < 0) | (codes >= CODES)):
         raise ValueError(f"codes must lie in 0 to {CODES - 1}")
-    applied = np.concatenate((codes[:1], codes))
-    text = spice.deck(corner, f"dtc {name}", body(applied, corner.vdd), control(applied.size),
-                      std_cells=True)
-    spice.run(text, corner.workdir, name)
-    t, (v_in, v_out, i_sup) = spice.read_wrdata(corner.workdir / "dtc_wave.txt", 3)
+    vdd = corner.vdd
+    wave = Path(corner.workdir) / "dtc_wave.txt"
+    wave.unlink(missing_ok=True)
 
-    level = corner.vdd / 2
-    rise = pair_delays(measure.crossings(t, v_in, level, "rise"),
-                       measure.crossings(t, v_out, level, "rise"), applied.size)[1:]
-    fall = pair_delays(measure.crossings(t, v_in, level, "fall"),
-                       measure.crossings(t, v_out, level, "fall"), applied.size)[1:]
+    full = set(range(0, codes.size, FULL_EVERY))
+    sources = [f"dc {bit_level(codes[0], bit, vdd):.4g}" for bit in range(BITS)]
+    text = spice.deck(corner, f"dtc {name}", body(sources, vdd, pulse(vdd)),
+                      control(codes, vdd, full), std_cells=True)
+    spice.run(text, corner.workdir, name, stops=True)
+    runs = segments(wave, codes.size)
 
-    # Energy per period over the measured periods, expressed at the 100 MHz reference
-    energy = measure.mean_power(t, i_sup, corner.vdd, CODE_AT, t[-1]) * PERIOD
-    return Sweep(codes, rise, fall, energy * 100e6)
+    rise, fall = np.array([edge_delays(t, v_in, v_out, vdd / 2) for t, v_in, v_out, _ in runs]).T
 
-
-def pair_delays(t_in, t_out, count):
-    """Delay from each input edge to the first output edge after it, which must come before the code moves."""
-    t_in = np.asarray(t_in, dtype=float)
-    t_out = np.asarray(t_out, dtype=float)
-    if t_in.size != count:
-        raise ValueError(f"{t_in.size} input edges, expected {count}")
-    following = np.searchsorted(t_out, t_in)
-    if np.any(following >= t_out.size):
-        raise ValueError("an input edge has no output edge after it")
-    deadline = np.floor(t_in / PERIOD) * PERIOD + CODE_AT
-    late = t_out[following] >= deadline
-    if np.any(late):
-        k = int(np.flatnonzero(late)[0])
-        raise ValueError(f"edge {k}: output at {t_out[following[k]] * 1e9:.3f} ns comes after the code moves")
-    if np.unique(following).size != count:
-        raise ValueError("two input edges share one output edge")
-    return t_out[following] - t_in
+    # Energy per reference period: both edges, from the runs that go to the end, and a code change
+    edges = [energy(t, i_sup, vdd, 0, t[-1]) for k, (t, _, _, i_sup) in enumerate(runs) if k in full]
+    static = -vdd * np.mean([i_sup[0] for _, _, _, i_sup in runs])
+    power = (np.mean(edges) + step_energy(corner)) * REF_HZ + static
+    return Sweep(codes, rise, fall, power)
 
 
 # ------------------------------------------------------------------------------
@@ -142,7 +244,7 @@ def pair_delays(t_in, t_out, count):
 # ------------------------------------------------------------------------------
 
 def fit(corner):
-    """Delay at code 0, fine step, tap and mean step per code from a few codes in one short transient."""
+    """Delay at code 0, fine step, tap and mean step per code from a few codes in one short session."""
     result = sweep(corner, FIT_CODES, name="dtc_fit")
     delay = dict(zip(FIT_CODES, result.rise * 1e12))
     return {

@@ -174,18 +174,22 @@ def lock_figures(e, hold=50):
 # Power
 # ------------------------------------------------------------------------------
 
+def window_mean(t, v, t0, t1):
+    """Time mean of a trace over [t0, t1], trapezoidal, with the window's ends interpolated."""
+    t, v = _trace(t, v)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise ValueError(f"window [{t0}, {t1}] lies outside the trace [{t[0]}, {t[-1]}]")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (t1 - t0))
+
+
 def mean_power(t, i, vdd, t0, t1):
     """Mean power drawn from a supply over [t0, t1], from its source current."""
-    t, i = _trace(t, i)
     vdd = float(vdd)
     if not (np.isfinite(vdd) and vdd > 0):
         raise ValueError("vdd must be positive")
-    if not (t[0] <= t0 < t1 <= t[-1]):
-        raise ValueError(f"window [{t0}, {t1}] lies outside the trace [{t[0]}, {t[-1]}]")
 
     # A source delivering current reads negative in ngspice, hence the minus sign.
-    inside = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[inside], [t1]))
-    currents = np.concatenate(([np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]))
-    charge = np.sum((currents[1:] + currents[:-1]) / 2 * np.diff(times))
-    return float(-vdd * charge / (t1 - t0))
+    return -vdd * window_mean(t, i, t0, t1)

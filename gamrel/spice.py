@@ -3,7 +3,9 @@
 # ==============================================================================
 import os
 import re
+import resource
 import subprocess
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,6 +13,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+# Transient options of the loop and of the fits that serve it. Trap's frequency
+# error follows the step, so a fit and its run share these and the step.
+LOOP_OPTIONS = "option method=trap reltol=2e-3 abstol=1e-9 vntol=1e-4 klu"
 
 
 class SimulationError(RuntimeError):
@@ -62,28 +69,46 @@ def deck(corner, title, body, control, std_cells=False, includes=()):
     return "\n".join(lines)
 
 
-def run(text, workdir, name, timeout=3600):
-    """Run one deck in batch mode and return its log; any ngspice error raises."""
+def failure(output):
+    """The first line of an ngspice log that voids the run, or None.
+
+    Source stepping can warn of a singular matrix on its way to an operating
+    point that the transient op then finds, so only that warning is spared.
+    """
+    fatal = re.search(r"(?im)^.*(error|could not find|(?<!warning: )singular matrix|timestep too small|"
+                      r"simulation interrupted|aborted|no such vector|unable to open|mismatched).*$",
+                      output)
+    return fatal.group(0).strip() if fatal else None
+
+
+def run(text, workdir, name, stops=False):
+    """Run one deck in batch mode and return its log; any ngspice error raises.
+
+    A deck whose runs end on stop conditions (stops) has each end reported as
+    an interrupt, which is then no failure.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     path.write_text(text)
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from None
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
     output = result.stdout + result.stderr
     log.write_text(output)
-    fatal = re.search(r"(?im)^.*(error|could not find|singular matrix|timestep too small|"
-                      r"simulation interrupted|no such vector).*$", output)
+    fatal = failure(re.sub(r"(?im)^.*simulation interrupted.*$", "", output) if stops else output)
     if result.returncode != 0 or fatal:
-        reason = fatal.group(0).strip() if fatal else f"exit {result.returncode}"
+        reason = fatal or f"exit {result.returncode}"
         raise SimulationError(f"{name}: {reason} (see {log})")
     return output
+
+
+def cpu_minutes():
+    """CPU time of this process and of its finished child processes (ngspice), in minutes."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (time.process_time() + children.ru_utime + children.ru_stime) / 60
 
 
 def measures(output):

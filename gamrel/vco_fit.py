@@ -1,44 +1,224 @@
 # ==============================================================================
-# vco_fit.py                  Lean oscillator fit for the loop bench
+# vco_fit.py                  Settled oscillator fit for the loop bench
 # ==============================================================================
-import importlib.util
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "vco.py"
+from gamrel import measure, spice
+
+LEVELS = [spice.ROOT / "circuits" / "vco.spice"]
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+
+SCAN_CODES   = (0, 8, 16, 24, 31)
+SCAN_STOP    = 4.0e-9            # growth from the kick, then the measured window
+SCAN_FROM    = 2.0e-9
+KVCO_GUESS   = 60e6              # Hz/V, places the first control voltage
+SETTLE       = 100e-9            # bias chain and amplitude at the first control voltage
+HOLD         = 25e-9             # each later control voltage
+WINDOW       = 10e-9             # measured end of each hold
+RAMP         = 2e-9              # control steps, gentle enough for the step cap
+OFFSETS      = (0.0, -0.15, 0.15)
+DRIFT_LIMIT  = 0.3e6             # Hz between the halves of the first measured window
+KICK         = 0.05
+MIN_SWING    = 0.2               # V differential peak of a running core
 
 
-def _bench():
-    """The oscillator bench module, loaded afresh so that no run shares state with another."""
-    if not BENCH.exists():
-        raise FileNotFoundError(f"{BENCH} is missing")
-    spec = importlib.util.spec_from_file_location("vco_bench", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+@dataclass
+class Fit:
+    code: int
+    lock_v: float
+    kvco: float
+    f_centre: float
+    drift: float
+    bias: dict
 
 
-def frequencies(corner, codes, vtunes, workdir, time_step=None):
-    """Frequency (Hz) for each bank code (rows) at each control voltage (columns), at register codes.
+# ------------------------------------------------------------------------------
+# Fixture: the loop's own bias chain, loads and filter around the oscillator
+# ------------------------------------------------------------------------------
 
-    A caller whose own run takes another time step passes it, because the
-    trapezoidal rule's frequency error grows with the step.
+def register_bits(code, vg_code, vb_code):
+    """Level of every static register input of the fixture."""
+    fields = [("b", code, 5), ("vg", vg_code, 4), ("vb", vb_code, 3)]
+    levels = {f"{prefix}{bit}": (word >> bit) & 1 for prefix, word, count in fields for bit in range(count)}
+    levels.update(en=1, s0=0, s1=0, preset=0)
+    return levels
+
+
+def fixture(corner, levels, vtune_source, bank_sources=False):
+    """Supplies, bias_gen, the vco level, LO buffer and loop filter.
+
+    Static bits sit on one kit buffer a level. With bank_sources the bank bits
+    get a source and buffer each, so that a control loop can alter them.
     """
+    node = {name: ("reg_high" if level else "reg_low") for name, level in levels.items()}
+    bank = ""
+    if bank_sources:
+        for bit in range(5):
+            bank += (f"vbank{bit} bank_in{bit} 0 dc {levels[f'b{bit}'] * corner.vdd}\n"
+                     f"xbank{bit} bank_in{bit} 0 0 vdig vdig b{bit} sky130_fd_sc_hd__buf_2\n")
+            node[f"b{bit}"] = f"b{bit}"
+    bank_nodes = " ".join(node[f"b{bit}"] for bit in range(5))
+    vg_nodes = " ".join(node[f"vg{bit}"] for bit in range(4))
+    vb_nodes = " ".join(node[f"vb{bit}"] for bit in range(3))
+    return f"""
+vsup   vdd  0 {corner.vdd}
+vdig   vdig 0 {corner.vdd}
+
+* static register levels
+xreg_high vdig 0 0 vdig vdig reg_high sky130_fd_sc_hd__buf_2
+xreg_low  0    0 0 vdig vdig reg_low  sky130_fd_sc_hd__buf_2
+{bank}
+* bias chain of the loop
+xbias  {node['en']} iref_cp iref_cml iref_vco vpreset {node['s0']} {node['s1']} vdd 0 bias_gen
+xcpin  iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=25.6 l=1 nf=8 ad=3.71 as=4.64 pd=27.9 ps=34.9
+
+* oscillator and its buffer
+xvco   outp outn vtune {bank_nodes} {vg_nodes} {vb_nodes} iref_vco vdd 0 vco
+xlo    outp outn lop lon vdd 0 lo_buffer
+xlop   lop 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xlon   lon 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* divider input, estimated 25 fF a side as in the oscillator bench
+* The divider's latches leave no operating point within reach at ff (hundreds
+* of thousands of iterations), so the fit carries its input load alone.
+xdp    outp 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xdn    outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcml   iref_cml iref_cml 0 0 sky130_fd_pr__nfet_01v8 w=25.6 l=1 nf=8 ad=3.71 as=4.64 pd=27.9 ps=34.9
+
+* control voltage into the loop filter's input through 110 Ohm of kit poly
+vctl   ctl 0 {vtune_source}
+xrctl  ctl cpout 0 sky130_fd_pr__res_xhigh_po w=20 l=1
+xlf    cpout vtune vpreset {node['preset']} 0 loop_filter
+xwtune vtune 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+.ic v(outp)={0.6 * corner.vdd + KICK:.4f} v(outn)={0.6 * corner.vdd - KICK:.4f}
+"""
+
+
+# ------------------------------------------------------------------------------
+# Frequency of a differential trace
+# ------------------------------------------------------------------------------
+
+def frequency(t, v, begin, end):
+    """Mean frequency from the zero crossings of v inside [begin, end]."""
+    inside = (t >= begin) & (t <= end)
+    swing = float(np.max(np.abs(v[inside]))) if np.any(inside) else 0.0
+    if swing < MIN_SWING:
+        raise spice.SimulationError(f"{swing:.3g} V peak between {begin * 1e9:.1f} and {end * 1e9:.1f} ns; "
+                                    "the oscillator is not running")
+    edges = measure.crossings(t[inside], v[inside], 0.0, "both")
+    if edges.size < 8:
+        raise spice.SimulationError(f"{edges.size} zero crossings between {begin * 1e9:.1f} and "
+                                    f"{end * 1e9:.1f} ns; the oscillator is not running")
+    return (edges.size - 1) / (2 * (edges[-1] - edges[0]))
+
+
+# ------------------------------------------------------------------------------
+# Bank code scan at vdd/2, one ngspice process
+# ------------------------------------------------------------------------------
+
+def scan(corner, registers, time_step, workdir, codes=SCAN_CODES):
+    """Frequency (Hz) of each bank code at vtune = vdd/2, a short run each after the kick."""
     codes = [int(code) for code in codes]
-    vtunes = [round(float(vtune), 4) for vtune in vtunes]
-    if not codes or not vtunes:
-        raise ValueError("the fit needs at least one bank code and one control voltage")
-    if any(code < 0 or code > 31 for code in codes):
+    if not codes or any(code < 0 or code > 31 for code in codes):
         raise ValueError(f"bank codes run from 0 to 31, not {codes}")
-    if any(vtune < 0 or vtune > corner.vdd for vtune in vtunes):
-        raise ValueError(f"control voltages must lie within 0 and vdd, not {vtunes}")
-    bench = _bench()
-    table = np.empty((len(codes), len(vtunes)))
-    for row, code in enumerate(codes):
-        steps = {} if time_step is None else dict(time_step=time_step)
-        table[row], _ = bench.sweep_code(corner, code, vtunes, workdir, **steps)
-    return table
+    centre = corner.vdd / 2
+    levels = register_bits(codes[0], registers["vg"], registers["vb"])
+    body = fixture(corner, levels, f"dc {centre:.4f}", bank_sources=True)
+    body += f".ic v(vtune)={centre:.4f} v(cpout)={centre:.4f} v(xlf.plate)={centre:.4f}\n"
+    runs = []
+    for code in codes:
+        alters = "\n".join(f"alter vbank{bit} dc = {((code >> bit) & 1) * corner.vdd}" for bit in range(5))
+        runs.append(f"{alters}\ntran {time_step:.3e} {SCAN_STOP:.3e} 0 {time_step:.3e}\n"
+                    f"let vd = v(outp) - v(outn)\nwrdata scan_{code}.data vd\ndestroy all")
+    control = spice.LOOP_OPTIONS + "\nsave v(outp) v(outn)\n" + "\n".join(runs)
+    text = spice.deck(corner, "oscillator code scan", body, control, std_cells=True, includes=LEVELS)
+    spice.run(text, workdir, "vco_scan")
+    found = []
+    for code in codes:
+        t, (vd,) = spice.read_wrdata(Path(workdir) / f"scan_{code}.data", 1)
+        found.append(frequency(t, vd, SCAN_FROM, SCAN_STOP))
+    return np.array(found)
+
+
+def nearest_code(codes, frequencies_hz, target_hz):
+    """The bank code whose frequency at vdd/2 lies nearest the target.
+
+    Between scanned codes the tank capacitance, and so 1/f^2, is taken as
+    linear in the code.
+    """
+    codes = np.asarray(codes, dtype=float)
+    frequencies_hz = np.asarray(frequencies_hz, dtype=float)
+    if codes.size != frequencies_hz.size or codes.size < 2:
+        raise ValueError("a code choice needs at least two matching points")
+    order = np.argsort(frequencies_hz)
+    if np.any(np.diff(codes[order]) >= 0):
+        raise ValueError("frequency does not fall as the bank code rises")
+    if not frequencies_hz.min() <= target_hz <= frequencies_hz.max():
+        raise ValueError(f"{target_hz / 1e9:.4f} GHz lies outside the bank, "
+                         f"{frequencies_hz.min() / 1e9:.4f} to {frequencies_hz.max() / 1e9:.4f} GHz")
+    inverse = 1 / frequencies_hz[order][::-1] ** 2
+    return int(round(float(np.interp(1 / target_hz ** 2, inverse, codes[order][::-1]))))
+
+
+# ------------------------------------------------------------------------------
+# Settled curve of one code
+# ------------------------------------------------------------------------------
+
+def hold_windows(count):
+    """Start, measured window and end of each control voltage's hold."""
+    windows, start = [], 0.0
+    for index in range(count):
+        end = start + (SETTLE if index == 0 else HOLD)
+        windows.append((start, end - WINDOW, end))
+        start = end
+    return windows
+
+
+def settled(corner, code, centre, registers, time_step, workdir, bias_nodes=("vg", "vbody")):
+    """Frequency at a control voltage and either side of it after the bias chain has settled,
+    and the settled bias."""
+    vtunes = [round(centre + offset, 4) for offset in OFFSETS]
+    windows = hold_windows(len(vtunes))
+    points = [f"0 {vtunes[0]}"]
+    for (start, _, _), before, after in zip(windows[1:], vtunes, vtunes[1:]):
+        points.append(f"{start:.4e} {before} {start + RAMP:.4e} {after}")
+    levels = register_bits(code, registers["vg"], registers["vb"])
+    body = fixture(corner, levels, f"pwl({' '.join(points)})")
+    body += f".ic v(vtune)={vtunes[0]:.4f} v(cpout)={vtunes[0]:.4f} v(xlf.plate)={vtunes[0]:.4f}\n"
+    stop = windows[-1][2]
+    probes = " ".join(f"v(xvco.{name})" for name in bias_nodes)
+    control = (spice.LOOP_OPTIONS + f"\nsave v(outp) v(outn) v(vtune) {probes}\n"
+               f"tran {time_step:.3e} {stop:.4e} 0 {time_step:.3e}\n"
+               "let vd = v(outp) - v(outn)\n"
+               f"wrdata vco_settle.data vd v(vtune) {probes}\n")
+    text = spice.deck(corner, f"oscillator settled fit, code {code}", body, control, std_cells=True,
+                      includes=LEVELS)
+    spice.run(text, workdir, "vco_settle")
+    t, traces = spice.read_wrdata(Path(workdir) / "vco_settle.data", 2 + len(bias_nodes))
+    vd, vtune = traces[0], traces[1]
+
+    # The filter's C1 lags each control step through R1, so the curve takes the
+    # measured mean of vtune in each window, not the source's value.
+    found, measured = [], []
+    for (_, begin, end), target in zip(windows, vtunes):
+        measured.append(measure.window_mean(t, vtune, begin, end))
+        if abs(measured[-1] - target) > 10e-3:
+            raise spice.SimulationError(f"code {code}: vtune reads {measured[-1]:.4f} V, not {target} V")
+        found.append(frequency(t, vd, begin, end))
+
+    first_end = windows[0][2]
+    drift = (frequency(t, vd, first_end - WINDOW / 2, first_end)
+             - frequency(t, vd, first_end - WINDOW, first_end - WINDOW / 2))
+    bias = {name: measure.window_mean(t, trace, windows[0][1], first_end)
+            for name, trace in zip(bias_nodes, traces[2:])}
+    return np.array(measured), np.array(found), float(drift), bias
 
 
 def lock_voltage(vtunes, frequencies_hz, target_hz):
@@ -55,3 +235,48 @@ def lock_voltage(vtunes, frequencies_hz, target_hz):
         raise ValueError(f"{target_hz / 1e9:.4f} GHz lies outside "
                          f"{frequencies_hz[0] / 1e9:.4f} to {frequencies_hz[-1] / 1e9:.4f} GHz")
     return float(np.interp(target_hz, frequencies_hz, vtunes))
+
+
+def local_gain(vtunes, frequencies_hz, at):
+    """Slope (Hz/V) of the segment of the curve that holds the given control voltage."""
+    vtunes = np.asarray(vtunes, dtype=float)
+    frequencies_hz = np.asarray(frequencies_hz, dtype=float)
+    order = np.argsort(vtunes)
+    vtunes, frequencies_hz = vtunes[order], frequencies_hz[order]
+    if not vtunes[0] <= at <= vtunes[-1]:
+        raise ValueError(f"{at:.4f} V lies outside the fitted curve")
+    segment = min(int(np.searchsorted(vtunes, at, side="right")) - 1, vtunes.size - 2)
+    return float((frequencies_hz[segment + 1] - frequencies_hz[segment])
+                 / (vtunes[segment + 1] - vtunes[segment]))
+
+
+# ------------------------------------------------------------------------------
+# Whole fit
+# ------------------------------------------------------------------------------
+
+def fit(corner, target_hz, registers, time_step, workdir):
+    """Bank code, lock voltage, Kvco and settled bias for a channel, from the loop's bias chain."""
+    workdir = Path(workdir)
+    scanned = scan(corner, registers, time_step, workdir)
+    code = nearest_code(SCAN_CODES, scanned, target_hz)
+    near = float(np.interp(code, SCAN_CODES, scanned))
+    centre = float(np.clip(corner.vdd / 2 + (target_hz - near) / KVCO_GUESS, 0.45, corner.vdd - 0.45))
+    tried = []
+    while True:
+        vtunes, found, drift, bias = settled(corner, code, centre, registers, time_step, workdir)
+        if abs(drift) > DRIFT_LIMIT:
+            raise spice.SimulationError(f"code {code}: the frequency still moves by {drift / 1e6:.2f} MHz "
+                                        f"over {WINDOW * 1e9 / 2:.0f} ns after {SETTLE * 1e9:.0f} ns")
+        if found.min() <= target_hz <= found.max():
+            break
+        tried.append((code, centre))
+        gain = local_gain(vtunes, found, vtunes[0])
+        centre = vtunes[0] + (target_hz - found[0]) / gain
+        if not 0.3 <= centre <= corner.vdd - 0.3:
+            code += 1 if centre < 0.3 else -1
+            centre = corner.vdd / 2
+        if len(tried) == 3 or not 0 <= code <= 31:
+            raise spice.SimulationError(f"no settled fit brackets {target_hz / 1e9:.4f} GHz after {tried}")
+    lock = lock_voltage(vtunes, found, target_hz)
+    return Fit(code=code, lock_v=lock, kvco=local_gain(vtunes, found, lock), f_centre=float(found[0]),
+               drift=drift, bias=bias)

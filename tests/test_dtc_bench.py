@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gamrel import dtc_fit
+from gamrel import dtc_fit, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("dtc_bench", ROOT / "benches" / "dtc.py")
@@ -69,78 +69,132 @@ def test_short_or_garbled_table_fails():
 # Edge pairing
 # ------------------------------------------------------------------------------
 
-def periods(*offsets):
-    return np.array([k * dtc_fit.PERIOD + offset for k, offset in enumerate(offsets)])
+def pulse_run(rise_out, fall_out, glitch=None):
+    """Input and output of one run as ramps through the listed edge times."""
+    t = np.linspace(0, 3e-9, 3001)
+    v_in = np.interp(t, [0.3e-9, 0.31e-9, 0.7e-9, 0.71e-9], [0, 1.8, 1.8, 0])
+    v_out = np.interp(t, [rise_out, rise_out + 10e-12, fall_out, fall_out + 10e-12], [0, 1.8, 1.8, 0])
+    if glitch is not None:
+        v_out[(t > glitch) & (t < glitch + 20e-12)] = 1.8
+    return t, v_in, v_out
 
 
-def test_pairing_takes_the_next_output_edge():
-    t_in = periods(0.35e-9, 0.35e-9, 0.35e-9)
-    t_out = np.concatenate(([0.1e-9], periods(0.85e-9, 1.05e-9, 1.25e-9)))
-    assert dtc_fit.pair_delays(t_in, t_out, 3) == pytest.approx([0.5e-9, 0.7e-9, 0.9e-9])
+def test_delays_run_from_each_input_edge_to_the_output_edge_after_it():
+    rise, fall = dtc_fit.edge_delays(*pulse_run(1.2e-9, 1.65e-9), 0.9)
+    assert rise == pytest.approx(0.9e-9, abs=1e-13)
+    assert fall == pytest.approx(0.95e-9, abs=1e-13)
 
 
-def test_pairing_fails_on_a_missing_or_late_edge():
-    t_in = periods(0.35e-9, 0.35e-9, 0.35e-9)
+def test_missing_or_extra_output_edge_fails():
+    t, v_in, v_out = pulse_run(1.2e-9, 1.65e-9)
     with pytest.raises(ValueError):
-        dtc_fit.pair_delays(t_in, periods(0.85e-9, 1.05e-9), 3)
+        dtc_fit.edge_delays(t, v_in, np.zeros_like(t), 0.9)
     with pytest.raises(ValueError):
-        dtc_fit.pair_delays(t_in, periods(0.85e-9, dtc_fit.CODE_AT + 10e-12, 1.25e-9), 3)
+        dtc_fit.edge_delays(t, v_in, np.where(t > 1.2e-9, 1.8, 0.0), 0.9)
     with pytest.raises(ValueError):
-        dtc_fit.pair_delays(t_in[:2], periods(0.85e-9, 1.05e-9, 1.25e-9), 3)
+        dtc_fit.edge_delays(*pulse_run(1.2e-9, 1.65e-9, glitch=2e-9), 0.9)
 
 
-def test_output_edge_just_before_the_code_moves_is_kept():
-    t_in = periods(0.35e-9, 0.35e-9)
-    t_out = periods(0.85e-9, dtc_fit.CODE_AT - 10e-12)
-    assert dtc_fit.pair_delays(t_in, t_out, 2) == pytest.approx([0.5e-9, dtc_fit.CODE_AT - 0.36e-9])
+def test_output_before_input_fails():
+    with pytest.raises(ValueError):
+        dtc_fit.edge_delays(*pulse_run(0.2e-9, 1.65e-9), 0.9)
+
+
+def test_appended_runs_split_where_time_starts_again(tmp_path):
+    rows = [(t, 0, t, 1, t, 2) for run in range(3) for t in (0.0, 1e-12, 2e-12)]
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, rows)
+    runs = dtc_fit.segments(path, 3)
+    assert len(runs) == 3
+    assert all(list(t) == [0.0, 1e-12, 2e-12] for t, _, _, _ in runs)
+    with pytest.raises(spice.SimulationError):
+        dtc_fit.segments(path, 2)
 
 
 # ------------------------------------------------------------------------------
 # Time step
 # ------------------------------------------------------------------------------
 
+def control_lines(codes=(0, 1, 2), full=(0,)):
+    return dtc_fit.control(list(codes), 1.8, full).splitlines()
+
+
 def test_step_follows_the_truncation_error_on_the_line_charges():
-    text = dtc_fit.control(3)
-    option = next(line for line in text.splitlines() if line.startswith("option"))
+    option = next(line for line in control_lines() if line.startswith("option"))
     chgtol = float(option.split("chgtol=")[1].split()[0])
     assert chgtol == pytest.approx(2e-16)
     assert "trtol=1" in option.split()
-    tran = next(line for line in text.splitlines() if line.startswith("tran")).split()
-    assert float(tran[2]) == pytest.approx(2 * dtc_fit.PERIOD + dtc_fit.CODE_AT)
+    assert "method=trap" in option.split()
+    assert not any("bypass" in line for line in control_lines())
+    for line in control_lines():
+        if line.startswith("tran"):
+            tran = line.split()
+            assert float(tran[1]) == pytest.approx(dtc_fit.STEP)
+            assert float(tran[2]) == pytest.approx(dtc_fit.RUN_MAX)
+            assert float(tran[4]) == pytest.approx(dtc_fit.STEP)
 
 
 def test_falling_input_edge_trails_far_enough():
     assert dtc_fit.HIGH >= 0.4e-9
-    assert dtc_fit.RISE_AT + dtc_fit.HIGH + 2e-9 < dtc_fit.CODE_AT
+    pulse = dtc_fit.pulse(1.8)[6:-1].split()
+    assert float(pulse[2]) == pytest.approx(dtc_fit.RISE_AT)
+    assert float(pulse[5]) + float(pulse[3]) == pytest.approx(dtc_fit.HIGH)
+    assert float(pulse[6]) > dtc_fit.RUN_MAX
+
+
+def test_each_run_but_the_full_ones_stops_after_the_output_falls():
+    lines = control_lines(codes=(5, 0, 7), full=(1,))
+    trans = [k for k, line in enumerate(lines) if line.startswith("tran")]
+    assert len(trans) == 3
+    assert lines[trans[0] - 1].startswith("stop when v(out) >")
+    assert not lines[trans[1] - 1].startswith("stop")
+    assert lines[trans[2] - 1].startswith("stop when v(out) >")
+    resumes = [k for k, line in enumerate(lines) if line == "resume"]
+    assert len(resumes) == 2
+    assert all(lines[k - 1].startswith("stop when v(out) <") for k in resumes)
+    assert sum(line.startswith("wrdata") for line in lines) == 3
 
 
 # ------------------------------------------------------------------------------
 # Code stimulus
 # ------------------------------------------------------------------------------
 
+def test_each_run_sets_only_the_bits_that_change():
+    groups, pending = [], []
+    for line in control_lines(codes=(5, 2, 2, 6)):
+        if line.startswith("alter"):
+            words = line.split()
+            pending.append((words[1], float(words[-1])))
+        if line.startswith("tran"):
+            groups.append(pending)
+            pending = []
+    assert groups == [[], [("vc0", 0.0), ("vc1", 1.8), ("vc2", 0.0)], [], [("vc2", 1.8)]]
+
+
 def pwl_points(text):
     values = [float(x) for x in text[4:-1].split()]
     return list(zip(values[::2], values[1::2]))
 
 
-def test_code_bit_changes_after_the_falling_edge_and_before_the_next_rise():
+def test_code_steps_follow_binary_weights_one_settling_window_apart():
     points = pwl_points(dtc_fit.code_pwl([0, 1, 1, 0], 0, 1.8))
     assert points[0] == (0.0, 0.0)
     starts = [t for t, v in points[1::2]]
-    assert starts == pytest.approx([dtc_fit.CODE_AT, 2 * dtc_fit.PERIOD + dtc_fit.CODE_AT])
-    for start in starts:
-        edge_after = np.ceil(start / dtc_fit.PERIOD) * dtc_fit.PERIOD + dtc_fit.RISE_AT
-        assert dtc_fit.HIGH + dtc_fit.RISE_AT < start % dtc_fit.PERIOD
-        assert start + dtc_fit.EDGE < edge_after
+    assert starts == pytest.approx([dtc_fit.SETTLE, 3 * dtc_fit.SETTLE])
     assert [v for t, v in points] == [0.0, 0.0, 1.8, 1.8, 0.0]
-
-
-def test_code_bits_follow_binary_weights():
     codes = [5, 2]
     first = [pwl_points(dtc_fit.code_pwl(codes, bit, 1.0))[0][1] for bit in range(dtc_fit.BITS)]
     assert first == [1.0, 0.0, 1.0] + [0.0] * 6
     last = [pwl_points(dtc_fit.code_pwl(codes, bit, 1.0))[-1][1] for bit in range(dtc_fit.BITS)]
     assert last == [0.0, 1.0, 0.0] + [0.0] * 6
+
+
+def test_code_steps_hold_every_carry_length():
+    steps = dtc_fit.STEP_CODES
+    lengths = {(a ^ b).bit_length() for a, b in zip(steps, steps[1:]) if b == a + 1}
+    assert lengths == set(range(1, dtc_fit.BITS + 1))
+    weights = dtc_fit.carry_weights()
+    assert weights * dtc_fit.CODES == pytest.approx([256, 128, 64, 32, 16, 8, 4, 2, 1])
 
 
 def test_out_of_range_code_fails():

@@ -110,3 +110,22 @@ def test_garbled_trace_fails():
     refd[100] = np.nan
     with pytest.raises(ValueError):
         loop.loop_figures(t, refd, div, isup, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Reference source
+# ------------------------------------------------------------------------------
+
+def test_reference_phase_puts_the_first_rise_at_the_edge():
+    text = loop.reference(1.8, 11.5e-9)
+    assert "sin(0.9 0.9 1e+08 0 0 -54.000000)" in text
+    assert "pwl(0 0 9.000000e-09 0 9.100000e-09 1.8)" in text
+
+
+def test_reference_off_for_the_timing_run():
+    assert "vrefen ref_en 0 dc 0" in loop.reference(1.8, None)
+
+
+def test_reference_too_early_fails():
+    with pytest.raises(loop.spice.SimulationError):
+        loop.reference(1.8, 2.0e-9)

@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "sweeps"))
 
 from gamrel.measure import (band_coverage, crossings, dtc_range_step, frequency, kvco,  # noqa: E402
-                            lock_figures, mean_power, min_overlap, phase_errors)
+                            lock_figures, mean_power, min_overlap, phase_errors,
+                            window_mean)
 import delay  # noqa: E402
 import gmid  # noqa: E402
 
@@ -356,6 +357,31 @@ def test_power_window_ends_between_samples():
 def test_power_rejects_bad_input(t, i, vdd, t0, t1):
     with pytest.raises(ValueError):
         mean_power(t, i, vdd, t0, t1)
+
+
+# ------------------------------------------------------------------------------
+# window_mean
+# ------------------------------------------------------------------------------
+
+def test_window_mean_of_a_ramp():
+    t = np.linspace(0, 1e-6, 101)
+    assert window_mean(t, 2 * t / 1e-6, 0.25e-6, 0.75e-6) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_window_mean_keeps_the_sign():
+    t = np.array([0.0, 1.0, 3.0])
+    assert window_mean(t, np.array([-1.0, -1.0, -3.0]), 1.0, 3.0) == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("t, v, t0, t1", [
+    ([0, 1, 2], [0, 1], 0, 1),
+    ([0, 1, 2], [0, 1, 2], -1, 1),
+    ([0, 1, 2], [0, 1, 2], 1, 0.5),
+    ([0, 1, 2], [0, float("inf"), 2], 0, 1),
+])
+def test_window_mean_rejects_bad_input(t, v, t0, t1):
+    with pytest.raises(ValueError):
+        window_mean(t, v, t0, t1)
 
 
 # ------------------------------------------------------------------------------

@@ -60,3 +60,8 @@ def test_reset_gives_ratio_29_and_code_zero(tmp_path):
 def test_missing_rtl_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="missing source"):
         cosim.frac_block(tmp_path, cosim.FracSettings(), sources=[tmp_path / "absent.sv"])
+
+
+def test_capital_letters_in_the_work_path_fail(tmp_path):
+    with pytest.raises(spice.SimulationError, match="lower-cases"):
+        cosim.frac_block(tmp_path / "Run", cosim.FracSettings())

@@ -56,7 +56,7 @@ def run_bench(tmp_path, mode=1, nint=29, frac=ONE // 2, gain=3616, ratio=256, cy
     vvp = cosim.compile_vvp(sources, tmp_path, "frac_tb")
     args = [f"+mode={mode}", f"+nint={nint}", f"+frac={frac}", f"+gain={gain}", f"+ratio={ratio}",
             f"+cycles={cycles}"]
-    result = subprocess.run(["vvp", "-n", str(vvp)] + args, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["vvp", "-n", str(vvp)] + args, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     reset, rises, falls = None, [], []
     for line in result.stdout.splitlines():

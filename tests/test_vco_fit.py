@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from gamrel import spice, vco_fit  # noqa: E402
 
-CELLS = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer"]
+CELLS = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer", "loop_filter",
+         "bias_gen"]
 
 
 # ------------------------------------------------------------------------------
@@ -42,7 +43,58 @@ def test_lock_voltage_needs_rising_curve():
 
 
 # ------------------------------------------------------------------------------
-# Frequencies from the transistors
+# Code choice, local gain and frequency
+# ------------------------------------------------------------------------------
+
+def bank(codes, c0=1.10e-12, step=16e-15, inductance=2.19e-9):
+    """Frequencies of a bank whose capacitance rises by one step a code."""
+    codes = np.asarray(codes, dtype=float)
+    return 1 / (2 * np.pi * np.sqrt(inductance * (c0 + step * codes)))
+
+
+def test_nearest_code_on_an_ideal_bank():
+    scanned = [0, 8, 16, 24, 31]
+    for code in (3, 19, 30):
+        assert vco_fit.nearest_code(scanned, bank(scanned), bank([code])[0]) == code
+    assert vco_fit.nearest_code(scanned[::-1], bank(scanned)[::-1], bank([19])[0]) == 19
+
+
+def test_nearest_code_fails_outside_or_on_a_rising_bank():
+    scanned = [0, 8, 16, 24, 31]
+    with pytest.raises(ValueError):
+        vco_fit.nearest_code(scanned, bank(scanned), bank([0])[0] * 1.01)
+    with pytest.raises(ValueError):
+        vco_fit.nearest_code(scanned, bank(scanned)[::-1], bank([19])[0])
+    with pytest.raises(ValueError):
+        vco_fit.nearest_code([8], bank([8]), bank([8])[0])
+
+
+def test_local_gain_takes_the_segment_that_holds_the_point():
+    vtunes = [0.75, 0.9, 1.05]
+    frequencies = [2.94e9, 2.95e9, 2.97e9]
+    assert vco_fit.local_gain(vtunes, frequencies, 0.8) == pytest.approx(0.01e9 / 0.15)
+    assert vco_fit.local_gain(vtunes[::-1], frequencies[::-1], 1.0) == pytest.approx(0.02e9 / 0.15)
+    with pytest.raises(ValueError):
+        vco_fit.local_gain(vtunes, frequencies, 1.2)
+
+
+def test_frequency_of_a_sine():
+    t = np.arange(0, 10e-9, 5e-12)
+    v = np.sin(2 * np.pi * 2.95e9 * t + 0.3)
+    assert vco_fit.frequency(t, v, 1e-9, 9e-9) == pytest.approx(2.95e9, rel=1e-5)
+    assert vco_fit.frequency(t, v, 1e-9, 9e-9) != pytest.approx(2 * 2.95e9, rel=0.1)
+
+
+def test_frequency_of_a_stopped_oscillator_fails():
+    t = np.arange(0, 10e-9, 5e-12)
+    with pytest.raises(spice.SimulationError):
+        vco_fit.frequency(t, np.full_like(t, 0.1), 1e-9, 9e-9)
+    with pytest.raises(spice.SimulationError):
+        vco_fit.frequency(t, 1e-4 * np.sin(2 * np.pi * 2.95e9 * t), 1e-9, 9e-9)
+
+
+# ------------------------------------------------------------------------------
+# Scan on the transistors
 # ------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -53,24 +105,21 @@ def typical(tmp_path_factory):
     return spice.dev_corner("tt", CELLS, workdir)
 
 
-def test_frequency_rises_with_vtune_and_falls_with_code(typical):
-    table = vco_fit.frequencies(typical, [8, 24], [0.5, 1.3], typical.workdir)
-    assert table.shape == (2, 2)
-    assert np.all((table > 2.5e9) & (table < 3.8e9))
-    assert table[0, 1] > table[0, 0] and table[1, 1] > table[1, 0]
-    assert table[1, 0] < table[0, 0] - 150e6
+def test_frequency_falls_with_code(typical):
+    found = vco_fit.scan(typical, dict(vg=2, vb=2), 12e-12, typical.workdir, codes=(8, 24))
+    assert found.shape == (2,)
+    assert np.all((found > 2.5e9) & (found < 3.8e9))
+    assert found[1] < found[0] - 150e6
 
 
-def test_fit_rejects_codes_and_voltages_out_of_range(typical):
+def test_scan_rejects_codes_out_of_range(typical):
     with pytest.raises(ValueError):
-        vco_fit.frequencies(typical, [32], [0.9], typical.workdir)
+        vco_fit.scan(typical, dict(vg=2, vb=2), 12e-12, typical.workdir, codes=(32,))
     with pytest.raises(ValueError):
-        vco_fit.frequencies(typical, [16], [2.5], typical.workdir)
-    with pytest.raises(ValueError):
-        vco_fit.frequencies(typical, [], [0.9], typical.workdir)
+        vco_fit.scan(typical, dict(vg=2, vb=2), 12e-12, typical.workdir, codes=())
 
 
-def test_fit_fails_on_a_missing_cell(tmp_path):
+def test_scan_fails_on_a_missing_cell(tmp_path):
     corner = spice.dev_corner("tt", ["vco_core"], tmp_path)
     with pytest.raises(spice.SimulationError):
-        vco_fit.frequencies(corner, [16], [0.9], tmp_path)
+        vco_fit.scan(corner, dict(vg=2, vb=2), 12e-12, tmp_path, codes=(16,))

@@ -1,0 +1,51 @@
+# ==============================================================================
+# test_spice.py               ngspice runs that must fail loudly
+# ==============================================================================
+import subprocess
+import sys
+
+import pytest
+
+from gamrel import spice
+
+
+def test_cosimulation_that_cannot_load_fails(tmp_path):
+    corner = spice.dev_corner("tt", [], tmp_path)
+    body = "\n".join([
+        "vclock clk 0 pulse(0 1.8 1n 100p 100p 4.9n 10n)",
+        "aread [clk] [clk_d] threshold",
+        ".model threshold adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p",
+        "alogic [clk_d] [q] logic",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{tmp_path}/absent.vvp"]',
+    ])
+    with pytest.raises(spice.SimulationError):
+        spice.run(spice.deck(corner, "absent logic", body, "tran 10p 5n"), tmp_path, "absent")
+
+
+def test_a_clean_run_returns_its_log(tmp_path):
+    corner = spice.dev_corner("tt", [], tmp_path)
+    body = "vsource a 0 dc 1.2\nxload a 0 0 sky130_fd_pr__res_xhigh_po w=1 l=10"
+    log = spice.run(spice.deck(corner, "divider", body, "op\nlet level = v(a)\nprint level"), tmp_path, "clean")
+    assert spice.measures(log)["level"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("line, fatal", [
+    ("Warning: singular matrix:  check node xdiv.xcml.vck", False),
+    ("Note: Transient op finished successfully", False),
+    ("Error: singular matrix", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-09", True),
+    ("run simulation(s) aborted", True),
+    ("Instance: a.xlogic.alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.", True),
+    ("/work/run/gamrel_frac.vvp: Unable to open input file.", True),
+])
+def test_log_lines_that_void_a_run(line, fatal):
+    assert (spice.failure(f"Circuit: test\n{line}\nReference value : 1e-09\n") is not None) == fatal
+
+
+def test_cpu_minutes_count_this_process_and_finished_children():
+    before = spice.cpu_minutes()
+    sum(k * k for k in range(200000))
+    middle = spice.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "sum(range(30_000_000))"], check=True)
+    assert middle > before >= 0
+    assert spice.cpu_minutes() - middle > 0.1 / 60

@@ -26,40 +26,44 @@ ngspice loop through d_cosim.
 
 ## Results
 
-The table below gives the figures of the first cut. Every figure comes from
-the schematic (kit models with junction areas and estimated wire loads, no
-layout), and none from the model, which is not built yet. The CI column is
-what `signoff run signoff/gamrel.toml` measures at every landing. Rows not yet
-met or not yet built stand in `signoff/pending`.
+The table below gives the figures at typical. Every figure comes from the
+schematic (kit models with junction areas and estimated wire loads, no
+layout), and none from the model, which is not built yet. Rows not yet met or
+not yet built stand in `signoff/pending`.
 
 | Row | Limit | Figure at tt | Run that made it | Status |
 |---|---|---|---|---|
-| Lock on transistors, hold wander (lock_typical) | at most 25 ps | 25.6 ps in CI; 10.1 ps in a design run | `signoff run`, loop bench at tt; `benches/loop.py --corner tt`, schematic | not met in CI, pending |
-| Lock on transistors, start error (lock_typical_start) | at least 100 ps | 137.3 ps in CI; 115.2 ps in the design run | same runs | met |
-| Power of the whole loop in lock (power) | at most 50 mW | 17.3 mW in CI; 17.4 mW in the design run | same runs | met |
-| Coverage, low end (vco_low) | at most 2.90 GHz | 2.721 GHz (ss 2.603, ff 2.845) | `signoff run`, vco bench at each corner, schematic | met |
-| Coverage, high end (vco_high) | at least 3.04 GHz | 3.430 GHz (ss 3.300, ff 3.558) | same runs | met |
-| Overlap of adjacent bank codes (vco_overlap) | at least 10 MHz | 42.4 MHz (ss 32.0, ff 52.6) | same runs | met |
-| DTC range (dtc_range) | at least 380 ps | 912.7 ps (ss 1166.4, ff 735.1) | `signoff run`, dtc bench at each corner, schematic | met |
-| DTC step (dtc_step) | at most 3 ps | 2.11 ps (ss 2.70, ff 1.79) | same runs | met |
-| Whole loop at ss and ff (lock_corners) | at most 25 ps | not closed | loop bench at ss and ff in CI | pending |
+| Lock on transistors, hold wander (lock_typical) | at most 25 ps | 19.3 ps | loop bench, design run A | met |
+| Lock on transistors, start error (lock_typical_start) | at least 100 ps | 401.8 ps | design run A | met |
+| Power of the whole loop in lock (power) | at most 50 mW | 16.5 mW | design run A | met |
+| Coverage, low end (vco_low) | at most 2.90 GHz | 2.7225 GHz | vco bench, design run B | met |
+| Coverage, high end (vco_high) | at least 3.04 GHz | 3.4315 GHz | design run B | met |
+| Overlap of adjacent bank codes (vco_overlap) | at least 10 MHz | 41.7 MHz | design run B | met |
+| DTC range (dtc_range) | at least 380 ps | 912.8 ps (ss 1167.7, ff 737.8) | dtc bench, first cut (`doc/design_notes.rst`, section 3.3) | met |
+| DTC step (dtc_step) | at most 3 ps | 2.25 ps (ss 2.89, ff 1.76) | same runs | met |
+| Whole loop at ss and ff (lock_corners) | at most 25 ps | 23.6 ps at ss | loop bench, design run C | not yet held in CI, pending |
 | All other rows (model, pump, logic, flow, settle and in-lock runs) | | not built | | pending |
 
-The CI figures come from `signoff run signoff/gamrel.toml` on a clean clone
-of commit 4e3540a (sources as in this commit), the design-run figures from
-`python3 benches/loop.py --corner tt` on the same sources. The loop run starts
-at 2.95 GHz (Nint 29, fraction 0.5) on bank code 19 with vtune preset to the
-fitted lock voltage (0.897 V in the design run, 0.914 V in CI) and the divider
-edge 300 ps late. It settles within about 0.5 us (`doc/plots/lock_tt.png`,
-from the design run) and took 34 CPU minutes in the design run and 42 in CI.
-The hold wander of the CI run, 25.6 ps, misses the 25 ps limit. Part of the
-wander is numerical, from the device bypass that keeps the run near its time
-limit. The static phase offset in lock is 150 to 185 ps (divider late), set by
-the pump's untrimmed mismatch and by a DC current that the varactor model
-passes under full swing, so the start error reads less than the 300 ps step.
+Design run A is `python3 benches/loop.py --corner tt` and design run C the
+same at ss, both on the sources of commit 1d4d725 except the body DAC, whose
+floor current was then 0.3 uA instead of 0.15 uA (code 2 about 5 mV higher).
+Design run B is `python3 benches/vco.py --corner tt`
+on the buffered bias DAC. The DTC figures come from the first cut's bench (one
+long transient); the present bench runs each code from its own operating point
+and agrees within 0.09 ps at tt and ff. `signoff run signoff/gamrel.toml`
+measures every row again at each landing.
+
+The loop run starts at 2.95 GHz (Nint 29, fraction 0.5) on bank code 19 with
+vtune preset to the fitted lock voltage (0.961 V) and the divider edge 500 ps
+late, and runs for 1.0 us with no device bypass. The start is not yet a pure
+phase step: the oscillator's start-up draws charge from vtune through the
+varactor, so the phase error first grows to 680 ps. The loop then settles
+within about 0.4 us with a static phase offset of 98 ps (divider late) and
+holds 19.3 ps over the last 50 reference cycles. The bench took 26.5 CPU
+minutes with other runs sharing the machine, over the 15 CPU minutes a corner
+that CI allows (`loop_bench_time` in `signoff/pending`).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
-
 
 ## Set-up and use
 
@@ -70,7 +74,7 @@ Two commands do all the set-up on a fresh machine of this project's kind
 
 | Command | What it does |
 |---|---|
-| `make run` | The whole synthesizer on transistors at typical on the default channel (2.95 GHz), from a 300 ps phase step, about 40 CPU minutes; it prints the loop figures and draws `doc/plots/lock_tt.png` |
+| `make run` | The whole synthesizer on transistors at typical on the default channel (2.95 GHz), from a 500 ps phase step, about 25 CPU minutes; it prints the loop figures and draws `doc/plots/lock_tt.png` |
 | `make test` | Builds the logic (Icarus and a Yosys synthesis check) and runs the tests (pytest) |
 
 Longer design runs are make targets whose results are recorded in

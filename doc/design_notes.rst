@@ -457,8 +457,53 @@ tap, 0.11 ps inside the 3 ps limit (2.93 ps in a run capped at 2 ps). The
 falling edge is not trimmed by the fine bank and steps by 15 to 44 ps at the
 tap boundaries, which no row judges.
 
-3.4 Whole loop at typical (DR-9)
---------------------------------
+3.4 Whole loop without bypass
+-----------------------------
+
+The loop bench was run outside CI with ``python3 benches/loop.py --corner X``
+on the sources of commit 1d4d725 (the body DAC's floor current then 0.3 uA),
+with no device bypass, an 8 ps step cap, KLU, the settled oscillator fit and
+the sine reference, 1.0 us from a 500 ps step. CPU minutes are for the whole
+bench on one thread, with up to eight runs sharing the machine. The results
+are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Bank code, fitted lock voltage (V)
+     - 19, 0.9614
+     - 13, 1.0072
+   * - Kvco at the lock voltage (MHz/V)
+     - 63.97
+     - 64.03
+   * - start_error_ps
+     - 401.8
+     - 387.4
+   * - hold_wander_ps
+     - 19.3
+     - 23.6
+   * - lock_vtune_error_mv
+     - -17.8
+     - -43.2
+   * - power_mw
+     - 16.5
+     - 13.7
+   * - CPU minutes
+     - 26.5
+     - 25.7
+
+The run at ff was still in its 1.0 us transient when these were recorded. The
+static phase offset in lock is 98 ps at tt (divider late), against 150 to
+185 ps with bypass. Runs with a 12 ps cap and ``chgtol=1e-13`` (all stopped
+between 126 and 137 ns), with the pulse reference at an 8 ps cap (stopped at
+71 ns at ss) and with a 12 ps cap and the detector flops left to the operating
+point (hold wander 33.2 ps, the loop still settling) are in section 2.
+
+3.5 Whole loop at typical with bypass (first cut)
+-------------------------------------------------
 
 The loop bench was run outside CI with ``python3 benches/loop.py --corner tt``
 under four numerical settings, each a whole run with its own fits. The results

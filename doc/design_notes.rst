@@ -289,12 +289,16 @@ sweep ramped vtune while it averaged the current, so it measured C dV/dt and
 not a leakage. Held at a fixed vtune without bypass the varactor passes
 0.04 to 0.26 uA. The pending row on it was withdrawn.
 
-**Detector started with its down flop set.** From the operating point the
-PFD's down flop could settle set, so the pump sank 500 uA from t = 0 until the
-first reference edge 12 ns later and pulled vtune from its preset of 1.04 V to
-0.10 V. The loop then had to recover a large frequency error, which the first
-cut took for the bias settling (a phase excursion of about 1.5 ns). The loop
-deck now clears both detector flops by ``.ic`` at the start.
+**vtune dip at the start.** In every loop run vtune falls from its preset
+lock voltage to about 0.1 V within the first 10 ns, before the first
+reference edge, and the phase error then grows from the 500 ps step to about
+680 ps before the loop pulls it in. The first cut took this for the bias
+settling (a phase excursion of about 1.5 ns). It is not the detector: with
+both detector flops cleared by ``.ic`` at the start (now part of the loop
+deck) the dip is the same. The oscillator grows from its 0.05 V kick, and the
+varactor, whose channels sit on vtune, draws its inversion charge from C2 and
+C3 as the swing grows. It is not mended (``loop_start_frequency`` in
+``signoff/pending``).
 
 **Oscillator fit off in place.** A fit 2 to 8 ns after a kick read up to 14 MHz
 off the settled oscillator, because the core and its bias settle over some
@@ -499,8 +503,9 @@ The run at ff was still in its 1.0 us transient when these were recorded. The
 static phase offset in lock is 98 ps at tt (divider late), against 150 to
 185 ps with bypass. Runs with a 12 ps cap and ``chgtol=1e-13`` (all stopped
 between 126 and 137 ns), with the pulse reference at an 8 ps cap (stopped at
-71 ns at ss) and with a 12 ps cap and the detector flops left to the operating
-point (hold wander 33.2 ps, the loop still settling) are in section 2.
+71 ns at ss) and with a 12 ps cap and the fit read with the divider in its fixture
+(hold wander 33.2 ps and a lock vtune error of -49.8 mV, the loop still
+settling) are in section 2.
 
 3.5 Whole loop at typical with bypass (first cut)
 -------------------------------------------------

@@ -499,7 +499,14 @@ are given below.
      - 26.5
      - 25.7
 
-The run at ff was still in its 1.0 us transient when these were recorded. The
+The run at ff was stopped in its 1.0 us transient. The same bench in CI
+(``signoff run`` on a clean clone of commit eaeb79c, body DAC floor 0.15 uA)
+read a hold wander of 20.4, 25.7 and 22.9 ps at tt, ss and ff, start errors of
+413.8, 415.2 and 428.1 ps, lock vtune errors of -18.1, -42.4 and 5.1 mV,
+16.5 mW at tt, and 23.7, 23.8 and 32.7 CPU minutes. In the same CI the vco
+bench took 3.7 to 4.0 CPU minutes a corner and the dtc bench 12.5, 11.4 and
+16.0, 131.5 CPU minutes in all, and the whole ``.ci/run`` took 34 minutes on
+8 cores. The
 static phase offset in lock is 98 ps at tt (divider late), against 150 to
 185 ps with bypass. Runs with a 12 ps cap and ``chgtol=1e-13`` (all stopped
 between 126 and 137 ns), with the pulse reference at an 8 ps cap (stopped at

@@ -26,42 +26,39 @@ ngspice loop through d_cosim.
 
 ## Results
 
-The table below gives the figures at typical. Every figure comes from the
-schematic (kit models with junction areas and estimated wire loads, no
-layout), and none from the model, which is not built yet. Rows not yet met or
-not yet built stand in `signoff/pending`.
+The table below gives the figures of `signoff run signoff/gamrel.toml` in CI
+on a clean clone of commit eaeb79c (sources as in this commit but for bench
+time limits and documents). Every figure comes from the schematic (kit models
+with junction areas and estimated wire loads, no layout), and none from the
+model, which is not built yet. Rows not yet met or not yet built stand in
+`signoff/pending`.
 
-| Row | Limit | Figure at tt | Run that made it | Status |
-|---|---|---|---|---|
-| Lock on transistors, hold wander (lock_typical) | at most 25 ps | 19.3 ps | loop bench, design run A | met |
-| Lock on transistors, start error (lock_typical_start) | at least 100 ps | 401.8 ps | design run A | met |
-| Power of the whole loop in lock (power) | at most 50 mW | 16.5 mW | design run A | met |
-| Coverage, low end (vco_low) | at most 2.90 GHz | 2.7225 GHz | vco bench, design run B | met |
-| Coverage, high end (vco_high) | at least 3.04 GHz | 3.4315 GHz | design run B | met |
-| Overlap of adjacent bank codes (vco_overlap) | at least 10 MHz | 41.7 MHz | design run B | met |
-| DTC range (dtc_range) | at least 380 ps | 912.8 ps (ss 1167.7, ff 737.8) | dtc bench, first cut (`doc/design_notes.rst`, section 3.3) | met |
-| DTC step (dtc_step) | at most 3 ps | 2.25 ps (ss 2.89, ff 1.76) | same runs | met |
-| Whole loop at ss and ff (lock_corners) | at most 25 ps | 23.6 ps at ss | loop bench, design run C | not yet held in CI, pending |
-| All other rows (model, pump, logic, flow, settle and in-lock runs) | | not built | | pending |
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Lock on transistors, hold wander (lock_typical) | at most 25 ps | 20.4 ps | | | met |
+| Lock on transistors, start error (lock_typical_start) | at least 100 ps | 413.8 ps | | | met |
+| Power of the whole loop in lock (power) | at most 50 mW | 16.5 mW | | | met |
+| Whole loop at every corner (lock_corners) | at most 25 ps | 20.4 ps | 25.7 ps | 22.9 ps | ss not met, pending |
+| Coverage, low end (vco_low) | at most 2.90 GHz | 2.722 GHz | 2.605 GHz | 2.845 GHz | met |
+| Coverage, high end (vco_high) | at least 3.04 GHz | 3.430 GHz | 3.301 GHz | 3.555 GHz | met |
+| Overlap of adjacent bank codes (vco_overlap) | at least 10 MHz | 41.7 MHz | 31.8 MHz | 51.3 MHz | met |
+| DTC range (dtc_range) | at least 380 ps | 912.7 ps | 1166.3 ps | 735.1 ps | met |
+| DTC step (dtc_step) | at most 3 ps | 2.11 ps | 2.61 ps | 1.73 ps | met |
+| All other rows (model, pump, logic, flow, settle and in-lock runs) | | not built | | | pending |
 
-Design run A is `python3 benches/loop.py --corner tt` and design run C the
-same at ss, both on the sources of commit 1d4d725 except the body DAC, whose
-floor current was then 0.3 uA instead of 0.15 uA (code 2 about 5 mV higher).
-Design run B is `python3 benches/vco.py --corner tt`
-on the buffered bias DAC. The DTC figures come from the first cut's bench (one
-long transient); the present bench runs each code from its own operating point
-and agrees within 0.09 ps at tt and ff. `signoff run signoff/gamrel.toml`
-measures every row again at each landing.
-
-The loop run starts at 2.95 GHz (Nint 29, fraction 0.5) on bank code 19 with
-vtune preset to the fitted lock voltage (0.961 V) and the divider edge 500 ps
-late, and runs for 1.0 us with no device bypass. The start is not yet a pure
-phase step: the oscillator's start-up draws charge from vtune through the
-varactor, so the phase error first grows to 680 ps. The loop then settles
-within about 0.4 us with a static phase offset of 98 ps (divider late) and
-holds 19.3 ps over the last 50 reference cycles. The bench took 26.5 CPU
-minutes with other runs sharing the machine, over the 15 CPU minutes a corner
-that CI allows (`loop_bench_time` in `signoff/pending`).
+The loop run starts at 2.95 GHz (Nint 29, fraction 0.5) on the bank code of
+its own settled oscillator fit (19 at tt) with vtune preset to the fitted lock
+voltage (0.973 V at tt) and the divider edge 500 ps late, and runs for 1.0 us
+with no device bypass. The start is not yet a pure phase step: the
+oscillator's start-up draws charge from vtune through the varactor, so the
+phase error first grows to about 680 ps. The loop then settles within about
+0.4 us with a static phase offset near 100 ps (divider late). The Kvco at the
+lock voltage read 63.5, 71.5 and 55.5 MHz/V at tt, ss and ff. The loop bench
+took 23.7, 23.8 and 32.7 CPU minutes at tt, ss and ff in CI and the dtc bench
+16.0 at ff, over the 15 CPU minutes a corner that CI allows
+(`loop_bench_time` and `dtc_bench_time` in `signoff/pending`). The plot below
+comes from `python3 benches/loop.py --corner tt` on commit 1d4d725 (hold
+wander 19.3 ps, schematic).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 

@@ -72,19 +72,29 @@ def step_deck(corner):
 
 
 def level_deck(corner):
-    """Sixteen copies of vco_bias alone, one a gate code (body code modulo 8), each on its own supply."""
-    body = ""
+    """Sixteen copies of vco_bias alone, one a gate code (body code modulo 8), each on its own supply.
+
+    The code bits sit on one kit buffer a level, as in the loop deck, and the
+    reference current comes through the oscillator bench's PMOS mirror.
+    """
+    body = ("vdig vdig 0 {vdd}\n"
+            "xreg_high vdig 0 0 vdig vdig reg_high sky130_fd_sc_hd__buf_2\n"
+            "xreg_low  0    0 0 vdig vdig reg_low  sky130_fd_sc_hd__buf_2\n")
     for code in range(16):
-        gate = " ".join(f"vdd{code}" if level else "0" for level in vco.bits(code, 4))
-        well = " ".join(f"vdd{code}" if level else "0" for level in vco.bits(code % 8, 3))
+        gate = " ".join("reg_high" if level else "reg_low" for level in vco.bits(code, 4))
+        well = " ".join("reg_high" if level else "reg_low" for level in vco.bits(code % 8, 3))
         body += (f"vdd{code} vdd{code} 0 {{vdd}}\n"
                  f"vsup{code} vdd{code} sup{code} 0\n"
-                 f"iref{code} vdd{code} iref{code} 50u\n"
+                 f"isrc{code} mirror{code} 0 50u\n"
+                 f"xpr{code} mirror{code} mirror{code} vdd{code} vdd{code} sky130_fd_pr__pfet_01v8 "
+                 "w=10 l=1 nf=2 ad=1.5 as=2.9 pd=12 ps=23\n"
+                 f"xpo{code} iref{code} mirror{code} vdd{code} vdd{code} sky130_fd_pr__pfet_01v8 "
+                 "w=10 l=1 nf=2 ad=1.5 as=2.9 pd=12 ps=23\n"
                  f"xbias{code} vg{code} vb{code} {gate} {well} iref{code} sup{code} 0 vco_bias\n")
     control = "op\n" + "".join(f"let gate_{code} = v(vg{code})\nlet body_{code} = v(vb{code})\n"
                                f"let supply_{code} = i(vsup{code})\nprint gate_{code} body_{code} supply_{code}\n"
                                for code in range(16))
-    return spice.deck(corner, "vco bias levels", body, control)
+    return spice.deck(corner, "vco bias levels", body, control, std_cells=True)
 
 
 # ------------------------------------------------------------------------------

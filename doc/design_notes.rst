@@ -65,8 +65,9 @@ whole width, so DAC units drawn as one wider or many-fingered device missed
 their ratio by up to 30% (w=4 nf=4 gave 0.98 uA a finger against 1.42 uA, and
 code 4 read below code 3), and the gate DAC stopped at 1.18 V. Every DAC
 current in ``vco_bias`` is now a whole number of identical 1 um by 2 um
-fingers, and the gate DAC reads 0.4995 to 1.2009 V, each code within 1 mV
-(tt, ideal 50 uA reference).
+fingers, and the gate DAC reads 0.4958 to 1.1914 V in even steps of 46.4 mV
+(``benches/vco_bias_step.py --corner tt``, 50 uA through the oscillator
+bench's PMOS mirror, which reads 0.8% low).
 
 **Bias nodes slow under swing.** The gate and body DAC outputs were resistor
 nodes with hold capacitors, and under full swing they settled over hundreds of

@@ -48,8 +48,7 @@ STEP       = 100e-12
 CHGTOL     = 2e-16
 OPTIONS    = f"method=trap klu trtol=1 chgtol={CHGTOL:.0e} vntol=1e-5 abstol=1e-11 noopiter"
 
-# Code changes for the energy run, one every SETTLE: each +1 step that ends a
-# carry chain of every length, with the codes between them
+# Time between code changes in the energy run
 SETTLE     = 1e-9
 # Code changes for the energy run: each +1 step that ends a carry chain of every
 # length, with the codes between them

@@ -33,7 +33,6 @@ class Fit:
     code: int
     lock_v: float
     kvco: float
-    f_centre: float
     drift: float
     bias: dict
 
@@ -278,5 +277,5 @@ def fit(corner, target_hz, registers, time_step, workdir):
         if len(tried) == 3 or not 0 <= code <= 31:
             raise spice.SimulationError(f"no settled fit brackets {target_hz / 1e9:.4f} GHz after {tried}")
     lock = lock_voltage(vtunes, found, target_hz)
-    return Fit(code=code, lock_v=lock, kvco=local_gain(vtunes, found, lock), f_centre=float(found[0]),
+    return Fit(code=code, lock_v=lock, kvco=local_gain(vtunes, found, lock),
                drift=drift, bias=bias)

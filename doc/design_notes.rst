@@ -507,7 +507,11 @@ read a hold wander of 20.4, 25.7 and 22.9 ps at tt, ss and ff, start errors of
 16.5 mW at tt, and 23.7, 23.8 and 32.7 CPU minutes. In the same CI the vco
 bench took 3.7 to 4.0 CPU minutes a corner and the dtc bench 12.5, 11.4 and
 16.0, 131.5 CPU minutes in all, and the whole ``.ci/run`` took 34 minutes on
-8 cores. The
+8 cores. A second CI run (commit 956b46c, a test run of 221 tests beside it)
+gave the same figures in 33.1, 33.0 and 43.8 CPU minutes for the loop and
+12.9, 11.5 and 17.8 for the dtc bench, 163 CPU minutes in all and 45 minutes
+of wall time, so the time limits are now 140 minutes for the loop and 60 for
+the dtc bench. The
 static phase offset in lock is 98 ps at tt (divider late), against 150 to
 185 ps with bypass. Runs with a 12 ps cap and ``chgtol=1e-13`` (all stopped
 between 126 and 137 ns), with the pulse reference at an 8 ps cap (stopped at

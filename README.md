@@ -54,8 +54,10 @@ oscillator's start-up draws charge from vtune through the varactor, so the
 phase error first grows to about 680 ps. The loop then settles within about
 0.4 us with a static phase offset near 100 ps (divider late). The Kvco at the
 lock voltage read 63.5, 71.5 and 55.5 MHz/V at tt, ss and ff. The loop bench
-took 23.7, 23.8 and 32.7 CPU minutes at tt, ss and ff in CI and the dtc bench
-16.0 at ff, over the 15 CPU minutes a corner that CI allows
+took 23.7, 23.8 and 32.7 CPU minutes at tt, ss and ff in CI (33.1, 33.0 and
+43.8 in a second CI run of commit 956b46c with a test run beside it, same
+figures) and the dtc bench 16.0 to 17.8 at ff, over the 15 CPU minutes a
+corner that CI allows
 (`loop_bench_time` and `dtc_bench_time` in `signoff/pending`). The plot below
 comes from `python3 benches/loop.py --corner tt` on commit 1d4d725 (hold
 wander 19.3 ps, schematic).

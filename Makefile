@@ -5,7 +5,7 @@ PYTHON  ?= python3
 BUILD   ?= build
 CORNER  ?= tt
 
-.PHONY: all build run test signoff dr3 loop-dev tables vco-plot divider div-margin clean
+.PHONY: all build run test signoff logic dr3 loop-dev tables vco-plot divider div-margin clean
 
 all: build
 
@@ -13,7 +13,12 @@ all: build
 # Build
 # ------------------------------------------------------------------------------
 
-build: $(BUILD)/rtl/gamrel_frac.vvp $(BUILD)/rtl/gamrel_frac_synth.json
+LOGIC_RTL = rtl/gamrel_frac.sv rtl/gamrel_lms.sv rtl/gamrel_sync.sv rtl/gamrel_reset_sync.sv \
+            rtl/gamrel_mirror.sv rtl/gamrel_regs.sv rtl/gamrel_count.sv rtl/gamrel_sequencer.sv \
+            rtl/gamrel_div_domain.sv rtl/gamrel_logic.sv
+
+build: $(BUILD)/rtl/gamrel_frac.vvp $(BUILD)/rtl/gamrel_frac_synth.json \
+       $(BUILD)/rtl/gamrel_logic.vvp $(BUILD)/rtl/gamrel_logic_synth.json
 
 $(BUILD)/rtl/gamrel_frac.vvp: rtl/gamrel_frac.sv rtl/sim/gamrel_frac_cosim.sv
 	mkdir -p $(BUILD)/rtl
@@ -22,6 +27,14 @@ $(BUILD)/rtl/gamrel_frac.vvp: rtl/gamrel_frac.sv rtl/sim/gamrel_frac_cosim.sv
 $(BUILD)/rtl/gamrel_frac_synth.json: rtl/gamrel_frac.sv
 	mkdir -p $(BUILD)/rtl
 	yosys -q -l $(BUILD)/rtl/synth.log -p "read_verilog -sv $<; synth -top gamrel_frac; check -assert; write_json $@"
+
+$(BUILD)/rtl/gamrel_logic.vvp: $(LOGIC_RTL)
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -s gamrel_logic -o $@ $^
+
+$(BUILD)/rtl/gamrel_logic_synth.json: $(LOGIC_RTL)
+	mkdir -p $(BUILD)/rtl
+	yosys -q -l $(BUILD)/rtl/logic_synth.log -p "read_verilog -sv $^; synth -top gamrel_logic; check -assert; write_json $@"
 
 # ------------------------------------------------------------------------------
 # Main job and tests
@@ -32,6 +45,9 @@ run: build
 
 test: build
 	$(PYTHON) -m pytest -q tests
+
+logic: build
+	$(PYTHON) benches/logic.py
 
 signoff: build
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -59,10 +59,11 @@ xen_buf   en_s vss vss vdd vdd en          sky130_fd_sc_hd__buf_2
 xs0_buf   s0_s vss vss vdd vdd s0          sky130_fd_sc_hd__buf_2
 xs1_buf   s1_s vss vss vdd vdd s1          sky130_fd_sc_hd__buf_2
 xpre_buf  pre_s vss vss vdd vdd preset     sky130_fd_sc_hd__buf_2
+xpreb_inv preset vss vss vdd vdd preset_b   sky130_fd_sc_hd__inv_2
 
 * device under test, loaded by the filter with preset held
 xbias     en iref_cp iref_cml iref_vco vpreset s0 s1 vdd vss bias_gen
-xfilter   pump_out vtune vpreset preset vss loop_filter
+xfilter   pump_out vtune vpreset preset preset_b vdd vss loop_filter
 .nodeset  v(xbias.va)=0.7 v(xbias.vb)=0.7 v(xbias.pg)={{vdd-1}}
 
 * reference outputs into the receiving diode terminations

@@ -30,6 +30,8 @@ SOURCE_R     = 50
 
 REGISTERS = dict(vg=2, vb=2, pump=2, trim=16, preset_level=0)
 LEVELS    = [spice.ROOT / "circuits" / name for name in ("vco.spice", "divider.spice", "synth.spice")]
+RUNS      = {}                 # rusage counts of each transient, by run name
+START_DIP = {}                 # largest vtune excursion over the timing run, mV
 CELLS     = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer", "div_cml23",
              "cml2cmos", "div_tspc23", "dtc", "pfd", "cp", "bbpd", "loop_filter", "bias_gen"]
 
@@ -71,7 +73,7 @@ def register_levels(code):
     fields = [("b", code, 5), ("vg", REGISTERS["vg"], 4), ("vb", REGISTERS["vb"], 3),
               ("i", REGISTERS["pump"], 3), ("t", REGISTERS["trim"], 5), ("s", REGISTERS["preset_level"], 2)]
     level = {f"{prefix}{bit}": value for prefix, word, count in fields for bit, value in enumerate(bits(word, count))}
-    level.update(en=1, preset=0)
+    level.update(en=1, preset=0, preset_b=1)
     return level
 
 
@@ -82,12 +84,13 @@ def synth_instance(code):
     buffer costs six transistors in each time step of the longest run.
     """
     level = register_levels(code)
-    ports = ("ref lop lon div refd early vtune b0 b1 b2 b3 b4 vg0 vg1 vg2 vg3 vb0 vb1 vb2 p0 p1 p2 p3 "
-             "c0 c1 c2 c3 c4 c5 c6 c7 c8 i0 i1 i2 t0 t1 t2 t3 t4 s0 s1 en preset").split()
-    nodes = [("reg_high" if level[port] else "reg_low") if port in level else port for port in ports]
+    ports = spice.ports(spice.ROOT / "circuits" / "synth.spice", "synth")
+    fixed = {"vdd": "vdd", "vss": "0"}
+    nodes = [fixed.get(port, ("reg_high" if level[port] else "reg_low") if port in level else port)
+             for port in ports]
     return ("xreg_high vdig 0 0 vdig vdig reg_high sky130_fd_sc_hd__buf_2\n"
             "xreg_low  0    0 0 vdig vdig reg_low  sky130_fd_sc_hd__buf_2\n"
-            f"xsynth {' '.join(nodes[:23])}\n+ {' '.join(nodes[23:])} vdd 0 synth")
+            f"xsynth {' '.join(nodes[:23])}\n+ {' '.join(nodes[23:])} synth")
 
 
 def reference(vdd, first_edge):
@@ -117,9 +120,15 @@ xrefb  ref_g 0 0 vdig vdig ref sky130_fd_sc_hd__buf_2
 """
 
 
-def loop_body(corner, start, ref_delay, kick=vco_fit.KICK):
+def start_conditions(start):
+    """.ic of the tank and its bias at the fit's settled state, synthesizer node names."""
+    nodes = {name: f"xsynth.{name}" if name in ("outp", "outn") else f"xsynth.xvco.{name}"
+             for name in start.state}
+    return " ".join(f"v({nodes[name]})={value:.5f}" for name, value in start.state.items())
+
+
+def loop_body(corner, start, ref_delay):
     """Supplies, reference, register bits, logic and the synthesizer, started at the lock voltage."""
-    bias = " ".join(f"v(xsynth.xvco.{name})={value:.4f}" for name, value in start.bias.items())
     return f"""
 * supplies: vsup feeds the analog blocks, vdig the logic's kit cells
 vsup   vdd  0 {corner.vdd}
@@ -138,12 +147,11 @@ xlogic div rst_n p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 c8 vdig 0 gamrel_frac
 xlop   lop 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xlon   lon 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* start: filter at the lock voltage, bias at its settled levels, detector
-* flops cleared, tank kicked
+* start: filter at the lock voltage, detector flops cleared, tank and bias
+* at the fit's settled state at a peak of the coil current
 .ic v(vtune)={start.lock_v:.4f} v(xsynth.cpout)={start.lock_v:.4f} v(xsynth.xlf.plate)={start.lock_v:.4f}
-.ic {bias}
 .ic v(xsynth.xpfd.qup)=0 v(xsynth.xpfd.qdn)=0
-.ic v(xsynth.outp)={0.6 * corner.vdd + kick:.4f} v(xsynth.outn)={0.6 * corner.vdd - kick:.4f}
+.ic {start_conditions(start)}
 """
 
 
@@ -153,13 +161,15 @@ def loop_deck(corner, logic, start, ref_delay, stop, name):
 save v(refd) v(div) v(vtune) vsup#branch
 tran {TIME_STEP:.3e} {stop:.6e} 0 {TIME_STEP:.3e}
 wrdata {name}.data v(refd) v(div) v(vtune) vsup#branch
+rusage all
 """
     return spice.deck(corner, f"gamrel loop, {name}", loop_body(corner, start, ref_delay),
                       control, std_cells=True, includes=LEVELS + [logic])
 
 
 def run_loop(corner, logic, start, ref_delay, stop, workdir, name):
-    spice.run(loop_deck(corner, logic, start, ref_delay, stop, name), workdir, name)
+    log = spice.run(loop_deck(corner, logic, start, ref_delay, stop, name), workdir, name)
+    RUNS[name] = spice.transient_counts(log)
     t, (refd, div, vtune, isup) = cosim.read_trace(Path(workdir) / f"{name}.data", 4)
     return t, refd, div, vtune, isup
 
@@ -174,11 +184,12 @@ def first_divider_edge(corner, logic, start, workdir):
     From its operating point the divider output can cross mid-rail at once
     (slow corner); that crossing is no count and is skipped.
     """
-    t, _, div, _, _ = run_loop(corner, logic, start, None, TIMING_STOP, workdir, "timing")
+    t, _, div, vtune, _ = run_loop(corner, logic, start, None, TIMING_STOP, workdir, "timing")
     edges = measure.crossings(t, div, corner.vdd / 2, "rise")
     edges = edges[edges > RESET_DONE]
     if edges.size == 0:
         raise spice.SimulationError(f"the divider gave no edge in the first {TIMING_STOP * 1e9:.0f} ns")
+    START_DIP["mv"] = float(np.max(np.abs(vtune - start.lock_v))) * 1e3
     return float(edges[0])
 
 
@@ -253,7 +264,7 @@ def main():
     parser.add_argument("--plot", help="PNG of the lock transient")
     args = parser.parse_args()
     if args.corner:
-        corner = spice.dev_corner(args.corner, CELLS, Path(args.workdir) / args.corner)
+        corner = spice.dev_corner(args.corner, CELLS, Path(args.workdir).resolve() / args.corner)
     else:
         corner = spice.corner_from_env()
     workdir = corner.workdir
@@ -278,11 +289,18 @@ def main():
     print(f"lock_vtune_v = {oscillator.lock_v:.4f}")
     print(f"kvco_mhz_v = {oscillator.kvco / 1e6:.2f}")
     print(f"fit_drift_mhz = {oscillator.drift / 1e6:.4f}")
+    print(f"tank_amplitude_v = {oscillator.amplitude:.4f}")
+    print(f"tank_common_mode_v = {oscillator.common_mode:.4f}")
+    print(f"start_vtune_dip_mv = {START_DIP['mv']:.2f}")
     print(f"dtc_lsb_ps = {converter['lsb'] * 1e12:.4f}")
     print(f"dtc_gain_steps = {converter['gain']:.3f}")
     print(f"dtc_ratio_steps = {converter['ratio']:.3f}")
     for name in ("start_error_ps", "hold_wander_ps", "lock_vtune_error_mv", "power_mw", "cycles"):
         print(f"{name} = {figures[name]:.4f}")
+    for name, counts in RUNS.items():
+        print(f"{name}_points = {counts['points']:.0f}")
+        print(f"{name}_iterations_per_point = {counts['iterations'] / counts['points']:.3f}")
+        print(f"{name}_cpu_minutes = {counts['seconds'] / 60:.2f}")
     print(f"cpu_minutes = {cpu_minutes:.2f}")
     if args.plot:
         plot(args.plot, t_ref, errors, t, vtune, corner.name)

@@ -1,111 +1,35 @@
 # ==============================================================================
-# pump.py                  PFD and charge pump bench
+# pump.py                  PFD and charge pump bench with mismatch
 # ==============================================================================
 import argparse
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from gamrel import measure, spice  # noqa: E402
+from gamrel import measure, pump_measure, spice, vco_fit  # noqa: E402
 
 PERIOD       = 10e-9
 FIRST_EDGE   = 2e-9
 CYCLES       = 5
+SETTLE       = 2                    # cycles before the measured ones
 WIDE_OFFSET  = 1.0e-9
-FINE_OFFSETS = (-40e-12, 0.0, 40e-12)
-CELLS        = ["pfd", "cp"]
-KVCO_LIMIT   = 79e6       # top of the held oscillator gain window, Hz/V
-FILTER       = dict(r1=12e3, c1=40e-12, c2=1.0e-12, r3=4e3, c3=0.3e-12)
+FINE_OFFSETS = (-50e-12, 0.0, 50e-12)
+CHANNEL_HZ   = 2.95e9               # the loop bench's channel, N 29.5
+REGISTERS    = dict(vg=2, vb=2)
+TIME_STEP    = 8e-12                # the loop's step, so the fit's trap error is the loop's
+C3_MIM       = 0.2e-12
+FILTER       = dict(r1=12e3, c1=40e-12, c2=1.0e-12, r3=4e3)
+LOAD_RAMP    = 0.1                  # V of vtune over the load measurement
+LOAD_CYCLES  = 30
+CELLS        = ["pfd", "cp", "vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer",
+                "div_cml23", "cml2cmos", "div_tspc23", "loop_filter", "bias_gen"]
 
 
 # ------------------------------------------------------------------------------
-# Measurements
-# ------------------------------------------------------------------------------
-
-def window_current(t, current, start, stop):
-    """Mean current over the middle half of each (start, stop) window."""
-    t, current = measure._trace(t, current)
-    start = measure._finite(start, "window starts")
-    stop = measure._finite(stop, "window stops")
-    if start.size == 0 or start.size != stop.size:
-        raise ValueError("window starts and stops must pair up")
-    if np.any(stop <= start):
-        raise ValueError("a window stops before it starts")
-    means = []
-    for begin, end in zip(start, stop):
-        quarter = (end - begin) / 4
-        inside = (t >= begin + quarter) & (t <= end - quarter)
-        if inside.sum() < 3:
-            raise ValueError("too few samples inside a current window")
-        means.append(np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
-    return float(np.mean(means))
-
-
-def charge_per_cycle(t, current, period, first, cycles):
-    """Mean net charge over whole periods starting at first."""
-    t, current = measure._trace(t, current)
-    if cycles < 1 or first < t[0] or first + cycles * period > t[-1] + 1e-15:
-        raise ValueError("the charge window falls outside the trace")
-    last = first + cycles * period
-    inside = (t > first) & (t < last)
-    grid = np.concatenate(([first], t[inside], [last]))
-    return float(np.trapezoid(np.interp(grid, t, current), grid) / cycles)
-
-
-def zero_offset(offsets, charges):
-    """Phase offset at which the straight-line fit of charge against offset crosses zero."""
-    offsets = measure._finite(offsets, "offsets")
-    charges = measure._finite(charges, "charges")
-    if offsets.size < 2 or offsets.size != charges.size:
-        raise ValueError("need at least 2 offsets, each with a charge")
-    slope, intercept = np.polyfit(offsets, charges, 1)
-    if not slope > 0:
-        raise ValueError("net charge does not rise with the reference lead")
-    return float(-intercept / slope)
-
-
-def harmonic(t, current, period, first, cycles):
-    """Amplitude of the current's component at 1 / period, over whole periods from first."""
-    t, current = measure._trace(t, current)
-    last = first + cycles * period
-    if cycles < 1 or first < t[0] or last > t[-1] + 1e-15:
-        raise ValueError("the harmonic window falls outside the trace")
-    inside = (t > first) & (t < last)
-    grid = np.concatenate(([first], t[inside], [last]))
-    phasor = np.trapezoid(np.interp(grid, t, current) * np.exp(-2j * np.pi * grid / period), grid)
-    return float(2 * abs(phasor) / (cycles * period))
-
-
-def filter_transimpedance(f, r1, c1, c2, r3, c3):
-    """vtune over the pump current for the filter network at frequency f."""
-    s = 2j * np.pi * f
-    branch_zero = r1 + 1 / (s * c1)
-    branch_pole = r3 + 1 / (s * c3)
-    z_in = 1 / (s * c2 + 1 / branch_zero + 1 / branch_pole)
-    return abs(z_in / (s * c3 * branch_pole))
-
-
-def spur_dbc(amplitude, f_ref, kvco):
-    """Sideband of a sinusoidal vtune ripple of the given amplitude, narrowband FM."""
-    if amplitude < 0 or f_ref <= 0 or kvco <= 0:
-        raise ValueError("spur needs a non-negative ripple and positive frequency and gain")
-    return float(20 * np.log10(max(kvco * amplitude / (2 * f_ref), 1e-30)))
-
-
-def pulse_widths(t, v, level):
-    """Widths of the complete high pulses of v."""
-    rises = measure.crossings(t, v, level, "rise")
-    falls = measure.crossings(t, v, level, "fall")
-    widths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
-    if not widths:
-        raise ValueError("no complete pulse")
-    return np.array(widths)
-
-
-# ------------------------------------------------------------------------------
-# Deck
+# Pump deck
 # ------------------------------------------------------------------------------
 
 BODY = """
@@ -143,29 +67,29 @@ vhold     hold 0 {vout}
 """
 
 CONTROL = """
-option {options}
+option method=trap
 foreach delta {offsets}
   alterparam offset=$delta
   reset
   tran 5p {stop} 0 5p
-  wrdata {prefix}_$delta v(up) v(dn) i(vmeter) v(xcp.dump) v(out)
+  wrdata {prefix}_$delta v(up) v(dn) i(vmeter)
 end
 """
 
 
 def pump_deck(corner, vout, offsets, prefix):
     body = BODY.format(first=FIRST_EDGE, half=PERIOD / 2, period=PERIOD, vout=f"{vout:.4f}")
-    control = CONTROL.format(options="method=trap", offsets=" ".join(f"{x:.4g}" for x in offsets),
+    control = CONTROL.format(offsets=" ".join(f"{x:.4g}" for x in offsets),
                              stop=FIRST_EDGE + CYCLES * PERIOD, prefix=prefix)
-    return spice.deck(corner, f"pump at out {vout:.2f} V", body, control, std_cells=True)
+    return spice.deck(corner, f"pump at out {vout:.3f} V", body, control, std_cells=True)
 
 
 def read_offset(workdir, prefix, offset):
     path = Path(workdir) / f"{prefix}_{offset:.4g}"
     if not path.exists():
         raise spice.SimulationError(f"{path} was not written")
-    t, (up, dn, current, dump, out) = spice.read_wrdata(path, 5)
-    return t, up, dn, current, dump, out
+    t, (up, dn, current) = spice.read_wrdata(path, 3)
+    return t, up, dn, current
 
 
 # ------------------------------------------------------------------------------
@@ -176,79 +100,147 @@ def measure_level(corner, vout, name):
     offsets = (-WIDE_OFFSET, WIDE_OFFSET) + FINE_OFFSETS
     spice.run(pump_deck(corner, vout, offsets, name), corner.workdir, name)
     level = corner.vdd / 2
-    settle = FIRST_EDGE + 2 * PERIOD - 1e-9
+    first = FIRST_EDGE + SETTLE * PERIOD - 1e-9
+    measured = CYCLES - SETTLE
 
     # up current: divider late, only up on between the two rising edges
-    t, up, dn, current, _, _ = read_offset(corner.workdir, name, WIDE_OFFSET)
+    t, up, dn, current = read_offset(corner.workdir, name, WIDE_OFFSET)
     up_rise = measure.crossings(t, up, level, "rise")
     dn_rise = measure.crossings(t, dn, level, "rise")
-    start = up_rise[up_rise > settle][:2]
+    start = up_rise[up_rise > first][:2]
     stop = np.array([dn_rise[dn_rise > s][0] for s in start])
-    icp_up = window_current(t, current, start, stop)
+    icp_up = pump_measure.window_current(t, current, start, stop)
 
     # down current: divider early
-    t, up, dn, current, _, _ = read_offset(corner.workdir, name, -WIDE_OFFSET)
+    t, up, dn, current = read_offset(corner.workdir, name, -WIDE_OFFSET)
     up_rise = measure.crossings(t, up, level, "rise")
     dn_rise = measure.crossings(t, dn, level, "rise")
-    start = dn_rise[dn_rise > settle][:2]
+    start = dn_rise[dn_rise > first][:2]
     stop = np.array([up_rise[up_rise > s][0] for s in start])
-    icp_dn = -window_current(t, current, start, stop)
+    icp_dn = -pump_measure.window_current(t, current, start, stop)
 
-    # net charge against offset, pulse widths at zero offset
-    charges = []
+    # net charge and fundamental against offset
+    charges, phasors, widths = [], [], []
     for offset in FINE_OFFSETS:
-        t, up, dn, current, _, _ = read_offset(corner.workdir, name, offset)
-        charges.append(charge_per_cycle(t, current, PERIOD, settle, CYCLES - 2))
-        if offset == 0.0:
-            widths = np.concatenate([pulse_widths(t, up, level), pulse_widths(t, dn, level)])
-            ripple = harmonic(t, current, PERIOD, settle, CYCLES - 2) * \
-                filter_transimpedance(1 / PERIOD, **FILTER)
-    static_error = zero_offset(np.array(FINE_OFFSETS), np.array(charges))
+        t, up, dn, current = read_offset(corner.workdir, name, offset)
+        charges.append(pump_measure.charge_per_cycle(t, current, PERIOD, first, measured))
+        phasors.append(pump_measure.phasor(t, current, PERIOD, first, measured))
+        widths += [pump_measure.pulse_widths(t, up, level), pump_measure.pulse_widths(t, dn, level)]
+    static_offset, fundamental = pump_measure.zero_charge(FINE_OFFSETS, charges, phasors)
+    widths = np.concatenate(widths)
 
-    return dict(icp_up=icp_up, icp_dn=icp_dn, static_error=static_error, min_pulse=widths.min(),
-                max_pulse=widths.max(), ripple=ripple)
+    return dict(icp_up=icp_up, icp_dn=icp_dn, static_offset=static_offset, fundamental=abs(fundamental),
+                min_pulse=widths.min(), max_pulse=widths.max())
+
+
+def mismatch(result):
+    return 100 * (result["icp_up"] - result["icp_dn"]) / (0.5 * (result["icp_up"] + result["icp_dn"]))
+
+
+# ------------------------------------------------------------------------------
+# Oscillator gain and varactor load at the lock point
+# ------------------------------------------------------------------------------
+
+def load_deck(corner, fit):
+    """Varactor under the fitted tank swing while vtune ramps slowly; the mean current is C dV/dt."""
+    period = 1 / CHANNEL_HZ
+    start, stop = 2 * period, (2 + LOAD_CYCLES) * period
+    side = fit.amplitude / 2
+    low, high = fit.lock_v - LOAD_RAMP / 2, fit.lock_v + LOAD_RAMP / 2
+    body = f"""
+vp      outp 0 sin({fit.common_mode:.4f} {side:.4f} {CHANNEL_HZ:.6g} 0 0 0)
+vn      outn 0 sin({fit.common_mode:.4f} {side:.4f} {CHANNEL_HZ:.6g} 0 0 180)
+vt      vtune 0 pwl(0 {low:.4f} {start:.6g} {low:.4f} {stop:.6g} {high:.4f})
+xvar    outp outn vtune 0 vco_varactor
+"""
+    control = (f"option method=trap\ntran {period / 100:.4g} {stop:.6g} 0 {period / 100:.4g}\n"
+               f"meas tran charge integ i(vt) from={start:.6g} to={stop:.6g}\n")
+    return spice.deck(corner, f"varactor load at {fit.lock_v:.3f} V", body, control)
+
+
+def nominal(corner):
+    """The corner without its mismatch sample.
+
+    The lock voltage and Kvco are figures of the corner, and under the drawn
+    mismatch sample the oscillator fixture fails to start at ss, so the fit and
+    the varactor load take the corner's nominal models.
+    """
+    workdir = Path(corner.workdir).resolve() / "nominal"
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / "header.spice"
+    header.write_text(re.sub(r"(?i)(MC_MM_SWITCH\s*=\s*)1", r"\g<1>0", Path(corner.header).read_text()))
+    return spice.Corner(corner.name, corner.vdd, corner.temp, corner.coil_q, header,
+                        Path(corner.netlist).resolve(), workdir)
+
+
+def oscillator(corner):
+    """Lock voltage, Kvco and varactor load on vtune for the channel at this corner."""
+    corner = nominal(corner)
+    fit = vco_fit.fit(corner, CHANNEL_HZ, REGISTERS, TIME_STEP, Path(corner.workdir) / "vco_fit")
+    log = spice.run(load_deck(corner, fit), corner.workdir, "varactor_load")
+    values = spice.measures(log)
+    if "charge" not in values:
+        raise spice.SimulationError("the varactor load run measured no charge")
+    return fit, pump_measure.load_capacitance(-values["charge"], LOAD_RAMP)
 
 
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
+def design_corner(name, seed, workdir):
+    """A design corner, with one mismatch sample drawn where a seed is given."""
+    corner = spice.dev_corner(name, CELLS, Path(workdir).resolve())
+    if seed:
+        text = corner.header.read_text()
+        text = re.sub(r"MC_MM_SWITCH=0", "MC_MM_SWITCH=1", text)
+        text = re.sub(r"\.option seed=\d+", f".option seed={seed}", text)
+        corner.header.write_text(text)
+    return corner
+
+
 def main():
-    parser = argparse.ArgumentParser(description="PFD and charge pump bench")
+    parser = argparse.ArgumentParser(description="PFD and charge pump bench with mismatch")
     parser.add_argument("--corner", choices=sorted(spice.DEV_CORNERS), help="design run outside signoff")
+    parser.add_argument("--seed", type=int, default=0, help="mismatch sample of a design run")
+    parser.add_argument("--ends", action="store_true", help="design run: add 0.3 V and vdd - 0.3 V")
     parser.add_argument("--workdir", default="build/pump")
     args = parser.parse_args()
     if args.corner:
-        corner = spice.dev_corner(args.corner, CELLS, Path(args.workdir) / args.corner)
+        corner = design_corner(args.corner, args.seed, Path(args.workdir) / f"{args.corner}_{args.seed}")
     else:
         corner = spice.corner_from_env()
 
-    # A signoff run measures at vdd/2 only, where the lock point sits. Design runs add
-    # the two compliance ends.
-    levels = {"mid": corner.vdd / 2}
-    if args.corner:
-        levels = {"low": 0.3, "mid": corner.vdd / 2, "high": corner.vdd - 0.3}
+    fit, varactor = oscillator(corner)
+    levels = {"lock": fit.lock_v}
+    if args.ends:
+        levels.update(low=0.3, high=corner.vdd - 0.3)
     results = {key: measure_level(corner, vout, f"pump_{key}") for key, vout in levels.items()}
 
     for key, result in results.items():
+        if key == "lock":
+            continue
         print(f"icp_up_ua_{key} = {1e6 * result['icp_up']:.2f}")
         print(f"icp_dn_ua_{key} = {1e6 * result['icp_dn']:.2f}")
         print(f"mismatch_pct_{key} = {mismatch(result):.3f}")
-        print(f"static_error_ps_{key} = {1e12 * result['static_error']:.2f}")
+        print(f"static_offset_ps_{key} = {1e12 * result['static_offset']:.2f}")
 
-    mid = results["mid"]
-    print(f"icp_up_ua = {1e6 * mid['icp_up']:.2f}")
-    print(f"icp_dn_ua = {1e6 * mid['icp_dn']:.2f}")
-    print(f"mismatch_pct = {max(abs(mismatch(result)) for result in results.values()):.3f}")
-    print(f"min_pulse_ns = {1e9 * min(result['min_pulse'] for result in results.values()):.3f}")
-    print(f"max_pulse_ns = {1e9 * max(result['max_pulse'] for result in results.values()):.3f}")
-    print(f"static_error_ps = {1e12 * abs(mid['static_error']):.2f}")
-    print(f"ripple_uv = {1e6 * mid['ripple']:.3f}")
-    print(f"ref_spur_dbc = {spur_dbc(mid['ripple'], 1 / PERIOD, KVCO_LIMIT):.2f}")
-
-
-def mismatch(result):
-    return 100 * (result["icp_up"] - result["icp_dn"]) / (0.5 * (result["icp_up"] + result["icp_dn"]))
+    lock = results["lock"]
+    network = dict(FILTER, c3=C3_MIM + varactor)
+    ripple = lock["fundamental"] * pump_measure.filter_transimpedance(1 / PERIOD, **network)
+    print(f"lock_vtune_v = {fit.lock_v:.4f}")
+    print(f"kvco_mhz_v = {fit.kvco / 1e6:.2f}")
+    print(f"varactor_load_pf = {1e12 * varactor:.4f}")
+    print(f"icp_up_ua = {1e6 * lock['icp_up']:.2f}")
+    print(f"icp_dn_ua = {1e6 * lock['icp_dn']:.2f}")
+    print(f"mismatch_pct = {mismatch(lock):.3f}")
+    print(f"min_pulse_ns = {1e9 * lock['min_pulse']:.3f}")
+    print(f"max_pulse_ns = {1e9 * lock['max_pulse']:.3f}")
+    print(f"static_offset_ps = {1e12 * lock['static_offset']:.2f}")
+    print(f"static_error_ps = {1e12 * abs(lock['static_offset']):.2f}")
+    print(f"ripple_uv = {1e6 * ripple:.3f}")
+    print(f"ref_spur_dbc = {pump_measure.spur_dbc(ripple, 1 / PERIOD, fit.kvco):.2f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.3f}")
 
 
 if __name__ == "__main__":

@@ -79,19 +79,38 @@ xout_vco   iref_vco pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=
 * Preset levels
 * ------------------------------------------------------------------------------
 
-* mid level, vdd/2
-xrmid_top  vdd level_mid vss   sky130_fd_pr__res_xhigh_po w=0.69 l=63.3      ; 200 kOhm
-xrmid_bot  level_mid vss vss   sky130_fd_pr__res_xhigh_po w=0.69 l=63.3
+* The buffer's input pairs kick the selected level while they slew, so each
+* level is held at about 6 to 20 kOhm and recovers in a few nanoseconds.
 
-* low level, 10 uA into 30 kOhm of the reference resistor type
-xlow_src   level_low pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xrlow      level_low vss vss   sky130_fd_pr__res_xhigh_po w=0.69 l=9.45      ; 30 kOhm
+* mid level, vdd/2, 40 kOhm a side in five 200 kOhm legs
+xrmid_ta   vdd level_mid vss   sky130_fd_pr__res_xhigh_po w=0.69 l=63.3
+xrmid_tb   vdd level_mid vss   sky130_fd_pr__res_xhigh_po w=0.69 l=63.3
+xrmid_tc   vdd level_mid vss   sky130_fd_pr__res_xhigh_po w=0.69 l=63.3
+xrmid_td   vdd level_mid vss   sky130_fd_pr__res_xhigh_po w=0.69 l=63.3
+xrmid_te   vdd level_mid vss   sky130_fd_pr__res_xhigh_po w=0.69 l=63.3
+xrmid_ba   level_mid vss vss   sky130_fd_pr__res_xhigh_po w=0.69 l=63.3
+xrmid_bb   level_mid vss vss   sky130_fd_pr__res_xhigh_po w=0.69 l=63.3
+xrmid_bc   level_mid vss vss   sky130_fd_pr__res_xhigh_po w=0.69 l=63.3
+xrmid_bd   level_mid vss vss   sky130_fd_pr__res_xhigh_po w=0.69 l=63.3
+xrmid_be   level_mid vss vss   sky130_fd_pr__res_xhigh_po w=0.69 l=63.3
 
-* high level, 10 uA drawn through 30 kOhm from vdd
+* low level, 50 uA into 6 kOhm of the reference resistor type
+xlow_src   level_low pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.5  ; five branch fingers
+xrlow_a    level_low vss vss   sky130_fd_pr__res_xhigh_po w=0.69 l=9.45      ; 30 kOhm leg
+xrlow_b    level_low vss vss   sky130_fd_pr__res_xhigh_po w=0.69 l=9.45      ; 30 kOhm leg
+xrlow_c    level_low vss vss   sky130_fd_pr__res_xhigh_po w=0.69 l=9.45      ; 30 kOhm leg
+xrlow_d    level_low vss vss   sky130_fd_pr__res_xhigh_po w=0.69 l=9.45      ; 30 kOhm leg
+xrlow_e    level_low vss vss   sky130_fd_pr__res_xhigh_po w=0.69 l=9.45      ; 30 kOhm leg
+
+* high level, 50 uA drawn through 6 kOhm from vdd
 xhigh_ref  nref pg vdd vdd     sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xhigh_dio  nref nref vss vss   sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhigh_snk  level_high nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrhigh     vdd level_high vss  sky130_fd_pr__res_xhigh_po w=0.69 l=9.45
+xhigh_dio  nref nref vss vss   sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; long, the sink drain sits 0.8 V above
+xhigh_snk  level_high nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=5 ad=1.74 as=1.74 pd=13.7 ps=13.7  ; five diode fingers
+xrhigh_a   vdd level_high vss  sky130_fd_pr__res_xhigh_po w=0.69 l=9.45
+xrhigh_b   vdd level_high vss  sky130_fd_pr__res_xhigh_po w=0.69 l=9.45
+xrhigh_c   vdd level_high vss  sky130_fd_pr__res_xhigh_po w=0.69 l=9.45
+xrhigh_d   vdd level_high vss  sky130_fd_pr__res_xhigh_po w=0.69 l=9.45
+xrhigh_e   vdd level_high vss  sky130_fd_pr__res_xhigh_po w=0.69 l=9.45
 
 * level select: 00 mid, 01 low, 1x high
 xsel_s0b   s0 vss vss vdd vdd s0b              sky130_fd_sc_hd__inv_1
@@ -110,25 +129,36 @@ xtg_high_n level_high s1 level vss        sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=
 xtg_high_p level_high s1b level vdd       sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
-* Preset buffer, complementary inputs, 50 uA tails
+* Preset buffer, complementary inputs, 450 uA tails
 * ------------------------------------------------------------------------------
 
-xbuf_tp    buf_ps pg vdd vdd   sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.5
+* The tails set the slew into the 40 pF plate, so the far rail comes within 5 mV
+* in 0.2 us. Near either end one half is cut off and the other settles the
+* plate alone. Both run whether the preset is on or not.
 xbuf_nref  buf_nr pg vdd vdd   sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 xbuf_ndio  buf_nr buf_nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbuf_tn    buf_ns buf_nr vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.7 ps=13.7
+xbuf_tn    buf_ns buf_nr vss vss sky130_fd_pr__nfet_01v8 w=90 l=2 nf=45 ad=13 as=13.3 pd=116 ps=118   ; 45 diode fingers
+
+* tail bias held apart from the core
+* The tails' drains swing by a volt while the buffer slews, so their gates sit
+* on their own diodes with 2 pF each, and the kick stays out of pg.
+xbuf_cn    buf_nr vss          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xbuf_pmir  buf_pr buf_nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf_pdio  buf_pr buf_pr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xbuf_cp    vdd buf_pr          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xbuf_tp    buf_ps buf_pr vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=90 ad=52.2 as=52.8 pd=386 ps=390  ; 45 branch fingers
 
 * n-input half
-xbuf_n1    buf_na level buf_ns vss     sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xbuf_n2    vpreset vpreset buf_ns vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xbuf_n3    buf_na buf_na vdd vdd       sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 nf=4 ad=1.39 as=2.09 pd=10.8 ps=16.1
-xbuf_n4    vpreset buf_na vdd vdd      sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 nf=4 ad=1.39 as=2.09 pd=10.8 ps=16.1
+xbuf_n1    buf_na level buf_ns vss     sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=30 ad=17.4 as=18.6 pd=129 ps=137
+xbuf_n2    vpreset vpreset buf_ns vss  sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=30 ad=17.4 as=18.6 pd=129 ps=137
+xbuf_n3    buf_na buf_na vdd vdd       sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=36 ad=20.9 as=21.5 pd=155 ps=159
+xbuf_n4    vpreset buf_na vdd vdd      sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=36 ad=20.9 as=21.5 pd=155 ps=159
 
 * p-input half
-xbuf_p1    buf_pa level buf_ps vdd     sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xbuf_p2    vpreset vpreset buf_ps vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xbuf_p3    buf_pa buf_pa vss vss       sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbuf_p4    vpreset buf_pa vss vss      sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuf_p1    buf_pa level buf_ps vdd     sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=60 ad=34.8 as=35.4 pd=257 ps=262
+xbuf_p2    vpreset vpreset buf_ps vdd  sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=60 ad=34.8 as=35.4 pd=257 ps=262
+xbuf_p3    buf_pa buf_pa vss vss       sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=15 ad=8.7 as=9.86 pd=64.3 ps=72.9
+xbuf_p4    vpreset buf_pa vss vss      sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=15 ad=8.7 as=9.86 pd=64.3 ps=72.9
 
 * wire load under 10 fF a local net, inside the junction estimate
 .ends bias_gen

@@ -1,7 +1,7 @@
 * ==============================================================================
 * loop_filter.spice        Third-order passive loop filter with preset
 * ==============================================================================
-.subckt loop_filter in vtune vpreset preset vss
+.subckt loop_filter in vtune vpreset preset preset_b vdd vss
 
 * zero resistor, 12 kOhm
 * R1 is the xhigh_po type of the bias_gen reference resistor, so Icp x R1 tracks
@@ -23,9 +23,12 @@ xr3        in vtune vss      sky130_fd_pr__res_xhigh_po w=0.69 l=1.27       ; 3.
 xc3        vtune vss         sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * preset switches
-* The plate switch carries the 40 pF charge and the vtune switch only C2 and C3.
-xsw_plate  vpreset preset plate vss   sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
-xsw_vtune  vpreset preset vtune vss   sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* Full transmission gates reach both ends of the control range. The plate gate
+* carries the 40 pF charge and the vtune gate only C2, C3 and the varactor.
+xsw_plate_n plate preset vpreset vss     sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7   ; 5 um fingers, low end
+xsw_plate_p plate preset_b vpreset vdd   sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.9 ps=53.6  ; twice the n width for the high end
+xsw_vtune_n vtune preset vpreset vss     sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; C2, C3 and varactor only
+xsw_vtune_p vtune preset_b vpreset vdd   sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; matched charge at turn-off
 
 * wire load about 30 fF on in and vtune, within the C2 and C3 tolerance
 .ends loop_filter

@@ -3,7 +3,7 @@
 * ==============================================================================
 .subckt synth ref lop lon div refd early vtune
 + b0 b1 b2 b3 b4 vg0 vg1 vg2 vg3 vb0 vb1 vb2 p0 p1 p2 p3
-+ c0 c1 c2 c3 c4 c5 c6 c7 c8 i0 i1 i2 t0 t1 t2 t3 t4 s0 s1 en preset vdd vss
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 i0 i1 i2 t0 t1 t2 t3 t4 s0 s1 en preset preset_b vdd vss
 
 * bias
 xbias en iref_cp iref_cml iref_vco vpreset s0 s1 vdd vss bias_gen
@@ -20,7 +20,7 @@ xbbpd refd div early t0 t1 t2 t3 t4 vdd vss bbpd
 
 * pump and filter
 xcp up upb dn dnb cpout iref_cp i0 i1 i2 vdd vss cp
-xlf cpout vtune vpreset preset vss loop_filter
+xlf cpout vtune vpreset preset preset_b vdd vss loop_filter
 
 * wire loads between blocks
 * Each top-level route is estimated at 0.1 fF/um of metal 2 to 4 over the

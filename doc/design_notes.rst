@@ -342,6 +342,68 @@ after start with the 8 ps step, before the logic left reset at 3.1 ns, and the
 aiming run refused it. Reset now releases at 1.1 ns and the aiming run only
 takes divider edges after 1.5 ns.
 
+**Tank started from its settled orbit.** The loop started with the tank kicked
+by 0.05 V, so the oscillator grew from a small amplitude while its mean
+varactor charge moved, and the fit carried a 25 fF estimate for the divider
+input. The fit now records the settled tank state (outp, outn, the NMOS gates
+behind their blocking capacitors, VG and body) at the last peak of the coil
+current in the hold window nearest the lock voltage, and the loop starts
+there with ``.ic``. At a voltage peak the operating point would have put the
+whole swing across the coil's series resistance. With the loop's own divider
+at ratio 29 also in the fit's settled run, the lock vtune error moved from
+-18.1 to -2.1 mV at tt and from -42.4 to +2.0 mV at ss (design runs,
+``python3 benches/loop.py --corner tt`` and ``ss``, schematic), and the hold
+wander to 14.1 and 9.5 ps. vtune still falls to about 0 V before the first
+reference edge, now traced to the divider output crossing mid-rail at its
+operating point and setting the PFD's down flop (``loop_start_frequency``).
+
+**Fit without the divider.** With the divider in the fit's fixture each
+scanned code's operating point took about 2.5 CPU minutes at ff, and at ff the
+settled run's oscillator did not start (0.05 V peak at 90 to 100 ns). The fit
+carries the divider's input load alone again (25 fF a side), and the tank state
+start stays. With that fixture the ff fit chose code 26 at 1.100 V and
+55.7 MHz/V in 1.6 CPU minutes (design run). The tt and ss figures above were
+taken with the divider in the fit, so the CI run of this fixture is the one that
+counts for lock_vtune_error.
+
+**Preset stalled and slew-limited.** The NMOS-only preset switches stalled
+short of vdd - 0.3 V, and the preset buffer's 50 uA tails slewed 40 pF at about
+2.6 V/us. The filter now has full transmission gates on the C1 plate and on
+vtune (ports preset_b and vdd), and the buffer tails run at 450 uA a half with
+their own diode loads and 2 pF each, off the bandgap's gate line, which had
+rung for 150 ns. Each preset level is five repeated legs (6 kOhm at the ends,
+40 kOhm a side at mid), so the input pairs no longer kick it. Near the rails
+the buffer still leaves an offset of +20 to +22 mV at 0.3 V and -32 to -46 mV
+at vdd - 0.3 V (``benches/preset.py`` at tt, ss and ff, schematic), and it
+settles within 0.096 to 0.174 us.
+
+**Varactor current without bypass.** The short varactor test
+(``benches/varactor.py``) drives the tank sides in antiphase at 2.95 GHz with
+0.90 V a side through 24 Ohm of kit poly and holds vtune at vdd/2 and
+vdd/2 plus or minus 0.45 V. The largest mean vtune current is 0.011, 0.009 and
+0.013 uA at tt, ss and ff (schematic), against the 0.5 uA allowed.
+
+**Pump bench at the offset of zero net charge.** The pump bench
+(``benches/pump.py``) now takes the static error where the net pump charge is
+zero, and the 100 MHz sideband from the pump current there through the exact
+filter with C3 including the varactor's measured load (0.427 pF at ss, 0.434 pF
+at tt) and the Kvco of the corner's own fit. Design runs (schematic, seed 1):
+ss -59.5 dBc and 154.2 ps, tt -63.8 dBc and 120.8 ps. Current mismatch explains
+only 13 to 55 ps of the static error; the rest is switch timing or charge,
+not matched yet. Under mismatch the oscillator fit's fixture did not start at
+any code, so the bench fits the oscillator on nominal models.
+
+**DTC operating points at ff.** ``rshunt=1e12`` and ``gminsteps=0`` were tried
+against the gmin stepping of every code's operating point at ff; 64 codes took
+107 to 113 CPU seconds either way, so the bench is unchanged.
+
+**Gain LMS in the logic bench.** In the cocotb case on a fractional channel
+the gain LMS walked from 3616 to 3266 within 10 us against about 3611 in the
+plant. The model's LMS converges from 30% high and low in its own tests, so
+the cause lies between the sampler latency that the bench assumes and the
+regressor wiring in the divider domain, which feeds the LMS a copy of the
+accumulator rather than the residue behind the current code. Not mended.
+
 3. Runs recorded
 ================
 

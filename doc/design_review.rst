@@ -70,22 +70,24 @@ build it. Every such row also stands in ``signoff/pending``.
      - Risks logic_bench
      - Lock from four 256-cycle counts exact within one, sampler centring in
        its own bounded state, windows on the divider clock's falling edge.
-     - Not yet covered. The cocotb cases come with the logic bench.
+     - The logic bench (``benches/logic.py``) runs an integer channel to
+       lock in the cocotb bench; the hold, sampler-offset and window cases
+       are not built yet.
    * - DR-7
      - Band search accepts a target 25 MHz below code 31 that vtune can't
        reach, and nothing is reported.
      - Risks logic_bench
      - A verify count at both ends of the control range, a lock time-out and
        bounded retries.
-     - Not yet covered. The cocotb cases 10 MHz outside the band and far
-       outside come with the logic bench.
+     - The logic bench cases reference_just_outside and
+       reference_far_outside, both reporting band failure.
    * - DR-8
      - With the core stopped no count returns, so a dead oscillator is never
        reported.
      - Risks logic_bench
      - Reference-domain watchdog, a flat-count check and relock through kick.
-     - Not yet covered. The cocotb case of a core that never starts comes
-       with the logic bench.
+     - The logic bench case core_never_starts, reporting oscillator
+       failure.
    * - DR-9
      - Full block fits plus the whole-loop deck took 30 minutes a run.
      - Risks lock_corners and CI time
@@ -214,8 +216,9 @@ tt. The table below gives each finding, its fix and its cover in this design.
      - Blocks lock_typical
      - No deck uses bypass. The recorded varactor leakage was C dV/dt of a
        ramped sweep and is withdrawn.
-     - lock_typical without bypass. The short varactor test (mean vtune
-       current at most 0.5 uA under full swing) is not built yet.
+     - lock_typical without bypass. The varactor bench
+       (``benches/varactor.py``) holds vtune under full swing at 2.95 GHz and
+       reads 0.009 to 0.013 uA at tt, ss and ff against 0.5 uA.
    * - DR-12
      - The oscillator fit read 2 to 8 ns after a kick, so at tt the loop
        settled 0.2 V from the fitted lock voltage and started with a
@@ -225,14 +228,21 @@ tt. The table below gives each finding, its fix and its cover in this design.
        loop deck started from ``.ic`` on the settled gate and body levels,
        the detector flops cleared at the start, buffered VG and body
        outputs.
-     - The loop bench prints lock_vtune_error_mv and fit_drift_mhz. The
-       15 mV bound at every corner is not met yet (``signoff/pending``).
+     - The loop bench prints lock_vtune_error_mv and fit_drift_mhz, and
+       starts from the fit's settled tank state. Design runs read -2.1 mV
+       at tt and +2.0 mV at ss; ff and CI are recorded in
+       ``doc/design_notes.rst``. The vtune dip before the first reference
+       edge stays open (``loop_start_frequency``).
    * - DR-13
      - The pump bench reads the reference spur at zero offset, where the loop
        never sits.
      - Blocks ref_spur
      - Spur at the offset of zero net charge, with the measured C3 and Kvco.
-     - Not yet covered. Comes with the pump bench in the configuration.
+     - ``benches/pump.py`` takes the static error and the spur at zero net
+       charge with the measured Kvco and C3, tested on a current doublet
+       with a hand-computed answer. Not yet in the configuration, because a
+       mismatch sample takes 4 CPU minutes (``ref_spur`` in
+       ``signoff/pending``).
    * - DR-14
      - The loop at 34 to 42 CPU minutes and the dtc bench at 14 to 16 a
        corner break CI on a slower machine of this kind.
@@ -252,4 +262,7 @@ tt. The table below gives each finding, its fix and its cover in this design.
        vdd - 0.3 V.
      - Risks logic_bench, lock_corners
      - Buffered bias outputs, a transmission-gate preset.
-     - Not yet covered (``loop_filter_preset`` in ``signoff/pending``).
+     - ``benches/preset.py`` at every corner: 0.096 to 0.174 us to every
+       level, with a level error of up to 46 mV near vdd - 0.3 V
+       (``preset_level_error``). The start-up run with the trim stepped at
+       0.1 us a code is not built (``vco_startup_trim_step``).

@@ -46,7 +46,7 @@ def corner_from_env():
             name=os.environ["SIGNOFF_CORNER"],
             vdd=float(os.environ["SIGNOFF_VDD"]),
             temp=float(os.environ["SIGNOFF_TEMP"]),
-            coil_q=float(os.environ.get("SIGNOFF_COIL_Q", "11")),
+            coil_q=float(os.environ["SIGNOFF_COIL_Q"]),
             header=Path(os.environ["SIGNOFF_HEADER"]),
             netlist=Path(os.environ["SIGNOFF_NETLIST"]),
             workdir=Path(os.environ["SIGNOFF_DIR"]),
@@ -58,6 +58,15 @@ def corner_from_env():
 # ------------------------------------------------------------------------------
 # Deck and run
 # ------------------------------------------------------------------------------
+
+def ports(path, name):
+    """Port list of subcircuit name in a SPICE file, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text)
+    if not found:
+        raise SimulationError(f"no subcircuit {name} in {path}")
+    return [word for word in found.group(1).split() if "=" not in word]
+
 
 def deck(corner, title, body, control, std_cells=False, includes=()):
     """A whole deck: title, models, cells, the body and a control block on one thread."""
@@ -117,6 +126,20 @@ def measures(output):
     for key, value in re.findall(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", output):
         found[key.lower()] = float(value)
     return found
+
+
+def transient_counts(output):
+    """Accepted time points, Newton iterations and seconds of the last transient in an rusage log."""
+    patterns = dict(points=r"Transient timepoints\s*=\s*([0-9.eE+]+)",
+                    iterations=r"Transient iterations\s*=\s*([0-9.eE+]+)",
+                    seconds=r"Transient analysis time\s*=\s*([0-9.eE+]+)")
+    counts = {}
+    for key, pattern in patterns.items():
+        found = re.findall(pattern, output)
+        if not found:
+            raise SimulationError(f"the log holds no '{pattern.split(chr(92))[0]}' line")
+        counts[key] = float(found[-1])
+    return counts
 
 
 def read_wrdata(path, columns):

@@ -24,8 +24,12 @@ WINDOW       = 10e-9             # measured end of each hold
 RAMP         = 2e-9              # control steps, gentle enough for the step cap
 OFFSETS      = (0.0, -0.15, 0.15)
 DRIFT_LIMIT  = 0.3e6             # Hz between the halves of the first measured window
-KICK         = 0.05
+KICK         = 0.05              # V a side, code scan only
 MIN_SWING    = 0.2               # V differential peak of a running core
+
+# Tank state recorded for the loop's start, relative to the vco instance
+STATE_NODES  = ("outp", "outn", "xcore.gp", "xcore.gn", "vg", "vbody")
+COIL_MID     = "xcoil.mid"
 
 
 @dataclass
@@ -34,7 +38,9 @@ class Fit:
     lock_v: float
     kvco: float
     drift: float
-    bias: dict
+    state: dict
+    amplitude: float
+    common_mode: float
 
 
 # ------------------------------------------------------------------------------
@@ -45,8 +51,25 @@ def register_bits(code, vg_code, vb_code):
     """Level of every static register input of the fixture."""
     fields = [("b", code, 5), ("vg", vg_code, 4), ("vb", vb_code, 3)]
     levels = {f"{prefix}{bit}": (word >> bit) & 1 for prefix, word, count in fields for bit in range(count)}
-    levels.update(en=1, s0=0, s1=0, preset=0)
+    levels.update(en=1, s0=0, s1=0, preset=0, preset_b=1)
     return levels
+
+
+def filter_instance(node):
+    """The loop filter with its preset off, whatever its port list."""
+    fixed = {"in": "cpout", "vtune": "vtune", "vpreset": "vpreset", "vdd": "vdd", "vss": "0"}
+    names = spice.ports(spice.ROOT / "circuits" / "loop_filter.spice", "loop_filter")
+    return "xlf    " + " ".join(fixed[name] if name in fixed else node[name] for name in names) + " loop_filter"
+
+
+# The fit carries the divider's input load alone. With the divider's latches
+# in the fixture each operating point took minutes at ff, and the settled run's
+# oscillator did not start there.
+DIVIDER_ESTIMATE = """* divider input, estimated 25 fF a side
+xdp    outp 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xdn    outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcml   iref_cml iref_cml 0 0 sky130_fd_pr__nfet_01v8 w=25.6 l=1 nf=8 ad=3.71 as=4.64 pd=27.9 ps=34.9
+"""
 
 
 def fixture(corner, levels, vtune_source, bank_sources=False):
@@ -83,17 +106,11 @@ xlo    outp outn lop lon vdd 0 lo_buffer
 xlop   lop 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xlon   lon 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* divider input, estimated 25 fF a side as in the oscillator bench
-* The divider's latches leave no operating point within reach at ff (hundreds
-* of thousands of iterations), so the fit carries its input load alone.
-xdp    outp 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xdn    outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xcml   iref_cml iref_cml 0 0 sky130_fd_pr__nfet_01v8 w=25.6 l=1 nf=8 ad=3.71 as=4.64 pd=27.9 ps=34.9
-
+{DIVIDER_ESTIMATE}
 * control voltage into the loop filter's input through 110 Ohm of kit poly
 vctl   ctl 0 {vtune_source}
 xrctl  ctl cpout 0 sky130_fd_pr__res_xhigh_po w=20 l=1
-xlf    cpout vtune vpreset {node['preset']} 0 loop_filter
+{filter_instance(node)}
 xwtune vtune 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .ic v(outp)={0.6 * corner.vdd + KICK:.4f} v(outn)={0.6 * corner.vdd - KICK:.4f}
@@ -180,9 +197,29 @@ def hold_windows(count):
     return windows
 
 
-def settled(corner, code, centre, registers, time_step, workdir, bias_nodes=("vg", "vbody")):
+def tank_state(t, traces, begin, end):
+    """Node voltages at the last peak of the coil current inside [begin, end].
+
+    At that instant the coil's voltage is zero, so the operating point that a
+    deck computes from these node voltages gives the coil its peak current too,
+    and the tank starts on its settled orbit. At a voltage peak the same
+    operating point would put the whole swing across the coil's series R.
+    """
+    names = list(STATE_NODES) + [COIL_MID]
+    if set(traces) != set(names):
+        raise ValueError(f"a tank state needs the traces {names}")
+    inside = (t >= begin) & (t <= end)
+    coil = traces["outp"][inside] - traces[COIL_MID][inside]
+    peaks = measure.crossings(t[inside], coil, 0.0, "fall")
+    if peaks.size == 0:
+        raise spice.SimulationError(f"no coil current peak between {begin * 1e9:.1f} and {end * 1e9:.1f} ns")
+    at = float(peaks[-1])
+    return {name: float(np.interp(at, t, traces[name])) for name in STATE_NODES}
+
+
+def settled(corner, code, centre, registers, time_step, workdir):
     """Frequency at a control voltage and either side of it after the bias chain has settled,
-    and the settled bias."""
+    and the tank state, amplitude and common mode in each window."""
     vtunes = [round(centre + offset, 4) for offset in OFFSETS]
     windows = hold_windows(len(vtunes))
     points = [f"0 {vtunes[0]}"]
@@ -192,32 +229,38 @@ def settled(corner, code, centre, registers, time_step, workdir, bias_nodes=("vg
     body = fixture(corner, levels, f"pwl({' '.join(points)})")
     body += f".ic v(vtune)={vtunes[0]:.4f} v(cpout)={vtunes[0]:.4f} v(xlf.plate)={vtunes[0]:.4f}\n"
     stop = windows[-1][2]
-    probes = " ".join(f"v(xvco.{name})" for name in bias_nodes)
-    control = (spice.LOOP_OPTIONS + f"\nsave v(outp) v(outn) v(vtune) {probes}\n"
+    names = list(STATE_NODES) + [COIL_MID]
+    probes = " ".join(f"v({name})" if name in ("outp", "outn") else f"v(xvco.{name})" for name in names)
+    control = (spice.LOOP_OPTIONS + f"\nsave v(vtune) {probes}\n"
                f"tran {time_step:.3e} {stop:.4e} 0 {time_step:.3e}\n"
-               "let vd = v(outp) - v(outn)\n"
-               f"wrdata vco_settle.data vd v(vtune) {probes}\n")
+               f"wrdata vco_settle.data v(vtune) {probes}\n"
+               "rusage all\n")
     text = spice.deck(corner, f"oscillator settled fit, code {code}", body, control, std_cells=True,
                       includes=LEVELS)
     spice.run(text, workdir, "vco_settle")
-    t, traces = spice.read_wrdata(Path(workdir) / "vco_settle.data", 2 + len(bias_nodes))
-    vd, vtune = traces[0], traces[1]
+    t, columns = spice.read_wrdata(Path(workdir) / "vco_settle.data", 1 + len(names))
+    vtune = columns[0]
+    traces = dict(zip(names, columns[1:]))
+    vd = traces["outp"] - traces["outn"]
 
     # The filter's C1 lags each control step through R1, so the curve takes the
     # measured mean of vtune in each window, not the source's value.
-    found, measured = [], []
+    found, measured, states = [], [], []
     for (_, begin, end), target in zip(windows, vtunes):
         measured.append(measure.window_mean(t, vtune, begin, end))
         if abs(measured[-1] - target) > 10e-3:
             raise spice.SimulationError(f"code {code}: vtune reads {measured[-1]:.4f} V, not {target} V")
         found.append(frequency(t, vd, begin, end))
+        inside = (t >= begin) & (t <= end)
+        state = tank_state(t, traces, begin, end)
+        state["amplitude"] = float(np.max(np.abs(vd[inside])))
+        state["common_mode"] = measure.window_mean(t, (traces["outp"] + traces["outn"]) / 2, begin, end)
+        states.append(state)
 
     first_end = windows[0][2]
     drift = (frequency(t, vd, first_end - WINDOW / 2, first_end)
              - frequency(t, vd, first_end - WINDOW, first_end - WINDOW / 2))
-    bias = {name: measure.window_mean(t, trace, windows[0][1], first_end)
-            for name, trace in zip(bias_nodes, traces[2:])}
-    return np.array(measured), np.array(found), float(drift), bias
+    return np.array(measured), np.array(found), float(drift), states
 
 
 def lock_voltage(vtunes, frequencies_hz, target_hz):
@@ -262,7 +305,7 @@ def fit(corner, target_hz, registers, time_step, workdir):
     centre = float(np.clip(corner.vdd / 2 + (target_hz - near) / KVCO_GUESS, 0.45, corner.vdd - 0.45))
     tried = []
     while True:
-        vtunes, found, drift, bias = settled(corner, code, centre, registers, time_step, workdir)
+        vtunes, found, drift, states = settled(corner, code, centre, registers, time_step, workdir)
         if abs(drift) > DRIFT_LIMIT:
             raise spice.SimulationError(f"code {code}: the frequency still moves by {drift / 1e6:.2f} MHz "
                                         f"over {WINDOW * 1e9 / 2:.0f} ns after {SETTLE * 1e9:.0f} ns")
@@ -277,5 +320,7 @@ def fit(corner, target_hz, registers, time_step, workdir):
         if len(tried) == 3 or not 0 <= code <= 31:
             raise spice.SimulationError(f"no settled fit brackets {target_hz / 1e9:.4f} GHz after {tried}")
     lock = lock_voltage(vtunes, found, target_hz)
-    return Fit(code=code, lock_v=lock, kvco=local_gain(vtunes, found, lock),
-               drift=drift, bias=bias)
+    state = dict(states[int(np.argmin(np.abs(vtunes - lock)))])
+    amplitude, common_mode = state.pop("amplitude"), state.pop("common_mode")
+    return Fit(code=code, lock_v=lock, kvco=local_gain(vtunes, found, lock), drift=drift,
+               state=state, amplitude=amplitude, common_mode=common_mode)

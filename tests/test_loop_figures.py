@@ -129,3 +129,34 @@ def test_reference_off_for_the_timing_run():
 def test_reference_too_early_fails():
     with pytest.raises(loop.spice.SimulationError):
         loop.reference(1.8, 2.0e-9)
+
+
+# ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+
+def test_synth_instance_follows_the_port_list(monkeypatch):
+    ports = [port for port in loop.spice.ports(ROOT / "circuits" / "synth.spice", "synth")
+             if port not in ("preset_b", "vdd", "vss")] + ["preset_b", "vdd", "vss"]
+    monkeypatch.setattr(loop.spice, "ports", lambda path, name: ports)
+    words = loop.synth_instance(16).replace("\n+", " ").split("\n")[-1].split()
+    assert words[0] == "xsynth" and words[-1] == "synth"
+    assert words[-5:-1] == ["reg_low", "reg_high", "vdd", "0"]
+    assert words[1 + ports.index("b4")] == "reg_high"
+    assert words[1 + ports.index("b3")] == "reg_low"
+    assert len(words) == len(ports) + 2
+
+
+def test_start_conditions_name_the_tank_and_its_bias():
+    start = vco_fit_state(outp=1.2, outn=0.7, gate=0.61)
+    text = loop.start_conditions(start)
+    assert "v(xsynth.outp)=1.20000" in text
+    assert "v(xsynth.outn)=0.70000" in text
+    assert "v(xsynth.xvco.xcore.gp)=0.61000" in text
+
+
+def vco_fit_state(outp, outn, gate):
+    from gamrel import vco_fit
+    state = dict(outp=outp, outn=outn, **{"xcore.gp": gate, "xcore.gn": gate, "vg": 0.6, "vbody": 0.2})
+    return vco_fit.Fit(code=16, lock_v=0.9, kvco=60e6, drift=0.0, state=state, amplitude=1.6,
+                       common_mode=0.95)

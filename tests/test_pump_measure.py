@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from gamrel import pump_measure
+
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 
@@ -25,37 +27,62 @@ bias = load("bias")
 # Known pump waveform
 # ------------------------------------------------------------------------------
 
-def pulse_train(up_amp, dn_amp, lead, overlap=0.6e-9, period=10e-9, cycles=4):
-    """Up on from 0 to overlap + lead, down on from 0 to overlap, each period (lead may be negative)."""
-    t = np.linspace(0, cycles * period, 40001)
+def pulse_train(up_amp, dn_amp, lead, overlap=0.6e-9, period=10e-9, cycles=4, points=40001):
+    """Up on from 0 to overlap + lead, down on from 0 to overlap - lead, each period."""
+    t = np.linspace(0, cycles * period, points)
     phase = np.mod(t, period)
     up = (phase < overlap + max(lead, 0)).astype(float)
     dn = (phase < overlap + max(-lead, 0)).astype(float)
     return t, up, dn, up_amp * up - dn_amp * dn
 
 
+def doublet(amplitude, width, period=10e-9, cycles=4):
+    """+amplitude for width, then -amplitude for width, each period."""
+    t = np.linspace(0, cycles * period, 80001)
+    phase = np.mod(t, period)
+    current = amplitude * ((phase < width).astype(float) - ((phase >= width) & (phase < 2 * width)))
+    return t, current
+
+
 def test_window_current_reads_the_plateau():
     t, _, _, current = pulse_train(500e-6, 400e-6, 2e-9)
-    assert pump.window_current(t, current, [0.7e-9, 10.7e-9], [2.5e-9, 12.5e-9]) == pytest.approx(500e-6, rel=1e-3)
+    assert pump_measure.window_current(t, current, [0.7e-9, 10.7e-9], [2.5e-9, 12.5e-9]) == \
+        pytest.approx(500e-6, rel=1e-3)
 
 
 def test_charge_per_cycle_is_the_net_charge():
     t, _, _, current = pulse_train(500e-6, 500e-6, 40e-12)
-    assert pump.charge_per_cycle(t, current, 10e-9, 0.0, 3) == pytest.approx(500e-6 * 40e-12, rel=0.05)
+    assert pump_measure.charge_per_cycle(t, current, 10e-9, 0.0, 3) == pytest.approx(500e-6 * 40e-12, rel=0.05)
 
 
-def test_zero_offset_finds_the_sign_of_the_static_error():
-    # up 5% strong: zero net charge needs the divider to lead by 5% of the 0.6 ns overlap
-    offsets = np.array([-40e-12, 0.0, 40e-12])
-    charges = [pump.charge_per_cycle(*pulse_train(525e-6, 500e-6, x)[::3], 10e-9, 0.0, 3) for x in offsets]
-    assert pump.zero_offset(offsets, charges) == pytest.approx(-30e-12, rel=0.05)
-    charges = [pump.charge_per_cycle(*pulse_train(500e-6, 525e-6, x)[::3], 10e-9, 0.0, 3) for x in offsets]
-    assert pump.zero_offset(offsets, charges) == pytest.approx(30e-12, rel=0.05)
+def charges_and_phasors(up_amp, dn_amp, offsets):
+    charges, phasors = [], []
+    for offset in offsets:
+        t, _, _, current = pulse_train(up_amp, dn_amp, offset, points=400001)
+        charges.append(pump_measure.charge_per_cycle(t, current, 10e-9, 0.0, 3))
+        phasors.append(pump_measure.phasor(t, current, 10e-9, 0.0, 3))
+    return charges, phasors
+
+
+def test_zero_charge_in_both_orders_of_mismatch():
+    # up 5% strong: 525 uA x 0.6 ns = 500 uA x (0.6 ns + 30 ps), so the divider leads by 30 ps
+    offsets = np.array([-50e-12, 0.0, 50e-12])
+    charges, _ = charges_and_phasors(525e-6, 500e-6, offsets)
+    assert pump_measure.zero_charge(offsets, charges)[0] == pytest.approx(-30e-12, rel=0.03)
+    charges, _ = charges_and_phasors(500e-6, 525e-6, offsets)
+    assert pump_measure.zero_charge(offsets, charges)[0] == pytest.approx(30e-12, rel=0.03)
+
+
+def test_zero_charge_beyond_the_grid_extrapolates_on_its_own_side():
+    # down 20% strong: zero at +0.6 ns x 100/500 = +120 ps, beyond the +50 ps point
+    offsets = np.array([-50e-12, 0.0, 50e-12])
+    charges, _ = charges_and_phasors(500e-6, 600e-6, offsets)
+    assert pump_measure.zero_charge(offsets, charges)[0] == pytest.approx(120e-12, rel=0.03)
 
 
 def test_pulse_widths_of_a_known_train():
     t, up, _, _ = pulse_train(1, 1, 0.3e-9)
-    assert pump.pulse_widths(t, up, 0.5) == pytest.approx(0.9e-9, rel=0.01)
+    assert pump_measure.pulse_widths(t, up, 0.5) == pytest.approx(0.9e-9, rel=0.01)
 
 
 # ------------------------------------------------------------------------------
@@ -64,24 +91,26 @@ def test_pulse_widths_of_a_known_train():
 
 def test_charge_falling_with_lead_is_refused():
     with pytest.raises(ValueError):
-        pump.zero_offset([-40e-12, 40e-12], [1e-15, -1e-15])
+        pump_measure.zero_charge([-40e-12, 40e-12], [1e-15, -1e-15])
+    with pytest.raises(ValueError):
+        pump_measure.zero_charge([-40e-12, 40e-12], [-1e-15, 1e-15], [0j])
 
 
 def test_garbled_traces_are_refused():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(ValueError):
-        pump.window_current(t, np.full(11, np.nan), [0.1e-9], [0.9e-9])
+        pump_measure.window_current(t, np.full(11, np.nan), [0.1e-9], [0.9e-9])
     with pytest.raises(ValueError):
-        pump.window_current(t, np.ones(10), [0.1e-9], [0.9e-9])
+        pump_measure.window_current(t, np.ones(10), [0.1e-9], [0.9e-9])
     with pytest.raises(ValueError):
-        pump.charge_per_cycle(t, np.ones(11), 10e-9, 0.0, 1)
+        pump_measure.charge_per_cycle(t, np.ones(11), 10e-9, 0.0, 1)
     with pytest.raises(ValueError):
-        pump.pulse_widths(t, np.zeros(11), 0.5)
+        pump_measure.pulse_widths(t, np.zeros(11), 0.5)
 
 
 def test_missing_waveform_file_fails(tmp_path):
     with pytest.raises(pump.spice.SimulationError):
-        pump.read_offset(tmp_path, "pump_mid", 0.0)
+        pump.read_offset(tmp_path, "pump_lock", 0.0)
 
 
 # ------------------------------------------------------------------------------
@@ -108,26 +137,76 @@ def test_unsettled_trace_fails():
 # Reference spur
 # ------------------------------------------------------------------------------
 
-def test_harmonic_of_a_pulse_train():
-    t, _, _, current = pulse_train(500e-6, 0.0, 0.0, overlap=1e-9)
-    expected = 2 * 500e-6 / np.pi * np.sin(np.pi * 0.1)
-    assert pump.harmonic(t, current, 10e-9, 0.0, 3) == pytest.approx(expected, rel=0.01)
+NETWORK = dict(r1=12e3, c1=40e-12, c2=1.0e-12, r3=4e3, c3=0.6e-12)
 
 
-def test_filter_transimpedance_at_the_extremes():
-    values = dict(r1=12e3, c1=40e-12, c2=1.0e-12, r3=4e3, c3=0.3e-12)
+def test_fundamental_of_a_doublet():
+    # 500 uA for 1 ns each way: 4 I sin^2(pi w / T) / pi = 60.79 uA
+    t, current = doublet(500e-6, 1e-9)
+    assert abs(pump_measure.phasor(t, current, 10e-9, 0.0, 3)) == pytest.approx(60.79e-6, rel=2e-3)
+
+
+def test_transimpedance_of_the_exact_network():
+    # nodal solution at 100 MHz, C3 0.6 pF loading C2 through R3: 702.35 Ohm
+    assert pump_measure.filter_transimpedance(100e6, **NETWORK) == pytest.approx(702.35, rel=1e-4)
     # far below the poles the integrating capacitors dominate
-    assert pump.filter_transimpedance(1e3, **values) == pytest.approx(1 / (2 * np.pi * 1e3 * 41.3e-12), rel=0.01)
-    # at 100 MHz C2 shunts R1 and R3-C3 divides again
-    z = pump.filter_transimpedance(100e6, **values)
-    assert 50 < z < 1 / (2 * np.pi * 100e6 * 1.0e-12)
+    assert pump_measure.filter_transimpedance(1e3, **NETWORK) == \
+        pytest.approx(1 / (2 * np.pi * 1e3 * 41.6e-12), rel=0.01)
+
+
+def test_spur_of_a_known_doublet():
+    # 60.79 uA x 702.35 Ohm = 42.70 mV; 60 MHz/V x 42.70 mV / 200 MHz = 0.01281, -37.85 dBc
+    t, current = doublet(500e-6, 1e-9)
+    amplitude = abs(pump_measure.phasor(t, current, 10e-9, 0.0, 3))
+    spur = pump_measure.reference_spur(amplitude, 100e6, 60e6, NETWORK)
+    assert spur == pytest.approx(-37.85, abs=0.02)
+
+
+def test_spur_scales_by_two_and_ignores_the_sign():
+    t, current = doublet(500e-6, 1e-9)
+    single = abs(pump_measure.phasor(t, current, 10e-9, 0.0, 3))
+    double = abs(pump_measure.phasor(t, 2 * current, 10e-9, 0.0, 3))
+    negative = abs(pump_measure.phasor(t, -current, 10e-9, 0.0, 3))
+    assert double == pytest.approx(2 * single, rel=1e-9)
+    assert negative == pytest.approx(single, rel=1e-9)
+    base = pump_measure.reference_spur(single, 100e6, 60e6, NETWORK)
+    assert pump_measure.reference_spur(double, 100e6, 60e6, NETWORK) - base == pytest.approx(6.02, abs=0.01)
+    assert pump_measure.reference_spur(single, 100e6, 120e6, NETWORK) - base == pytest.approx(6.02, abs=0.01)
+
+
+def test_zero_charge_phasor_is_the_doublet_not_the_pulse():
+    # up 5% strong: at zero net charge only the 25 uA over 0.6 ns and a short down tail remain
+    offsets = np.array([-50e-12, 0.0, 50e-12])
+    charges, phasors = charges_and_phasors(525e-6, 500e-6, offsets)
+    offset, fundamental = pump_measure.zero_charge(offsets, charges, phasors)
+    t, _, _, current = pulse_train(525e-6, 500e-6, offset, points=400001)
+    direct = pump_measure.phasor(t, current, 10e-9, 0.0, 3)
+    # The tail's phasor bends by about omega x / 2 over the interpolated step, a few
+    # percent of this small residue.
+    assert abs(fundamental) == pytest.approx(abs(direct), rel=0.1)
+    assert abs(fundamental) < 0.25 * abs(phasors[1])
 
 
 def test_spur_of_a_known_ripple():
     # 1 mV at 100 MHz with 100 MHz/V: beta 1e-3, sideband -66.0 dBc
-    assert pump.spur_dbc(1e-3, 100e6, 100e6) == pytest.approx(-66.02, abs=0.01)
+    assert pump_measure.spur_dbc(1e-3, 100e6, 100e6) == pytest.approx(-66.02, abs=0.01)
+
+
+def test_garbled_spur_inputs_fail():
     with pytest.raises(ValueError):
-        pump.spur_dbc(1e-3, 0.0, 100e6)
+        pump_measure.spur_dbc(1e-3, 0.0, 100e6)
+    with pytest.raises(ValueError):
+        pump_measure.spur_dbc(np.nan, 100e6, 100e6)
+    with pytest.raises(ValueError):
+        pump_measure.reference_spur(1e-6, 100e6, -60e6, NETWORK)
+    with pytest.raises(ValueError):
+        pump_measure.filter_transimpedance(100e6, **dict(NETWORK, c3=0.0))
+    with pytest.raises(ValueError):
+        pump_measure.phasor(np.linspace(0, 5e-9, 11), np.ones(11), 10e-9, 0.0, 1)
+    with pytest.raises(ValueError):
+        pump_measure.load_capacitance(1e-12, 0.0)
+    with pytest.raises(ValueError):
+        pump_measure.load_capacitance(-1e-14, 0.1)
 
 
 # ------------------------------------------------------------------------------

@@ -49,3 +49,49 @@ def test_cpu_minutes_count_this_process_and_finished_children():
     subprocess.run([sys.executable, "-c", "sum(range(30_000_000))"], check=True)
     assert middle > before >= 0
     assert spice.cpu_minutes() - middle > 0.1 / 60
+
+
+CORNER_VARIABLES = dict(SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27", SIGNOFF_COIL_Q="10.5",
+                        SIGNOFF_HEADER="/run/header.spice", SIGNOFF_NETLIST="/run/cells.spice",
+                        SIGNOFF_DIR="/run")
+
+
+def test_corner_takes_its_coil_q_from_its_variable(monkeypatch):
+    for name, value in CORNER_VARIABLES.items():
+        monkeypatch.setenv(name, value)
+    corner = spice.corner_from_env()
+    assert corner.coil_q == 10.5
+    assert corner.vdd == 1.8
+
+
+def test_corner_without_its_coil_q_fails(monkeypatch):
+    for name, value in CORNER_VARIABLES.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_COIL_Q")
+    with pytest.raises(spice.SimulationError, match="SIGNOFF_COIL_Q"):
+        spice.corner_from_env()
+
+
+def test_ports_join_continuation_lines(tmp_path):
+    path = tmp_path / "block.spice"
+    path.write_text("* block\n.subckt other x y\n.ends\n.SUBCKT block a b\n+ c vdd vss w=1\nr1 a b 1k\n.ends\n")
+    assert spice.ports(path, "block") == ["a", "b", "c", "vdd", "vss"]
+    with pytest.raises(spice.SimulationError):
+        spice.ports(path, "absent")
+
+
+RUSAGE = """Transient iterations = 1014
+Transient timepoints = 508
+Transient analysis time = 90.5
+Transient iterations for the last time point = 0
+"""
+
+
+def test_transient_counts_read_rusage():
+    counts = spice.transient_counts("Total iterations = 1017\n" + RUSAGE)
+    assert counts == dict(points=508, iterations=1014, seconds=90.5)
+
+
+def test_transient_counts_without_rusage_fail():
+    with pytest.raises(spice.SimulationError):
+        spice.transient_counts(RUSAGE.replace("timepoints", "points"))

@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from gamrel import spice, vco_fit  # noqa: E402
 
-CELLS = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer", "loop_filter",
-         "bias_gen"]
+CELLS = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer", "div_cml23",
+         "cml2cmos", "div_tspc23", "loop_filter", "bias_gen"]
 
 
 # ------------------------------------------------------------------------------
@@ -91,6 +91,60 @@ def test_frequency_of_a_stopped_oscillator_fails():
         vco_fit.frequency(t, np.full_like(t, 0.1), 1e-9, 9e-9)
     with pytest.raises(spice.SimulationError):
         vco_fit.frequency(t, 1e-4 * np.sin(2 * np.pi * 2.95e9 * t), 1e-9, 9e-9)
+
+
+# ------------------------------------------------------------------------------
+# Tank state at a coil current peak
+# ------------------------------------------------------------------------------
+
+PERIOD = 1 / 2.95e9
+
+
+def tank_traces(sign=1.0):
+    """A settled tank: 0.8 V a side about 0.9 V, coil current sign * sin, gate nodes on a time ramp."""
+    t = np.arange(0, 12 * PERIOD, PERIOD / 64)
+    phase = 2 * np.pi * t / PERIOD
+    outp = 0.9 + 0.8 * np.cos(phase)
+    traces = {"outp": outp, "outn": 1.8 - outp, "xcore.gp": t * 1e9, "xcore.gn": -t * 1e9,
+              "vg": np.full_like(t, 0.62), "vbody": np.full_like(t, 0.21),
+              vco_fit.COIL_MID: outp - sign * 1.6 * np.cos(phase)}
+    return t, traces
+
+
+def test_state_sits_at_the_last_positive_coil_current_peak():
+    t, traces = tank_traces()
+    state = vco_fit.tank_state(t, traces, 0.0, 10.3 * PERIOD)
+    assert set(state) == set(vco_fit.STATE_NODES)
+    assert state["xcore.gp"] == pytest.approx(10.25 * PERIOD * 1e9, rel=1e-3)
+    assert state["outp"] == pytest.approx(0.9, abs=2e-3)
+    assert state["outn"] == pytest.approx(0.9, abs=2e-3)
+    assert state["vg"] == pytest.approx(0.62)
+
+
+def test_state_follows_the_coil_current_sign():
+    t, traces = tank_traces(sign=-1.0)
+    state = vco_fit.tank_state(t, traces, 0.0, 10.3 * PERIOD)
+    assert state["xcore.gp"] == pytest.approx(9.75 * PERIOD * 1e9, rel=1e-3)
+
+
+def test_state_without_a_coil_peak_or_a_trace_fails():
+    t, traces = tank_traces()
+    traces[vco_fit.COIL_MID] = traces["outp"] - 0.1
+    with pytest.raises(spice.SimulationError):
+        vco_fit.tank_state(t, traces, 0.0, 10.3 * PERIOD)
+    t, traces = tank_traces()
+    del traces["xcore.gn"]
+    with pytest.raises(ValueError):
+        vco_fit.tank_state(t, traces, 0.0, 10.3 * PERIOD)
+
+
+def test_filter_instance_follows_the_port_list(monkeypatch):
+    levels = vco_fit.register_bits(16, 2, 2)
+    node = {name: ("reg_high" if level else "reg_low") for name, level in levels.items()}
+    monkeypatch.setattr(spice, "ports", lambda path, name: ["in", "vtune", "vpreset", "preset", "preset_b",
+                                                             "vdd", "vss"])
+    assert vco_fit.filter_instance(node).split()[1:] == ["cpout", "vtune", "vpreset", "reg_low", "reg_high",
+                                                         "vdd", "0", "loop_filter"]
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,87 @@
+# ==============================================================================
+# logic.py                    Logic bench: cocotb cases and reset test
+# ==============================================================================
+import argparse
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "model")]
+
+from gamrel.spice import cpu_minutes  # noqa: E402
+
+CASES = ["integer_channel", "fractional_channel", "core_never_starts", "reference_just_outside",
+         "reference_far_outside", "dead_pump"]
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+def run_case(runner, case, workdir):
+    results = workdir / f"{case}.xml"
+    results.unlink(missing_ok=True)
+    try:
+        runner.test(test_module="logic_cases", hdl_toplevel="gamrel_logic", testcase=case,
+                    test_dir=ROOT / "tests" / "cocotb", build_dir=workdir, results_xml=str(results),
+                    extra_env={"PYTHONPATH": os.pathsep.join([str(ROOT / "model"), str(ROOT / "tests" / "cocotb")])},
+                    log_file=workdir / f"{case}.log")
+    except Exception as error:
+        print(f"case {case}: run failed ({error})")
+        return False
+    if not results.exists():
+        return False
+    tree = ElementTree.parse(results)
+    cases = [item for item in tree.iter("testcase") if item.get("name") == case]
+    if len(cases) != 1:
+        return False
+    return not any(child.tag in ("failure", "error", "skipped") for child in cases[0])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--case", action="append")
+    parser.add_argument("--check", action="store_true", help="exit non-zero when a case fails")
+    options = parser.parse_args()
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_bench")).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    cases = options.case or CASES
+
+    failing = []
+    try:
+        from cocotb_tools.runner import get_runner
+        runner = get_runner("icarus")
+        runner.build(sources=sorted((ROOT / "rtl").glob("gamrel_*.sv")), hdl_toplevel="gamrel_logic",
+                     build_dir=workdir, always=True, timescale=("1ns", "1ps"))
+    except Exception as error:
+        print(f"build failed: {error}")
+        failing = list(cases)
+    else:
+        for case in cases:
+            passed = run_case(runner, case, workdir)
+            print(f"case {case} = {'pass' if passed else 'FAIL'}")
+            if not passed:
+                failing.append(case)
+
+    # reset test
+    unknown = None
+    try:
+        from gamrel.logic_reset import unknown_outputs
+        unknown = int(unknown_outputs())
+    except Exception as error:
+        print(f"reset test failed to run: {error}")
+        failing.append("reset_test")
+
+    print(f"failing cases: {' '.join(failing) if failing else 'none'}")
+    print(f"failures = {len(failing)}")
+    print(f"cpu_minutes = {cpu_minutes():.3f}")
+    if unknown is None:
+        return 1
+    print(f"unknown_outputs = {unknown}")
+    return 1 if options.check and failing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,11 @@
+# ==============================================================================
+# __init__.py                 Gamrel loop model
+# ==============================================================================
+from gamrel_model.params import LoopParams, ideal_dtc_table, linear_band
+from gamrel_model.linear import bandwidth_margin, discrete_response, loop_gain, transfers
+from gamrel_model.edges import simulate, step_response
+from gamrel_model.figures import frac_spur_dbc, jitter_estimate, lock_time_us, sequencer_us, spur_words
+
+__all__ = ["LoopParams", "ideal_dtc_table", "linear_band", "loop_gain", "bandwidth_margin", "transfers",
+           "discrete_response", "simulate", "step_response", "frac_spur_dbc", "lock_time_us",
+           "sequencer_us", "spur_words", "jitter_estimate"]

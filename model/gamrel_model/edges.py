@@ -1,0 +1,292 @@
+# ==============================================================================
+# edges.py                    Edge-by-edge loop simulation
+# ==============================================================================
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from numba import njit
+
+from gamrel_model.logic import (FINE_Q, RESIDUE_Q, frac_edge, frac_reset, lms_edge, lms_load, lms_reset,
+                                LATENCY, ONE)
+from gamrel_model.network import state_space
+
+GAUSS_NODES   = np.array([-math.sqrt(0.6), 0.0, math.sqrt(0.6)])
+GAUSS_WEIGHTS = np.array([5 / 9, 8 / 9, 5 / 9])
+SUBSTEP_S     = 0.5e-9
+INFINITE      = 1e300
+
+
+# ------------------------------------------------------------------------------
+# Filter and oscillator between edges
+# ------------------------------------------------------------------------------
+
+@njit(cache=False)
+def _modal(rate, duration):
+    """exp(rate t) and its integral over 0..t."""
+    if rate == 0.0:
+        return 1.0, duration
+    return math.exp(rate * duration), math.expm1(rate * duration) / rate
+
+
+@njit(cache=False)
+def _product(matrix, vector):
+    out = np.zeros(3)
+    for row in range(3):
+        for column in range(3):
+            out[row] += matrix[row, column] * vector[column]
+    return out
+
+
+@njit(cache=False)
+def _advance(x, current, duration, rates, modes, inverse, drive):
+    z = _product(inverse, x)
+    w = _product(inverse, drive)
+    out = np.zeros(3)
+    for j in range(3):
+        decay, integral = _modal(rates[j], duration)
+        coefficient = decay * z[j] + integral * w[j] * current
+        for row in range(3):
+            out[row] += modes[row, j] * coefficient
+    return out
+
+
+@njit(cache=False)
+def _vtune(z, w, current, duration, rates, modes):
+    value = 0.0
+    for j in range(3):
+        decay, integral = _modal(rates[j], duration)
+        value += modes[2, j] * (decay * z[j] + integral * w[j] * current)
+    return value
+
+
+@njit(cache=False)
+def _phase(z, w, current, duration, rates, modes, vt, ft, nodes, weights):
+    """Oscillator cycles over 0..duration, f(vtune(t)) by 3-point Gauss-Legendre on short pieces."""
+    if duration <= 0.0:
+        return 0.0
+    pieces = max(1, int(math.ceil(duration / SUBSTEP_S)))
+    width = duration / pieces
+    total = 0.0
+    for piece in range(pieces):
+        centre = (piece + 0.5) * width
+        for node in range(3):
+            v = _vtune(z, w, current, centre + 0.5 * width * nodes[node], rates, modes)
+            total += weights[node] * np.interp(v, vt, ft)
+    return 0.5 * width * total
+
+
+@njit(cache=False)
+def _crossing(z, w, current, duration, need, rates, modes, vt, ft, nodes, weights):
+    """Time within 0..duration at which the oscillator has run `need` cycles."""
+    low, high = 0.0, duration
+    guess = need / np.interp(_vtune(z, w, current, 0.0, rates, modes), vt, ft)
+    if guess <= low or guess >= high:
+        guess = 0.5 * (low + high)
+    for _ in range(60):
+        miss = _phase(z, w, current, guess, rates, modes, vt, ft, nodes, weights) - need
+        if miss > 0:
+            high = guess
+        else:
+            low = guess
+        if abs(miss) < 1e-10:
+            break
+        newton = guess - miss / np.interp(_vtune(z, w, current, guess, rates, modes), vt, ft)
+        guess = newton if low < newton < high else 0.5 * (low + high)
+    return guess
+
+
+# ------------------------------------------------------------------------------
+# Event loop
+# ------------------------------------------------------------------------------
+
+@njit(cache=False)
+def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, div_delay, ref_period,
+         mode, nint, frac, frac_state, lms_state, latency, lms_step, sampler_offset, phase_step, cycles,
+         nodes, weights):
+    t_ref = np.full(cycles, np.nan)
+    t_div = np.full(cycles, np.nan)
+    t_vco = np.full(cycles, np.nan)
+    counts = np.zeros(cycles, dtype=np.int64)
+    gains = np.zeros(cycles, dtype=np.int64)
+    ratios = np.zeros(cycles, dtype=np.int64)
+    frozen = np.zeros(cycles, dtype=np.int64)
+    vtunes = np.zeros(cycles)
+    early = np.zeros(cycles, dtype=np.int64)
+
+    # start: divider edge 0 phase_step after the delayed reference edge 0
+    code = 0
+    first_div = dtc[0] + phase_step
+    first_vco = first_div - div_delay
+    t = min(0.0, first_vco) - 1e-12
+    phase = -(first_vco - t) * np.interp(x[2], vt, ft)
+    target = 0.0
+    up, dn = 0, 0
+    reset_at = INFINITE
+    next_raw, raw_index = 0.0, 0
+    next_refd, refd_index = INFINITE, 0
+    next_div, div_index = INFINITE, 0
+    next_code, code_value = INFINITE, 0
+    crossings, cumulative = 0, 0
+    guard = 0
+
+    while div_index < cycles or refd_index < cycles:
+        guard += 1
+        if guard > 40 * cycles + 1000 or raw_index > 4 * cycles + 100:
+            break
+        t_next = min(next_raw, next_refd, next_div, next_code, reset_at)
+        current = icp * up - icp * (1.0 + mismatch) * dn
+        duration = t_next - t
+        z = _product(inverse, x)
+        w = _product(inverse, drive)
+
+        # oscillator edge inside this stretch
+        if target < INFINITE:
+            need = target - phase
+            if _phase(z, w, current, duration, rates, modes, vt, ft, nodes, weights) >= need:
+                step = _crossing(z, w, current, duration, need, rates, modes, vt, ft, nodes, weights)
+                x = _advance(x, current, step, rates, modes, inverse, drive)
+                t += step
+                phase = target
+                target = INFINITE
+                if crossings < cycles:
+                    t_vco[crossings] = t
+                    counts[crossings] = cumulative
+                next_div = t + div_delay
+                crossings += 1
+                continue
+
+        phase += _phase(z, w, current, duration, rates, modes, vt, ft, nodes, weights)
+        x = _advance(x, current, duration, rates, modes, inverse, drive)
+        t = t_next
+
+        # reference into the converter
+        if t == next_raw:
+            next_refd = t + dtc[code]
+            raw_index += 1
+            next_raw = raw_index * ref_period
+        # delayed reference at the PFD
+        elif t == next_refd:
+            if refd_index < cycles:
+                t_ref[refd_index] = t
+            refd_index += 1
+            next_refd = INFINITE
+            if reset_at == INFINITE:
+                up = 1
+                if dn:
+                    reset_at = t + overlap
+        # divider edge at the PFD and the logic's rising edge
+        elif t == next_div:
+            k = div_index
+            if k < cycles:
+                t_div[k] = t
+                vtunes[k] = x[2]
+            next_div = INFINITE
+            if reset_at == INFINITE:
+                dn = 1
+                if up:
+                    reset_at = t + overlap
+
+            bit = 0
+            j = k - latency
+            if j >= 0 and j < cycles:
+                if np.isnan(t_ref[j]) or t_div[j] - t_ref[j] < sampler_offset:
+                    bit = 1
+            if k < cycles:
+                early[k] = bit
+            residue_in, fine_in = frac_state[RESIDUE_Q], frac_state[FINE_Q]
+            modulus, code_next, residue, fine = frac_edge(frac_state, mode, nint, frac, lms_state[0],
+                                                          lms_state[1])
+            lms_edge(lms_state, latency, lms_step > 0, lms_step, bit, residue_in, fine_in)
+            if k < cycles:
+                gains[k] = lms_state[0]
+                ratios[k] = lms_state[1]
+                frozen[k] = lms_state[4]
+            cumulative += modulus
+            target = float(cumulative)
+            next_code = t + 0.5 * modulus / np.interp(x[2], vt, ft)
+            code_value = code_next
+            div_index += 1
+        # code register on the divider's falling edge
+        elif t == next_code:
+            code = code_value
+            next_code = INFINITE
+        # PFD reset
+        else:
+            up, dn = 0, 0
+            reset_at = INFINITE
+
+    return t_ref, t_div, t_vco, counts, gains, ratios, frozen, vtunes, early
+
+
+# ------------------------------------------------------------------------------
+# Public run
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    error_s:    np.ndarray
+    ref_s:      np.ndarray
+    div_s:      np.ndarray
+    vco_s:      np.ndarray
+    counts:     np.ndarray
+    gain:       np.ndarray
+    ratio:      np.ndarray
+    frozen:     np.ndarray
+    vtune:      np.ndarray
+    early:      np.ndarray
+    f_out_hz:   float
+
+    def output_phase_rad(self):
+        """Oscillator excess phase at its edges, trend removed."""
+        time = self.vco_s - self.vco_s[0]
+        phase = 2 * np.pi * (self.counts - self.f_out_hz * time)
+        fit = np.polyfit(time, phase, 1)
+        return phase - np.polyval(fit, time)
+
+
+def _word(value, bits, name):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
+        raise ValueError(f"{name} must be an integer word, got {value!r}")
+    if not 0 <= value < 1 << bits:
+        raise ValueError(f"{name} word {value} is outside 0 to {(1 << bits) - 1}")
+    return int(value)
+
+
+def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0, *, fractional=True,
+             lms_step=0, sampler_offset_s=0.0, latency=LATENCY, lms_init=None):
+    """Edge-by-edge run from reset; returns a Run with every comparison's edges and logic state."""
+    params.check()
+    nint = _word(nint, 5, "nint")
+    frac_word = _word(frac_word, 24, "frac_word")
+    gain = _word(gain, 12, "gain")
+    ratio = _word(ratio, 9, "ratio")
+    lms_step = _word(lms_step, 4, "lms_step")
+    cycles = int(cycles)
+    if cycles < 1:
+        raise ValueError("cycles must be at least 1")
+    for name, value in (("phase_step_s", phase_step_s), ("vtune0", vtune0), ("sampler_offset_s", sampler_offset_s)):
+        if not np.isfinite(value):
+            raise ValueError(f"{name} must be finite")
+    if abs(phase_step_s) >= 0.5 / params.ref_hz:
+        raise ValueError("phase_step_s must lie within half a reference period")
+
+    f_out = (nint + (frac_word / ONE if fractional else 0.0)) * params.ref_hz
+    vt, ft = params.band(f_centre_hz=f_out, v_centre=vtune0)
+    rates, modes, inverse, drive = state_space(params)
+    lms_state = lms_reset(latency) if lms_init is None else np.array(lms_init, dtype=np.int64)
+    lms_load(lms_state, gain, ratio)
+    x = np.full(3, float(vtune0))
+    result = _run(x, rates, modes, inverse, drive, vt, ft, params.dtc_table(), params.icp_a,
+                  params.icp_mismatch, params.overlap_s, params.div_delay_s, 1 / params.ref_hz,
+                  bool(fractional), nint, frac_word, frac_reset(), lms_state, int(latency), lms_step,
+                  float(sampler_offset_s), float(phase_step_s), cycles, GAUSS_NODES, GAUSS_WEIGHTS)
+    t_ref, t_div, t_vco, counts, gains, ratios, frozen, vtunes, early = result
+    if np.any(np.isnan(t_ref)) or np.any(np.isnan(t_div)) or np.any(np.isnan(t_vco)):
+        raise RuntimeError("the loop lost edges: the divider or the reference stopped before the last cycle")
+    return Run(t_div - t_ref, t_ref, t_div, t_vco, counts, gains, ratios, frozen, vtunes, early, f_out)
+
+
+def step_response(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0, **options):
+    """Phase error e[k] = divider edge - delayed reference edge (s) for each comparison."""
+    return simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0, **options).error_s

@@ -1,0 +1,192 @@
+# ==============================================================================
+# figures.py                  Spur, lock time and jitter estimate
+# ==============================================================================
+import numpy as np
+
+from gamrel_model.edges import simulate
+from gamrel_model.linear import loop_gain, transfers
+from gamrel_model.logic import ONE
+
+SETTLED_S       = 25e-12
+HOLD_CYCLES     = 50
+JITTER_BAND_HZ  = (10e3, 50e6)
+SPUR_PERIODS    = 6
+
+# Sequencer times from reset (us)
+BIAS_US         = 1.0
+KICK_US         = 0.5
+TRIM_STEP_US    = 0.1
+SEARCH_US       = 5 * 2.8
+VERIFY_US       = 5.4
+
+
+# ------------------------------------------------------------------------------
+# Fractional spur
+# ------------------------------------------------------------------------------
+
+def spur_words(ref_hz=100e6, offsets_hz=(10e3, 30e3, 100e3, 300e3, 1e6, 3e6, 5e6)):
+    """Fraction words at each offset above and below an integer channel, and a few mid-band words."""
+    words = []
+    for offset in offsets_hz:
+        step = round(offset / ref_hz * ONE)
+        words += [step, ONE - step]
+    words += [round(0.25 * ONE) + 4099, round(0.5 * ONE) + 8191, round(0.3712 * ONE)]
+    return words
+
+
+def tone_dbc(phase_rad, sample_hz, tones_hz):
+    """Single-sideband level (dBc) of each tone in an output phase record, Hann-weighted."""
+    window = np.hanning(phase_rad.size)
+    index = np.arange(phase_rad.size)
+    levels = []
+    for tone in tones_hz:
+        amplitude = 2 * abs(np.sum(window * phase_rad * np.exp(-2j * np.pi * tone / sample_hz * index)))
+        levels.append(20 * np.log10(max(amplitude / np.sum(window), 1e-30) / 2))
+    return np.array(levels)
+
+
+def word_tones(word, ref_hz, min_offset_hz, max_offset_hz, harmonics=400):
+    """Tone frequencies of a first-order accumulator, folded into 0..fPFD/2 and kept within the offsets."""
+    base = word / ONE * ref_hz
+    tones = np.abs((np.arange(1, harmonics + 1) * base + ref_hz / 2) % ref_hz - ref_hz / 2)
+    tones = np.unique(np.round(tones, 3))
+    return tones[(tones >= min_offset_hz) & (tones <= max_offset_hz)]
+
+
+def frac_spur_dbc(params, words=None, *, nint=29, vtune0=0.9, gain=None, ratio=256, lms_step=1,
+                  converge_cycles=6000, min_offset_hz=10e3, max_offset_hz=10e6, max_cycles=80000):
+    """Worst fractional spur (dBc) over words, after the LMS has converged.
+
+    The LMS first converges on a mid-band word from `gain` (default: the
+    table's mean fine step against the oscillator period). Each word then runs
+    from that gain and ratio with the LMS on and the sampler centred on the
+    mean phase error. Returns (worst dBc, {word: dBc}).
+    """
+    params.check()
+    words = spur_words(params.ref_hz) if words is None else [int(word) for word in words]
+    if not words:
+        raise ValueError("no fraction words given")
+    for word in words:
+        if not 0 < word < ONE:
+            raise ValueError(f"fraction word {word} is outside 1 to {ONE - 1}")
+    table = params.dtc_table()
+    if gain is None:
+        fine_step = (table[-1] - table[0]) / (15 * ratio / 8 + 31)
+        gain = int(round(8 / (nint * params.ref_hz * fine_step)))
+
+    # convergence on a mid-band word
+    start = round(0.3712 * ONE)
+    centre = simulate(params, nint, start, gain, ratio, 0.0, 400, vtune0, lms_step=0)
+    offset = float(np.mean(centre.error_s[-HOLD_CYCLES:]))
+    trained = simulate(params, nint, start, gain, ratio, 0.0, converge_cycles, vtune0, lms_step=lms_step,
+                       sampler_offset_s=offset)
+    gain, ratio = int(trained.gain[-1]), int(trained.ratio[-1])
+
+    levels = {}
+    for word in words:
+        tones = word_tones(word, params.ref_hz, min_offset_hz, max_offset_hz)
+        if tones.size == 0:
+            raise ValueError(f"word {word} has no tone between {min_offset_hz} and {max_offset_hz} Hz")
+        record = int(min(max_cycles, max(2000, SPUR_PERIODS * params.ref_hz / tones[0])))
+        settle = 1000
+        run = simulate(params, nint, word, gain, ratio, 0.0, settle + record, vtune0, lms_step=lms_step,
+                       sampler_offset_s=offset)
+        phase = run.output_phase_rad()[settle:]
+        levels[word] = float(np.max(tone_dbc(phase - phase.mean(), params.ref_hz, tones)))
+    worst = max(levels.values())
+    return worst, levels
+
+
+# ------------------------------------------------------------------------------
+# Lock time
+# ------------------------------------------------------------------------------
+
+def sequencer_us(vg=8, body=2, vg_kick=15, body_kick=7, verify_steps=0):
+    """Time from reset to loop close (us): bias, kick, trim, search and verify."""
+    trim = max(vg_kick - vg, body_kick - body, 0) * TRIM_STEP_US
+    return BIAS_US + KICK_US + trim + SEARCH_US + 2 * VERIFY_US * (1 + verify_steps)
+
+
+def settle_cycles(error_s, settled_s=SETTLED_S, hold=HOLD_CYCLES):
+    """First comparison after which |e - final mean| stays under settled_s."""
+    error_s = np.asarray(error_s, dtype=float)
+    if error_s.size <= hold or not np.all(np.isfinite(error_s)):
+        raise ValueError(f"phase error record needs more than {hold} finite cycles")
+    outside = np.nonzero(np.abs(error_s - error_s[-hold:].mean()) >= settled_s)[0]
+    if outside.size and outside[-1] >= error_s.size - hold:
+        raise ValueError("the phase error has not settled within the run")
+    return 0 if outside.size == 0 else int(outside[-1] + 1)
+
+
+def lock_time_us(params, *, nint=29, frac_word=ONE // 2, gain=3616, ratio=256, vtune_start=0.9,
+                 phase_step_s=0.0, cycles=3000, **sequencer):
+    """Lock from reset (us): sequencer time plus settling from the released preset."""
+    run = simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune_start)
+    settle = settle_cycles(run.error_s)
+    return sequencer_us(**sequencer) + settle / params.ref_hz * 1e6
+
+
+# ------------------------------------------------------------------------------
+# Jitter estimate
+# ------------------------------------------------------------------------------
+
+def jitter_estimate(params, sources, band_hz=JITTER_BAND_HZ, points=2000):
+    """Estimated rms jitter (s) at the output from 10 kHz to 50 MHz, total and by source.
+
+    Each source is (kind, frequency_hz, psd), interpolated log-log over the band:
+      vco_dbc     free-running oscillator L(f), dBc/Hz, through 1 / (1 + G)
+      input_dbc   L(f) at the PFD input, dBc/Hz, through N G / (1 + G)
+      input_s2    time noise at the PFD input, s^2/Hz, through N G / (1 + G)
+      pump_a2     pump output current noise, A^2/Hz, 2 pi / Icp to input phase
+      vtune_v2    vtune noise with the pump open, V^2/Hz, through Kvco / (j f (1 + G))
+      output_dbc  L(f) already at the output, dBc/Hz
+    """
+    params.check()
+    if not sources:
+        raise ValueError("no noise sources given")
+    grid = np.logspace(np.log10(band_hz[0]), np.log10(band_hz[1]), points)
+    closed, high_pass = transfers(params, grid)
+    f_out = params.n_div * params.ref_hz
+    by_source = {}
+    for name, source in sources.items():
+        try:
+            kind, freq, psd = source
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"source {name} must be (kind, frequency, psd)") from error
+        values = _interpolate(name, kind, freq, psd, grid)
+        if kind == "vco_dbc":
+            phase = 2 * 10 ** (values / 10) * np.abs(high_pass) ** 2
+        elif kind == "input_dbc":
+            phase = 2 * 10 ** (values / 10) * np.abs(closed) ** 2
+        elif kind == "input_s2":
+            phase = values * (2 * np.pi * params.ref_hz) ** 2 * np.abs(closed) ** 2
+        elif kind == "pump_a2":
+            phase = values * (2 * np.pi / params.icp_a) ** 2 * np.abs(closed) ** 2
+        elif kind == "vtune_v2":
+            phase = values * (params.kvco_hz_v / grid) ** 2 * np.abs(high_pass) ** 2
+        elif kind == "output_dbc":
+            phase = 2 * 10 ** (values / 10)
+        else:
+            raise ValueError(f"source {name} has unknown kind {kind!r}")
+        variance = np.sum(0.5 * (phase[1:] + phase[:-1]) * np.diff(grid))
+        by_source[name] = float(np.sqrt(variance) / (2 * np.pi * f_out))
+    total = float(np.sqrt(sum(value ** 2 for value in by_source.values())))
+    return total, by_source
+
+
+def _interpolate(name, kind, freq, psd, grid):
+    freq = np.asarray(freq, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if freq.ndim != 1 or freq.shape != psd.shape or freq.size < 2:
+        raise ValueError(f"source {name} needs at least 2 points of frequency and psd")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(psd))):
+        raise ValueError(f"source {name} holds NaN or infinite values")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ValueError(f"source {name} frequencies must rise from above 0")
+    if freq[0] > grid[0] * 1.0001 or freq[-1] < grid[-1] * 0.9999:
+        raise ValueError(f"source {name} does not cover {grid[0]:.0f} to {grid[-1]:.0f} Hz")
+    if kind.endswith("_dbc"):
+        return np.interp(np.log(grid), np.log(freq), psd)
+    if np.any(psd <= 0):
+        raise ValueError(f"source {name} holds a density of 0 or below")
+    return np.exp(np.interp(np.log(grid), np.log(freq), np.log(psd)))

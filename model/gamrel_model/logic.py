@@ -1,0 +1,110 @@
+# ==============================================================================
+# logic.py                    Accumulator, DTC word and LMS, bit-exact
+# ==============================================================================
+import numpy as np
+from numba import njit
+
+ONE            = 1 << 24
+FRACTION_BITS  = 27
+GAIN_MAX       = 4095
+RATIO_MIN      = 192
+RATIO_MAX      = 256
+GAIN_RESET     = 3616
+RATIO_RESET    = 256
+DEAD_ZONE      = 1 << 24
+FILTER_SHIFT   = 4
+LATENCY        = 2
+
+# Accumulator state: acc, error, residue_q, fine_q
+ACC, ERROR, RESIDUE_Q, FINE_Q = range(4)
+
+# LMS state: gain, ratio, gain mean, ratio mean, frozen, then the delay lines
+GAIN, RATIO, GAIN_MEAN, RATIO_MEAN, FROZEN, LINES = range(6)
+
+
+# ------------------------------------------------------------------------------
+# Accumulator and DTC word (gamrel_frac)
+# ------------------------------------------------------------------------------
+
+def frac_reset():
+    return np.array([ONE - 1, 0, ONE - 1, 0], dtype=np.int64)
+
+
+@njit(cache=False)
+def frac_edge(state, mode, nint, frac, gain, ratio):
+    """One rising divider edge; returns (modulus, code, residue, fine) and updates state."""
+    total = state[ACC] + frac
+    carry = 1 if (mode and total >= ONE) else 0
+    residue = total & (ONE - 1) if mode else 0
+    modulus = nint + carry
+
+    target = gain * (ONE - residue) + state[ERROR]
+    step = ratio << 24
+    tap = 0
+    for bit in range(3, -1, -1):
+        if target >= step << bit:
+            target -= step << bit
+            tap |= 1 << bit
+    fine = min(target >> FRACTION_BITS, 31)
+
+    code = (tap << 5 | fine) if mode else 0
+    state[ERROR] = target & ((1 << FRACTION_BITS) - 1) if mode else 0
+    state[ACC] = residue
+    state[RESIDUE_Q] = residue
+    state[FINE_Q] = code & 31
+    return modulus, code, residue, code & 31
+
+
+def divider_bits(modulus):
+    return min(max(modulus - 16, 0), 15)
+
+
+# ------------------------------------------------------------------------------
+# Sign-sign LMS (gamrel_lms)
+# ------------------------------------------------------------------------------
+
+def lms_reset(latency=LATENCY):
+    state = np.zeros(LINES + 2 * latency, dtype=np.int64)
+    state[GAIN], state[RATIO] = GAIN_RESET, RATIO_RESET
+    state[FROZEN] = 1
+    return state
+
+
+@njit(cache=False)
+def lms_load(state, gain_init, ratio_init):
+    state[GAIN] = gain_init
+    state[RATIO] = min(max(ratio_init, RATIO_MIN), RATIO_MAX)
+
+
+@njit(cache=False)
+def lms_edge(state, latency, run, step, early, residue, fine, load=False, gain_init=0, ratio_init=0):
+    """One rising divider edge of gamrel_lms."""
+    residue_line = LINES
+    fine_line = LINES + latency
+    gain, ratio = state[GAIN], state[RATIO]
+
+    # regressors of the comparison the sampler bit belongs to
+    gain_regressor = (state[residue_line + latency - 1] << FILTER_SHIFT) - state[GAIN_MEAN]
+    ratio_sample = ((state[fine_line + latency - 1] << 4) - ratio) << FILTER_SHIFT
+    ratio_regressor = ratio_sample - state[RATIO_MEAN]
+    dead = -DEAD_ZONE < gain_regressor < DEAD_ZONE
+
+    # updates
+    if load:
+        lms_load(state, gain_init, ratio_init)
+    elif run and not dead and step > 0:
+        s_early = 1 if early else -1
+        s_gain = 1 if gain_regressor >= 0 else -1
+        s_ratio = 1 if ratio_regressor > 0 else (-1 if ratio_regressor < 0 else 0)
+        state[GAIN] = min(max(gain + step * s_early * s_gain, 0), GAIN_MAX)
+        state[RATIO] = min(max(ratio - step * s_early * s_ratio, RATIO_MIN), RATIO_MAX)
+
+    # high-pass filters and delay lines
+    state[GAIN_MEAN] += gain_regressor >> FILTER_SHIFT
+    state[RATIO_MEAN] += ratio_regressor >> FILTER_SHIFT
+    for index in range(latency - 1, 0, -1):
+        state[residue_line + index] = state[residue_line + index - 1]
+        state[fine_line + index] = state[fine_line + index - 1]
+    state[residue_line] = residue
+    state[fine_line] = fine
+    state[FROZEN] = 1 if dead else 0

@@ -1,0 +1,139 @@
+// =============================================================================
+// gamrel_lms.sv               Sign-sign LMS of the DTC gain and tap ratio
+// =============================================================================
+`timescale 1ns / 1ps
+
+module gamrel_lms #(
+    parameter int LATENCY = 2
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        run,
+    input  logic        load,
+    input  logic [11:0] gain_init,
+    input  logic [8:0]  ratio_init,
+    input  logic [3:0]  step,
+    input  logic        early,
+    input  logic [23:0] residue,
+    input  logic [4:0]  fine,
+    output logic [11:0] gain,
+    output logic [8:0]  ratio,
+    output logic        frozen
+);
+
+    localparam logic [11:0]        GAIN_RESET  = 12'd3616;
+    localparam logic [8:0]         RATIO_RESET = 9'd256;
+    localparam logic signed [10:0] RATIO_MIN   = 11'sd192;
+    localparam logic signed [10:0] RATIO_MAX   = 11'sd256;
+    localparam logic signed [13:0] GAIN_MAX    = 14'sd4095;
+    localparam logic signed [28:0] DEAD_ZONE   = 29'sd16777216;
+
+    // -------------------------------------------------------------------------
+    // Regressor delay
+    // -------------------------------------------------------------------------
+
+    // early at a rising edge is the sampler's decision on the comparison
+    // LATENCY divider edges earlier, so the residue and fine code behind that
+    // comparison are taken from the same depth.
+    logic [23:0] residue_line [LATENCY];
+    logic [4:0]  fine_line    [LATENCY];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int index = 0; index < LATENCY; index++) begin
+                residue_line[index] <= 24'd0;
+                fine_line[index]    <= 5'd0;
+            end
+        end else begin
+            residue_line[0] <= residue;
+            fine_line[0]    <= fine;
+            for (int index = 1; index < LATENCY; index++) begin
+                residue_line[index] <= residue_line[index - 1];
+                fine_line[index]    <= fine_line[index - 1];
+            end
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // High-pass regressors
+    // -------------------------------------------------------------------------
+
+    // The mean tracks the regressor with a shift of 4, so the regressor less
+    // its mean follows the loop's error response; both are scaled by 16.
+    logic [27:0]        gain_mean;
+    logic signed [28:0] gain_regressor;
+    logic signed [28:0] gain_correction;
+    logic signed [29:0] gain_mean_next;
+    logic               dead;
+
+    assign gain_regressor  = $signed({1'b0, residue_line[LATENCY - 1], 4'd0}) - $signed({1'b0, gain_mean});
+    assign gain_correction = gain_regressor >>> 4;
+    assign gain_mean_next  = $signed({2'b00, gain_mean}) + gain_correction;
+    assign dead            = (gain_regressor > -DEAD_ZONE) && (gain_regressor < DEAD_ZONE);
+
+    logic signed [15:0] ratio_mean;
+    logic signed [14:0] ratio_sample;
+    logic signed [16:0] ratio_regressor;
+    logic signed [16:0] ratio_correction;
+    logic signed [16:0] ratio_mean_next;
+
+    assign ratio_sample     = ($signed({6'd0, fine_line[LATENCY - 1], 4'd0}) - $signed({6'd0, ratio})) <<< 4;
+    assign ratio_regressor  = ratio_sample - ratio_mean;
+    assign ratio_correction = ratio_regressor >>> 4;
+    assign ratio_mean_next  = ratio_mean + ratio_correction;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gain_mean  <= 28'd0;
+            ratio_mean <= 16'sd0;
+            frozen     <= 1'b1;
+        end else begin
+            gain_mean  <= gain_mean_next[27:0];
+            ratio_mean <= ratio_mean_next[15:0];
+            frozen     <= dead;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Updates
+    // -------------------------------------------------------------------------
+
+    // Gain moves with sign(early) x sign(regressor), which lowers a gain that
+    // is high; the ratio moves against its product, so a short tap lowers p.
+    logic               gain_up;
+    logic               ratio_down;
+    logic               ratio_still;
+    logic signed [13:0] gain_sum;
+    logic signed [10:0] ratio_sum;
+    logic [11:0]        gain_next;
+    logic [8:0]         ratio_next;
+    logic [8:0]         ratio_load;
+
+    assign gain_up     = early == !gain_regressor[28];
+    assign ratio_still = ratio_regressor == 17'sd0;
+    assign ratio_down  = early == (ratio_regressor > 17'sd0);
+
+    assign gain_sum  = gain_up ? $signed({2'b00, gain}) + $signed({10'd0, step})
+                               : $signed({2'b00, gain}) - $signed({10'd0, step});
+    assign ratio_sum = ratio_still ? $signed({2'b00, ratio})
+                     : ratio_down  ? $signed({2'b00, ratio}) - $signed({7'd0, step})
+                                   : $signed({2'b00, ratio}) + $signed({7'd0, step});
+
+    assign gain_next  = (gain_sum < 14'sd0) ? 12'd0 : (gain_sum > GAIN_MAX) ? 12'd4095 : gain_sum[11:0];
+    assign ratio_next = (ratio_sum < RATIO_MIN) ? 9'd192 : (ratio_sum > RATIO_MAX) ? 9'd256 : ratio_sum[8:0];
+    assign ratio_load = (ratio_init < 9'd192) ? 9'd192 : (ratio_init > 9'd256) ? 9'd256 : ratio_init;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gain  <= GAIN_RESET;
+            ratio <= RATIO_RESET;
+        end else if (load) begin
+            gain  <= gain_init;
+            ratio <= ratio_load;
+        end else if (run && !dead && step != 4'd0) begin
+            gain  <= gain_next;
+            ratio <= ratio_next;
+        end
+    end
+
+endmodule

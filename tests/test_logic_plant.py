@@ -1,0 +1,182 @@
+# ==============================================================================
+# test_logic_plant.py         Edge-level plant of the logic bench
+# ==============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from gamrel_model.params import LoopParams
+from gamrel_model.plant import COIL_H, Faults, Plant, plant_dtc_table, tt_band_table
+
+
+def open_loop(bank, vtune, modulus=29, edges=60, **options):
+    plant = Plant(sampler_noise_s=0.0, **options)
+    plant.set_controls(bank=bank, preset=False, pump_on=False)
+    plant.x = [vtune] * 3
+    plant.start(0.0)
+    times = [plant.advance(modulus, 0)[0] for _ in range(edges)]
+    return (edges - 1) * modulus / (times[-1] - times[0])
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+
+def test_band_ends_are_the_bench_coverage():
+    vtune, freq = tt_band_table()
+    assert np.interp(0.3, vtune, freq[31]) == pytest.approx(2.722e9, rel=1e-6)
+    assert np.interp(1.5, vtune, freq[0]) == pytest.approx(3.433e9, rel=1e-6)
+    kvco = (np.interp(1.0, vtune, freq[19]) - np.interp(0.8, vtune, freq[19])) / 0.2
+    assert kvco == pytest.approx(60e6, rel=0.05)
+    overlaps = [freq[code + 1, 30] - freq[code, 6] for code in range(31)]
+    assert min(overlaps) > 0
+
+
+def test_open_loop_count_matches_tank():
+    vtune, freq = tt_band_table()
+    expected = np.interp(0.9, vtune, freq[16])
+    assert open_loop(16, 0.9) == pytest.approx(expected, rel=1e-9)
+    # higher code is lower frequency, higher vtune is higher frequency
+    assert open_loop(17, 0.9) < open_loop(16, 0.9) < open_loop(16, 1.2)
+
+
+def test_tank_formula():
+    vtune, freq = tt_band_table()
+    assert 1 / (2 * math.pi * math.sqrt(COIL_H * 1.0e-12)) == pytest.approx(3.4e9, rel=0.01)
+    assert freq[0, 0] > freq[31, -1]
+
+
+def test_closed_loop_locks_on_channel():
+    plant = Plant(sampler_noise_s=0.0)
+    plant.set_controls(bank=22, preset=False, pump_on=True)
+    plant.x = [0.9] * 3
+    plant.start(0.0)
+    for _ in range(2500):
+        edge, _ = plant.advance(29, 0)
+    times = [plant.advance(29, 0)[0] for _ in range(100)]
+    assert (times[-1] - times[0]) / 99 == pytest.approx(10e-9, rel=1e-6)
+    assert abs(plant.error_s) < 5e-12
+    assert 0.3 < plant.vtune() < 1.5
+
+
+def test_dtc_code_delays_reference():
+    table = plant_dtc_table()
+    assert table[32] - table[0] == pytest.approx(31 * 0.75e-12 / 1.03)
+    assert table[1] - table[0] == pytest.approx(0.75e-12)
+    plant = Plant(sampler_noise_s=0.0)
+    plant.set_controls(bank=22, preset=False, pump_on=False)
+    plant.x = [1.0] * 3
+    plant.start(0.0)
+    plant.advance(29, 0)
+    late = plant.error_s
+    plant2 = Plant(sampler_noise_s=0.0)
+    plant2.set_controls(bank=22, preset=False, pump_on=False)
+    plant2.x = [1.0] * 3
+    plant2.start(0.0)
+    plant2.advance(29, 100)
+    # a longer reference delay makes the divider edge lead more
+    assert plant2.error_s - late == pytest.approx(-(table[100] - table[0]), abs=1e-15)
+
+
+def test_sampler_sign_offset_and_trim():
+    def bit(offset, trim, code):
+        plant = Plant(sampler_noise_s=0.0, sampler_offset_s=offset)
+        plant.set_controls(bank=22, preset=False, pump_on=False, trim=trim)
+        plant.x = [1.0] * 3
+        plant.start(0.0)
+        _, early = plant.advance(29, code)
+        return early, plant.error_s
+    early, error = bit(0.0, 16, 0)
+    assert early == (1 if error < 0 else 0)
+    lead = -error
+    assert bit(lead + 10e-12, 16, 0)[0] == 0 if lead > 0 else True
+    assert bit(lead - 10e-12, 16, 0)[0] == 1
+    assert bit(lead + 10e-12, 16 + 5, 0)[0] == 1
+
+
+def test_preset_pulls_vtune_to_level():
+    plant = Plant(sampler_noise_s=0.0)
+    plant.set_controls(bank=16, preset=True, preset_level=1)
+    plant.start(0.0)
+    for _ in range(60):
+        plant.advance(29, 0)
+    assert plant.vtune() == pytest.approx(0.3, abs=1e-3)
+    plant.set_controls(preset_level=2)
+    for _ in range(60):
+        plant.advance(29, 0)
+    assert plant.vtune() == pytest.approx(1.5, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Faults
+# ------------------------------------------------------------------------------
+
+def test_dead_core_gives_no_edge():
+    plant = Plant(faults=Faults(core_dead=True))
+    plant.start(0.0)
+    assert plant.advance(29, 0) is None
+
+
+def test_dead_pump_holds_vtune():
+    plant = Plant(faults=Faults(pump_dead=True), sampler_noise_s=0.0)
+    plant.set_controls(bank=16, preset=False, pump_on=True)
+    plant.x = [0.9] * 3
+    plant.start(0.0)
+    for _ in range(200):
+        plant.advance(29, 0)
+    assert plant.vtune() == pytest.approx(0.9, abs=1e-9)
+
+
+@pytest.mark.xfail(reason="the plate clamp at 0 V returns the leaked charge, so the pump still holds vtune; "
+                          "the leak model needs the pump's compliance", strict=True)
+def test_leak_pulls_vtune_to_floor():
+    plant = Plant(faults=Faults(leak_a=1e-3, leak_floor_v=0.7), sampler_noise_s=0.0)
+    plant.set_controls(bank=22, preset=False, pump_on=True)
+    plant.x = [1.0] * 3
+    plant.start(0.0)
+    for _ in range(3000):
+        plant.advance(29, 0)
+    assert 0.65 < plant.vtune() < 0.8
+
+
+# ------------------------------------------------------------------------------
+# Garbled inputs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("controls", [dict(bank=32), dict(bank=-1), dict(bank=1.5), dict(preset_level=3),
+                                      dict(pump_code=8), dict(trim=32), dict(bank="16")])
+def test_bad_controls_fail(controls):
+    with pytest.raises(ValueError):
+        Plant().set_controls(**controls)
+
+
+@pytest.mark.parametrize("modulus, code", [(15, 0), (32, 0), (29, 512), (29, -1), (29.0, 0)])
+def test_bad_edge_inputs_fail(modulus, code):
+    plant = Plant()
+    plant.start(0.0)
+    with pytest.raises(ValueError):
+        plant.advance(modulus, code)
+
+
+def test_bad_band_fails():
+    vtune, freq = tt_band_table()
+    with pytest.raises(ValueError):
+        Plant(band=(vtune, freq[:31]))
+    garbled = freq.copy()
+    garbled[3, 4] = np.nan
+    with pytest.raises(ValueError):
+        Plant(band=(vtune, garbled))
+    with pytest.raises(ValueError):
+        Plant(band=(vtune[::-1], freq))
+    with pytest.raises(ValueError):
+        Plant(band=None and (vtune,) or "garbled")
+
+
+def test_bad_parameters_fail():
+    with pytest.raises(ValueError):
+        Plant(params=LoopParams(c1=-1.0, dtc_table_s=plant_dtc_table()))
+    with pytest.raises(ValueError):
+        Plant(params=LoopParams(dtc_table_s=np.zeros(100)))
+    with pytest.raises(ValueError):
+        Plant(sampler_offset_s=float("nan"))

@@ -1,0 +1,187 @@
+# ==============================================================================
+# test_model_loop.py          Edge-by-edge loop, LMS, lock time and jitter
+# ==============================================================================
+import numpy as np
+import pytest
+
+import gamrel_model
+from gamrel_model.figures import settle_cycles, sequencer_us
+
+ONE       = 1 << 24
+FRACTION  = round(0.3712 * ONE)
+FINE_S    = 1e-12
+
+
+def table_params(fine_per_tap=32.0):
+    return gamrel_model.LoopParams(dtc_table_s=gamrel_model.ideal_dtc_table(FINE_S, fine_per_tap))
+
+
+def true_gain(nint=29, word=FRACTION):
+    return 8 / ((nint + word / ONE) * 100e6 * FINE_S)
+
+
+# ------------------------------------------------------------------------------
+# Phase step
+# ------------------------------------------------------------------------------
+
+def test_step_matches_linear_discrete_response():
+    # Integer channel, straight band: the edge model must follow the sampled
+    # small-signal loop, charge Icp e[k] a cycle through the same network.
+    params = gamrel_model.LoopParams(overlap_s=0.0)
+    edges = gamrel_model.step_response(params, 30, 0, 3616, 256, 5e-12, 200, 0.9, fractional=False)
+    linear = gamrel_model.discrete_response(params, 5e-12, 200)
+    assert np.max(np.abs(edges - linear)) < 0.02 * 5e-12
+    assert edges[1] < edges[0]
+
+
+def test_step_with_overlap_and_mismatch_settles_to_static_error():
+    # Net charge Icp (e - m tau) is zero in lock, so e settles at m x overlap.
+    params = gamrel_model.LoopParams(icp_mismatch=0.1, overlap_s=1e-9)
+    error = gamrel_model.step_response(params, 30, 0, 3616, 256, 300e-12, 1500, 0.9, fractional=False)
+    assert error[0] == pytest.approx(300e-12)
+    assert np.mean(error[-50:]) == pytest.approx(100e-12, abs=1e-12)
+
+
+def test_slow_pump_settles_slower():
+    fast = gamrel_model.LoopParams()
+    slow = gamrel_model.LoopParams(icp_a=250e-6)
+    error_fast = gamrel_model.step_response(fast, 30, 0, 3616, 256, 300e-12, 600, 0.9, fractional=False)
+    error_slow = gamrel_model.step_response(slow, 30, 0, 3616, 256, 300e-12, 600, 0.9, fractional=False)
+    assert settle_cycles(error_slow, 5e-12) > settle_cycles(error_fast, 5e-12)
+
+
+def test_fraction_with_true_gain_is_flat():
+    params = table_params()
+    run = gamrel_model.simulate(params, 29, ONE // 2, round(true_gain(29, ONE // 2)), 256, 0.0, 600, 0.9)
+    assert np.ptp(run.error_s[-200:]) < 2e-12
+    wrong = gamrel_model.simulate(params, 29, ONE // 2, round(true_gain(29, ONE // 2) * 1.1), 256, 0.0, 600,
+                                  0.9)
+    assert np.ptp(wrong.error_s[-200:]) > 10e-12
+
+
+# ------------------------------------------------------------------------------
+# LMS in the loop
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("start", [1.3, 0.7])
+def test_lms_converges_from_30_percent_off(start):
+    params = table_params(30.0)
+    truth = true_gain()
+    run = gamrel_model.simulate(params, 29, FRACTION, round(truth * start), 256, 0.0, 8000, 0.9, lms_step=2)
+    assert abs(np.mean(run.gain[-2000:]) - truth) < 0.04 * truth
+    assert abs(np.mean(run.ratio[-2000:]) - 240) < 12
+
+
+def test_lms_frozen_on_integer_channel():
+    params = table_params()
+    run = gamrel_model.simulate(params, 30, 0, 3000, 256, 0.0, 600, 0.9, fractional=False, lms_step=4,
+                                sampler_offset_s=20e-12)
+    assert np.all(run.frozen[100:] == 1)
+    assert len(set(run.gain[100:])) == 1
+
+
+# ------------------------------------------------------------------------------
+# Lock time and spur
+# ------------------------------------------------------------------------------
+
+def test_sequencer_time_from_reset_values():
+    # 1 + 0.5 + 0.7 (VG 15 to 8) + 14 + 10.8
+    assert sequencer_us() == pytest.approx(27.0)
+    assert sequencer_us(verify_steps=2) == pytest.approx(27.0 + 21.6)
+
+
+def test_settle_cycles_known_record():
+    record = np.r_[np.full(30, 100e-12), np.zeros(100)]
+    assert settle_cycles(record) == 30
+    with pytest.raises(ValueError):
+        settle_cycles(np.r_[np.zeros(100), np.full(30, 100e-12)])
+    with pytest.raises(ValueError):
+        settle_cycles(np.full(100, np.nan))
+
+
+def test_lock_time_adds_settling():
+    params = gamrel_model.LoopParams()
+    total = gamrel_model.lock_time_us(params, phase_step_s=400e-12)
+    assert sequencer_us() < total < sequencer_us() + 5
+
+
+def test_spur_worse_with_table_error():
+    # A bowed table (8 ps of INL) must raise the in-band spur 500 kHz off an
+    # integer channel.
+    words = [round(0.005 * ONE)]
+    flat = table_params()
+    bowed = table_params()
+    codes = np.arange(512)
+    bowed.dtc_table_s = flat.dtc_table() + 8e-12 * np.sin(np.pi * codes / 511)
+    level_flat, _ = gamrel_model.frac_spur_dbc(flat, words, converge_cycles=2000, max_cycles=8000)
+    level_bowed, _ = gamrel_model.frac_spur_dbc(bowed, words, converge_cycles=2000, max_cycles=8000)
+    assert level_bowed > level_flat + 3
+
+
+# ------------------------------------------------------------------------------
+# Jitter estimate
+# ------------------------------------------------------------------------------
+
+def test_flat_output_noise_known_jitter():
+    # -120 dBc/Hz from 10 kHz to 50 MHz: 2e-12 x 49.99e6 rad^2, 9.999 mrad,
+    # 0.5305 ps at 3 GHz.
+    freq = np.array([1e3, 1e8])
+    total, parts = gamrel_model.jitter_estimate(gamrel_model.LoopParams(),
+                                                {"flat": ("output_dbc", freq, np.array([-120.0, -120.0]))})
+    assert total == pytest.approx(0.5305e-12, rel=1e-3)
+    doubled, _ = gamrel_model.jitter_estimate(gamrel_model.LoopParams(),
+                                              {"a": ("output_dbc", freq, np.array([-120.0, -120.0])),
+                                               "b": ("output_dbc", freq, np.array([-120.0, -120.0]))})
+    assert doubled == pytest.approx(total * np.sqrt(2), rel=1e-6)
+
+
+def test_shaping_of_oscillator_and_input_noise():
+    # In-band the input noise is multiplied by N (30); far out the oscillator
+    # noise passes and the input noise is filtered.
+    params = gamrel_model.LoopParams()
+    closed, high_pass = gamrel_model.transfers(params, np.array([20e3, 40e6]))
+    assert abs(closed[0]) == pytest.approx(30, rel=0.01)
+    assert abs(high_pass[1]) == pytest.approx(1, rel=0.05)
+    assert abs(closed[1]) < 3
+    assert abs(high_pass[0]) < 0.01
+
+
+@pytest.mark.parametrize("source", [
+    ("vco_dbc", [1e3, 1e8], [-100.0, float("nan")]),
+    ("vco_dbc", [1e5, 1e8], [-100.0, -150.0]),
+    ("pump_a2", [1e3, 1e8], [1e-24, -1e-24]),
+    ("pump_a2", [], []),
+    ("noise", [1e3, 1e8], [-100.0, -150.0]),
+])
+def test_garbled_noise_sources_fail(source):
+    with pytest.raises(ValueError):
+        gamrel_model.jitter_estimate(gamrel_model.LoopParams(), {"bad": source})
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("change", [
+    dict(c1=-40e-12), dict(r3=float("nan")), dict(dtc_table_s=[]), dict(dtc_table_s=np.full(512, np.nan)),
+    dict(f_vtune=([], [])), dict(f_vtune=([0.0, 1.8], [3e9, float("nan")])), dict(f_vtune=([0.5, 0.5], [1, 2])),
+    dict(f_vtune=([0.0, 1.8], [0.0, 3e9])),
+])
+def test_garbled_parameters_fail_in_step(change):
+    params = gamrel_model.LoopParams(**change)
+    with pytest.raises(ValueError):
+        gamrel_model.step_response(params, 30, 0, 3616, 256, 5e-12, 20, 0.9)
+
+
+@pytest.mark.parametrize("arguments", [
+    (32, 0, 3616, 256), (30, ONE, 3616, 256), (30, 0, 4096, 256), (30, 0, 3616, 512), (30, 0.5, 3616, 256),
+])
+def test_words_out_of_range_fail(arguments):
+    with pytest.raises(ValueError):
+        gamrel_model.step_response(gamrel_model.LoopParams(), *arguments, 5e-12, 20, 0.9)
+
+
+def test_dead_oscillator_fails():
+    params = gamrel_model.LoopParams(f_vtune=([0.0, 1.8], [1e3, 1e3]))
+    with pytest.raises(RuntimeError, match="lost edges"):
+        gamrel_model.step_response(params, 30, 0, 3616, 256, 5e-12, 20, 0.9)

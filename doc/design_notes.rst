@@ -362,9 +362,14 @@ scanned code's operating point took about 2.5 CPU minutes at ff, and at ff the
 settled run's oscillator did not start (0.05 V peak at 90 to 100 ns). The fit
 carries the divider's input load alone again (25 fF a side), and the tank state
 start stays. With that fixture the ff fit chose code 26 at 1.100 V and
-55.7 MHz/V in 1.6 CPU minutes (design run). The tt and ss figures above were
-taken with the divider in the fit, so the CI run of this fixture is the one that
-counts for lock_vtune_error.
+55.7 MHz/V in 1.6 CPU minutes (design run). In CI on commit 5a68985 (signoff
+run, schematic) the loop with this fit and the settled-tank start read lock
+vtune errors of -18.2, -42.6 and +4.7 mV and hold wanders of 20.8, 27.0 and
+22.0 ps at tt, ss and ff, the same as with the small kick, so the gain at tt and
+ss came from the divider in the fit and not from the tank start. The divider's
+load and its step cuts must reach the fit some other way (for example its
+operating point from ``.ic`` on its latches) before lock_vtune_error can be met
+at every corner.
 
 **Preset stalled and slew-limited.** The NMOS-only preset switches stalled
 short of vdd - 0.3 V, and the preset buffer's 50 uA tails slewed 40 pF at about
@@ -630,3 +635,15 @@ oscillator fit as well. The plan estimated 20 minutes for 500 transistors. The
 loop has about 840 (DTC 247, divider 192, PFD 88, logic buffers 78,
 bias_gen 61, pump 53, sampler 48, oscillator and buffer 53), which with the
 8 ps step leaves about 15% of the 40-minute bench limit in hand.
+
+3.6 CI with the logic, preset and varactor benches
+--------------------------------------------------
+
+CI on a clean clone of commit 5a68985 (``.ci/run``, 8 cores, 31 minutes wall)
+passed 357 tests and ended SIGNOFF OPEN with both planted faults caught. The
+benches took these CPU minutes (tt, ss, ff): loop 20.5, 19.8 and 26.4, dtc
+11.2, 10.1 and 14.5, vco 3.3, 3.4 and 3.6, and the logic bench 0.4, about 124
+in all with the faults. The loop held 20.8, 27.0 and 22.0 ps (schematic), with
+Kvco at lock 63.5, 71.5 and 55.6 MHz/V and 18.1 mW at tt. The preset and
+varactor benches are in the configuration but no row reads them, so signoff
+did not run them; their figures above come from design runs.

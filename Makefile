@@ -5,7 +5,7 @@ PYTHON  ?= python3
 BUILD   ?= build
 CORNER  ?= tt
 
-.PHONY: all build run test signoff logic dr3 loop-dev tables vco-plot divider div-margin clean
+.PHONY: all build run test signoff logic dr3 loop-dev tables vco-plot divider div-margin crossings clean
 
 all: build
 
@@ -18,7 +18,8 @@ LOGIC_RTL = rtl/gamrel_frac.sv rtl/gamrel_lms.sv rtl/gamrel_sync.sv rtl/gamrel_r
             rtl/gamrel_div_domain.sv rtl/gamrel_logic.sv
 
 build: $(BUILD)/rtl/gamrel_frac.vvp $(BUILD)/rtl/gamrel_frac_synth.json \
-       $(BUILD)/rtl/gamrel_logic.vvp $(BUILD)/rtl/gamrel_logic_synth.json
+       $(BUILD)/rtl/gamrel_logic.vvp $(BUILD)/rtl/gamrel_logic_synth.json \
+       $(BUILD)/rtl/gamrel_logic_cosim.vvp
 
 $(BUILD)/rtl/gamrel_frac.vvp: rtl/gamrel_frac.sv rtl/sim/gamrel_frac_cosim.sv
 	mkdir -p $(BUILD)/rtl
@@ -32,6 +33,10 @@ $(BUILD)/rtl/gamrel_logic.vvp: $(LOGIC_RTL)
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -s gamrel_logic -o $@ $^
 
+$(BUILD)/rtl/gamrel_logic_cosim.vvp: $(LOGIC_RTL) rtl/sim/gamrel_logic_cosim.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -s gamrel_logic_cosim -o $@ $^
+
 $(BUILD)/rtl/gamrel_logic_synth.json: $(LOGIC_RTL)
 	mkdir -p $(BUILD)/rtl
 	yosys -q -l $(BUILD)/rtl/logic_synth.log -p "read_verilog -sv $^; synth -top gamrel_logic; check -assert; write_json $@"
@@ -41,6 +46,7 @@ $(BUILD)/rtl/gamrel_logic_synth.json: $(LOGIC_RTL)
 # ------------------------------------------------------------------------------
 
 run: build
+	$(PYTHON) benches/model.py --corner $(CORNER) --plot
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
 
 test: build
@@ -76,6 +82,9 @@ divider:
 
 div-margin:
 	$(PYTHON) benches/sweeps/div_margin.py
+
+crossings:
+	$(PYTHON) benches/sweeps/crossings.py
 
 clean:
 	rm -rf $(BUILD)

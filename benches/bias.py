@@ -64,7 +64,10 @@ xpreb_inv preset vss vss vdd vdd preset_b   sky130_fd_sc_hd__inv_2
 * device under test, loaded by the filter with preset held
 xbias     en iref_cp iref_cml iref_vco vpreset s0 s1 vdd vss bias_gen
 xfilter   pump_out vtune vpreset preset preset_b vdd vss loop_filter
-.nodeset  v(xbias.va)=0.7 v(xbias.vb)=0.7 v(xbias.pg)={{vdd-1}}
+
+* The operating point is found without a nodeset. At ss_cold a nodeset on va,
+* vb and pg led Newton to a false point with vb above vdd and the supply
+* taking current in, which no power-up transient reaches.
 
 * reference outputs into the receiving diode terminations
 vm_cp     iref_cp load_cp 0

@@ -14,10 +14,11 @@ from gamrel import dtc_fit, measure, spice
 
 def figures(rise, fall):
     """Bench figures in ps from the rising and falling delay of every code in binary order."""
-    rise = np.asarray(rise, dtype=float)
-    if rise.size != dtc_fit.CODES:
-        raise ValueError(f"{rise.size} delays, expected {dtc_fit.CODES}")
+    rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
+    if rise.size != dtc_fit.CODES or fall.size != dtc_fit.CODES:
+        raise ValueError(f"{rise.size} rising and {fall.size} falling delays, expected {dtc_fit.CODES}")
     span, step = measure.dtc_range_step(rise)
+    fall_span, fall_step = measure.dtc_range_step(fall)
     steps = np.diff(rise)
     boundary = np.arange(dtc_fit.FINE - 1, dtc_fit.CODES - 1, dtc_fit.FINE)
     fine = np.delete(steps, boundary)
@@ -29,8 +30,8 @@ def figures(rise, fall):
         "tap_ps":               np.mean(taps) * 1e12,
         "boundary_step_max_ps": np.max(np.abs(steps[boundary])) * 1e12,
         "delay0_ps":            rise[0] * 1e12,
-        "fall_range_ps":        (fall[-1] - fall[0]) * 1e12,
-        "fall_step_ps":         np.max(np.abs(np.diff(fall))) * 1e12,
+        "fall_range_ps":        fall_span * 1e12,
+        "fall_step_ps":         fall_step * 1e12,
     }
 
 

@@ -13,31 +13,42 @@ sys.path[:0] = [str(ROOT), str(ROOT / "model")]
 from gamrel.spice import cpu_minutes  # noqa: E402
 
 CASES = ["integer_channel", "fractional_channel", "core_never_starts", "reference_just_outside",
-         "reference_far_outside", "dead_pump"]
+         "reference_far_outside", "dead_pump", "hold_bit", "sampler_offset", "lms_gain_high", "lms_gain_low",
+         "drifting_loop", "calibration_failure", "channel_commit"]
 
 
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
 
-def run_case(runner, case, workdir):
-    results = workdir / f"{case}.xml"
+def run_cases(runner, cases, workdir):
+    """Run the cases in one simulation; returns the set of cases that passed."""
+    results = workdir / "cases.xml"
     results.unlink(missing_ok=True)
     try:
-        runner.test(test_module="logic_cases", hdl_toplevel="gamrel_logic", testcase=case,
+        runner.test(test_module="logic_cases", hdl_toplevel="gamrel_logic", testcase=list(cases), seed=1,
                     test_dir=ROOT / "tests" / "cocotb", build_dir=workdir, results_xml=str(results),
                     extra_env={"PYTHONPATH": os.pathsep.join([str(ROOT / "model"), str(ROOT / "tests" / "cocotb")])},
-                    log_file=workdir / f"{case}.log")
+                    log_file=workdir / "cases.log")
     except Exception as error:
-        print(f"case {case}: run failed ({error})")
-        return False
-    if not results.exists():
-        return False
-    tree = ElementTree.parse(results)
-    cases = [item for item in tree.iter("testcase") if item.get("name") == case]
-    if len(cases) != 1:
-        return False
-    return not any(child.tag in ("failure", "error", "skipped") for child in cases[0])
+        print(f"cases: run failed ({error})")
+    return passed_cases(results, cases)
+
+
+def passed_cases(results, cases):
+    """Cases reported exactly once and without failure, error or skip in a results file."""
+    if not Path(results).exists():
+        return set()
+    try:
+        tree = ElementTree.parse(results)
+    except ElementTree.ParseError:
+        return set()
+    passed = set()
+    for case in cases:
+        found = [item for item in tree.iter("testcase") if item.get("name") == case]
+        if len(found) == 1 and not any(child.tag in ("failure", "error", "skipped") for child in found[0]):
+            passed.add(case)
+    return passed
 
 
 def main():
@@ -59,10 +70,10 @@ def main():
         print(f"build failed: {error}")
         failing = list(cases)
     else:
+        passed = run_cases(runner, cases, workdir)
         for case in cases:
-            passed = run_case(runner, case, workdir)
-            print(f"case {case} = {'pass' if passed else 'FAIL'}")
-            if not passed:
+            print(f"case {case} = {'pass' if case in passed else 'FAIL'}")
+            if case not in passed:
                 failing.append(case)
 
     # reset test

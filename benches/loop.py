@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gamrel import cosim, dtc_fit, measure, spice, vco_fit  # noqa: E402
+from gamrel import block_fits, cosim, dtc_fit, loop_compare, measure, pump_measure, spice, vco_fit  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Channel and run
@@ -21,17 +21,33 @@ FRACTION     = 0.5
 CHANNEL_HZ   = REF_HZ * (NINT + FRACTION)
 PHASE_STEP   = 500e-12          # divider edge late at the first comparison
 RUN_TIME     = 1.0e-6
-TIME_STEP    = 8e-12            # 42 steps a cycle at 2.95 GHz
+TIME_STEP    = 10e-12           # 34 steps a cycle at 2.95 GHz, shared with the fit
 HOLD         = 50               # reference cycles in the hold window
 TIMING_STOP  = 20e-9            # first divider edge, no reference
 RESET_DONE   = 1.5e-9           # logic out of reset
 EDGE         = 100e-12
+EARLY_EDGE   = 0.5e-9           # earliest first edge, which then needs no enable
 SOURCE_R     = 50
 
 REGISTERS = dict(vg=2, vb=2, pump=2, trim=16, preset_level=0)
+
+# Bank codes of the oscillator fit's scan, each from its own operating point.
+# Between them the tank capacitance is linear in the code, so three place the
+# channel; each code costs about 20 CPU seconds, mostly its operating point.
+FIT_SCAN     = (0, 16, 31)
+
+# Pump and varactor fits for the model
+PUMP_OFFSET  = 1e-9             # divider late and early by this much
+PUMP_FIRST   = 2e-9
+PUMP_CYCLES  = 4
+PUMP_SETTLE  = 2                # cycles before the measured ones
+PUMP_STEP    = 10e-12           # five steps on each 50 ps clock edge
+LOAD_RAMP    = 0.1              # V of vtune over the varactor load run
+LOAD_CYCLES  = 30
 LEVELS    = [spice.ROOT / "circuits" / name for name in ("vco.spice", "divider.spice", "synth.spice")]
 RUNS      = {}                 # rusage counts of each transient, by run name
-START_DIP = {}                 # largest vtune excursion over the timing run, mV
+START_DIP = {}                 # vtune offset from the lock voltage before the first divider edge, mV
+START_MEAN = 1e-9              # window of that offset, long against the 2f ripple
 CELLS     = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer", "div_cml23",
              "cml2cmos", "div_tspc23", "dtc", "pfd", "cp", "bbpd", "loop_filter", "bias_gen"]
 
@@ -41,9 +57,10 @@ CELLS     = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_
 # ------------------------------------------------------------------------------
 
 def fit_oscillator(corner, workdir):
-    """Bank code, lock voltage and Kvco for the channel, with the loop's bias chain settled."""
+    """Bank code, lock voltage and Kvco for the channel, with the loop's bias chain settled
+    and the loop's own divider on the tank."""
     registers = dict(vg=REGISTERS["vg"], vb=REGISTERS["vb"])
-    return vco_fit.fit(corner, CHANNEL_HZ, registers, TIME_STEP, workdir)
+    return vco_fit.fit(corner, CHANNEL_HZ, registers, TIME_STEP, workdir, divider=True, codes=FIT_SCAN)
 
 
 def fit_converter(corner, workdir):
@@ -58,6 +75,122 @@ def fit_converter(corner, workdir):
     if lsb <= 0 or tap <= 0:
         raise spice.SimulationError("the DTC delay does not rise with its code")
     return dict(lsb=lsb, ratio=tap / lsb, gain=1 / (CHANNEL_HZ * lsb))
+
+
+PUMP_BODY = """
+vsup   vdd  0 {vdd}
+vdig   vdig 0 {vdd}
+.param offset=0
+
+* static register levels and the loop's bias chain, its other outputs on
+* their loads' input devices
+xreg_high vdig 0 0 vdig vdig reg_high sky130_fd_sc_hd__buf_2
+xreg_low  0    0 0 vdig vdig reg_low  sky130_fd_sc_hd__buf_2
+xbias  reg_high iref_cp iref_cml iref_vco vpreset reg_low reg_low vdd 0 bias_gen
+xcml   iref_cml iref_cml 0 0 sky130_fd_pr__nfet_01v8 w=25.6 l=1 nf=8 ad=3.71 as=4.64 pd=27.9 ps=34.9
+xvcoi  iref_vco iref_vco 0 0 sky130_fd_pr__nfet_01v8 w=30 l=2 nf=15 ad=4.35 as=4.64 pd=34.4 ps=36.7
+.nodeset v(xbias.va)=0.7 v(xbias.vb)=0.7 v(xbias.pg)={pg:.3f}
+
+* The direct operating point failed at some levels, and gmin stepping then
+* overflowed in a kit resistor's body expression. A 1 TOhm shunt on each node
+* (1 pA) lets the direct solve through.
+.options rshunt=1e12
+
+* reference and divider clocks, 50 ps edges through kit poly into kit buffers
+vrefs  ref_s 0 pulse(0 {vdd} {first} 50p 50p {half} {period})
+vdivs  div_s 0 pulse(0 {vdd} {{{first}+offset}} 50p 50p {half} {period})
+xrefr  ref_s ref_in 0 sky130_fd_pr__res_high_po w=0.35 l=1
+xdivr  div_s div_in 0 sky130_fd_pr__res_high_po w=0.35 l=1
+xrefb  ref_in 0 0 vdig vdig ref sky130_fd_sc_hd__buf_2
+xdivb  div_in 0 0 vdig vdig div sky130_fd_sc_hd__buf_2
+
+* detector and pump at the loop's pump code
+xpfd   ref div up upb dn dnb vdd 0 pfd
+xcp    up upb dn dnb cpout iref_cp {i0} {i1} {i2} vdd 0 cp
+
+* output held at the lock voltage by 20 pF and 150 Ohm of kit parts
+vmeter cpout held 0
+xholdc held 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xholdr hold held 0 sky130_fd_pr__res_high_po w=5.73 l=2
+vhold  hold 0 {level:.4f}
+"""
+
+
+def pump_current(corner, level, workdir):
+    """Pump gain (A): net charge per cycle against the divider's lateness, over plus and minus PUMP_OFFSET.
+
+    Across both signs the overlap and the static error cancel, so this is the
+    mean of the up and down currents that the loop's phase error meets.
+    """
+    bit = register_levels(0)
+    period = 1 / REF_HZ
+    body = PUMP_BODY.format(vdd=corner.vdd, pg=corner.vdd - 1, first=PUMP_FIRST, half=period / 2,
+                            period=period, level=level,
+                            **{f"i{k}": "reg_high" if bit[f"i{k}"] else "reg_low" for k in range(3)})
+    stop = PUMP_FIRST + PUMP_CYCLES * period
+    runs = "\n".join(f"alterparam offset={offset:.4g}\nreset\ntran {PUMP_STEP:.3g} {stop:.4g} 0 {PUMP_STEP:.3g}\n"
+                      f"wrdata pump_{name}.data i(vmeter)" for name, offset in (("late", PUMP_OFFSET),
+                                                                                ("early", -PUMP_OFFSET)))
+    text = spice.deck(corner, f"pump gain at {level:.3f} V", body, "option method=trap\n" + runs,
+                      std_cells=True)
+    spice.run(text, workdir, "pump_gain")
+    first = PUMP_FIRST + PUMP_SETTLE * period - 1e-9
+    charge = {}
+    for name in ("late", "early"):
+        t, (current,) = spice.read_wrdata(Path(workdir) / f"pump_{name}.data", 1)
+        charge[name] = pump_measure.charge_per_cycle(t, current, period, first, PUMP_CYCLES - PUMP_SETTLE)
+    return pump_gain(charge["late"], charge["early"], PUMP_OFFSET)
+
+
+def pump_gain(late_charge, early_charge, offset):
+    """Mean pump current from the net charge a cycle with the divider late and early by offset."""
+    gain = (late_charge - early_charge) / (2 * offset)
+    if not (np.isfinite(gain) and 10e-6 < gain < 10e-3):
+        raise ValueError(f"{gain:.3g} A is no pump current; the late charge must exceed the early one")
+    return float(gain)
+
+
+def varactor_load(corner, start, workdir):
+    """Varactor load on vtune (F) under the fitted tank swing while vtune ramps slowly; C = Q / dV."""
+    period = 1 / CHANNEL_HZ
+    begin, end = 2 * period, (2 + LOAD_CYCLES) * period
+    side = start.amplitude / 2
+    low, high = start.lock_v - LOAD_RAMP / 2, start.lock_v + LOAD_RAMP / 2
+    body = f"""
+vp     outp 0 sin({start.common_mode:.4f} {side:.4f} {CHANNEL_HZ:.6g} 0 0 0)
+vn     outn 0 sin({start.common_mode:.4f} {side:.4f} {CHANNEL_HZ:.6g} 0 0 180)
+vt     vtune 0 pwl(0 {low:.4f} {begin:.6g} {low:.4f} {end:.6g} {high:.4f})
+xvar   outp outn vtune 0 vco_varactor
+"""
+    control = (f"option method=trap\ntran {period / 100:.4g} {end:.6g} 0 {period / 100:.4g}\n"
+               f"meas tran charge integ i(vt) from={begin:.6g} to={end:.6g}\n")
+    log = spice.run(spice.deck(corner, f"varactor load at {start.lock_v:.3f} V", body, control), workdir,
+                    "varactor_load")
+    values = spice.measures(log)
+    if "charge" not in values:
+        raise spice.SimulationError("the varactor load run measured no charge")
+    return pump_measure.load_capacitance(-values["charge"], LOAD_RAMP)
+
+
+def fit_model(corner, start, converter, workdir):
+    """Model parameters at the corner: filter parts, varactor load, pump gain, Kvco and DTC step.
+
+    Returns the parameters and the measured values for the log.
+    """
+    network = block_fits.filter_network(corner.netlist, corner.header, Path(workdir) / "filter")
+    network["c3_mim"] = network["c3"]
+    network["varactor"] = varactor_load(corner, start, workdir)
+    network["c3"] = network["c3_mim"] + network["varactor"]
+    network["icp"] = pump_current(corner, start.lock_v, workdir)
+    params = loop_compare.loop_params(start.kvco, network["icp"], network, converter["lsb"], converter["ratio"],
+                                      REF_HZ, NINT + FRACTION)
+    return params, network
+
+
+def model_comparison(params, start, converter, errors):
+    """The model's response to the run's starting step, and the step error (percent)."""
+    return loop_compare.compare(errors, params, NINT, FRACTION, converter["gain"], converter["ratio"],
+                                start.lock_v, HOLD)
 
 
 # ------------------------------------------------------------------------------
@@ -98,19 +231,24 @@ def reference(vdd, first_edge):
 
     A sine has no breakpoints. At the corners of a pulse source the step
     restarts, and at one of them every run stopped with a time step too small
-    in the core's p-well diode, somewhere between 60 and 140 ns.
+    in the core's p-well diode, somewhere between 60 and 140 ns. A first edge
+    too early for the enable needs none, as the sine is still low from time
+    zero until then.
     """
     period = 1 / REF_HZ
     if first_edge is None:
         source, enable = f"sin({vdd / 2} {vdd / 2} {REF_HZ:.6g} 0 0 0)", "dc 0"
     else:
-        if first_edge < period / 4 + 0.5e-9:
-            raise spice.SimulationError(f"a first reference edge at {first_edge * 1e9:.2f} ns leaves no "
-                                        "room for the enable")
         phase = -360 * ((first_edge % period) / period)
         opens = first_edge - period / 4
         source = f"sin({vdd / 2} {vdd / 2} {REF_HZ:.6g} 0 0 {phase:.6f})"
-        enable = f"pwl(0 0 {opens:.6e} 0 {opens + EDGE:.6e} {vdd})"
+        if first_edge >= period / 4 + 0.5e-9:
+            enable = f"pwl(0 0 {opens:.6e} 0 {opens + EDGE:.6e} {vdd})"
+        elif first_edge >= EARLY_EDGE:
+            enable = f"dc {vdd}"
+        else:
+            raise spice.SimulationError(f"a first reference edge at {first_edge * 1e9:.2f} ns leaves no "
+                                        "room for the sine to start low")
     return f"""* reference: crystal sine with 50 Ohm, enabled and squared by kit cells
 vref   refsine 0 {source}
 rref   refsine ref_a {SOURCE_R}
@@ -125,6 +263,22 @@ def start_conditions(start):
     nodes = {name: f"xsynth.{name}" if name in ("outp", "outn") else f"xsynth.xvco.{name}"
              for name in start.state}
     return " ".join(f"v({nodes[name]})={value:.5f}" for name, value in start.state.items())
+
+
+def detector_conditions(vdd):
+    """.ic of both PFD flops in their cleared state, whatever their clock's level.
+
+    Setting Q alone is undone at once by the flop's own latches, and a flop
+    left set holds the pump on until the first reference edge, which pulled
+    vtune from the lock voltage to near 0 V. The master holds a low and the
+    slave a low, which is a state of the flop for either clock level.
+    """
+    nodes = {"a_543_47#": vdd, "a_761_289#": 0.0, "a_1108_47#": 0.0, "a_1283_21#": vdd}
+    lines = [".ic v(xsynth.xpfd.qup)=0 v(xsynth.xpfd.qdn)=0"]
+    for flop in ("xflop_up", "xflop_dn"):
+        lines.append(".ic " + " ".join(f"v(xsynth.xpfd.{flop}.{node})={value:.4f}"
+                                       for node, value in nodes.items()))
+    return "\n".join(lines)
 
 
 def loop_body(corner, start, ref_delay):
@@ -150,14 +304,24 @@ xlon   lon 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * start: filter at the lock voltage, detector flops cleared, tank and bias
 * at the fit's settled state at a peak of the coil current
 .ic v(vtune)={start.lock_v:.4f} v(xsynth.cpout)={start.lock_v:.4f} v(xsynth.xlf.plate)={start.lock_v:.4f}
-.ic v(xsynth.xpfd.qup)=0 v(xsynth.xpfd.qdn)=0
 .ic {start_conditions(start)}
+
+* detector flops cleared and the divider's latches set, output high
+{detector_conditions(corner.vdd)}
+{vco_fit.divider_conditions(corner.vdd, "xsynth.xdiv")}
 """
+
+
+# ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices, so the
+# loop's truncation error held its step near 8.4 ps whatever the cap, while
+# the fit, which has none, ran at the cap. xtrtol keeps the loop at 7 too.
+TRTOL = 7
 
 
 def loop_deck(corner, logic, start, ref_delay, stop, name):
     control = f"""
 {spice.LOOP_OPTIONS}
+set xtrtol={TRTOL}
 save v(refd) v(div) v(vtune) vsup#branch
 tran {TIME_STEP:.3e} {stop:.6e} 0 {TIME_STEP:.3e}
 wrdata {name}.data v(refd) v(div) v(vtune) vsup#branch
@@ -169,6 +333,7 @@ rusage all
 
 def run_loop(corner, logic, start, ref_delay, stop, workdir, name):
     log = spice.run(loop_deck(corner, logic, start, ref_delay, stop, name), workdir, name)
+    vco_fit.unset_conditions(log)
     RUNS[name] = spice.transient_counts(log)
     t, (refd, div, vtune, isup) = cosim.read_trace(Path(workdir) / f"{name}.data", 4)
     return t, refd, div, vtune, isup
@@ -181,22 +346,32 @@ def run_loop(corner, logic, start, ref_delay, stop, workdir, name):
 def first_divider_edge(corner, logic, start, workdir):
     """Time of the first divider rising edge after the logic leaves reset, with no reference edge yet.
 
-    From its operating point the divider output can cross mid-rail at once
-    (slow corner); that crossing is no count and is skipped.
+    The divider starts from its set latch state just after an output edge, so
+    its first rising edge comes about a whole count later.
     """
     t, _, div, vtune, _ = run_loop(corner, logic, start, None, TIMING_STOP, workdir, "timing")
-    edges = measure.crossings(t, div, corner.vdd / 2, "rise")
-    edges = edges[edges > RESET_DONE]
+    return first_edge(t, div, vtune, corner.vdd, start.lock_v)
+
+
+def first_edge(t, div, vtune, vdd, lock_v):
+    """First divider rising edge after RESET_DONE, and the mean vtune offset before it (START_DIP).
+
+    A rising edge before it would set the detector's down flop with no
+    reference edge to clear it, so it fails the run.
+    """
+    edges = measure.crossings(t, div, vdd / 2, "rise")
+    if edges.size and edges[0] <= RESET_DONE:
+        raise spice.SimulationError(f"the divider rose at {edges[0] * 1e9:.2f} ns, before the logic left reset")
     if edges.size == 0:
         raise spice.SimulationError(f"the divider gave no edge in the first {TIMING_STOP * 1e9:.0f} ns")
-    START_DIP["mv"] = float(np.max(np.abs(vtune - start.lock_v))) * 1e3
+    START_DIP["mv"] = (measure.window_mean(t, vtune, max(t[0], edges[0] - START_MEAN), edges[0]) - lock_v) * 1e3
     return float(edges[0])
 
 
 def reference_delay(corner, logic, start, workdir):
     """Generator delay that puts the first ref_d edge PHASE_STEP ahead of the first divider edge."""
     divider_edge = first_divider_edge(corner, logic, start, workdir)
-    guess = divider_edge - PHASE_STEP - 0.4e-9
+    guess = divider_edge - PHASE_STEP - 1.0e-9
     t, refd, div, _, _ = run_loop(corner, logic, start, guess, divider_edge + 1e-9, workdir, "aim")
     ref_edges = measure.crossings(t, refd, corner.vdd / 2, "rise")
     div_edges = measure.crossings(t, div, corner.vdd / 2, "rise")
@@ -229,8 +404,8 @@ def loop_figures(t, refd, div, isup, vdd):
                                power_mw=power * 1e3, cycles=float(errors.size))
 
 
-def plot(png, t_ref, errors, t, vtune, corner_name):
-    """Phase error and vtune, the latter averaged over each reference period to hide the 2f ripple."""
+def plot(png, t_ref, errors, model, t, vtune, corner_name):
+    """Phase error with the model's, and vtune averaged over each reference period to hide the 2f ripple."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -238,7 +413,10 @@ def plot(png, t_ref, errors, t, vtune, corner_name):
     bounds = np.searchsorted(t, t_ref)
     mean_vtune = [np.trapezoid(vtune[a:b], t[a:b]) / (t[b - 1] - t[a]) for a, b in zip(bounds[:-1], bounds[1:])]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=100)
-    top.plot(t_ref * 1e6, (errors - np.mean(errors[-HOLD:])) * 1e12, ".-", markersize=2, linewidth=0.8)
+    top.plot(t_ref * 1e6, (errors - np.mean(errors[-HOLD:])) * 1e12, ".-", markersize=2, linewidth=0.8,
+             label="transistors (schematic)")
+    top.plot(t_ref * 1e6, (model - np.mean(model[-HOLD:])) * 1e12, linewidth=0.8, label="model")
+    top.legend(fontsize=7)
     top.axvspan(t_ref[-HOLD] * 1e6, t_ref[-1] * 1e6, color="0.9")
     top.set_ylabel("phase error (ps)")
     top.grid(alpha=0.3)
@@ -273,6 +451,7 @@ def main():
     converter = fit_converter(corner, workdir)
     settings = cosim.FracSettings(nint=NINT, frac=FRACTION, gain=converter["gain"], ratio=converter["ratio"])
     logic = cosim.frac_block(workdir, settings)
+    params, network = fit_model(corner, oscillator, converter, workdir)
 
     ref_delay = reference_delay(corner, logic, oscillator, workdir)
     stop = ref_delay + RUN_TIME
@@ -280,10 +459,11 @@ def main():
     errors, t_ref, figures = loop_figures(t, refd, div, isup, corner.vdd)
     figures["lock_vtune_error_mv"] = (measure.window_mean(t, vtune, t_ref[-HOLD], t_ref[-1])
                                       - oscillator.lock_v) * 1e3
+    model, figures["step_error_pct"] = model_comparison(params, oscillator, converter, errors)
 
     cpu_minutes = spice.cpu_minutes()
-    np.savetxt(workdir / "phase_error.csv", np.column_stack([t_ref, errors]), delimiter=",",
-               header="ref_d edge time (s), divider edge minus ref_d edge (s)")
+    np.savetxt(workdir / "phase_error.csv", np.column_stack([t_ref, errors, model]), delimiter=",",
+               header="ref_d edge time (s), divider edge minus ref_d edge (s), model (s)")
 
     print(f"bank_code = {oscillator.code}")
     print(f"lock_vtune_v = {oscillator.lock_v:.4f}")
@@ -291,11 +471,19 @@ def main():
     print(f"fit_drift_mhz = {oscillator.drift / 1e6:.4f}")
     print(f"tank_amplitude_v = {oscillator.amplitude:.4f}")
     print(f"tank_common_mode_v = {oscillator.common_mode:.4f}")
-    print(f"start_vtune_dip_mv = {START_DIP['mv']:.2f}")
+    print(f"start_vtune_offset_mv = {START_DIP['mv']:.2f}")
     print(f"dtc_lsb_ps = {converter['lsb'] * 1e12:.4f}")
     print(f"dtc_gain_steps = {converter['gain']:.3f}")
     print(f"dtc_ratio_steps = {converter['ratio']:.3f}")
-    for name in ("start_error_ps", "hold_wander_ps", "lock_vtune_error_mv", "power_mw", "cycles"):
+    print(f"icp_ua = {network['icp'] * 1e6:.2f}")
+    print(f"r1_kohm = {network['r1'] / 1e3:.3f}")
+    print(f"c1_pf = {network['c1'] * 1e12:.3f}")
+    print(f"c2_pf = {network['c2'] * 1e12:.4f}")
+    print(f"r3_kohm = {network['r3'] / 1e3:.3f}")
+    print(f"c3_mim_pf = {network['c3_mim'] * 1e12:.4f}")
+    print(f"varactor_load_pf = {network['varactor'] * 1e12:.4f}")
+    for name in ("start_error_ps", "hold_wander_ps", "lock_vtune_error_mv", "step_error_pct", "power_mw",
+                 "cycles"):
         print(f"{name} = {figures[name]:.4f}")
     for name, counts in RUNS.items():
         print(f"{name}_points = {counts['points']:.0f}")
@@ -303,7 +491,7 @@ def main():
         print(f"{name}_cpu_minutes = {counts['seconds'] / 60:.2f}")
     print(f"cpu_minutes = {cpu_minutes:.2f}")
     if args.plot:
-        plot(args.plot, t_ref, errors, t, vtune, corner.name)
+        plot(args.plot, t_ref, errors, model, t, vtune, corner.name)
 
 
 if __name__ == "__main__":

@@ -29,8 +29,9 @@ STEP_LENGTH  = 1.2e-9                # one control point
 STEP_SETTLE  = 0.35e-9               # control and amplitude settling
 KVCO_STEP    = 0.1                   # half-width of the Kvco difference
 KICK_AT      = 1e-9
-REGISTER_AT  = 61e-9
-STARTUP_STOP = 91e-9
+TRIM_AT      = 61e-9                 # first trim step after the kick
+TRIM_STEP    = 100e-9                # one code a step, as the sequencer
+STARTUP_STEP = 20e-12                # 17 steps a cycle: amplitude only, trap's frequency error is no matter
 
 
 def control_points(vdd):
@@ -195,18 +196,31 @@ def sweep_code(corner, code, vtunes, workdir, **codes):
 # Start-up from rest at the kick codes, then back to the register codes
 # ------------------------------------------------------------------------------
 
+def trim_codes(kick=KICK, register=REGISTER):
+    """VG and body codes after each trim step, both down one code a step to the register codes."""
+    codes = [dict(kick)]
+    while any(codes[-1][field] > register[field] for field in register):
+        codes.append({field: max(codes[-1][field] - 1, register[field]) for field in register})
+    return codes
+
+
+TRIM_CODES   = trim_codes()
+REGISTER_AT  = TRIM_AT + (len(TRIM_CODES) - 2) * TRIM_STEP
+STARTUP_STOP = REGISTER_AT + 30e-9
+
+
 def startup_deck(corner):
     controls = ""
     for bit, level in enumerate(bits(START_CODE, 5)):
         controls += logic_input(f"b{bit}", level)
+    times = [KICK_AT] + [TRIM_AT + k * TRIM_STEP for k in range(len(TRIM_CODES) - 1)]
     for field, count in (("vg", 4), ("vb", 3)):
-        rest, kick, register = (bits(0, count), bits(KICK[field], count), bits(REGISTER[field], count))
+        levels = [bits(0, count)] + [bits(codes[field], count) for codes in TRIM_CODES]
         for bit in range(count):
-            controls += stepped_input(f"{field}{bit}", [rest[bit], kick[bit], register[bit]],
-                                      [KICK_AT, REGISTER_AT])
+            controls += stepped_input(f"{field}{bit}", [level[bit] for level in levels], times)
     body = fixture(controls, f"dc {corner.vdd / 2}", 0.001)
     control = (f"save v(outp) v(outn) {' '.join(CORE_DEVICES)}\n"
-               f"tran {TIME_STEP:.3g} {STARTUP_STOP:.3g} 0 {TIME_STEP:.3g}\n"
+               f"tran {STARTUP_STEP:.3g} {STARTUP_STOP:.3g} 0 {STARTUP_STEP:.3g}\n"
                "let vd = v(outp) - v(outn)\n"
                f"let icore = {CORE_DEVICES[0]} + {CORE_DEVICES[1]}\n"
                "wrdata startup.data vd icore\n")
@@ -227,11 +241,11 @@ def envelope(t, v):
 
 
 def startup_figures(t, v):
-    """Start-up time to 90% of the kick amplitude, and both amplitudes."""
+    """Start-up time to 90% of the kick amplitude, both amplitudes, and the smallest over the trim."""
     times, peaks = envelope(t, v)
     if peaks.size < 20:
         raise spice.SimulationError("start-up run shows no oscillation")
-    kick_window = (times > REGISTER_AT - 5e-9) & (times < REGISTER_AT)
+    kick_window = (times > TRIM_AT - 5e-9) & (times < TRIM_AT)
     register_window = times > STARTUP_STOP - 10e-9
     if not np.any(kick_window) or not np.any(register_window):
         raise spice.SimulationError("start-up run has no oscillation in a judged window")
@@ -240,7 +254,14 @@ def startup_figures(t, v):
     reached = np.flatnonzero((peaks >= 0.9 * amplitude_kick) & (times > KICK_AT))
     if reached.size == 0:
         raise spice.SimulationError("start-up run never reaches 90% of its amplitude")
-    return (times[reached[0]] - KICK_AT) * 1e9, amplitude_kick, amplitude_register
+
+    # a gap between half-cycle peaks means the core stopped
+    trim = times >= TRIM_AT
+    gaps = np.diff(times[trim])
+    if trim.sum() < 20 or gaps.max() > 2 * np.median(gaps) or times[trim][-1] < STARTUP_STOP - 1e-9:
+        raise spice.SimulationError("the core stops during the trim steps")
+    amplitude_trim = float(np.min(peaks[trim]))
+    return (times[reached[0]] - KICK_AT) * 1e9, amplitude_kick, amplitude_register, amplitude_trim
 
 
 # ------------------------------------------------------------------------------
@@ -286,8 +307,8 @@ def bench(corner, workdir):
 
     spice.run(startup_deck(corner), workdir, "startup")
     t, (vd, icore) = spice.read_wrdata(Path(workdir) / "startup.data", 2)
-    startup_ns, amplitude_kick, amplitude_register = startup_figures(t, vd)
-    kick_window = (t > REGISTER_AT - 10e-9) & (t < REGISTER_AT)
+    startup_ns, amplitude_kick, amplitude_register, amplitude_trim = startup_figures(t, vd)
+    kick_window = (t > TRIM_AT - 10e-9) & (t < TRIM_AT)
     kick_current = abs(time_mean(t[kick_window], icore[kick_window]))
 
     f_low, f_high = measure.band_coverage(bands)
@@ -302,6 +323,7 @@ def bench(corner, workdir):
         "startup_ns":       startup_ns,
         "amplitude_kick_v": amplitude_kick,
         "amplitude_reg_v":  amplitude_register,
+        "amplitude_trim_v": amplitude_trim,
     }
 
 

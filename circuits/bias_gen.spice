@@ -56,16 +56,23 @@ xen_n      enb en vss vss      sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 xen_p      enb en vdd vdd      sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xoff_pg    pg en vdd vdd       sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; holds the mirrors off while disabled
 
-* The sense branch sees no current until the core runs, so its inverter pulls pg low
-* through the kick device. Once the core carries current the kick turns off.
+* While the core current times Ra is under one VBE, both branches run on their
+* Ra alone, va and vb nearly agree and the amplifier creeps for microseconds.
+* So the sense branch, one core branch into a copy of Ra, holds the kick until
+* that product passes the inverter's threshold, 0.82 to 0.88 V, against 1.2 V
+* at the working point at every corner.
 xsense_p   sense pg vdd vdd    sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xsense_n1  sense vdd sense_m vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; two in series, about 4 uA pull-down
-xsense_n2  sense_m vdd vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsense_r   sense vss vss       sky130_fd_pr__res_xhigh_po w=0.69 l=38.95     ; Ra in one piece, tracks the core over passives
 xkick_in_n kick sense vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkick_in_p kick sense kick_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xkick_en   kick_s enb vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; no kick while disabled
 xkick_off  kick enb vss vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkick      pg kick vss vss     sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; outpulls the master diode for a start within 0.2 us
+xkick_b_n  kick_b kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkick_b_p  kick_b kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* The kick charges the compensation node, not pg, so the drive device reaches
+* its working level within the kick and the amplifier only trims it after.
+xkick      amp_o kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 8 to 15 uA, 0.7 V into 1 pF in under 0.1 us
 
 * ------------------------------------------------------------------------------
 * Reference current outputs, 50 uA each

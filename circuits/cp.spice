@@ -21,10 +21,10 @@ xibias_c    ibias vss             sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5      
 xpbias_c    pbias vdd             sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5        ; 2 pF
 
 * amplifier tail references
-xtail_n     ntail ibias vss vss   sky130_fd_pr__nfet_01v8 w=25.6 l=1 nf=8 ad=3.71 as=4.64 pd=27.9 ps=34.9  ; 50 uA
+xtail_n     ntail ibias vss vss   sky130_fd_pr__nfet_01v8 w=102.4 l=1 nf=32 ad=14.8 as=15.7 pd=112 ps=119  ; 200 uA
 xaref_n     aref ibias vss vss    sky130_fd_pr__nfet_01v8 w=25.6 l=1 nf=8 ad=3.71 as=4.64 pd=27.9 ps=34.9  ; 50 uA into the p tail diode
 xaref_p     aref aref vdd vdd     sky130_fd_pr__pfet_01v8_lvt w=38.4 l=1 nf=16 ad=5.57 as=6.26 pd=43 ps=48.4
-xtail_p     ptail aref vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=38.4 l=1 nf=16 ad=5.57 as=6.26 pd=43 ps=48.4  ; 50 uA
+xtail_p     ptail aref vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=153.6 l=1 nf=64 ad=22.3 as=23 pd=172 ps=177  ; 200 uA
 
 * ------------------------------------------------------------------------------
 * Code inverters
@@ -100,19 +100,22 @@ xdump_c     dump vss              sky130_fd_pr__cap_mim_m3_1 w=20 l=20          
 * ------------------------------------------------------------------------------
 
 * Two five-transistor halves share the output, so the p half covers the low end of
-* the range and the n half the high end.
+* the range and the n half the high end. The PFD now keeps both switches of a pair on
+* for a moment at each transfer, which joins dump to out through the source node, so
+* each half runs at 200 uA to sink the up and down difference at the range ends with
+* dump nearer out.
 
 * n-input half
-xamp_n1     amp_na out ntail vss   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
-xamp_n2     dump dump ntail vss    sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
-xamp_n3     amp_na amp_na vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 nf=4 ad=1.39 as=2.09 pd=10.8 ps=16.1
-xamp_n4     dump amp_na vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 nf=4 ad=1.39 as=2.09 pd=10.8 ps=16.1
+xamp_n1     amp_na out ntail vss   sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9
+xamp_n2     dump dump ntail vss    sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9
+xamp_n3     amp_na amp_na vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=38.4 l=1 nf=16 ad=5.57 as=6.26 pd=43 ps=48.4
+xamp_n4     dump amp_na vdd vdd    sky130_fd_pr__pfet_01v8_lvt w=38.4 l=1 nf=16 ad=5.57 as=6.26 pd=43 ps=48.4
 
 * p-input half
-xamp_p1     amp_pa out ptail vdd   sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xamp_p2     dump dump ptail vdd    sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xamp_p3     amp_pa amp_pa vss vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xamp_p4     dump amp_pa vss vss    sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamp_p1     amp_pa out ptail vdd   sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
+xamp_p2     dump dump ptail vdd    sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
+xamp_p3     amp_pa amp_pa vss vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+xamp_p4     dump amp_pa vss vss    sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 
 * wire load about 20 fF on out and dump, inside the junction estimate
 .ends cp

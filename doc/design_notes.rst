@@ -398,16 +398,237 @@ only 13 to 55 ps of the static error; the rest is switch timing or charge,
 not matched yet. Under mismatch the oscillator fit's fixture did not start at
 any code, so the bench fits the oscillator on nominal models.
 
+**DTC bench time after the operating points.** Each code costs about 470
+accepted and 170 rejected time points at 3.1 Newton iterations. The operating
+point is 4% of the iterations at tt and, through gmin stepping, about 15% of
+the time at ff. A pulse train with the code stepped between edges was
+rejected, because the converter remembers its last edge for about 1.5 ns (a
+rising edge 0.8 ns after a falling one comes 0.2 to 2.2 ps early), so each
+code would need 2 ns and every edge would run to the end of the line; such a
+train took 19 to 25% more iterations at tt. Fixed or looser time steps save
+10 to 18% but move the range by 0.1 to 0.5 ps at some corner. The delay runs
+now drive the static code bits through 1 kOhm instead of nine kit buffers,
+and the energy run keeps the buffers. Side-by-side design runs went from
+12.66 to 10.56 CPU minutes at tt and from 17.01 to 14.61 at ff, with range
+and step within 0.02 ps at all three corners. The two load flops (D low) take
+either state at the operating point, so at some codes the output edge also
+flips Q; its effect on the delay is not measured.
+
 **DTC operating points at ff.** ``rshunt=1e12`` and ``gminsteps=0`` were tried
 against the gmin stepping of every code's operating point at ff; 64 codes took
 107 to 113 CPU seconds either way, so the bench is unchanged.
 
 **Gain LMS in the logic bench.** In the cocotb case on a fractional channel
 the gain LMS walked from 3616 to 3266 within 10 us against about 3611 in the
-plant. The model's LMS converges from 30% high and low in its own tests, so
-the cause lies between the sampler latency that the bench assumes and the
-regressor wiring in the divider domain, which feeds the LMS a copy of the
-accumulator rather than the residue behind the current code. Not mended.
+plant. The plant gave each reference edge the word of the cycle before, and
+the divider domain fed the LMS the sampler bit one edge short of its latency
+of 2, which at fraction 0.537 flips the sign of the correlation. The plant now
+takes each word from the time it moves, and the LMS takes the registered bit
+with a residue register that moves with the code. The gain then settles
+within 1.2% of the plant's from 30% high and low (RTL in Icarus against the
+plant model). Gain and tap ratio trade against each other: with a step of 2
+the ratio settles at 226 against 240.8 while the effective gain is right.
+
+**Calibration failure raised in a converged loop.** The quiet-window rule
+flagged a sampler that stopped toggling, but in a converged loop the residual
+error (about 1.3 ps) lies inside the 4 ps trim step, so the sampler stops
+toggling for good reason. The rule is gone; a sampler that never toggles
+still shows as a trim at its end.
+
+**Stuck detector cleared by one vote.** The count of votes at a limit was
+cleared by any vote off the limit, so occasional votes kept an LMS at its
+limit from ever being reported. The count now rises at a limit and falls off
+it.
+
+**Leak on the C1 plate.** The drifting-loop case leaked charge from the C1
+plate, whose clamp at 0 V handed it back, so the loop never drifted. The
+plant's leak now comes from the pump node.
+
+**Pump charge of the wrong sign in lock.** The in-lock run
+(``python3 benches/inlock.py --corner tt``, ``ss`` and ``ff``, design runs,
+schematic) starts the whole loop at the fitted lock voltage with the divider
+30 ps late. Every divider cycle counted the modulus asked for, but all ten
+comparisons drew net down charge at each corner, so the loop is driven toward
+the phase error of zero net charge, 123, 172 and 107 ps with the divider late
+at tt, ss and ff, and not toward zero. The two current pulses are equally wide
+within 30 ps and their plateaus differ by under 4%. The down branch's current
+peaks near 1.0 mA at turn-on at tt (1.35 mA at ff) against 0.66 mA (0.74 mA)
+for the up branch, most likely from charge sharing at the n source node when
+the down pair steers. Make-before-break steering of dn and dnb, or an equal
+surge on the up side, is the fix to try. Mended by the pump handover repair
+below.
+
+**Charge creep in the ISF kicks.** With 40 fC kicks all of one sign every
+2.2 ns, outp took 18 uA of net current, the bias and frequency crept at about
+0.6 mrad/ns, and Gamma_dc read 0.056. The kicks now alternate in sign, and
+each phase step is the jump between line fits on either side of its kick.
+Gamma_dc reads 0.022 and Gamma_rms 0.348 at tt (schematic).
+
+**Poly resistor bodies are noiseless in .noise.** The kit's xhigh_po body is
+a voltage-dependent expression, which ngspice's .noise treats as noiseless.
+The filter's vtune noise read 5.2e-18 V^2/Hz, only the heads of about
+270 Ohm, against 2.6e-16 expected for 16 kOhm. ``gamrel/jitter.py`` adds 4kT/R
+across each filter resistor through the transfer that an AC run of a flat
+copy of the filter gives. bias_gen's resistors and the core's gate resistors
+still lack their noise in the estimate.
+
+**Divider slow to start in the edge run.** At ss the divider gave its first
+output edge only near 13 ns when started from uic, and the run failed. The
+clock bias now starts at 0.68 vdd with the operating point taken at zero
+supply, and the input sine starts at its peak.
+
+**Edge path counted every toggling node.** Counting every node that switched
+between a block's input and output edges gave 54 DTC and 22 divider stages,
+with stacked inner nodes slewing at 0.6 V/ns, and the divider read 2.8 ps.
+The path is now traced back from the output through the input that crossed
+last, following the gates and any conducting pass gate (24 DTC and 9 divider
+stages at tt).
+
+**Fractional spur near integer channels (model).** The model bench read
+-8.9 dBc at tt on the word 300 kHz below channel 30. After each residue wrap
+the dead zone frees the LMS for about 44 cycles. The gain regressor passed one
+high-pass section, so a wrap read as a pulse of one sign while the loop's
+error reverses after about 16 cycles, and the gain walked away from either
+side. Between tap crossings the fine code follows the residue ramp, so the
+ratio regressor repeated the gain's and drove p to 192. Words near 1/4, 1/3
+and 1/5 behaved alike. The gain regressor now passes a second section that
+reads zero on a ramp. p holds while the residue lies within 1/64 of one of
+the last 8 residues and for 8 edges after a load, and votes only with the
+fine code more than 4 steps from its mean. The bench then reads -40.2, -37.8
+and -38.8 dBc at tt, ss and ff (signoff sim, model from schematic blocks,
+lean DTC table). On words near an integer channel or a fraction of small
+denominator the ratio keeps the value learned on a mid word and only the gain
+adapts. The -31.9 dBc once read with the LMS held came from the gain: the
+wrap must span one oscillator period, which differs by 3.4% between channels
+29 and 30.
+
+**Bank steps inside one oscillator transient.** Turning bank bit 4 off inside
+a running transient (code 21 to 15) lifted the frequency to 3.18 GHz, and it
+fell back to 3.015 GHz over about 15 ns. The model bench therefore runs each
+code from its own operating point, interleaves centre readings between the
+control points to remove the bias chain's drift (5.7 MHz over the first 60 ns
+at tt), and corrects trap's 0.19% at the 8 ps step.
+
+**Pump operating point under signoff's compatibility mode.** signoff runs
+ngspice with ``ngbehavior=hsa``, under which every operating point of
+bias_gen together with the pump went through gmin stepping and threw the
+xhigh_po resistor expression out of range at tt. The model bench solves
+bias_gen alone and feeds the pump through a mirror fixture at the current it
+measured. Design runs through ``dev_corner`` do not set that mode, and pump
+currents differ by about 1.5% between the two.
+
+**Pump bench at a fifth of its CPU.** The pump bench now runs one transient
+with a divider offset that changes each cycle, a two-code scan and one short
+settled curve of the oscillator. It kicks the tank about its running common
+mode, because a kick about 0.6 vdd jolted the NMOS gates through their
+blocking capacitors and cost about 100 ns of settling. It takes 0.47 to 0.60
+CPU minutes a sample. The oscillator's Kvco and varactor load come from the
+corner's nominal models, because at ss mismatch sample 8 the core at the
+register codes does not sustain its swing in the fixture.
+
+**Settling run on a behavioural oscillator and divider.** The settling bench
+(``benches/settle.py``) counts oscillator cycles as volts on a behavioural
+integrator whose rate is the settled fit's frequency at vtune. The divider's
+edge rises when the count passes an edge count that a d_cosim model raises by
+16 + p after each edge, so the run never steps at the oscillator's cycle.
+With the loop's crystal sine and a 100 ps step cap the squared reference edge
+moved by 17 ps and ref_d by 80 ps against a 10 ps cap, because a sine gives no
+breakpoints. The bench now takes a pulse with 100 ps edges through 50 Ohm into
+the same kit cells, and its phase errors lie within 3 ps of a 10 ps cap. A
+1 ns cap made ngspice step back behind Icarus ("time reversal"), and the
+default dynamic gmin stepping printed an error from a kit resistor's body
+expression, so the deck takes gmin steps in a fixed count. Started from a
+pure phase step, 2 us runs held 4.7, 4.6 and 2.6 ps at tt, ss and ff (design
+runs, behavioural oscillator and divider, transistors elsewhere, schematic),
+in 8.7 to 12.6 CPU minutes. The ff run held 6.8 ps over 1.0 to 1.5 us, so
+the bench now runs 1.5 us. With the PFD's down flop set at the start it
+reproduced the transistor loop's vtune dip, and its phase errors stayed
+within 44 ps of the loop's over the first 1 us.
+
+**Down flop set before the first reference edge.** The .ic on the PFD
+outputs qup and qdn was undone at once by each flop's own latches. At tt the
+divider's operating point left the down flop's master holding a one, so its
+output rose within 0.5 ns and the pump sank current until the first reference
+edge, 15 ns later, pulling vtune from 0.96 V to 0.04 V and the C1 plate down
+by 12 mV in 8 ns. The loop deck now sets both flops' latch nodes to their
+cleared state, which holds for either clock level, and vtune stays within a
+few millivolts of the lock voltage until the first edge (20 ns design run
+at tt, schematic).
+
+**Divider latches set by .ic.** The divider's CML latches balance with their
+clock at rest, so each operating point took minutes at ff and left the output
+at mid-rail at ss, where it then rose and set the down flop. The fit fixture
+and the loop deck now set every latch of the divider: the CML latches at full
+swing and each TSPC stage's output and dynamic nodes as just after the
+divider's output has risen. Setting the TSPC outputs alone did not hold: the
+dynamic nodes from the operating point flipped them at once, and the first
+rising edge came at 1.4 ns (tt) and 2.9 ns (ss), before the reference could
+be placed ahead of it. With the whole state set, the first rising edge comes at
+6.1 ns (tt) and 7.0 ns (ss). The oscillator fit now carries the divider itself
+(ratio 29) in its settled runs, and at ff it starts and takes its operating
+point in seconds.
+
+**Bank codes in one run.** Scanning the bank codes in turn in one transient,
+to save the operating point of each code, read the same frequency for codes 0,
+16 and 31 (ss and ff design runs): an off bit's plates sit at vdd, so a switch
+turned on has no gate drive until its plates have discharged through 48 kOhm,
+tens of nanoseconds. The scan keeps one operating point a code, now for three
+codes instead of five.
+
+**Pump operating point.** With bias_gen in the pump gain deck, the direct
+operating point failed at some lock voltages and gmin stepping overflowed in a
+kit resistor's body expression. A 1 TOhm shunt on each node lets the direct
+solve through.
+
+**Loop and fit at different trtol.** ngspice forces trtol to 1 in a deck
+with XSPICE devices, while the fit decks keep 7, so the loop stepped at about
+5.8 ps on average at ff against the fit's 8 ps and settled 15 mV from the
+fitted lock voltage. The loop deck now sets xtrtol to 7, the step is 10 ps in
+both, and the lock vtune error read -2.2, +1.5 and -6.8 mV at tt, ss and ff
+(design runs, schematic).
+
+**Slow start of the bias generator.** With the enable stepped through a kit
+buffer, iref_cp of bias_gen reached 2% of its final value 6.6 us after enable
+at tt and 7.2 us at ss (schematic, ``benches/bias_start.py``), while the
+sequencer waits 1 us. While the core current times Ra is below one VBE, both
+branches run on their Ra alone, va and vb agree within millivolts, and the
+amplifier moves its 1 pF output with a fraction of a microamp. The sense
+branch's 4 uA pull-down released the kick inside that region. The sense
+branch now loads its mirror with a copy of Ra, so the kick holds until the
+branch current times Ra passes the inverter threshold (0.82 to 0.88 V,
+against 1.2 V at the working point), and the kick charges the amplifier's
+compensation node instead of pulling pg, so the drive device stands at its
+level when the kick lets go. Every output is within 2% 0.17 to 0.48 us after
+enable at tt, ss, ff and the four crossings (design runs, schematic), with the
+settled currents unchanged to five digits and 0.008 to 0.025 mW added.
+
+**False operating point of the bias bench.** The bias bench's 83.9 uA and
+12.5 mW at ss_cold came from its .nodeset, which led Newton to vb at 3.35 V
+above a 1.71 V supply with the supply taking current in, a solution that the
+kit's poly resistor model admits. Power-up transients at ss_cold settle at
+43.59 uA, and the bias bench takes no nodeset now. A multi-start search of 36
+operating points a corner found no second state inside the rails.
+
+**Pump handover left its source nodes floating.** The down complement fell one
+stage before the true output rose, and the down source node sagged 0.23 V
+while neither switch conducted. That charge was taken back from out when the
+pump turned on but from the dump node when it turned off, 54 fC a cycle, which
+set most of the 97 to 138 ps of static error on nominal models and drove the
+in-lock run toward 107 to 172 ps of phase error. Each steering pair now turns
+its new switch on before the old one lets go, both pulses end on one gated
+reset edge, and the dump buffer runs at 200 uA a half, so its smaller miss at
+the range ends does not feed through the brief overlap. Design runs read 1 to
+8 ps on nominal models, and the pump bench (signoff sim, ss, 8 samples) reads
+29 to 68 ps with mismatch against the 20 ps stretch row, from current and
+clock-to-Q mismatch; the spur reads -65.4 to -62.4 dBc. The pump draws about
+0.3 mA more. Seven attempts are recorded with the pump bench's figures:
+complement drive only (-10.8 / -27.2 ps at tt / ss), with a stronger up
+inverter (+64.7 / +67.7), with a 1.5 um up inverter (4.0 / -7.3 / 8.7 ps, ss
+samples up to 70.5), a common reset edge (11.2 / -2.3 / 14.4, ss samples up
+to 38.0 but failing at the low range end), a delayed down complement (1.7 /
+2.1 / 6.0), the dump buffer at 200 uA (3.6 / 0.8 / 7.9, ss samples up to
+44.7, kept) and weak devices at 0.3 um length (ss samples up to 64.6,
+dropped).
 
 3. Runs recorded
 ================
@@ -647,3 +868,88 @@ in all with the faults. The loop held 20.8, 27.0 and 22.0 ps (schematic), with
 Kvco at lock 63.5, 71.5 and 55.6 MHz/V and 18.1 mW at tt. The preset and
 varactor benches are in the configuration but no row reads them, so signoff
 did not run them; their figures above come from design runs.
+
+3.7 Crossings
+-------------
+
+``make crossings`` (``benches/sweeps/crossings.py``) runs each block's
+shortest bench once, as signoff would, at four crossings of the corners:
+slow transistors at 1.71 V and -40 °C with high passives (ss_cold), fast
+transistors at 1.71 V and 105 °C with low passives (ff_hot), slow transistors
+at 1.71 V and 105 °C with low passives (ss_passives_low) and fast transistors
+at 1.89 V and -40 °C with high passives (ff_passives_high). The coil Q moves
+with the passives (10 high, 12 low). The figures below are from the schematic.
+The divider crossings were run earlier with ``make div-margin`` and are
+repeated here at 3.04 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold
+     - ff_hot
+     - ss_passives_low
+     - ff_passives_high
+   * - vco: band (GHz)
+     - 2.648 to 3.371
+     - 2.830 to 3.508
+     - 2.883 to 3.571
+     - 2.580 to 3.275
+   * - vco: smallest overlap (MHz)
+     - 27.5
+     - 44.4
+     - 61.8
+     - 31.0
+   * - vco: start-up to 90% (ns)
+     - 38.5
+     - 14.6
+     - 33.7
+     - 2.8
+   * - vco: smallest amplitude over the trim steps (V)
+     - 1.59
+     - 1.60
+     - 1.46
+     - 1.92
+   * - varactor: mean vtune current (uA)
+     - 0.017
+     - 0.005
+     - 0.007
+     - 0.017
+   * - preset: worst time to level (us)
+     - fails, still moving
+     - 0.102
+     - 0.112
+     - 0.155
+   * - divider: count errors at 3.04 GHz
+     - 0
+     - 0
+     - 0
+     - 0
+   * - DTC: fine step (ps)
+     - 2.13
+     - 1.70
+     - 2.42
+     - 1.50
+   * - DTC: tap over fine step
+     - 34.2
+     - 32.7
+     - 30.0
+     - 30.7
+
+Every band covers 2.90 to 3.04 GHz, and ss_passives_low has the least margin
+at the low end (17 MHz). The oscillator keeps oscillating through the trim
+steps at every crossing.
+
+**Preset at slow and cold.** At ss_cold the preset's mid level is still
+moving in the last fifth of the preset bench's window (vpreset 0.876 V at
+300 ns, 0.855 V at 449 ns), so no time is read. The bias current is settled
+there, so the creep is the preset buffer's. Not mended yet; listed as
+``crossing_preset_ss_cold``.
+
+**Tap longer than 32 fine steps.** At ss_cold and ff_hot a tap spans 34.2 and
+32.7 fine steps, more than the 32 codes of the fine field, so each tap
+boundary leaves a gap of 2.2 and 0.7 fine steps (about 4.7 and 1.2 ps) that
+the tap-ratio LMS, limited to 32, cannot close. At ss_cold that breaks the
+3 ps step. Not mended yet; listed as ``crossing_dtc_tap_ss_cold``.
+
+The bias generator's slow start, first seen in these runs, is mended (section 2).

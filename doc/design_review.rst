@@ -70,9 +70,9 @@ build it. Every such row also stands in ``signoff/pending``.
      - Risks logic_bench
      - Lock from four 256-cycle counts exact within one, sampler centring in
        its own bounded state, windows on the divider clock's falling edge.
-     - The logic bench (``benches/logic.py``) runs an integer channel to
-       lock in the cocotb bench; the hold, sampler-offset and window cases
-       are not built yet.
+     - The logic bench (``benches/logic.py``) runs integer and fractional
+       channels to lock in the cocotb bench, with the hold-bit case and a
+       30 ps sampler offset (trim ends at 24, lock never dropped).
    * - DR-7
      - Band search accepts a target 25 MHz below code 31 that vtune can't
        reach, and nothing is reported.
@@ -132,8 +132,11 @@ closed stands in ``signoff/pending`` under its own key.
      - The lock detector keeps a running difference of reference and divider
        edges that is never restarted at a window, drops lock when it moves by
        two, and needs a phase-error check before lock is first declared.
-     - Not built yet (``review_lock_drift``). Two cocotb cases, a drifting
-       loop and a dead pump, come with the logic bench.
+     - Built. Lock is first declared only while the running edge
+       difference holds still. The cocotb cases drifting_loop (lock drops
+       4.6 us after the leak starts, about 14 MHz low) and dead_pump pass,
+       and a directed Icarus test shows that a loop slipping one cycle in
+       492 is never declared locked (``tests/test_logic_directed.py``).
    * - R2-2
      - At fraction 0.001 with g 10% off, the 1.85 MHz loop tracks each 34 ps
        residue wrap, so the PFD error reverses after about 19 cycles while
@@ -145,8 +148,11 @@ closed stands in ``signoff/pending`` under its own key.
        their signs are taken, LMS is frozen while the residue is constant,
        and frac_spur is measured on words from 10 kHz to several MHz off an
        integer channel.
-     - Not built yet (``review_lms_near_integer``). Comes with the
-       calibration logic and the model.
+     - Built. The gain regressor passes two high-pass sections, the LMS is
+       frozen on a constant residue, and p holds on words that repeat near a
+       fraction of small denominator. frac_spur reads -40.2, -37.8 and
+       -38.8 dBc at tt, ss and ff on words from 10 kHz to 5 MHz off an
+       integer channel (model bench, schematic blocks).
    * - R2-3
      - With the divider 1 ns ahead of ref_d, a code change can reach the tap
        multiplexer after the reference edge has passed the old tap but before
@@ -179,8 +185,10 @@ closed stands in ``signoff/pending`` under its own key.
      - Mode, Nint and the fraction sit in shadow registers that one commit
        write transfers together, clearing lock and the retry count and
        restarting the search with preset on and pump off.
-     - Not built yet (``review_channel_commit``). Comes with the register
-       block and its cocotb cases.
+     - Built. The cocotb case channel_commit writes a new Nint, which
+       waits in its shadow register until the commit restarts the search,
+       and the loop relocks at 3.0 GHz; a directed register test (34
+       checks) covers the shadow and commit writes.
    * - R2-6
      - With one tap at 31 fine steps and p at 32, the ratio update as written
        raises p, away from 31, and p above 32 overflows the fine field.
@@ -229,10 +237,11 @@ tt. The table below gives each finding, its fix and its cover in this design.
        the detector flops cleared at the start, buffered VG and body
        outputs.
      - The loop bench prints lock_vtune_error_mv and fit_drift_mhz, and
-       starts from the fit's settled tank state. Design runs read -2.1 mV
-       at tt and +2.0 mV at ss; ff and CI are recorded in
-       ``doc/design_notes.rst``. The vtune dip before the first reference
-       edge stays open (``loop_start_frequency``).
+       starts from the fit's settled tank state with the divider in the fit,
+       the divider's latches and the detector flops set by .ic, and the same
+       trtol in fit and loop. It read -3.6, +0.3 and -9.1 mV at tt, ss and
+       ff (signoff sim, schematic), and vtune no longer dips before the
+       first reference edge.
    * - DR-13
      - The pump bench reads the reference spur at zero offset, where the loop
        never sits.
@@ -240,9 +249,9 @@ tt. The table below gives each finding, its fix and its cover in this design.
      - Spur at the offset of zero net charge, with the measured C3 and Kvco.
      - ``benches/pump.py`` takes the static error and the spur at zero net
        charge with the measured Kvco and C3, tested on a current doublet
-       with a hand-computed answer. Not yet in the configuration, because a
-       mismatch sample takes 4 CPU minutes (``ref_spur`` in
-       ``signoff/pending``).
+       with a hand-computed answer, in the configuration with 8 mismatch
+       samples at each corner (rows ref_spur and static_phase_error), at
+       about 0.5 CPU minutes a sample.
    * - DR-14
      - The loop at 34 to 42 CPU minutes and the dtc bench at 14 to 16 a
        corner break CI on a slower machine of this kind.
@@ -250,7 +259,9 @@ tt. The table below gives each finding, its fix and its cover in this design.
      - A 1.0 us loop run, KLU, no time limit in seconds inside the project,
        no time-out multiplier, every bench printing cpu_minutes.
      - Every bench prints cpu_minutes. The loop bench still takes more than
-       15 CPU minutes a corner (``loop_bench_time`` in ``signoff/pending``).
+       15 CPU minutes a corner (``loop_bench_time``), and the whole
+       configuration is over 160 CPU minutes (``ci_cpu_budget``), both in
+       ``signoff/pending``.
    * - DR-15
      - A 300 ps start less the static offset left start_error at 115 to
        137 ps against 100 ps.
@@ -264,5 +275,8 @@ tt. The table below gives each finding, its fix and its cover in this design.
      - Buffered bias outputs, a transmission-gate preset.
      - ``benches/preset.py`` at every corner: 0.096 to 0.174 us to every
        level, with a level error of up to 46 mV near vdd - 0.3 V
-       (``preset_level_error``). The start-up run with the trim stepped at
-       0.1 us a code is not built (``vco_startup_trim_step``).
+       (``preset_level_error``). The vco bench's start-up run steps the VG
+       and body codes down together at 0.1 us a code from the kick codes to
+       the register codes and fails if the core stops; it prints the
+       smallest amplitude over the trim (amplitude_trim_v, 1.73 V at tt in
+       a design run, 1.46 to 1.92 V at the four crossings).

@@ -18,9 +18,15 @@ REF_HZ    = 100e6
 
 # Each code gets a transient of its own from its DC operating point, all in one
 # ngspice session, and the run stops at the first time point after the output
-# has fallen. The converter keeps no state from one edge to the next, and one
-# long transient spent a fifth of its time points on code changes, quiet time
-# and the line's tail after the output had fallen.
+# has fallen.
+
+# A train of pulses with the code stepped between them is no cheaper. The
+# converter remembers its last edge for about 1.5 ns (a rising edge 0.8 ns
+# after a falling one comes 0.2 to 2.2 ps early, more with more fine units
+# set), so each code needs 2 ns of its own, and every edge then runs on to the
+# end of the line. Such a train took 19 to 25% more Newton iterations than
+# these runs at tt.
+
 # The input pulse is short so that both edges cross the line in one busy window,
 # which halves the time points a code. The falling edge must trail by 0.4 ns or
 # more: at 0.3 ns it moves the rising delay by up to 0.7 ps, unevenly over the codes,
@@ -43,10 +49,21 @@ FULL_EVERY = 17
 # delay; a hundred times looser they move the delays by 0.07 ps on average.
 # The operating point goes straight to gmin stepping (noopiter): the direct
 # solve fails on leakage-held nodes at every ff code and a third of the tt codes,
-# after 100 wasted iterations.
+# after 100 wasted iterations. A nodeset taken from a stored operating point lets
+# it converge in 7 to 30 iterations, but only while the nodeset matches the
+# code's decoder enables and fine switches, and it cannot change between runs
+# of one session.
 STEP       = 100e-12
 CHGTOL     = 2e-16
 OPTIONS    = f"method=trap klu trtol=1 chgtol={CHGTOL:.0e} vntol=1e-5 abstol=1e-11 noopiter"
+
+# The code bits hold still through both edges of a delay run, so there they
+# come from their sources through a plain source resistance instead of kit
+# buffers. The nine buffers were 54 of the 363 devices evaluated at every
+# Newton iteration, and without them every rising delay at tt stays within
+# 0.03 ps of the buffered bench. The energy run, where the bits switch, keeps
+# the buffers.
+CODE_R     = 1e3
 
 # Time between code changes in the energy run
 SETTLE     = 1e-9
@@ -83,8 +100,8 @@ def code_pwl(codes, bit, vdd):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
 
 
-def body(code_sources, vdd, reference):
-    """Reference, code bits through kit buffers, converter and its loads."""
+def body(code_sources, vdd, reference, buffered=True):
+    """Reference, code bits through kit buffers or CODE_R, converter and its loads."""
     lines = [
         "* supplies: vdd feeds the converter alone, vdig the fixture's kit cells",
         f"vsup   vdd   0  {vdd}",
@@ -95,11 +112,14 @@ def body(code_sources, vdd, reference):
         f"rsrc   src   ref_a  {SOURCE_R}",
         "xref   ref_a 0 0 vdig vdig in  sky130_fd_sc_hd__buf_2",
         "",
-        "* code bits through kit buffers",
+        "* code bits through kit buffers" if buffered else f"* code bits through {CODE_R:.0f} Ohm",
     ]
     for bit, source in enumerate(code_sources):
         lines.append(f"vc{bit}    s{bit}  0  {source}")
-        lines.append(f"xc{bit}    s{bit}  0 0 vdig vdig c{bit}  sky130_fd_sc_hd__buf_2")
+        if buffered:
+            lines.append(f"xc{bit}    s{bit}  0 0 vdig vdig c{bit}  sky130_fd_sc_hd__buf_2")
+        else:
+            lines.append(f"rc{bit}    s{bit}  c{bit}  {CODE_R:.0f}")
     lines += [
         "",
         "xdut   in out c0 c1 c2 c3 c4 c5 c6 c7 c8 vdd 0  dtc",
@@ -224,7 +244,7 @@ def sweep(corner, codes, name="dtc"):
 
     full = set(range(0, codes.size, FULL_EVERY))
     sources = [f"dc {bit_level(codes[0], bit, vdd):.4g}" for bit in range(BITS)]
-    text = spice.deck(corner, f"dtc {name}", body(sources, vdd, pulse(vdd)),
+    text = spice.deck(corner, f"dtc {name}", body(sources, vdd, pulse(vdd), buffered=False),
                       control(codes, vdd, full), std_cells=True)
     spice.run(text, corner.workdir, name, stops=True)
     runs = segments(wave, codes.size)

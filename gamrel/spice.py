@@ -164,9 +164,33 @@ DEV_CORNERS = {
 }
 
 
-def dev_corner(name, cells, workdir, vdd=None, temp=None):
-    """A corner like signoff's, with the named leaf cells from circuits/, for design runs."""
-    spec = DEV_CORNERS[name]
+PASSIVES = {
+    "nom":  dict(res="nom", cap="nom", rescap="res_typical__cap_typical"),
+    "low":  dict(res="low", cap="low", rescap="res_low__cap_low"),
+    "high": dict(res="high", cap="high", rescap="res_high__cap_high"),
+}
+
+# label: process, vdd, temp, passives, coil Q (Q moves with the passives)
+CROSSINGS = {
+    "ss_cold":          ("ss", 1.71, -40, "high", 10),
+    "ff_hot":           ("ff", 1.71, 105, "low",  12),
+    "ss_passives_low":  ("ss", 1.71, 105, "low",  12),
+    "ff_passives_high": ("ff", 1.89, -40, "high", 10),
+}
+
+
+def dev_corner(name, cells, workdir, vdd=None, temp=None, passives=None, coil_q=None):
+    """A corner like signoff's, with the named leaf cells from circuits/, for design runs.
+
+    passives ("nom", "low" or "high") and coil_q replace the corner's own, for crossings.
+    """
+    spec = dict(DEV_CORNERS[name])
+    if passives is not None:
+        if passives not in PASSIVES:
+            raise SimulationError(f"passives must be one of {sorted(PASSIVES)}, got {passives!r}")
+        spec.update(PASSIVES[passives])
+    if coil_q is not None:
+        spec["coil_q"] = coil_q
     combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
     vdd = spec["vdd"] if vdd is None else vdd
     temp = spec["temp"] if temp is None else temp

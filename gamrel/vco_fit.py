@@ -1,6 +1,7 @@
 # ==============================================================================
 # vco_fit.py                  Settled oscillator fit for the loop bench
 # ==============================================================================
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,7 +9,8 @@ import numpy as np
 
 from gamrel import measure, spice
 
-LEVELS = [spice.ROOT / "circuits" / "vco.spice"]
+LEVELS         = [spice.ROOT / "circuits" / "vco.spice"]
+DIVIDER_LEVEL  = spice.ROOT / "circuits" / "divider.spice"
 
 # ------------------------------------------------------------------------------
 # Run settings
@@ -62,9 +64,8 @@ def filter_instance(node):
     return "xlf    " + " ".join(fixed[name] if name in fixed else node[name] for name in names) + " loop_filter"
 
 
-# The fit carries the divider's input load alone. With the divider's latches
-# in the fixture each operating point took minutes at ff, and the settled run's
-# oscillator did not start there.
+# The divider's input load alone, for the code scan and for fits that leave
+# the divider out.
 DIVIDER_ESTIMATE = """* divider input, estimated 25 fF a side
 xdp    outp 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xdn    outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -72,11 +73,61 @@ xcml   iref_cml iref_cml 0 0 sky130_fd_pr__nfet_01v8 w=25.6 l=1 nf=8 ad=3.71 as=
 """
 
 
-def fixture(corner, levels, vtune_source, bank_sources=False):
+# The loop's divider at ratio 29 on the tank, with every latch set by .ic.
+# With its clock inputs at rest the CML latches balance, and the operating
+# point then took minutes a run at ff and the oscillator did not start. A set
+# state gives Newton one solution.
+DIVIDER_RATIO = 29
+DIVIDER = """* divider at ratio {ratio}, loaded by the detectors' inputs and the route
+xdiv   outp outn div {p0} {p1} {p2} {p3} iref_cml vdd 0 divider
+xwdiv  div 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+"""
+
+
+def divider_state(vdd):
+    """Levels of the divider's latch nodes, relative to the divider instance.
+
+    The CML latches sit at their full swing (about 0.45 V below vdd) with q1,
+    q2 and m low. The level converter and each TSPC output start high, as just
+    after the divider's output has risen, so its next rising edge comes about
+    a whole count later. Each TSPC stage's dynamic nodes are set to agree with
+    its output under a high clock: with them left to the operating point the
+    outputs flipped at once and the first edge came within 1.4 ns at tt.
+    """
+    high, low = vdd, vdd - 0.45
+    state = {}
+    for true, complement, level in (("c0p", "c0n", 0), ("xcml.q2p", "xcml.q2n", 0), ("mod0", "xcml.mn", 0),
+                                    ("xcml.a1p", "xcml.a1n", 1), ("xcml.a2p", "xcml.a2n", 0),
+                                    ("xcml.a3p", "xcml.a3n", 0)):
+        state[true] = high if level else low
+        state[complement] = low if level else high
+    state.update({"xconv.yp": vdd, "xconv.yn": 0.0, "clk1": vdd})
+    for cell in ("xcell1", "xcell2", "xcell3"):
+        state.update({f"{cell}.x1": 0.0, f"{cell}.y1": vdd, f"{cell}.q1b": 0.0,
+                      f"{cell}.x2": vdd, f"{cell}.y2": 0.0, f"{cell}.q2b": vdd,
+                      f"{cell}.x3": vdd, f"{cell}.y3": 0.0, f"{cell}.mb": vdd})
+    state.update({"clk2": vdd, "clk3": vdd})
+    return state
+
+
+def unset_conditions(log):
+    """Raise when ngspice ignored an .ic on a node that does not exist."""
+    missing = re.findall(r"(?im)^.*IC on non-existent node.*$", log)
+    if missing:
+        raise spice.SimulationError(f"an initial condition names no node: {missing[0].strip()}")
+
+
+def divider_conditions(vdd, instance="xdiv"):
+    """.ic line of the divider's latch state under the given instance name."""
+    return ".ic " + " ".join(f"v({instance}.{node})={value:.4f}" for node, value in divider_state(vdd).items())
+
+
+def fixture(corner, levels, vtune_source, bank_sources=False, divider=False):
     """Supplies, bias_gen, the vco level, LO buffer and loop filter.
 
     Static bits sit on one kit buffer a level. With bank_sources the bank bits
-    get a source and buffer each, so that a control loop can alter them.
+    get a source and buffer each, so that a control loop can alter them. With
+    divider the loop's own divider loads the tank, else its input estimate.
     """
     node = {name: ("reg_high" if level else "reg_low") for name, level in levels.items()}
     bank = ""
@@ -106,7 +157,7 @@ xlo    outp outn lop lon vdd 0 lo_buffer
 xlop   lop 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xlon   lon 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-{DIVIDER_ESTIMATE}
+{divider_load(corner.vdd) if divider else DIVIDER_ESTIMATE}
 * control voltage into the loop filter's input through 110 Ohm of kit poly
 vctl   ctl 0 {vtune_source}
 xrctl  ctl cpout 0 sky130_fd_pr__res_xhigh_po w=20 l=1
@@ -115,6 +166,13 @@ xwtune vtune 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .ic v(outp)={0.6 * corner.vdd + KICK:.4f} v(outn)={0.6 * corner.vdd - KICK:.4f}
 """
+
+
+def divider_load(vdd):
+    """The divider instance at DIVIDER_RATIO on the static register levels, with its latch state."""
+    ratio = DIVIDER_RATIO - 16
+    bits = {f"p{bit}": "reg_high" if (ratio >> bit) & 1 else "reg_low" for bit in range(4)}
+    return DIVIDER.format(ratio=DIVIDER_RATIO, **bits) + divider_conditions(vdd) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -217,7 +275,7 @@ def tank_state(t, traces, begin, end):
     return {name: float(np.interp(at, t, traces[name])) for name in STATE_NODES}
 
 
-def settled(corner, code, centre, registers, time_step, workdir):
+def settled(corner, code, centre, registers, time_step, workdir, divider=False):
     """Frequency at a control voltage and either side of it after the bias chain has settled,
     and the tank state, amplitude and common mode in each window."""
     vtunes = [round(centre + offset, 4) for offset in OFFSETS]
@@ -226,7 +284,7 @@ def settled(corner, code, centre, registers, time_step, workdir):
     for (start, _, _), before, after in zip(windows[1:], vtunes, vtunes[1:]):
         points.append(f"{start:.4e} {before} {start + RAMP:.4e} {after}")
     levels = register_bits(code, registers["vg"], registers["vb"])
-    body = fixture(corner, levels, f"pwl({' '.join(points)})")
+    body = fixture(corner, levels, f"pwl({' '.join(points)})", divider=divider)
     body += f".ic v(vtune)={vtunes[0]:.4f} v(cpout)={vtunes[0]:.4f} v(xlf.plate)={vtunes[0]:.4f}\n"
     stop = windows[-1][2]
     names = list(STATE_NODES) + [COIL_MID]
@@ -236,8 +294,8 @@ def settled(corner, code, centre, registers, time_step, workdir):
                f"wrdata vco_settle.data v(vtune) {probes}\n"
                "rusage all\n")
     text = spice.deck(corner, f"oscillator settled fit, code {code}", body, control, std_cells=True,
-                      includes=LEVELS)
-    spice.run(text, workdir, "vco_settle")
+                      includes=LEVELS + ([DIVIDER_LEVEL] if divider else []))
+    unset_conditions(spice.run(text, workdir, "vco_settle"))
     t, columns = spice.read_wrdata(Path(workdir) / "vco_settle.data", 1 + len(names))
     vtune = columns[0]
     traces = dict(zip(names, columns[1:]))
@@ -296,16 +354,21 @@ def local_gain(vtunes, frequencies_hz, at):
 # Whole fit
 # ------------------------------------------------------------------------------
 
-def fit(corner, target_hz, registers, time_step, workdir):
-    """Bank code, lock voltage, Kvco and settled bias for a channel, from the loop's bias chain."""
+def fit(corner, target_hz, registers, time_step, workdir, divider=False, codes=SCAN_CODES):
+    """Bank code, lock voltage, Kvco and settled bias for a channel, from the loop's bias chain.
+
+    The code scan always carries the divider's input estimate; with divider
+    the settled runs carry the divider itself.
+    """
     workdir = Path(workdir)
-    scanned = scan(corner, registers, time_step, workdir)
-    code = nearest_code(SCAN_CODES, scanned, target_hz)
-    near = float(np.interp(code, SCAN_CODES, scanned))
+    codes = sorted(int(code) for code in codes)
+    scanned = scan(corner, registers, time_step, workdir, codes)
+    code = nearest_code(codes, scanned, target_hz)
+    near = float(np.interp(code, codes, scanned))
     centre = float(np.clip(corner.vdd / 2 + (target_hz - near) / KVCO_GUESS, 0.45, corner.vdd - 0.45))
     tried = []
     while True:
-        vtunes, found, drift, states = settled(corner, code, centre, registers, time_step, workdir)
+        vtunes, found, drift, states = settled(corner, code, centre, registers, time_step, workdir, divider)
         if abs(drift) > DRIFT_LIMIT:
             raise spice.SimulationError(f"code {code}: the frequency still moves by {drift / 1e6:.2f} MHz "
                                         f"over {WINDOW * 1e9 / 2:.0f} ns after {SETTLE * 1e9:.0f} ns")

@@ -29,7 +29,6 @@ module gamrel_div_domain (
     output logic [8:0]  ratio,
     output logic [1:0]  window_index,
     output logic        window_early,
-    output logic        window_toggled,
     output logic        lms_stuck
 );
 
@@ -76,8 +75,12 @@ module gamrel_div_domain (
     assign p        = frac_on ? frac_p : nint[3:0];
     assign dtc_code = frac_code;
 
-    // Copy of the accumulator state, the residue behind the code on the DTC
+    // The accumulator's ports are shared with the loop benches, so its state is
+    // copied here. residue_q moves with the code on the falling edge, so the
+    // pair (residue_q, fine_q) always belongs to the word on the DTC.
     logic [23:0] residue;
+    logic [23:0] residue_q;
+    logic [4:0]  fine_q;
 
     always_ff @(posedge clk or negedge frac_rst_n) begin
         if (!frac_rst_n)
@@ -86,6 +89,15 @@ module gamrel_div_domain (
             residue <= frac_mode ? residue + frac : 24'd0;
     end
 
+    always_ff @(negedge clk or negedge frac_rst_n) begin
+        if (!frac_rst_n)
+            residue_q <= 24'hffffff;
+        else
+            residue_q <= residue;
+    end
+
+    assign fine_q = frac_code[4:0];
+
     // -------------------------------------------------------------------------
     // Sampler windows
     // -------------------------------------------------------------------------
@@ -93,6 +105,7 @@ module gamrel_div_domain (
     localparam int WINDOW_LOG2 = 4;
 
     logic                 early_q;
+    logic                 window_toggled;
     logic [WINDOW_LOG2-1:0] window_cycle;
     logic [WINDOW_LOG2:0]   early_total;
     logic                 toggled;
@@ -142,7 +155,10 @@ module gamrel_div_domain (
 
     assign lms_run = lms_enable & frac_on & frac_mode & recent_toggle;
 
-    gamrel_lms calibration (
+    // The sampler's bit on comparison k arrives after divider edge k and is
+    // registered into early_q on edge k + 1, so the LMS sees it on edge k + 2
+    // and pairs it with regressors delayed by its LATENCY of 2.
+    gamrel_lms #(.LATENCY(2)) calibration (
         .clk        (clk),
         .rst_n      (rst_n),
         .run        (lms_run),
@@ -150,15 +166,17 @@ module gamrel_div_domain (
         .gain_init  (gain_init),
         .ratio_init (ratio_init),
         .step       (lms_step),
-        .early      (early),
-        .residue    (residue),
-        .fine       (frac_code[4:0]),
+        .early      (early_q),
+        .residue    (residue_q),
+        .fine       (fine_q),
         .gain       (gain),
         .ratio      (ratio),
         .frozen     (frozen)
     );
 
-    // A value held at a limit over 4096 running updates is taken as stuck.
+    // A value found at a limit on 4096 more running updates than off it is
+    // taken as stuck. Sign-sign votes step off even a far limit now and then,
+    // so an update off the limit counts down rather than clearing the count.
     localparam int STUCK_LOG2 = 12;
 
     logic                at_limit;
@@ -170,10 +188,14 @@ module gamrel_div_domain (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             stuck_count <= '0;
-        else if (!lms_run || frozen || !at_limit)
+        else if (!lms_enable)
             stuck_count <= '0;
-        else if (!stuck_count[STUCK_LOG2])
+        else if (!lms_run || frozen || stuck_count[STUCK_LOG2])
+            stuck_count <= stuck_count;
+        else if (at_limit)
             stuck_count <= stuck_count + 1'b1;
+        else if (stuck_count != '0)
+            stuck_count <= stuck_count - 1'b1;
     end
 
     assign lms_stuck = stuck_count[STUCK_LOG2];

@@ -27,6 +27,7 @@ module gamrel_lms #(
     localparam logic signed [10:0] RATIO_MAX   = 11'sd256;
     localparam logic signed [13:0] GAIN_MAX    = 14'sd4095;
     localparam logic signed [28:0] DEAD_ZONE   = 29'sd16777216;
+    localparam logic signed [16:0] RATIO_DEAD  = 17'sd1024;
 
     // -------------------------------------------------------------------------
     // Regressor delay
@@ -58,39 +59,86 @@ module gamrel_lms #(
     // High-pass regressors
     // -------------------------------------------------------------------------
 
-    // The mean tracks the regressor with a shift of 4, so the regressor less
-    // its mean follows the loop's error response; both are scaled by 16.
+    // Each mean tracks with a shift of 4; regressors are scaled by 16. The
+    // residue passes a second section, so that a ramp reads zero and a wrap
+    // reads a pulse that reverses after 16 cycles, as the loop's error does.
+    // The dead zone stays on the first section, which is flat on a ramp.
     logic [27:0]        gain_mean;
-    logic signed [28:0] gain_regressor;
-    logic signed [28:0] gain_correction;
+    logic signed [28:0] gain_mean2;
+    logic signed [28:0] gain_first;
+    logic signed [29:0] gain_regressor;
     logic signed [29:0] gain_mean_next;
+    logic signed [29:0] gain_mean2_next;
     logic               dead;
 
-    assign gain_regressor  = $signed({1'b0, residue_line[LATENCY - 1], 4'd0}) - $signed({1'b0, gain_mean});
-    assign gain_correction = gain_regressor >>> 4;
-    assign gain_mean_next  = $signed({2'b00, gain_mean}) + gain_correction;
-    assign dead            = (gain_regressor > -DEAD_ZONE) && (gain_regressor < DEAD_ZONE);
+    assign gain_first      = $signed({1'b0, residue_line[LATENCY - 1], 4'd0}) - $signed({1'b0, gain_mean});
+    assign gain_regressor  = gain_first - gain_mean2;
+    assign gain_mean_next  = $signed({2'b00, gain_mean}) + (gain_first >>> 4);
+    assign gain_mean2_next = gain_mean2 + (gain_regressor >>> 4);
+    assign dead            = (gain_first > -DEAD_ZONE) && (gain_first < DEAD_ZONE);
 
     logic signed [15:0] ratio_mean;
     logic signed [14:0] ratio_sample;
     logic signed [16:0] ratio_regressor;
-    logic signed [16:0] ratio_correction;
     logic signed [16:0] ratio_mean_next;
 
-    assign ratio_sample     = ($signed({6'd0, fine_line[LATENCY - 1], 4'd0}) - $signed({6'd0, ratio})) <<< 4;
-    assign ratio_regressor  = ratio_sample - ratio_mean;
-    assign ratio_correction = ratio_regressor >>> 4;
-    assign ratio_mean_next  = ratio_mean + ratio_correction;
+    assign ratio_sample    = ($signed({6'd0, fine_line[LATENCY - 1], 4'd0}) - $signed({6'd0, ratio})) <<< 4;
+    assign ratio_regressor = ratio_sample - ratio_mean;
+    assign ratio_mean_next = ratio_mean + (ratio_regressor >>> 4);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gain_mean  <= 28'd0;
+            gain_mean2 <= 29'sd0;
             ratio_mean <= 16'sd0;
             frozen     <= 1'b1;
         end else begin
             gain_mean  <= gain_mean_next[27:0];
+            gain_mean2 <= gain_mean2_next[28:0];
             ratio_mean <= ratio_mean_next[15:0];
             frozen     <= dead;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Ratio hold
+    // -------------------------------------------------------------------------
+
+    // On a word near a fraction of small denominator q the residue runs as q
+    // slow ramps, the fine code follows them and carries nothing the gain does
+    // not, so p holds while the residue lies within 1/64 of one of the last 8
+    // residues, and for the first 8 edges after a load, before the history
+    // holds the new word. p also holds while the fine code lies within 4
+    // steps of its mean, where a tap error hardly shows against the gain's.
+    localparam int REPEATS = 8;
+
+    logic [7:0] residue_tops [REPEATS];
+    logic [7:0] top_step     [REPEATS];
+    logic [3:0] filled;
+    logic       hold;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int index = 0; index < REPEATS; index++)
+                residue_tops[index] <= 8'd0;
+            filled <= 4'd0;
+        end else begin
+            residue_tops[0] <= residue[23:16];
+            for (int index = 1; index < REPEATS; index++)
+                residue_tops[index] <= residue_tops[index - 1];
+            if (load)
+                filled <= 4'd0;
+            else if (filled != 4'(REPEATS))
+                filled <= filled + 4'd1;
+        end
+    end
+
+    always_comb begin
+        hold = filled != 4'(REPEATS);
+        for (int index = 0; index < REPEATS; index++) begin
+            top_step[index] = residue[23:16] - residue_tops[index];
+            if (top_step[index][7:2] == 6'b000000 || top_step[index][7:2] == 6'b111111)
+                hold = 1'b1;
         end
     end
 
@@ -109,8 +157,8 @@ module gamrel_lms #(
     logic [8:0]         ratio_next;
     logic [8:0]         ratio_load;
 
-    assign gain_up     = early == !gain_regressor[28];
-    assign ratio_still = ratio_regressor == 17'sd0;
+    assign gain_up     = early == !gain_regressor[29];
+    assign ratio_still = hold || (ratio_regressor >= -RATIO_DEAD && ratio_regressor <= RATIO_DEAD);
     assign ratio_down  = early == (ratio_regressor > 17'sd0);
 
     assign gain_sum  = gain_up ? $signed({2'b00, gain}) + $signed({10'd0, step})

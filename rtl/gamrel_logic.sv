@@ -141,7 +141,6 @@ module gamrel_logic (
 
     logic [1:0] sampler_window;
     logic       sampler_early;
-    logic       sampler_toggled;
     logic       lms_stuck;
     logic       frac_on;
     logic       lms_enable;
@@ -175,7 +174,6 @@ module gamrel_logic (
         .watchdog_fired  (watchdog_fired),
         .sampler_window  (sampler_window),
         .sampler_early   (sampler_early),
-        .sampler_toggled (sampler_toggled),
         .lms_stuck       (lms_stuck),
         .bias_en         (bias_en),
         .preset          (preset),
@@ -232,27 +230,24 @@ module gamrel_logic (
     );
 
     // divider to reference: live LMS values and sampler windows
-    localparam int STATUS_WIDTH = 12 + 9 + 2 + 1 + 1 + 1;
+    localparam int STATUS_WIDTH = 12 + 9 + 2 + 1 + 1;
 
     logic [11:0] div_gain;
     logic [8:0]  div_ratio;
     logic [1:0]  div_window;
     logic        div_window_early;
-    logic        div_window_toggled;
     logic        div_lms_stuck;
 
     gamrel_mirror #(
         .WIDTH (STATUS_WIDTH),
-        .RESET ({12'd3616, 9'd256, 2'd0, 1'b0, 1'b0, 1'b0})
+        .RESET ({12'd3616, 9'd256, 2'd0, 1'b0, 1'b0})
     ) status_crossing (
         .src_clk   (div_clk),
         .src_rst_n (div_rst_n),
-        .src_data  ({div_gain, div_ratio, div_window, div_window_early, div_window_toggled,
-                     div_lms_stuck}),
+        .src_data  ({div_gain, div_ratio, div_window, div_window_early, div_lms_stuck}),
         .dst_clk   (ref_clk),
         .dst_rst_n (ref_rst_n),
-        .dst_data  ({gain_live, ratio_live, sampler_window, sampler_early, sampler_toggled,
-                     lms_stuck})
+        .dst_data  ({gain_live, ratio_live, sampler_window, sampler_early, lms_stuck})
     );
 
     // -------------------------------------------------------------------------
@@ -279,7 +274,6 @@ module gamrel_logic (
         .ratio           (div_ratio),
         .window_index    (div_window),
         .window_early    (div_window_early),
-        .window_toggled  (div_window_toggled),
         .lms_stuck       (div_lms_stuck)
     );
 

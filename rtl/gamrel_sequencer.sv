@@ -38,7 +38,6 @@ module gamrel_sequencer (
     // sampler and calibration, from the divider domain
     input  logic [1:0]  sampler_window,
     input  logic        sampler_early,
-    input  logic        sampler_toggled,
     input  logic        lms_stuck,
 
     // controls
@@ -84,7 +83,6 @@ module gamrel_sequencer (
     localparam logic [1:0]  RETRIES        = 2'd3;
     localparam logic [1:0]  VERIFY_MOVES   = 2'd2;
     localparam logic [1:0]  LOCK_WINDOWS   = 2'd3;
-    localparam logic [5:0]  QUIET_WINDOWS  = 6'd63;
 
     // -------------------------------------------------------------------------
     // Count arithmetic
@@ -111,12 +109,17 @@ module gamrel_sequencer (
     assign lock_good  = (lock_error >= -17'sd1) && (lock_error <= 17'sd1);
     assign lock_lost  = (lock_error < -17'sd2) || (lock_error > 17'sd2);
 
-    // running edge difference against its value at the first good window
+    // Running edge difference against its value at the first good window. In
+    // lock the divider edge follows the reference edge by the DTC delay, so
+    // the sampled difference holds still; a loop that slips moves it by one a
+    // slip. Before lock it must not move at all, after lock by less than two.
     logic [15:0]        baseline;
     logic signed [15:0] drift;
+    logic               steady;
     logic               drifted;
 
     assign drift   = $signed(difference - baseline);
+    assign steady  = drift == 16'sd0;
     assign drifted = (drift >= 16'sd2) || (drift <= -16'sd2);
 
     // -------------------------------------------------------------------------
@@ -187,7 +190,6 @@ module gamrel_sequencer (
     logic        sampler_discard;
     logic        centre_first;
     logic        centre_sign;
-    logic [5:0]  quiet_windows;
 
     logic        lock_loop;
     logic        new_sampler_window;
@@ -224,7 +226,6 @@ module gamrel_sequencer (
             sampler_discard     <= 1'b0;
             centre_first        <= 1'b0;
             centre_sign         <= 1'b0;
-            quiet_windows       <= 6'd0;
             bias_en             <= 1'b0;
             preset_level        <= 2'd0;
             bank                <= 5'd16;
@@ -308,7 +309,6 @@ module gamrel_sequencer (
                         sampler_discard     <= 1'b1;
                         centre_first        <= 1'b1;
                     end
-                    CALIBRATE: quiet_windows <= 6'd0;
                     default: ;
                 endcase
 
@@ -432,7 +432,7 @@ module gamrel_sequencer (
                     end
 
                     LOCK: begin
-                        if (window_done && lock_lost) begin
+                        if ((window_done && lock_lost) || timer == LOCK_CYCLES - 12'd1) begin
                             entered <= 1'b0;
                             if (retries == RETRIES) begin
                                 lock_failure <= 1'b1;
@@ -441,6 +441,9 @@ module gamrel_sequencer (
                                 retries <= retries + 2'd1;
                                 state   <= KICK;
                             end
+                        end else if (good_windows != 2'd0 && !steady) begin
+                            // phase check: the loop slipped since the first good window
+                            good_windows <= 2'd0;
                         end else if (window_done && lock_good) begin
                             if (good_windows == 2'd0)
                                 baseline <= difference;
@@ -450,17 +453,8 @@ module gamrel_sequencer (
                                 state   <= CENTRE;
                                 entered <= 1'b0;
                             end
-                        end else if (window_done || (good_windows != 2'd0 && drifted)) begin
+                        end else if (window_done) begin
                             good_windows <= 2'd0;
-                        end else if (timer == LOCK_CYCLES - 12'd1) begin
-                            entered <= 1'b0;
-                            if (retries == RETRIES) begin
-                                lock_failure <= 1'b1;
-                                state        <= FAILED;
-                            end else begin
-                                retries <= retries + 2'd1;
-                                state   <= KICK;
-                            end
                         end
                     end
 
@@ -499,18 +493,12 @@ module gamrel_sequencer (
                                     trim <= sampler_early ? trim - 5'd1 : trim + 5'd1;
                                 end
                             end
-                        end else if (state == CALIBRATE) begin
-                            if (lms_enable && lms_stuck)
-                                calibration_failure <= 1'b1;
-                            if (lms_enable && new_sampler_window) begin
-                                if (sampler_toggled) begin
-                                    quiet_windows <= 6'd0;
-                                end else if (quiet_windows == QUIET_WINDOWS) begin
-                                    calibration_failure <= 1'b1;
-                                end else begin
-                                    quiet_windows <= quiet_windows + 6'd1;
-                                end
-                            end
+                        end else if (state == CALIBRATE && lms_enable && lms_stuck) begin
+                            // A quiet sampler only holds the LMS: once the residual error
+                            // sits inside the trim step the sampler stops toggling in a
+                            // converged loop. A sampler that never toggles ends the
+                            // centring at a trim end instead.
+                            calibration_failure <= 1'b1;
                         end
                     end
 

@@ -63,6 +63,16 @@ def test_short_or_garbled_table_fails():
     garbled[10] = np.nan
     with pytest.raises(ValueError):
         dtc_bench.figures(garbled, garbled)
+    with pytest.raises(ValueError):
+        dtc_bench.figures(line(), garbled)
+    with pytest.raises(ValueError):
+        dtc_bench.figures(line(), line()[:-1])
+
+
+def test_falling_figures_of_a_known_line():
+    values = dtc_bench.figures(line(), line(tap=50e-12, lsb=1.5e-12, offset=450e-12))
+    assert values["fall_range_ps"] == pytest.approx(15 * 50 + 31 * 1.5)
+    assert values["fall_step_ps"] == pytest.approx(50 - 31 * 1.5)
 
 
 # ------------------------------------------------------------------------------

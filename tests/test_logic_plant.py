@@ -6,6 +6,7 @@ import math
 import numpy as np
 import pytest
 
+from gamrel_model import logic
 from gamrel_model.params import LoopParams
 from gamrel_model.plant import COIL_H, Faults, Plant, plant_dtc_table, tt_band_table
 
@@ -79,6 +80,56 @@ def test_dtc_code_delays_reference():
     assert plant2.error_s - late == pytest.approx(-(table[100] - table[0]), abs=1e-15)
 
 
+def fractional_residual(stale):
+    """Open-loop phase error less its line, with the accumulator's words (p-p, s)."""
+    plant = Plant(sampler_noise_s=0.0)
+    plant.set_controls(bank=18, preset=False, pump_on=False)
+    plant.x = [0.9] * 3
+    plant.start(0.0)
+    frequency = plant.frequency()
+    frac = round((frequency / 100e6 - 29) * logic.ONE)
+    table = plant_dtc_table()
+    gain = round(8 / frequency / 0.75e-12)
+    ratio = round(8 * (table[32] - table[0]) / 0.75e-12)
+    state = logic.frac_reset()
+    modulus, code, previous, edge = 29, 0, 0, None
+    errors = []
+    for _ in range(80):
+        # the bench moves the word 4 ns after the divider edge
+        word = previous if stale else code
+        edge, _ = plant.advance(modulus, word, None if edge is None else edge + 4e-9)
+        errors.append(plant.error_s)
+        modulus, word_next, _, _ = logic.frac_edge(state, True, 29, frac, gain, ratio)
+        previous, code = code, word_next
+    errors = np.array(errors[10:])
+    index = np.arange(errors.size)
+    residual = errors - np.polyval(np.polyfit(index, errors, 1), index)
+    return residual.max() - residual.min()
+
+
+def test_fractional_words_reach_their_own_reference_edge():
+    # Each reference edge takes the word on the converter when it enters, so
+    # the right words cancel the residue to within about one fine step, and
+    # words one cycle stale leave almost a whole oscillator period.
+    assert fractional_residual(stale=False) < 2e-12
+    assert fractional_residual(stale=True) > 200e-12
+
+
+def test_word_applies_from_its_time():
+    def first_error(code_from_s):
+        plant = Plant(sampler_noise_s=0.0)
+        plant.set_controls(bank=22, preset=False, pump_on=False)
+        plant.x = [1.0] * 3
+        plant.start(0.0)
+        plant.advance(29, 0)
+        plant.advance(29, 100, code_from_s)
+        return plant.error_s
+    table = plant_dtc_table()
+    now = first_error(None)
+    late = first_error(1.0)
+    assert late - now == pytest.approx(table[100] - table[0], abs=1e-15)
+
+
 def test_sampler_sign_offset_and_trim():
     def bit(offset, trim, code):
         plant = Plant(sampler_noise_s=0.0, sampler_offset_s=offset)
@@ -128,16 +179,32 @@ def test_dead_pump_holds_vtune():
     assert plant.vtune() == pytest.approx(0.9, abs=1e-9)
 
 
-@pytest.mark.xfail(reason="the plate clamp at 0 V returns the leaked charge, so the pump still holds vtune; "
-                          "the leak model needs the pump's compliance", strict=True)
-def test_leak_pulls_vtune_to_floor():
-    plant = Plant(faults=Faults(leak_a=1e-3, leak_floor_v=0.7), sampler_noise_s=0.0)
+def leaky_loop(leak_a, edges=3000):
+    plant = Plant(faults=Faults(leak_a=leak_a, leak_floor_v=0.7), sampler_noise_s=0.0)
     plant.set_controls(bank=22, preset=False, pump_on=True)
     plant.x = [1.0] * 3
     plant.start(0.0)
-    for _ in range(3000):
-        plant.advance(29, 0)
-    assert 0.65 < plant.vtune() < 0.8
+    times, vtunes, errors = [], [], []
+    for _ in range(edges):
+        times.append(plant.advance(29, 0)[0])
+        vtunes.append(plant.vtune())
+        errors.append(plant.error_s)
+    return np.array(times), np.array(vtunes), np.array(errors)
+
+
+def test_leak_beyond_the_pump_pulls_vtune_to_floor():
+    # 1 mA against a 500 uA pump: vtune falls to the floor and the loop slips
+    times, vtunes, _ = leaky_loop(1e-3)
+    assert 0.6 < vtunes[-1000:].mean() < 0.85
+    period = (times[-1] - times[-1000]) / 999
+    assert period > 10.05e-9
+
+
+def test_leak_within_the_pump_is_a_static_error():
+    # 0.2 mA against 500 uA: the divider trails by 40% of each 10 ns cycle
+    times, _, errors = leaky_loop(0.2e-3)
+    assert (times[-1] - times[-101]) / 100 == pytest.approx(10e-9, rel=1e-6)
+    assert errors[-1] == pytest.approx(0.4 * 10e-9, rel=0.02)
 
 
 # ------------------------------------------------------------------------------
@@ -151,12 +218,14 @@ def test_bad_controls_fail(controls):
         Plant().set_controls(**controls)
 
 
-@pytest.mark.parametrize("modulus, code", [(15, 0), (32, 0), (29, 512), (29, -1), (29.0, 0)])
-def test_bad_edge_inputs_fail(modulus, code):
+@pytest.mark.parametrize("modulus, code, code_from", [(15, 0, None), (32, 0, None), (29, 512, None),
+                                                     (29, -1, None), (29.0, 0, None), (29, 0, float("nan")),
+                                                     (29, 0, "later")])
+def test_bad_edge_inputs_fail(modulus, code, code_from):
     plant = Plant()
     plant.start(0.0)
     with pytest.raises(ValueError):
-        plant.advance(modulus, code)
+        plant.advance(modulus, code, code_from)
 
 
 def test_bad_band_fails():

@@ -127,8 +127,44 @@ def test_reference_off_for_the_timing_run():
 
 
 def test_reference_too_early_fails():
-    with pytest.raises(loop.spice.SimulationError):
-        loop.reference(1.8, 2.0e-9)
+    for edge in (0.3e-9, -1e-9):
+        with pytest.raises(loop.spice.SimulationError):
+            loop.reference(1.8, edge)
+
+
+def test_early_reference_edge_needs_no_enable():
+    text = loop.reference(1.8, 2.5e-9)
+    assert "sin(0.9 0.9 1e+08 0 0 -90.000000)" in text
+    assert "vrefen ref_en 0 dc 1.8" in text
+    assert "pwl(0 0 1.500000e-09 0 1.600000e-09 1.8)" in loop.reference(1.8, 4.0e-9)
+
+
+# ------------------------------------------------------------------------------
+# First divider edge
+# ------------------------------------------------------------------------------
+
+def divider_wave(rises, stop=20e-9):
+    t = np.arange(0, stop, STEP)
+    return t, square(t, np.asarray(rises) - 25e-12, width=4e-9)
+
+
+def test_first_edge_after_reset_and_the_dip_before_it():
+    t, div = divider_wave([2.9e-9, 12.9e-9])
+    vtune = 0.95 - 0.02 * (t > 1e-9) - 0.3 * (t > 3.5e-9) + 0.05 * np.sin(2 * np.pi * 5.9e9 * t)
+    assert loop.first_edge(t, div, vtune, VDD, 0.95) == pytest.approx(2.9e-9, abs=1e-12)
+    assert loop.START_DIP["mv"] == pytest.approx(-20.0, abs=1.5)
+    rising = 0.95 + 0.03 * (t > 1e-9)
+    loop.first_edge(t, div, rising, VDD, 0.95)
+    assert loop.START_DIP["mv"] == pytest.approx(30.0, abs=0.1)
+
+
+def test_divider_rising_before_reset_release_fails():
+    t, div = divider_wave([1.0e-9, 11.0e-9])
+    with pytest.raises(loop.spice.SimulationError, match="before the logic left reset"):
+        loop.first_edge(t, div, np.full_like(t, 0.95), VDD, 0.95)
+    t, div = divider_wave([30e-9])
+    with pytest.raises(loop.spice.SimulationError, match="no edge"):
+        loop.first_edge(t, div, np.full_like(t, 0.95), VDD, 0.95)
 
 
 # ------------------------------------------------------------------------------
@@ -160,3 +196,45 @@ def vco_fit_state(outp, outn, gate):
     state = dict(outp=outp, outn=outn, **{"xcore.gp": gate, "xcore.gn": gate, "vg": 0.6, "vbody": 0.2})
     return vco_fit.Fit(code=16, lock_v=0.9, kvco=60e6, drift=0.0, state=state, amplitude=1.6,
                        common_mode=0.95)
+
+
+# ------------------------------------------------------------------------------
+# Start state
+# ------------------------------------------------------------------------------
+
+def test_detector_flops_start_cleared():
+    text = loop.detector_conditions(1.71)
+    for flop in ("xflop_up", "xflop_dn"):
+        assert f"v(xsynth.xpfd.{flop}.a_1108_47#)=0.0000" in text
+        assert f"v(xsynth.xpfd.{flop}.a_1283_21#)=1.7100" in text
+        assert f"v(xsynth.xpfd.{flop}.a_543_47#)=1.7100" in text
+    assert "v(xsynth.xpfd.qup)=0 v(xsynth.xpfd.qdn)=0" in text
+
+
+def test_loop_body_sets_the_divider_and_the_tank():
+    corner = loop.spice.Corner("ss", 1.71, 105, 10, "header", "netlist", "work")
+    body = loop.loop_body(corner, vco_fit_state(outp=1.2, outn=0.7, gate=0.61), 20e-9)
+    assert "v(xsynth.xdiv.xcell3.q1b)=0.0000" in body
+    assert "v(xsynth.xdiv.c0n)=1.7100" in body
+    assert "v(xsynth.xpfd.xflop_dn.a_1108_47#)=0.0000" in body
+    assert "v(vtune)=0.9000" in body
+
+
+# ------------------------------------------------------------------------------
+# Pump gain
+# ------------------------------------------------------------------------------
+
+def test_pump_gain_known_answer():
+    # 500 uA for 1 ns either way; a static charge a cycle cancels
+    late, early = 500e-6 * 1e-9, -500e-6 * 1e-9
+    assert loop.pump_gain(late, early, 1e-9) == pytest.approx(500e-6, rel=1e-9)
+    offset = 120e-12 * 500e-6
+    assert loop.pump_gain(late + offset, early + offset, 1e-9) == pytest.approx(500e-6, rel=1e-9)
+    assert loop.pump_gain(late, early, 2e-9) == pytest.approx(250e-6, rel=1e-9)
+
+
+def test_pump_gain_with_swapped_charges_fails():
+    with pytest.raises(ValueError):
+        loop.pump_gain(-500e-6 * 1e-9, 500e-6 * 1e-9, 1e-9)
+    with pytest.raises(ValueError):
+        loop.pump_gain(float("nan"), 0.0, 1e-9)

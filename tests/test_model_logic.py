@@ -97,6 +97,17 @@ CASES = {
     "gain_limits":          dict(frac=0x3A0001, gain=4090, truth=5000, step=15, cycles=800),
     "gain_floor_reload":    dict(frac=0x3A0001, gain=40, truth=-1000, step=15, reload=400, gain2=2000, cycles=800),
     "ratio_low_load":       dict(frac=0x6C0F0F, gain=2900, ratio=150, step=7, seed=77, cycles=1500),
+    "ratio_mid_word":       dict(frac=0x5F0690, gain=2900, ratio=224, step=2, seed=91, cycles=1500),
+    "ratio_near_integer":   dict(frac=ONE - 50332, gain=2900, ratio=240, step=2, cycles=1500),
+    "ratio_near_quarter":   dict(frac=ONE // 4 + 4099, gain=2900, ratio=240, step=2, cycles=1500),
+    "ratio_near_half":      dict(frac=ONE // 2 - 8191, gain=2900, ratio=240, step=2, cycles=1500),
+    "ratio_near_third":     dict(frac=ONE // 3 - 16777, gain=2900, ratio=240, step=2, cycles=1500),
+    "ratio_near_fifth":     dict(frac=ONE // 5 + 5033, gain=2900, ratio=240, step=2, cycles=1500),
+    "ratio_near_eighth":    dict(frac=ONE // 8 + 5033, gain=2900, ratio=240, step=2, cycles=1500),
+    "hold_edge_inside":     dict(frac=3 * 65536 - 1, gain=2900, ratio=240, step=2, cycles=800),
+    "hold_edge_outside":    dict(frac=4 * 65536, gain=2900, ratio=240, step=2, cycles=800),
+    "hold_edge_below":      dict(frac=ONE - 4 * 65536 + 1, gain=2900, ratio=240, step=2, cycles=800),
+    "free_edge_below":      dict(frac=ONE - 5 * 65536, gain=2900, ratio=240, step=2, cycles=800),
 }
 
 
@@ -136,6 +147,36 @@ def test_limits_hold(tmp_path):
     assert all(192 <= row[1] <= 256 for row in ratios)
 
 
+def test_rtl_ratio_holds_only_near_small_denominators(tmp_path):
+    for name in ("ratio_near_integer", "ratio_near_quarter", "ratio_near_half", "ratio_near_third",
+                 "ratio_near_fifth", "ratio_near_eighth", "hold_edge_inside", "hold_edge_below"):
+        ratios = {row[1] for row in icarus_trace(tmp_path, **CASES[name])[1:]}
+        assert ratios == {240}, name
+    for name in ("ratio_mid_word", "hold_edge_outside", "free_edge_below"):
+        ratios = {row[1] for row in icarus_trace(tmp_path, **CASES[name])[1:]}
+        assert len(ratios) > 3, name
+
+
+# ------------------------------------------------------------------------------
+# Ratio on a near-integer word in the loop
+# ------------------------------------------------------------------------------
+
+def lean_table():
+    # fine steps falling from 1.96 to 1.80 ps, taps of 57 ps (30.3 steps)
+    fine = np.concatenate([[0.0], np.cumsum(np.linspace(1.96e-12, 1.80e-12, 31))])
+    return 0.4e-9 + np.concatenate([tap * 57e-12 + fine for tap in range(16)])
+
+
+@pytest.mark.parametrize("start", [1825, 983])
+def test_ratio_stays_and_gain_converges_near_integer(start):
+    # 300 kHz below channel 30: the wrap jump is one period of 333.4 ps, 175.5
+    # tap-scaled steps of 1.90 ps, so g settles at 8 x 175.5 = 1404
+    from gamrel_model import LoopParams, simulate
+    run = simulate(LoopParams(dtc_table_s=lean_table()), 29, ONE - 50332, start, 240, 0.0, 6000, 0.9, lms_step=1)
+    assert set(run.ratio.tolist()) == {240}
+    assert abs(run.gain[-1000:].mean() - 1404) < 0.015 * 1404
+
+
 # ------------------------------------------------------------------------------
 # Signs and bad input
 # ------------------------------------------------------------------------------
@@ -153,10 +194,65 @@ def test_ratio_sign_lowers_p_for_a_short_tap():
     # A tap of 31 fine steps against p 32: fine above p/2 comes out late, the
     # divider leads, early 1, and p must fall.
     state = logic.lms_reset(1)
+    state[logic.FILLED] = logic.REPEATS
     state[logic.LINES] = ONE - 1
     state[logic.LINES + 1] = 30
-    logic.lms_edge(state, 1, True, 2, 1, 0, 0)
+    logic.lms_edge(state, 1, True, 2, 1, 0x5F068F, 0)
     assert state[logic.RATIO] == logic.RATIO_RESET - 2
+
+
+def test_ratio_holds_for_8_edges_after_a_load():
+    state = logic.lms_reset(1)
+    ratios = []
+    for edge in range(12):
+        state[logic.LINES] = ONE - 1
+        state[logic.LINES + 1] = 30
+        logic.lms_edge(state, 1, edge > 0, 1, 1, (0x5F0690 * edge + 0x123456) % ONE, 0, edge == 0, 3000, 250)
+        ratios.append(int(state[logic.RATIO]))
+    assert ratios == [250] * 9 + [249, 248, 247]
+
+
+@pytest.mark.parametrize("back, offset, moves", [
+    (0, 3, False), (0, -4, False), (0, 4, True), (0, -5, True), (7, 0, False), (7, -4, False), (7, 4, True),
+])
+def test_ratio_holds_within_a_64th_of_the_last_8_residues(back, offset, moves):
+    # earlier top bytes 16 apart, so only the chosen one can be near
+    state = logic.lms_reset(1)
+    state[logic.FILLED] = logic.REPEATS
+    tops = logic.LINES + 2
+    for index in range(logic.REPEATS):
+        state[tops + index] = 0x10 + 0x10 * index
+    state[logic.LINES] = ONE - 1
+    state[logic.LINES + 1] = 30
+    residue = ((0x10 + 0x10 * back + offset) & 0xFF) << 16 | 0x8000
+    logic.lms_edge(state, 1, True, 2, 1, residue, 0)
+    assert state[logic.RATIO] == (logic.RATIO_RESET - 2 if moves else logic.RATIO_RESET)
+    assert state[logic.GAIN] == logic.GAIN_RESET + 2
+    assert state[tops] == residue >> 16 and state[tops + 7] == 0x10 + 0x10 * 6
+
+
+@pytest.mark.parametrize("fine, change", [(19, 0), (20, -2), (11, 0), (10, 2), (29, -2), (0, 2)])
+def test_ratio_holds_within_4_fine_steps_of_the_mean(fine, change):
+    # p 240 centres the fine code on 15; early 1 lowers p for a fine code above
+    state = logic.lms_reset(1)
+    logic.lms_load(state, logic.GAIN_RESET, 240)
+    state[logic.FILLED] = logic.REPEATS
+    state[logic.LINES] = ONE - 1
+    state[logic.LINES + 1] = fine
+    logic.lms_edge(state, 1, True, 2, 1, 0x5F068F, 0)
+    assert state[logic.RATIO] == 240 + change
+
+
+def test_gain_regressor_reads_zero_on_a_ramp():
+    # the second high-pass section settles a constant slope to a zero regressor
+    state = logic.lms_reset(1)
+    residue = 0
+    for _ in range(400):
+        residue = (residue + 40000) % ONE
+        logic.lms_edge(state, 1, False, 1, 1, residue, 0)
+    first = (state[logic.LINES] << logic.FILTER_SHIFT) - state[logic.GAIN_MEAN]
+    assert 40000 * 16 * 15 < first < 40000 * 16 * 17
+    assert abs(first - state[logic.GAIN_MEAN2]) < 64
 
 
 def test_missing_lms_source_fails(tmp_path):

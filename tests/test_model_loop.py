@@ -34,6 +34,23 @@ def test_step_matches_linear_discrete_response():
     assert edges[1] < edges[0]
 
 
+@pytest.mark.parametrize("step", [200e-12, -150e-12])
+def test_first_correction_of_a_phase_step_closed_form(step):
+    # R1 and R3 of 1 Ohm leave one 41.3 pF capacitor. The charge Icp e0 ramps
+    # vtune over the pulse, which lies between the reference and divider edges,
+    # and R1 adds Icp R1 C1 / Ctot while the pump is on. The oscillator counts
+    # from its own edge d = 0.5 ns before the divider edge and stops counting
+    # delta early, so, late or early, the next divider edge moves by
+    # delta = a e0 (T - delta - d + e0 / 2 + R1 C1) / T, with
+    # a = Kvco Icp T / (f0 Ctot) = 0.048426 (9.327 ps for 200 ps).
+    params = gamrel_model.LoopParams(icp_a=1e-3, overlap_s=0.0, r1=1.0, r3=1.0, kvco_hz_v=600e6)
+    error = gamrel_model.step_response(params, 30, 0, 3616, 256, step, 3, 0.9, fractional=False)
+    a = 600e6 * 1e-3 * 10e-9 / (3e9 * 41.3e-12)
+    expected = step - a * step * (10e-9 - 0.5e-9 + step / 2 + 40e-12) / (10e-9 + a * step)
+    assert error[0] == pytest.approx(step)
+    assert error[1] == pytest.approx(expected, abs=0.01e-12)
+
+
 def test_step_with_overlap_and_mismatch_settles_to_static_error():
     # Net charge Icp (e - m tau) is zero in lock, so e settles at m x overlap.
     params = gamrel_model.LoopParams(icp_mismatch=0.1, overlap_s=1e-9)
@@ -85,9 +102,10 @@ def test_lms_frozen_on_integer_channel():
 # ------------------------------------------------------------------------------
 
 def test_sequencer_time_from_reset_values():
-    # 1 + 0.5 + 0.7 (VG 15 to 8) + 14 + 10.8
-    assert sequencer_us() == pytest.approx(27.0)
-    assert sequencer_us(verify_steps=2) == pytest.approx(27.0 + 21.6)
+    # 1 + 0.5 + 0.7 (VG 15 to 8) + 19.6 (7 x 280 cycles) + 10.72 (2 x 536 cycles) + 0.16
+    assert sequencer_us() == pytest.approx(32.68)
+    assert sequencer_us(verify_steps=2) == pytest.approx(32.68 + 21.44)
+    assert sequencer_us(vg=2, vg_kick=2, body=2, body_kick=2) == pytest.approx(32.68 - 0.6)
 
 
 def test_settle_cycles_known_record():
@@ -133,6 +151,20 @@ def test_flat_output_noise_known_jitter():
                                               {"a": ("output_dbc", freq, np.array([-120.0, -120.0])),
                                                "b": ("output_dbc", freq, np.array([-120.0, -120.0]))})
     assert doubled == pytest.approx(total * np.sqrt(2), rel=1e-6)
+
+
+def test_output_phase_by_source_known_levels():
+    # -120 dBc/Hz at the output is 2e-12 rad^2/Hz; 1e-24 A^2/Hz of pump noise at
+    # 500 uA is (2 pi / 500 uA)^2 1e-24 = 1.579e-16 rad^2/Hz at the input, N^2 = 900
+    # times that in band (1.421e-13)
+    freq = np.array([1e3, 1e8])
+    grid = np.array([20e3, 40e6])
+    parts = gamrel_model.output_phase(gamrel_model.LoopParams(), {
+        "flat": ("output_dbc", freq, np.array([-120.0, -120.0])),
+        "pump": ("pump_a2", freq, np.array([1e-24, 1e-24]))}, grid)
+    assert parts["flat"] == pytest.approx([2e-12, 2e-12])
+    assert parts["pump"][0] == pytest.approx(1.421e-13, rel=0.02)
+    assert parts["pump"][1] < 0.01 * parts["pump"][0]
 
 
 def test_shaping_of_oscillator_and_input_noise():

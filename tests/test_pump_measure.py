@@ -110,7 +110,7 @@ def test_garbled_traces_are_refused():
 
 def test_missing_waveform_file_fails(tmp_path):
     with pytest.raises(pump.spice.SimulationError):
-        pump.read_offset(tmp_path, "pump_lock", 0.0)
+        pump.read_pump(tmp_path, "pump_lock")
 
 
 # ------------------------------------------------------------------------------

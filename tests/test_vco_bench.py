@@ -112,26 +112,50 @@ def test_band_figures_reject_short_or_partial_sweeps():
 # Start-up figures
 # ------------------------------------------------------------------------------
 
-def startup_wave(growth_ns, kick, register):
+def startup_wave(growth_ns, kick, register, dip=None):
     t = np.arange(0, vco.STARTUP_STOP, 6e-12)
     rising = 1 - np.exp(-np.clip(t - vco.KICK_AT, 0, None) / (growth_ns * NS))
-    amplitude = np.where(t < vco.REGISTER_AT, kick * rising, register)
+    amplitude = np.where(t < vco.TRIM_AT, kick * rising, register)
+    if dip is not None:
+        amplitude = np.where((t > vco.TRIM_AT + 150e-9) & (t < vco.TRIM_AT + 250e-9), dip, amplitude)
     return t, amplitude * np.sin(2 * math.pi * 3e9 * t)
 
 
 def test_startup_time_and_amplitudes():
     t, v = startup_wave(5.0, 1.8, 1.2)
-    startup_ns, kick, register = vco.startup_figures(t, v)
+    startup_ns, kick, register, trim = vco.startup_figures(t, v)
     assert startup_ns == pytest.approx(5.0 * math.log(10), abs=0.2)
     assert kick == pytest.approx(1.8, rel=0.01)
     assert register == pytest.approx(1.2, rel=0.01)
+    assert trim == pytest.approx(1.2, rel=0.01)
 
 
 def test_startup_amplitudes_keep_their_order():
     t, v = startup_wave(5.0, 1.2, 1.8)
-    _, kick, register = vco.startup_figures(t, v)
+    _, kick, register, _ = vco.startup_figures(t, v)
     assert kick == pytest.approx(1.2, rel=0.01)
     assert register == pytest.approx(1.8, rel=0.01)
+
+
+def test_startup_smallest_amplitude_over_trim():
+    t, v = startup_wave(5.0, 1.8, 1.2, dip=0.4)
+    _, _, register, trim = vco.startup_figures(t, v)
+    assert trim == pytest.approx(0.4, rel=0.01)
+    assert register == pytest.approx(1.2, rel=0.01)
+
+
+def test_trim_codes_step_down_together():
+    codes = vco.trim_codes(dict(vg=10, vb=7), dict(vg=2, vb=2))
+    assert [c["vg"] for c in codes] == [10, 9, 8, 7, 6, 5, 4, 3, 2]
+    assert [c["vb"] for c in codes] == [7, 6, 5, 4, 3, 2, 2, 2, 2]
+    assert vco.REGISTER_AT == pytest.approx(vco.TRIM_AT + 7 * vco.TRIM_STEP)
+
+
+def test_startup_fails_when_core_stops_during_trim():
+    t, v = startup_wave(5.0, 1.8, 1.2)
+    v[(t > vco.TRIM_AT + 300e-9) & (t < vco.TRIM_AT + 320e-9)] = 0.0
+    with pytest.raises(spice.SimulationError):
+        vco.startup_figures(t, v)
 
 
 def test_startup_fails_without_oscillation():

@@ -177,3 +177,35 @@ def test_scan_fails_on_a_missing_cell(tmp_path):
     corner = spice.dev_corner("tt", ["vco_core"], tmp_path)
     with pytest.raises(spice.SimulationError):
         vco_fit.scan(corner, dict(vg=2, vb=2), 12e-12, tmp_path, codes=(16,))
+
+
+# ------------------------------------------------------------------------------
+# Divider in the fixture
+# ------------------------------------------------------------------------------
+
+def test_divider_state_names_divider_level_nodes_and_starts_high():
+    state = vco_fit.divider_state(1.8)
+    assert state["clk3"] == 1.8 and state["xcell3.q1b"] == 0.0
+    assert state["c0p"] == pytest.approx(1.35) and state["c0n"] == pytest.approx(1.8)
+    assert state["xcml.a1p"] == pytest.approx(1.8) and state["xcml.a1n"] == pytest.approx(1.35)
+    ports = ("outp", "outn", "out", "modout", "modin", "in", "inp", "inn")
+    assert not any(name.split(".")[-1] in ports for name in state if "." in name)
+    line = vco_fit.divider_conditions(1.71, "xsynth.xdiv")
+    assert line.startswith(".ic ") and "v(xsynth.xdiv.xcml.a1p)=1.7100" in line
+    assert "v(xsynth.xdiv.c0p)=1.2600" in line
+
+
+def test_fixture_carries_the_divider_or_its_estimate():
+    corner = spice.Corner("tt", 1.8, 27, 11, "header", "netlist", "work")
+    levels = vco_fit.register_bits(19, 2, 2)
+    with_divider = vco_fit.fixture(corner, levels, "dc 0.9", divider=True)
+    assert "xdiv   outp outn div reg_high reg_low reg_high reg_high iref_cml vdd 0 divider" in with_divider
+    assert "xdp" not in with_divider and ".ic v(xdiv.c0p)" in with_divider
+    estimate = vco_fit.fixture(corner, levels, "dc 0.9")
+    assert "xdp" in estimate and "xdiv" not in estimate
+
+
+def test_ignored_initial_condition_fails():
+    vco_fit.unset_conditions("Note: all fine\n")
+    with pytest.raises(spice.SimulationError, match="names no node"):
+        vco_fit.unset_conditions("Warning : IC on non-existent node - xdiv.out, ignored\n")

@@ -4,7 +4,7 @@
 import numpy as np
 
 from gamrel_model.edges import simulate
-from gamrel_model.linear import loop_gain, transfers
+from gamrel_model.linear import transfers
 from gamrel_model.logic import ONE
 
 SETTLED_S       = 25e-12
@@ -12,12 +12,13 @@ HOLD_CYCLES     = 50
 JITTER_BAND_HZ  = (10e3, 50e6)
 SPUR_PERIODS    = 6
 
-# Sequencer times from reset (us)
+# Sequencer times from reset (us), reference cycles of gamrel_sequencer at 100 MHz
 BIAS_US         = 1.0
 KICK_US         = 0.5
 TRIM_STEP_US    = 0.1
-SEARCH_US       = 5 * 2.8
-VERIFY_US       = 5.4
+SEARCH_US       = 7 * 2.8            # seven windows of 24 + 256 cycles
+VERIFY_US       = 5.36               # one window of 24 + 512 cycles, two a verify
+CLOSE_US        = 0.16
 
 
 # ------------------------------------------------------------------------------
@@ -53,14 +54,32 @@ def word_tones(word, ref_hz, min_offset_hz, max_offset_hz, harmonics=400):
     return tones[(tones >= min_offset_hz) & (tones <= max_offset_hz)]
 
 
+def converge_lms(params, *, nint=29, vtune0=0.9, gain=None, ratio=256, lms_step=1, converge_cycles=6000):
+    """Gain, tap ratio and sampler offset after the LMS converges on a mid-band word.
+
+    The gain starts from the table's mean fine step against the oscillator
+    period unless given, and the sampler is centred on the mean phase error.
+    """
+    params.check()
+    table = params.dtc_table()
+    if gain is None:
+        fine_step = (table[-1] - table[0]) / (15 * ratio / 8 + 31)
+        gain = int(round(8 / (nint * params.ref_hz * fine_step)))
+    start = round(0.3712 * ONE)
+    centre = simulate(params, nint, start, gain, ratio, 0.0, 400, vtune0, lms_step=0)
+    offset = float(np.mean(centre.error_s[-HOLD_CYCLES:]))
+    trained = simulate(params, nint, start, gain, ratio, 0.0, converge_cycles, vtune0, lms_step=lms_step,
+                       sampler_offset_s=offset)
+    return int(trained.gain[-1]), int(trained.ratio[-1]), offset
+
+
 def frac_spur_dbc(params, words=None, *, nint=29, vtune0=0.9, gain=None, ratio=256, lms_step=1,
-                  converge_cycles=6000, min_offset_hz=10e3, max_offset_hz=10e6, max_cycles=80000):
+                  converge_cycles=6000, min_offset_hz=10e3, max_offset_hz=10e6, max_cycles=80000, trained=None):
     """Worst fractional spur (dBc) over words, after the LMS has converged.
 
-    The LMS first converges on a mid-band word from `gain` (default: the
-    table's mean fine step against the oscillator period). Each word then runs
-    from that gain and ratio with the LMS on and the sampler centred on the
-    mean phase error. Returns (worst dBc, {word: dBc}).
+    The LMS first converges on a mid-band word (converge_lms), unless trained
+    gives (gain, ratio, sampler offset). Each word then runs from that gain and
+    ratio with the LMS on. Returns (worst dBc, {word: dBc}).
     """
     params.check()
     words = spur_words(params.ref_hz) if words is None else [int(word) for word in words]
@@ -69,18 +88,10 @@ def frac_spur_dbc(params, words=None, *, nint=29, vtune0=0.9, gain=None, ratio=2
     for word in words:
         if not 0 < word < ONE:
             raise ValueError(f"fraction word {word} is outside 1 to {ONE - 1}")
-    table = params.dtc_table()
-    if gain is None:
-        fine_step = (table[-1] - table[0]) / (15 * ratio / 8 + 31)
-        gain = int(round(8 / (nint * params.ref_hz * fine_step)))
-
-    # convergence on a mid-band word
-    start = round(0.3712 * ONE)
-    centre = simulate(params, nint, start, gain, ratio, 0.0, 400, vtune0, lms_step=0)
-    offset = float(np.mean(centre.error_s[-HOLD_CYCLES:]))
-    trained = simulate(params, nint, start, gain, ratio, 0.0, converge_cycles, vtune0, lms_step=lms_step,
-                       sampler_offset_s=offset)
-    gain, ratio = int(trained.gain[-1]), int(trained.ratio[-1])
+    if trained is None:
+        trained = converge_lms(params, nint=nint, vtune0=vtune0, gain=gain, ratio=ratio, lms_step=lms_step,
+                               converge_cycles=converge_cycles)
+    gain, ratio, offset = trained
 
     levels = {}
     for word in words:
@@ -102,9 +113,13 @@ def frac_spur_dbc(params, words=None, *, nint=29, vtune0=0.9, gain=None, ratio=2
 # ------------------------------------------------------------------------------
 
 def sequencer_us(vg=8, body=2, vg_kick=15, body_kick=7, verify_steps=0):
-    """Time from reset to loop close (us): bias, kick, trim, search and verify."""
-    trim = max(vg_kick - vg, body_kick - body, 0) * TRIM_STEP_US
-    return BIAS_US + KICK_US + trim + SEARCH_US + 2 * VERIFY_US * (1 + verify_steps)
+    """Time from reset to loop close (us): bias, kick, trim, search, verify and close.
+
+    The trim ends on the step that brings both codes to their registers, and
+    takes one step when the kick codes equal them.
+    """
+    trim = max(vg_kick - vg, body_kick - body, 1) * TRIM_STEP_US
+    return BIAS_US + KICK_US + trim + SEARCH_US + 2 * VERIFY_US * (1 + verify_steps) + CLOSE_US
 
 
 def settle_cycles(error_s, settled_s=SETTLED_S, hold=HOLD_CYCLES):
@@ -130,10 +145,10 @@ def lock_time_us(params, *, nint=29, frac_word=ONE // 2, gain=3616, ratio=256, v
 # Jitter estimate
 # ------------------------------------------------------------------------------
 
-def jitter_estimate(params, sources, band_hz=JITTER_BAND_HZ, points=2000):
-    """Estimated rms jitter (s) at the output from 10 kHz to 50 MHz, total and by source.
+def output_phase(params, sources, grid):
+    """Output phase noise (rad^2/Hz, double-sided sum of both sidebands) of each source on a grid.
 
-    Each source is (kind, frequency_hz, psd), interpolated log-log over the band:
+    Each source is (kind, frequency_hz, psd), interpolated log-log over the grid:
       vco_dbc     free-running oscillator L(f), dBc/Hz, through 1 / (1 + G)
       input_dbc   L(f) at the PFD input, dBc/Hz, through N G / (1 + G)
       input_s2    time noise at the PFD input, s^2/Hz, through N G / (1 + G)
@@ -144,9 +159,7 @@ def jitter_estimate(params, sources, band_hz=JITTER_BAND_HZ, points=2000):
     params.check()
     if not sources:
         raise ValueError("no noise sources given")
-    grid = np.logspace(np.log10(band_hz[0]), np.log10(band_hz[1]), points)
     closed, high_pass = transfers(params, grid)
-    f_out = params.n_div * params.ref_hz
     by_source = {}
     for name, source in sources.items():
         try:
@@ -168,6 +181,16 @@ def jitter_estimate(params, sources, band_hz=JITTER_BAND_HZ, points=2000):
             phase = 2 * 10 ** (values / 10)
         else:
             raise ValueError(f"source {name} has unknown kind {kind!r}")
+        by_source[name] = phase
+    return by_source
+
+
+def jitter_estimate(params, sources, band_hz=JITTER_BAND_HZ, points=2000):
+    """Estimated rms jitter (s) at the output from 10 kHz to 50 MHz, total and by source (see output_phase)."""
+    grid = np.logspace(np.log10(band_hz[0]), np.log10(band_hz[1]), points)
+    f_out = params.n_div * params.ref_hz
+    by_source = {}
+    for name, phase in output_phase(params, sources, grid).items():
         variance = np.sum(0.5 * (phase[1:] + phase[:-1]) * np.diff(grid))
         by_source[name] = float(np.sqrt(variance) / (2 * np.pi * f_out))
     total = float(np.sqrt(sum(value ** 2 for value in by_source.values())))

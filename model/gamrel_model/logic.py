@@ -12,14 +12,17 @@ RATIO_MAX      = 256
 GAIN_RESET     = 3616
 RATIO_RESET    = 256
 DEAD_ZONE      = 1 << 24
+RATIO_DEAD     = 4 << 8
+REPEATS        = 8
 FILTER_SHIFT   = 4
 LATENCY        = 2
 
 # Accumulator state: acc, error, residue_q, fine_q
 ACC, ERROR, RESIDUE_Q, FINE_Q = range(4)
 
-# LMS state: gain, ratio, gain mean, ratio mean, frozen, then the delay lines
-GAIN, RATIO, GAIN_MEAN, RATIO_MEAN, FROZEN, LINES = range(6)
+# LMS state: gain, ratio, the regressors' means, frozen, the gain's second mean, edges since load, the delay
+# lines, then the residue's top bytes of the last REPEATS edges
+GAIN, RATIO, GAIN_MEAN, RATIO_MEAN, FROZEN, GAIN_MEAN2, FILLED, LINES = range(8)
 
 
 # ------------------------------------------------------------------------------
@@ -64,7 +67,7 @@ def divider_bits(modulus):
 # ------------------------------------------------------------------------------
 
 def lms_reset(latency=LATENCY):
-    state = np.zeros(LINES + 2 * latency, dtype=np.int64)
+    state = np.zeros(LINES + 2 * latency + REPEATS, dtype=np.int64)
     state[GAIN], state[RATIO] = GAIN_RESET, RATIO_RESET
     state[FROZEN] = 1
     return state
@@ -72,6 +75,7 @@ def lms_reset(latency=LATENCY):
 
 @njit(cache=False)
 def lms_load(state, gain_init, ratio_init):
+    state[FILLED] = 0
     state[GAIN] = gain_init
     state[RATIO] = min(max(ratio_init, RATIO_MIN), RATIO_MAX)
 
@@ -83,11 +87,20 @@ def lms_edge(state, latency, run, step, early, residue, fine, load=False, gain_i
     fine_line = LINES + latency
     gain, ratio = state[GAIN], state[RATIO]
 
-    # regressors of the comparison the sampler bit belongs to
-    gain_regressor = (state[residue_line + latency - 1] << FILTER_SHIFT) - state[GAIN_MEAN]
+    # regressors of the comparison the sampler bit belongs to, the gain's high-passed twice
+    gain_first = (state[residue_line + latency - 1] << FILTER_SHIFT) - state[GAIN_MEAN]
+    gain_regressor = gain_first - state[GAIN_MEAN2]
     ratio_sample = ((state[fine_line + latency - 1] << 4) - ratio) << FILTER_SHIFT
     ratio_regressor = ratio_sample - state[RATIO_MEAN]
-    dead = -DEAD_ZONE < gain_regressor < DEAD_ZONE
+    dead = -DEAD_ZONE < gain_first < DEAD_ZONE
+
+    # residue within 1/64 of one of the last REPEATS residues
+    tops = LINES + 2 * latency
+    hold = state[FILLED] < REPEATS
+    for back in range(REPEATS):
+        near = ((residue >> 16) - state[tops + back]) & 0xFC
+        if near == 0 or near == 0xFC:
+            hold = True
 
     # updates
     if load:
@@ -95,16 +108,22 @@ def lms_edge(state, latency, run, step, early, residue, fine, load=False, gain_i
     elif run and not dead and step > 0:
         s_early = 1 if early else -1
         s_gain = 1 if gain_regressor >= 0 else -1
-        s_ratio = 1 if ratio_regressor > 0 else (-1 if ratio_regressor < 0 else 0)
+        s_ratio = 0 if hold or -RATIO_DEAD <= ratio_regressor <= RATIO_DEAD else (1 if ratio_regressor > 0 else -1)
         state[GAIN] = min(max(gain + step * s_early * s_gain, 0), GAIN_MAX)
         state[RATIO] = min(max(ratio - step * s_early * s_ratio, RATIO_MIN), RATIO_MAX)
 
     # high-pass filters and delay lines
-    state[GAIN_MEAN] += gain_regressor >> FILTER_SHIFT
+    state[GAIN_MEAN] += gain_first >> FILTER_SHIFT
+    state[GAIN_MEAN2] += gain_regressor >> FILTER_SHIFT
     state[RATIO_MEAN] += ratio_regressor >> FILTER_SHIFT
     for index in range(latency - 1, 0, -1):
         state[residue_line + index] = state[residue_line + index - 1]
         state[fine_line + index] = state[fine_line + index - 1]
     state[residue_line] = residue
     state[fine_line] = fine
+    for back in range(REPEATS - 1, 0, -1):
+        state[tops + back] = state[tops + back - 1]
+    state[tops] = residue >> 16
+    if not load and state[FILLED] < REPEATS:
+        state[FILLED] += 1
     state[FROZEN] = 1 if dead else 0

@@ -80,7 +80,7 @@ def plant_dtc_table(fine_step_s=0.75e-12, span_over_tap=1.03, offset_s=400e-12):
 class Faults:
     core_dead:    bool  = False
     pump_dead:    bool  = False
-    leak_a:       float = 0.0        # pulled from the C1 plate behind vtune
+    leak_a:       float = 0.0        # pulled from the pump node, against the pump
     leak_floor_v: float = 0.0        # leak fades out as vtune nears this level
     leak_start_s: float = 0.0
 
@@ -146,6 +146,11 @@ class Plant:
         self.error_s = 0.0
         self._last_phase = 0.0
         self.edges = 0
+        self.code = 0
+        self.code_previous = 0
+        self.code_from = -math.inf
+        # how far ahead of the divider's frame a reference edge must be queued
+        self.lookahead = max(self.params.div_delay_s - float(np.min(self.dtc)), 0.0)
 
     # --------------------------------------------------------------------------
     # Controls
@@ -196,22 +201,29 @@ class Plant:
     # Edges
     # --------------------------------------------------------------------------
 
-    def advance(self, modulus, dtc_code):
+    def advance(self, modulus, dtc_code, code_from_s=None):
         """Next divider rising edge: (time in s, sampler bit), or None with the core stopped.
 
         modulus is the divider ratio of this cycle, dtc_code the converter word
-        for every reference edge that enters the converter from now on.
+        for every reference edge that enters the converter at or after
+        code_from_s (bench time); edges entering before it keep the previous
+        word. Without code_from_s the word applies from the last divider edge.
         """
         modulus = _code(modulus, 32, "modulus")
         if modulus < 16:
             raise ValueError(f"modulus must be 16 to 31, got {modulus}")
         code = _code(dtc_code, DTC_CODES, "dtc_code")
+        if code_from_s is not None and not _finite(code_from_s):
+            raise ValueError(f"code_from_s must be a finite number, got {code_from_s!r}")
         if not self.running:
             return None
+        self.code_previous = self.code
+        self.code = code
+        self.code_from = self.t if code_from_s is None else float(code_from_s)
 
         remaining = float(modulus)
         while True:
-            self._queue_references(code, self.t + 2 * self.ref_period)
+            self._queue_references(self.t + SUBSTEP_S + self.lookahead)
             end = self.t + SUBSTEP_S
             reference = self._next_reference()
             if reference is not None and reference < end:
@@ -232,7 +244,6 @@ class Plant:
 
         edge = self.t
         self._divider_event()
-        self._queue_references(code, edge + 2 * self.ref_period)
         early = self._sample(edge)
         self.edges += 1
         return edge + self.params.div_delay_s, early
@@ -241,11 +252,19 @@ class Plant:
     # Reference side
     # --------------------------------------------------------------------------
 
-    def _queue_references(self, code, until):
+    def _delayed(self, index):
         # Reference times sit on the PFD's frame, moved back by the divider delay.
-        delay = self.dtc[code] - self.params.div_delay_s
+        # Each edge takes the word on the converter when it enters it.
+        raw = self.ref_t0 + index * self.ref_period
+        code = self.code if raw >= self.code_from else self.code_previous
+        return raw + self.dtc[code] - self.params.div_delay_s
+
+    def _queue_references(self, until):
+        # An edge is queued only once its word is known; until stays short of
+        # the next word because the bench moves the word half a cycle after
+        # the divider edge.
         while self.ref_t0 + self.ref_next * self.ref_period <= until:
-            self.ref_pending.append(self.ref_t0 + self.ref_next * self.ref_period + delay)
+            self.ref_pending.append(self._delayed(self.ref_next))
             self.ref_next += 1
 
     def _next_reference(self):
@@ -281,8 +300,13 @@ class Plant:
     def _sample(self, edge):
         """Sampler bit: 1 when the divider edge leads the nearest delayed reference edge."""
         candidates = list(self.ref_pending)
-        if getattr(self, "_consumed", None) is not None:
+        if self._consumed is not None:
             candidates.append(self._consumed)
+        # edges not queued yet, with the present word
+        index = self.ref_next
+        while self.ref_t0 + index * self.ref_period <= edge + self.ref_period + self.lookahead:
+            candidates.append(self._delayed(index))
+            index += 1
         nearest = min(candidates, key=lambda time: abs(time - edge))
         self.error_s = edge - nearest
         lead = nearest - edge + (self.trim - 16) * self.trim_step - self.sampler_offset
@@ -295,7 +319,7 @@ class Plant:
     # --------------------------------------------------------------------------
 
     def _currents(self):
-        """Pump current into the pump node and leak current out of vtune, held over a segment."""
+        """Pump current into the pump node and leak current out of it, held over a segment."""
         icp = self.icp()
         pump = 0.0
         if self.up:
@@ -327,7 +351,9 @@ class Plant:
                 return level * t + (v0 - level) * tau * -math.expm1(-t / tau)
         else:
             pump, leak = self._currents()
-            drive = (-leak / self.params.c1, pump / self.params.c2, 0.0)
+            # The leak leaves the pump node, where the pump must make it up; on
+            # the C1 plate the node clamp at 0 V would hand its charge back.
+            drive = (0.0, (pump - leak) / self.params.c2, 0.0)
             z = [sum(row[k] * self.x[k] for k in range(3)) for row in self.inverse]
             w = [sum(row[k] * drive[k] for k in range(3)) for row in self.inverse]
 

@@ -5,8 +5,8 @@
 
 // The band falls by 17.7 MHz a bank code from 3.25 GHz and the control moves it
 // by kvco_mhz_v about vdd/2. With the pump on the loop is taken as locked, so the
-// divider runs at the reference period with a fixed phase. A dead core stops the
-// divider clock.
+// divider runs at the reference period with a fixed phase, or slip_ppm slower
+// for a loop that slips. A dead core stops the divider clock.
 module gamrel_logic_plant (
     input  logic       preset,
     input  logic [1:0] preset_level,
@@ -18,6 +18,7 @@ module gamrel_logic_plant (
 
     real kvco_mhz_v;
     real offset_mhz;
+    real slip_ppm;
     real vtune;
     real frequency_mhz;
     real half_period;
@@ -26,9 +27,11 @@ module gamrel_logic_plant (
     initial begin
         kvco_mhz_v = 60.0;
         offset_mhz = 0.0;
+        slip_ppm   = 0.0;
         dead       = 0;
         void'($value$plusargs("kvco=%f", kvco_mhz_v));
         void'($value$plusargs("offset=%f", offset_mhz));
+        void'($value$plusargs("slip=%f", slip_ppm));
         void'($value$plusargs("dead=%d", dead));
 
         div_clk = 1'b0;
@@ -39,7 +42,7 @@ module gamrel_logic_plant (
                 div_clk = 1'b0;
                 #5;
             end else if (pump_on === 1'b1) begin
-                #5 div_clk = ~div_clk;
+                #(5.0 * (1.0 + 1.0e-6 * slip_ppm)) div_clk = ~div_clk;
             end else begin
                 vtune         = (preset_level == 2'd1) ? 0.3 : (preset_level == 2'd2) ? 1.5 : 0.9;
                 frequency_mhz = 3250.0 + offset_mhz - 17.7 * bank + kvco_mhz_v * (vtune - 0.9);

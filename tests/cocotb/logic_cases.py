@@ -6,10 +6,11 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from gamrel_model.plant import Faults, Plant
+from gamrel_model.params import LoopParams
+from gamrel_model.plant import Faults, Plant, plant_dtc_table
 
-LATENCY = 2
-STATE_FAILED, STATE_CALIBRATE = 9, 8
+STATE_SEARCH, STATE_CENTRE, STATE_CALIBRATE, STATE_FAILED = 3, 7, 8, 9
+ONE = 1 << 24
 
 
 # ------------------------------------------------------------------------------
@@ -22,6 +23,8 @@ class Loop:
         self.plant = plant
         self.ref_period_ps = ref_period_ps
         self.lock_seen = False
+        self.lock_held = False
+        self.lock_lost = 0
         self.errors = []
         self.edges = []
 
@@ -33,7 +36,8 @@ class Loop:
         dut.wdata.value = 0
         dut.early.value = 0
         dut.div_clk.value = 0
-        self.plant.ref_t0 = 0.0
+        # cases share one simulation, so the reference starts at the present time
+        self.plant.ref_t0 = get_sim_time("ps") * 1e-12
         cocotb.start_soon(Clock(dut.ref_clk, self.ref_period_ps, unit="ps").start())
         for _ in range(3):
             await RisingEdge(dut.ref_clk)
@@ -66,15 +70,15 @@ class Loop:
     async def divider(self):
         dut = self.dut
         plant = self.plant
-        decisions = []
         while not int(dut.bias_en.value):
             await RisingEdge(dut.ref_clk)
         plant.start(get_sim_time("ps") * 1e-12)
         code = 0
+        code_from = None
         while True:
             self.controls()
             modulus = 16 + int(dut.p.value)
-            result = plant.advance(modulus, code)
+            result = plant.advance(modulus, code, code_from)
             if result is None:
                 while True:
                     await RisingEdge(dut.ref_clk)
@@ -85,26 +89,29 @@ class Loop:
                 raise RuntimeError(f"divider edge at {edge_ps} ps is not after {now} ps")
             await Timer(edge_ps - now, unit="ps")
             dut.div_clk.value = 1
-            decisions.append(early)
             self.errors.append(plant.error_s)
             self.edges.append((edge_s, modulus))
             del self.errors[:-400]
             del self.edges[:-400]
+            # the sampler's own flop, read by the logic on the next edge
             await Timer(200, unit="ps")
-            if len(decisions) >= LATENCY:
-                dut.early.value = decisions[-LATENCY + 1] if LATENCY > 1 else early
-            del decisions[:-LATENCY]
+            dut.early.value = early
             half_ps = round(0.45 * modulus / plant.frequency() * 1e12)
             await Timer(max(half_ps - 200, 1), unit="ps")
             dut.div_clk.value = 0
             await Timer(10, unit="ps")
             code = int(dut.dtc_code.value)
+            code_from = get_sim_time("ps") * 1e-12
 
     async def run(self, cycles):
         for _ in range(cycles):
             await RisingEdge(self.dut.ref_clk)
             if int(self.dut.lock.value):
                 self.lock_seen = True
+                self.lock_held = True
+            elif self.lock_held:
+                self.lock_held = False
+                self.lock_lost += 1
 
     async def status(self):
         value = await self.read(12)
@@ -120,28 +127,81 @@ class Loop:
                 return status
         return status
 
-    async def channel(self, fractional, nint, frac):
-        await self.write(0, int(fractional))
+    async def channel(self, fractional, nint, frac, hold=False):
+        control = int(fractional) | int(hold) << 1
+        await self.write(0, control)
         await self.write(1, nint)
         await self.write(2, frac & 0xFFFF)
         await self.write(3, frac >> 16)
-        await self.write(0, int(fractional) | 0x8000)
+        await self.write(0, control | 0x8000)
+
+    async def lms(self):
+        return await self.read(7), await self.read(8)
 
 
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
 
-def check_lock_on(loop, target_hz, status):
+def check_lock_on(loop, target_hz, status, wander_limit=60e-12):
     assert status["lock"] == 1, f"no lock: {status}"
     edges = loop.edges[-201:]
-    period = (edges[-1][0] - edges[0][0]) / 200
-    assert abs(period * 1e12 / loop.ref_period_ps - 1) < 1e-5, f"divider period {period * 1e12:.3f} ps"
+    # Fractional edges move by up to one oscillator period against the
+    # reference, which the converter takes out on the reference side.
+    span = edges[-1][0] - edges[0][0] - 200 * loop.ref_period_ps * 1e-12
+    fractional = abs(target_hz * loop.ref_period_ps * 1e-12 - round(target_hz * loop.ref_period_ps * 1e-12)) > 1e-9
+    allowed = 20e-12 + (1 / target_hz if fractional else 0.0)
+    assert abs(span) < allowed, f"200 divider periods {span * 1e12:+.1f} ps off the reference"
     cycles = sum(modulus for _, modulus in edges[1:])
     expected = 200 * target_hz * loop.ref_period_ps * 1e-12
     assert abs(cycles - expected) <= 1, f"{cycles} oscillator cycles in 200 edges, not {expected:.2f}"
     wander = max(loop.errors[-200:]) - min(loop.errors[-200:])
-    assert wander < 60e-12, f"phase error moves {wander * 1e12:.1f} ps over 200 edges"
+    assert wander < wander_limit, f"phase error moves {wander * 1e12:.1f} ps over 200 edges"
+
+
+def converter_truth(plant, target_hz):
+    """Gain and tap ratio that the plant's converter needs, in register units."""
+    fine = plant.dtc[1] - plant.dtc[0]
+    tap = plant.dtc[32] - plant.dtc[0]
+    return 8 / (target_hz * fine), 8 * tap / fine
+
+
+def effective_gain(gain, ratio, ratio_truth):
+    # A short p puts more taps into each word, so g and p trade along
+    # g / p at constant delay; the delay scale is g x p_true / p.
+    return gain * ratio_truth / ratio
+
+
+def fine_plant(fine_step_s, **options):
+    return Plant(params=LoopParams(c3=0.63e-12, dtc_table_s=plant_dtc_table(fine_step_s=fine_step_s)), **options)
+
+
+async def calibrating(loop, frac, step, gain=None, hold=False):
+    """Fractional channel on N 29 up to the calibrate state, with LMS step and start gain."""
+    await loop.start()
+    await loop.write(9, step)
+    if gain is not None:
+        await loop.write(7, gain)
+    await loop.channel(True, 29, frac, hold)
+    return await loop.until(lambda s: s["state"] == STATE_CALIBRATE or s["state"] == STATE_FAILED, 80)
+
+
+async def settle(loop, limit_cycles, step_cycles=250):
+    """Run until the gain and ratio hold over one step; returns the cycles run."""
+    values = await loop.lms()
+    for cycles in range(step_cycles, limit_cycles + 1, step_cycles):
+        await loop.run(step_cycles)
+        latest = await loop.lms()
+        if latest == values:
+            return cycles
+        values = latest
+    return None
+
+
+async def integer_lock(loop, nint=29):
+    await loop.start()
+    await loop.channel(False, nint, 0)
+    return await loop.until(lambda s: s["state"] >= STATE_CENTRE, 80)
 
 
 @cocotb.test()
@@ -157,18 +217,166 @@ async def integer_channel(dut):
 
 @cocotb.test()
 async def fractional_channel(dut):
-    frac = round(0.537 * (1 << 24))
+    frac = round(0.537 * ONE)
+    target = (29 + frac / ONE) * 100e6
     loop = Loop(dut, Plant())
-    await loop.start()
-    await loop.write(9, 2)
-    await loop.channel(True, 29, frac)
-    status = await loop.until(lambda s: s["state"] == STATE_CALIBRATE or s["state"] == STATE_FAILED, 80)
-    await loop.run(1000)
+    await calibrating(loop, frac, step=2)
+    cycles = await settle(loop, 4000)
+    await loop.run(200)
     status = await loop.status()
-    gain = await loop.read(7)
-    ratio = await loop.read(8)
-    dut._log.info(f"status {status} gain {gain} ratio {ratio} error {loop.errors[-1] * 1e12:.1f} ps")
-    check_lock_on(loop, (29 + frac / (1 << 24)) * 100e6, status)
+    gain, ratio = await loop.lms()
+    gain_truth, ratio_truth = converter_truth(loop.plant, target)
+    effective = effective_gain(gain, ratio, ratio_truth)
+    dut._log.info(f"status {status} gain {gain} ratio {ratio} effective {effective:.0f} against "
+                  f"{gain_truth:.0f}, held after {cycles} cycles")
+    assert cycles is not None, "the LMS still moves after 4000 cycles"
+    check_lock_on(loop, target, status)
+    assert abs(effective / gain_truth - 1) < 0.03, f"delay scale {effective:.0f} against {gain_truth:.0f}"
+    wander = max(loop.errors[-200:]) - min(loop.errors[-200:])
+    assert wander < 25e-12, f"phase error moves {wander * 1e12:.1f} ps over 200 edges"
+    assert status["calibration"] == 0, f"{status}"
+
+
+async def lms_from(dut, share):
+    # A 1.0 ps fine step puts the plant's gain at about 2708, so both starts fit 12 bits.
+    frac = round(0.537 * ONE)
+    target = (29 + frac / ONE) * 100e6
+    plant = fine_plant(1.0e-12)
+    gain_truth, ratio_truth = converter_truth(plant, target)
+    loop = Loop(dut, plant)
+    start = round(gain_truth * share)
+    await calibrating(loop, frac, step=4, gain=start)
+    cycles = await settle(loop, 4000)
+    await loop.run(200)
+    gain, ratio = await loop.lms()
+    effective = effective_gain(gain, ratio, ratio_truth)
+    status = await loop.status()
+    dut._log.info(f"start {start} gain {gain} ratio {ratio} effective {effective:.0f} against "
+                  f"{gain_truth:.0f}, held after {cycles} cycles")
+    assert cycles is not None, "the LMS still moves after 4000 cycles"
+    check_lock_on(loop, target, status)
+    assert abs(effective / gain_truth - 1) < 0.03, f"delay scale {effective:.0f} against {gain_truth:.0f}"
+    assert status["calibration"] == 0, f"{status}"
+
+
+@cocotb.test()
+async def lms_gain_high(dut):
+    await lms_from(dut, 1.3)
+
+
+@cocotb.test()
+async def lms_gain_low(dut):
+    await lms_from(dut, 0.7)
+
+
+@cocotb.test()
+async def hold_bit(dut):
+    # The start gain is a third high, so a running LMS would move it at once.
+    frac = round(0.537 * ONE)
+    target = (29 + frac / ONE) * 100e6
+    loop = Loop(dut, fine_plant(1.0e-12))
+    status = await calibrating(loop, frac, step=4, gain=3616, hold=True)
+    assert status["state"] == STATE_CALIBRATE, f"{status}"
+    await loop.run(800)
+    held = await loop.lms()
+    status = await loop.status()
+    # a third too much gain leaves about 110 ps of sawtooth
+    check_lock_on(loop, target, status, wander_limit=150e-12)
+    assert held == (3616, 256), f"gain and ratio moved under hold: {held}"
+
+    # releasing hold, without a commit, starts the LMS
+    await loop.write(0, 1)
+    await loop.run(500)
+    gain, _ = await loop.lms()
+    assert gain < 3616 - 100, f"gain {gain} after hold was released"
+
+
+@cocotb.test()
+async def sampler_offset(dut):
+    # 30 ps of sampler offset against a residual error of a few ps
+    loop = Loop(dut, Plant(sampler_offset_s=30e-12))
+    await integer_lock(loop)
+    status = await loop.until(lambda s: s["state"] == STATE_CALIBRATE or s["state"] == STATE_FAILED, 20)
+    await loop.run(300)
+    status = await loop.status()
+    trim = await loop.read(10)
+    dut._log.info(f"status {status} trim {trim}")
+    check_lock_on(loop, 2.9e9, status)
+    assert status["state"] == STATE_CALIBRATE and status["trim_end"] == 0, f"{status}"
+    assert 22 <= trim <= 25, f"trim {trim} for 30 ps at 4 ps a code"
+    assert loop.lock_lost == 0, "lock dropped while the sampler was centred"
+
+
+@cocotb.test()
+async def drifting_loop(dut):
+    # After lock a leak larger than any pump code pulls vtune to 0.15 V below
+    # its lock level; the loop then runs about 8 MHz low and slips a cycle
+    # every few microseconds while each 256-cycle count still reads 255 or 256.
+    loop = Loop(dut, Plant())
+    status = await integer_lock(loop)
+    assert status["lock"] == 1, f"{status}"
+    plant = loop.plant
+    plant.faults.leak_floor_v = plant.vtune() - 0.15
+    plant.faults.leak_start_s = get_sim_time("ps") * 1e-12
+    plant.faults.leak_a = 3e-3
+    counts = set()
+    for _ in range(40):
+        await loop.run(50)
+        counts.add(await loop.read(13))
+        if not int(dut.lock.value):
+            break
+    edges = loop.edges[-200:]
+    low_hz = 2.9e9 - 29 * 199 / (edges[-1][0] - edges[0][0])
+    dut._log.info(f"lock {int(dut.lock.value)} after {(get_sim_time('ps') * 1e-12 - plant.faults.leak_start_s) * 1e6:.1f} "
+                  f"us, {low_hz / 1e6:.1f} MHz low, counts {sorted(counts)}")
+    assert loop.lock_lost == 1, "lock held on a slipping loop"
+    assert low_hz > 4e6, f"the loop ran only {low_hz / 1e6:.1f} MHz low"
+
+    # the loop keeps slipping, so lock must not come back
+    await loop.run(3000)
+    status = await loop.status()
+    dut._log.info(f"status {status}")
+    assert not loop.lock_held and loop.lock_lost == 1, "lock declared again on a slipping loop"
+
+
+@cocotb.test()
+async def calibration_failure(dut):
+    # A 0.5 ps fine step needs a gain of about 5400, beyond the 12-bit field.
+    frac = round(0.537 * ONE)
+    loop = Loop(dut, fine_plant(0.5e-12))
+    status = await calibrating(loop, frac, step=15)
+    assert status["state"] == STATE_CALIBRATE, f"{status}"
+    status = await loop.until(lambda s: s["calibration"] == 1, 60)
+    gain, ratio = await loop.lms()
+    dut._log.info(f"status {status} gain {gain} ratio {ratio}")
+    assert status["calibration"] == 1 and status["lock"] == 1, f"{status}"
+    assert gain == 4095, f"gain {gain} not at its limit"
+
+
+@cocotb.test()
+async def channel_commit(dut):
+    loop = Loop(dut, Plant())
+    status = await integer_lock(loop)
+    assert status["lock"] == 1, f"{status}"
+
+    # a new Nint waits in its shadow register
+    await loop.write(0, 0)
+    await loop.write(1, 30)
+    await loop.run(300)
+    status = await loop.status()
+    check_lock_on(loop, 2.9e9, status)
+    assert int(dut.p.value) == 13 and loop.lock_lost == 0, "the channel moved before its commit"
+
+    # the commit restarts the search with preset on and pump off
+    await loop.write(0, 0x8000)
+    await loop.run(3)
+    status = await loop.status()
+    assert status["lock"] == 0 and status["state"] == STATE_SEARCH, f"{status}"
+    assert int(dut.preset.value) == 1 and int(dut.pump_on.value) == 0
+    status = await loop.until(lambda s: s["state"] >= STATE_CENTRE, 80)
+    await loop.run(300)
+    status = await loop.status()
+    check_lock_on(loop, 3.0e9, status)
 
 
 @cocotb.test()

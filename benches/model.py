@@ -1,0 +1,270 @@
+# ==============================================================================
+# model.py                    Model bench: block fits, then the loop model
+# ==============================================================================
+import argparse
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import gamrel_model  # noqa: E402
+from gamrel import block_fits, jitter, spice, vco_fit  # noqa: E402
+from gamrel_model import band, store  # noqa: E402
+from gamrel_model.logic import ONE  # noqa: E402
+
+CELLS = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer", "div_cml23", "cml2cmos",
+         "div_tspc23", "dtc", "pfd", "cp", "loop_filter", "bias_gen"]
+
+REF_HZ      = 100e6
+CHANNELS    = {"2.90": 2.90e9, "2.97": 2.97e9, "3.04": 3.04e9}
+MIDDLE      = "2.97"
+REGISTERS   = dict(vg=2, vb=2)                  # the loop's register codes
+KICKS       = dict(vg_kick=15, body_kick=7)      # reset values of the kick registers
+LOCK_CYCLES = 3000
+
+
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def channel_word(f_hz):
+    ratio = f_hz / REF_HZ
+    nint = int(np.floor(ratio + 1e-9))
+    return nint, int(round((ratio - nint) * ONE))
+
+
+def label(key):
+    return key.replace(".", "p")
+
+
+# ------------------------------------------------------------------------------
+# Bank code and verify, as the logic chooses them
+# ------------------------------------------------------------------------------
+
+def centre_frequencies(codes, f_hz):
+    """Frequency of all 32 codes at vdd/2 from the scanned ones, the tank's 1/f^2 linear in the code."""
+    codes = np.asarray(codes, dtype=float)
+    inverse = 1 / np.asarray(f_hz, dtype=float) ** 2
+    if np.any(np.diff(inverse) <= 0):
+        raise spice.SimulationError("the scanned frequency does not fall as the bank code rises")
+    return 1 / np.sqrt(np.interp(np.arange(band.CODES), codes, inverse, left=np.nan, right=np.nan))
+
+
+def choose_bands(corner, workdir):
+    """Bank code, verify moves, pump code and curve of each channel."""
+    scanned = block_fits.trap_corrected(vco_fit.scan(corner, REGISTERS, block_fits.TIME_STEP, workdir / "scan"),
+                                        block_fits.TIME_STEP)
+    centre = centre_frequencies(vco_fit.SCAN_CODES, scanned)
+    codes = {key: band.band_search(centre, *channel_word(f_hz)) for key, f_hz in CHANNELS.items()}
+    moves = {key: 0 for key in CHANNELS}
+    curves = {}
+    for attempt in range(3):
+        wanted = sorted({code for code in codes.values() if code not in curves})
+        if wanted:
+            curves.update(block_fits.oscillator_curves(corner, wanted, REGISTERS, workdir / f"oscillator_{attempt}"))
+        pending = False
+        for key, f_hz in CHANNELS.items():
+            nint, frac = channel_word(f_hz)
+            curve = curves[codes[key]]
+            low, high = (band.window_count(f, nint, band.VERIFY_LOG2, REF_HZ) for f in curve["f_hz"][[0, -1]])
+            move = band.verify_move(low, high, nint, frac)
+            if move and moves[key] == 2:
+                raise spice.SimulationError(f"channel {key} GHz: band failure after two verify moves")
+            if move:
+                codes[key] += move
+                moves[key] += 1
+                pending = True
+        if not pending:
+            break
+    result = {}
+    for key, f_hz in CHANNELS.items():
+        nint, _ = channel_word(f_hz)
+        curve = curves[codes[key]]
+        low, high = (band.window_count(f, nint, band.VERIFY_LOG2, REF_HZ) for f in curve["f_hz"][[0, -1]])
+        result[key] = dict(code=codes[key], moves=moves[key], pump_code=band.pump_code(low, high, nint),
+                           curve=curve)
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Lock points and their block figures
+# ------------------------------------------------------------------------------
+
+class Swing:
+    """The tank's swing and common mode at a control voltage, as the varactor load deck reads a fit."""
+
+    def __init__(self, curve, vtune):
+        self.lock_v = vtune
+        self.amplitude = float(np.interp(vtune, curve["vtune"], curve["amplitude"]))
+        self.common_mode = float(np.interp(vtune, curve["vtune"], curve["common_mode"]))
+
+
+def varactor_load(corner, pump_bench, curve, vtune, name):
+    """Varactor load on vtune (F) under the tank's swing, by the pump bench's deck."""
+    from gamrel import pump_measure
+
+    values = spice.measures(spice.run(pump_bench.load_deck(corner, Swing(curve, vtune)), corner.workdir, name))
+    if "charge" not in values:
+        raise spice.SimulationError(f"{name}: the varactor load run measured no charge")
+    return pump_measure.load_capacitance(-values["charge"], pump_bench.LOAD_RAMP)
+
+
+def lock_points(corner, bands):
+    """Each channel's lock point and the lock-range ends of its code: vtune, Kvco, C3 load, pump currents."""
+    pump_bench = load_bench("pump")
+    centre = corner.vdd / 2
+    points = {}
+    for key, f_hz in CHANNELS.items():
+        curve = bands[key]["curve"]
+        lock = block_fits.lock_point(curve["vtune"], curve["f_hz"], f_hz)
+        for tag, vtune in (("lock", lock), ("low", centre - 0.45), ("high", centre + 0.45)):
+            points[key, tag] = dict(vtune=vtune, kvco=block_fits.local_slope(curve["vtune"], curve["f_hz"], vtune))
+    # The varactor load at the lock-range ends is read on the middle channel's
+    # code alone; the other codes take it at the same vtune, as their swings
+    # differ by about 2%.
+    for (key, tag), point in points.items():
+        if tag == "lock" or key == MIDDLE:
+            curve = bands[key]["curve"]
+            point["load"] = varactor_load(corner, pump_bench, curve, point["vtune"], f"load_{label(key)}_{tag}")
+    for (key, tag), point in points.items():
+        if "load" not in point:
+            point["load"] = points[MIDDLE, tag]["load"]
+    pairs = sorted({(bands[key]["pump_code"], round(point["vtune"], 4)) for (key, _), point in points.items()})
+    currents = block_fits.pump_currents(corner, pairs, corner.workdir)
+    for (key, _), point in points.items():
+        point.update(currents[bands[key]["pump_code"], round(point["vtune"], 4)])
+    return points
+
+
+def loop_params(filter_values, point, overlap, table, f_hz, curve=None):
+    return gamrel_model.LoopParams(
+        icp_a=point["up"], icp_mismatch=point["dn"] / point["up"] - 1, overlap_s=overlap,
+        r1=filter_values["r1"], c1=filter_values["c1"], c2=filter_values["c2"], r3=filter_values["r3"],
+        c3=filter_values["c3"] + point["load"], kvco_hz_v=point["kvco"],
+        f_vtune=None if curve is None else (curve["vtune"], curve["f_hz"]),
+        n_div=f_hz / REF_HZ, ref_hz=REF_HZ, dtc_table_s=table, loop_delay_s=0.5 / REF_HZ)
+
+
+# ------------------------------------------------------------------------------
+# Record and plot
+# ------------------------------------------------------------------------------
+
+def commit():
+    try:
+        result = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        return "unknown"
+    return result.stdout.strip() if result.returncode == 0 and result.stdout.strip() else "unknown"
+
+
+def record(corner, params, bands, points):
+    common = {name: getattr(params[MIDDLE], name) for name in store.COMMON_FIELDS}
+    common["icp_mismatch"] = params[MIDDLE].icp_mismatch
+    channels = {}
+    for key, value in params.items():
+        channels[key] = dict(icp_a=value.icp_a, c3=value.c3, kvco_hz_v=value.kvco_hz_v, n_div=value.n_div,
+                             f_vtune=value.f_vtune, bank_code=bands[key]["code"],
+                             pump_code=bands[key]["pump_code"], verify_moves=bands[key]["moves"],
+                             lock_vtune_v=points[key, "lock"]["vtune"], icp_mismatch=value.icp_mismatch)
+    return store.parameter_record(corner.name, commit(), common, channels)
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="model bench: block fits at the corner, then the loop model")
+    parser.add_argument("--corner", choices=sorted(spice.DEV_CORNERS), help="design run outside signoff")
+    parser.add_argument("--workdir", default=str(ROOT / "build" / "model"))
+    parser.add_argument("--plot", action="store_true", help="write doc/plots/phase_noise_<corner>.png")
+    args = parser.parse_args()
+    if args.corner:
+        corner = spice.dev_corner(args.corner, CELLS, (Path(args.workdir) / args.corner).resolve())
+    else:
+        corner = spice.corner_from_env()
+    workdir = Path(corner.workdir)
+
+    # blocks at the corner
+    filter_values = block_fits.filter_network(corner.netlist, corner.header, workdir)
+    bands = choose_bands(corner, workdir)
+    points = lock_points(corner, bands)
+    overlap = block_fits.pfd_overlap(corner, points[MIDDLE, "lock"]["vtune"], workdir)
+    table = block_fits.dtc_table(corner)
+
+    # linear figures at each channel's lock point and at the lock-range ends
+    params = {}
+    for key, f_hz in CHANNELS.items():
+        params[key] = loop_params(filter_values, points[key, "lock"], overlap, table, f_hz, bands[key]["curve"])
+        fc, margin = gamrel_model.bandwidth_margin(params[key])
+        print(f"bandwidth_mhz = {fc / 1e6:.4f}")
+        print(f"phase_margin_deg = {margin:.3f}")
+        print(f"bandwidth_mhz_{label(key)} = {fc / 1e6:.4f}")
+        print(f"phase_margin_deg_{label(key)} = {margin:.3f}")
+        print(f"kvco_mhz_v_{label(key)} = {points[key, 'lock']['kvco'] / 1e6:.3f}")
+        print(f"lock_vtune_v_{label(key)} = {points[key, 'lock']['vtune']:.4f}")
+        print(f"bank_code_{label(key)} = {bands[key]['code']}")
+        print(f"pump_code_{label(key)} = {bands[key]['pump_code']}")
+        print(f"icp_ua_{label(key)} = {points[key, 'lock']['up'] * 1e6:.2f}")
+        print(f"c3_pf_{label(key)} = {params[key].c3 * 1e12:.4f}")
+        for tag in ("low", "high"):
+            fc, margin = gamrel_model.bandwidth_margin(loop_params(filter_values, points[key, tag], overlap,
+                                                                   table, f_hz))
+            print(f"range_bandwidth_mhz_{label(key)}_{tag} = {fc / 1e6:.4f}")
+            print(f"range_phase_margin_deg_{label(key)}_{tag} = {margin:.3f}")
+            print(f"range_kvco_mhz_v_{label(key)}_{tag} = {points[key, tag]['kvco'] / 1e6:.3f}")
+    print(f"overlap_ns = {overlap * 1e9:.4f}")
+    print(f"r1_kohm = {filter_values['r1'] / 1e3:.4f}")
+
+    # fractional spur and lock time on the middle channel, calibration converged
+    middle = params[MIDDLE]
+    nint, frac = channel_word(CHANNELS[MIDDLE])
+    lock_vtune = points[MIDDLE, "lock"]["vtune"]
+    straight = loop_params(filter_values, points[MIDDLE, "lock"], overlap, table, CHANNELS[MIDDLE])
+    trained = gamrel_model.converge_lms(straight, nint=nint, vtune0=lock_vtune)
+    worst, levels = gamrel_model.frac_spur_dbc(straight, nint=nint, vtune0=lock_vtune, trained=trained)
+    print(f"frac_spur_dbc = {worst:.2f}")
+    for word, level in sorted(levels.items()):
+        print(f"spur_dbc_{word} = {level:.2f}")
+    print(f"dtc_gain = {trained[0]}")
+    print(f"dtc_ratio = {trained[1]}")
+    lock_us = gamrel_model.lock_time_us(middle, nint=nint, frac_word=frac, gain=trained[0], ratio=trained[1],
+                                        vtune_start=corner.vdd - 0.3, cycles=LOCK_CYCLES, vg=REGISTERS["vg"],
+                                        body=REGISTERS["vb"], verify_steps=bands[MIDDLE]["moves"], **KICKS)
+    print(f"lock_time_us = {lock_us:.3f}")
+
+    store.write_params(workdir / "model_params.json", record(corner, params, bands, points))
+    print(f"cpu_minutes_before_jitter = {spice.cpu_minutes():.3f}")
+
+    # jitter estimate: sources at the middle channel's lock point, shaped by each channel's loop
+
+    lock = dict(code=bands[MIDDLE]["code"], vg_code=REGISTERS["vg"], vb_code=REGISTERS["vb"], vtune_v=lock_vtune,
+                f_out_hz=CHANNELS[MIDDLE], icp_a=middle.icp_a, kvco_hz_v=middle.kvco_hz_v)
+    sources = jitter.noise_sources(corner, workdir / "jitter", lock)
+    for key in CHANNELS:
+        total, parts = gamrel_model.jitter_estimate(params[key], sources)
+        print(f"jitter_ps = {total * 1e12:.4f}")
+        print(f"jitter_ps_{label(key)} = {total * 1e12:.4f}")
+        if key == MIDDLE:
+            # shares of the estimate by source, middle channel
+            for name, value in parts.items():
+                print(f"jitter_{name}_fs = {value * 1e15:.2f}")
+    if args.plot:
+        jitter.plot_phase_noise(ROOT / "doc" / "plots" / f"phase_noise_{corner.name}.png", middle, sources)
+    print(f"cpu_minutes = {spice.cpu_minutes():.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, RuntimeError, ImportError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

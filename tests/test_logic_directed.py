@@ -1,0 +1,252 @@
+# ==============================================================================
+# test_logic_directed.py      Directed Icarus benches of the logic
+# ==============================================================================
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from gamrel import cosim
+from gamrel.spice import ROOT
+
+CASES   = ROOT / "tests" / "cases"
+RTL     = sorted((ROOT / "rtl").glob("gamrel_*.sv"))
+PLANT   = CASES / "gamrel_logic_plant.sv"
+CHECKS  = 34
+CHECK   = re.compile(r"^check (\w+) (\d+) (\d+) (ok|fail)$")
+STATE   = re.compile(r"^state (\d+) time_ns \d+ bank (\d+) lock ([01])$")
+RESULT  = re.compile(r"^result status (\d+) state (\d+) bank (\d+) pump (\d+) trim (\d+) lock ([01])$")
+CYCLE   = re.compile(r"^cycle (\d+) gain (\d+) ratio (\d+) stuck ([01])$")
+TRUTH   = 2724
+
+# behavioural band of gamrel_logic_plant.sv and the reset channel (N 29.5)
+BAND_TOP_MHZ  = 3250.0
+BAND_STEP_MHZ = 17.7
+TARGET_MHZ    = 2950.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Logs
+# ------------------------------------------------------------------------------
+
+def register_checks(log):
+    """(name, passed) of every check line; the bench must end with its failure count."""
+    checks = []
+    failures = None
+    for line in log.splitlines():
+        line = line.strip()
+        if line.startswith("check "):
+            match = CHECK.match(line)
+            if not match:
+                raise BenchError(f"unparsed line: {line!r}")
+            checks.append((match.group(1), match.group(4) == "ok"))
+        elif line.startswith("result "):
+            match = re.match(r"^result failures (\d+)$", line)
+            if not match:
+                raise BenchError(f"bench did not finish: {line!r}")
+            failures = int(match.group(1))
+    if failures is None:
+        raise BenchError("no result line")
+    if failures != sum(1 for _, passed in checks if not passed):
+        raise BenchError(f"{failures} failures reported against the check lines")
+    return checks
+
+
+def sequence(log):
+    """States visited in order and the final status fields."""
+    states = []
+    lock_seen = 0
+    result = None
+    for line in log.splitlines():
+        line = line.strip()
+        if line.startswith("state "):
+            match = STATE.match(line)
+            if not match:
+                raise BenchError(f"unparsed line: {line!r}")
+            states.append(int(match.group(1)))
+            lock_seen |= int(match.group(3))
+        elif line.startswith("result "):
+            match = RESULT.match(line)
+            if not match:
+                raise BenchError(f"unparsed line: {line!r}")
+            status, state, bank, pump, trim, lock = (int(item) for item in match.groups())
+            result = dict(state=state, bank=bank, pump=pump, trim=trim, lock=lock, status_lock=status & 1,
+                          band=(status >> 1) & 1, oscillator=(status >> 2) & 1, calibration=(status >> 3) & 1,
+                          lock_failure=(status >> 4) & 1, trim_end=(status >> 5) & 1,
+                          status_state=(status >> 6) & 15, status_bank=status >> 10, lock_seen=lock_seen | lock)
+    if result is None:
+        raise BenchError("no result line")
+    if not states:
+        raise BenchError("no state line")
+    return states, result
+
+
+def gains(log, cycles):
+    """Gain after every divider edge of the divider-domain bench."""
+    trace = []
+    for line in log.splitlines():
+        line = line.strip()
+        if line.startswith("cycle "):
+            match = CYCLE.match(line)
+            if not match or int(match.group(1)) != len(trace):
+                raise BenchError(f"unparsed or out-of-order line: {line!r}")
+            trace.append(int(match.group(2)))
+    if len(trace) != cycles:
+        raise BenchError(f"{len(trace)} cycles traced, not {cycles}")
+    return trace
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def benches(tmp_path_factory):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"missing tool: {tool}")
+    work = tmp_path_factory.mktemp("logic_directed")
+    return {name: cosim.compile_vvp([CASES / f"{name}.sv", PLANT] + RTL, work, name, top=name)
+            for name in ("gamrel_logic_regs_tb", "gamrel_logic_seq_tb")} | \
+           {"gamrel_logic_div_tb": cosim.compile_vvp([CASES / "gamrel_logic_div_tb.sv"] + RTL, work,
+                                                     "gamrel_logic_div_tb", top="gamrel_logic_div_tb")}
+
+
+def run(vvp, *plusargs):
+    result = subprocess.run(["vvp", "-n", str(vvp), *plusargs], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def band_mhz(bank, vtune):
+    return BAND_TOP_MHZ - BAND_STEP_MHZ * bank + 60.0 * (vtune - 0.9)
+
+
+# ------------------------------------------------------------------------------
+# Registers and commit
+# ------------------------------------------------------------------------------
+
+def test_registers_clamps_and_commit(benches):
+    checks = register_checks(run(benches["gamrel_logic_regs_tb"]))
+    assert len(checks) == CHECKS
+    assert [name for name, passed in checks if not passed] == []
+
+
+# ------------------------------------------------------------------------------
+# Sequence from reset
+# ------------------------------------------------------------------------------
+
+def test_sequence_locks_and_centres(benches):
+    states, result = sequence(run(benches["gamrel_logic_seq_tb"]))
+    assert states == [0, 1, 2, 3, 4, 5, 6, 7, 8]
+    assert result["state"] == result["status_state"] == 8
+    assert result["lock"] == result["status_lock"] == 1
+    assert result["bank"] == result["status_bank"]
+
+    # the target lies in the middle half of the chosen code's verify span
+    low, high = band_mhz(result["bank"], 0.3), band_mhz(result["bank"], 1.5)
+    assert low + (high - low) / 4 <= TARGET_MHZ <= high - (high - low) / 4
+
+    # The bench's sampler reads early below trim 20, so centring walks down
+    # to code 0 and reports the trim end; the LMS is not reported stuck.
+    assert result["trim"] == 0 and result["trim_end"] == 1
+    assert result["calibration"] == 0 and result["band"] == 0 and result["oscillator"] == 0
+
+
+@pytest.mark.parametrize("kvco, code", [(60.0, 2), (30.0, 6), (120.0, 0)])
+def test_pump_code_follows_kvco(benches, kvco, code):
+    # Icp x Kvco held at 500 uA x 60 MHz/V, Icp = 125 uA x (2 + code)
+    _, result = sequence(run(benches["gamrel_logic_seq_tb"], f"+kvco={kvco}"))
+    assert result["pump"] == code
+
+
+def test_slipping_loop_never_locks(benches):
+    # 2034 ppm slow (6 MHz at 2.95 GHz) slips a cycle every 492 reference
+    # cycles while each 256-cycle count reads 255 or 256. The phase check
+    # sees the slip inside the four windows that qualify lock.
+    states, result = sequence(run(benches["gamrel_logic_seq_tb"], "+slip=2034"))
+    assert 6 in states and 7 not in states
+    assert result["lock_seen"] == 0
+
+
+def test_band_above_every_code_fails(benches):
+    states, result = sequence(run(benches["gamrel_logic_seq_tb"], "+offset=400"))
+    assert states[-1] == 9 and result["band"] == 1 and result["lock"] == 0
+    assert result["bank"] == 31
+
+
+def test_dead_core_is_reported(benches):
+    states, result = sequence(run(benches["gamrel_logic_seq_tb"], "+dead=1"))
+    assert states[-1] == 9 and result["oscillator"] == 1 and result["lock"] == 0
+
+
+# ------------------------------------------------------------------------------
+# Sampler latency into the LMS
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("start", [round(TRUTH * 1.3), round(TRUTH * 0.7)])
+def test_divider_domain_pairs_decision_with_its_residue(benches, start):
+    # fraction 0.537: the residues of neighbouring edges fall on opposite
+    # sides of 1/2, so a decision paired with the wrong edge drives g away
+    trace = gains(run(benches["gamrel_logic_div_tb"], f"+gain={start}"), 3000)
+    assert abs(sum(trace[-500:]) / 500 - TRUTH) < 0.02 * TRUTH
+
+
+def test_stale_decision_runs_away(benches):
+    trace = gains(run(benches["gamrel_logic_div_tb"], "+gain=3541", "+lag=1"), 3000)
+    assert trace[-1] == 4095
+
+
+# ------------------------------------------------------------------------------
+# Garbled logs
+# ------------------------------------------------------------------------------
+
+GOOD_REGS = "check reset_ctrl 1 1 ok\ncheck nint_low 16 16 ok\nresult failures 0\n"
+GOOD_SEQ  = "state 0 time_ns 0 bank 16 lock 0\nresult status 17953 state 8 bank 17 pump 2 trim 0 lock 1\n"
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "cycle 0 gain 3541 ratio 256 stuck 0\ncycle 2 gain 3540 ratio 256 stuck 0\n",
+    "cycle 0 gain 3541 ratio 256 stuck 0\ncycle 1 gain x ratio 256 stuck 0\n",
+    "cycle 0 gain 3541 ratio 256 stuck 0\n",
+])
+def test_garbled_gain_trace_fails(log):
+    with pytest.raises(BenchError):
+        gains(log, 2)
+
+
+def test_good_logs_parse():
+    assert register_checks(GOOD_REGS) == [("reset_ctrl", True), ("nint_low", True)]
+    states, result = sequence(GOOD_SEQ)
+    assert states == [0] and result["bank"] == 17 and result["trim_end"] == 1 and result["calibration"] == 0
+    assert gains("cycle 0 gain 3541 ratio 256 stuck 0\ncycle 1 gain 3540 ratio 255 stuck 0\n", 2) == [3541, 3540]
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    GOOD_REGS.replace("result failures 0\n", ""),
+    GOOD_REGS.replace("result failures 0", "result timeout"),
+    GOOD_REGS.replace(" 1 1 ok", " 1 x ok"),
+    GOOD_REGS.replace("nint_low 16 16 ok", "nint_low 16 17 fail"),
+])
+def test_garbled_register_log_fails(log):
+    with pytest.raises(BenchError):
+        register_checks(log)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    GOOD_SEQ.splitlines()[0],
+    GOOD_SEQ.replace("pump 2", "pump x"),
+    GOOD_SEQ.replace("lock 0\n", "lock ?\n"),
+    GOOD_SEQ.splitlines()[1],
+])
+def test_garbled_sequence_log_fails(log):
+    with pytest.raises(BenchError):
+        sequence(log)

@@ -38,10 +38,22 @@ The functions are listed below.
 | simulate(same arguments) | the run with edge times, gain, ratio, frozen flag and vtune at each comparison |
 | frac_spur_dbc(params, words, nint=29, ...) | (worst spur in dBc, dBc by word) after the LMS has converged |
 | lock_time_us(params, ...) | time from reset in us: sequencer plus settling until \|e - final mean\| stays under 25 ps |
+| converge_lms(params, nint=29, vtune0=0.9, ...) | (gain, ratio, sampler offset in s) after the LMS converges on a mid-band word |
 | jitter_estimate(params, sources) | (rms jitter estimate in s, estimate by source) from 10 kHz to 50 MHz |
+| output_phase(params, sources, f_hz) | output phase noise of each source (rad²/Hz, both sidebands) |
 | discrete_response(params, phase_step_s, cycles) | e[k] of the small-signal sampled loop |
+| load_params(path, channel) | LoopParams of one channel from the model bench's model_params.json |
+| band.band_search, band.verify_move, band.pump_code | bank code, verify step and pump code as gamrel_sequencer chooses them from counts |
 
 A jitter source is a tuple (kind, frequency_hz, psd), covering 10 kHz to 50 MHz. The kinds are vco_dbc (free-running oscillator, dBc/Hz), input_dbc (at the PFD input, dBc/Hz), input_s2 (time noise at the PFD input, s²/Hz), pump_a2 (pump output current, A²/Hz), vtune_v2 (vtune with the pump open, V²/Hz) and output_dbc (already at the output, dBc/Hz). Jitter and phase noise from the model are estimates.
+
+The model bench writes model_params.json into its run folder at each corner. It holds the corner, the commit, the fields shared by all channels (pump mismatch, overlap, R1, C1, C2, R3, divider delay, reference, DTC table, sampling delay) and, for each of the channels 2.90, 2.97 and 3.04 GHz, the up current at the chosen pump code, C3 with the varactor's load, Kvco and the band table at the lock point, with the bank code, pump code and lock vtune beside them. The parameters of a channel are loaded as shown below.
+
+    import gamrel_model
+    params = gamrel_model.load_params("model_params.json", "2.97")
+    fc, margin = gamrel_model.bandwidth_margin(params)
+
+The sequencer times of lock_time_us follow gamrel_sequencer at 100 MHz: 1 us of bias, 0.5 us of kick, 0.1 us a trim step, seven search windows of 24 + 256 cycles, two verify windows of 24 + 512 cycles for each verify, and 16 cycles of close. The lock time adds the settling from the high verify level, vdd - 0.3 V, at which the preset leaves vtune.
 
 ## 4. LMS
 

@@ -953,3 +953,20 @@ the tap-ratio LMS, limited to 32, cannot close. At ss_cold that breaks the
 3 ps step. Not mended yet; listed as ``crossing_dtc_tap_ss_cold``.
 
 The bias generator's slow start, first seen in these runs, is mended (section 2).
+
+3.8 CI with the model, settle, in-lock and pump benches
+-------------------------------------------------------
+
+CI on a clean clone of commit 2540239 (``.ci/run``, 8 cores) passed 687 tests
+and ended SIGNOFF OPEN with all three planted faults caught, in 54 minutes
+wall (spec check 38 minutes, faults 12 minutes). The benches took these
+CPU minutes (tt, ss, ff): loop 29.7, 26.7 and 31.4, dtc 11.5, 10.6 and 14.8,
+settle 10.4, 10.1 and 11.7, in-lock 6.9, 4.5 and 8.3, vco 5.6, 5.4 and 7.0
+(with the trim-stepped start-up run), model 3.5, 3.2 and 3.8, pump 8.2 for
+sixteen samples and logic 0.8, about 214 in all, and the planted faults
+34.4, about 248 against the 160 that CI allows (``ci_cpu_budget``).
+Every figure matched the signoff sim runs made just before on the same files.
+The loop held 23.4, 16.3 and 44.1 ps. At ff the undershoot after the step
+decays with the filter zero (R1 C1 near 0.36 us at ff), which the model
+follows within 6.4%, so the hold window of the 1.0 us run still sees the
+tail; moving the zero or the step is the next attempt.

@@ -42,8 +42,6 @@ PUMP_FIRST   = 2e-9
 PUMP_CYCLES  = 4
 PUMP_SETTLE  = 2                # cycles before the measured ones
 PUMP_STEP    = 10e-12           # five steps on each 50 ps clock edge
-LOAD_RAMP    = 0.1              # V of vtune over the varactor load run
-LOAD_CYCLES  = 30
 LEVELS    = [spice.ROOT / "circuits" / name for name in ("vco.spice", "divider.spice", "synth.spice")]
 RUNS      = {}                 # rusage counts of each transient, by run name
 START_DIP = {}                 # vtune offset from the lock voltage before the first divider edge, mV
@@ -150,28 +148,6 @@ def pump_gain(late_charge, early_charge, offset):
     return float(gain)
 
 
-def varactor_load(corner, start, workdir):
-    """Varactor load on vtune (F) under the fitted tank swing while vtune ramps slowly; C = Q / dV."""
-    period = 1 / CHANNEL_HZ
-    begin, end = 2 * period, (2 + LOAD_CYCLES) * period
-    side = start.amplitude / 2
-    low, high = start.lock_v - LOAD_RAMP / 2, start.lock_v + LOAD_RAMP / 2
-    body = f"""
-vp     outp 0 sin({start.common_mode:.4f} {side:.4f} {CHANNEL_HZ:.6g} 0 0 0)
-vn     outn 0 sin({start.common_mode:.4f} {side:.4f} {CHANNEL_HZ:.6g} 0 0 180)
-vt     vtune 0 pwl(0 {low:.4f} {begin:.6g} {low:.4f} {end:.6g} {high:.4f})
-xvar   outp outn vtune 0 vco_varactor
-"""
-    control = (f"option method=trap\ntran {period / 100:.4g} {end:.6g} 0 {period / 100:.4g}\n"
-               f"meas tran charge integ i(vt) from={begin:.6g} to={end:.6g}\n")
-    log = spice.run(spice.deck(corner, f"varactor load at {start.lock_v:.3f} V", body, control), workdir,
-                    "varactor_load")
-    values = spice.measures(log)
-    if "charge" not in values:
-        raise spice.SimulationError("the varactor load run measured no charge")
-    return pump_measure.load_capacitance(-values["charge"], LOAD_RAMP)
-
-
 def fit_model(corner, start, converter, workdir):
     """Model parameters at the corner: filter parts, varactor load, pump gain, Kvco and DTC step.
 
@@ -179,7 +155,8 @@ def fit_model(corner, start, converter, workdir):
     """
     network = block_fits.filter_network(corner.netlist, corner.header, Path(workdir) / "filter")
     network["c3_mim"] = network["c3"]
-    network["varactor"] = varactor_load(corner, start, workdir)
+    network["varactor"] = block_fits.varactor_load(corner, start.lock_v, start.common_mode, start.amplitude,
+                                                     CHANNEL_HZ, workdir)
     network["c3"] = network["c3_mim"] + network["varactor"]
     network["icp"] = pump_current(corner, start.lock_v, workdir)
     params = loop_compare.loop_params(start.kvco, network["icp"], network, converter["lsb"], converter["ratio"],

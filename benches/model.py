@@ -2,7 +2,6 @@
 # model.py                    Model bench: block fits, then the loop model
 # ==============================================================================
 import argparse
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -26,13 +25,7 @@ MIDDLE      = "2.97"
 REGISTERS   = dict(vg=2, vb=2)                  # the loop's register codes
 KICKS       = dict(vg_kick=15, body_kick=7)      # reset values of the kick registers
 LOCK_CYCLES = 3000
-
-
-def load_bench(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+LOAD_HZ     = 2.95e9                         # tank frequency of the varactor load run, as the pump bench
 
 
 def channel_word(f_hz):
@@ -98,28 +91,15 @@ def choose_bands(corner, workdir):
 # Lock points and their block figures
 # ------------------------------------------------------------------------------
 
-class Swing:
-    """The tank's swing and common mode at a control voltage, as the varactor load deck reads a fit."""
-
-    def __init__(self, curve, vtune):
-        self.lock_v = vtune
-        self.amplitude = float(np.interp(vtune, curve["vtune"], curve["amplitude"]))
-        self.common_mode = float(np.interp(vtune, curve["vtune"], curve["common_mode"]))
-
-
-def varactor_load(corner, pump_bench, curve, vtune, name):
-    """Varactor load on vtune (F) under the tank's swing, by the pump bench's deck."""
-    from gamrel import pump_measure
-
-    values = spice.measures(spice.run(pump_bench.load_deck(corner, Swing(curve, vtune)), corner.workdir, name))
-    if "charge" not in values:
-        raise spice.SimulationError(f"{name}: the varactor load run measured no charge")
-    return pump_measure.load_capacitance(-values["charge"], pump_bench.LOAD_RAMP)
+def varactor_load(corner, curve, vtune, name):
+    """Varactor load on vtune (F) under the tank's swing and common mode at vtune, from a fit's curve."""
+    amplitude = float(np.interp(vtune, curve["vtune"], curve["amplitude"]))
+    common_mode = float(np.interp(vtune, curve["vtune"], curve["common_mode"]))
+    return block_fits.varactor_load(corner, vtune, common_mode, amplitude, LOAD_HZ, corner.workdir, name)
 
 
 def lock_points(corner, bands):
     """Each channel's lock point and the lock-range ends of its code: vtune, Kvco, C3 load, pump currents."""
-    pump_bench = load_bench("pump")
     centre = corner.vdd / 2
     points = {}
     for key, f_hz in CHANNELS.items():
@@ -133,7 +113,7 @@ def lock_points(corner, bands):
     for (key, tag), point in points.items():
         if tag == "lock" or key == MIDDLE:
             curve = bands[key]["curve"]
-            point["load"] = varactor_load(corner, pump_bench, curve, point["vtune"], f"load_{label(key)}_{tag}")
+            point["load"] = varactor_load(corner, curve, point["vtune"], f"load_{label(key)}_{tag}")
     for (key, tag), point in points.items():
         if "load" not in point:
             point["load"] = points[MIDDLE, tag]["load"]

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from gamrel import measure, pump_measure, spice, vco_fit  # noqa: E402
+from gamrel import block_fits, measure, pump_measure, spice, vco_fit  # noqa: E402
 
 CELLS = ["pfd", "cp", "vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer",
          "loop_filter", "bias_gen"]
@@ -56,8 +56,6 @@ TRIES        = 3
 
 C3_MIM       = 0.2e-12
 FILTER       = dict(r1=12e3, c1=40e-12, c2=1.0e-12, r3=4e3)
-LOAD_RAMP    = 0.1                  # V of vtune over the load measurement
-LOAD_CYCLES  = 30
 
 
 # ------------------------------------------------------------------------------
@@ -367,32 +365,12 @@ def code_frequency(codes, frequencies_hz, code):
     return float(1 / np.sqrt(inverse))
 
 
-def load_deck(corner, lock):
-    """Varactor under the measured tank swing while vtune ramps slowly; the mean current is C dV/dt."""
-    period = 1 / CHANNEL_HZ
-    start, stop = 2 * period, (2 + LOAD_CYCLES) * period
-    side = lock.amplitude / 2
-    low, high = lock.lock_v - LOAD_RAMP / 2, lock.lock_v + LOAD_RAMP / 2
-    body = f"""
-vp      outp 0 sin({lock.common_mode:.4f} {side:.4f} {CHANNEL_HZ:.6g} 0 0 0)
-vn      outn 0 sin({lock.common_mode:.4f} {side:.4f} {CHANNEL_HZ:.6g} 0 0 180)
-vt      vtune 0 pwl(0 {low:.4f} {start:.6g} {low:.4f} {stop:.6g} {high:.4f})
-xvar    outp outn vtune 0 vco_varactor
-"""
-    control = (f"option method=trap\ntran {period / 100:.4g} {stop:.6g} 0 {period / 100:.4g}\n"
-               f"meas tran charge integ i(vt) from={start:.6g} to={stop:.6g}\n")
-    return spice.deck(corner, f"varactor load at {lock.lock_v:.3f} V", body, control)
-
-
 def oscillator(corner):
     """Lock point and varactor load on vtune for the channel, on the corner's nominal models."""
     corner = nominal(corner)
     lock = lock_point(corner, Path(corner.workdir) / "lock")
-    log = spice.run(load_deck(corner, lock), corner.workdir, "varactor_load")
-    values = spice.measures(log)
-    if "charge" not in values:
-        raise spice.SimulationError("the varactor load run measured no charge")
-    return lock, pump_measure.load_capacitance(-values["charge"], LOAD_RAMP)
+    return lock, block_fits.varactor_load(corner, lock.lock_v, lock.common_mode, lock.amplitude, CHANNEL_HZ,
+                                          corner.workdir)
 
 
 # ------------------------------------------------------------------------------

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import divider as divider_bench  # noqa: E402
-from gamrel import cosim, dtc_fit, measure, pump_measure, settle_models, spice, vco_fit  # noqa: E402
+from gamrel import block_fits, cosim, dtc_fit, measure, settle_models, spice, vco_fit  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Channel and run
@@ -31,8 +31,6 @@ SOURCE_R     = 50
 
 REGISTERS    = dict(vg=2, vb=2, pump=2, trim=16, preset_level=0)
 SCAN_CODES   = (8, 18, 28)      # bracket the channel's code at every corner
-LOAD_RAMP    = 0.1              # V of vtune over the varactor load measurement
-LOAD_CYCLES  = 30
 RUNS         = {}               # rusage counts of each transient, by run name
 
 # The loop's options, with the operating point's gmin stepping in fixed steps.
@@ -86,31 +84,10 @@ def fit_oscillator(corner):
     raise spice.SimulationError(f"no settled fit brackets {CHANNEL_HZ / 1e9:.4f} GHz")
 
 
-def load_deck(corner, curve, state):
-    """Varactor under the fitted tank swing while vtune ramps slowly; the mean current is C dV/dt."""
-    period = 1 / CHANNEL_HZ
-    start, stop = 2 * period, (2 + LOAD_CYCLES) * period
-    side = state["amplitude"] / 2
-    low, high = curve.vlock - LOAD_RAMP / 2, curve.vlock + LOAD_RAMP / 2
-    body = f"""
-* tank sides at the fitted swing and common mode
-vp      outp 0 sin({state['common_mode']:.4f} {side:.4f} {CHANNEL_HZ:.6g} 0 0 0)
-vn      outn 0 sin({state['common_mode']:.4f} {side:.4f} {CHANNEL_HZ:.6g} 0 0 180)
-vt      vtune 0 pwl(0 {low:.4f} {start:.6g} {low:.4f} {stop:.6g} {high:.4f})
-xvar    outp outn vtune 0 vco_varactor
-"""
-    control = (f"option method=trap\ntran {period / 100:.4g} {stop:.6g} 0 {period / 100:.4g}\n"
-               f"meas tran charge integ i(vt) from={start:.6g} to={stop:.6g}\n")
-    return spice.deck(corner, f"varactor load at {curve.vlock:.3f} V", body, control)
-
-
 def fit_load(corner, curve, state):
     """Varactor capacitance on vtune at the lock voltage."""
-    log = spice.run(load_deck(corner, curve, state), corner.workdir, "varactor_load")
-    values = spice.measures(log)
-    if "charge" not in values:
-        raise spice.SimulationError("the varactor load run measured no charge")
-    return pump_measure.load_capacitance(-values["charge"], LOAD_RAMP)
+    return block_fits.varactor_load(corner, curve.vlock, state["common_mode"], state["amplitude"], CHANNEL_HZ,
+                                    corner.workdir)
 
 
 def fit_divider(corner):

@@ -169,6 +169,35 @@ def filter_network(netlist_path, header=None, workdir=None):
 
 
 # ------------------------------------------------------------------------------
+# Varactor load on vtune
+# ------------------------------------------------------------------------------
+
+LOAD_RAMP     = 0.1               # V of vtune over the varactor load run
+LOAD_CYCLES   = 30
+
+
+def varactor_load(corner, lock_v, common_mode, amplitude, frequency_hz, workdir, name="varactor_load"):
+    """Varactor load on vtune (F) under the tank's swing while vtune ramps slowly; C = Q / dV."""
+    period = 1 / frequency_hz
+    start, stop = 2 * period, (2 + LOAD_CYCLES) * period
+    side = amplitude / 2
+    low, high = lock_v - LOAD_RAMP / 2, lock_v + LOAD_RAMP / 2
+    body = f"""
+vp      outp 0 sin({common_mode:.4f} {side:.4f} {frequency_hz:.6g} 0 0 0)
+vn      outn 0 sin({common_mode:.4f} {side:.4f} {frequency_hz:.6g} 0 0 180)
+vt      vtune 0 pwl(0 {low:.4f} {start:.6g} {low:.4f} {stop:.6g} {high:.4f})
+xvar    outp outn vtune 0 vco_varactor
+"""
+    control = (f"option method=trap\ntran {period / 100:.4g} {stop:.6g} 0 {period / 100:.4g}\n"
+               f"meas tran charge integ i(vt) from={start:.6g} to={stop:.6g}\n")
+    text = spice.deck(corner, f"varactor load at {lock_v:.3f} V", body, control)
+    values = spice.measures(spice.run(text, workdir, name))
+    if "charge" not in values:
+        raise spice.SimulationError(f"{name}: the varactor load run measured no charge")
+    return pump_measure.load_capacitance(-values["charge"], LOAD_RAMP)
+
+
+# ------------------------------------------------------------------------------
 # Oscillator: each bank code's run with centre readings between the points
 # ------------------------------------------------------------------------------
 

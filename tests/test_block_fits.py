@@ -195,3 +195,28 @@ def test_pfd_overlap_within_its_design_window(pump_corner):
     # the reset delay keeps both branches on for 0.5 to 1 ns after coincident edges
     overlap = block_fits.pfd_overlap(pump_corner, 0.9, pump_corner.workdir)
     assert 0.5e-9 < overlap < 1.0e-9
+
+
+# ------------------------------------------------------------------------------
+# Varactor load
+# ------------------------------------------------------------------------------
+
+def test_varactor_load_from_measured_charge(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(text, workdir, name):
+        decks.append(text)
+        return "charge = -4.3e-14\n"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    corner = spice.Corner("tt", 1.8, 27, 11, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+    load = block_fits.varactor_load(corner, 1.0, 0.95, 1.7, 2.95e9, tmp_path)
+    assert load == pytest.approx(0.43e-12, rel=1e-6)
+    assert "pwl(0 0.9500" in decks[0] and "1.0500)" in decks[0]
+
+
+def test_varactor_load_without_charge_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", lambda text, workdir, name: "no measure here\n")
+    corner = spice.Corner("tt", 1.8, 27, 11, tmp_path / "h.spice", tmp_path / "n.spice", tmp_path)
+    with pytest.raises(spice.SimulationError, match="no charge"):
+        block_fits.varactor_load(corner, 1.0, 0.95, 1.7, 2.95e9, tmp_path)

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gamrel import spice  # noqa: E402
+from gamrel.measure import worst  # noqa: E402
 
 CELLS   = ["bias_gen", "loop_filter"]
 OUTPUTS = ("iref_cp", "iref_cml", "iref_vco", "vpreset")
@@ -116,17 +117,6 @@ def agree(settled, operating, tolerance):
             raise ValueError(f"{name} has no finite, non-zero operating point to compare with")
         if abs(value - point) > tolerance * abs(point):
             raise ValueError(f"{name} settles at {value:.4g}, away from its operating point {point:.4g}")
-
-
-def worst(figures):
-    """The largest of a set of named figures, as (name, value); empty or non-finite fails."""
-    if not figures:
-        raise ValueError("no figures to take the worst of")
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-    name = max(figures, key=lambda key: figures[key])
-    return name, figures[name]
 
 
 # ------------------------------------------------------------------------------

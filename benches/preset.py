@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gamrel import spice  # noqa: E402
+from gamrel.measure import worst  # noqa: E402
 
 CELLS = ["bias_gen", "loop_filter", "vco_varactor"]
 
@@ -61,17 +62,6 @@ def settle_time(t, v, start, band):
     if settled > start + 0.8 * (t[-1] - start):
         raise ValueError("the trace is still moving in the last fifth of its window")
     return float(settled - start)
-
-
-def worst(figures):
-    """The largest of a set of named figures, as (name, value); empty or non-finite fails."""
-    if not figures:
-        raise ValueError("no figures to take the worst of")
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-    name = max(figures, key=lambda key: figures[key])
-    return name, figures[name]
 
 
 # ------------------------------------------------------------------------------

@@ -193,3 +193,15 @@ def mean_power(t, i, vdd, t0, t1):
 
     # A source delivering current reads negative in ngspice, hence the minus sign.
     return -vdd * window_mean(t, i, t0, t1)
+
+
+def worst(figures):
+    """The largest of a set of named figures, as (name, value); empty or non-finite fails."""
+    if not figures:
+        raise ValueError("no figures to take the worst of")
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+    name = max(figures, key=lambda key: figures[key])
+    return name, figures[name]
+

@@ -30,8 +30,10 @@ build it. Every such row also stands in ``signoff/pending``.
      - Blocks phase_margin
      - Filter sized on its exact network: R1 12 kOhm, C1 40 pF, C2 1.0 pF,
        R3 4 kOhm, C3 0.3 pF with the varactor load included (``loop_filter``).
-     - Not yet covered. The model bench rows bandwidth and phase_margin and a
-       model test on a hand-computed network come with the Python model.
+     - The model bench rows bandwidth_low, bandwidth_high and phase_margin at
+       tt, ss and ff, and ``tests/test_model_network.py``, which checks the
+       exact network's fc (1.8497 MHz) and margin (65.78 degrees) against a
+       hand-computed case.
    * - DR-2
      - Kvco 40 to 90 MHz/V, Icp x R1 following vdd and N 29 to 30.4 spread the
        loop gain 2.37:1 against the 2.08:1 that 1.3 to 2.7 MHz allows.
@@ -40,7 +42,8 @@ build it. Every such row also stands in ``signoff/pending``.
        staggered-bias sections, pump code set from verify counts.
      - The vco bench prints Kvco at vdd/2 and at plus and minus 0.45 V for
        every code at every corner (kvco_min_mhz_v, kvco_max_mhz_v). The
-       bandwidth rows come with the model.
+       model bench rows bandwidth_low and bandwidth_high at tt, ss and ff,
+       with the pump code that the logic chooses.
    * - DR-3
      - The DTC word floor(g x r) delays the reference the wrong way. At
        N 29.5 the PFD error jumps by 339 ps every other cycle.
@@ -55,8 +58,10 @@ build it. Every such row also stands in ``signoff/pending``.
      - Blocks dtc_step
      - Each tap stage loaded by fixed MIM of the fine unit, fine span 3%
        above one tap.
-     - The dtc bench rows dtc_range and dtc_step at tt, ss and ff. The tap
-       ratio LMS and frac_spur with the extracted table come later.
+     - The dtc bench rows dtc_range and dtc_step at tt, ss and ff, and the
+       tap-ratio LMS in the logic and the model (frac_spur at tt, ss and ff
+       on the schematic table). frac_spur on the extracted table needs the
+       drawn DTC (``dtc_layout``).
    * - DR-5
      - f(code + 1) at 0.3 V minus f(code) at vdd - 0.3 V reads -88 MHz on a
        bank that overlaps by 52 MHz.
@@ -101,9 +106,9 @@ build it. Every such row also stands in ``signoff/pending``.
      - vtune preset to the channel's lock voltage from the run's own
        oscillator fit, divider edge 300 ps late.
      - The loop bench prints start_error_ps (row lock_typical_start). The
-       start is still not a pure phase step, because the oscillator's bias
-       settles after a cold start (``loop_start_frequency`` in
-       ``signoff/pending``). The agreement figure comes with the model.
+       start is a pure phase step from the settled fit (DR-12), and the
+       loop bench compares the model's step response with the transistors'
+       (row model_agreement, step_error_pct).
 
 2. Findings of the second reading
 =================================
@@ -280,3 +285,62 @@ tt. The table below gives each finding, its fix and its cover in this design.
        the register codes and fails if the core stops; it prints the
        smallest amplitude over the trim (amplitude_trim_v, 1.73 V at tt in
        a design run, 1.46 to 1.92 V at the four crossings).
+
+4. Findings on the logic, model and corners
+===========================================
+
+The logic, the model bench and its block fits, the loop, settle and in-lock
+benches and the pending list were read, with a clean-clone CI run and an
+independent step response of the exact filter network. The table below gives
+each finding, its fix and its cover in this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR-17
+     - TRIM leaves when the codes reach their registers plus one, a sum that
+       wraps to zero at VG 15 or body 7, so the part stays in TRIM with no
+       failure bit.
+     - Breaks start-up
+     - The trim compares one bit wider, and TRIM and every other state that
+       waits on a comparison has a time-out that raises a status bit.
+     - @DR17@
+   * - DR-18
+     - The tap ratio resets to its upper limit, and every update on hold
+       counts toward the stuck limit, so calibration failure is raised after
+       about 41 us of calibration on the reset channel.
+     - Breaks calibration
+     - Only votes that a clamp cut count as stuck, in the RTL and in the
+       model's LMS alike.
+     - @DR18@
+   * - DR-19
+     - The reset gain (3616) belonged to a 0.75 ps DTC, 2.0 to 3.2 times the
+       gain of the built one, while lock_time started from the computed gain
+       and the logic bench's plant was a DTC that was not built.
+     - Risks lock_time, frac_spur
+     - The gain and ratio reset to those of the built DTC at tt, lock_time
+       runs from the reset registers, and the plant takes the model bench's
+       parameters at tt.
+     - @DR19@
+   * - DR-20
+     - The registers reset VG to code 8 while every bench runs VG 2.
+     - Voids vco, loop, power and jitter figures out of reset
+     - One table of reset values (``model/gamrel_model/registers.py``) that
+       the RTL includes through a generated header and every bench reads.
+     - @DR20@
+   * - DR-21
+     - The rows judged bandwidth at three lock points only, where the range
+       ends read 1.35 MHz (ss) and 1.48 MHz (ff), and the loop bench's
+       channel at ff (Kvco 52.6 MHz/V, about 1.7 MHz) left 44 ps of wander
+       in its hold window.
+     - Blocks lock_corners at ff
+     - The model bench prints bandwidth and margin at the lock-range ends of
+       each channel's code too, and the loop is sized over the whole lock
+       range; the settle run lasts 1.0 us like the loop run.
+     - @DR21@

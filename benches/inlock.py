@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import loop  # noqa: E402
-from gamrel import cosim, inlock_measure, measure, spice, vco_fit  # noqa: E402
+from gamrel import cosim, inlock_measure, logic_cosim, measure, spice, vco_fit  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Channel and run
@@ -39,6 +39,7 @@ START_LIMIT  = 30e-3            # V from the lock voltage, 2 MHz at 64 MHz/V
 
 CELLS = loop.CELLS
 RUNS  = {}                      # rusage counts of each transient, by run name
+LOADED = {}                     # time the logic takes the deck's clocks in its lock state, by run name
 
 # Probes of the main run, with the pump's two output switches. ngspice gives a
 # drain current positive when the device conducts, out of the PMOS drain and
@@ -46,7 +47,7 @@ RUNS  = {}                      # rusage counts of each transient, by run name
 SWITCHES = ("@m.xsynth.xcp.xsw_up_out.msky130_fd_pr__pfet_01v8[id]",
             "@m.xsynth.xcp.xsw_dn_out.msky130_fd_pr__nfet_01v8[id]")
 PROBES   = ("v(refd)", "v(div)", "v(vtune)", "v(xsynth.outp)", "v(xsynth.outn)",
-            "v(p0)", "v(p1)", "v(p2)", "v(p3)") + SWITCHES
+            "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(pump_on)") + SWITCHES
 
 
 # ------------------------------------------------------------------------------
@@ -183,9 +184,7 @@ vdig   vdig 0 {corner.vdd}
 
 {loop.reference(corner.vdd, ref_delay)}
 
-* fractional logic, released before the first divider edge
-vreset rst_n 0 pwl(0 {corner.vdd} 0.2n {corner.vdd} 0.3n 0 1n 0 1.1n {corner.vdd})
-xlogic div rst_n p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 c8 vdig 0 gamrel_frac
+{loop.logic_instance(corner.vdd)}
 
 * synthesizer, static register bits on one kit buffer a level
 {loop.synth_instance(start.code)}
@@ -220,16 +219,24 @@ def run_deck(corner, logic, start, ref_delay, stop, workdir, name, probes):
     log = spice.run(inlock_deck(corner, logic, start, ref_delay, stop, name, probes), workdir, name)
     vco_fit.unset_conditions(log)
     RUNS[name] = spice.transient_counts(log)
+    LOADED[name] = loop.logic_loaded(log)
     t, traces = cosim.read_trace(Path(workdir) / f"{name}.data", len(probes))
-    return t, dict(zip(probes, traces))
+    traces = dict(zip(probes, traces))
+    left = loop.left_lock(t, traces["v(pump_on)"], corner.vdd, LOADED[name] + loop.FLAG_DELAY)
+    if left is not None:
+        raise spice.SimulationError(f"{name}: the logic left its lock state at {left * 1e9:.2f} ns")
+    return t, traces
 
 
 def first_divider_edge(corner, logic, start, workdir):
-    """First divider rising edge after the logic leaves reset, with the reference held off."""
-    probes = ("v(div)", "v(vtune)")
+    """First divider rising edge after the logic takes the deck's clocks, with the reference held off."""
+    probes = ("v(div)", "v(vtune)", "v(pump_on)")
     t, traces = run_deck(corner, logic, start, None, loop.TIMING_STOP, workdir, "timing", probes)
     edges = measure.crossings(t, traces["v(div)"], corner.vdd / 2, "rise")
     edges = edges[edges > loop.RESET_DONE]
+    if edges.size and edges[0] <= LOADED["timing"]:
+        raise spice.SimulationError(f"the divider rose at {edges[0] * 1e9:.2f} ns, before the logic took the "
+                                    f"deck's clocks at {LOADED['timing'] * 1e9:.2f} ns")
     if edges.size == 0:
         raise spice.SimulationError(f"the divider gave no edge in the first {loop.TIMING_STOP * 1e9:.0f} ns")
     drift = measure.window_mean(t, traces["v(vtune)"], edges[0] - START_WINDOW, edges[0]) - start.lock_v
@@ -298,8 +305,7 @@ def main():
 
     oscillator = fit_oscillator(corner, workdir / "vco_fit")
     path = converter(path_delays(corner, workdir))
-    settings = cosim.FracSettings(nint=loop.NINT, frac=loop.FRACTION, gain=path["gain"], ratio=path["ratio"])
-    logic = cosim.frac_block(workdir, settings)
+    logic = logic_cosim.logic_block(workdir, loop.logic_settings(oscillator.code, path))
 
     # reference edge placed so that ref_d leads the first divider edge by OFFSET
     divider_edge, start_drift = first_divider_edge(corner, logic, oscillator, workdir)
@@ -317,6 +323,7 @@ def main():
     print(f"dtc_lsb_ps = {path['lsb'] * 1e12:.4f}")
     print(f"dtc_ratio_steps = {path['ratio']:.3f}")
     print(f"start_vtune_error_mv = {start_drift * 1e3:.2f}")
+    print(f"logic_loaded_ns = {LOADED['inlock'] * 1e9:.3f}")
     print(f"phase_error_min_ps = {errors.min() * 1e12:.2f}")
     print(f"phase_error_max_ps = {errors.max() * 1e12:.2f}")
     for name in ("start_offset_ps", "sign_worst_ps", "latency_stray", "pump_gain_ua", "zero_charge_ps",

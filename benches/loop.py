@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gamrel import block_fits, cosim, dtc_fit, loop_compare, measure, pump_measure, spice, vco_fit  # noqa: E402
+from gamrel import block_fits, cosim, dtc_fit, logic_cosim, loop_compare, measure, pump_measure, spice, vco_fit  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Channel and run
@@ -25,11 +25,13 @@ TIME_STEP    = 10e-12           # 34 steps a cycle at 2.95 GHz, shared with the 
 HOLD         = 50               # reference cycles in the hold window
 TIMING_STOP  = 20e-9            # first divider edge, no reference
 RESET_DONE   = 1.5e-9           # logic out of reset
+FLAG_DELAY   = 1e-9             # logic's flag change to its buffer's output, with margin
 EDGE         = 100e-12
 EARLY_EDGE   = 0.5e-9           # earliest first edge, which then needs no enable
 SOURCE_R     = 50
 
 REGISTERS = dict(vg=2, vb=2, pump=2, trim=16, preset_level=0)
+RATIO_LIMITS = (24.0, 32.0)     # fine steps a tap that the ratio register holds
 
 # Bank codes of the oscillator fit's scan, each from its own operating point.
 # Between them the tank capacitance is linear in the code, so three place the
@@ -44,6 +46,7 @@ PUMP_SETTLE  = 2                # cycles before the measured ones
 PUMP_STEP    = 10e-12           # five steps on each 50 ps clock edge
 LEVELS    = [spice.ROOT / "circuits" / name for name in ("vco.spice", "divider.spice", "synth.spice")]
 RUNS      = {}                 # rusage counts of each transient, by run name
+LOADED    = {}                 # time the logic takes the deck's clocks in its lock state, by run name
 START_DIP = {}                 # vtune offset from the lock voltage before the first divider edge, mV
 START_MEAN = 1e-9              # window of that offset, long against the 2f ripple
 CELLS     = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer", "div_cml23",
@@ -258,6 +261,49 @@ def detector_conditions(vdd):
     return "\n".join(lines)
 
 
+def logic_instance(vdd):
+    """gamrel_logic on the reference, the divider and the sampler, loaded before the first divider edge.
+
+    Its register outputs stay on the static levels of synth_instance, and its
+    pump enable and lock flag drive only their buffers.
+    """
+    return f"""* logic, loaded with its lock registers after reset
+vreset rst_n 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 1n 0 1.1n {vdd})
+xlogic ref div rst_n early p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 c8 pump_on logic_preset lock vdig 0
++ gamrel_logic_block
+"""
+
+
+def logic_settings(code, converter):
+    """Registers of the lock state: the channel, the bank code, the static pump code and the converter's words.
+
+    The ratio register holds 24 to 32 fine steps and clamps a write beyond,
+    so the fitted ratio is clamped the same way.
+    """
+    level = register_levels(code)
+    pump = sum(level[f"i{bit}"] << bit for bit in range(3))
+    ratio = float(np.clip(converter["ratio"], RATIO_LIMITS[0], RATIO_LIMITS[1]))
+    return logic_cosim.LogicSettings(nint=NINT, frac=FRACTION, gain=converter["gain"], ratio=ratio, bank=code,
+                                     pump_code=pump)
+
+
+def logic_loaded(log):
+    """Time (s) at which the logic takes the deck's clocks; it must hold the lock state then."""
+    loaded, state = logic_cosim.load_report(log)
+    if state != logic_cosim.STATE_LOCK:
+        raise spice.SimulationError(f"the logic was loaded in state {state}, not in lock ({logic_cosim.STATE_LOCK})")
+    return loaded
+
+
+def left_lock(t, pump_on, vdd, after):
+    """Time at which the logic's pump enable fell after time after, or None while it holds lock."""
+    falls = measure.crossings(t, pump_on, vdd / 2, "fall")
+    falls = falls[falls > after]
+    if np.interp(after, t, pump_on) < vdd / 2:
+        return float(after)
+    return float(falls[0]) if falls.size else None
+
+
 def loop_body(corner, start, ref_delay):
     """Supplies, reference, register bits, logic and the synthesizer, started at the lock voltage."""
     return f"""
@@ -267,9 +313,7 @@ vdig   vdig 0 {corner.vdd}
 
 {reference(corner.vdd, ref_delay)}
 
-* fractional logic, released before the first divider edge
-vreset rst_n 0 pwl(0 {corner.vdd} 0.2n {corner.vdd} 0.3n 0 1n 0 1.1n {corner.vdd})
-xlogic div rst_n p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 c8 vdig 0 gamrel_frac
+{logic_instance(corner.vdd)}
 
 * synthesizer, static register bits on one kit buffer a level
 {synth_instance(start.code)}
@@ -299,9 +343,9 @@ def loop_deck(corner, logic, start, ref_delay, stop, name):
     control = f"""
 {spice.LOOP_OPTIONS}
 set xtrtol={TRTOL}
-save v(refd) v(div) v(vtune) vsup#branch
+save v(refd) v(div) v(vtune) vsup#branch v(pump_on)
 tran {TIME_STEP:.3e} {stop:.6e} 0 {TIME_STEP:.3e}
-wrdata {name}.data v(refd) v(div) v(vtune) vsup#branch
+wrdata {name}.data v(refd) v(div) v(vtune) vsup#branch v(pump_on)
 rusage all
 """
     return spice.deck(corner, f"gamrel loop, {name}", loop_body(corner, start, ref_delay),
@@ -312,7 +356,11 @@ def run_loop(corner, logic, start, ref_delay, stop, workdir, name):
     log = spice.run(loop_deck(corner, logic, start, ref_delay, stop, name), workdir, name)
     vco_fit.unset_conditions(log)
     RUNS[name] = spice.transient_counts(log)
-    t, (refd, div, vtune, isup) = cosim.read_trace(Path(workdir) / f"{name}.data", 4)
+    LOADED[name] = logic_loaded(log)
+    t, (refd, div, vtune, isup, pump_on) = cosim.read_trace(Path(workdir) / f"{name}.data", 5)
+    left = left_lock(t, pump_on, corner.vdd, LOADED[name] + FLAG_DELAY)
+    if left is not None:
+        raise spice.SimulationError(f"{name}: the logic left its lock state at {left * 1e9:.2f} ns")
     return t, refd, div, vtune, isup
 
 
@@ -327,18 +375,19 @@ def first_divider_edge(corner, logic, start, workdir):
     its first rising edge comes about a whole count later.
     """
     t, _, div, vtune, _ = run_loop(corner, logic, start, None, TIMING_STOP, workdir, "timing")
-    return first_edge(t, div, vtune, corner.vdd, start.lock_v)
+    return first_edge(t, div, vtune, corner.vdd, start.lock_v, max(RESET_DONE, LOADED["timing"]))
 
 
-def first_edge(t, div, vtune, vdd, lock_v):
-    """First divider rising edge after RESET_DONE, and the mean vtune offset before it (START_DIP).
+def first_edge(t, div, vtune, vdd, lock_v, ready=RESET_DONE):
+    """First divider rising edge, after the logic is ready, and the mean vtune offset before it (START_DIP).
 
-    A rising edge before it would set the detector's down flop with no
-    reference edge to clear it, so it fails the run.
+    A rising edge before ready would set the detector's down flop with no
+    reference edge to clear it, and the logic would miss it, so it fails the run.
     """
     edges = measure.crossings(t, div, vdd / 2, "rise")
-    if edges.size and edges[0] <= RESET_DONE:
-        raise spice.SimulationError(f"the divider rose at {edges[0] * 1e9:.2f} ns, before the logic left reset")
+    if edges.size and edges[0] <= ready:
+        raise spice.SimulationError(f"the divider rose at {edges[0] * 1e9:.2f} ns, before the logic left reset "
+                                    f"and took the deck's clocks at {ready * 1e9:.2f} ns")
     if edges.size == 0:
         raise spice.SimulationError(f"the divider gave no edge in the first {TIMING_STOP * 1e9:.0f} ns")
     START_DIP["mv"] = (measure.window_mean(t, vtune, max(t[0], edges[0] - START_MEAN), edges[0]) - lock_v) * 1e3
@@ -352,7 +401,7 @@ def reference_delay(corner, logic, start, workdir):
     t, refd, div, _, _ = run_loop(corner, logic, start, guess, divider_edge + 1e-9, workdir, "aim")
     ref_edges = measure.crossings(t, refd, corner.vdd / 2, "rise")
     div_edges = measure.crossings(t, div, corner.vdd / 2, "rise")
-    div_edges = div_edges[div_edges > RESET_DONE]
+    div_edges = div_edges[div_edges > max(RESET_DONE, LOADED["aim"])]
     if ref_edges.size == 0 or div_edges.size == 0:
         raise spice.SimulationError("no reference or divider edge in the aiming run")
     error = div_edges[0] - ref_edges[0]
@@ -426,8 +475,8 @@ def main():
 
     oscillator = fit_oscillator(corner, workdir / "vco_fit")
     converter = fit_converter(corner, workdir)
-    settings = cosim.FracSettings(nint=NINT, frac=FRACTION, gain=converter["gain"], ratio=converter["ratio"])
-    logic = cosim.frac_block(workdir, settings)
+    settings = logic_settings(oscillator.code, converter)
+    logic = logic_cosim.logic_block(workdir, settings)
     params, network = fit_model(corner, oscillator, converter, workdir)
 
     ref_delay = reference_delay(corner, logic, oscillator, workdir)
@@ -449,6 +498,7 @@ def main():
     print(f"tank_amplitude_v = {oscillator.amplitude:.4f}")
     print(f"tank_common_mode_v = {oscillator.common_mode:.4f}")
     print(f"start_vtune_offset_mv = {START_DIP['mv']:.2f}")
+    print(f"logic_loaded_ns = {LOADED['loop'] * 1e9:.3f}")
     print(f"dtc_lsb_ps = {converter['lsb'] * 1e12:.4f}")
     print(f"dtc_gain_steps = {converter['gain']:.3f}")
     print(f"dtc_ratio_steps = {converter['ratio']:.3f}")

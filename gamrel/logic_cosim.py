@@ -97,6 +97,9 @@ def logic_block(workdir, settings, sources=LOGIC_SOURCES, name="gamrel_logic_blo
 
 def load_report(log):
     """(time in s, state) of the loader's report in an ngspice log; exactly one must be there."""
+    failed = re.search(r"^logic load failed.*$", log, re.M)
+    if failed:
+        raise SimulationError(failed.group(0))
     found = LOADED.findall(log)
     if len(found) != 1:
         raise SimulationError(f"{len(found)} load reports in the log, not 1")

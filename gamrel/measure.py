@@ -128,6 +128,34 @@ def dtc_range_step(delays):
     return float(delays[-1] - delays[0]), float(np.max(np.abs(np.diff(delays))))
 
 
+def delayed_edges(source, delayed, reach):
+    """Delayed edges missing and extra against their source edges, as (missing, extra).
+
+    Each source edge owns the delayed edges that follow it within reach and
+    must own exactly one. A source edge that owns none counts as missing. Each
+    edge beyond the first that it owns, and each delayed edge outside the reach
+    of every source edge, counts as extra.
+    """
+    source = _finite(source, "source edges")
+    delayed = _finite(delayed, "delayed edges")
+    reach = float(reach)
+    if source.size == 0:
+        raise ValueError("no source edges")
+    if np.any(np.diff(source) <= 0) or np.any(np.diff(delayed) <= 0):
+        raise ValueError("edge times are not strictly increasing")
+    if not (np.isfinite(reach) and reach > 0):
+        raise ValueError("reach must be positive")
+    if source.size > 1 and reach >= np.min(np.diff(source)):
+        raise ValueError("reach is not shorter than the spacing of the source edges")
+
+    owner = np.searchsorted(source, delayed, side="right") - 1
+    owned = (owner >= 0) & (delayed - source[np.maximum(owner, 0)] <= reach)
+    counts = np.bincount(owner[owned], minlength=source.size)
+    missing = int(np.count_nonzero(counts == 0))
+    extra = int(np.sum(np.maximum(counts - 1, 0)) + np.count_nonzero(~owned))
+    return missing, extra
+
+
 # ------------------------------------------------------------------------------
 # Phase error and lock
 # ------------------------------------------------------------------------------

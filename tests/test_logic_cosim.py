@@ -64,6 +64,21 @@ def test_words_follow_the_accumulator_from_its_reset(half_channel):
     assert [word(code, t, edge + 2e-9) for edge in falls] == [226, 0] * 4 + [226]
 
 
+def test_gain_and_ratio_off_their_reset_values_reach_the_code(tmp_path):
+    # gain 179.25 and ratio 30: 89.625 fine steps at residue 1/2, tap 2 and
+    # fine 29 (code 93), then 3 and 0 (code 96) as the remainder carries
+    log, t, divider, _, code, _ = block_run(tmp_path, logic_cosim.LogicSettings(nint=29, frac=0.5, gain=179.25,
+                                                                               ratio=30.0))
+    assert logic_cosim.load_report(log)[1] == logic_cosim.STATE_LOCK
+    falls = measure.crossings(t, divider, 0.9, "fall")
+    assert [word(code, t, edge + 2e-9) for edge in falls] == [93, 0, 96, 0, 93, 0, 96, 0, 96]
+
+
+def test_failed_load_is_reported():
+    with pytest.raises(spice.SimulationError, match="load failed"):
+        logic_cosim.load_report("logic load failed: gain 3616 and ratio 256 live, 1434 and 240 asked\n")
+
+
 # ------------------------------------------------------------------------------
 # Bad settings and builds
 # ------------------------------------------------------------------------------

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "sweeps"))
 
-from gamrel.measure import (band_coverage, crossings, dtc_range_step, frequency, kvco,  # noqa: E402
+from gamrel.measure import (band_coverage, crossings, delayed_edges, dtc_range_step, frequency, kvco,  # noqa: E402
                             lock_figures, mean_power, min_overlap, phase_errors,
                             window_mean)
 import delay  # noqa: E402
@@ -285,6 +285,47 @@ def test_phase_error_rejects_a_stopped_divider():
 def test_phase_error_rejects_bad_input(div, ref):
     with pytest.raises(ValueError):
         phase_errors(div, ref)
+
+
+# ------------------------------------------------------------------------------
+# delayed_edges
+# ------------------------------------------------------------------------------
+
+def test_delayed_edges_one_each():
+    ref = reference()
+    assert delayed_edges(ref, ref + np.where(np.arange(ref.size) % 2, 0.7 * NS, 0.9 * NS), 2 * NS) == (0, 0)
+
+
+def test_delayed_edge_missing():
+    ref = reference()
+    assert delayed_edges(ref, np.delete(ref + 0.8 * NS, 4), 2 * NS) == (1, 0)
+
+
+def test_delayed_edge_extra_inside_and_outside_the_reach():
+    ref = reference()
+    close = np.sort(np.append(ref + 0.8 * NS, 31.5 * NS))
+    assert delayed_edges(ref, close, 2 * NS) == (0, 1)
+    far = np.sort(np.append(ref + 0.8 * NS, [35 * NS, 36 * NS]))
+    assert delayed_edges(ref, far, 2 * NS) == (0, 2)
+    assert delayed_edges(ref, np.append(-1 * NS, ref + 0.8 * NS), 2 * NS) == (0, 1)
+
+
+def test_delayed_edges_swapped_in_time_fail_both_ways():
+    ref = reference()
+    assert delayed_edges(ref, ref - 0.8 * NS, 2 * NS) == (ref.size, ref.size)
+    assert delayed_edges(ref + 0.8 * NS, ref, 2 * NS) == (ref.size, ref.size)
+
+
+@pytest.mark.parametrize("source, delayed, reach", [
+    ([], reference(), 2 * NS),
+    (reference()[::-1], reference(), 2 * NS),
+    (reference(), np.append(reference()[:-1], np.nan), 2 * NS),
+    (reference(), reference(), 0.0),
+    (reference(), reference(), 10 * NS),
+])
+def test_delayed_edges_reject_bad_input(source, delayed, reach):
+    with pytest.raises(ValueError):
+        delayed_edges(source, delayed, reach)
 
 
 # ------------------------------------------------------------------------------

@@ -100,7 +100,9 @@ module gamrel_logic_cosim (
     // Register load
     // -------------------------------------------------------------------------
 
-    localparam real LOAD_HALF_PS = 250.0;
+    // The load must end before the deck's divider gives its first edge, about
+    // 11 ns after reset in the loop benches, so it runs on a 20 GHz clock.
+    localparam real LOAD_HALF_PS = 25.0;
 
     task automatic tick();
         #(LOAD_HALF_PS) load_clk = 1'b1;
@@ -134,16 +136,30 @@ module gamrel_logic_cosim (
         write(4'd5, {12'd0, 1'b0, pump_code});
         write(4'd6, {11'd0, bank});
         write(4'd9, {12'd0, lms_step});
+
+        // A write of either LMS word reloads the other from its live value, so
+        // each word must be back from the divider domain before the next.
         write(4'd7, {4'd0, gain});
+        for (int wait_ticks = 0; wait_ticks < 64 && dut.gain_live != gain; wait_ticks++)
+            tick();
         write(4'd8, {7'd0, ratio});
+        for (int wait_ticks = 0; wait_ticks < 64 && dut.ratio_live != ratio; wait_ticks++)
+            tick();
         write(4'd0, {1'b1, 14'd0, frac_mode} | {14'd0, hold, 1'b0});
         repeat (12) tick();
 
         write(4'd0, {12'd0, 1'b1, 1'b0, hold, frac_mode});
         while (!dut.divider_domain.frac_on)
             tick();
+
+        // A deck clock high at the switch would reach the logic as an edge.
+        wait (!ref_clk && !div_clk);
         loading = 1'b0;
-        $display("logic loaded at %0d ps, state %0d", $time, dut.sequencer.state);
+        if (dut.gain_live != gain || dut.ratio_live != ratio)
+            $display("logic load failed: gain %0d and ratio %0d live, %0d and %0d asked",
+                     dut.gain_live, dut.ratio_live, gain, ratio);
+        else
+            $display("logic loaded at %0d ps, state %0d", $time, dut.sequencer.state);
     end
 
 endmodule

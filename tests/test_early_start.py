@@ -1,0 +1,126 @@
+# ==============================================================================
+# test_early_start.py         DTC code change with the divider early
+# ==============================================================================
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gamrel import spice  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("early_start_bench", ROOT / "benches" / "early_start.py")
+early_start = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(early_start)
+
+VDD    = 1.8
+STEP   = 5e-12
+PERIOD = early_start.PERIOD
+
+
+def square(t, rises, high):
+    wave = np.zeros_like(t)
+    for rise in rises:
+        wave += VDD * ((t >= rise) & (t < rise + high))
+    return wave
+
+
+def waves(glitch=None, drop=None, lead=1e-9):
+    """Reference, ref_d 0.7 ns behind it, and a divider lead ahead of ref_d, over the bench's cycles."""
+    t = np.arange(0, early_start.stop_time(), STEP)
+    rises = early_start.FIRST_REF + PERIOD * np.arange(early_start.CYCLES)
+    ref = square(t, rises, PERIOD / 2)
+    delayed = [rise + 0.7e-9 for index, rise in enumerate(rises) if index != drop]
+    refd = square(t, delayed, PERIOD / 2)
+    if glitch is not None:
+        refd += square(t, [glitch], 0.2e-9)
+    div = square(t, rises + 0.7e-9 - lead, early_start.HIGH)
+    return t, ref, refd, div
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def test_clean_run_has_no_edge_error_and_reads_the_lead():
+    figures = early_start.edge_figures(*waves(), VDD)
+    assert figures["edge_errors"] == 0
+    assert figures["lead_min_ns"] == pytest.approx(1.0, abs=0.01)
+    assert figures["lead_max_ns"] == pytest.approx(1.0, abs=0.01)
+    assert early_start.is_case(figures)
+
+
+def test_glitch_while_ref_d_is_low_counts_two_extra_edges():
+    glitch = early_start.FIRST_REF + PERIOD + 6e-9
+    figures = early_start.edge_figures(*waves(glitch=glitch), VDD)
+    assert (figures["rise_extra"], figures["fall_extra"]) == (1, 1)
+    assert figures["edge_errors"] == 2
+    assert not early_start.is_case(figures)
+
+
+def test_missing_ref_d_edge_fails():
+    figures = early_start.edge_figures(*waves(drop=2), VDD)
+    assert (figures["rise_missing"], figures["fall_missing"]) == (1, 1)
+
+
+def test_lead_outside_the_case_is_refused():
+    for lead in (0.5e-9, 1.5e-9):
+        assert not early_start.is_case(early_start.edge_figures(*waves(lead=lead), VDD))
+
+
+def test_run_with_a_stopped_divider_fails():
+    t, ref, refd, _ = waves()
+    with pytest.raises(ValueError):
+        early_start.edge_figures(t, ref, refd, np.zeros_like(t), VDD)
+
+
+def toggles(t, times):
+    return VDD * (np.searchsorted(np.asarray(times), t, side="right") % 2)
+
+
+def test_code_changes_are_timed_from_the_nearest_reference_edges():
+    t, ref, _, _ = waves()
+    falls = early_start.FIRST_REF + PERIOD / 2 + PERIOD * np.arange(early_start.CYCLES - 1)
+    figures = early_start.change_timing(t, ref, toggles(t, np.append(1e-9, falls + 0.4e-9)), VDD, 2e-9)
+    assert figures["change_after_fall_min_ns"] == pytest.approx(0.4, abs=0.01)
+    assert figures["change_after_fall_max_ns"] == pytest.approx(0.4, abs=0.01)
+    assert figures["change_after_rise_min_ns"] == pytest.approx(-4.6, abs=0.01)
+    assert early_start.inside(figures, "fall") and not early_start.inside(figures, "rise")
+    before = early_start.change_timing(t, ref, toggles(t, falls - 0.4e-9), VDD, 2e-9)
+    assert not early_start.inside(before, "fall")
+
+
+def test_run_with_no_code_change_fails():
+    t, ref, _, _ = waves()
+    with pytest.raises(ValueError):
+        early_start.change_timing(t, ref, np.zeros_like(t), VDD, 2e-9)
+
+
+# ------------------------------------------------------------------------------
+# Transistor runs at tt
+# ------------------------------------------------------------------------------
+
+# The divider 1 ns early, and early and late so that the code moves while the
+# rising or the falling reference edge is inside the converter.
+CASES = [(early_start.EARLY, None), (early_start.INSIDE_RISE, "rise"), (early_start.INSIDE_FALL, "fall")]
+
+
+@pytest.mark.parametrize("early, edge", CASES, ids=["early_1ns", "inside_rise", "inside_fall"])
+def test_no_extra_reference_edge_through_code_changes(tmp_path, capsys, early, edge):
+    corner = spice.dev_corner("tt", early_start.CELLS, tmp_path)
+    before = spice.cpu_minutes()
+    figures = early_start.run(corner, tmp_path, early)
+    minutes = spice.cpu_minutes() - before
+    with capsys.disabled():
+        print(f"\nearly-start run at tt, divider {early * 1e9:+.2f} ns: edge_errors = {figures['edge_errors']}, "
+              f"lead {figures['lead_min_ns']:.3f} to {figures['lead_max_ns']:.3f} ns, "
+              f"code_changes = {figures['code_changes']}, cpu_minutes = {minutes:.2f}")
+    assert figures["edge_errors"] == 0
+    assert figures["code_changes"] >= early_start.CYCLES - 1
+    assert early_start.is_case(figures, early)
+    if edge:
+        assert early_start.inside(figures, edge)

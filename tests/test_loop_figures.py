@@ -167,6 +167,52 @@ def test_divider_rising_before_reset_release_fails():
         loop.first_edge(t, div, np.full_like(t, 0.95), VDD, 0.95)
 
 
+def test_divider_rising_before_the_logic_took_its_clocks_fails():
+    t, div = divider_wave([4.0e-9, 14.0e-9])
+    assert loop.first_edge(t, div, np.full_like(t, 0.95), VDD, 0.95, 3e-9) == pytest.approx(4.0e-9, abs=1e-12)
+    with pytest.raises(loop.spice.SimulationError, match="took the deck's clocks at 4.50 ns"):
+        loop.first_edge(t, div, np.full_like(t, 0.95), VDD, 0.95, 4.5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Logic in the loop
+# ------------------------------------------------------------------------------
+
+def test_logic_loaded_in_lock_gives_its_time():
+    assert loop.logic_loaded("x\nlogic loaded at 5167 ps, state 6\n") == pytest.approx(5.167e-9)
+
+
+@pytest.mark.parametrize("log", ["logic loaded at 5167 ps, state 3\n", "",
+                                 "logic load failed: gain 3616 and ratio 256 live, 1434 and 240 asked\n"])
+def test_logic_not_in_lock_or_not_loaded_fails(log):
+    with pytest.raises(loop.spice.SimulationError):
+        loop.logic_loaded(log)
+
+
+def test_pump_enable_held_reads_no_exit_from_lock():
+    t = np.arange(0, 100e-9, STEP)
+    assert loop.left_lock(t, np.full_like(t, VDD), VDD, 5e-9) is None
+
+
+def test_pump_enable_falling_gives_the_time_it_left_lock():
+    t = np.arange(0, 100e-9, STEP)
+    assert loop.left_lock(t, VDD * (t < 60e-9), VDD, 5e-9) == pytest.approx(60e-9, abs=STEP)
+    assert loop.left_lock(t, VDD * (t > 20e-9), VDD, 5e-9) == pytest.approx(5e-9)
+
+
+def test_logic_settings_follow_the_static_bits_and_clamp_the_ratio():
+    settings = loop.logic_settings(19, dict(gain=179.3, ratio=33.1))
+    assert (settings.bank, settings.pump_code, settings.ratio) == (19, loop.REGISTERS["pump"], 32.0)
+    assert settings.words()["gain"] == round(179.3 * 8)
+    assert loop.logic_settings(19, dict(gain=179.3, ratio=23.0)).ratio == 24.0
+
+
+def test_logic_instance_reads_the_reference_divider_and_sampler():
+    words = loop.logic_instance(1.8).replace("\n+", " ").split("\n")[-2].split()
+    assert words[:5] == ["xlogic", "ref", "div", "rst_n", "early"]
+    assert words[-3:] == ["vdig", "0", "gamrel_logic_block"]
+
+
 # ------------------------------------------------------------------------------
 # Deck pieces
 # ------------------------------------------------------------------------------

@@ -31,15 +31,14 @@ PATH_DELAY      = 0.62e-9              # reference to ref_d less divider source 
 QUIET           = 4.5e-9               # run end after the last reference edge, before its falling edge
 REACH           = 2.5e-9               # longest reference to ref_d delay counted as its own
 LEAD_TOLERANCE  = 0.25e-9              # divider lead that counts as the case asked
-CONVERTER_DELAY = 0.67e-9              # reference to ref_d at code 0, tt
 TIME_STEP       = 10e-12
 DIV_EDGE        = 50e-12
 CELLS           = ["dtc", "pfd", "cp", "bbpd", "bias_gen"]
 PROBES          = ("v(ref)", "v(refd)", "v(div)", "v(pump_on)", "v(c6)")  # c6 moves at each code change here
 
-# Divider leads at which the code moves 0.4 ns after the rising or the
-# falling reference edge entered the converter, at tt
-INSIDE_RISE     = 2.65e-9
+# Divider leads at which the code moves while the rising or the falling
+# reference edge is inside the converter, at tt
+INSIDE_RISE     = 3.2e-9
 INSIDE_FALL     = -2.35e-9
 
 
@@ -151,22 +150,30 @@ def code_changes(t, pump_on, div, vdd, loaded):
     return int(np.count_nonzero(falls > loaded))
 
 
-def change_timing(t, ref, tap_bit, vdd, loaded):
-    """Earliest and latest code change after the nearest rising and falling reference edge (ns).
+def change_timing(t, ref, refd, tap_bit, vdd, loaded):
+    """Code changes that fell while a rising or a falling reference edge was inside the converter.
 
-    A change from 0 up to the converter's delay after a reference edge moves
-    the code while that edge is inside the converter.
+    A reference edge is inside from its crossing at the converter's input to
+    the next crossing of the same sense at ref_d. Also gives the earliest and
+    latest change after the nearest reference edge of each sense (ns).
     """
     changes = measure.crossings(t, tap_bit, vdd / 2, "both")
     changes = changes[changes > loaded]
+    if changes.size == 0:
+        raise ValueError("no code change after the logic's load")
     figures = {}
     for edge in ("rise", "fall"):
-        edges = measure.crossings(t, ref, vdd / 2, edge)
-        if changes.size == 0 or edges.size == 0:
-            raise ValueError(f"no code change or no reference {edge}")
-        offsets = changes - edges[np.argmin(np.abs(changes[:, None] - edges[None, :]), axis=1)]
-        figures[f"change_after_{edge}_min_ns"] = float(np.min(offsets)) * 1e9
-        figures[f"change_after_{edge}_max_ns"] = float(np.max(offsets)) * 1e9
+        entries = measure.crossings(t, ref, vdd / 2, edge)
+        exits = measure.crossings(t, refd, vdd / 2, edge)
+        if entries.size == 0 or exits.size == 0:
+            raise ValueError(f"no {edge} of the reference or of ref_d")
+        paired = np.searchsorted(exits, entries, side="right")
+        entries, exits = entries[paired < exits.size], exits[paired[paired < exits.size]]
+        within = (changes[:, None] > entries[None, :]) & (changes[:, None] < exits[None, :])
+        figures[f"changes_inside_{edge}"] = int(np.count_nonzero(np.any(within, axis=1)))
+        nearest = entries[np.argmin(np.abs(changes[:, None] - entries[None, :]), axis=1)]
+        figures[f"change_after_{edge}_min_ns"] = float(np.min(changes - nearest)) * 1e9
+        figures[f"change_after_{edge}_max_ns"] = float(np.max(changes - nearest)) * 1e9
     return figures
 
 
@@ -183,7 +190,7 @@ def run(corner, workdir, early=EARLY):
                                     "first divider edge")
     figures = edge_figures(t, ref, refd, div, corner.vdd)
     figures["code_changes"] = code_changes(t, pump_on, div, corner.vdd, loaded)
-    figures.update(change_timing(t, ref, tap_bit, corner.vdd, loaded))
+    figures.update(change_timing(t, ref, refd, tap_bit, corner.vdd, loaded))
     figures["logic_loaded_ns"] = loaded * 1e9
     figures["points"] = counts["points"]
     return figures
@@ -194,11 +201,6 @@ def is_case(figures, early=EARLY):
     return (abs(figures["lead_min_ns"] - early * 1e9) <= LEAD_TOLERANCE * 1e9
             and abs(figures["lead_max_ns"] - early * 1e9) <= LEAD_TOLERANCE * 1e9)
 
-
-def inside(figures, edge):
-    """Whether every code change fell while the reference edge was inside the converter (edge rise or fall)."""
-    return (0 <= figures[f"change_after_{edge}_min_ns"]
-            and figures[f"change_after_{edge}_max_ns"] <= CONVERTER_DELAY * 1e9)
 
 
 # ------------------------------------------------------------------------------

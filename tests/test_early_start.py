@@ -82,22 +82,24 @@ def toggles(t, times):
     return VDD * (np.searchsorted(np.asarray(times), t, side="right") % 2)
 
 
-def test_code_changes_are_timed_from_the_nearest_reference_edges():
-    t, ref, _, _ = waves()
+def test_code_changes_inside_each_edge_passage_are_counted():
+    t, ref, refd, _ = waves()
     falls = early_start.FIRST_REF + PERIOD / 2 + PERIOD * np.arange(early_start.CYCLES - 1)
-    figures = early_start.change_timing(t, ref, toggles(t, np.append(1e-9, falls + 0.4e-9)), VDD, 2e-9)
-    assert figures["change_after_fall_min_ns"] == pytest.approx(0.4, abs=0.01)
-    assert figures["change_after_fall_max_ns"] == pytest.approx(0.4, abs=0.01)
-    assert figures["change_after_rise_min_ns"] == pytest.approx(-4.6, abs=0.01)
-    assert early_start.inside(figures, "fall") and not early_start.inside(figures, "rise")
-    before = early_start.change_timing(t, ref, toggles(t, falls - 0.4e-9), VDD, 2e-9)
-    assert not early_start.inside(before, "fall")
+    inside = early_start.change_timing(t, ref, refd, toggles(t, np.append(1e-9, falls + 0.4e-9)), VDD, 2e-9)
+    assert (inside["changes_inside_fall"], inside["changes_inside_rise"]) == (early_start.CYCLES - 1, 0)
+    assert inside["change_after_fall_min_ns"] == pytest.approx(0.4, abs=0.01)
+    assert inside["change_after_rise_max_ns"] == pytest.approx(-4.6, abs=0.01)
+    after = early_start.change_timing(t, ref, refd, toggles(t, falls + 0.8e-9), VDD, 2e-9)
+    assert after["changes_inside_fall"] == 0
+    rises = falls + PERIOD / 2
+    during = early_start.change_timing(t, ref, refd, toggles(t, rises + 0.3e-9), VDD, 2e-9)
+    assert (during["changes_inside_rise"], during["changes_inside_fall"]) == (early_start.CYCLES - 1, 0)
 
 
 def test_run_with_no_code_change_fails():
     t, ref, _, _ = waves()
     with pytest.raises(ValueError):
-        early_start.change_timing(t, ref, np.zeros_like(t), VDD, 2e-9)
+        early_start.change_timing(t, ref, ref, np.zeros_like(t), VDD, 2e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -123,4 +125,6 @@ def test_no_extra_reference_edge_through_code_changes(tmp_path, capsys, early, e
     assert figures["code_changes"] >= early_start.CYCLES - 1
     assert early_start.is_case(figures, early)
     if edge:
-        assert early_start.inside(figures, edge)
+        assert figures[f"changes_inside_{edge}"] == figures["code_changes"]
+    else:
+        assert figures["changes_inside_rise"] == figures["changes_inside_fall"] == 0

@@ -25,6 +25,7 @@ SETTLE      = 45              # cycles dropped
 CYCLES      = 30              # cycles measured
 BLOCK       = 5               # cycles a mean
 STEPS       = 200             # time steps a cycle
+CURRENT_LIMIT_UA = 0.5        # mean vtune current allowed, either sign
 
 
 def control_points(vdd):

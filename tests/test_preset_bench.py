@@ -96,3 +96,19 @@ def test_preset_figures_take_the_slower_of_vtune_and_plate():
     two = preset.preset_figures(t, dict(vpreset=fast, vtune=slow, plate=fast), 1.8, "mid", 50e-9)
     assert one["mid_time_us"] == pytest.approx(two["mid_time_us"])
     assert one["mid_time_us"] == pytest.approx(1e6 * 30e-9 * math.log(1.2 / 5e-3), rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Run at tt
+# ------------------------------------------------------------------------------
+
+def test_three_levels_within_the_preset_time_at_typical(tmp_path, capsys):
+    corner = preset.spice.dev_corner("tt", preset.CELLS, tmp_path)
+    before = preset.spice.cpu_minutes()
+    figures = preset.measure_corner(corner)
+    minutes = preset.spice.cpu_minutes() - before
+    with capsys.disabled():
+        print(f"\npreset run at tt: " + ", ".join(f"{level} {figures[f'{level}_time_us']:.3f} us"
+                                                 for level in preset.LEVELS) + f", cpu_minutes = {minutes:.2f}")
+    assert set(preset.LEVELS) == {"low", "mid", "high"}
+    assert figures["preset_time_us"] <= preset.TIME_LIMIT * 1e6

@@ -88,3 +88,18 @@ def test_cycle_means_rejects_garbled_input(garble):
 def test_largest_rejects_empty_or_nan(values):
     with pytest.raises(ValueError):
         varactor.largest(values)
+
+
+# ------------------------------------------------------------------------------
+# Run at tt
+# ------------------------------------------------------------------------------
+
+def test_mean_vtune_current_at_typical(tmp_path, capsys):
+    corner = varactor.spice.dev_corner("tt", varactor.CELLS, tmp_path)
+    before = varactor.spice.cpu_minutes()
+    figures = varactor.measure_corner(corner)
+    minutes = varactor.spice.cpu_minutes() - before
+    with capsys.disabled():
+        print(f"\nvaractor run at tt: varactor_current_ua = {figures['varactor_current_ua']:.4f}, "
+              f"cpu_minutes = {minutes:.2f}")
+    assert figures["varactor_current_ua"] <= varactor.CURRENT_LIMIT_UA

@@ -970,3 +970,166 @@ The loop held 23.4, 16.3 and 44.1 ps. At ff the undershoot after the step
 decays with the filter zero (R1 C1 near 0.36 us at ff), which the model
 follows within 6.4%, so the hold window of the 1.0 us run still sees the
 tail; moving the zero or the step is the next attempt.
+
+4. Calibration from reset
+=========================
+
+4.5 Logic in the transistor loop and bench times
+------------------------------------------------
+
+The loop and in-lock benches run ``gamrel_logic`` itself through d_cosim
+(``gamrel/logic_cosim.py`` around ``rtl/sim/gamrel_logic_cosim.sv``) in place
+of ``gamrel_frac`` alone. After reset the wrapper writes the registers that
+the sequencer holds in lock (the channel, the bank code of the bench's
+oscillator fit, the pump code of the static register bits, and the gain and
+ratio of the bench's own DTC fit), takes the sequencer from BIAS to LOCK by
+bring-up on its own clock, and only then hands both clock domains to the
+deck's reference and divider. The modulus and code bits reach the divider
+and the DTC through kit buf_2 cells as before, and the static register bits
+stay on one kit buffer a level. The logic also reads the sampler's output.
+A bench fails when the load report is missing, when the logic is not in LOCK
+at the hand-over, when the divider rises before it, or when the pump enable
+falls during the run.
+
+**Load slower than the first divider edge.** The wrapper first loaded on a
+2 GHz clock and took about 15 ns, while the loop's divider gives its first
+rising edge 11 ns after reset (12.2 ns at tt). The load clock is now 20 GHz,
+and the load takes about 3.1 ns.
+
+**Hand-over under a high divider.** In the in-lock deck the divider starts
+high from its operating point and falls at 5.16 ns at tt. A hand-over while a
+deck clock is high gives the logic a rising edge that the divider never made,
+which steps the accumulator once out of turn. The wrapper now waits until
+both deck clocks are low (hand-over at 4.21 ns in the loop deck and 5.17 ns
+in the in-lock deck at tt).
+
+**Gain and ratio lost in the load.** A write of the ratio register reloads
+the gain from its live LMS value, so the two writes in a row left the LMS at
+its reset words (3616 and 256). The converter's code on the loop's channel
+was then 226 where 93 and 96 were due, and the first in-lock run at tt still
+met its rows, with phase errors alternating between -232 and +30 ps. The
+wrapper now waits for each word to come back live before the next write and
+reports a failed load otherwise. A test of the block at gain 179.25 and
+ratio 30 reads the codes 93, 0, 96 and 0 on the falling edges.
+
+The runs below are ``signoff sim signoff/gamrel.toml BENCH --corner X`` on
+the schematic, with the previous CI (commit 2540239) beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - In-lock cycles judged
+     - 10 (10)
+     - 10 (10)
+     - 10 (10)
+   * - In-lock count errors
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+   * - In-lock corrections of the wrong sign
+     - 0 (0)
+     - 1 (1)
+     - 0 (0)
+   * - In-lock phase error range (ps)
+     - -36.5 to 30.5
+     - -60.8 to 29.8
+     - -28.0 to 30.4
+   * - In-lock zero of net charge (ps)
+     - -7.9
+     - -26.0
+     - -3.4
+   * - In-lock CPU minutes
+     - 5.4 (6.9)
+     - 4.8 (4.5)
+     - 6.7 (8.3)
+
+At ss the one comparison of the wrong sign is again -24.9 ps, beyond the
+20 ps floor, with the pump's zero of net charge 26.0 ps early.
+
+**Early start.** ``benches/early_start.py`` runs the DTC, both detectors, the
+pump on bias_gen (its output held at mid-rail by 20 pF and kit poly) and the
+logic through d_cosim on the loop's channel, with the divider fed as a pulse
+through kit poly into a kit buffer and high for 2.7 ns, as the transistor
+divider (2.75 ns at tt). It counts the edges of ref_d against those of the
+reference, both senses, over five cycles with a code change in each. The
+built divider is high for about 8 oscillator periods, not 16, so with the
+divider 1 ns early the code moves about 3 ns before the falling reference
+edge enters the converter, and no edge is inside it. The same run was made at
+the two leads where the code moves while an edge is inside: 3.2 ns early
+(every change 0.30 to 0.33 ns after the rising edge entered) and 2.35 ns late
+(0.40 to 0.42 ns after the falling edge entered). ``make test`` runs all three
+at tt (``tests/test_early_start.py``) and fails on a missing or extra edge, on
+a lead more than 0.25 ns from the one asked, and on a change outside the
+passage it aims at.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Divider lead (ns)
+     - Lead read (ns)
+     - Changes inside an edge
+     - Missing or extra edges
+     - CPU minutes
+   * - 1.0
+     - 0.91 to 1.09
+     - none of 5
+     - 0
+     - 0.56
+   * - 3.2
+     - 3.08 to 3.32
+     - 5 of 5, rising
+     - 0
+     - 0.54
+   * - -2.35
+     - -2.44 to -2.26
+     - 4 of 4, falling
+     - 0
+     - 0.61
+
+**Settle run at 1.0 us.** The settle run now lasts 1.0 us like the loop run,
+with the same hold window (last 50 reference cycles). At ff it misses the
+25 ps row, with the slow undershoot tail that the transistor loop shows at ff
+(behavioural oscillator and divider, schematic elsewhere).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Hold wander (ps), 1.0 us
+     - 23.8
+     - 21.9
+     - 43.2
+   * - Hold wander (ps), 1.5 us in CI
+     - 9.0
+     - 11.3
+     - 9.1
+   * - Start error (ps), 1.0 us
+     - 519.6
+     - 538.8
+     - 531.5
+   * - Start error (ps), 1.5 us in CI
+     - 500.1
+     - 516.0
+     - 498.2
+   * - CPU minutes, 1.0 us
+     - 6.7
+     - 7.2
+     - 8.4
+   * - CPU minutes, 1.5 us in CI
+     - 10.4
+     - 10.1
+     - 11.7
+
+**Varactor and preset checks.** No row read the varactor and preset benches,
+so signoff never ran them. They are out of the sign-off configuration, and
+``make test`` runs each at tt through its design mode. The varactor check
+read 0.0107 uA of mean vtune current (at most 0.5 uA) in 0.04 CPU minutes,
+and the preset check reached the low, mid and high levels in 0.132, 0.058
+and 0.108 us (within 0.2 us) in 0.08 CPU minutes.

@@ -1050,6 +1050,13 @@ the schematic, with the previous CI (commit 2540239) beside them.
 At ss the one comparison of the wrong sign is again -24.9 ps, beyond the
 20 ps floor, with the pump's zero of net charge 26.0 ps early.
 
+The loop bench at tt with the whole logic held 23.5 ps (23.4 ps in CI), with
+a start error of 532.3 ps (532.4), a step error against the model of 2.4%
+(2.4%) and 18.7 mW (18.7 mW), on the schematic. It took 29.3 CPU minutes
+(29.7 in CI), 24.4 of them in the 1.0 us run at 101 210 time points and 3.74
+Newton iterations a point, so the logic's Icarus run and its three added
+buffers cost no measurable time.
+
 **Early start.** ``benches/early_start.py`` runs the DTC, both detectors, the
 pump on bias_gen (its output held at mid-rail by 20 pF and kit poly) and the
 logic through d_cosim on the loop's channel, with the divider fed as a pulse
@@ -1133,3 +1140,32 @@ so signoff never ran them. They are out of the sign-off configuration, and
 read 0.0107 uA of mean vtune current (at most 0.5 uA) in 0.04 CPU minutes,
 and the preset check reached the low, mid and high levels in 0.132, 0.058
 and 0.108 us (within 0.2 us) in 0.08 CPU minutes.
+
+The CPU minutes of the changed benches and checks are given below, from the
+runs above on this shared machine, against the last CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or check
+     - CPU minutes
+     - Last CI
+   * - loop, tt
+     - 29.3
+     - 29.7
+   * - in-lock, tt, ss and ff
+     - 16.9
+     - 19.7
+   * - settle, tt, ss and ff
+     - 22.3
+     - 32.2
+   * - varactor and preset, tt (make test)
+     - 0.12
+     - not run
+   * - early start, three leads at tt (make test)
+     - 1.53
+     - not run
+
+Together these take about 12 CPU minutes less than before, so the CI sum
+falls from about 248 to about 236 CPU minutes, still over the 160 that CI
+allows.

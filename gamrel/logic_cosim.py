@@ -58,7 +58,8 @@ def logic_block(workdir, settings, sources=LOGIC_SOURCES, name="gamrel_logic_blo
     The subcircuit reads ref_clk, div_clk, rst_n and early through a threshold
     bridge and drives p0..p3, c0..c8, pump_on, preset and lock through kit
     buf_2 cells on vdd and vss. After rst_n rises the logic loads its registers
-    on its own 2 GHz clock for about 16 ns, so the deck's clocks start later.
+    on its own 20 GHz clock for about 3 ns, and takes the deck's clocks at the
+    first moment after that when both are low; their edges before are lost.
 
     Icarus runs once in an ngspice process, so a deck holds one such block.
     Icarus also misses a reset edge at time zero, so rst_n must fall after it.

@@ -104,7 +104,7 @@ Two commands do all the set-up on a fresh machine of this project's kind
 | Command | What it does |
 |---|---|
 | `make run` | The loop model at typical on the default channel (2.95 GHz) from the block benches at tt, with `doc/plots/phase_noise_tt.png` (about 4 CPU minutes), then the whole synthesizer on transistors from a 500 ps phase step with `doc/plots/lock_tt.png` (about 25 CPU minutes) |
-| `make test` | Builds the logic (Icarus, the d_cosim tops and a Yosys synthesis check of `gamrel_frac` and `gamrel_logic`) and runs the tests (pytest) |
+| `make test` | Builds the logic (Icarus, the d_cosim tops and a Yosys synthesis check of `gamrel_frac` and `gamrel_logic`) and runs the tests (pytest), among them three short transistor checks at tt: the vtune preset levels within 0.2 us, the varactor's mean vtune current under full swing at most 0.5 uA, and the early-start run (divider 1 ns early through DTC code changes, no extra or missing reference edge) |
 | `make logic` | The logic bench: cocotb cases of `gamrel_logic` closed around the plant model, and the Icarus reset test |
 
 Longer design runs are make targets whose results are recorded in
@@ -132,7 +132,7 @@ on Icarus, and the model uses numba, both from `requirements.txt`.
 | `circuits/` | One SPICE subcircuit a block, the levels vco, divider and synth, and the settling bench's behavioural oscillator and divider in `circuits/behavioural/` |
 | `rtl/` | Synthesisable SystemVerilog under the top `gamrel_logic` (registers, sequencer, counters, divider domain, accumulator and LMS), and the d_cosim wrapper and bench models in `rtl/sim/` |
 | `model/` | The Python loop model (`gamrel_model`, numpy and numba), installable with `pip install ./model` |
-| `benches/` | Signoff command benches (`vco.py`, `dtc.py`, `loop.py`, `settle.py`, `inlock.py`, `model.py`, `pump.py`, `logic.py`, `preset.py`, `varactor.py`), design benches (`bias_start.py`, `bias.py`, `divider.py`, `vco_bias_step.py`), sizing sweeps and crossings in `benches/sweeps/`, the behavioural loop in `benches/dev/` |
+| `benches/` | Signoff command benches (`vco.py`, `dtc.py`, `loop.py`, `settle.py`, `inlock.py`, `model.py`, `pump.py`, `logic.py`), transistor checks that `make test` runs at tt (`preset.py`, `varactor.py`, `early_start.py`), design benches (`bias_start.py`, `bias.py`, `divider.py`, `vco_bias_step.py`), sizing sweeps and crossings in `benches/sweeps/`, the behavioural loop in `benches/dev/` |
 | `gamrel/` | Measurement code, deck helpers, d_cosim helpers and the block fits (Python) |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design notes, review findings, gm/ID and delay tables, plots |

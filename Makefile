@@ -5,13 +5,17 @@ PYTHON  ?= python3
 BUILD   ?= build
 CORNER  ?= tt
 
-.PHONY: all build run test signoff logic dr3 loop-dev tables vco-plot divider div-margin crossings clean
+.PHONY: all build run test signoff logic reset-table plant-params dr3 loop-dev tables vco-plot divider div-margin \
+        crossings clean
 
 all: build
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
+
+RESET_SVH = rtl/gamrel_reset.svh
+RTL_FLAGS = -I rtl
 
 LOGIC_RTL = rtl/gamrel_frac.sv rtl/gamrel_lms.sv rtl/gamrel_sync.sv rtl/gamrel_reset_sync.sv \
             rtl/gamrel_mirror.sv rtl/gamrel_regs.sv rtl/gamrel_count.sv rtl/gamrel_sequencer.sv \
@@ -29,17 +33,26 @@ $(BUILD)/rtl/gamrel_frac_synth.json: rtl/gamrel_frac.sv
 	mkdir -p $(BUILD)/rtl
 	yosys -q -l $(BUILD)/rtl/synth.log -p "read_verilog -sv $<; synth -top gamrel_frac; check -assert; write_json $@"
 
-$(BUILD)/rtl/gamrel_logic.vvp: $(LOGIC_RTL)
+$(BUILD)/rtl/gamrel_logic.vvp: $(LOGIC_RTL) $(RESET_SVH)
 	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -s gamrel_logic -o $@ $^
+	iverilog -g2012 $(RTL_FLAGS) -s gamrel_logic -o $@ $(LOGIC_RTL)
 
-$(BUILD)/rtl/gamrel_logic_cosim.vvp: $(LOGIC_RTL) rtl/sim/gamrel_logic_cosim.sv
+$(BUILD)/rtl/gamrel_logic_cosim.vvp: $(LOGIC_RTL) rtl/sim/gamrel_logic_cosim.sv $(RESET_SVH)
 	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -s gamrel_logic_cosim -o $@ $^
+	iverilog -g2012 $(RTL_FLAGS) -s gamrel_logic_cosim -o $@ $(LOGIC_RTL) rtl/sim/gamrel_logic_cosim.sv
 
-$(BUILD)/rtl/gamrel_logic_synth.json: $(LOGIC_RTL)
+$(BUILD)/rtl/gamrel_logic_synth.json: $(LOGIC_RTL) $(RESET_SVH)
 	mkdir -p $(BUILD)/rtl
-	yosys -q -l $(BUILD)/rtl/logic_synth.log -p "read_verilog -sv $^; synth -top gamrel_logic; check -assert; write_json $@"
+	yosys -q -l $(BUILD)/rtl/logic_synth.log -p "read_verilog -sv $(RTL_FLAGS) $(LOGIC_RTL); synth -top gamrel_logic; check -assert; write_json $@"
+
+# Reset localparams, generated from model/gamrel_model/registers.py
+reset-table:
+	PYTHONPATH=model:. $(PYTHON) -m gamrel.reset_table $(RESET_SVH)
+
+# Plant parameters of the logic bench: the model bench's record at tt
+plant-params:
+	PYTHONPATH=model:. $(PYTHON) benches/model.py --corner tt --workdir $(BUILD)/model
+	PYTHONPATH=model:. $(PYTHON) -m gamrel.plant_params $(BUILD)/model/tt/model_params.json tests/cases/plant_params_tt.json
 
 # ------------------------------------------------------------------------------
 # Main job and tests

@@ -64,8 +64,8 @@ def main():
     try:
         from cocotb_tools.runner import get_runner
         runner = get_runner("icarus")
-        runner.build(sources=sorted((ROOT / "rtl").glob("gamrel_*.sv")), hdl_toplevel="gamrel_logic",
-                     build_dir=workdir, always=True, timescale=("1ns", "1ps"))
+        runner.build(sources=sorted((ROOT / "rtl").glob("gamrel_*.sv")), includes=[ROOT / "rtl"],
+                     hdl_toplevel="gamrel_logic", build_dir=workdir, always=True, timescale=("1ns", "1ps"))
     except Exception as error:
         print(f"build failed: {error}")
         failing = list(cases)

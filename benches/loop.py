@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gamrel import block_fits, cosim, dtc_fit, loop_compare, measure, pump_measure, spice, vco_fit  # noqa: E402
+from gamrel_model.registers import RESET  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Channel and run
@@ -29,7 +30,7 @@ EDGE         = 100e-12
 EARLY_EDGE   = 0.5e-9           # earliest first edge, which then needs no enable
 SOURCE_R     = 50
 
-REGISTERS = dict(vg=2, vb=2, pump=2, trim=16, preset_level=0)
+REGISTERS = dict(vg=RESET["vg"], vb=RESET["vb"], pump=RESET["pump_code"], trim=RESET["trim"], preset_level=0)
 
 # Bank codes of the oscillator fit's scan, each from its own operating point.
 # Between them the tank capacitance is linear in the code, so three place the

@@ -15,6 +15,7 @@ import gamrel_model  # noqa: E402
 from gamrel import block_fits, jitter, spice, vco_fit  # noqa: E402
 from gamrel_model import band, store  # noqa: E402
 from gamrel_model.logic import ONE  # noqa: E402
+from gamrel_model.registers import RESET  # noqa: E402
 
 CELLS = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer", "div_cml23", "cml2cmos",
          "div_tspc23", "dtc", "pfd", "cp", "loop_filter", "bias_gen"]
@@ -22,8 +23,8 @@ CELLS = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buff
 REF_HZ      = 100e6
 CHANNELS    = {"2.90": 2.90e9, "2.97": 2.97e9, "3.04": 3.04e9}
 MIDDLE      = "2.97"
-REGISTERS   = dict(vg=2, vb=2)                  # the loop's register codes
-KICKS       = dict(vg_kick=15, body_kick=7)      # reset values of the kick registers
+REGISTERS   = dict(vg=RESET["vg"], vb=RESET["vb"])                          # the loop's register codes
+KICKS       = dict(vg_kick=RESET["vg_kick"], body_kick=RESET["vb_kick"])    # reset values of the kick registers
 LOCK_CYCLES = 3000
 LOAD_HZ     = 2.95e9                         # tank frequency of the varactor load run, as the pump bench
 
@@ -216,9 +217,10 @@ def main():
         print(f"spur_dbc_{word} = {level:.2f}")
     print(f"dtc_gain = {trained[0]}")
     print(f"dtc_ratio = {trained[1]}")
-    lock_us = gamrel_model.lock_time_us(middle, nint=nint, frac_word=frac, gain=trained[0], ratio=trained[1],
-                                        vtune_start=corner.vdd - 0.3, cycles=LOCK_CYCLES, vg=REGISTERS["vg"],
-                                        body=REGISTERS["vb"], verify_steps=bands[MIDDLE]["moves"], **KICKS)
+    lock_us = gamrel_model.lock_time_us(middle, nint=nint, frac_word=frac, gain=RESET["gain"], ratio=RESET["ratio"],
+                                        lms_step=RESET["lms_step"], vtune_start=corner.vdd - 0.3, cycles=LOCK_CYCLES,
+                                        vg=REGISTERS["vg"], body=REGISTERS["vb"],
+                                        verify_steps=bands[MIDDLE]["moves"], **KICKS)
     print(f"lock_time_us = {lock_us:.3f}")
 
     store.write_params(workdir / "model_params.json", record(corner, params, bands, points))

@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from gamrel import block_fits, measure, pump_measure, spice, vco_fit  # noqa: E402
+from gamrel_model.registers import RESET  # noqa: E402
 
 CELLS = ["pfd", "cp", "vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer",
          "loop_filter", "bias_gen"]
@@ -33,7 +34,7 @@ WIDE_OFFSET  = 2.0e-9               # the down current settles over about 1.5 ns
 # ------------------------------------------------------------------------------
 
 CHANNEL_HZ   = 2.95e9               # the loop bench's channel, N 29.5
-REGISTERS    = dict(vg=2, vb=2)
+REGISTERS    = dict(vg=RESET["vg"], vb=RESET["vb"])
 TIME_STEP    = 8e-12                # the loop's step, so the fit's trap error is the loop's
 SCAN_CODES   = (8, 30)              # bracket the channel at every corner
 SCAN_FROM    = 1.5e-9

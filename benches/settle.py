@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import divider as divider_bench  # noqa: E402
 from gamrel import block_fits, cosim, dtc_fit, measure, settle_models, spice, vco_fit  # noqa: E402
+from gamrel_model.registers import RESET  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Channel and run
@@ -29,7 +30,7 @@ HOLD         = 50               # reference cycles in the hold window
 EDGE         = 100e-12
 SOURCE_R     = 50
 
-REGISTERS    = dict(vg=2, vb=2, pump=2, trim=16, preset_level=0)
+REGISTERS    = dict(vg=RESET["vg"], vb=RESET["vb"], pump=RESET["pump_code"], trim=RESET["trim"], preset_level=0)
 SCAN_CODES   = (8, 18, 28)      # bracket the channel's code at every corner
 RUNS         = {}               # rusage counts of each transient, by run name
 

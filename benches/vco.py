@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gamrel import measure, spice  # noqa: E402
+from gamrel_model.registers import RESET  # noqa: E402
 
 CELLS = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer"]
 LEVEL = ROOT / "circuits" / "vco.spice"
@@ -20,8 +21,8 @@ LEVEL = ROOT / "circuits" / "vco.spice"
 # Codes and run settings
 # ------------------------------------------------------------------------------
 
-REGISTER     = dict(vg=2, vb=2)      # 0.59 V gate, 0.12 V body
-KICK         = dict(vg=10, vb=7)     # 0.97 V gate, 0.42 V body
+REGISTER     = dict(vg=RESET["vg"], vb=RESET["vb"])            # 0.59 V gate, 0.12 V body
+KICK         = dict(vg=RESET["vg_kick"], vb=RESET["vb_kick"])  # 0.97 V gate, 0.42 V body
 START_CODE   = 16                    # bank code during kick
 TIME_STEP    = 6e-12                 # 50 steps a cycle at 3.3 GHz
 SWEEP_GROWTH = 1.6e-9                # growth from the initial condition

@@ -13,13 +13,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import vco  # noqa: E402
 from gamrel import measure, spice  # noqa: E402
+from gamrel_model.registers import RESET  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Codes and run settings
 # ------------------------------------------------------------------------------
 
 BANK_CODE      = 19
-REGISTER       = dict(vg=2, vb=2)
+REGISTER       = dict(vg=RESET["vg"], vb=RESET["vb"])
 EVENTS         = [("vg_up", 100e-9, dict(vg=3, vb=2)),
                   ("vb_up", 200e-9, dict(vg=3, vb=3)),
                   ("vg_down", 300e-9, dict(vg=2, vb=3)),

@@ -57,7 +57,10 @@ def compile_vvp(sources, workdir, name, top=None):
     if missing:
         raise SimulationError(f"missing source {', '.join(missing)}")
     select = ["-s", top] if top else []
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(output)] + select + [str(path) for path in sources],
+    # the RTL's include folder, for gamrel_reset.svh
+    includes = ["-I", str(ROOT / "rtl")]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(output)] + includes + select +
+                            [str(path) for path in sources],
                             capture_output=True, text=True)
     if result.returncode != 0 or not output.exists():
         raise SimulationError(f"iverilog failed on {name}: {result.stderr.strip()}")

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 
 from gamrel import measure, spice, vco_fit  # noqa: E402
+from gamrel_model.registers import RESET  # noqa: E402
 
 BOLTZMANN    = 1.380649e-23
 BAND_HZ      = (10e3, 50e6)
@@ -897,7 +898,7 @@ def plot_phase_noise(path, params, sources):
 # ------------------------------------------------------------------------------
 
 CHANNEL_HZ   = 2.95e9
-REGISTERS    = dict(vg=2, vb=2)
+REGISTERS    = dict(vg=RESET["vg"], vb=RESET["vb"])
 FIT_STEP     = 8e-12
 ICP_A        = 500e-6
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from gamrel.cosim import CODE_BITS, MODULUS_BITS, _model_args, compile_vvp
 from gamrel.spice import ROOT, SimulationError
+from gamrel_model.registers import RESET
 
 LOGIC_SOURCES = tuple(sorted((ROOT / "rtl").glob("gamrel_*.sv"))) + (ROOT / "rtl" / "sim" / "gamrel_logic_cosim.sv",)
 INPUTS        = ("ref_clk", "div_clk", "rst_n", "early")
@@ -21,14 +22,14 @@ STATE_LOCK    = 6
 
 @dataclass
 class LogicSettings:
-    nint:       int   = 29
-    frac:       float = 0.5
-    fractional: bool  = True
-    gain:       float = 452.0
-    ratio:      float = 32.0
-    bank:       int   = 16
-    pump_code:  int   = 2
-    lms_step:   int   = 1
+    nint:       int   = RESET["nint"]
+    frac:       float = RESET["frac"] / 2 ** 24
+    fractional: bool  = bool(RESET["frac_mode"])
+    gain:       float = RESET["gain"] / 8
+    ratio:      float = RESET["ratio"] / 8
+    bank:       int   = RESET["bank"]
+    pump_code:  int   = RESET["pump_code"]
+    lms_step:   int   = RESET["lms_step"]
     hold:       bool  = True
 
     def words(self):

@@ -51,8 +51,9 @@ def unknown_outputs(top="gamrel_logic", files=None, bench=BENCH, expected=OUTPUT
         raise ResetTestError("no logic sources")
     with tempfile.TemporaryDirectory(prefix="gamrel_reset_") as work:
         vvp = Path(work) / "reset.vvp"
-        compiled = subprocess.run(["iverilog", "-g2012", f"-DGAMREL_DUT={top}", "-s", "gamrel_logic_reset_tb",
-                                   "-o", str(vvp), str(bench), *map(str, files)], capture_output=True, text=True)
+        compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), f"-DGAMREL_DUT={top}",
+                                   "-s", "gamrel_logic_reset_tb", "-o", str(vvp), str(bench), *map(str, files)],
+                                  capture_output=True, text=True)
         if compiled.returncode != 0:
             raise ResetTestError(f"iverilog failed: {compiled.stderr.strip()}")
         ran = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)

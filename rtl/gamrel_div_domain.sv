@@ -14,7 +14,7 @@ module gamrel_div_domain (
     input  logic [23:0] frac,
     input  logic        frac_on,
     input  logic        lms_enable,
-    input  logic        lms_load_toggle,
+    input  logic [3:0]  lms_load_count,
     input  logic [11:0] gain_init,
     input  logic [8:0]  ratio_init,
     input  logic [3:0]  lms_step,
@@ -142,15 +142,15 @@ module gamrel_div_domain (
     // Calibration
     // -------------------------------------------------------------------------
 
-    logic load_seen;
+    logic [3:0] load_seen;
     logic lms_run;
     logic frozen;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            load_seen <= 1'b0;
+            load_seen <= 4'd0;
         else
-            load_seen <= lms_load_toggle;
+            load_seen <= lms_load_count;
     end
 
     assign lms_run = lms_enable & frac_on & frac_mode & recent_toggle;
@@ -162,42 +162,18 @@ module gamrel_div_domain (
         .clk        (clk),
         .rst_n      (rst_n),
         .run        (lms_run),
-        .load       (load_seen != lms_load_toggle),
+        .load       (load_seen != lms_load_count),
         .gain_init  (gain_init),
         .ratio_init (ratio_init),
         .step       (lms_step),
         .early      (early_q),
         .residue    (residue_q),
         .fine       (fine_q),
+        .clear      (!lms_enable),
         .gain       (gain),
         .ratio      (ratio),
-        .frozen     (frozen)
+        .frozen     (frozen),
+        .stuck      (lms_stuck)
     );
-
-    // A value found at a limit on 4096 more running updates than off it is
-    // taken as stuck. Sign-sign votes step off even a far limit now and then,
-    // so an update off the limit counts down rather than clearing the count.
-    localparam int STUCK_LOG2 = 12;
-
-    logic                at_limit;
-    logic [STUCK_LOG2:0] stuck_count;
-
-    assign at_limit = (gain == 12'd0) || (gain == 12'd4095) ||
-                      (ratio <= 9'd192) || (ratio >= 9'd256);
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            stuck_count <= '0;
-        else if (!lms_enable)
-            stuck_count <= '0;
-        else if (!lms_run || frozen || stuck_count[STUCK_LOG2])
-            stuck_count <= stuck_count;
-        else if (at_limit)
-            stuck_count <= stuck_count + 1'b1;
-        else if (stuck_count != '0)
-            stuck_count <= stuck_count - 1'b1;
-    end
-
-    assign lms_stuck = stuck_count[STUCK_LOG2];
 
 endmodule

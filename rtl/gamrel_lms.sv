@@ -16,13 +16,15 @@ module gamrel_lms #(
     input  logic        early,
     input  logic [23:0] residue,
     input  logic [4:0]  fine,
+    input  logic        clear,
     output logic [11:0] gain,
     output logic [8:0]  ratio,
-    output logic        frozen
+    output logic        frozen,
+    output logic        stuck
 );
 
-    localparam logic [11:0]        GAIN_RESET  = 12'd3616;
-    localparam logic [8:0]         RATIO_RESET = 9'd256;
+    `include "gamrel_reset.svh"
+
     localparam logic signed [10:0] RATIO_MIN   = 11'sd192;
     localparam logic signed [10:0] RATIO_MAX   = 11'sd256;
     localparam logic signed [13:0] GAIN_MAX    = 14'sd4095;
@@ -171,17 +173,53 @@ module gamrel_lms #(
     assign ratio_next = (ratio_sum < RATIO_MIN) ? 9'd192 : (ratio_sum > RATIO_MAX) ? 9'd256 : ratio_sum[8:0];
     assign ratio_load = (ratio_init < 9'd192) ? 9'd192 : (ratio_init > 9'd256) ? 9'd256 : ratio_init;
 
+    logic update;
+
+    assign update = run && !dead && step != 4'd0;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            gain  <= GAIN_RESET;
-            ratio <= RATIO_RESET;
+            gain  <= RESET_GAIN;
+            ratio <= RESET_RATIO;
         end else if (load) begin
             gain  <= gain_init;
             ratio <= ratio_load;
-        end else if (run && !dead && step != 4'd0) begin
+        end else if (update) begin
             gain  <= gain_next;
             ratio <= ratio_next;
         end
     end
+
+    // -------------------------------------------------------------------------
+    // Stuck count
+    // -------------------------------------------------------------------------
+
+    // An update whose gain or moving ratio vote a clamp cut counts up, any
+    // other update counts down. A ratio on hold casts no vote, so a ratio that
+    // rests at a limit on hold is never counted. Sign-sign votes step off even
+    // a far limit now and then, hence the count down rather than a clear.
+    localparam int STUCK_LOG2 = 12;
+
+    logic                gain_cut;
+    logic                ratio_cut;
+    logic [STUCK_LOG2:0] stuck_count;
+
+    assign gain_cut  = (gain_sum < 14'sd0) || (gain_sum > GAIN_MAX);
+    assign ratio_cut = !ratio_still && ((ratio_sum < RATIO_MIN) || (ratio_sum > RATIO_MAX));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            stuck_count <= '0;
+        else if (clear || load)
+            stuck_count <= '0;
+        else if (!update || stuck_count[STUCK_LOG2])
+            stuck_count <= stuck_count;
+        else if (gain_cut || ratio_cut)
+            stuck_count <= stuck_count + 1'b1;
+        else if (stuck_count != '0)
+            stuck_count <= stuck_count - 1'b1;
+    end
+
+    assign stuck = stuck_count[STUCK_LOG2];
 
 endmodule

@@ -26,6 +26,8 @@ module gamrel_logic (
     output logic        lock
 );
 
+    `include "gamrel_reset.svh"
+
     // -------------------------------------------------------------------------
     // Resets
     // -------------------------------------------------------------------------
@@ -72,7 +74,7 @@ module gamrel_logic (
     logic [3:0]  verify_log2;
     logic [11:0] gain_live;
     logic [8:0]  ratio_live;
-    logic [14:0] status;
+    logic [15:0] status;
     logic [15:0] window_count;
 
     gamrel_regs registers (
@@ -195,38 +197,41 @@ module gamrel_logic (
     // -------------------------------------------------------------------------
 
     // reference to divider: channel, loop state and LMS settings
-    localparam int SETTINGS_WIDTH = 1 + 5 + 24 + 1 + 1 + 1 + 12 + 9 + 4;
+    localparam int SETTINGS_WIDTH = 1 + 5 + 24 + 1 + 1 + 4 + 12 + 9 + 4;
 
-    logic        load_toggle;
+    logic [3:0]  load_count;
     logic        div_frac_mode;
     logic [4:0]  div_nint;
     logic [23:0] div_frac;
     logic        div_frac_on;
     logic        div_lms_enable;
-    logic        div_load_toggle;
+    logic [3:0]  div_load_count;
     logic [11:0] div_gain_init;
     logic [8:0]  div_ratio_init;
     logic [3:0]  div_lms_step;
 
+    // Loads are counted rather than toggled, so two loads that reach the
+    // divider domain in one transfer still make a load there.
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n)
-            load_toggle <= 1'b0;
+            load_count <= 4'd0;
         else if (lms_load)
-            load_toggle <= ~load_toggle;
+            load_count <= load_count + 4'd1;
     end
 
     gamrel_mirror #(
         .WIDTH (SETTINGS_WIDTH),
-        .RESET ({1'b1, 5'd29, 24'h800000, 1'b0, 1'b0, 1'b0, 12'd3616, 9'd256, 4'd1})
+        .RESET ({RESET_FRAC_MODE, RESET_NINT, RESET_FRAC, 1'b0, 1'b0, 4'd0, RESET_GAIN, RESET_RATIO,
+                 RESET_LMS_STEP})
     ) settings_crossing (
         .src_clk   (ref_clk),
         .src_rst_n (ref_rst_n),
-        .src_data  ({frac_mode, nint, frac, frac_on, lms_enable, load_toggle,
+        .src_data  ({frac_mode, nint, frac, frac_on, lms_enable, load_count,
                      gain_register, ratio_register, lms_step}),
         .dst_clk   (div_clk),
         .dst_rst_n (div_rst_n),
         .dst_data  ({div_frac_mode, div_nint, div_frac, div_frac_on, div_lms_enable,
-                     div_load_toggle, div_gain_init, div_ratio_init, div_lms_step})
+                     div_load_count, div_gain_init, div_ratio_init, div_lms_step})
     );
 
     // divider to reference: live LMS values and sampler windows
@@ -240,7 +245,7 @@ module gamrel_logic (
 
     gamrel_mirror #(
         .WIDTH (STATUS_WIDTH),
-        .RESET ({12'd3616, 9'd256, 2'd0, 1'b0, 1'b0})
+        .RESET ({RESET_GAIN, RESET_RATIO, 2'd0, 1'b0, 1'b0})
     ) status_crossing (
         .src_clk   (div_clk),
         .src_rst_n (div_rst_n),
@@ -263,7 +268,7 @@ module gamrel_logic (
         .frac            (div_frac),
         .frac_on         (div_frac_on),
         .lms_enable      (div_lms_enable),
-        .lms_load_toggle (div_load_toggle),
+        .lms_load_count  (div_load_count),
         .gain_init       (div_gain_init),
         .ratio_init      (div_ratio_init),
         .lms_step        (div_lms_step),

@@ -40,9 +40,11 @@ module gamrel_regs (
     input  logic [11:0] gain_live,
     input  logic [8:0]  ratio_live,
     input  logic [4:0]  trim_live,
-    input  logic [14:0] status,
+    input  logic [15:0] status,
     input  logic [15:0] count
 );
+
+    `include "gamrel_reset.svh"
 
     // -------------------------------------------------------------------------
     // Addresses
@@ -96,33 +98,50 @@ module gamrel_regs (
     logic        frac_mode_shadow;
     logic [4:0]  nint_shadow;
     logic [23:0] frac_shadow;
+    logic        gain_fresh;
+    logic        ratio_fresh;
+
+    // A written LMS value is fresh until the divider domain's live value
+    // shows it, so a second load right behind the first keeps it rather than
+    // the live value still on its way back.
+    logic [11:0] gain_kept;
+    logic [8:0]  ratio_kept;
+
+    assign gain_kept  = gain_fresh ? gain : gain_live;
+    assign ratio_kept = ratio_fresh ? ratio : ratio_live;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            frac_mode_shadow <= 1'b1;
-            nint_shadow      <= 5'd29;
-            frac_shadow      <= 24'h800000;
-            hold             <= 1'b0;
-            bank_override    <= 1'b0;
-            bring_up         <= 1'b0;
-            vg               <= 4'd8;
-            vb               <= 3'd2;
-            vg_kick          <= 4'd15;
-            vb_kick          <= 3'd7;
-            pump_code        <= 3'd2;
-            pump_auto        <= 1'b1;
-            bank             <= 5'd16;
-            gain             <= 12'd3616;
-            ratio            <= 9'd256;
-            lms_step         <= 4'd1;
-            trim             <= 5'd16;
-            search_log2      <= 4'd8;
-            verify_log2      <= 4'd9;
+            frac_mode_shadow <= RESET_FRAC_MODE;
+            nint_shadow      <= RESET_NINT;
+            frac_shadow      <= RESET_FRAC;
+            hold             <= RESET_HOLD;
+            bank_override    <= RESET_BANK_OVERRIDE;
+            bring_up         <= RESET_BRING_UP;
+            vg               <= RESET_VG;
+            vb               <= RESET_VB;
+            vg_kick          <= RESET_VG_KICK;
+            vb_kick          <= RESET_VB_KICK;
+            pump_code        <= RESET_PUMP_CODE;
+            pump_auto        <= RESET_PUMP_AUTO;
+            bank             <= RESET_BANK;
+            gain             <= RESET_GAIN;
+            ratio            <= RESET_RATIO;
+            lms_step         <= RESET_LMS_STEP;
+            trim             <= RESET_TRIM;
+            search_log2      <= RESET_SEARCH_LOG2;
+            verify_log2      <= RESET_VERIFY_LOG2;
             commit           <= 1'b0;
             lms_load         <= 1'b0;
+            gain_fresh       <= 1'b0;
+            ratio_fresh      <= 1'b0;
         end else begin
             commit   <= 1'b0;
             lms_load <= 1'b0;
+            if (gain_live == gain)
+                gain_fresh <= 1'b0;
+            if (ratio_live == ratio)
+                ratio_fresh <= 1'b0;
             if (we) begin
                 case (addr)
                     ADDR_CTRL: begin
@@ -149,14 +168,16 @@ module gamrel_regs (
                     // A load sets both LMS values, so the one not written
                     // keeps its live value.
                     ADDR_GAIN: begin
-                        gain     <= wdata[11:0];
-                        ratio    <= ratio_live;
-                        lms_load <= 1'b1;
+                        gain       <= wdata[11:0];
+                        gain_fresh <= 1'b1;
+                        ratio      <= ratio_kept;
+                        lms_load   <= 1'b1;
                     end
                     ADDR_RATIO: begin
-                        gain     <= gain_live;
-                        ratio    <= ratio_written;
-                        lms_load <= 1'b1;
+                        gain        <= gain_kept;
+                        ratio       <= ratio_written;
+                        ratio_fresh <= 1'b1;
+                        lms_load    <= 1'b1;
                     end
                     ADDR_LMS:  lms_step <= wdata[3:0];
                     ADDR_TRIM: trim     <= wdata[4:0];
@@ -176,9 +197,9 @@ module gamrel_regs (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            frac_mode <= 1'b1;
-            nint      <= 5'd29;
-            frac      <= 24'h800000;
+            frac_mode <= RESET_FRAC_MODE;
+            nint      <= RESET_NINT;
+            frac      <= RESET_FRAC;
         end else if (commit) begin
             frac_mode <= frac_mode_shadow;
             nint      <= nint_shadow;
@@ -204,7 +225,7 @@ module gamrel_regs (
             ADDR_LMS:       rdata = {12'd0, lms_step};
             ADDR_TRIM:      rdata = {11'd0, trim_live};
             ADDR_WINDOW:    rdata = {8'd0, verify_log2, search_log2};
-            ADDR_STATUS:    rdata = {1'b0, status};
+            ADDR_STATUS:    rdata = status;
             ADDR_COUNT:     rdata = count;
             default:        rdata = 16'd0;
         endcase

@@ -53,8 +53,10 @@ module gamrel_sequencer (
     output logic        frac_on,
     output logic        lms_enable,
     output logic        lock,
-    output logic [14:0] status
+    output logic [15:0] status
 );
+
+    `include "gamrel_reset.svh"
 
     // -------------------------------------------------------------------------
     // States and times
@@ -78,6 +80,10 @@ module gamrel_sequencer (
     localparam logic [11:0] SETTLE_CYCLES = 12'd24;
     localparam logic [11:0] CLOSE_CYCLES  = 12'd16;
     localparam logic [11:0] LOCK_CYCLES   = 12'd2000;
+    localparam logic [11:0] CENTRE_CYCLES = 12'd2000;
+
+    // The longest legal trim is 15 steps, from code 15 to code 0.
+    localparam logic [4:0]  TRIM_STEPS    = 5'd16;
 
     localparam logic [3:0]  LOCK_LOG2      = 4'd8;
     localparam logic [1:0]  RETRIES        = 2'd3;
@@ -173,6 +179,7 @@ module gamrel_sequencer (
     logic        entered;
     logic [11:0] timer;
     logic        counting;
+    logic [4:0]  trim_steps;
     logic [2:0]  search_step;
     logic [15:0] count_code_24;
     logic        verify_high;
@@ -186,6 +193,7 @@ module gamrel_sequencer (
     logic        calibration_failure;
     logic        lock_failure;
     logic        trim_at_end;
+    logic        centre_timeout;
     logic [1:0]  sampler_window_seen;
     logic        sampler_discard;
     logic        centre_first;
@@ -204,7 +212,8 @@ module gamrel_sequencer (
             timer               <= 12'd0;
             counting            <= 1'b0;
             window_start        <= 1'b0;
-            window_log2         <= 4'd8;
+            window_log2         <= RESET_SEARCH_LOG2;
+            trim_steps          <= 5'd0;
             search_step         <= 3'd0;
             count_code_24       <= 16'd0;
             count_low_end       <= 16'd0;
@@ -222,16 +231,17 @@ module gamrel_sequencer (
             calibration_failure <= 1'b0;
             lock_failure        <= 1'b0;
             trim_at_end         <= 1'b0;
+            centre_timeout      <= 1'b0;
             sampler_window_seen <= 2'd0;
             sampler_discard     <= 1'b0;
             centre_first        <= 1'b0;
             centre_sign         <= 1'b0;
             bias_en             <= 1'b0;
             preset_level        <= 2'd0;
-            bank                <= 5'd16;
-            vg                  <= 4'd8;
-            vb                  <= 3'd2;
-            trim                <= 5'd16;
+            bank                <= RESET_BANK;
+            vg                  <= RESET_VG;
+            vb                  <= RESET_VB;
+            trim                <= RESET_TRIM;
         end else begin
             bias_en             <= 1'b1;
             window_start        <= 1'b0;
@@ -246,6 +256,7 @@ module gamrel_sequencer (
                 calibration_failure <= 1'b0;
                 lock_failure        <= 1'b0;
                 trim_at_end         <= 1'b0;
+                centre_timeout      <= 1'b0;
                 if (state == FAILED) begin
                     state   <= KICK;
                     entered <= 1'b0;
@@ -283,6 +294,8 @@ module gamrel_sequencer (
                         vg   <= vg_kick;
                         vb   <= vb_kick;
                     end
+                    TRIM:
+                        trim_steps <= 5'd0;
                     SEARCH: begin
                         search_step  <= 3'd0;
                         verify_moves <= 2'd0;
@@ -340,12 +353,19 @@ module gamrel_sequencer (
 
                     TRIM: begin
                         if (timer == TRIM_CYCLES - 12'd1) begin
-                            timer <= 12'd0;
-                            vg    <= (vg > vg_register) ? vg - 4'd1 : vg_register;
-                            vb    <= (vb > vb_register) ? vb - 3'd1 : vb_register;
-                            if (vg <= vg_register + 4'd1 && vb <= vb_register + 3'd1) begin
+                            timer      <= 12'd0;
+                            trim_steps <= trim_steps + 5'd1;
+                            vg         <= (vg > vg_register) ? vg - 4'd1 : vg_register;
+                            vb         <= (vb > vb_register) ? vb - 3'd1 : vb_register;
+                            // one bit wider, so a register at its top code still ends the trim
+                            if ({1'b0, vg} <= {1'b0, vg_register} + 5'd1 &&
+                                {1'b0, vb} <= {2'b00, vb_register} + 5'd1) begin
                                 state   <= SEARCH;
                                 entered <= 1'b0;
+                            end else if (trim_steps == TRIM_STEPS - 5'd1) begin
+                                oscillator_failure <= 1'b1;
+                                state              <= FAILED;
+                                entered            <= 1'b0;
                             end
                         end
                     end
@@ -473,6 +493,11 @@ module gamrel_sequencer (
                             lock    <= 1'b0;
                             state   <= LOCK;
                             entered <= 1'b0;
+                        end else if (state == CENTRE && timer == CENTRE_CYCLES - 12'd1) begin
+                            // no sign change and no trim end: the sampler windows stopped
+                            centre_timeout <= 1'b1;
+                            state          <= CALIBRATE;
+                            entered        <= 1'b0;
                         end else if (state == CENTRE && new_sampler_window) begin
                             if (sampler_discard) begin
                                 sampler_discard <= 1'b0;
@@ -518,7 +543,7 @@ module gamrel_sequencer (
     assign pump_code       = pump_auto ? auto_code : pump_register;
     assign lms_enable      = state == CALIBRATE && entered && !hold && frac_mode && !calibration_failure;
     assign watchdog_enable = state >= SEARCH && state <= CALIBRATE;
-    assign status          = {bank, state, trim_at_end, lock_failure, calibration_failure,
+    assign status          = {centre_timeout, bank, state, trim_at_end, lock_failure, calibration_failure,
                               oscillator_failure, band_failure, lock};
 
 endmodule

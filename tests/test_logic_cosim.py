@@ -32,7 +32,8 @@ def word(bits, t, when, level=0.9):
 
 @pytest.fixture(scope="module")
 def half_channel(tmp_path_factory):
-    return block_run(tmp_path_factory.mktemp("logic_cosim"), logic_cosim.LogicSettings(nint=29, frac=0.5))
+    settings = logic_cosim.LogicSettings(nint=29, frac=0.5, gain=452.0, ratio=32.0)
+    return block_run(tmp_path_factory.mktemp("logic_cosim"), settings)
 
 
 # ------------------------------------------------------------------------------
@@ -67,6 +68,11 @@ def test_words_follow_the_accumulator_from_its_reset(half_channel):
 # ------------------------------------------------------------------------------
 # Bad settings and builds
 # ------------------------------------------------------------------------------
+
+def test_default_settings_are_the_reset_values():
+    words = logic_cosim.LogicSettings().words()
+    assert words == dict(mode=1, nint=29, frac=0x800000, gain=1457, ratio=243, bank=16, pump=2, step=1, hold=1)
+
 
 @pytest.mark.parametrize("settings", [dict(nint=15), dict(nint=32), dict(frac=1.0), dict(gain=512.0),
                                       dict(ratio=23.0), dict(ratio=32.5), dict(bank=32), dict(pump_code=8),

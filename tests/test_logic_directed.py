@@ -13,7 +13,7 @@ from gamrel.spice import ROOT
 CASES   = ROOT / "tests" / "cases"
 RTL     = sorted((ROOT / "rtl").glob("gamrel_*.sv"))
 PLANT   = CASES / "gamrel_logic_plant.sv"
-CHECKS  = 34
+CHECKS  = 38
 CHECK   = re.compile(r"^check (\w+) (\d+) (\d+) (ok|fail)$")
 STATE   = re.compile(r"^state (\d+) time_ns \d+ bank (\d+) lock ([01])$")
 RESULT  = re.compile(r"^result status (\d+) state (\d+) bank (\d+) pump (\d+) trim (\d+) lock ([01])$")
@@ -158,11 +158,13 @@ def test_sequence_locks_and_centres(benches):
     assert result["calibration"] == 0 and result["band"] == 0 and result["oscillator"] == 0
 
 
-@pytest.mark.parametrize("kvco, code", [(60.0, 2), (30.0, 6), (120.0, 0)])
-def test_pump_code_follows_kvco(benches, kvco, code):
-    # Icp x Kvco held at 500 uA x 60 MHz/V, Icp = 125 uA x (2 + code)
+@pytest.mark.parametrize("kvco, codes", [(60.0, {2}), (30.0, {5, 6}), (120.0, {0})])
+def test_pump_code_follows_kvco(benches, kvco, codes):
+    # Icp x Kvco held at 500 uA x 60 MHz/V, Icp = 125 uA x (2 + code). At 30
+    # MHz/V the verify span is 6.4 counts, read as 6 or 7 by the window's
+    # phase, which gives code 6 or 5.
     _, result = sequence(run(benches["gamrel_logic_seq_tb"], f"+kvco={kvco}"))
-    assert result["pump"] == code
+    assert result["pump"] in codes
 
 
 def test_slipping_loop_never_locks(benches):

@@ -32,13 +32,13 @@ def decide(gain, residue, noise, truth):
 
 
 def model_trace(mode=1, nint=29, frac=0x5F0690, gain=3540, gain2=1906, ratio=256, step=1, truth=TRUTH,
-                seed=0xACE1, cycles=64, reload=-1):
+                seed=0xACE1, cycles=64, reload=-1, clear=-1):
     frac_state = logic.frac_reset()
     lms_state = logic.lms_reset(logic.LATENCY)
     history = [ONE - 1] * logic.LATENCY
     lfsr = seed
     code = 0
-    trace = [(int(lms_state[logic.GAIN]), int(lms_state[logic.RATIO]), 1, 13, 0)]
+    trace = [(int(lms_state[logic.GAIN]), int(lms_state[logic.RATIO]), 1, 13, 0, 0, 0)]
     for cycle in range(cycles):
         load = cycle in (0, reload)
         gain_init = gain2 if cycle == reload else gain
@@ -47,11 +47,12 @@ def model_trace(mode=1, nint=29, frac=0x5F0690, gain=3540, gain2=1906, ratio=256
         residue_in, fine_in = int(frac_state[logic.RESIDUE_Q]), code & 31
         modulus, code, _, _ = logic.frac_edge(frac_state, bool(mode), nint, frac, int(lms_state[logic.GAIN]),
                                               int(lms_state[logic.RATIO]))
-        logic.lms_edge(lms_state, logic.LATENCY, run, step, early, residue_in, fine_in, load, gain_init, ratio)
+        logic.lms_edge(lms_state, logic.LATENCY, run, step, early, residue_in, fine_in, load, gain_init, ratio,
+                       cycle == clear)
         history = [residue_in] + history[:-1]
         lfsr = lfsr_next(lfsr)
         trace.append((int(lms_state[logic.GAIN]), int(lms_state[logic.RATIO]), int(lms_state[logic.FROZEN]),
-                      logic.divider_bits(modulus), code))
+                      logic.divider_bits(modulus), code, int(lms_state[logic.STUCK]), logic.stuck(lms_state)))
     return trace
 
 
@@ -70,7 +71,7 @@ def icarus_trace(tmp_path, **settings):
         if not fields or fields[0] not in ("reset", "cycle"):
             continue
         numbers = fields[1:] if fields[0] == "reset" else fields[2:]
-        assert len(numbers) == 5 and all(item.isdigit() for item in numbers), f"unknown output: {line}"
+        assert len(numbers) == 7 and all(item.isdigit() for item in numbers), f"unknown output: {line}"
         trace.append(tuple(int(item) for item in numbers))
     assert len(trace) == settings.get("cycles", 64) + 1, result.stdout[-400:]
     return trace
@@ -108,6 +109,8 @@ CASES = {
     "hold_edge_outside":    dict(frac=4 * 65536, gain=2900, ratio=240, step=2, cycles=800),
     "hold_edge_below":      dict(frac=ONE - 4 * 65536 + 1, gain=2900, ratio=240, step=2, cycles=800),
     "free_edge_below":      dict(frac=ONE - 5 * 65536, gain=2900, ratio=240, step=2, cycles=800),
+    "stuck_gain_ceiling":   dict(frac=0x3A0001, gain=4090, truth=6000, step=15, clear=8800, cycles=9000),
+    "stuck_ratio_on_hold":  dict(frac=ONE // 2, gain=1300, truth=1457, ratio=256, step=4, cycles=3000),
 }
 
 
@@ -145,6 +148,20 @@ def test_limits_hold(tmp_path):
     ratios = icarus_trace(tmp_path, **CASES["ratio_low_load"])
     assert ratios[1][1] == 192
     assert all(192 <= row[1] <= 256 for row in ratios)
+
+
+def test_stuck_counts_only_votes_a_clamp_cut(tmp_path):
+    # a gain pinned at its ceiling is stuck after 4096 more cut votes than free ones
+    trace = icarus_trace(tmp_path, **CASES["stuck_gain_ceiling"])
+    stuck_at = next(cycle for cycle, row in enumerate(trace) if row[6])
+    assert 4096 < stuck_at < 8800 and trace[stuck_at][5] == 4096
+    assert all(row[6] == 1 for row in trace[stuck_at:8800])
+    assert trace[8801][5] == 0 and trace[-1][6] == 0
+
+    # the reset channel holds the ratio at its upper limit, which is never counted
+    trace = icarus_trace(tmp_path, **CASES["stuck_ratio_on_hold"])
+    assert {row[1] for row in trace[2:]} == {256}
+    assert max(row[5] for row in trace) == 0
 
 
 def test_rtl_ratio_holds_only_near_small_denominators(tmp_path):
@@ -241,6 +258,43 @@ def test_ratio_holds_within_4_fine_steps_of_the_mean(fine, change):
     state[logic.LINES + 1] = fine
     logic.lms_edge(state, 1, True, 2, 1, 0x5F068F, 0)
     assert state[logic.RATIO] == 240 + change
+
+
+def test_stuck_count_steps():
+    # gain at its ceiling voted up: cut, so the count rises; voted down it falls
+    state = logic.lms_reset(1)
+    logic.lms_load(state, logic.GAIN_MAX, 240)
+    state[logic.FILLED] = logic.REPEATS
+    state[logic.STUCK] = 5
+    state[logic.LINES] = ONE - 1
+    state[logic.LINES + 1] = 15
+    logic.lms_edge(state, 1, True, 2, 1, 0x5F068F, 0)
+    assert state[logic.GAIN] == logic.GAIN_MAX and state[logic.STUCK] == 6
+    logic.lms_edge(state, 1, True, 2, 0, 0x5F068F, 0)
+    assert state[logic.GAIN] == logic.GAIN_MAX - 2 and state[logic.STUCK] == 5
+
+    # a ratio at its limit on hold casts no vote, so a free gain counts down
+    state = logic.lms_reset(1)
+    logic.lms_load(state, 2000, logic.RATIO_MAX)
+    state[logic.STUCK] = 5
+    state[logic.LINES] = ONE - 1
+    state[logic.LINES + 1] = 30
+    logic.lms_edge(state, 1, True, 2, 0, 0x5F068F, 0)
+    assert state[logic.RATIO] == logic.RATIO_MAX and state[logic.STUCK] == 4
+
+    # the same ratio voted past its limit is cut and counted
+    state[logic.FILLED] = logic.REPEATS
+    state[logic.LINES] = ONE - 1
+    state[logic.LINES + 1] = 0
+    logic.lms_edge(state, 1, True, 2, 1, 0x200000, 0)
+    assert state[logic.RATIO] == logic.RATIO_MAX and state[logic.STUCK] == 5
+
+    # clear and a saturated count
+    logic.lms_edge(state, 1, True, 2, 1, 0x5F068F, 0, clear=True)
+    assert state[logic.STUCK] == 0
+    state[logic.STUCK] = logic.STUCK_LIMIT
+    logic.lms_edge(state, 1, True, 2, 0, 0x5F068F, 0)
+    assert logic.stuck(state) == 1 and state[logic.STUCK] == logic.STUCK_LIMIT
 
 
 def test_gain_regressor_reads_zero_on_a_ramp():

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import gamrel_model
-from gamrel_model.figures import settle_cycles, sequencer_us
+from gamrel_model.figures import CALIBRATE_EDGES, settle_cycles, sequencer_us
 
 ONE       = 1 << 24
 FRACTION  = round(0.3712 * ONE)
@@ -102,10 +102,11 @@ def test_lms_frozen_on_integer_channel():
 # ------------------------------------------------------------------------------
 
 def test_sequencer_time_from_reset_values():
-    # 1 + 0.5 + 0.7 (VG 15 to 8) + 19.6 (7 x 280 cycles) + 10.72 (2 x 536 cycles) + 0.16
-    assert sequencer_us() == pytest.approx(32.68)
-    assert sequencer_us(verify_steps=2) == pytest.approx(32.68 + 21.44)
-    assert sequencer_us(vg=2, vg_kick=2, body=2, body_kick=2) == pytest.approx(32.68 - 0.6)
+    # 1 + 0.5 + 0.8 (VG 10 to 2) + 19.6 (7 x 280 cycles) + 10.72 (2 x 536 cycles) + 0.16
+    assert sequencer_us() == pytest.approx(32.78)
+    assert sequencer_us(verify_steps=2) == pytest.approx(32.78 + 21.44)
+    assert sequencer_us(vg=2, vg_kick=2, body=2, body_kick=2) == pytest.approx(32.78 - 0.7)
+    assert sequencer_us(vg=15, vg_kick=10, body=7, body_kick=7) == pytest.approx(32.78 - 0.7)
 
 
 def test_settle_cycles_known_record():
@@ -118,9 +119,46 @@ def test_settle_cycles_known_record():
 
 
 def test_lock_time_adds_settling():
+    # the default table's 0.75 ps fine step takes gain 3616 and ratio 256
     params = gamrel_model.LoopParams()
-    total = gamrel_model.lock_time_us(params, phase_step_s=400e-12)
+    total = gamrel_model.lock_time_us(params, gain=3616, ratio=256, phase_step_s=400e-12)
     assert sequencer_us() < total < sequencer_us() + 5
+
+
+def test_lock_time_with_the_right_gain_is_sequencer_plus_settling():
+    params = table_params()
+    right = round(true_gain())
+    total = gamrel_model.lock_time_us(params, frac_word=FRACTION, gain=right, ratio=256)
+    alone = gamrel_model.simulate(params, 29, FRACTION, right, 256, 0.0, 3000, 0.9)
+    assert total == pytest.approx(sequencer_us() + settle_cycles(alone.error_s) / 100, abs=0.3)
+    assert total < sequencer_us() + 5
+
+
+@pytest.mark.parametrize("share", [1.3, 0.7])
+def test_lock_time_counts_the_lms_walk(share):
+    # The sawtooth of a gain off by more than about 15% reaches past 25 ps, and
+    # the LMS starts in calibration and moves the gain by one step an edge.
+    params = table_params()
+    right = round(true_gain())
+    right_us = gamrel_model.lock_time_us(params, frac_word=FRACTION, gain=right, ratio=256)
+    total = gamrel_model.lock_time_us(params, frac_word=FRACTION, gain=round(right * share), ratio=256)
+    walk_us = (abs(share - 1) - 0.15) * right / 100
+    assert total > sequencer_us() + CALIBRATE_EDGES / 100 + walk_us
+    assert total > right_us + 5
+
+
+@pytest.mark.parametrize("change", [
+    dict(gain=4096), dict(frac_word=ONE), dict(lms_start=8), dict(lms_start=-1, sampler_offset_s=0.0),
+    dict(sampler_offset_s=float("nan")), dict(cycles=0),
+])
+def test_lock_time_bad_input_fails(change):
+    with pytest.raises(ValueError):
+        gamrel_model.lock_time_us(table_params(), **change)
+
+
+def test_lock_time_garbled_parameters_fail():
+    with pytest.raises(ValueError):
+        gamrel_model.lock_time_us(gamrel_model.LoopParams(r1=float("nan")))
 
 
 def test_spur_worse_with_table_error():

@@ -102,7 +102,7 @@ def _crossing(z, w, current, duration, need, rates, modes, vt, ft, nodes, weight
 
 @njit(cache=False)
 def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, div_delay, ref_period,
-         mode, nint, frac, frac_state, lms_state, latency, lms_step, sampler_offset, phase_step, cycles,
+         mode, nint, frac, frac_state, lms_state, latency, lms_step, lms_start, sampler_offset, phase_step, cycles,
          nodes, weights):
     t_ref = np.full(cycles, np.nan)
     t_div = np.full(cycles, np.nan)
@@ -197,7 +197,7 @@ def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, d
             residue_in, fine_in = frac_state[RESIDUE_Q], frac_state[FINE_Q]
             modulus, code_next, residue, fine = frac_edge(frac_state, mode, nint, frac, lms_state[0],
                                                           lms_state[1])
-            lms_edge(lms_state, latency, lms_step > 0, lms_step, bit, residue_in, fine_in)
+            lms_edge(lms_state, latency, lms_step > 0 and k >= lms_start, lms_step, bit, residue_in, fine_in)
             if k < cycles:
                 gains[k] = lms_state[0]
                 ratios[k] = lms_state[1]
@@ -254,8 +254,11 @@ def _word(value, bits, name):
 
 
 def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0, *, fractional=True,
-             lms_step=0, sampler_offset_s=0.0, latency=LATENCY, lms_init=None):
-    """Edge-by-edge run from reset; returns a Run with every comparison's edges and logic state."""
+             lms_step=0, lms_start=0, sampler_offset_s=0.0, latency=LATENCY, lms_init=None):
+    """Edge-by-edge run from reset; returns a Run with every comparison's edges and logic state.
+
+    The LMS runs from comparison lms_start on; its filters run from the start.
+    """
     params.check()
     nint = _word(nint, 5, "nint")
     frac_word = _word(frac_word, 24, "frac_word")
@@ -265,6 +268,8 @@ def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0,
     cycles = int(cycles)
     if cycles < 1:
         raise ValueError("cycles must be at least 1")
+    if isinstance(lms_start, (bool, np.bool_)) or not isinstance(lms_start, (int, np.integer)) or lms_start < 0:
+        raise ValueError(f"lms_start must be a comparison index of at least 0, got {lms_start!r}")
     for name, value in (("phase_step_s", phase_step_s), ("vtune0", vtune0), ("sampler_offset_s", sampler_offset_s)):
         if not np.isfinite(value):
             raise ValueError(f"{name} must be finite")
@@ -280,7 +285,7 @@ def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0,
     result = _run(x, rates, modes, inverse, drive, vt, ft, params.dtc_table(), params.icp_a,
                   params.icp_mismatch, params.overlap_s, params.div_delay_s, 1 / params.ref_hz,
                   bool(fractional), nint, frac_word, frac_reset(), lms_state, int(latency), lms_step,
-                  float(sampler_offset_s), float(phase_step_s), cycles, GAUSS_NODES, GAUSS_WEIGHTS)
+                  int(lms_start), float(sampler_offset_s), float(phase_step_s), cycles, GAUSS_NODES, GAUSS_WEIGHTS)
     t_ref, t_div, t_vco, counts, gains, ratios, frozen, vtunes, early = result
     if np.any(np.isnan(t_ref)) or np.any(np.isnan(t_div)) or np.any(np.isnan(t_vco)):
         raise RuntimeError("the loop lost edges: the divider or the reference stopped before the last cycle")

@@ -6,6 +6,7 @@ import numpy as np
 from gamrel_model.edges import simulate
 from gamrel_model.linear import transfers
 from gamrel_model.logic import ONE
+from gamrel_model.registers import RESET
 
 SETTLED_S       = 25e-12
 HOLD_CYCLES     = 50
@@ -19,6 +20,12 @@ TRIM_STEP_US    = 0.1
 SEARCH_US       = 7 * 2.8            # seven windows of 24 + 256 cycles
 VERIFY_US       = 5.36               # one window of 24 + 512 cycles, two a verify
 CLOSE_US        = 0.16
+
+# Comparisons from loop close to the LMS's first update: close, four lock windows of 2^8 cycles and the
+# restart cycle of each, and the four sampler windows of 16 edges that the shortest centring takes
+CALIBRATE_EDGES = 16 + 4 * 257 + 4 * 16
+CENTRE_EDGES    = 256
+LONGEST_RUN     = 4
 
 
 # ------------------------------------------------------------------------------
@@ -112,7 +119,8 @@ def frac_spur_dbc(params, words=None, *, nint=29, vtune0=0.9, gain=None, ratio=2
 # Lock time
 # ------------------------------------------------------------------------------
 
-def sequencer_us(vg=8, body=2, vg_kick=15, body_kick=7, verify_steps=0):
+def sequencer_us(vg=RESET["vg"], body=RESET["vb"], vg_kick=RESET["vg_kick"], body_kick=RESET["vb_kick"],
+                 verify_steps=0):
     """Time from reset to loop close (us): bias, kick, trim, search, verify and close.
 
     The trim ends on the step that brings both codes to their registers, and
@@ -133,11 +141,34 @@ def settle_cycles(error_s, settled_s=SETTLED_S, hold=HOLD_CYCLES):
     return 0 if outside.size == 0 else int(outside[-1] + 1)
 
 
-def lock_time_us(params, *, nint=29, frac_word=ONE // 2, gain=3616, ratio=256, vtune_start=0.9,
+def lock_time_us(params, *, nint=RESET["nint"], frac_word=RESET["frac"], gain=RESET["gain"], ratio=RESET["ratio"],
+                 lms_step=RESET["lms_step"], lms_start=CALIBRATE_EDGES, sampler_offset_s=None, vtune_start=0.9,
                  phase_step_s=0.0, cycles=3000, **sequencer):
-    """Lock from reset (us): sequencer time plus settling from the released preset."""
-    run = simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune_start)
-    settle = settle_cycles(run.error_s)
+    """Lock from reset (us): sequencer time plus settling from the released preset.
+
+    The loop starts from the reset gain and ratio, and both LMS loops run from
+    comparison lms_start on, when the sequencer reaches calibration at the
+    earliest. Without sampler_offset_s the sampler is centred, as the
+    sequencer's centring does, on the mean phase error of the CENTRE_EDGES
+    comparisons before lms_start. A run that has not settled is run again
+    twice as long, up to LONGEST_RUN times cycles.
+    """
+    if sampler_offset_s is None:
+        if isinstance(lms_start, bool) or not isinstance(lms_start, (int, np.integer)) or lms_start < 16:
+            raise ValueError(f"centring the sampler needs at least 16 comparisons before the LMS, not {lms_start!r}")
+        before = simulate(params, nint, frac_word, gain, ratio, phase_step_s, int(lms_start), vtune_start)
+        sampler_offset_s = float(np.mean(before.error_s[-CENTRE_EDGES:]))
+    length = int(cycles)
+    while True:
+        run = simulate(params, nint, frac_word, gain, ratio, phase_step_s, length, vtune_start, lms_step=lms_step,
+                       lms_start=lms_start, sampler_offset_s=sampler_offset_s)
+        try:
+            settle = settle_cycles(run.error_s)
+            break
+        except ValueError:
+            if length >= LONGEST_RUN * int(cycles) or not np.all(np.isfinite(run.error_s)):
+                raise
+            length *= 2
     return sequencer_us(**sequencer) + settle / params.ref_hz * 1e6
 
 

@@ -4,25 +4,28 @@
 import numpy as np
 from numba import njit
 
+from gamrel_model.registers import RESET
+
 ONE            = 1 << 24
 FRACTION_BITS  = 27
 GAIN_MAX       = 4095
 RATIO_MIN      = 192
 RATIO_MAX      = 256
-GAIN_RESET     = 3616
-RATIO_RESET    = 256
+GAIN_RESET     = RESET["gain"]
+RATIO_RESET    = RESET["ratio"]
 DEAD_ZONE      = 1 << 24
 RATIO_DEAD     = 4 << 8
 REPEATS        = 8
 FILTER_SHIFT   = 4
 LATENCY        = 2
+STUCK_LIMIT    = 1 << 12
 
 # Accumulator state: acc, error, residue_q, fine_q
 ACC, ERROR, RESIDUE_Q, FINE_Q = range(4)
 
-# LMS state: gain, ratio, the regressors' means, frozen, the gain's second mean, edges since load, the delay
-# lines, then the residue's top bytes of the last REPEATS edges
-GAIN, RATIO, GAIN_MEAN, RATIO_MEAN, FROZEN, GAIN_MEAN2, FILLED, LINES = range(8)
+# LMS state: gain, ratio, the regressors' means, frozen, the gain's second mean, edges since load, the stuck
+# count, the delay lines, then the residue's top bytes of the last REPEATS edges
+GAIN, RATIO, GAIN_MEAN, RATIO_MEAN, FROZEN, GAIN_MEAN2, FILLED, STUCK, LINES = range(9)
 
 
 # ------------------------------------------------------------------------------
@@ -80,8 +83,13 @@ def lms_load(state, gain_init, ratio_init):
     state[RATIO] = min(max(ratio_init, RATIO_MIN), RATIO_MAX)
 
 
+def stuck(state):
+    """The LMS's stuck flag: the count has reached its limit."""
+    return int(state[STUCK] >= STUCK_LIMIT)
+
+
 @njit(cache=False)
-def lms_edge(state, latency, run, step, early, residue, fine, load=False, gain_init=0, ratio_init=0):
+def lms_edge(state, latency, run, step, early, residue, fine, load=False, gain_init=0, ratio_init=0, clear=False):
     """One rising divider edge of gamrel_lms."""
     residue_line = LINES
     fine_line = LINES + latency
@@ -102,15 +110,26 @@ def lms_edge(state, latency, run, step, early, residue, fine, load=False, gain_i
         if near == 0 or near == 0xFC:
             hold = True
 
-    # updates
+    # updates, and the stuck count of votes that a clamp cut
+    update = run and not dead and step > 0
+    count = state[STUCK]
     if load:
         lms_load(state, gain_init, ratio_init)
-    elif run and not dead and step > 0:
+    elif update:
         s_early = 1 if early else -1
         s_gain = 1 if gain_regressor >= 0 else -1
         s_ratio = 0 if hold or -RATIO_DEAD <= ratio_regressor <= RATIO_DEAD else (1 if ratio_regressor > 0 else -1)
-        state[GAIN] = min(max(gain + step * s_early * s_gain, 0), GAIN_MAX)
-        state[RATIO] = min(max(ratio - step * s_early * s_ratio, RATIO_MIN), RATIO_MAX)
+        gain_sum = gain + step * s_early * s_gain
+        ratio_sum = ratio - step * s_early * s_ratio
+        state[GAIN] = min(max(gain_sum, 0), GAIN_MAX)
+        state[RATIO] = min(max(ratio_sum, RATIO_MIN), RATIO_MAX)
+        cut = gain_sum != state[GAIN] or (s_ratio != 0 and ratio_sum != state[RATIO])
+        if count < STUCK_LIMIT:
+            if cut:
+                count += 1
+            elif count > 0:
+                count -= 1
+    state[STUCK] = 0 if clear or load else count
 
     # high-pass filters and delay lines
     state[GAIN_MEAN] += gain_first >> FILTER_SHIFT

@@ -9,6 +9,7 @@ import numpy as np
 
 from gamrel_model.network import state_space
 from gamrel_model.params import DTC_CODES, VDD, LoopParams
+from gamrel_model.registers import RESET
 
 BANK_CODES    = 32
 COIL_H        = 2.19e-9
@@ -126,12 +127,12 @@ class Plant:
         self.inverse = inverse.tolist()
 
         # controls
-        self.bank = 16
+        self.bank = RESET["bank"]
         self.preset = True
         self.preset_level = 0
         self.pump_on = False
-        self.pump_code = 2
-        self.trim = 16
+        self.pump_code = RESET["pump_code"]
+        self.trim = RESET["trim"]
 
         # state
         self.x = [VDD / 2] * 3

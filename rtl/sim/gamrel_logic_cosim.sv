@@ -15,6 +15,8 @@ module gamrel_logic_cosim (
     output logic       lock
 );
 
+    `include "gamrel_reset.svh"
+
     // -------------------------------------------------------------------------
     // Settings
     // -------------------------------------------------------------------------
@@ -32,14 +34,15 @@ module gamrel_logic_cosim (
     int unsigned value;
 
     initial begin
-        frac_mode = 1'b1;
-        nint      = 5'd29;
-        frac      = 24'h800000;
-        bank      = 5'd16;
-        pump_code = 3'd2;
-        gain      = 12'd3616;
-        ratio     = 9'd256;
-        lms_step  = 4'd1;
+        frac_mode = RESET_FRAC_MODE;
+        nint      = RESET_NINT;
+        frac      = RESET_FRAC;
+        bank      = RESET_BANK;
+        pump_code = RESET_PUMP_CODE;
+        gain      = RESET_GAIN;
+        ratio     = RESET_RATIO;
+        lms_step  = RESET_LMS_STEP;
+        // the deck holds the LMS unless told otherwise
         hold      = 1'b1;
 
         if ($value$plusargs("mode=%d", value))  frac_mode = value[0];

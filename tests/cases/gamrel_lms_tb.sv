@@ -25,10 +25,13 @@ module gamrel_lms_tb;
     logic [11:0] gain;
     logic [8:0]  ratio;
     logic        frozen;
+    logic        clear;
+    logic        stuck;
 
     int unsigned value;
     int          cycles;
     int          reload;
+    int          clear_at;
     int          truth;
     logic [11:0] gain_first;
     logic [11:0] gain_second;
@@ -59,9 +62,11 @@ module gamrel_lms_tb;
         .early      (early),
         .residue    (residue_q),
         .fine       (fine_q),
+        .clear      (clear),
         .gain       (gain),
         .ratio      (ratio),
-        .frozen     (frozen)
+        .frozen     (frozen),
+        .stuck      (stuck)
     );
 
     // residue and fine code behind the current code
@@ -90,6 +95,7 @@ module gamrel_lms_tb;
         lfsr        = 16'hace1;
         cycles      = 64;
         reload      = -1;
+        clear_at    = -1;
         if ($value$plusargs("mode=%d", value))   frac_mode   = value[0];
         if ($value$plusargs("nint=%d", value))   nint        = value[4:0];
         if ($value$plusargs("frac=%d", value))   frac        = value[23:0];
@@ -101,6 +107,7 @@ module gamrel_lms_tb;
         if ($value$plusargs("seed=%d", value))   lfsr        = value[15:0];
         if ($value$plusargs("cycles=%d", value)) cycles      = value;
         if ($value$plusargs("reload=%d", value)) reload      = value;
+        if ($value$plusargs("clear=%d", value))  clear_at    = value;
     end
 
     // -------------------------------------------------------------------------
@@ -122,13 +129,15 @@ module gamrel_lms_tb;
     // Clock, reset and trace
     // -------------------------------------------------------------------------
 
-    // Each line, 2 ns after the falling edge: cycle, gain, ratio, frozen, p and
-    // code. Inputs change 2 ns before the rising edge; the period is 8 ns.
+    // Each line, 2 ns after the falling edge: cycle, gain, ratio, frozen, p,
+    // code, stuck count and stuck flag. Inputs change 2 ns before the rising
+    // edge; the period is 8 ns.
     initial begin
         clk   = 1'b0;
         rst_n = 1'b1;
         run   = 1'b0;
         load  = 1'b0;
+        clear = 1'b0;
         early = 1'b0;
         gain_init = gain_first;
         for (int index = 0; index < LATENCY; index++)
@@ -136,13 +145,14 @@ module gamrel_lms_tb;
         #1;
         rst_n = 1'b0;
         #1;
-        $display("reset %0d %0d %0d %0d %0d", gain, ratio, frozen, p, code);
+        $display("reset %0d %0d %0d %0d %0d %0d %0d", gain, ratio, frozen, p, code, lms.stuck_count, stuck);
         #2;
         rst_n = 1'b1;
         #2;
         for (int cycle = 0; cycle < cycles; cycle++) begin
             load      = (cycle == 0) || (cycle == reload);
             gain_init = (cycle == reload) ? gain_second : gain_first;
+            clear     = cycle == clear_at;
             run       = cycle >= 2;
             early     = decide(gain, history[LATENCY - 1], lfsr);
             #2;
@@ -154,7 +164,8 @@ module gamrel_lms_tb;
             #4;
             clk = 1'b0;
             #2;
-            $display("cycle %0d %0d %0d %0d %0d %0d", cycle, gain, ratio, frozen, p, code);
+            $display("cycle %0d %0d %0d %0d %0d %0d %0d %0d", cycle, gain, ratio, frozen, p, code,
+                     lms.stuck_count, stuck);
         end
         $finish;
     end

@@ -10,7 +10,7 @@ module gamrel_logic_div_tb;
     logic        early;
     logic        frac_on;
     logic        lms_enable;
-    logic        lms_load_toggle;
+    logic [3:0]  lms_load_count;
     logic [11:0] gain_init;
     logic [3:0]  p;
     logic [8:0]  dtc_code;
@@ -38,7 +38,7 @@ module gamrel_logic_div_tb;
         .frac            (frac),
         .frac_on         (frac_on),
         .lms_enable      (lms_enable),
-        .lms_load_toggle (lms_load_toggle),
+        .lms_load_count  (lms_load_count),
         .gain_init       (gain_init),
         .ratio_init      (9'd256),
         .lms_step        (4'd1),
@@ -102,14 +102,14 @@ module gamrel_logic_div_tb;
         early           = 1'b0;
         frac_on         = 1'b0;
         lms_enable      = 1'b0;
-        lms_load_toggle = 1'b0;
+        lms_load_count  = 4'd0;
         for (int index = 0; index < 4; index++)
             compared[index] = 24'hffffff;
         #1 rst_n = 1'b0;
         #2 rst_n = 1'b1;
         #1;
         repeat (4) #4 clk = ~clk;
-        lms_load_toggle = 1'b1;
+        lms_load_count  = 4'd1;
         frac_on         = 1'b1;
         lms_enable      = 1'b1;
         for (int cycle = 0; cycle < cycles; cycle++) begin

@@ -5,6 +5,8 @@
 
 module gamrel_logic_regs_tb;
 
+    `include "gamrel_reset.svh"
+
     logic        ref_clk;
     logic        div_clk;
     logic        rst_n;
@@ -99,18 +101,19 @@ module gamrel_logic_regs_tb;
         repeat (4) @(posedge ref_clk);
 
         // reset values
-        expect_read("reset_ctrl",      4'd0,  16'h0001);
-        expect_read("reset_nint",      4'd1,  16'd29);
-        expect_read("reset_frac_low",  4'd2,  16'h0000);
-        expect_read("reset_frac_high", 4'd3,  16'h0080);
-        expect_read("reset_bias",      4'd4,  16'h7f28);
-        expect_read("reset_pump",      4'd5,  16'h000a);
-        expect_read("reset_gain",      4'd7,  16'd3616);
-        expect_read("reset_ratio",     4'd8,  16'd256);
-        expect_read("reset_lms",       4'd9,  16'd1);
-        expect_read("reset_trim",      4'd10, 16'd16);
-        expect_read("reset_window",    4'd11, 16'h0098);
-        expect_read("reset_state",     4'd12, {6'd0, 4'd0, 6'd0} | 16'(16 << 10));
+        expect_read("reset_ctrl",      4'd0,  {12'd0, RESET_BRING_UP, RESET_BANK_OVERRIDE, RESET_HOLD,
+                                               RESET_FRAC_MODE});
+        expect_read("reset_nint",      4'd1,  16'(RESET_NINT));
+        expect_read("reset_frac_low",  4'd2,  RESET_FRAC[15:0]);
+        expect_read("reset_frac_high", 4'd3,  16'(RESET_FRAC[23:16]));
+        expect_read("reset_bias",      4'd4,  {1'b0, RESET_VB_KICK, RESET_VG_KICK, 1'b0, RESET_VB, RESET_VG});
+        expect_read("reset_pump",      4'd5,  {12'd0, RESET_PUMP_AUTO, RESET_PUMP_CODE});
+        expect_read("reset_gain",      4'd7,  16'(RESET_GAIN));
+        expect_read("reset_ratio",     4'd8,  16'(RESET_RATIO));
+        expect_read("reset_lms",       4'd9,  16'(RESET_LMS_STEP));
+        expect_read("reset_trim",      4'd10, 16'(RESET_TRIM));
+        expect_read("reset_window",    4'd11, {8'd0, RESET_VERIFY_LOG2, RESET_SEARCH_LOG2});
+        expect_read("reset_state",     4'd12, 16'(RESET_BANK) << 10);
 
         // clamps
         write(4'd1, 16'd3);
@@ -133,6 +136,16 @@ module gamrel_logic_regs_tb;
         repeat (20) @(posedge ref_clk);
         expect_read("gain_field", 4'd7, 16'h0123);
         expect_read("ratio_kept", 4'd8, 16'd240);
+        write(4'd7, 16'd1000);
+        write(4'd8, 16'd200);
+        repeat (60) @(posedge ref_clk);
+        expect_read("gain_then_ratio_gain", 4'd7, 16'd1000);
+        expect_read("gain_then_ratio_ratio", 4'd8, 16'd200);
+        write(4'd8, 16'd240);
+        write(4'd7, 16'h0123);
+        repeat (60) @(posedge ref_clk);
+        expect_read("ratio_then_gain_ratio", 4'd8, 16'd240);
+        expect_read("ratio_then_gain_gain", 4'd7, 16'h0123);
         write(4'd0, 16'h7ff1);
         expect_read("ctrl_commit_reads_0", 4'd0, 16'h0001);
         write(4'd13, 16'h1234);

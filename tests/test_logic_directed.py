@@ -78,7 +78,8 @@ def sequence(log):
             result = dict(state=state, bank=bank, pump=pump, trim=trim, lock=lock, status_lock=status & 1,
                           band=(status >> 1) & 1, oscillator=(status >> 2) & 1, calibration=(status >> 3) & 1,
                           lock_failure=(status >> 4) & 1, trim_end=(status >> 5) & 1,
-                          status_state=(status >> 6) & 15, status_bank=status >> 10, lock_seen=lock_seen | lock)
+                          status_state=(status >> 6) & 15, status_bank=(status >> 10) & 31,
+                          centre_timeout=status >> 15, lock_seen=lock_seen | lock)
     if result is None:
         raise BenchError("no result line")
     if not states:
@@ -185,6 +186,49 @@ def test_band_above_every_code_fails(benches):
 def test_dead_core_is_reported(benches):
     states, result = sequence(run(benches["gamrel_logic_seq_tb"], "+dead=1"))
     assert states[-1] == 9 and result["oscillator"] == 1 and result["lock"] == 0
+
+
+# ------------------------------------------------------------------------------
+# Time-outs
+# ------------------------------------------------------------------------------
+
+# VG 15 and body 7 against the reset kick codes 10 and 7
+TOP_CODES = {"vg": 0x7A20 | 15, "body": 0x7A02 | 7 << 4}
+
+
+@pytest.mark.parametrize("name", sorted(TOP_CODES))
+def test_top_bias_codes_leave_the_trim(benches, name):
+    states, result = sequence(run(benches["gamrel_logic_seq_tb"], f"+bias={TOP_CODES[name]}"))
+    assert states == [0, 1, 2, 3, 4, 5, 6, 7, 8]
+    assert result["oscillator"] == 0 and result["lock"] == 1
+
+
+def narrow_trim_bench(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl", ignore=shutil.ignore_patterns("sim"))
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not installed")
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "trim_compare_narrow.patch")],
+                             cwd=copy, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    sources = [CASES / "gamrel_logic_seq_tb.sv", PLANT] + sorted((copy / "rtl").glob("gamrel_*.sv"))
+    return cosim.compile_vvp(sources, tmp_path, "narrow_trim", top="gamrel_logic_seq_tb")
+
+
+@pytest.mark.parametrize("name", sorted(TOP_CODES))
+def test_trim_time_out_raises_oscillator_failure(tmp_path, name):
+    # the planted narrow compare never ends the trim; its time-out does, after 16 steps
+    states, result = sequence(run(narrow_trim_bench(tmp_path), f"+bias={TOP_CODES[name]}", "+us=20"))
+    assert states == [0, 1, 2, 9]
+    assert result["oscillator"] == 1 and result["lock_seen"] == 0
+
+
+def test_centre_time_out_is_reported(benches):
+    # sampler windows that never arrive hold the centring; its time-out moves on to calibration
+    states, result = sequence(run(benches["gamrel_logic_seq_tb"], "+freeze_windows=1"))
+    assert states == [0, 1, 2, 3, 4, 5, 6, 7, 8]
+    assert result["centre_timeout"] == 1 and result["trim_end"] == 0 and result["lock"] == 1
+    assert result["trim"] == 16
 
 
 # ------------------------------------------------------------------------------

@@ -73,6 +73,21 @@ def plant_dtc_table(fine_step_s=0.75e-12, span_over_tap=1.03, offset_s=400e-12):
     return offset_s + (codes >> 5) * tap_s + (codes & 31) * fine_step_s
 
 
+def stretched_taps(table_s, fine_per_tap):
+    """A converter table with its fine steps kept and each tap spanning fine_per_tap mean fine steps."""
+    table = np.asarray(table_s, dtype=float)
+    if table.shape != (DTC_CODES,) or not np.all(np.isfinite(table)):
+        raise ValueError(f"the converter table must hold {DTC_CODES} finite delays")
+    if not _finite(fine_per_tap) or fine_per_tap <= 0:
+        raise ValueError(f"fine_per_tap must be a positive number, got {fine_per_tap!r}")
+    fine = table.reshape(16, 32) - table.reshape(16, 32)[:, :1]
+    step = float(np.mean(fine[:, 31])) / 31
+    if step <= 0:
+        raise ValueError("the converter table's fine steps do not rise")
+    codes = np.arange(DTC_CODES)
+    return table[0] + (codes >> 5) * fine_per_tap * step + fine.reshape(-1)
+
+
 # ------------------------------------------------------------------------------
 # Plant
 # ------------------------------------------------------------------------------

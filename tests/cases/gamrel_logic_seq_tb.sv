@@ -50,6 +50,8 @@ module gamrel_logic_seq_tb;
 
     logic [3:0] state_seen;
     int         microseconds;
+    int         bias;
+    int         freeze;
 
     always @(posedge ref_clk) begin
         if (dut.sequencer.state !== state_seen) begin
@@ -61,7 +63,11 @@ module gamrel_logic_seq_tb;
     initial begin
         seed         = 7;
         microseconds = 120;
+        bias         = -1;
+        freeze       = 0;
         void'($value$plusargs("us=%d", microseconds));
+        void'($value$plusargs("bias=%d", bias));
+        void'($value$plusargs("freeze_windows=%d", freeze));
         rst_n = 1'b1;
         addr  = 4'd12;
         wdata = 16'd0;
@@ -69,6 +75,22 @@ module gamrel_logic_seq_tb;
         early = 1'b0;
         #2 rst_n = 1'b0;
         #20 rst_n = 1'b1;
+
+        // bias register written in the bias state
+        if (bias >= 0) begin
+            repeat (4) @(negedge ref_clk);
+            addr  = 4'd4;
+            wdata = 16'(bias);
+            we    = 1'b1;
+            @(negedge ref_clk);
+            we    = 1'b0;
+            addr  = 4'd12;
+        end
+
+        // sampler windows that stop reaching the reference domain
+        if (freeze != 0)
+            force dut.sampler_window = 2'd0;
+
         repeat (microseconds) #1000;
         addr = 4'd12;
         #1;

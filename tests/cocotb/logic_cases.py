@@ -1,16 +1,24 @@
 # ==============================================================================
 # logic_cases.py              gamrel_logic closed around the plant (cocotb)
 # ==============================================================================
+import dataclasses
+from pathlib import Path
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from gamrel_model.params import LoopParams
-from gamrel_model.plant import Faults, Plant, plant_dtc_table
+from gamrel_model.plant import Faults, Plant, plant_dtc_table, stretched_taps
+from gamrel_model.registers import RESET
+from gamrel_model.store import load_params
 
-STATE_SEARCH, STATE_CENTRE, STATE_CALIBRATE, STATE_FAILED = 3, 7, 8, 9
+STATE_TRIM, STATE_SEARCH, STATE_CENTRE, STATE_CALIBRATE, STATE_FAILED = 2, 3, 7, 8, 9
 ONE = 1 << 24
+
+# The built converter and the blocks of the model bench at tt, middle channel
+RECORD = Path(__file__).resolve().parents[1] / "cases" / "plant_params_tt.json"
+BUILT  = load_params(RECORD, "2.97")
 
 
 # ------------------------------------------------------------------------------
@@ -27,6 +35,7 @@ class Loop:
         self.lock_lost = 0
         self.errors = []
         self.edges = []
+        self.edge_count = 0
 
     async def start(self):
         dut = self.dut
@@ -43,6 +52,9 @@ class Loop:
             await RisingEdge(dut.ref_clk)
         dut.rst_n.value = 1
         cocotb.start_soon(self.divider())
+        # the register port leaves reset two cycles later, through its synchroniser
+        for _ in range(3):
+            await RisingEdge(dut.ref_clk)
 
     async def write(self, addr, value):
         dut = self.dut
@@ -91,6 +103,7 @@ class Loop:
             dut.div_clk.value = 1
             self.errors.append(plant.error_s)
             self.edges.append((edge_s, modulus))
+            self.edge_count += 1
             del self.errors[:-400]
             del self.edges[:-400]
             # the sampler's own flop, read by the logic on the next edge
@@ -117,7 +130,8 @@ class Loop:
         value = await self.read(12)
         return dict(lock=value & 1, band=(value >> 1) & 1, oscillator=(value >> 2) & 1,
                     calibration=(value >> 3) & 1, lock_failure=(value >> 4) & 1,
-                    trim_end=(value >> 5) & 1, state=(value >> 6) & 15, bank=(value >> 10) & 31)
+                    trim_end=(value >> 5) & 1, state=(value >> 6) & 15, bank=(value >> 10) & 31,
+                    centre_timeout=(value >> 15) & 1)
 
     async def until(self, test, limit_us, step_cycles=100):
         for _ in range(int(limit_us * 1e6 / self.ref_period_ps * 1e-6 * 1e6 / step_cycles) + 1):
@@ -160,9 +174,9 @@ def check_lock_on(loop, target_hz, status, wander_limit=60e-12):
 
 
 def converter_truth(plant, target_hz):
-    """Gain and tap ratio that the plant's converter needs, in register units."""
-    fine = plant.dtc[1] - plant.dtc[0]
-    tap = plant.dtc[32] - plant.dtc[0]
+    """Gain and tap ratio that the plant's converter needs, in register units, from its mean steps."""
+    fine = (plant.dtc.reshape(16, 32)[:, 31] - plant.dtc.reshape(16, 32)[:, 0]).mean() / 31
+    tap = (plant.dtc[480] - plant.dtc[0]) / 15
     return 8 / (target_hz * fine), 8 * tap / fine
 
 
@@ -172,8 +186,14 @@ def effective_gain(gain, ratio, ratio_truth):
     return gain * ratio_truth / ratio
 
 
+def built_plant(table=None, **options):
+    """Plant on the model bench's blocks at tt, with the built converter unless given another table."""
+    params = dataclasses.replace(BUILT, dtc_table_s=BUILT.dtc_table() if table is None else table)
+    return Plant(params=params, **options)
+
+
 def fine_plant(fine_step_s, **options):
-    return Plant(params=LoopParams(c3=0.63e-12, dtc_table_s=plant_dtc_table(fine_step_s=fine_step_s)), **options)
+    return built_plant(plant_dtc_table(fine_step_s=fine_step_s), **options)
 
 
 async def calibrating(loop, frac, step, gain=None, hold=False):
@@ -206,7 +226,7 @@ async def integer_lock(loop, nint=29):
 
 @cocotb.test()
 async def integer_channel(dut):
-    loop = Loop(dut, Plant())
+    loop = Loop(dut, built_plant())
     await loop.start()
     await loop.channel(False, 29, 0)
     status = await loop.until(lambda s: s["state"] == 7 or s["state"] == STATE_FAILED, 80)
@@ -219,7 +239,7 @@ async def integer_channel(dut):
 async def fractional_channel(dut):
     frac = round(0.537 * ONE)
     target = (29 + frac / ONE) * 100e6
-    loop = Loop(dut, Plant())
+    loop = Loop(dut, built_plant())
     await calibrating(loop, frac, step=2)
     cycles = await settle(loop, 4000)
     await loop.run(200)
@@ -237,15 +257,15 @@ async def fractional_channel(dut):
     assert status["calibration"] == 0, f"{status}"
 
 
-async def lms_from(dut, share):
-    # A 1.0 ps fine step puts the plant's gain at about 2708, so both starts fit 12 bits.
+async def lms_from(dut, share, step=4):
+    # the built converter's gain, about 1457; no share starts from the reset gain
     frac = round(0.537 * ONE)
     target = (29 + frac / ONE) * 100e6
-    plant = fine_plant(1.0e-12)
+    plant = built_plant()
     gain_truth, ratio_truth = converter_truth(plant, target)
     loop = Loop(dut, plant)
-    start = round(gain_truth * share)
-    await calibrating(loop, frac, step=4, gain=start)
+    start = RESET["gain"] if share is None else round(gain_truth * share)
+    await calibrating(loop, frac, step=step, gain=None if share is None else start)
     cycles = await settle(loop, 4000)
     await loop.run(200)
     gain, ratio = await loop.lms()
@@ -260,13 +280,18 @@ async def lms_from(dut, share):
 
 
 @cocotb.test()
+async def lms_from_reset(dut):
+    await lms_from(dut, None, RESET["lms_step"])
+
+
+@cocotb.test()
 async def lms_gain_high(dut):
-    await lms_from(dut, 1.3)
+    await lms_from(dut, 1.3, RESET["lms_step"])
 
 
 @cocotb.test()
 async def lms_gain_low(dut):
-    await lms_from(dut, 0.7)
+    await lms_from(dut, 0.7, RESET["lms_step"])
 
 
 @cocotb.test()
@@ -274,36 +299,42 @@ async def hold_bit(dut):
     # The start gain is a third high, so a running LMS would move it at once.
     frac = round(0.537 * ONE)
     target = (29 + frac / ONE) * 100e6
-    loop = Loop(dut, fine_plant(1.0e-12))
-    status = await calibrating(loop, frac, step=4, gain=3616, hold=True)
+    plant = built_plant()
+    start = round(converter_truth(plant, target)[0] * 4 / 3)
+    loop = Loop(dut, plant)
+    status = await calibrating(loop, frac, step=4, gain=start, hold=True)
     assert status["state"] == STATE_CALIBRATE, f"{status}"
     await loop.run(800)
     held = await loop.lms()
     status = await loop.status()
     # a third too much gain leaves about 110 ps of sawtooth
     check_lock_on(loop, target, status, wander_limit=150e-12)
-    assert held == (3616, 256), f"gain and ratio moved under hold: {held}"
+    assert held == (start, RESET["ratio"]), f"gain and ratio moved under hold: {held}"
 
     # releasing hold, without a commit, starts the LMS
     await loop.write(0, 1)
     await loop.run(500)
     gain, _ = await loop.lms()
-    assert gain < 3616 - 100, f"gain {gain} after hold was released"
+    assert gain < start - 100, f"gain {gain} after hold was released"
 
 
 @cocotb.test()
 async def sampler_offset(dut):
     # 30 ps of sampler offset against a residual error of a few ps
-    loop = Loop(dut, Plant(sampler_offset_s=30e-12))
+    loop = Loop(dut, built_plant(sampler_offset_s=30e-12))
     await integer_lock(loop)
     status = await loop.until(lambda s: s["state"] == STATE_CALIBRATE or s["state"] == STATE_FAILED, 20)
     await loop.run(300)
     status = await loop.status()
     trim = await loop.read(10)
-    dut._log.info(f"status {status} trim {trim}")
+    # The sampler is centred on the offset plus the loop's static phase error,
+    # which the pump's current mismatch over the reset overlap sets.
+    static = sum(loop.errors[-200:]) / 200
+    expected = 16 + (30e-12 + static) / 4e-12
+    dut._log.info(f"status {status} trim {trim} against {expected:.1f} (static error {static * 1e12:+.1f} ps)")
     check_lock_on(loop, 2.9e9, status)
     assert status["state"] == STATE_CALIBRATE and status["trim_end"] == 0, f"{status}"
-    assert 22 <= trim <= 25, f"trim {trim} for 30 ps at 4 ps a code"
+    assert abs(trim - expected) <= 1.5, f"trim {trim} for 30 ps at 4 ps a code against {expected:.1f}"
     assert loop.lock_lost == 0, "lock dropped while the sampler was centred"
 
 
@@ -312,7 +343,7 @@ async def drifting_loop(dut):
     # After lock a leak larger than any pump code pulls vtune to 0.15 V below
     # its lock level; the loop then runs about 8 MHz low and slips a cycle
     # every few microseconds while each 256-cycle count still reads 255 or 256.
-    loop = Loop(dut, Plant())
+    loop = Loop(dut, built_plant())
     status = await integer_lock(loop)
     assert status["lock"] == 1, f"{status}"
     plant = loop.plant
@@ -346,16 +377,17 @@ async def calibration_failure(dut):
     loop = Loop(dut, fine_plant(0.5e-12))
     status = await calibrating(loop, frac, step=15)
     assert status["state"] == STATE_CALIBRATE, f"{status}"
-    status = await loop.until(lambda s: s["calibration"] == 1, 60)
+    status = await loop.until(lambda s: s["calibration"] == 1, 80)
     gain, ratio = await loop.lms()
-    dut._log.info(f"status {status} gain {gain} ratio {ratio}")
+    stuck = int(dut.divider_domain.calibration.stuck_count.value)
+    dut._log.info(f"status {status} gain {gain} ratio {ratio} stuck count {stuck}")
     assert status["calibration"] == 1 and status["lock"] == 1, f"{status}"
     assert gain == 4095, f"gain {gain} not at its limit"
 
 
 @cocotb.test()
 async def channel_commit(dut):
-    loop = Loop(dut, Plant())
+    loop = Loop(dut, built_plant())
     status = await integer_lock(loop)
     assert status["lock"] == 1, f"{status}"
 
@@ -381,7 +413,7 @@ async def channel_commit(dut):
 
 @cocotb.test()
 async def core_never_starts(dut):
-    loop = Loop(dut, Plant(faults=Faults(core_dead=True)))
+    loop = Loop(dut, built_plant(faults=Faults(core_dead=True)))
     await loop.start()
     status = await loop.until(lambda s: s["state"] == STATE_FAILED, 40)
     assert status["oscillator"] == 1 and status["state"] == STATE_FAILED, f"{status}"
@@ -389,7 +421,7 @@ async def core_never_starts(dut):
 
 
 async def band_case(dut, ref_period_ps, nint):
-    plant = Plant()
+    plant = built_plant()
     plant.params.ref_hz = 1e12 / ref_period_ps
     plant.ref_period = ref_period_ps * 1e-12
     loop = Loop(dut, plant, ref_period_ps)
@@ -414,8 +446,74 @@ async def reference_far_outside(dut):
 
 @cocotb.test()
 async def dead_pump(dut):
-    loop = Loop(dut, Plant(faults=Faults(pump_dead=True)))
+    loop = Loop(dut, built_plant(faults=Faults(pump_dead=True)))
     await loop.start()
     await loop.channel(False, 29, 0)
     await loop.until(lambda s: s["state"] == STATE_FAILED, 120)
     assert not loop.lock_seen, "lock declared with a dead pump"
+
+
+# ------------------------------------------------------------------------------
+# Bias registers at their top codes
+# ------------------------------------------------------------------------------
+
+async def top_code_case(dut, vg, vb):
+    loop = Loop(dut, built_plant())
+    await loop.start()
+    await loop.write(4, RESET["vb_kick"] << 12 | RESET["vg_kick"] << 8 | vb << 4 | vg)
+    status = await loop.until(lambda s: s["state"] >= STATE_SEARCH, 10, step_cycles=20)
+    codes = int(dut.vg.value), int(dut.vb.value)
+    dut._log.info(f"status {status} codes {codes}")
+    assert status["state"] == STATE_SEARCH and status["oscillator"] == 0, f"{status}"
+    assert codes == (vg, vb), f"codes {codes} in the search"
+
+
+@cocotb.test()
+async def vg_top_code(dut):
+    await top_code_case(dut, 15, RESET["vb"])
+
+
+@cocotb.test()
+async def body_top_code(dut):
+    await top_code_case(dut, RESET["vg"], 7)
+
+
+# ------------------------------------------------------------------------------
+# Long calibration with sampler noise
+# ------------------------------------------------------------------------------
+
+async def long_calibration(dut, plant, frac=None, edges=8000):
+    """Calibrate from reset on the reset channel or on N 29 + frac for edges divider edges."""
+    loop = Loop(dut, plant)
+    await loop.start()
+    if frac is not None:
+        await loop.channel(True, 29, frac)
+    status = await loop.until(lambda s: s["state"] in (STATE_CALIBRATE, STATE_FAILED), 80)
+    assert status["state"] == STATE_CALIBRATE, f"{status}"
+    first = loop.edge_count
+    while loop.edge_count - first < edges:
+        await loop.run(500)
+        status = await loop.status()
+        if status["calibration"] or status["state"] != STATE_CALIBRATE:
+            break
+    gain, ratio = await loop.lms()
+    stuck = int(dut.divider_domain.calibration.stuck_count.value)
+    dut._log.info(f"status {status} after {loop.edge_count - first} edges: gain {gain} ratio {ratio} "
+                  f"stuck count {stuck}")
+    assert status["calibration"] == 0, f"calibration failure after {loop.edge_count - first} edges: {status}"
+    assert status["state"] == STATE_CALIBRATE and status["lock"] == 1 and loop.lock_lost == 0, f"{status}"
+    return gain, ratio
+
+
+@cocotb.test()
+async def fraction_half_from_reset(dut):
+    # The reset channel's residue repeats every two edges, so the ratio stays on hold.
+    gain, ratio = await long_calibration(dut, built_plant(sampler_noise_s=1e-12, seed=11))
+    assert ratio == RESET["ratio"], f"ratio {ratio} moved on hold"
+
+
+@cocotb.test()
+async def tap_34_steps(dut):
+    # a tap of 34 fine steps wants a ratio of 272, above the limit of 256
+    plant = built_plant(stretched_taps(BUILT.dtc_table(), 34.0), sampler_noise_s=1e-12, seed=13)
+    await long_calibration(dut, plant, round(0.3712 * ONE))

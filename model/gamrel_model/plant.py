@@ -78,7 +78,7 @@ def stretched_taps(table_s, fine_per_tap):
     table = np.asarray(table_s, dtype=float)
     if table.shape != (DTC_CODES,) or not np.all(np.isfinite(table)):
         raise ValueError(f"the converter table must hold {DTC_CODES} finite delays")
-    if not _finite(fine_per_tap) or fine_per_tap <= 0:
+    if isinstance(fine_per_tap, (bool, str)) or not _finite(fine_per_tap) or fine_per_tap <= 0:
         raise ValueError(f"fine_per_tap must be a positive number, got {fine_per_tap!r}")
     fine = table.reshape(16, 32) - table.reshape(16, 32)[:, :1]
     step = float(np.mean(fine[:, 31])) / 31

@@ -970,3 +970,145 @@ The loop held 23.4, 16.3 and 44.1 ps. At ff the undershoot after the step
 decays with the filter zero (R1 C1 near 0.36 us at ff), which the model
 follows within 6.4%, so the hold window of the 1.0 us run still sees the
 tail; moving the zero or the step is the next attempt.
+
+4. Calibration from reset
+=========================
+
+4.1 Logic reset and calibration
+-------------------------------
+
+The register reset values are held in one table,
+``model/gamrel_model/registers.py``. ``gamrel/reset_table.py`` writes them
+into ``rtl/gamrel_reset.svh`` as localparams (``make reset-table``), which the
+register block, the sequencer, the LMS, the crossings of ``gamrel_logic`` and
+the defaults of ``rtl/sim/gamrel_logic_cosim.sv`` include, and the benches,
+the loop model and the logic bench's plant read the same table. The part now
+resets to the values below. A test compares the committed header with the
+generator's output, and an Icarus run reads every register back through the
+port after reset and compares it with the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Register
+     - Reset
+     - Source of the value
+   * - VG, body
+     - 2, 2
+     - the codes every bench runs (0.59 V gate, 0.12 V body)
+   * - VG kick, body kick
+     - 10, 7
+     - the vco bench's start-up run (0.97 V gate, 0.42 V body)
+   * - DTC gain, tap ratio
+     - 1457, 243
+     - the built DTC at tt (9.3 and 6.3 fixed point)
+   * - Pump code, trim, bank
+     - 2, 16, 16
+     - unchanged
+   * - Channel
+     - N 29, fraction 0.5
+     - unchanged
+
+**Reset codes that no bench ran (DR-20).** The register block reset VG to 8
+and the kick codes to 15 and 7 while every bench ran VG 2. The codes now come
+from the shared table, as above.
+
+**Reset gain of a converter that was not built (DR-19).** The gain reset to
+3616, right for a 0.75 ps fine step, against about 1457 for the built DTC at
+tt. It now resets to 1457 and the ratio to 243. ``lock_time_us`` now runs from
+the reset registers: the sequencer time from the reset codes, then the loop
+from the released preset with the reset gain and ratio. Both LMS loops run
+bit-exact with the RTL from the first edge of calibration at the earliest
+(1108 comparisons after close: four lock windows and the shortest centring),
+with the sampler centred on the mean phase error as the centring does.
+Without that centring the model's gain stalled where its sawtooth sank under
+the loop's static phase error (about -21.6 ps with the pump's -2.9% mismatch).
+
+**Trim that never ended at a top code (DR-17).** The trim compared the codes
+with 4- and 3-bit sums, so VG 15 or body 7 wrapped the limit to 0. The
+comparison is now one bit wider, and each sequencer state that waits on a
+comparison has a time-out, as in the table below. ``tests/faults/trim_compare_narrow.patch``
+plants the narrow compare, and its time-out ends the trim with an oscillator
+failure after 16 steps (Icarus).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 26 24
+
+   * - State
+     - Waits on
+     - Time-out
+     - Status bit
+   * - trim
+     - VG and body codes at their registers
+     - 16 steps of 10 cycles
+     - oscillator failure (2), then failed
+   * - lock
+     - four good 256-cycle counts
+     - 2000 cycles, back to kick three times
+     - lock failure (4)
+   * - centre
+     - a change of the sampler's mean sign or a trim end
+     - 2000 cycles, on to calibrate
+     - centre time-out (15)
+
+Bias, kick and close run on their timers, and search and verify on count
+windows that the counter always ends after 2^w cycles. The watchdog raises
+oscillator failure (bit 2) from search to calibrate, and a stuck LMS raises
+calibration failure (bit 3). The status word reads lock (bit 0), band failure
+(1), oscillator failure (2), calibration failure (3), lock failure (4), trim
+at its end (5), state (9 to 6), bank (14 to 10) and centre time-out (15).
+
+**Ratio on hold counted as stuck (DR-18).** The stuck count added one for
+every update while the ratio sat at 256, its reset value and upper limit, even
+on hold. The count now lives in ``gamrel_lms`` and adds one only for an update
+whose gain vote or moving ratio vote a clamp cut, and takes one off for any
+other update, so a ratio on hold casts no vote. The model's LMS carries the
+same count bit-exactly, and the Icarus vector tests compare it every cycle,
+with a gain pinned at its ceiling reaching 4096 and a ratio held at 256 on the
+reset channel never counted.
+
+**Second LMS load lost across the crossing.** With the gain reset no longer
+equal to the gain that the d_cosim loader writes, the loader's gain write was
+lost: two loads in one transfer toggled the load flag back, and the ratio
+write took the live gain still on its way back. The loads are now counted
+with four bits, and a written value is kept for the next load until the live
+value shows it.
+
+**First register write lost in the logic bench.** The cocotb harness wrote
+one cycle after reset, while the port's reset synchroniser still held the
+registers, so the cases ran at the reset LMS step. The harness now waits
+three cycles.
+
+**Sampler offset against a static phase error.** On the model bench's tt
+blocks the loop holds -21.7 ps of static phase error, so the centring of a
+30 ps sampler offset ends near trim 19, not 23. The case now expects
+16 + (30 ps + static error) / 4 ps within 1.5 codes.
+
+**Pump code at 30 MHz/V.** The verify span there is 6.4 counts, read as 6 or
+7 by the window's phase, which gives pump code 6 or 5. The trim now takes
+eight steps from the reset kick codes, which moved the window's phase, and the
+directed test accepts both codes.
+
+The logic bench (``python3 benches/logic.py``, RTL in Icarus against the plant
+on ``tests/cases/plant_params_tt.json``, commit 3bddd54's record) ran 18 cases
+in 1.41 CPU minutes with 0 unknown outputs in the reset test. Sixteen pass.
+``fractional_channel`` (LMS step 2) and ``lms_gain_low`` (30% low, step 1)
+converge to within 1% of the converter's delay scale (effective gain 1421 and
+1433 against 1434) but fail their check that the gain and ratio hold still for
+250 cycles within 4000, because the built DTC's steps keep the sampler
+toggling and the gain and ratio walk along the valley of constant delay
+(1385 to 1469 and 231 to 246 over 6000 cycles at step 1). Both stay in as
+listed misses. On the reset channel with 1 ps rms sampler noise the
+calibration-failure bit stayed 0 over 8020 edges, with the stuck count at 0,
+and with a 34-step tap on fraction 0.3712 the ratio sat at 256 and the count
+ended at 0.
+
+The model bench at tt (``python3 benches/model.py --corner tt``, commit
+3bddd54, 3.7 CPU minutes, schematic blocks and model) prints lock_time_us
+34.52 from the reset registers against 35.04 from the trained gain before. On
+the same tt blocks a gain 22% below the right one (1141) takes 45.4 us and one
+26% above (1832) takes 50.3 us (model), so at ss and ff, where the reset gain
+is about 28% high and 20% low, lock from reset is expected near 45 to 50 us,
+above the 40 us stretch row; not run at ss and ff here.

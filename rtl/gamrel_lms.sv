@@ -145,11 +145,31 @@ module gamrel_lms #(
     end
 
     // -------------------------------------------------------------------------
-    // Updates
+    // Gears
     // -------------------------------------------------------------------------
 
-    // Gain moves with sign(early) x sign(regressor), which lowers a gain that
-    // is high; the ratio moves against its product, so a short tap lowers p.
+    // Each load or clear starts in gear 0, and gears 0 to 3 move g by 8, 4, 2
+    // and 1 register steps a vote. A gear ends after a window of 64 running
+    // edges whose net votes of g and of p both stay under 16, and a window
+    // with more starts again in the same gear. Frozen edges count, so that a
+    // word near an integer, which votes only after its wraps, soon reaches
+    // gear 3.
+    localparam logic [1:0]        GEAR_LAST    = 2'd3;
+    localparam int                GEAR_LOG2    = 6;
+    localparam logic signed [7:0] GEAR_BALANCE = 8'sd16;
+
+    logic [1:0]           gear;
+    logic [GEAR_LOG2-1:0] gear_count;
+    logic [6:0]           gain_step;
+
+    assign gain_step = {3'd0, step} << (GEAR_LAST - gear);
+
+    // -------------------------------------------------------------------------
+    // Votes
+    // -------------------------------------------------------------------------
+
+    // g's vote is sign(early) x sign(regressor), which lowers a gain that is
+    // high; p's vote is against its product, so a short tap lowers p.
     logic               gain_up;
     logic               ratio_down;
     logic               ratio_still;
@@ -163,8 +183,8 @@ module gamrel_lms #(
     assign ratio_still = hold || (ratio_regressor >= -RATIO_DEAD && ratio_regressor <= RATIO_DEAD);
     assign ratio_down  = early == (ratio_regressor > 17'sd0);
 
-    assign gain_sum  = gain_up ? $signed({2'b00, gain}) + $signed({10'd0, step})
-                               : $signed({2'b00, gain}) - $signed({10'd0, step});
+    assign gain_sum  = gain_up ? $signed({2'b00, gain}) + $signed({7'd0, gain_step})
+                               : $signed({2'b00, gain}) - $signed({7'd0, gain_step});
     assign ratio_sum = ratio_still ? $signed({2'b00, ratio})
                      : ratio_down  ? $signed({2'b00, ratio}) - $signed({7'd0, step})
                                    : $signed({2'b00, ratio}) + $signed({7'd0, step});
@@ -173,20 +193,84 @@ module gamrel_lms #(
     assign ratio_next = (ratio_sum < RATIO_MIN) ? 9'd192 : (ratio_sum > RATIO_MAX) ? 9'd256 : ratio_sum[8:0];
     assign ratio_load = (ratio_init < 9'd192) ? 9'd192 : (ratio_init > 9'd256) ? 9'd256 : ratio_init;
 
+    // updates: running edges outside the dead zone
+    logic running;
     logic update;
 
-    assign update = run && !dead && step != 4'd0;
+    assign running = run && step != 4'd0;
+    assign update  = running && !dead;
+
+    // p moves once its net votes reach 16, so that it runs far slower than g.
+    // A step of p shifts the delay scale as much as about six steps of g, and
+    // on a converter with uneven steps a p that moved on every vote walked
+    // with g along the line of constant delay.
+    localparam logic signed [6:0] RATIO_NEED = 7'sd16;
+
+    logic signed [5:0] ratio_votes;
+    logic signed [6:0] ratio_tally;
+    logic              ratio_move;
+
+    assign ratio_tally = ratio_still ? 7'(ratio_votes) : ratio_down ? 7'(ratio_votes) - 7'sd1 : 7'(ratio_votes) + 7'sd1;
+    assign ratio_move  = ratio_tally == RATIO_NEED || ratio_tally == -RATIO_NEED;
+
+    // net votes in the gear's window
+    logic signed [7:0] gain_net;
+    logic signed [7:0] ratio_net;
+    logic signed [7:0] gain_net_next;
+    logic signed [7:0] ratio_net_next;
+    logic              balanced;
+
+    assign gain_net_next  = !update ? gain_net : gain_up ? gain_net + 8'sd1 : gain_net - 8'sd1;
+    assign ratio_net_next = !update || ratio_still ? ratio_net : ratio_down ? ratio_net - 8'sd1 : ratio_net + 8'sd1;
+    assign balanced       = gain_net_next > -GEAR_BALANCE && gain_net_next < GEAR_BALANCE
+                         && ratio_net_next > -GEAR_BALANCE && ratio_net_next < GEAR_BALANCE;
+
+    // -------------------------------------------------------------------------
+    // Updates
+    // -------------------------------------------------------------------------
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            gain  <= RESET_GAIN;
-            ratio <= RESET_RATIO;
-        end else if (load) begin
-            gain  <= gain_init;
-            ratio <= ratio_load;
-        end else if (update) begin
-            gain  <= gain_next;
-            ratio <= ratio_next;
+            gain        <= RESET_GAIN;
+            ratio       <= RESET_RATIO;
+            gear        <= 2'd0;
+            gear_count  <= '0;
+            ratio_votes <= 6'sd0;
+            gain_net    <= 8'sd0;
+            ratio_net   <= 8'sd0;
+        end else if (load || clear) begin
+            if (load) begin
+                gain  <= gain_init;
+                ratio <= ratio_load;
+            end
+            gear        <= 2'd0;
+            gear_count  <= '0;
+            ratio_votes <= 6'sd0;
+            gain_net    <= 8'sd0;
+            ratio_net   <= 8'sd0;
+        end else begin
+            if (update) begin
+                gain <= gain_next;
+                if (ratio_move) begin
+                    ratio       <= ratio_next;
+                    ratio_votes <= 6'sd0;
+                end else begin
+                    ratio_votes <= ratio_tally[5:0];
+                end
+            end
+
+            if (running && gear != GEAR_LAST) begin
+                gear_count <= gear_count + 1'b1;
+                if (&gear_count) begin
+                    if (balanced)
+                        gear <= gear + 2'd1;
+                    gain_net  <= 8'sd0;
+                    ratio_net <= 8'sd0;
+                end else begin
+                    gain_net  <= gain_net_next;
+                    ratio_net <= ratio_net_next;
+                end
+            end
         end
     end
 
@@ -194,7 +278,7 @@ module gamrel_lms #(
     // Stuck count
     // -------------------------------------------------------------------------
 
-    // An update whose gain or moving ratio vote a clamp cut counts up, any
+    // An update whose gain or moving ratio vote a clamp cuts counts up, any
     // other update counts down. A ratio on hold casts no vote, so a ratio that
     // rests at a limit on hold is never counted. Sign-sign votes step off even
     // a far limit now and then, hence the count down rather than a clear.

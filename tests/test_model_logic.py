@@ -38,7 +38,7 @@ def model_trace(mode=1, nint=29, frac=0x5F0690, gain=3540, gain2=1906, ratio=256
     history = [ONE - 1] * logic.LATENCY
     lfsr = seed
     code = 0
-    trace = [(int(lms_state[logic.GAIN]), int(lms_state[logic.RATIO]), 1, 13, 0, 0, 0)]
+    trace = [(int(lms_state[logic.GAIN]), int(lms_state[logic.RATIO]), 1, 13, 0, 0, 0, 0)]
     for cycle in range(cycles):
         load = cycle in (0, reload)
         gain_init = gain2 if cycle == reload else gain
@@ -52,7 +52,8 @@ def model_trace(mode=1, nint=29, frac=0x5F0690, gain=3540, gain2=1906, ratio=256
         history = [residue_in] + history[:-1]
         lfsr = lfsr_next(lfsr)
         trace.append((int(lms_state[logic.GAIN]), int(lms_state[logic.RATIO]), int(lms_state[logic.FROZEN]),
-                      logic.divider_bits(modulus), code, int(lms_state[logic.STUCK]), logic.stuck(lms_state)))
+                      logic.divider_bits(modulus), code, int(lms_state[logic.STUCK]), logic.stuck(lms_state),
+                      int(lms_state[logic.GEAR])))
     return trace
 
 
@@ -71,7 +72,7 @@ def icarus_trace(tmp_path, **settings):
         if not fields or fields[0] not in ("reset", "cycle"):
             continue
         numbers = fields[1:] if fields[0] == "reset" else fields[2:]
-        assert len(numbers) == 7 and all(item.isdigit() for item in numbers), f"unknown output: {line}"
+        assert len(numbers) == 8 and all(item.isdigit() for item in numbers), f"unknown output: {line}"
         trace.append(tuple(int(item) for item in numbers))
     assert len(trace) == settings.get("cycles", 64) + 1, result.stdout[-400:]
     return trace
@@ -106,11 +107,15 @@ CASES = {
     "ratio_near_fifth":     dict(frac=ONE // 5 + 5033, gain=2900, ratio=240, step=2, cycles=1500),
     "ratio_near_eighth":    dict(frac=ONE // 8 + 5033, gain=2900, ratio=240, step=2, cycles=1500),
     "hold_edge_inside":     dict(frac=3 * 65536 - 1, gain=2900, ratio=240, step=2, cycles=800),
-    "hold_edge_outside":    dict(frac=4 * 65536, gain=2900, ratio=240, step=2, cycles=800),
+    "hold_edge_outside":    dict(frac=4 * 65536, gain=2900, ratio=240, step=2, cycles=3000),
     "hold_edge_below":      dict(frac=ONE - 4 * 65536 + 1, gain=2900, ratio=240, step=2, cycles=800),
-    "free_edge_below":      dict(frac=ONE - 5 * 65536, gain=2900, ratio=240, step=2, cycles=800),
+    "free_edge_below":      dict(frac=ONE - 5 * 65536, gain=2900, ratio=240, step=2, cycles=3000),
     "stuck_gain_ceiling":   dict(frac=0x3A0001, gain=4090, truth=6000, step=15, clear=8800, cycles=9000),
     "stuck_ratio_on_hold":  dict(frac=ONE // 2, gain=1300, truth=1457, ratio=256, step=4, cycles=3000),
+    "gears_to_the_last":    dict(frac=0x5F0690, gain=round(TRUTH * 1.25), ratio=243, seed=5, cycles=6000),
+    "gears_step_3":         dict(frac=0x5F0690, gain=round(TRUTH * 0.8), ratio=243, step=3, seed=7, cycles=4000),
+    "gears_after_clear":    dict(frac=0x5F0690, gain=round(TRUTH * 0.7), clear=2500, cycles=4000),
+    "gears_after_reload":   dict(frac=0x5F0690, gain=round(TRUTH * 0.7), reload=2500, gain2=TRUTH + 300, cycles=4000),
 }
 
 
@@ -128,6 +133,25 @@ def test_rtl_gain_converges_from_both_sides(tmp_path):
         trace = icarus_trace(tmp_path, gain=start, cycles=3000)
         gains = np.array([row[0] for row in trace[-500:]])
         assert abs(gains.mean() - TRUTH) < 0.02 * TRUTH
+
+
+def test_rtl_gears_shift_down_once_the_votes_balance(tmp_path):
+    trace = icarus_trace(tmp_path, **CASES["gears_to_the_last"])
+    gears = [row[7] for row in trace]
+    assert gears == sorted(gears) and gears[-1] == 3
+
+    # gear 0 holds over more than two windows while g is 25% high
+    first = gears.index(1)
+    assert first > 130 and abs(trace[first][0] - TRUTH) < 0.02 * TRUTH
+    gains = np.array([row[0] for row in trace[-1000:]])
+    assert np.abs(gains - TRUTH).max() < 0.005 * TRUTH
+
+
+@pytest.mark.parametrize("name, start", [("gears_after_clear", TRUTH), ("gears_after_reload", TRUTH + 300)])
+def test_rtl_gears_restart_on_clear_and_load(tmp_path, name, start):
+    trace = icarus_trace(tmp_path, **CASES[name])
+    assert trace[2500][7] == 3 and trace[2501][7] == 0 and trace[2501][0] == start
+    assert trace[-1][7] == 3 and abs(trace[-1][0] - TRUTH) < 0.005 * TRUTH
 
 
 def test_integer_and_zero_fraction_stay_frozen(tmp_path):
@@ -171,7 +195,7 @@ def test_rtl_ratio_holds_only_near_small_denominators(tmp_path):
         assert ratios == {240}, name
     for name in ("ratio_mid_word", "hold_edge_outside", "free_edge_below"):
         ratios = {row[1] for row in icarus_trace(tmp_path, **CASES[name])[1:]}
-        assert len(ratios) > 3, name
+        assert len(ratios) > 2, name
 
 
 # ------------------------------------------------------------------------------
@@ -204,29 +228,36 @@ def test_gain_sign_lowers_a_high_gain():
     state = logic.lms_reset(1)
     state[logic.LINES] = ONE - 1
     logic.lms_edge(state, 1, True, 3, 0, 0, 0)
-    assert state[logic.GAIN] == logic.GAIN_RESET - 3
+    assert state[logic.GAIN] == logic.GAIN_RESET - 3 * 8
 
 
 def test_ratio_sign_lowers_p_for_a_short_tap():
     # A tap of 31 fine steps against p 32: fine above p/2 comes out late, the
-    # divider leads, early 1, and p must fall.
+    # divider leads, early 1, and p must fall on its sixteenth net vote.
     state = logic.lms_reset(1)
     state[logic.FILLED] = logic.REPEATS
     state[logic.LINES] = ONE - 1
     state[logic.LINES + 1] = 30
     logic.lms_edge(state, 1, True, 2, 1, 0x5F068F, 0)
-    assert state[logic.RATIO] == logic.RATIO_RESET - 2
+    assert state[logic.RATIO] == logic.RATIO_RESET and state[logic.RATIO_VOTES] == -1
+    state[logic.RATIO_VOTES] = -(logic.RATIO_NEED - 1)
+    state[logic.LINES] = ONE - 1
+    state[logic.LINES + 1] = 30
+    logic.lms_edge(state, 1, True, 2, 1, 0x2F068F, 0)
+    assert state[logic.RATIO] == logic.RATIO_RESET - 2 and state[logic.RATIO_VOTES] == 0
 
 
 def test_ratio_holds_for_8_edges_after_a_load():
     state = logic.lms_reset(1)
-    ratios = []
+    ratios, votes = [], []
     for edge in range(12):
         state[logic.LINES] = ONE - 1
         state[logic.LINES + 1] = 30
         logic.lms_edge(state, 1, edge > 0, 1, 1, (0x5F0690 * edge + 0x123456) % ONE, 0, edge == 0, 3000, 250)
         ratios.append(int(state[logic.RATIO]))
-    assert ratios == [250] * 9 + [249, 248, 247]
+        votes.append(int(state[logic.RATIO_VOTES]))
+    assert votes == [0] * 9 + [-1, -2, -3]
+    assert ratios == [250] * 12
 
 
 @pytest.mark.parametrize("back, offset, moves", [
@@ -243,13 +274,13 @@ def test_ratio_holds_within_a_64th_of_the_last_8_residues(back, offset, moves):
     state[logic.LINES + 1] = 30
     residue = ((0x10 + 0x10 * back + offset) & 0xFF) << 16 | 0x8000
     logic.lms_edge(state, 1, True, 2, 1, residue, 0)
-    assert state[logic.RATIO] == (logic.RATIO_RESET - 2 if moves else logic.RATIO_RESET)
-    assert state[logic.GAIN] == logic.GAIN_RESET + 2
+    assert state[logic.RATIO_VOTES] == (-1 if moves else 0)
+    assert state[logic.GAIN] == logic.GAIN_RESET + 2 * 8
     assert state[tops] == residue >> 16 and state[tops + 7] == 0x10 + 0x10 * 6
 
 
-@pytest.mark.parametrize("fine, change", [(19, 0), (20, -2), (11, 0), (10, 2), (29, -2), (0, 2)])
-def test_ratio_holds_within_4_fine_steps_of_the_mean(fine, change):
+@pytest.mark.parametrize("fine, vote", [(19, 0), (20, -1), (11, 0), (10, 1), (29, -1), (0, 1)])
+def test_ratio_holds_within_4_fine_steps_of_the_mean(fine, vote):
     # p 240 centres the fine code on 15; early 1 lowers p for a fine code above
     state = logic.lms_reset(1)
     logic.lms_load(state, logic.GAIN_RESET, 240)
@@ -257,7 +288,7 @@ def test_ratio_holds_within_4_fine_steps_of_the_mean(fine, change):
     state[logic.LINES] = ONE - 1
     state[logic.LINES + 1] = fine
     logic.lms_edge(state, 1, True, 2, 1, 0x5F068F, 0)
-    assert state[logic.RATIO] == 240 + change
+    assert state[logic.RATIO_VOTES] == vote
 
 
 def test_stuck_count_steps():
@@ -271,7 +302,7 @@ def test_stuck_count_steps():
     logic.lms_edge(state, 1, True, 2, 1, 0x5F068F, 0)
     assert state[logic.GAIN] == logic.GAIN_MAX and state[logic.STUCK] == 6
     logic.lms_edge(state, 1, True, 2, 0, 0x5F068F, 0)
-    assert state[logic.GAIN] == logic.GAIN_MAX - 2 and state[logic.STUCK] == 5
+    assert state[logic.GAIN] == logic.GAIN_MAX - 2 * 8 and state[logic.STUCK] == 5
 
     # a ratio at its limit on hold casts no vote, so a free gain counts down
     state = logic.lms_reset(1)

@@ -137,13 +137,14 @@ def test_lock_time_with_the_right_gain_is_sequencer_plus_settling():
 @pytest.mark.parametrize("share", [1.3, 0.7])
 def test_lock_time_counts_the_lms_walk(share):
     # The sawtooth of a gain off by more than about 15% reaches past 25 ps, and
-    # the LMS starts in calibration and moves the gain by one step an edge.
+    # the LMS starts in calibration and moves the gain by at most 8 steps an
+    # edge in its first gear.
     params = table_params()
     right = round(true_gain())
     right_us = gamrel_model.lock_time_us(params, frac_word=FRACTION, gain=right, ratio=256)
     total = gamrel_model.lock_time_us(params, frac_word=FRACTION, gain=round(right * share), ratio=256)
-    walk_us = (abs(share - 1) - 0.15) * right / 100
-    assert total > sequencer_us() + CALIBRATE_EDGES / 100 + walk_us
+    walk_us = (abs(share - 1) - 0.15) * right / 8 / 100
+    assert sequencer_us() + CALIBRATE_EDGES / 100 + walk_us < total < sequencer_us() + CALIBRATE_EDGES / 100 + 3
     assert total > right_us + 5
 
 

@@ -19,13 +19,19 @@ REPEATS        = 8
 FILTER_SHIFT   = 4
 LATENCY        = 2
 STUCK_LIMIT    = 1 << 12
+GEAR_LAST      = 3          # gear 0 moves g by 8 steps a vote, gear 3 by one
+GEAR_EDGES     = 64
+GEAR_BALANCE   = 16
+RATIO_NEED     = 16         # net votes that move p
 
 # Accumulator state: acc, error, residue_q, fine_q
 ACC, ERROR, RESIDUE_Q, FINE_Q = range(4)
 
 # LMS state: gain, ratio, the regressors' means, frozen, the gain's second mean, edges since load, the stuck
-# count, the delay lines, then the residue's top bytes of the last REPEATS edges
-GAIN, RATIO, GAIN_MEAN, RATIO_MEAN, FROZEN, GAIN_MEAN2, FILLED, STUCK, LINES = range(9)
+# count, the gear, edges in the gear's window, p's net votes since its last move, the net votes of g and p in the
+# window, the delay lines, then the residue's top bytes of the last REPEATS edges
+(GAIN, RATIO, GAIN_MEAN, RATIO_MEAN, FROZEN, GAIN_MEAN2, FILLED, STUCK, GEAR, GEAR_COUNT, RATIO_VOTES, GAIN_NET,
+ RATIO_NET, LINES) = range(14)
 
 
 # ------------------------------------------------------------------------------
@@ -79,8 +85,18 @@ def lms_reset(latency=LATENCY):
 @njit(cache=False)
 def lms_load(state, gain_init, ratio_init):
     state[FILLED] = 0
+    lms_gear_reset(state)
     state[GAIN] = gain_init
     state[RATIO] = min(max(ratio_init, RATIO_MIN), RATIO_MAX)
+
+
+@njit(cache=False)
+def lms_gear_reset(state):
+    state[GEAR] = 0
+    state[GEAR_COUNT] = 0
+    state[RATIO_VOTES] = 0
+    state[GAIN_NET] = 0
+    state[RATIO_NET] = 0
 
 
 def stuck(state):
@@ -110,25 +126,49 @@ def lms_edge(state, latency, run, step, early, residue, fine, load=False, gain_i
         if near == 0 or near == 0xFC:
             hold = True
 
-    # updates, and the stuck count of votes that a clamp cut
+    # g moves on each vote by the gear's step, p once its net votes reach RATIO_NEED; the stuck count
+    # takes votes that a clamp cut
     update = run and not dead and step > 0
     count = state[STUCK]
+    gain_vote, ratio_vote = 0, 0
     if load:
         lms_load(state, gain_init, ratio_init)
+    elif clear:
+        lms_gear_reset(state)
     elif update:
         s_early = 1 if early else -1
         s_gain = 1 if gain_regressor >= 0 else -1
         s_ratio = 0 if hold or -RATIO_DEAD <= ratio_regressor <= RATIO_DEAD else (1 if ratio_regressor > 0 else -1)
-        gain_sum = gain + step * s_early * s_gain
-        ratio_sum = ratio - step * s_early * s_ratio
+        gain_vote = s_early * s_gain
+        ratio_vote = -s_early * s_ratio
+        gain_sum = gain + (step << (GEAR_LAST - state[GEAR])) * gain_vote
+        ratio_sum = ratio + step * ratio_vote
+        cut = gain_sum < 0 or gain_sum > GAIN_MAX or (s_ratio != 0 and (ratio_sum < RATIO_MIN or ratio_sum > RATIO_MAX))
         state[GAIN] = min(max(gain_sum, 0), GAIN_MAX)
-        state[RATIO] = min(max(ratio_sum, RATIO_MIN), RATIO_MAX)
-        cut = gain_sum != state[GAIN] or (s_ratio != 0 and ratio_sum != state[RATIO])
+        state[RATIO_VOTES] += ratio_vote
+        if abs(state[RATIO_VOTES]) == RATIO_NEED:
+            state[RATIO] = min(max(ratio_sum, RATIO_MIN), RATIO_MAX)
+            state[RATIO_VOTES] = 0
         if count < STUCK_LIMIT:
             if cut:
                 count += 1
             elif count > 0:
                 count -= 1
+
+    # gear windows of running edges, frozen ones included
+    if not (load or clear) and run and step > 0 and state[GEAR] != GEAR_LAST:
+        gain_net = state[GAIN_NET] + gain_vote
+        ratio_net = state[RATIO_NET] + ratio_vote
+        if state[GEAR_COUNT] == GEAR_EDGES - 1:
+            if abs(gain_net) < GEAR_BALANCE and abs(ratio_net) < GEAR_BALANCE:
+                state[GEAR] += 1
+            state[GEAR_COUNT] = 0
+            state[GAIN_NET] = 0
+            state[RATIO_NET] = 0
+        else:
+            state[GEAR_COUNT] += 1
+            state[GAIN_NET] = gain_net
+            state[RATIO_NET] = ratio_net
     state[STUCK] = 0 if clear or load else count
 
     # high-pass filters and delay lines

@@ -130,7 +130,7 @@ module gamrel_lms_tb;
     // -------------------------------------------------------------------------
 
     // Each line, 2 ns after the falling edge: cycle, gain, ratio, frozen, p,
-    // code, stuck count and stuck flag. Inputs change 2 ns before the rising
+    // code, stuck count, stuck flag and gear. Inputs change 2 ns before the rising
     // edge; the period is 8 ns.
     initial begin
         clk   = 1'b0;
@@ -145,7 +145,8 @@ module gamrel_lms_tb;
         #1;
         rst_n = 1'b0;
         #1;
-        $display("reset %0d %0d %0d %0d %0d %0d %0d", gain, ratio, frozen, p, code, lms.stuck_count, stuck);
+        $display("reset %0d %0d %0d %0d %0d %0d %0d %0d", gain, ratio, frozen, p, code, lms.stuck_count, stuck,
+                 lms.gear);
         #2;
         rst_n = 1'b1;
         #2;
@@ -164,8 +165,8 @@ module gamrel_lms_tb;
             #4;
             clk = 1'b0;
             #2;
-            $display("cycle %0d %0d %0d %0d %0d %0d %0d %0d", cycle, gain, ratio, frozen, p, code,
-                     lms.stuck_count, stuck);
+            $display("cycle %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle, gain, ratio, frozen, p, code,
+                     lms.stuck_count, stuck, lms.gear);
         end
         $finish;
     end

@@ -537,11 +537,19 @@ module gamrel_sequencer (
     // Outputs
     // -------------------------------------------------------------------------
 
+    // The LMS starts at the first good lock window, once the loop has pulled
+    // in, so that a gain far from the converter's is mostly corrected by the
+    // time lock is declared. It stops while the sampler is centred, and
+    // starts again from its first gear in calibration.
+    logic lms_state;
+
+    assign lms_state = entered && ((state == LOCK && good_windows != 2'd0) || state == CALIBRATE);
+
     assign preset          = !(state == CLOSE || lock_loop);
     assign pump_on         = state == CLOSE || lock_loop;
     assign frac_on         = pump_on;
     assign pump_code       = pump_auto ? auto_code : pump_register;
-    assign lms_enable      = state == CALIBRATE && entered && !hold && frac_mode && !calibration_failure;
+    assign lms_enable      = lms_state && !hold && frac_mode && !calibration_failure;
     assign watchdog_enable = state >= SEARCH && state <= CALIBRATE;
     assign status          = {centre_timeout, bank, state, trim_at_end, lock_failure, calibration_failure,
                               oscillator_failure, band_failure, lock};

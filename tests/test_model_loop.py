@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import gamrel_model
-from gamrel_model.figures import CALIBRATE_EDGES, settle_cycles, sequencer_us
+from gamrel_model.figures import CALIBRATE_EDGES, first_good_window, settle_cycles, sequencer_us
 
 ONE       = 1 << 24
 FRACTION  = round(0.3712 * ONE)
@@ -136,16 +136,64 @@ def test_lock_time_with_the_right_gain_is_sequencer_plus_settling():
 
 @pytest.mark.parametrize("share", [1.3, 0.7])
 def test_lock_time_counts_the_lms_walk(share):
-    # The sawtooth of a gain off by more than about 15% reaches past 25 ps, and
-    # the LMS starts in calibration and moves the gain by at most 8 steps an
-    # edge in its first gear.
+    # The sawtooth of a gain off by more than about 15% reaches past 25 ps.
+    # The LMS starts at the first good lock window, moves the gain by at most
+    # 8 steps an edge in its first gear, and has it right before calibration.
     params = table_params()
     right = round(true_gain())
     right_us = gamrel_model.lock_time_us(params, frac_word=FRACTION, gain=right, ratio=256)
     total = gamrel_model.lock_time_us(params, frac_word=FRACTION, gain=round(right * share), ratio=256)
+    start = first_good_window(gamrel_model.simulate(params, 29, FRACTION, round(right * share), 256, 0.0,
+                                                    CALIBRATE_EDGES, 0.9).div_s, 100e6)
     walk_us = (abs(share - 1) - 0.15) * right / 8 / 100
-    assert sequencer_us() + CALIBRATE_EDGES / 100 + walk_us < total < sequencer_us() + CALIBRATE_EDGES / 100 + 3
-    assert total > right_us + 5
+    assert start == 16 + 257
+    assert sequencer_us() + start / 100 + walk_us < total < sequencer_us() + CALIBRATE_EDGES / 100
+    assert total > right_us + 1
+
+    # from the third window on the walk ends later
+    late = gamrel_model.lock_time_us(params, frac_word=FRACTION, gain=round(right * share), ratio=256,
+                                     lms_start=16 + 3 * 257)
+    assert late > sequencer_us() + (16 + 3 * 257) / 100 + walk_us and late > total + 4
+
+
+def test_first_good_window():
+    period = 1e-8
+    steady = np.arange(2000) * period + 3e-10
+    assert first_good_window(steady, 1e8) == 16 + 257
+
+    # three edges short in the first window, one in the second
+    slow = steady.copy()
+    slow[16:280] += np.linspace(0, 3.2, 264) * period
+    slow[280:] += 3.2 * period
+    assert first_good_window(slow, 1e8) == 16 + 2 * 257
+    with pytest.raises(ValueError):
+        first_good_window(steady * 1.01, 1e8)
+    with pytest.raises(ValueError):
+        first_good_window([], 1e8)
+
+
+def test_lms_pause_holds_and_restarts_the_gears():
+    # g 20% low: the LMS runs from 300, stops over 500 to 600, then restarts
+    params = table_params()
+    start = round(true_gain() * 0.8)
+    run = gamrel_model.simulate(params, 29, FRACTION, start, 256, 0.0, 900, 0.9, lms_step=1, lms_start=300,
+                                lms_pause=(500, 600))
+    assert set(run.gain[:300].tolist()) == {start}
+    assert len(set(run.gain[500:600].tolist())) == 1 and run.gain[499] != start
+    moves = np.diff(run.gain[599:].astype(int))
+    assert abs(moves[np.nonzero(moves)[0][0]]) == 8
+    with pytest.raises(ValueError):
+        gamrel_model.simulate(params, 29, FRACTION, start, 256, 0.0, 900, 0.9, lms_pause=(600, 500))
+
+
+def test_sampler_offset_for_each_comparison():
+    params = table_params()
+    offsets = np.where(np.arange(400) < 200, 0.0, -1e-9)
+    run = gamrel_model.simulate(params, 29, FRACTION, 2724, 256, 0.0, 400, 0.9, sampler_offset_s=offsets)
+    assert run.early[250:].sum() == 0 and run.early[:200].sum() > 0
+    for bad in (offsets[:399], np.r_[offsets[:399], np.nan]):
+        with pytest.raises(ValueError):
+            gamrel_model.simulate(params, 29, FRACTION, 2724, 256, 0.0, 400, 0.9, sampler_offset_s=bad)
 
 
 @pytest.mark.parametrize("change", [

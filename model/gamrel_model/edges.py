@@ -102,8 +102,8 @@ def _crossing(z, w, current, duration, need, rates, modes, vt, ft, nodes, weight
 
 @njit(cache=False)
 def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, div_delay, ref_period,
-         mode, nint, frac, frac_state, lms_state, latency, lms_step, lms_start, sampler_offset, phase_step, cycles,
-         nodes, weights):
+         mode, nint, frac, frac_state, lms_state, latency, lms_step, lms_start, pause_begin, pause_end, sampler_offset,
+         phase_step, cycles, nodes, weights):
     t_ref = np.full(cycles, np.nan)
     t_div = np.full(cycles, np.nan)
     t_vco = np.full(cycles, np.nan)
@@ -190,14 +190,16 @@ def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, d
             bit = 0
             j = k - latency
             if j >= 0 and j < cycles:
-                if np.isnan(t_ref[j]) or t_div[j] - t_ref[j] < sampler_offset:
+                if np.isnan(t_ref[j]) or t_div[j] - t_ref[j] < sampler_offset[j]:
                     bit = 1
             if k < cycles:
                 early[k] = bit
             residue_in, fine_in = frac_state[RESIDUE_Q], frac_state[FINE_Q]
             modulus, code_next, residue, fine = frac_edge(frac_state, mode, nint, frac, lms_state[0],
                                                           lms_state[1])
-            lms_edge(lms_state, latency, lms_step > 0 and k >= lms_start, lms_step, bit, residue_in, fine_in)
+            paused = pause_begin <= k < pause_end
+            lms_edge(lms_state, latency, lms_step > 0 and k >= lms_start and not paused, lms_step, bit, residue_in,
+                     fine_in, clear=paused)
             if k < cycles:
                 gains[k] = lms_state[0]
                 ratios[k] = lms_state[1]
@@ -254,10 +256,13 @@ def _word(value, bits, name):
 
 
 def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0, *, fractional=True,
-             lms_step=0, lms_start=0, sampler_offset_s=0.0, latency=LATENCY, lms_init=None):
+             lms_step=0, lms_start=0, lms_pause=None, sampler_offset_s=0.0, latency=LATENCY, lms_init=None):
     """Edge-by-edge run from reset; returns a Run with every comparison's edges and logic state.
 
     The LMS runs from comparison lms_start on; its filters run from the start.
+    lms_pause (begin, end) stops it and holds it clear over those
+    comparisons, as the sequencer's centring does. sampler_offset_s is one
+    offset, or one for each comparison.
     """
     params.check()
     nint = _word(nint, 5, "nint")
@@ -270,9 +275,18 @@ def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0,
         raise ValueError("cycles must be at least 1")
     if isinstance(lms_start, (bool, np.bool_)) or not isinstance(lms_start, (int, np.integer)) or lms_start < 0:
         raise ValueError(f"lms_start must be a comparison index of at least 0, got {lms_start!r}")
-    for name, value in (("phase_step_s", phase_step_s), ("vtune0", vtune0), ("sampler_offset_s", sampler_offset_s)):
+    pause = (0, 0) if lms_pause is None else tuple(lms_pause)
+    if len(pause) != 2 or not all(isinstance(item, (int, np.integer)) and not isinstance(item, (bool, np.bool_))
+                                  for item in pause) or not 0 <= pause[0] <= pause[1]:
+        raise ValueError(f"lms_pause must be two rising comparison indices, got {lms_pause!r}")
+    for name, value in (("phase_step_s", phase_step_s), ("vtune0", vtune0)):
         if not np.isfinite(value):
             raise ValueError(f"{name} must be finite")
+    offsets = np.asarray(sampler_offset_s, dtype=float)
+    if offsets.ndim == 0:
+        offsets = np.full(cycles, float(offsets))
+    if offsets.shape != (cycles,) or not np.all(np.isfinite(offsets)):
+        raise ValueError(f"sampler_offset_s must be one finite value or {cycles} of them")
     if abs(phase_step_s) >= 0.5 / params.ref_hz:
         raise ValueError("phase_step_s must lie within half a reference period")
 
@@ -285,7 +299,8 @@ def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0,
     result = _run(x, rates, modes, inverse, drive, vt, ft, params.dtc_table(), params.icp_a,
                   params.icp_mismatch, params.overlap_s, params.div_delay_s, 1 / params.ref_hz,
                   bool(fractional), nint, frac_word, frac_reset(), lms_state, int(latency), lms_step,
-                  int(lms_start), float(sampler_offset_s), float(phase_step_s), cycles, GAUSS_NODES, GAUSS_WEIGHTS)
+                  int(lms_start), int(pause[0]), int(pause[1]), offsets, float(phase_step_s), cycles, GAUSS_NODES,
+                  GAUSS_WEIGHTS)
     t_ref, t_div, t_vco, counts, gains, ratios, frozen, vtunes, early = result
     if np.any(np.isnan(t_ref)) or np.any(np.isnan(t_div)) or np.any(np.isnan(t_vco)):
         raise RuntimeError("the loop lost edges: the divider or the reference stopped before the last cycle")

@@ -21,9 +21,13 @@ SEARCH_US       = 7 * 2.8            # seven windows of 24 + 256 cycles
 VERIFY_US       = 5.36               # one window of 24 + 512 cycles, two a verify
 CLOSE_US        = 0.16
 
-# Comparisons from loop close to the LMS's first update: close, four lock windows of 2^8 cycles and the
-# restart cycle of each, and the four sampler windows of 16 edges that the shortest centring takes
-CALIBRATE_EDGES = 16 + 4 * 257 + 4 * 16
+# Comparisons from loop close: close, then lock windows of 2^8 cycles and the restart cycle of each; calibration
+# begins after four good windows and the four sampler windows of 16 edges that the shortest centring takes
+CLOSE_EDGES     = 16
+LOCK_WINDOW     = 257
+LOCK_WINDOWS    = 4
+CENTRE_WINDOWS  = 4
+CALIBRATE_EDGES = CLOSE_EDGES + LOCK_WINDOWS * LOCK_WINDOW + CENTRE_WINDOWS * 16
 CENTRE_EDGES    = 256
 LONGEST_RUN     = 4
 
@@ -143,27 +147,51 @@ def settle_cycles(error_s, settled_s=SETTLED_S, hold=HOLD_CYCLES):
     return 0 if outside.size == 0 else int(outside[-1] + 1)
 
 
+def first_good_window(div_s, ref_hz):
+    """Comparison at the end of the first lock window that counts 256 divider edges within one."""
+    div_s = np.asarray(div_s, dtype=float)
+    for window in range(LOCK_WINDOWS):
+        begin = (CLOSE_EDGES + window * LOCK_WINDOW) / ref_hz
+        count = np.count_nonzero((div_s >= begin) & (div_s < begin + 256 / ref_hz))
+        if abs(count - 256) <= 1:
+            return CLOSE_EDGES + (window + 1) * LOCK_WINDOW
+    raise ValueError(f"none of the first {LOCK_WINDOWS} lock windows counts 256 edges within one")
+
+
 def lock_time_us(params, *, nint=RESET["nint"], frac_word=RESET["frac"], gain=RESET["gain"], ratio=RESET["ratio"],
-                 lms_step=RESET["lms_step"], lms_start=CALIBRATE_EDGES, sampler_offset_s=None, vtune_start=0.9,
+                 lms_step=RESET["lms_step"], lms_start=None, sampler_offset_s=None, vtune_start=0.9,
                  phase_step_s=0.0, cycles=3000, **sequencer):
     """Lock from reset (us): sequencer time plus settling from the released preset.
 
-    The loop starts from the reset gain and ratio, and both LMS loops run from
-    comparison lms_start on, when the sequencer reaches calibration at the
-    earliest. Without sampler_offset_s the sampler is centred, as the
-    sequencer's centring does, on the mean phase error of the CENTRE_EDGES
-    comparisons before lms_start. A run that has not settled is run again
-    twice as long, up to LONGEST_RUN times cycles.
+    The loop starts from the reset gain and ratio. Both LMS loops run from
+    comparison lms_start on, by default from the end of the first good lock
+    window, as the sequencer enables them, stop while the sampler is centred
+    (the last 64 comparisons before calibration, three lock windows later)
+    and start again from their first gear. Without sampler_offset_s the
+    sampler keeps its own offset, taken as zero, until calibration, and is
+    then centred on the mean phase error of the CENTRE_EDGES comparisons
+    before it. A run that has not settled is run again twice as long, up to
+    LONGEST_RUN times cycles.
     """
+    if lms_start is not None:
+        if isinstance(lms_start, bool) or not isinstance(lms_start, (int, np.integer)) or lms_start < CLOSE_EDGES:
+            raise ValueError(f"the LMS starts after the loop closes, at comparison {CLOSE_EDGES} or later, "
+                             f"not {lms_start!r}")
+    before = simulate(params, nint, frac_word, gain, ratio, phase_step_s, CALIBRATE_EDGES, vtune_start)
+    if lms_start is None:
+        lms_start = first_good_window(before.div_s, params.ref_hz)
+    calibrate = int(lms_start) + (LOCK_WINDOWS - 1) * LOCK_WINDOW + CENTRE_WINDOWS * 16
     if sampler_offset_s is None:
-        if isinstance(lms_start, bool) or not isinstance(lms_start, (int, np.integer)) or lms_start < 16:
-            raise ValueError(f"centring the sampler needs at least 16 comparisons before the LMS, not {lms_start!r}")
-        before = simulate(params, nint, frac_word, gain, ratio, phase_step_s, int(lms_start), vtune_start)
-        sampler_offset_s = float(np.mean(before.error_s[-CENTRE_EDGES:]))
+        if calibrate > CALIBRATE_EDGES:
+            before = simulate(params, nint, frac_word, gain, ratio, phase_step_s, calibrate, vtune_start)
+        centred = float(np.mean(before.error_s[calibrate - CENTRE_EDGES:calibrate]))
     length = int(cycles)
     while True:
+        offsets = sampler_offset_s if sampler_offset_s is not None else \
+            np.where(np.arange(length) < calibrate, 0.0, centred)
         run = simulate(params, nint, frac_word, gain, ratio, phase_step_s, length, vtune_start, lms_step=lms_step,
-                       lms_start=lms_start, sampler_offset_s=sampler_offset_s)
+                       lms_start=int(lms_start), lms_pause=(calibrate - CENTRE_WINDOWS * 16, calibrate),
+                       sampler_offset_s=offsets)
         try:
             settle = settle_cycles(run.error_s)
             break

@@ -1112,3 +1112,112 @@ the same tt blocks a gain 22% below the right one (1141) takes 45.4 us and one
 26% above (1832) takes 50.3 us (model), so at ss and ff, where the reset gain
 is about 28% high and 20% low, lock from reset is expected near 45 to 50 us,
 above the 40 us stretch row; not run at ss and ff here.
+
+**Gain and ratio walking together on the built converter.** Both sign-sign
+loops moved one register step a vote. A step of p changes the delay scale
+g x p_true / p by 1/243, as much as about six steps of g, and along the line
+of constant g / p the error left is only the fine code's share of the tap
+error, which the built converter's uneven steps mask. p therefore walked on
+votes that carried little of its own error, and g followed it at nearly
+constant delay. p now moves once its net votes reach 16, and g runs through
+four gears, in which it moves by 8, 4, 2 and 1 register steps a vote. A gear
+ends after a window of 64 running edges whose net votes of g and of p both
+stay under 16, and a window with more starts again in the same gear. A load
+or a clear of the LMS starts gear 0. The windows count frozen edges too, so
+that a word near an integer, which votes only in the edges after a wrap,
+reaches gear 3 within a few windows and keeps one step a vote there. The
+model's LMS carries the gear and both vote counts bit-exactly, and the Icarus
+vector tests trace the gear every cycle, with four new cases: a gain 25% high
+to the last gear, step 3, and the restart of gear 0 after a clear and after a
+load.
+
+The variants below were run on the logic bench and on the model bench's spur
+words at tt (``tests/cases/plant_params_tt.json``, model). Only the last
+passes both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Variant
+     - Logic bench
+     - frac_spur
+   * - gears 0 to 7, the last four needing 2, 4, 8 and 16 net votes of g,
+       windows of 64 updates
+     - 17 of 18 (lms_gain_high held 3.2% high)
+     - -22.8 dBc
+   * - the same with windows of 64 running edges
+     - 18 of 18
+     - -13.2 dBc
+   * - gears 0 to 3, p once in 16 net votes
+     - 18 of 18
+     - -41.1 dBc
+
+**Spur words starting the LMS on unsettled filters.** The model ran each spur
+word with the LMS on from the first comparison, while its regressor filters
+still settled from zero. In gear 0 that start moved g from 1439 to 1095 on
+the word 10 kHz below an integer, and the few votes after each wrap did not
+bring it back (-12.1 dBc). In the part the filters run from reset and the
+LMS starts only once the loop has pulled in, so the spur words now run the
+LMS from comparison 256. The second variant above was also run this way, with
+g needing 16 net votes in its last gear, and read -26.2 dBc on the word
+300 kHz above an integer, because the near-integer words need each wrap's
+votes.
+
+**Lock from reset held back by the calibration start.** With the gears alone
+a gain 22% low (1141) locked in 44.0 us and one 26% high (1832) in 44.2 us,
+since the LMS still started 1108 comparisons after close, after four lock
+windows and the centring, and the sequencer takes 32.8 us to close the loop.
+The sequencer now enables the LMS from the first good lock window, stops it
+while the sampler is centred, and enables it again in calibration, where it
+starts from gear 0. ``lock_time_us`` finds that window in a run without the
+LMS, keeps the sampler at its own offset (taken as zero) until calibration,
+centres it there, and clears the LMS over the 64 comparisons of the
+centring. An LMS left on through the centring shifted where the centring
+ended, and ``fractional_channel``'s gain and ratio then did not hold still
+within 4000 cycles (logic bench), hence the pause.
+
+The runs below are on commit f587d76. The logic bench
+(``python3 benches/logic.py``, RTL in Icarus) ran 18 cases, all passing, in
+1.43 CPU minutes, with 0 unknown outputs in the reset test. The gains and
+ratios it reached are given below, against 1434 for the converter's delay
+scale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 16 18
+
+   * - Case
+     - Start gain
+     - Gain, ratio
+     - Effective gain
+     - Held after
+   * - fractional_channel (step 2)
+     - 1457
+     - 1449, 243
+     - 1438
+     - 1250 cycles
+   * - lms_from_reset
+     - 1457
+     - 1439, 242
+     - 1434
+     - 750 cycles
+   * - lms_gain_high
+     - 1864
+     - 1454, 243
+     - 1443
+     - 750 cycles
+   * - lms_gain_low
+     - 1004
+     - 1449, 243
+     - 1438
+     - 2250 cycles
+
+The model bench at tt (``python3 benches/model.py --corner tt --workdir
+build/model``, schematic blocks and model, 3.9 CPU minutes) prints
+frac_spur_dbc -41.11, the LMS converging to gain 1439 and ratio 241, and
+lock_time_us 34.55 from the reset registers. On the same tt record
+(``tests/cases/plant_params_tt.json``, 2.97 GHz, model) lock from reset takes
+35.8 us from gain 1141 and 36.1 us from 1832, which stand for the ss and ff
+converters, against 45.4 and 50.3 us before. The lock time was not run at ss
+and ff.

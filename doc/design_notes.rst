@@ -1132,8 +1132,9 @@ to the last gear, step 3, and the restart of gear 0 after a clear and after a
 load.
 
 The variants below were run on the logic bench and on the model bench's spur
-words at tt (``tests/cases/plant_params_tt.json``, model). Only the last
-passes both.
+words at tt (model). The first three read frac_spur with each spur word's LMS
+on from its first comparison, as the model then ran them, and the last with
+the start described in the next note. Only the last passes both.
 
 .. list-table::
    :header-rows: 1
@@ -1143,13 +1144,17 @@ passes both.
      - Logic bench
      - frac_spur
    * - gears 0 to 7, the last four needing 2, 4, 8 and 16 net votes of g,
-       windows of 64 updates
-     - 17 of 18 (lms_gain_high held 3.2% high)
+       each gear 64 updates long
+     - 17 of 18 (lms_gain_high 3.2% high)
+     - not run
+   * - the same, leaving a gear only after a window of 64 updates with
+       fewer than 16 net votes
+     - 18 of 18
      - -22.8 dBc
    * - the same with windows of 64 running edges
-     - 18 of 18
+     - not run
      - -13.2 dBc
-   * - gears 0 to 3, p once in 16 net votes
+   * - gears 0 to 3, p once in 16 net votes, windows of 64 running edges
      - 18 of 18
      - -41.1 dBc
 
@@ -1157,12 +1162,11 @@ passes both.
 word with the LMS on from the first comparison, while its regressor filters
 still settled from zero. In gear 0 that start moved g from 1439 to 1095 on
 the word 10 kHz below an integer, and the few votes after each wrap did not
-bring it back (-12.1 dBc). In the part the filters run from reset and the
-LMS starts only once the loop has pulled in, so the spur words now run the
-LMS from comparison 256. The second variant above was also run this way, with
-g needing 16 net votes in its last gear, and read -26.2 dBc on the word
-300 kHz above an integer, because the near-integer words need each wrap's
-votes.
+bring it back (-13.2 dBc, third variant). In the part the filters run from
+reset and the LMS starts only once the loop has pulled in, so the spur words
+now run the LMS from comparison 256. The third variant read -26.2 dBc this way, on the
+word 300 kHz above an integer, because with g needing 16 net votes in its
+last gear the near-integer words lose most of each wrap's votes.
 
 **Lock from reset held back by the calibration start.** With the gears alone
 a gain 22% low (1141) locked in 44.0 us and one 26% high (1832) in 44.2 us,

@@ -1164,9 +1164,9 @@ still settled from zero. In gear 0 that start moved g from 1439 to 1095 on
 the word 10 kHz below an integer, and the few votes after each wrap did not
 bring it back (-13.2 dBc, third variant). In the part the filters run from
 reset and the LMS starts only once the loop has pulled in, so the spur words
-now run the LMS from comparison 256. The third variant read -26.2 dBc this way, on the
-word 300 kHz above an integer, because with g needing 16 net votes in its
-last gear the near-integer words lose most of each wrap's votes.
+now run the LMS from comparison 256. The third variant read -26.2 dBc this
+way, on the word 300 kHz above an integer, because with g needing 16 net
+votes in its last gear the near-integer words lose most of each wrap's votes.
 
 **Lock from reset held back by the calibration start.** With the gears alone
 a gain 22% low (1141) locked in 44.0 us and one 26% high (1832) in 44.2 us,

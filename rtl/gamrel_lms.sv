@@ -210,7 +210,8 @@ module gamrel_lms #(
     logic signed [6:0] ratio_tally;
     logic              ratio_move;
 
-    assign ratio_tally = ratio_still ? 7'(ratio_votes) : ratio_down ? 7'(ratio_votes) - 7'sd1 : 7'(ratio_votes) + 7'sd1;
+    assign ratio_tally = ratio_still ? 7'(ratio_votes)
+                       : ratio_down  ? 7'(ratio_votes) - 7'sd1 : 7'(ratio_votes) + 7'sd1;
     assign ratio_move  = ratio_tally == RATIO_NEED || ratio_tally == -RATIO_NEED;
 
     // net votes in the gear's window
@@ -221,7 +222,8 @@ module gamrel_lms #(
     logic              balanced;
 
     assign gain_net_next  = !update ? gain_net : gain_up ? gain_net + 8'sd1 : gain_net - 8'sd1;
-    assign ratio_net_next = !update || ratio_still ? ratio_net : ratio_down ? ratio_net - 8'sd1 : ratio_net + 8'sd1;
+    assign ratio_net_next = !update || ratio_still ? ratio_net
+                          : ratio_down ? ratio_net - 8'sd1 : ratio_net + 8'sd1;
     assign balanced       = gain_net_next > -GEAR_BALANCE && gain_net_next < GEAR_BALANCE
                          && ratio_net_next > -GEAR_BALANCE && ratio_net_next < GEAR_BALANCE;
 
@@ -278,7 +280,7 @@ module gamrel_lms #(
     // Stuck count
     // -------------------------------------------------------------------------
 
-    // An update whose gain or moving ratio vote a clamp cuts counts up, any
+    // An update whose gain or moving ratio vote a clamp cut counts up, any
     // other update counts down. A ratio on hold casts no vote, so a ratio that
     // rests at a limit on hold is never counted. Sign-sign votes step off even
     // a far limit now and then, hence the count down rather than a clear.

@@ -126,8 +126,7 @@ def lms_edge(state, latency, run, step, early, residue, fine, load=False, gain_i
         if near == 0 or near == 0xFC:
             hold = True
 
-    # g moves on each vote by the gear's step, p once its net votes reach RATIO_NEED; the stuck count
-    # takes votes that a clamp cut
+    # votes, moves and the stuck count of votes that a clamp cut
     update = run and not dead and step > 0
     count = state[STUCK]
     gain_vote, ratio_vote = 0, 0

@@ -1217,11 +1217,49 @@ scale.
      - 1438
      - 2250 cycles
 
-The model bench at tt (``python3 benches/model.py --corner tt --workdir
-build/model``, schematic blocks and model, 3.9 CPU minutes) prints
-frac_spur_dbc -41.11, the LMS converging to gain 1439 and ratio 241, and
-lock_time_us 34.55 from the reset registers. On the same tt record
-(``tests/cases/plant_params_tt.json``, 2.97 GHz, model) lock from reset takes
-35.8 us from gain 1141 and 36.1 us from 1832, which stand for the ss and ff
-converters, against 45.4 and 50.3 us before. The lock time was not run at ss
-and ff.
+The model bench (``python3 benches/model.py --corner X --workdir
+build/model``, schematic blocks and model) was run at each corner, tt on
+commit f587d76 and ss and ff on commit 14a2f19, with the same LMS. The table
+below gives its figures, and beside them the figures of the LMS before these
+changes on the same records (lock time as the model then computed it). The
+ss and ff converters need gains of about 1119 and 1817 against the reset
+gain of 1457.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 20 20
+
+   * - Corner
+     - frac_spur, before
+     - frac_spur
+     - lock_time, before
+     - lock_time
+   * - tt
+     - -40.9 dBc
+     - -41.1 dBc
+     - 34.5 us
+     - 34.6 us
+   * - ss
+     - -37.9 dBc
+     - -38.0 dBc
+     - 48.9 us
+     - 43.9 us
+   * - ff
+     - -39.9 dBc
+     - -46.9 dBc
+     - 45.1 us
+     - 35.6 us
+
+The runs took 3.9, 3.9 and 4.8 CPU minutes. On the tt record a gain of 1141
+locks in 35.8 us and one of 1832 in 36.1 us (model), against 45.4 and 50.3 us
+before.
+
+**Lock at ss still over 40 us.** Before the centring the sampler sits at its
+own offset, taken as zero, while the loop's static phase error is -25.5 ps at
+ss. The LMS then stops at gain 1300 as the sawtooth's top reaches the sampler
+and the sampler stops toggling, which leaves the error 25.2 ps from its mean,
+just outside the 25 ps that counts as settled. The error settles only once
+the sampler is centred and calibration moves g on to about 1110, 1111
+comparisons after close, hence 43.9 us. At tt (-21.6 ps) and ff the stalled
+sawtooth lies inside 25 ps. Centring the sampler before lock is declared
+would remove this stall and was not built here.

@@ -1261,5 +1261,8 @@ and the sampler stops toggling, which leaves the error 25.2 ps from its mean,
 just outside the 25 ps that counts as settled. The error settles only once
 the sampler is centred and calibration moves g on to about 1110, 1111
 comparisons after close, hence 43.9 us. At tt (-21.6 ps) and ff the stalled
-sawtooth lies inside 25 ps. Centring the sampler before lock is declared
-would remove this stall and was not built here.
+sawtooth lies inside 25 ps. Centring the sampler right after the first good
+lock window would remove this stall. The model with the sampler centred from
+comparison 337 on (the first window and a centring of 64 comparisons) and the
+LMS running from there locks in 36.4 us at ss, but that sequence was not
+built here.

@@ -974,6 +974,299 @@ tail; moving the zero or the step is the next attempt.
 4. Calibration from reset
 =========================
 
+4.1 Logic reset and calibration
+-------------------------------
+
+The register reset values are held in one table,
+``model/gamrel_model/registers.py``. ``gamrel/reset_table.py`` writes them
+into ``rtl/gamrel_reset.svh`` as localparams (``make reset-table``), which the
+register block, the sequencer, the LMS, the crossings of ``gamrel_logic`` and
+the defaults of ``rtl/sim/gamrel_logic_cosim.sv`` include, and the benches,
+the loop model and the logic bench's plant read the same table. The part now
+resets to the values below. A test compares the committed header with the
+generator's output, and an Icarus run reads every register back through the
+port after reset and compares it with the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Register
+     - Reset
+     - Source of the value
+   * - VG, body
+     - 2, 2
+     - the codes every bench runs (0.59 V gate, 0.12 V body)
+   * - VG kick, body kick
+     - 10, 7
+     - the vco bench's start-up run (0.97 V gate, 0.42 V body)
+   * - DTC gain, tap ratio
+     - 1457, 243
+     - the built DTC at tt (9.3 and 6.3 fixed point)
+   * - Pump code, trim, bank
+     - 2, 16, 16
+     - unchanged
+   * - Channel
+     - N 29, fraction 0.5
+     - unchanged
+
+**Reset codes that no bench ran (DR-20).** The register block reset VG to 8
+and the kick codes to 15 and 7 while every bench ran VG 2. The codes now come
+from the shared table, as above.
+
+**Reset gain of a converter that was not built (DR-19).** The gain reset to
+3616, right for a 0.75 ps fine step, against about 1457 for the built DTC at
+tt. It now resets to 1457 and the ratio to 243. ``lock_time_us`` now runs from
+the reset registers: the sequencer time from the reset codes, then the loop
+from the released preset with the reset gain and ratio. Both LMS loops run
+bit-exact with the RTL from the first edge of calibration at the earliest
+(1108 comparisons after close: four lock windows and the shortest centring),
+with the sampler centred on the mean phase error as the centring does.
+Without that centring the model's gain stalled where its sawtooth sank under
+the loop's static phase error (about -21.6 ps with the pump's -2.9% mismatch).
+
+**Trim that never ended at a top code (DR-17).** The trim compared the codes
+with 4- and 3-bit sums, so VG 15 or body 7 wrapped the limit to 0. The
+comparison is now one bit wider, and each sequencer state that waits on a
+comparison has a time-out, as in the table below. ``tests/faults/trim_compare_narrow.patch``
+plants the narrow compare, and its time-out ends the trim with an oscillator
+failure after 16 steps (Icarus).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 26 24
+
+   * - State
+     - Waits on
+     - Time-out
+     - Status bit
+   * - trim
+     - VG and body codes at their registers
+     - 16 steps of 10 cycles
+     - oscillator failure (2), then failed
+   * - lock
+     - four good 256-cycle counts
+     - 2000 cycles, back to kick three times
+     - lock failure (4)
+   * - centre
+     - a change of the sampler's mean sign or a trim end
+     - 2000 cycles, on to calibrate
+     - centre time-out (15)
+
+Bias, kick and close run on their timers, and search and verify on count
+windows that the counter always ends after 2^w cycles. The watchdog raises
+oscillator failure (bit 2) from search to calibrate, and a stuck LMS raises
+calibration failure (bit 3). The status word reads lock (bit 0), band failure
+(1), oscillator failure (2), calibration failure (3), lock failure (4), trim
+at its end (5), state (9 to 6), bank (14 to 10) and centre time-out (15).
+
+**Ratio on hold counted as stuck (DR-18).** The stuck count added one for
+every update while the ratio sat at 256, its reset value and upper limit, even
+on hold. The count now lives in ``gamrel_lms`` and adds one only for an update
+whose gain vote or moving ratio vote a clamp cut, and takes one off for any
+other update, so a ratio on hold casts no vote. The model's LMS carries the
+same count bit-exactly, and the Icarus vector tests compare it every cycle,
+with a gain pinned at its ceiling reaching 4096 and a ratio held at 256 on the
+reset channel never counted.
+
+**Second LMS load lost across the crossing.** With the gain reset no longer
+equal to the gain that the d_cosim loader writes, the loader's gain write was
+lost: two loads in one transfer toggled the load flag back, and the ratio
+write took the live gain still on its way back. The loads are now counted
+with four bits, and a written value is kept for the next load until the live
+value shows it.
+
+**First register write lost in the logic bench.** The cocotb harness wrote
+one cycle after reset, while the port's reset synchroniser still held the
+registers, so the cases ran at the reset LMS step. The harness now waits
+three cycles.
+
+**Sampler offset against a static phase error.** On the model bench's tt
+blocks the loop holds -21.7 ps of static phase error, so the centring of a
+30 ps sampler offset ends near trim 19, not 23. The case now expects
+16 + (30 ps + static error) / 4 ps within 1.5 codes.
+
+**Pump code at 30 MHz/V.** The verify span there is 6.4 counts, read as 6 or
+7 by the window's phase, which gives pump code 6 or 5. The trim now takes
+eight steps from the reset kick codes, which moved the window's phase, and the
+directed test accepts both codes.
+
+The logic bench (``python3 benches/logic.py``, RTL in Icarus against the plant
+on ``tests/cases/plant_params_tt.json``, commit 3bddd54's record) ran 18 cases
+in 1.41 CPU minutes with 0 unknown outputs in the reset test. Sixteen pass.
+``fractional_channel`` (LMS step 2) and ``lms_gain_low`` (30% low, step 1)
+converge to within 1% of the converter's delay scale (effective gain 1421 and
+1433 against 1434) but fail their check that the gain and ratio hold still for
+250 cycles within 4000, because the built DTC's steps keep the sampler
+toggling and the gain and ratio walk along the valley of constant delay
+(1385 to 1469 and 231 to 246 over 6000 cycles at step 1). Both stay in as
+listed misses. On the reset channel with 1 ps rms sampler noise the
+calibration-failure bit stayed 0 over 8020 edges, with the stuck count at 0,
+and with a 34-step tap on fraction 0.3712 the ratio sat at 256 and the count
+ended at 0.
+
+The model bench at tt (``python3 benches/model.py --corner tt``, commit
+3bddd54, 3.7 CPU minutes, schematic blocks and model) prints lock_time_us
+34.52 from the reset registers against 35.04 from the trained gain before. On
+the same tt blocks a gain 22% below the right one (1141) takes 45.4 us and one
+26% above (1832) takes 50.3 us (model), so at ss and ff, where the reset gain
+is about 28% high and 20% low, lock from reset is expected near 45 to 50 us,
+above the 40 us stretch row; not run at ss and ff here.
+
+**Gain and ratio walking together on the built converter.** Both sign-sign
+loops moved one register step a vote. A step of p changes the delay scale
+g x p_true / p by 1/243, as much as about six steps of g, and along the line
+of constant g / p the error left is only the fine code's share of the tap
+error, which the built converter's uneven steps mask. p therefore walked on
+votes that carried little of its own error, and g followed it at nearly
+constant delay. p now moves once its net votes reach 16, and g runs through
+four gears, in which it moves by 8, 4, 2 and 1 register steps a vote. A gear
+ends after a window of 64 running edges whose net votes of g and of p both
+stay under 16, and a window with more starts again in the same gear. A load
+or a clear of the LMS starts gear 0. The windows count frozen edges too, so
+that a word near an integer, which votes only in the edges after a wrap,
+reaches gear 3 within a few windows and keeps one step a vote there. The
+model's LMS carries the gear and both vote counts bit-exactly, and the Icarus
+vector tests trace the gear every cycle, with four new cases: a gain 25% high
+to the last gear, step 3, and the restart of gear 0 after a clear and after a
+load.
+
+The variants below were run on the logic bench and on the model bench's spur
+words at tt (model). The first three read frac_spur with each spur word's LMS
+on from its first comparison, as the model then ran them, and the last with
+the start described in the next note. Only the last passes both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Variant
+     - Logic bench
+     - frac_spur
+   * - gears 0 to 7, the last four needing 2, 4, 8 and 16 net votes of g,
+       each gear 64 updates long
+     - 17 of 18 (lms_gain_high 3.2% high)
+     - not run
+   * - the same, leaving a gear only after a window of 64 updates with
+       fewer than 16 net votes
+     - 18 of 18
+     - -22.8 dBc
+   * - the same with windows of 64 running edges
+     - not run
+     - -13.2 dBc
+   * - gears 0 to 3, p once in 16 net votes, windows of 64 running edges
+     - 18 of 18
+     - -41.1 dBc
+
+**Spur words starting the LMS on unsettled filters.** The model ran each spur
+word with the LMS on from the first comparison, while its regressor filters
+still settled from zero. In gear 0 that start moved g from 1439 to 1095 on
+the word 10 kHz below an integer, and the few votes after each wrap did not
+bring it back (-13.2 dBc, third variant). In the part the filters run from
+reset and the LMS starts only once the loop has pulled in, so the spur words
+now run the LMS from comparison 256. The third variant read -26.2 dBc this
+way, on the word 300 kHz above an integer, because with g needing 16 net
+votes in its last gear the near-integer words lose most of each wrap's votes.
+
+**Lock from reset held back by the calibration start.** With the gears alone
+a gain 22% low (1141) locked in 44.0 us and one 26% high (1832) in 44.2 us,
+since the LMS still started 1108 comparisons after close, after four lock
+windows and the centring, and the sequencer takes 32.8 us to close the loop.
+The sequencer now enables the LMS from the first good lock window, stops it
+while the sampler is centred, and enables it again in calibration, where it
+starts from gear 0. ``lock_time_us`` finds that window in a run without the
+LMS, keeps the sampler at its own offset (taken as zero) until calibration,
+centres it there, and clears the LMS over the 64 comparisons of the
+centring. An LMS left on through the centring shifted where the centring
+ended, and ``fractional_channel``'s gain and ratio then did not hold still
+within 4000 cycles (logic bench), hence the pause.
+
+The runs below are on commit f587d76. The logic bench
+(``python3 benches/logic.py``, RTL in Icarus) ran 18 cases, all passing, in
+1.43 CPU minutes, with 0 unknown outputs in the reset test. The gains and
+ratios it reached are given below, against 1434 for the converter's delay
+scale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 16 18
+
+   * - Case
+     - Start gain
+     - Gain, ratio
+     - Effective gain
+     - Held after
+   * - fractional_channel (step 2)
+     - 1457
+     - 1449, 243
+     - 1438
+     - 1250 cycles
+   * - lms_from_reset
+     - 1457
+     - 1439, 242
+     - 1434
+     - 750 cycles
+   * - lms_gain_high
+     - 1864
+     - 1454, 243
+     - 1443
+     - 750 cycles
+   * - lms_gain_low
+     - 1004
+     - 1449, 243
+     - 1438
+     - 2250 cycles
+
+The model bench (``python3 benches/model.py --corner X --workdir
+build/model``, schematic blocks and model) was run at each corner, tt on
+commit f587d76 and ss and ff on commit 14a2f19, with the same LMS. The table
+below gives its figures, and beside them the figures of the LMS before these
+changes on the same records (lock time as the model then computed it). The
+ss and ff converters need gains of about 1119 and 1817 against the reset
+gain of 1457.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 20 20
+
+   * - Corner
+     - frac_spur, before
+     - frac_spur
+     - lock_time, before
+     - lock_time
+   * - tt
+     - -40.9 dBc
+     - -41.1 dBc
+     - 34.5 us
+     - 34.6 us
+   * - ss
+     - -37.9 dBc
+     - -38.0 dBc
+     - 48.9 us
+     - 43.9 us
+   * - ff
+     - -39.9 dBc
+     - -46.9 dBc
+     - 45.1 us
+     - 35.6 us
+
+The runs took 3.9, 3.9 and 4.8 CPU minutes. On the tt record a gain of 1141
+locks in 35.8 us and one of 1832 in 36.1 us (model), against 45.4 and 50.3 us
+before.
+
+**Lock at ss still over 40 us.** Before the centring the sampler sits at its
+own offset, taken as zero, while the loop's static phase error is -25.5 ps at
+ss. The LMS then stops at gain 1300 as the sawtooth's top reaches the sampler
+and the sampler stops toggling, which leaves the error 25.2 ps from its mean,
+just outside the 25 ps that counts as settled. The error settles only once
+the sampler is centred and calibration moves g on to about 1110, 1111
+comparisons after close, hence 43.9 us. At tt (-21.6 ps) and ff the stalled
+sawtooth lies inside 25 ps. Centring the sampler right after the first good
+lock window would remove this stall. The model with the sampler centred from
+comparison 337 on (the first window and a centring of 64 comparisons) and the
+LMS running from there locks in 36.4 us at ss, but that sequence was not
+built here.
+
 4.5 Logic in the transistor loop and bench times
 ------------------------------------------------
 

@@ -13,7 +13,7 @@ from gamrel.spice import ROOT
 CASES   = ROOT / "tests" / "cases"
 RTL     = sorted((ROOT / "rtl").glob("gamrel_*.sv"))
 PLANT   = CASES / "gamrel_logic_plant.sv"
-CHECKS  = 34
+CHECKS  = 38
 CHECK   = re.compile(r"^check (\w+) (\d+) (\d+) (ok|fail)$")
 STATE   = re.compile(r"^state (\d+) time_ns \d+ bank (\d+) lock ([01])$")
 RESULT  = re.compile(r"^result status (\d+) state (\d+) bank (\d+) pump (\d+) trim (\d+) lock ([01])$")
@@ -78,7 +78,8 @@ def sequence(log):
             result = dict(state=state, bank=bank, pump=pump, trim=trim, lock=lock, status_lock=status & 1,
                           band=(status >> 1) & 1, oscillator=(status >> 2) & 1, calibration=(status >> 3) & 1,
                           lock_failure=(status >> 4) & 1, trim_end=(status >> 5) & 1,
-                          status_state=(status >> 6) & 15, status_bank=status >> 10, lock_seen=lock_seen | lock)
+                          status_state=(status >> 6) & 15, status_bank=(status >> 10) & 31,
+                          centre_timeout=status >> 15, lock_seen=lock_seen | lock)
     if result is None:
         raise BenchError("no result line")
     if not states:
@@ -158,11 +159,13 @@ def test_sequence_locks_and_centres(benches):
     assert result["calibration"] == 0 and result["band"] == 0 and result["oscillator"] == 0
 
 
-@pytest.mark.parametrize("kvco, code", [(60.0, 2), (30.0, 6), (120.0, 0)])
-def test_pump_code_follows_kvco(benches, kvco, code):
-    # Icp x Kvco held at 500 uA x 60 MHz/V, Icp = 125 uA x (2 + code)
+@pytest.mark.parametrize("kvco, codes", [(60.0, {2}), (30.0, {5, 6}), (120.0, {0})])
+def test_pump_code_follows_kvco(benches, kvco, codes):
+    # Icp x Kvco held at 500 uA x 60 MHz/V, Icp = 125 uA x (2 + code). At 30
+    # MHz/V the verify span is 6.4 counts, read as 6 or 7 by the window's
+    # phase, which gives code 6 or 5.
     _, result = sequence(run(benches["gamrel_logic_seq_tb"], f"+kvco={kvco}"))
-    assert result["pump"] == code
+    assert result["pump"] in codes
 
 
 def test_slipping_loop_never_locks(benches):
@@ -183,6 +186,49 @@ def test_band_above_every_code_fails(benches):
 def test_dead_core_is_reported(benches):
     states, result = sequence(run(benches["gamrel_logic_seq_tb"], "+dead=1"))
     assert states[-1] == 9 and result["oscillator"] == 1 and result["lock"] == 0
+
+
+# ------------------------------------------------------------------------------
+# Time-outs
+# ------------------------------------------------------------------------------
+
+# VG 15 and body 7 against the reset kick codes 10 and 7
+TOP_CODES = {"vg": 0x7A20 | 15, "body": 0x7A02 | 7 << 4}
+
+
+@pytest.mark.parametrize("name", sorted(TOP_CODES))
+def test_top_bias_codes_leave_the_trim(benches, name):
+    states, result = sequence(run(benches["gamrel_logic_seq_tb"], f"+bias={TOP_CODES[name]}"))
+    assert states == [0, 1, 2, 3, 4, 5, 6, 7, 8]
+    assert result["oscillator"] == 0 and result["lock"] == 1
+
+
+def narrow_trim_bench(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl", ignore=shutil.ignore_patterns("sim"))
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not installed")
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "trim_compare_narrow.patch")],
+                             cwd=copy, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    sources = [CASES / "gamrel_logic_seq_tb.sv", PLANT] + sorted((copy / "rtl").glob("gamrel_*.sv"))
+    return cosim.compile_vvp(sources, tmp_path, "narrow_trim", top="gamrel_logic_seq_tb")
+
+
+@pytest.mark.parametrize("name", sorted(TOP_CODES))
+def test_trim_time_out_raises_oscillator_failure(tmp_path, name):
+    # the planted narrow compare never ends the trim; its time-out does, after 16 steps
+    states, result = sequence(run(narrow_trim_bench(tmp_path), f"+bias={TOP_CODES[name]}", "+us=20"))
+    assert states == [0, 1, 2, 9]
+    assert result["oscillator"] == 1 and result["lock_seen"] == 0
+
+
+def test_centre_time_out_is_reported(benches):
+    # sampler windows that never arrive hold the centring; its time-out moves on to calibration
+    states, result = sequence(run(benches["gamrel_logic_seq_tb"], "+freeze_windows=1"))
+    assert states == [0, 1, 2, 3, 4, 5, 6, 7, 8]
+    assert result["centre_timeout"] == 1 and result["trim_end"] == 0 and result["lock"] == 1
+    assert result["trim"] == 16
 
 
 # ------------------------------------------------------------------------------

@@ -6,6 +6,7 @@ import numpy as np
 from gamrel_model.edges import simulate
 from gamrel_model.linear import transfers
 from gamrel_model.logic import ONE
+from gamrel_model.registers import RESET
 
 SETTLED_S       = 25e-12
 HOLD_CYCLES     = 50
@@ -19,6 +20,16 @@ TRIM_STEP_US    = 0.1
 SEARCH_US       = 7 * 2.8            # seven windows of 24 + 256 cycles
 VERIFY_US       = 5.36               # one window of 24 + 512 cycles, two a verify
 CLOSE_US        = 0.16
+
+# Comparisons from loop close: close, then lock windows of 2^8 cycles and the restart cycle of each; calibration
+# begins after four good windows and the four sampler windows of 16 edges that the shortest centring takes
+CLOSE_EDGES     = 16
+LOCK_WINDOW     = 257
+LOCK_WINDOWS    = 4
+CENTRE_WINDOWS  = 4
+CALIBRATE_EDGES = CLOSE_EDGES + LOCK_WINDOWS * LOCK_WINDOW + CENTRE_WINDOWS * 16
+CENTRE_EDGES    = 256
+LONGEST_RUN     = 4
 
 
 # ------------------------------------------------------------------------------
@@ -79,7 +90,9 @@ def frac_spur_dbc(params, words=None, *, nint=29, vtune0=0.9, gain=None, ratio=2
 
     The LMS first converges on a mid-band word (converge_lms), unless trained
     gives (gain, ratio, sampler offset). Each word then runs from that gain and
-    ratio with the LMS on. Returns (worst dBc, {word: dBc}).
+    ratio, with the LMS on from comparison CENTRE_EDGES, once the loop and the
+    regressors' filters have settled, as they have when the sequencer reaches
+    calibration. Returns (worst dBc, {word: dBc}).
     """
     params.check()
     words = spur_words(params.ref_hz) if words is None else [int(word) for word in words]
@@ -101,7 +114,7 @@ def frac_spur_dbc(params, words=None, *, nint=29, vtune0=0.9, gain=None, ratio=2
         record = int(min(max_cycles, max(2000, SPUR_PERIODS * params.ref_hz / tones[0])))
         settle = 1000
         run = simulate(params, nint, word, gain, ratio, 0.0, settle + record, vtune0, lms_step=lms_step,
-                       sampler_offset_s=offset)
+                       lms_start=CENTRE_EDGES, sampler_offset_s=offset)
         phase = run.output_phase_rad()[settle:]
         levels[word] = float(np.max(tone_dbc(phase - phase.mean(), params.ref_hz, tones)))
     worst = max(levels.values())
@@ -112,7 +125,8 @@ def frac_spur_dbc(params, words=None, *, nint=29, vtune0=0.9, gain=None, ratio=2
 # Lock time
 # ------------------------------------------------------------------------------
 
-def sequencer_us(vg=8, body=2, vg_kick=15, body_kick=7, verify_steps=0):
+def sequencer_us(vg=RESET["vg"], body=RESET["vb"], vg_kick=RESET["vg_kick"], body_kick=RESET["vb_kick"],
+                 verify_steps=0):
     """Time from reset to loop close (us): bias, kick, trim, search, verify and close.
 
     The trim ends on the step that brings both codes to their registers, and
@@ -133,11 +147,58 @@ def settle_cycles(error_s, settled_s=SETTLED_S, hold=HOLD_CYCLES):
     return 0 if outside.size == 0 else int(outside[-1] + 1)
 
 
-def lock_time_us(params, *, nint=29, frac_word=ONE // 2, gain=3616, ratio=256, vtune_start=0.9,
+def first_good_window(div_s, ref_hz):
+    """Comparison at the end of the first lock window that counts 256 divider edges within one."""
+    div_s = np.asarray(div_s, dtype=float)
+    for window in range(LOCK_WINDOWS):
+        begin = (CLOSE_EDGES + window * LOCK_WINDOW) / ref_hz
+        count = np.count_nonzero((div_s >= begin) & (div_s < begin + 256 / ref_hz))
+        if abs(count - 256) <= 1:
+            return CLOSE_EDGES + (window + 1) * LOCK_WINDOW
+    raise ValueError(f"none of the first {LOCK_WINDOWS} lock windows counts 256 edges within one")
+
+
+def lock_time_us(params, *, nint=RESET["nint"], frac_word=RESET["frac"], gain=RESET["gain"], ratio=RESET["ratio"],
+                 lms_step=RESET["lms_step"], lms_start=None, sampler_offset_s=None, vtune_start=0.9,
                  phase_step_s=0.0, cycles=3000, **sequencer):
-    """Lock from reset (us): sequencer time plus settling from the released preset."""
-    run = simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune_start)
-    settle = settle_cycles(run.error_s)
+    """Lock from reset (us): sequencer time plus settling from the released preset.
+
+    The loop starts from the reset gain and ratio. Both LMS loops run from
+    comparison lms_start on, by default from the end of the first good lock
+    window, as the sequencer enables them, stop while the sampler is centred
+    (the last 64 comparisons before calibration, three lock windows later)
+    and start again from their first gear. Without sampler_offset_s the
+    sampler keeps its own offset, taken as zero, until calibration, and is
+    then centred on the mean phase error of the CENTRE_EDGES comparisons
+    before it. A run that has not settled is run again twice as long, up to
+    LONGEST_RUN times cycles.
+    """
+    if lms_start is not None:
+        if isinstance(lms_start, bool) or not isinstance(lms_start, (int, np.integer)) or lms_start < CLOSE_EDGES:
+            raise ValueError(f"the LMS starts after the loop closes, at comparison {CLOSE_EDGES} or later, "
+                             f"not {lms_start!r}")
+    before = simulate(params, nint, frac_word, gain, ratio, phase_step_s, CALIBRATE_EDGES, vtune_start)
+    if lms_start is None:
+        lms_start = first_good_window(before.div_s, params.ref_hz)
+    calibrate = int(lms_start) + (LOCK_WINDOWS - 1) * LOCK_WINDOW + CENTRE_WINDOWS * 16
+    if sampler_offset_s is None:
+        if calibrate > CALIBRATE_EDGES:
+            before = simulate(params, nint, frac_word, gain, ratio, phase_step_s, calibrate, vtune_start)
+        centred = float(np.mean(before.error_s[calibrate - CENTRE_EDGES:calibrate]))
+    length = int(cycles)
+    while True:
+        offsets = sampler_offset_s if sampler_offset_s is not None else \
+            np.where(np.arange(length) < calibrate, 0.0, centred)
+        run = simulate(params, nint, frac_word, gain, ratio, phase_step_s, length, vtune_start, lms_step=lms_step,
+                       lms_start=int(lms_start), lms_pause=(calibrate - CENTRE_WINDOWS * 16, calibrate),
+                       sampler_offset_s=offsets)
+        try:
+            settle = settle_cycles(run.error_s)
+            break
+        except ValueError:
+            if length >= LONGEST_RUN * int(cycles) or not np.all(np.isfinite(run.error_s)):
+                raise
+            length *= 2
     return sequencer_us(**sequencer) + settle / params.ref_hz * 1e6
 
 

@@ -8,14 +8,13 @@
 * ------------------------------------------------------------------------------
 * Line nodes carry device capacitance only. A MIM unit here stretches the
 * slow-corner tap past 90 ps and the fine step past 3 ps, so the fine steps
-* are gate capacitance of the same NMOS instead and track the taps.
-* Stage n 1.26 / p 1.89: 58 ps a tap at tt, 75 ps at ss. Wire load about 1 fF a node.
+* are MOS gate capacitance instead and track the taps.
+* Stage n 1.26 / p 1.89: 54 ps a tap at tt, 70 ps at ss. Wire load about 1 fF a node.
 
-* input pair, loaded like the line so that tap 0 has the line's edge
-xmp_n_in     n_in   in     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
-xmn_n_in     n_in   in     vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmp_t0       t0     n_in   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
-xmn_t0       t0     n_in   vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* Input stage. One inversion here puts a rising edge on the fine node, where
+* the PMOS units track the taps (see Fine steps).
+xmp_t0       t0     in     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
+xmn_t0       t0     in     vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * taps 1 to 15
 xmp_m1       m1     t0     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
@@ -238,71 +237,90 @@ xmpe_g3      sel    e2b3   j3     vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=
 * ------------------------------------------------------------------------------
 * Fine steps
 * ------------------------------------------------------------------------------
-* Each fine unit is an NMOS gate (w 1.68) whose source and drain are pulled to vss
-* when its bit is set and to vdd when not. Against the line's gate load it keeps
-* the fine span within 3% of the tap from ff to ss, where a MIM or PMOS unit
-* moves 10 to 25%. Switch inverters scale with the unit count so each bit sees
-* the same RC.
+* Each fine unit is a PMOS gate on the fine node, whose source and drain sit at
+* vdd when its bit is set and at vss when not. The fine node rises through the
+* driver's PMOS, so a set unit is inverted over the half swing that sets the
+* delay. NMOS units on a falling node lost their inversion charge at slow,
+* 1.71 V and -40 C and left a tap 34.2 fine steps long there. These units hold
+* a tap at 29.8 to 31.2 fine steps over tt, ss, ff and the crossings. Switch
+* inverters scale with the unit count so each bit sees the same RC, and a
+* minimum inverter ahead of each gives the set level vdd.
 
-* driver: sets 32 fine steps at 1.03 taps
-xmp_drv      fine   sel    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmn_drv      fine   sel    vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* driver: the 3.78 um pull-up and the 1.42 um unit set 29.8 fine steps a tap at
+* tt and 31.2 at slow, 1.71 V and -40 C, below the 32 of the field with the
+* step across each tap boundary held under 2.3 ps at tt. The pull-down only
+* carries the falling edge.
+xmp_drv      fine   sel    vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 pd=8.14 ps=8.14
+xmn_drv      fine   sel    vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * c0: 1 unit
-xmp_x0       x0     c0     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn_x0       x0     c0     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmcn0_0      x0     fine   x0     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmp_xb0      xb0    c0     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_xb0      xb0    c0     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_x0       x0     xb0    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_x0       x0     xb0    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcp0_0      x0     fine   x0     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
 
 * c1: 2 units
-xmp_x1       x1     c1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmn_x1       x1     c1     vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmcn1_0      x1     fine   x1     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn1_1      x1     fine   x1     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmp_xb1      xb1    c1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_xb1      xb1    c1     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_x1       x1     xb1    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmn_x1       x1     xb1    vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmcp1_0      x1     fine   x1     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp1_1      x1     fine   x1     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
 
 * c2: 4 units
-xmp_x2       x2     c2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xmn_x2       x2     c2     vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn2_0      x2     fine   x2     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn2_1      x2     fine   x2     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn2_2      x2     fine   x2     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn2_3      x2     fine   x2     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmp_xb2      xb2    c2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_xb2      xb2    c2     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_x2       x2     xb2    vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xmn_x2       x2     xb2    vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmcp2_0      x2     fine   x2     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp2_1      x2     fine   x2     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp2_2      x2     fine   x2     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp2_3      x2     fine   x2     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
 
 * c3: 8 units
-xmp_x3       x3     c3     vdd    vdd  sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xmn_x3       x3     c3     vss    vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xmcn3_0      x3     fine   x3     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn3_1      x3     fine   x3     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn3_2      x3     fine   x3     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn3_3      x3     fine   x3     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn3_4      x3     fine   x3     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn3_5      x3     fine   x3     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn3_6      x3     fine   x3     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn3_7      x3     fine   x3     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmp_xb3      xb3    c3     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_xb3      xb3    c3     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_x3       x3     xb3    vdd    vdd  sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xmn_x3       x3     xb3    vss    vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xmcp3_0      x3     fine   x3     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp3_1      x3     fine   x3     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp3_2      x3     fine   x3     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp3_3      x3     fine   x3     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp3_4      x3     fine   x3     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp3_5      x3     fine   x3     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp3_6      x3     fine   x3     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp3_7      x3     fine   x3     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
 
 * c4: 16 units
-xmp_x4       x4     c4     vdd    vdd  sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
-xmn_x4       x4     c4     vss    vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xmcn4_0      x4     fine   x4     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn4_1      x4     fine   x4     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn4_2      x4     fine   x4     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn4_3      x4     fine   x4     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn4_4      x4     fine   x4     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn4_5      x4     fine   x4     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn4_6      x4     fine   x4     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn4_7      x4     fine   x4     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn4_8      x4     fine   x4     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn4_9      x4     fine   x4     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn4_10     x4     fine   x4     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn4_11     x4     fine   x4     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn4_12     x4     fine   x4     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn4_13     x4     fine   x4     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn4_14     x4     fine   x4     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmcn4_15     x4     fine   x4     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmp_xb4      xb4    c4     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_xb4      xb4    c4     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_x4       x4     xb4    vdd    vdd  sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
+xmn_x4       x4     xb4    vss    vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xmcp4_0      x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp4_1      x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp4_2      x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp4_3      x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp4_4      x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp4_5      x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp4_6      x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp4_7      x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp4_8      x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp4_9      x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp4_10     x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp4_11     x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp4_12     x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp4_13     x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp4_14     x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmcp4_15     x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
 
 * ------------------------------------------------------------------------------
 * Output
 * ------------------------------------------------------------------------------
-* out: two kit flop clock pins and about 20 um of wire (5 fF)
-xmp_out      out    fine   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmn_out      out    fine   vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* ob restores the output's polarity and loads the fine node as the old output
+* stage did. out: two kit flop clock pins and about 20 um of wire (5 fF)
+xmp_ob       ob     fine   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmn_ob       ob     fine   vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmp_out      out    ob     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmn_out      out    ob     vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends dtc

@@ -1,5 +1,5 @@
 # ==============================================================================
-# dtc_track.py                DTC fine unit against line stage, by corner
+# dtc_track.py                DTC fine unit against line tap, by corner
 # ==============================================================================
 import argparse
 import sys
@@ -15,15 +15,25 @@ from gamrel import spice
 
 LINE_N  = 1.26
 LINE_P  = 1.89
-DRIVE_N = 1.68
-DRIVE_P = 2.52
+MUX_N   = 0.42
+MUX_P   = 0.84
+DRIVE_N = 1.26
+DRIVE_P = 3.78
+OUT_N   = 0.84
+OUT_P   = 1.68
 UNITS   = 16
 
+# Each unit type sits on the fine-node edge that it loads in the converter:
+# NMOS gates on a falling node, PMOS gates on a rising one. The line carries
+# the opposite edge at its taps, as in the converter, and the set level is the
+# rail at which the unit's channel is inverted through the half swing.
 UNIT_TYPES = {
-    "nmos": "xu{k} x fine x vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15",
-    "pmos": "xu{k} x fine x vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15",
-    "mim":  "xu{k} fine x sky130_fd_pr__cap_mim_m3_1 w=1 l=1",
+    "nmos": dict(line="rise", unit="xu{k} x fine x vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15", set="0", unset="vdd"),
+    "pmos": dict(line="fall", unit="xu{k} x fine x vdd sky130_fd_pr__pfet_01v8 w=1.42 l=0.15", set="vdd", unset="0"),
+    "mim":  dict(line="rise", unit="xu{k} fine x sky130_fd_pr__cap_mim_m3_1 w=1 l=1", set="0", unset=None),
 }
+
+POINTS = ["tt", "ss", "ff", "ss_cold", "ff_hot"]
 
 
 def inverter(name, a, y, n, p):
@@ -32,51 +42,71 @@ def inverter(name, a, y, n, p):
 
 
 def body(unit, vdd, on):
-    """Six line stages, then the fine driver with 16 units switched on or off, then the output stage."""
-    lines = ["vsup vdd 0 {0}".format(vdd), "vgnd vss 0 0",
-             f"vin a0 0 pulse(0 {vdd} 0.1n 50p 50p 2n 5n)"]
+    """Line stages with the tap select's inverter on every second node, then the
+    driver with 16 units set or not, then the output stage and its load."""
+    first, second = (0, vdd) if UNIT_TYPES[unit]["line"] == "rise" else (vdd, 0)
+    lines = [f"vsup vdd 0 {vdd}", "vgnd vss 0 0", f"vin a0 0 pulse({first} {second} 0.1n 50p 50p 2n 5n)"]
     for k in range(6):
         lines.append(inverter(f"l{k}", f"a{k}", f"a{k + 1}", LINE_N, LINE_P))
+        if k % 2:
+            lines.append(inverter(f"m{k}", f"a{k + 1}", f"s{k}", MUX_N, MUX_P))
     lines.append(inverter("d", "a6", "fine", DRIVE_N, DRIVE_P))
-    lines.append(inverter("o", "fine", "out", LINE_N, LINE_P))
-    lines.append(inverter("q", "out", "q", LINE_N, LINE_P))
-    # Set units put their lower side at the rail where they load the edge fully.
-    rail = {"nmos": "0" if on else str(vdd), "pmos": str(vdd) if on else "0", "mim": "0"}[unit]
-    lines.append(f"vx x 0 {rail}")
-    count = UNITS if (on or unit != "mim") else 0
-    lines += [UNIT_TYPES[unit].format(k=k) for k in range(count)]
+    lines.append(inverter("o", "fine", "out", OUT_N, OUT_P))
+    lines.append(inverter("q", "out", "q", OUT_N, OUT_P))
+
+    level = UNIT_TYPES[unit]["set" if on else "unset"]
+    rail = {"0": "0", "vdd": str(vdd)}
+    lines.append(f"vx x 0 {rail[level] if level else 0}")
+    count = UNITS if (on or level is not None) else 0
+    lines += [UNIT_TYPES[unit]["unit"].format(k=k) for k in range(count)]
     return "\n".join(lines)
 
 
 CONTROL = """
-tran 2p 3n
-meas tran stage trig v(a2) val={half} rise=1 targ v(a4) val={half} rise=1
-meas tran path trig v(a4) val={half} rise=1 targ v(out) val={half} rise=1
+tran 1p 3n 0 2p
+meas tran tap trig v(a2) val={half} {edge}=1 targ v(a4) val={half} {edge}=1
+meas tran path trig v(a4) val={half} {edge}=1 targ v(out) val={half} {edge}=1
 """
 
 
-def run(corner_name, unit):
-    corner = spice.dev_corner(corner_name, [], Path("/tmp") / "gamrel_dtc_track" / corner_name)
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def point_corner(label, workdir):
+    if label in spice.CROSSINGS:
+        process, vdd, temp, passives, coil_q = spice.CROSSINGS[label]
+        return spice.dev_corner(process, [], workdir, vdd=vdd, temp=temp, passives=passives, coil_q=coil_q)
+    return spice.dev_corner(label, [], workdir)
+
+
+def run(label, unit, workdir):
+    corner = point_corner(label, Path(workdir) / label)
+    edge = UNIT_TYPES[unit]["line"]
     found = {}
     for on in (False, True):
         text = spice.deck(corner, f"dtc track {unit}", body(unit, corner.vdd, on),
-                          CONTROL.format(half=corner.vdd / 2))
-        values = spice.measures(spice.run(text, corner.workdir, f"{unit}_{int(on)}"))
-        found[on] = values
-    tap = found[False]["stage"]
+                          CONTROL.format(half=corner.vdd / 2, edge=edge))
+        found[on] = spice.measures(spice.run(text, corner.workdir, f"{unit}_{int(on)}"))
+        if not {"tap", "path"} <= found[on].keys():
+            raise spice.SimulationError(f"{unit} at {label}: the run measured no tap or path delay")
+    tap = found[False]["tap"]
     per_unit = (found[True]["path"] - found[False]["path"]) / UNITS
+    if per_unit <= 0:
+        raise spice.SimulationError(f"{unit} at {label}: a set unit does not add delay")
     return tap, per_unit
 
 
 def main():
     parser = argparse.ArgumentParser(description="fine unit against a line tap, by corner")
     parser.add_argument("--units", nargs="+", default=sorted(UNIT_TYPES), choices=sorted(UNIT_TYPES))
+    parser.add_argument("--workdir", default=str(spice.ROOT / "build" / "dtc_track"))
     args = parser.parse_args()
-    print("unit  corner  tap_ps  step_ps  step_per_tap")
+    print("unit  point     tap_ps  step_ps  tap_over_step")
     for unit in args.units:
-        for name in ("tt", "ss", "ff"):
-            tap, per_unit = run(name, unit)
-            print(f"{unit:<5} {name:<7} {tap * 1e12:6.2f}  {per_unit * 1e12:7.3f}  {per_unit / tap:.5f}")
+        for label in POINTS:
+            tap, per_unit = run(label, unit, Path(args.workdir) / unit)
+            print(f"{unit:<5} {label:<9} {tap * 1e12:6.2f}  {per_unit * 1e12:7.3f}  {tap / per_unit:6.2f}")
     return 0
 
 

@@ -237,19 +237,17 @@ xmpe_g3      sel    e2b3   j3     vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=
 * ------------------------------------------------------------------------------
 * Fine steps
 * ------------------------------------------------------------------------------
-* Each fine unit is a PMOS gate on the fine node, whose source and drain sit at
-* vdd when its bit is set and at vss when not. The fine node rises through the
-* driver's PMOS, so a set unit is inverted over the half swing that sets the
-* delay. NMOS units on a falling node lost their inversion charge at slow,
-* 1.71 V and -40 C and left a tap 34.2 fine steps long there. These units hold
-* a tap at 29.8 to 31.2 fine steps over tt, ss, ff and the crossings. Switch
-* inverters scale with the unit count so each bit sees the same RC, and a
-* minimum inverter ahead of each gives the set level vdd.
+* Each fine unit is a PMOS gate on the fine node, with source and drain at vdd
+* when its bit is set and at vss when not. The node rises through the driver's
+* pull-up, so a set unit stays inverted over the half swing that sets the delay.
+* NMOS units on a falling node lose step against the tap at slow, 1.71 V and
+* -40 C (34.2 fine steps a tap), where these hold 31.2. Switch inverters scale
+* with the unit count so each bit sees the same RC, and a minimum inverter
+* ahead of each makes a set bit's level vdd.
 
-* driver: the 3.78 um pull-up and the 1.42 um unit set 29.8 fine steps a tap at
-* tt and 31.2 at slow, 1.71 V and -40 C, below the 32 of the field with the
-* step across each tap boundary held under 2.3 ps at tt. The pull-down only
-* carries the falling edge.
+* driver: pull-up 3.78 and unit 1.42 give 29.8 fine steps a tap at tt, so the
+* fine span overshoots each tap by 2.2 ps, inside the 3 ps step. The pull-down
+* carries only the falling edge.
 xmp_drv      fine   sel    vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 pd=8.14 ps=8.14
 xmn_drv      fine   sel    vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
@@ -317,8 +315,8 @@ xmcp4_15     x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=
 * ------------------------------------------------------------------------------
 * Output
 * ------------------------------------------------------------------------------
-* ob restores the output's polarity and loads the fine node as the old output
-* stage did. out: two kit flop clock pins and about 20 um of wire (5 fF)
+* ob restores the output's polarity. out: two kit flop clock pins and about
+* 20 um of wire (5 fF)
 xmp_ob       ob     fine   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmn_ob       ob     fine   vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmp_out      out    ob     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

@@ -970,3 +970,206 @@ The loop held 23.4, 16.3 and 44.1 ps. At ff the undershoot after the step
 decays with the filter zero (R1 C1 near 0.36 us at ff), which the model
 follows within 6.4%, so the hold window of the 1.0 us run still sees the
 tail; moving the zero or the step is the next attempt.
+
+4. Calibration from reset
+=========================
+
+4.4 DTC fine field over the crossings
+-------------------------------------
+
+The fine field now holds a tap within its 32 codes at every corner and
+crossing. Each fine unit is a PMOS gate (w 1.42 um) on a fine node that rises
+through the driver's 3.78 um pull-up, with its source and drain at vdd when
+its bit is set. A single input inversion and an added output stage (ob) give
+the fine node its rising edge, and a minimum inverter ahead of each switch
+inverter gives the set level vdd. The taps, the tap select and the unit counts
+are unchanged.
+
+**Tap longer than the fine field at slow and cold.** The NMOS units sat on a
+falling fine node with their channel at vss when set. At slow transistors,
+1.71 V and -40 C a tap took the same 73 ps as at ss, but the fine step fell
+from 2.42 to 2.13 ps, so a tap spanned 34.2 fine steps and each boundary
+opened by 7.1 ps (lean fit, schematic). ``benches/sweeps/dtc_track.py``, which
+now runs tt, ss, ff, ss_cold and ff_hot with each unit on the edge it loads in
+the converter, gives a tap of 20.6 to 25.0 NMOS unit steps and 25.6 to 26.9
+PMOS unit steps (MIM 6.3 to 11.2, commit bceb532). PMOS units on a rising node replaced the
+NMOS units.
+
+**The step across a tap boundary bounds the ratio from below.** In binary
+order the step from code 32k+31 to 32(k+1) is the tap less 31 fine steps, so
+``dtc_step`` needs a tap of at least 31 - 3/f fine steps for a fine step of
+f ps, while the ratio LMS needs at most 32. At tt (1.82 ps) that window is
+29.35 to 32 fine steps. With the 4 to 5% spread that the units leave over
+the corners and crossings, a tap of 29.5 fine steps at the worst crossing,
+which would leave room for the extracted line's slower taps, puts 28.2 at tt.
+A tap of R fine steps gives a boundary step of 31 - R fine steps, which at the
+present fine steps is about 5 ps at tt for 28.2, and 11 ps at tt and 14 ps at
+ss for a tap of 25. That aim is therefore not taken. The schematic is
+centred in the window instead (29.8 at tt, 31.2 at ss_cold), and the unit
+width is to be trimmed again on the extracted line, where the same window
+applies.
+
+The attempts below were lean fits (``gamrel/dtc_fit.py``, 8 codes, schematic)
+at tt, ss, ff, ss_cold and ff_hot. The crossings ss_passives_low and
+ff_passives_high give the same DTC figures as ss and ff, since the converter holds no kit resistor
+or capacitor. Each row gives the tap in fine steps at those five points. The
+PMOS rows but the last carry two added stages (a pre-driver and ob) and both
+input inversions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fine field
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot
+   * - NMOS units, w 1.68 (previous)
+     - 30.07
+     - 30.05
+     - 30.66
+     - 34.21
+     - 32.68
+   * - Low-threshold NMOS units, w 1.68
+     - 28.14
+     - 28.44
+     - 28.51
+     - 31.08
+     - 30.72
+   * - PMOS units on a rising node, two added stages, w 1.68
+     - 27.23
+     - 27.84
+     - 27.99
+     - 28.23
+     - 28.44
+   * - The same, w 1.52
+     - 29.93
+     - 30.54
+     - 30.75
+     - 31.10
+     - 31.23
+   * - Low-threshold PMOS units, w 0.6, l 0.35
+     - 23.07
+     - 24.81
+     - 22.83
+     - 23.71
+     - 24.10
+   * - PMOS units, w 1.0, l 0.25
+     - 23.92
+     - 25.30
+     - 23.60
+     - 25.54
+     - 24.65
+   * - PMOS units, w 1.52, output stage n 0.42 / p 1.68
+     - 28.58
+     - 28.52
+     - 29.66
+     - 30.76
+     - 29.83
+   * - PMOS units, one input inversion, w 1.42 (built)
+     - 29.79
+     - 30.14
+     - 30.56
+     - 31.16
+     - 30.72
+
+The PMOS units moved 4 to 5% over the five points against 14% for the NMOS
+units. A weaker pre-driver or a 0.42 um driver pull-down left that spread
+unchanged. Two further attempts failed. Units of the larger bits written as
+one device with nf fingers moved the weight of c4 by 6% at ss_cold and stopped
+ngspice at ff on a BSIM4 parameter check, since the kit's threshold shift and
+bin follow the total width. A PMOS unit turned round (gate on the switch
+node, channel on a falling fine node) gave 18.5 to 20.8 fine steps a tap over
+tt, ff and ff_hot and no rising output edge at ss. Taking out one of the two
+input inversions shortened the tap from 56.95 to 54.31 ps at tt, since the
+taps then carry falling edges, and dropped the pre-driver that the two-stage
+version needed.
+
+The dtc bench was run at tt, ss and ff with ``signoff sim signoff/gamrel.toml
+dtc --corner X``, and at ss_cold and ff_hot with ``benches/dtc.py`` under the
+crossing's corner variables, as ``benches/sweeps/crossings.py`` runs its
+benches (schematic, commit 5c36713). The results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot
+   * - Range (ps)
+     - 871.1
+     - 1128.4
+     - 692.2
+     - 1100.1
+     - 850.9
+   * - Largest step (ps)
+     - 2.22
+     - 2.49
+     - 1.50
+     - 2.28
+     - 1.81
+   * - Mean fine step (ps)
+     - 1.822
+     - 2.332
+     - 1.418
+     - 2.208
+     - 1.728
+   * - Mean tap (ps)
+     - 54.31
+     - 70.40
+     - 43.22
+     - 68.78
+     - 53.16
+   * - Tap in fine steps
+     - 29.81
+     - 30.18
+     - 30.48
+     - 31.15
+     - 30.76
+   * - Largest boundary step (ps)
+     - 2.22
+     - 1.99
+     - 0.95
+     - 0.61
+     - 0.67
+   * - Power at 100 MHz (uW)
+     - 133.4
+     - 124.8
+     - 142.1
+     - 116.5
+     - 132.7
+   * - CPU minutes
+     - 11.52
+     - 11.05
+     - 14.48
+     - 12.40
+     - 13.22
+
+At tt the largest step is a tap boundary, where the fine span overshoots the
+tap by 2.2 ps. At the other points it is a fine step. The fine steps within
+a tap now vary by 0.14 ps at tt, where the NMOS units gave
+a slope of about 0.2 ps over each tap. ``make crossings`` run for the DTC
+alone (``benches/sweeps/crossings.py --bench dtc``, commit 5c36713) gave fine steps of 2.207,
+1.730, 2.335 and 1.419 ps and taps of 31.16, 30.72, 30.14 and 30.56 fine steps
+at ss_cold, ff_hot, ss_passives_low and ff_passives_high. The plot
+``doc/plots/dtc_tt.png`` is drawn from the tt run's table.
+
+The model bench (``python3 benches/model.py --corner tt``, commit 5c36713,
+schematic blocks, 3.9 CPU minutes) converges to a DTC gain of 1486 and a tap ratio of 235 with
+this converter, with a fractional spur of -40.07 dBc, a lock time of 35.05 us
+and 0.48 to 0.50 ps of jitter (estimate).
+
+**Bench time.** The converter has 257 devices against 247, since each fine
+bit gained a minimum inverter ahead of its switch inverter, and every device
+is evaluated at each Newton iteration. The accepted time points stayed at 473
+a code at tt (476 before), but the dtc bench is slower. Full 512-code runs of
+the previous and the present converter, side by side on the same load
+(``gamrel/dtc_fit.py`` as the bench runs it, design corners), took 11.77 and
+12.09 CPU minutes at tt (2.7% more) and 15.32 and 15.50 at ff (1.2% more).
+The energy run of the code changes is 1.1% of the bench and the tails of the
+31 runs to 4 ns are 1.2% of its time points, so neither can give the time
+back. ``dtc_bench_time`` stays unmet.

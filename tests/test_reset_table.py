@@ -71,8 +71,8 @@ def test_each_difference_is_found(address, word, names):
 @pytest.mark.parametrize("log", [
     "",
     GOOD_LOG.replace("read-back done\n", ""),
-    GOOD_LOG.replace("read 7 0000010110110001", "read 7 00000101101100x1"),
-    GOOD_LOG.replace("read 7 0000010110110001", "read 7 z"),
+    GOOD_LOG.replace(f"read 7 {GOOD_WORDS[7]:016b}", f"read 7 {GOOD_WORDS[7]:016b}"[:-2] + "x1"),
+    GOOD_LOG.replace(f"read 7 {GOOD_WORDS[7]:016b}", "read 7 z"),
     GOOD_LOG + "read 3 0000000010000000\n",
     GOOD_LOG.replace("read 9 0000000000000001", "read nine 0000000000000001"),
 ])

@@ -167,10 +167,15 @@ closed stands in ``signoff/pending`` under its own key.
      - Risks lock from an arbitrary phase
      - The code moves only after the reference's falling edge has left the
        last tap, and a transistor run starts with the divider 1 ns early.
-     - Still open (``review_dtc_double_edge``). The code moves on the
-       divider's falling edge, which clears the falling reference edge by
-       0.59 ns in lock (development loop, behavioural) but not with the
-       divider 1 ns early. The early-start run is not built yet.
+     - Closed. The code moves on the divider's falling edge, and the built
+       divider is high for about 2.75 ns, so with the divider 1 ns early the
+       code moves about 3 ns before the falling reference edge enters the
+       DTC. The early-start run (``benches/early_start.py``, in ``make test``
+       at tt) drives the DTC, detectors, pump and ``gamrel_logic`` on
+       transistors through code changes with the divider 1 ns early, 3.2 ns
+       early and 2.35 ns late, the last two placing every change inside a
+       rising or a falling edge's passage, and counts no extra or missing
+       reference edge.
    * - R2-4
      - Kvco at three lock points says nothing of a channel that locks
        0.4 V from vdd/2, where the varactor may give 40 MHz/V and a
@@ -202,9 +207,12 @@ closed stands in ``signoff/pending`` under its own key.
      - early is +1 when the divider edge leads ref_d, the ratio update
        subtracts its product, and p is limited so that the fine code never
        exceeds 31.
-     - Not built yet (``review_ratio_lms_sign``). The accumulator already
-       clamps the fine code at 31. The ratio LMS comes with the calibration
-       logic.
+     - Built. The ratio update subtracts its product and is limited to 24
+       to 32 fine steps a tap, and the accumulator clamps the fine code at
+       31. The resized DTC spans 29.8 to 31.2 fine steps a tap at tt, ss, ff
+       and the crossings (dtc bench, schematic), so the ratio settles inside
+       its limits; the drawn line must stay in that window
+       (``dtc_layout``).
 
 3. Findings on the first loop
 =============================

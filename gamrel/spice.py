@@ -19,6 +19,11 @@ STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 # error follows the step, so a fit and its run share these and the step.
 LOOP_OPTIONS = "option method=trap reltol=2e-3 abstol=1e-9 vntol=1e-4 klu"
 
+# Design runs read the kit's models with the same front-end settings as a
+# signoff run; without ngbehavior=hsa the kit's devices carry 6 to 12% other
+# currents, and a design run no longer predicts the bench's figure.
+DESIGN_INIT = ("set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+
 
 class SimulationError(RuntimeError):
     pass
@@ -90,6 +95,9 @@ def failure(output):
     return fatal.group(0).strip() if fatal else None
 
 
+_design_run = False
+
+
 def run(text, workdir, name, stops=False):
     """Run one deck in batch mode and return its log; any ngspice error raises.
 
@@ -101,6 +109,8 @@ def run(text, workdir, name, stops=False):
     path = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     path.write_text(text)
+    if _design_run:
+        (workdir / ".spiceinit").write_text("\n".join(DESIGN_INIT) + "\n")
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
     except FileNotFoundError:
@@ -191,6 +201,8 @@ def dev_corner(name, cells, workdir, vdd=None, temp=None, passives=None, coil_q=
         spec.update(PASSIVES[passives])
     if coil_q is not None:
         spec["coil_q"] = coil_q
+    global _design_run
+    _design_run = True
     combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
     vdd = spec["vdd"] if vdd is None else vdd
     temp = spec["temp"] if temp is None else temp

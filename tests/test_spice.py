@@ -95,3 +95,12 @@ def test_transient_counts_read_rusage():
 def test_transient_counts_without_rusage_fail():
     with pytest.raises(spice.SimulationError):
         spice.transient_counts(RUSAGE.replace("timepoints", "points"))
+
+
+def test_design_run_reads_the_kit_with_signoffs_front_end(tmp_path):
+    corner = spice.dev_corner("tt", [], tmp_path)
+    body = "vsource a 0 dc 1.2\nxload a 0 0 sky130_fd_pr__res_xhigh_po w=1 l=10"
+    log = spice.run(spice.deck(corner, "divider", body, "op\nlet level = v(a)\nprint level"), tmp_path / "run", "init")
+    init = (tmp_path / "run" / ".spiceinit").read_text().splitlines()
+    assert "set ngbehavior=hsa" in init and "set ng_nomodcheck" in init
+    assert spice.measures(log)["level"] == pytest.approx(1.2)

@@ -27,8 +27,8 @@ xgate      reset_e vss vss vdd vdd gate             sky130_fd_sc_hd__buf_4      
 * models.
 
 * up true output, NAND and inverter
-xup1_n     up_i qup up_s vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; dump switch lets go after the out switch takes over, overlap 0.52 ns at ff
-xup1_ng    up_s gate vss vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xup1_n     up_i qup up_s vss  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6    ; dump switch lets go after the out switch takes over, overlap 0.55 ns at ff
+xup1_ng    up_s gate vss vss  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xup1_p     up_i qup vdd vdd   sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xup1_pg    up_i gate vdd vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xup2_n     up up_i vss vss    sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6  ; drives 150 fF of switch gates
@@ -62,7 +62,7 @@ xdnb1_n    dnb_a qdn dnb_s vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 
 xdnb1_ng   dnb_s gate vss vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdnb1_p    dnb_a qdn vdd vdd    sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdnb1_pg   dnb_a gate vdd vdd   sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdnb2_n    dnb_b dnb_a vss vss  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6    ; early rise of dnb, 5 um centres the zero of net charge over tt, ss and ff
+xdnb2_n    dnb_b dnb_a vss vss  sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.6 as=1.6 pd=11.6 ps=11.6    ; early rise of dnb, 5.5 um centres the zero of net charge over tt, ss and ff
 xdnb2_p    dnb_b dnb_a vdd vdd  sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.362 as=0.362 pd=3.08 ps=3.08  ; late fall of dnb
 xdnb3_n    dnb dnb_b vss vss    sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xdnb3_p    dnb dnb_b vdd vdd    sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.2 ps=17.2  ; drives 100 fF of switch and load gates

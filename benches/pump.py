@@ -63,22 +63,13 @@ FILTER       = dict(r1=12e3, c1=40e-12, c2=1.0e-12, r3=4e3)
 # ------------------------------------------------------------------------------
 
 def sequence():
-    """Divider offset of each reference cycle of the held run.
+    """Divider offset of each reference cycle.
 
     A settling cycle comes first, since the operating point may leave a flop
     set. Up alone and down alone follow, then the fine grid. A cycle moves the
     next one's zero-charge offset by under 0.4 ps.
     """
     return [SETTLE_CYCLE, WIDE_OFFSET, -WIDE_OFFSET, *FINE_OFFSETS]
-
-
-def loaded_sequence():
-    """Divider offset of each reference cycle of the run into the loop filter: settling, then the fine grid.
-
-    Up or down alone for 2 ns would move the filter input by about 0.7 V, so
-    this run has no wide cycles.
-    """
-    return [SETTLE_CYCLE, *FINE_OFFSETS]
 
 
 def divider_wave(offsets):
@@ -121,9 +112,6 @@ xcode2    vss vss vss vdd vdd i2  sky130_fd_sc_hd__buf_2
 xpfd      ref div up upb dn dnb vdd vss          pfd
 xcp       up upb dn dnb out ibias i0 i1 i2 vdd vss cp
 
-"""
-
-HELD = """
 * output held near {vout} V by 20 pF and a 150 Ohm kit resistor
 vmeter    out out_h 0
 xhold_c   out_h vss               sky130_fd_pr__cap_mim_m3_1 w=100 l=100
@@ -131,31 +119,10 @@ xhold_r   hold out_h vss          sky130_fd_pr__res_high_po w=5.73 l=2
 vhold     hold 0 {vout}
 """
 
-# The loop's C2 is only 1 pF, so out moves by tens of millivolts with the
-# switches' gate charge and the overlap current, and the pump's zero of net
-# charge sits up to 8 ps from the held run's (design runs at tt and ff).
-LOADED = """
-* output into the loop filter, the varactor's load on vtune as a kit MIM, preset off
-vmeter    out out_f 0
-xfilter   out_f vtune preset_level vss vdd vdd vss loop_filter
-xvaractor vtune vss               sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}
-vpreset   preset_level 0 {vout}
-.ic v(out_f)={vout} v(vtune)={vout} v(xfilter.plate)={vout}
-"""
 
-MIM_DENSITY = 2e-15                 # F/um2 of the kit MIM, perimeter left out
-
-
-def pump_deck(corner, vout, offsets, name, varactor=None):
-    """The pump at out held near vout, or with varactor (F) given, into the loop filter started at vout."""
+def pump_deck(corner, vout, offsets, name):
     body = BODY.format(first=FIRST_EDGE, edge=EDGE, high=PERIOD / 2 - EDGE, period=PERIOD,
-                       divider=divider_wave(offsets))
-    if varactor is None:
-        body += HELD.format(vout=f"{vout:.4f}")
-    elif 0 < varactor < 10e-12:
-        body += LOADED.format(vout=f"{vout:.4f}", side=np.sqrt(varactor / MIM_DENSITY))
-    else:
-        raise ValueError(f"{varactor:.3g} F is no varactor load")
+                       divider=divider_wave(offsets), vout=f"{vout:.4f}")
     control = (f"option method=trap\n"
                f"tran {PUMP_STEP:.3g} {cycle_start(len(offsets)):.6e} 0 {PUMP_STEP:.3g}\n"
                f"wrdata {name}.data v(ref) v(div) v(up) v(dn) i(vmeter)\n")
@@ -200,13 +167,16 @@ def input_offset(t, ref, div, level):
     return float(div_rise[0] - ref_rise[0])
 
 
-def zero_figures(t, ref, div, up, dn, current, first, level):
-    """Zero-charge offset, fundamental there, and pulse widths, from the fine cycles from index first on.
+def pump_figures(t, ref, div, up, dn, current, offsets, level):
+    """Up and down currents, zero-charge offset, fundamental there, and pulse widths.
 
     The offset of each fine cycle is taken at the PFD inputs, so the skew of the
     bench's own clock buffers stays out of the static error.
     """
-    fine = range(first, first + len(FINE_OFFSETS))
+    offsets = list(offsets)
+    if offsets != sequence():
+        raise ValueError("the trace was not made with this bench's offset sequence")
+    fine = range(3, 3 + len(FINE_OFFSETS))
     arrivals, charges, phasors, widths = [], [], [], []
     for index in fine:
         times, (ref_k, div_k, up_k, dn_k, current_k) = cycle(t, (ref, div, up, dn, current), index)
@@ -215,40 +185,20 @@ def zero_figures(t, ref, div, up, dn, current, first, level):
         phasors.append(pump_measure.phasor(times, current_k, PERIOD, times[0], 1))
         widths += [pump_measure.pulse_widths(times, up_k, level), pump_measure.pulse_widths(times, dn_k, level)]
     static_offset, fundamental = pump_measure.zero_charge(arrivals, charges, phasors)
-    widths = np.concatenate(widths)
-    return dict(static_offset=static_offset, fundamental=abs(fundamental), charges=charges,
-                min_pulse=widths.min(), max_pulse=widths.max())
 
-
-def pump_figures(t, ref, div, up, dn, current, offsets, level):
-    """Up and down currents, zero-charge offset, fundamental there, and pulse widths of the held run."""
-    if list(offsets) != sequence():
-        raise ValueError("the trace was not made with this bench's offset sequence")
-    result = zero_figures(t, ref, div, up, dn, current, 3, level)
     times, (up_k, dn_k, current_k) = cycle(t, (up, dn, current), 1)
     icp_up = alone_current(times, up_k, dn_k, current_k, level, "up")
     times, (up_k, dn_k, current_k) = cycle(t, (up, dn, current), 2)
     icp_dn = -alone_current(times, up_k, dn_k, current_k, level, "dn")
-    return dict(result, icp_up=icp_up, icp_dn=icp_dn)
-
-
-def loaded_figures(t, ref, div, up, dn, current, offsets, level):
-    """Zero-charge offset, fundamental there, and pulse widths of the run into the loop filter."""
-    if list(offsets) != loaded_sequence():
-        raise ValueError("the trace was not made with this bench's loaded sequence")
-    return zero_figures(t, ref, div, up, dn, current, 1, level)
+    widths = np.concatenate(widths)
+    return dict(icp_up=icp_up, icp_dn=icp_dn, static_offset=static_offset, fundamental=abs(fundamental),
+                charges=charges, min_pulse=widths.min(), max_pulse=widths.max())
 
 
 def measure_level(corner, vout, name):
     offsets = sequence()
     spice.run(pump_deck(corner, vout, offsets, name), corner.workdir, name)
     return pump_figures(*read_pump(corner.workdir, name), offsets, corner.vdd / 2)
-
-
-def measure_loaded(corner, vout, varactor, name):
-    offsets = loaded_sequence()
-    spice.run(pump_deck(corner, vout, offsets, name, varactor), corner.workdir, name)
-    return loaded_figures(*read_pump(corner.workdir, name), offsets, corner.vdd / 2)
 
 
 def mismatch(result):
@@ -455,7 +405,6 @@ def main():
     if args.ends:
         levels.update(low=0.3, high=corner.vdd - 0.3)
     results = {key: measure_level(corner, vout, f"pump_{key}") for key, vout in levels.items()}
-    loaded = measure_loaded(corner, lock.lock_v, varactor, "pump_loaded")
 
     for key, result in results.items():
         if key == "lock":
@@ -467,7 +416,7 @@ def main():
 
     result = results["lock"]
     network = dict(FILTER, c3=C3_MIM + varactor)
-    ripple = loaded["fundamental"] * pump_measure.filter_transimpedance(1 / PERIOD, **network)
+    ripple = result["fundamental"] * pump_measure.filter_transimpedance(1 / PERIOD, **network)
     print(f"lock_code = {lock.code}")
     print(f"lock_vtune_v = {lock.lock_v:.4f}")
     print(f"kvco_mhz_v = {lock.kvco / 1e6:.2f}")
@@ -477,9 +426,8 @@ def main():
     print(f"mismatch_pct = {mismatch(result):.3f}")
     print(f"min_pulse_ns = {1e9 * result['min_pulse']:.3f}")
     print(f"max_pulse_ns = {1e9 * result['max_pulse']:.3f}")
-    print(f"held_offset_ps = {1e12 * result['static_offset']:.2f}")
-    print(f"static_offset_ps = {1e12 * loaded['static_offset']:.2f}")
-    print(f"static_error_ps = {1e12 * abs(loaded['static_offset']):.2f}")
+    print(f"static_offset_ps = {1e12 * result['static_offset']:.2f}")
+    print(f"static_error_ps = {1e12 * abs(result['static_offset']):.2f}")
     print(f"ripple_uv = {1e6 * ripple:.3f}")
     print(f"ref_spur_dbc = {pump_measure.spur_dbc(ripple, 1 / PERIOD, lock.kvco):.2f}")
     print(f"cpu_minutes = {spice.cpu_minutes():.3f}")

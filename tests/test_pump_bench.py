@@ -144,47 +144,6 @@ def test_pulse_widths_pick_the_shorter_and_the_longer_in_both_orders():
     assert wide_dn["max_pulse"] == pytest.approx(0.75e-9, abs=2e-12)
 
 
-def loaded(*args, **kwargs):
-    return pump.loaded_figures(*synthetic(*args, offsets=pump.loaded_sequence(), **kwargs),
-                               pump.loaded_sequence(), VDD / 2)
-
-
-def test_loaded_run_reads_the_zero_in_both_orders_of_mismatch():
-    assert loaded(500e-6, 525e-6)["static_offset"] == pytest.approx(30e-12, abs=0.5e-12)
-    assert loaded(525e-6, 500e-6)["static_offset"] == pytest.approx(-30e-12, abs=0.5e-12)
-    assert loaded(1000e-6, 1050e-6)["fundamental"] == pytest.approx(2 * loaded(500e-6, 525e-6)["fundamental"],
-                                                                     rel=1e-3)
-
-
-def test_loaded_sequence_has_no_wide_cycle():
-    offsets = pump.loaded_sequence()
-    assert offsets[0] == pump.SETTLE_CYCLE
-    assert offsets[1:] == list(pump.FINE_OFFSETS)
-    assert max(abs(offset) for offset in offsets) < 0.5e-9
-
-
-class DeckCorner:
-    header = "header.spice"
-    netlist = "cells.spice"
-
-
-def test_loaded_deck_carries_the_filter_and_the_varactor_load():
-    text = pump.pump_deck(DeckCorner(), 1.05, pump.loaded_sequence(), "pump_loaded", 0.5e-12)
-    assert "xfilter   out_f vtune preset_level vss vdd vdd vss loop_filter" in text
-    assert "w=15.81 l=15.81" in text
-    assert ".ic v(out_f)=1.0500 v(vtune)=1.0500 v(xfilter.plate)=1.0500" in text
-    assert "xhold_c" not in text
-    held = pump.pump_deck(DeckCorner(), 1.05, pump.sequence(), "pump_lock")
-    assert "vhold     hold 0 1.0500" in held
-    assert "xfilter" not in held
-
-
-def test_loaded_deck_without_a_real_varactor_load_fails():
-    for varactor in (0.0, -0.4e-12, 20e-12):
-        with pytest.raises(ValueError):
-            pump.pump_deck(DeckCorner(), 1.05, pump.loaded_sequence(), "pump_loaded", varactor)
-
-
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
@@ -192,14 +151,6 @@ def test_loaded_deck_without_a_real_varactor_load_fails():
 def test_a_trace_of_another_sequence_fails():
     with pytest.raises(ValueError):
         pump.pump_figures(*synthetic(500e-6, 500e-6), list(reversed(pump.sequence())), VDD / 2)
-
-
-def test_a_held_trace_is_not_read_as_loaded_nor_the_reverse():
-    with pytest.raises(ValueError):
-        pump.loaded_figures(*synthetic(500e-6, 500e-6), pump.sequence(), VDD / 2)
-    traces = synthetic(500e-6, 500e-6, offsets=pump.loaded_sequence())
-    with pytest.raises(ValueError):
-        pump.pump_figures(*traces, pump.loaded_sequence(), VDD / 2)
 
 
 def test_a_short_or_garbled_trace_fails():

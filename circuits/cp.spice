@@ -10,9 +10,12 @@
 * ibias termination, 50 uA
 xbias_n     ibias ibias vss vss   sky130_fd_pr__nfet_01v8 w=25.6 l=1 nf=8 ad=3.71 as=4.64 pd=27.9 ps=34.9  ; 3.2 um finger and 1 um length in every n mirror
 
-* up-side reference, 50 uA
-xpref_n     pbias ibias vss vss   sky130_fd_pr__nfet_01v8 w=25.6 l=1 nf=8 ad=3.71 as=4.64 pd=27.9 ps=34.9
-xpref_p     pbias pbias vdd vdd   sky130_fd_pr__pfet_01v8_lvt w=39.2 l=1 nf=16 ad=5.68 as=6.39 pd=43.8 ps=49.3  ; 2% wide against the n mirror's higher Vds
+* up-side reference, 200 uA
+* The up current is copied twice (this pair, then its sources) and the down current
+* once, so this pair has four times the area of the ibias termination. That halves
+* its share of the up and down mismatch for 150 uA more.
+xpref_n     pbias ibias vss vss   sky130_fd_pr__nfet_01v8 w=102.4 l=1 nf=32 ad=14.8 as=15.7 pd=112 ps=119     ; 4 x the termination
+xpref_p     pbias pbias vdd vdd   sky130_fd_pr__pfet_01v8_lvt w=156.8 l=1 nf=64 ad=22.7 as=23.4 pd=175 ps=181  ; 2% wide against the n mirror's higher Vds
 
 * bias line decoupling
 * The source drains swing with every steering edge and couple into both bias lines

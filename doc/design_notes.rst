@@ -970,3 +970,173 @@ The loop held 23.4, 16.3 and 44.1 ps. At ff the undershoot after the step
 decays with the filter zero (R1 C1 near 0.36 us at ff), which the model
 follows within 6.4%, so the hold window of the 1.0 us run still sees the
 tail; moving the zero or the step is the next attempt.
+
+4. Calibration from reset
+=========================
+
+4.3 Pump zero of net charge
+---------------------------
+
+The loop settles where the pump's net charge a reference cycle is zero, so
+that offset is the static phase error. It is read two ways: the in-lock bench
+fits the charge of each of its ten cycles against the phase error
+(``zero_charge_ps``, divider minus ref_d), and the pump bench finds the
+divider offset of zero net charge over four fine cycles, on nominal models
+and with eight mismatch samples (``static_offset_ps``).
+
+**Design runs off the signoff runs.** A bench's design mode
+(``python3 benches/X.py --corner C``) runs ngspice without the ``.spiceinit``
+that signoff writes (``ngbehavior=hsa``, ``ng_nomodcheck``), and the kit's
+devices then carry other currents at the same bias. At ss a 192 um
+pfet_01v8_lvt at Vgs -0.81 V drew 655 uA in design mode and 733 uA under
+signoff, a 128 um nfet_01v8 513 and 484 uA. The in-lock run at ss read +0.2 ps
+in design mode and -26.0 ps under ``signoff sim`` on the same files, and the
+held pump bench -0.9 and -23.8 ps. The 1 to 8 ps recorded for the handover
+repair were design-mode figures. Every figure below comes from runs with
+signoff's ``.spiceinit``: ``signoff sim`` for the benches, and short decks of
+the pump bench's fixture with that file in their folder. Design mode itself
+lives in ``gamrel/spice.py`` and was not changed here.
+
+**Slow release of the up out switch at ss.** With signoff's settings the held
+pump bench read -23.8, -10.5 and -4.9 ps at ss, tt and ff (nominal). The
+timing of the four switch gates at zero input offset shows why. The up out
+switch lets go when upb rises, after the weak 2.5 um pull-up of its NAND
+(``xupb1_pg``) has charged the switch gate. That edge came 80, 111 and
+162 ps after the down out switch let go at ff, tt and ss, twice as late at ss
+as at ff, while every other gate edge moved by 1.3 to 1.6 times. The up
+branch therefore fed out longer at ss. The pull-up is now 4 um, and the
+up NAND's pull-down (``xup1_n``, ``xup1_ng``) and the down complement's
+middle pull-down (``xdnb2_n``) were resized to centre the zero again.
+
+**Held fixture against the loop.** After the first resize the held pump
+fixture read -0.5, +2.4 and +2.8 ps at ss, tt and ff, but the in-lock bench
+read +4.7 ps at ss and +11.4 ps at tt, so the loop now sat 5 to 9 ps above
+the fixture, where before the resize it had sat within 2.6 ps of it. The
+fixture run into the kit loop filter, with a kit MIM for the varactor's load
+and after the bench's two 2 ns cycles, read 5.4 and 11.2 ps, within 0.7 ps of
+the loop, and it served for the second resize. That agreement is a chance of
+the sequence: its fine cycles fall while out recovers from the 2 ns cycles
+(0.92 to 1.00 V against 1.018 V at tt). Into the same filter without those
+cycles the fixture reads -9.8, -1.7 and -10.0 ps against -8.5, -3.9 and
+-10.5 ps held, so a pump bench run into the loop filter, tried for the zero
+and the spur, was dropped. What in the loop adds the 5 to 8 ps is not found.
+The loop's charge slope (373, 445 and 511 uA at ss, tt and ff, against 500 uA
+in the held fixture) points at the history of out and of the dump node from
+cycle to cycle.
+
+**Sizes against the zero.** Each size was stepped alone on the handover
+repair's PFD in the held fixture on nominal models with signoff's settings, at
+out 1.056, 0.96 and 1.16 V. The zero of net charge moved as given below, from
+-23.8, -10.5 and -4.9 ps at ss, tt and ff. The stepped device was drawn
+without junction areas in these runs, and adding them to the first resize
+moved its zero by a further -9.4, -6.0 and -4.7 ps. The weak devices move ss
+most, the up NAND's pull-down moves ff most, and the down complement's middle
+pull-down moves all three alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device, width
+     - ss (ps)
+     - tt (ps)
+     - ff (ps)
+   * - xupb1_pg, 2.5 to 4 um
+     - +19.7
+     - +20.3
+     - +25.2
+   * - xupb1_pg, 2.5 to 6 um
+     - +48.5
+     - +37.3
+     - +41.7
+   * - xdnb2_p, 1.25 to 2 um
+     - +18.8
+     - +23.9
+     - +24.7
+   * - xdnb2_p, 1.25 to 3 um
+     - +43.2
+     - +43.1
+     - +40.6
+   * - xupb1_p, 6 to 4 um
+     - -50.9
+     - -31.9
+     - -25.3
+   * - xup1_n and xup1_ng, 3 to 4 um
+     - -36.2
+     - -22.6
+     - -23.4
+   * - xdnb2_n, 4 to 6 um
+     - -29.9
+     - -16.5
+     - -10.8
+
+**Static phase error with mismatch.** Over the eight samples every offset fell
+on the same side, with the divider early, about 16 ps below nominal on average
+(9.7 to 37.1 ps at tt after the PFD resize). Two terms set it. The samples' up
+current exceeded the down current by 0.2 to 3.7% at tt, and 2% over the 0.7 ns
+overlap is 14 ps. The mismatch of the flops and their output gates moved the
+down out switch's turn-on by up to 25 ps against nominal (sample 1 at tt),
+which no size in the pump can take back. The up current is copied twice (the
+up-side reference pair, then its sources) and the down current once, so the
+reference pair (``xpref_n``, ``xpref_p``) now has four times its area at four
+times its current (150 uA more). That narrowed the current mismatch of the
+samples at tt to 0.6 to 2.8% and their offsets to 5.2 to 30.8 ps (5.2 to 51.3
+ps at ss), and moved the nominal offsets by under 0.7 ps. Moving the nominal
+zero to centre the samples would move the in-lock zero at tt past 10 ps, since
+the loop already sits 8 ps above the held fixture there. The row stays unmet.
+The next attempt is a PFD flop built from devices larger than the kit cell's
+0.42 um ones.
+
+**Runs.** Each attempt was run with ``signoff sim`` on this branch: the
+in-lock bench at ss, tt and ff on nominal models, the pump bench with its
+eight mismatch samples at tt and ss (schematic). The handover repair's
+figures at tt and ff and its pump bench figures are those of CI on commit
+2540239, its in-lock figure at ss is ``signoff sim`` on commit 9842c9a. The
+results are given below, as in-lock ``zero_charge_ps``, the number of
+comparisons of the wrong sign at ss, the range of ``static_error_ps`` over
+the samples and the worst ``ref_spur_dbc`` at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - zero_charge_ps, ss / tt / ff
+     - wrong_sign, ss
+     - static error, tt / ss (ps)
+     - ref_spur, ss (dBc)
+   * - Handover repair, as found
+     - -26.0 / -7.9 / -3.3
+     - 1
+     - 16.5 to 43.1 / 29 to 68
+     - -62.4
+   * - 1. xupb1_pg 4 um, xup1_n 4 um, xdnb2_n 5 um (commit ba488ad)
+     - +4.7 / +11.4 / not run
+     - 0
+     - not run
+     - not run
+   * - 2. xup1_n 5 um, xdnb2_n 5.5 um (commit c4b7387)
+     - -3.4 / +4.2 / -4.1
+     - 0
+     - 9.7 to 37.1 / 13.3 to 54.1
+     - -71.6
+   * - 3. pump bench into the loop filter (commit 19cebb8, dropped)
+     - as attempt 2
+     - 0
+     - 8.0 to 36.6 / not run
+     - not run
+   * - 4. up-side reference at four times its area (commit 011ec6f, kept)
+     - -4.2 / +4.2 / -3.4
+     - 0
+     - 5.2 to 30.8 / 5.2 to 51.3
+     - -73.4
+
+The in-lock bench took 5.3, 6.6 and 7.7 CPU minutes at ss, tt and ff for
+attempt 4, and the pump bench 5.0 and 4.4 CPU minutes for eight samples at tt
+and ss, on one thread each with other runs sharing the machine. The pump's
+zero of net charge in the loop now lies within 4.3 ps of zero at all three
+corners on nominal models, and every comparison beyond 20 ps draws charge of
+the right sign. The PFD change moves the loop's static phase error by +22 ps
+at ss, +12 ps at tt and none at ff, so the whole loop's final phase, and with
+it the start error of the loop and settle runs, moves by as much. The whole-
+loop bench was not run on this change. The shortest pump pulse at ff, the
+reset overlap, rose from 0.48 to 0.55 ns (held fixture, signoff's settings,
+nominal). Design runs of the fixture take about 12 CPU seconds a corner.

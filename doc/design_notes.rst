@@ -1136,7 +1136,10 @@ zero of net charge in the loop now lies within 4.3 ps of zero at all three
 corners on nominal models, and every comparison beyond 20 ps draws charge of
 the right sign. The PFD change moves the loop's static phase error by +22 ps
 at ss, +12 ps at tt and none at ff, so the whole loop's final phase, and with
-it the start error of the loop and settle runs, moves by as much. The whole-
-loop bench was not run on this change. The shortest pump pulse at ff, the
-reset overlap, rose from 0.48 to 0.55 ns (held fixture, signoff's settings,
-nominal). Design runs of the fixture take about 12 CPU seconds a corner.
+it the start error of the loop and settle runs, moves by as much. The
+whole-loop bench was not run on this change. The shortest pump pulse at ff,
+the reset overlap, rose from 0.48 to 0.55 ns (held fixture, signoff's
+settings, nominal), and the pump bench at ff with attempt 4 (signoff sim,
+eight samples, 4.9 CPU minutes) reads it at 0.543 to 0.572 ns, with static
+errors of 10.5 to 31.3 ps. Design runs of the fixture take about 12 CPU
+seconds a corner.

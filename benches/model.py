@@ -2,6 +2,7 @@
 # model.py                    Model bench: block fits, then the loop model
 # ==============================================================================
 import argparse
+import dataclasses
 import subprocess
 import sys
 from pathlib import Path
@@ -79,12 +80,16 @@ def choose_bands(corner, workdir):
             break
     result = {}
     for key, f_hz in CHANNELS.items():
-        nint, _ = channel_word(f_hz)
         curve = curves[codes[key]]
-        low, high = (band.window_count(f, nint, band.VERIFY_LOG2, REF_HZ) for f in curve["f_hz"][[0, -1]])
-        result[key] = dict(code=codes[key], moves=moves[key], pump_code=band.pump_code(low, high, nint),
-                           curve=curve)
+        result[key] = dict(code=codes[key], moves=moves[key], pump_code=pump_choice(curve, f_hz), curve=curve)
     return result
+
+
+def pump_choice(curve, f_hz):
+    """Pump code that the sequencer takes for a target on a code's curve, from its verify counts."""
+    nint, frac = channel_word(f_hz)
+    low, high = (band.window_count(f, nint, band.VERIFY_LOG2, REF_HZ) for f in curve["f_hz"][[0, -1]])
+    return band.pump_code(low, high, nint, frac)
 
 
 # ------------------------------------------------------------------------------
@@ -107,6 +112,12 @@ def lock_points(corner, bands):
         lock = block_fits.lock_point(curve["vtune"], curve["f_hz"], f_hz)
         for tag, vtune in (("lock", lock), ("low", centre - 0.45), ("high", centre + 0.45)):
             points[key, tag] = dict(vtune=vtune, kvco=block_fits.local_slope(curve["vtune"], curve["f_hz"], vtune))
+
+        # a channel locking at a lock-range end gets the code of a target there
+        points[key, "lock"]["pump_code"] = bands[key]["pump_code"]
+        for tag in ("low", "high"):
+            target = float(np.interp(points[key, tag]["vtune"], curve["vtune"], curve["f_hz"]))
+            points[key, tag]["pump_code"] = pump_choice(curve, target)
     # The varactor load at the lock-range ends is read on the middle channel's
     # code alone; the other codes take it at the same vtune, as their swings
     # differ by about 2%.
@@ -117,10 +128,10 @@ def lock_points(corner, bands):
     for (key, tag), point in points.items():
         if "load" not in point:
             point["load"] = points[MIDDLE, tag]["load"]
-    pairs = sorted({(bands[key]["pump_code"], round(point["vtune"], 4)) for (key, _), point in points.items()})
+    pairs = sorted({(point["pump_code"], round(point["vtune"], 4)) for point in points.values()})
     currents = block_fits.pump_currents(corner, pairs, corner.workdir)
-    for (key, _), point in points.items():
-        point.update(currents[bands[key]["pump_code"], round(point["vtune"], 4)])
+    for point in points.values():
+        point.update(currents[point["pump_code"], round(point["vtune"], 4)])
     return points
 
 
@@ -131,6 +142,18 @@ def loop_params(filter_values, point, overlap, table, f_hz, curve=None):
         c3=filter_values["c3"] + point["load"], kvco_hz_v=point["kvco"],
         f_vtune=None if curve is None else (curve["vtune"], curve["f_hz"]),
         n_div=f_hz / REF_HZ, ref_hz=REF_HZ, dtc_table_s=table, loop_delay_s=0.5 / REF_HZ)
+
+
+def moved_curve(params, lock_vtune, nint, word):
+    """The parameters with their band curve moved in frequency to put a word's channel at lock_vtune.
+
+    The spur words reach from Nint to Nint + 1, beyond one code's curve, so
+    each runs on the middle channel's measured curve, shape and slope kept,
+    as the code that the search would choose for it.
+    """
+    vtune, f_hz = (np.asarray(item, dtype=float) for item in params.f_vtune)
+    target = (nint + word / ONE) * REF_HZ
+    return dataclasses.replace(params, f_vtune=(vtune, f_hz + target - np.interp(lock_vtune, vtune, f_hz)))
 
 
 # ------------------------------------------------------------------------------
@@ -198,19 +221,26 @@ def main():
         for tag in ("low", "high"):
             fc, margin = gamrel_model.bandwidth_margin(loop_params(filter_values, points[key, tag], overlap,
                                                                    table, f_hz))
+            print(f"bandwidth_mhz = {fc / 1e6:.4f}")
+            print(f"phase_margin_deg = {margin:.3f}")
             print(f"range_bandwidth_mhz_{label(key)}_{tag} = {fc / 1e6:.4f}")
             print(f"range_phase_margin_deg_{label(key)}_{tag} = {margin:.3f}")
             print(f"range_kvco_mhz_v_{label(key)}_{tag} = {points[key, tag]['kvco'] / 1e6:.3f}")
+            print(f"range_pump_code_{label(key)}_{tag} = {points[key, tag]['pump_code']}")
     print(f"overlap_ns = {overlap * 1e9:.4f}")
     print(f"r1_kohm = {filter_values['r1'] / 1e3:.4f}")
 
-    # fractional spur and lock time on the middle channel, calibration converged
+    # fractional spur and lock time on the middle channel and its band curve, calibration converged
     middle = params[MIDDLE]
     nint, frac = channel_word(CHANNELS[MIDDLE])
     lock_vtune = points[MIDDLE, "lock"]["vtune"]
-    straight = loop_params(filter_values, points[MIDDLE, "lock"], overlap, table, CHANNELS[MIDDLE])
-    trained = gamrel_model.converge_lms(straight, nint=nint, vtune0=lock_vtune)
-    worst, levels = gamrel_model.frac_spur_dbc(straight, nint=nint, vtune0=lock_vtune, trained=trained)
+    trained = gamrel_model.converge_lms(moved_curve(middle, lock_vtune, nint, round(0.3712 * ONE)), nint=nint,
+                                        vtune0=lock_vtune)
+    levels = {}
+    for word in gamrel_model.spur_words(REF_HZ):
+        levels.update(gamrel_model.frac_spur_dbc(moved_curve(middle, lock_vtune, nint, word), [word], nint=nint,
+                                                 vtune0=lock_vtune, trained=trained)[1])
+    worst = max(levels.values())
     print(f"frac_spur_dbc = {worst:.2f}")
     for word, level in sorted(levels.items()):
         print(f"spur_dbc_{word} = {level:.2f}")

@@ -148,20 +148,45 @@ module gamrel_sequencer (
     assign target_below   = target_times_4 < quarter_low;
     assign target_above   = target_times_4 > quarter_high;
 
-    // Pump code so that Icp x (count span x Nint) stays at 2.88 x 2^w, the
-    // product of 500 uA and 60 MHz/V over the 1.2 V verify span, with
+    // Pump code from the local slope at the target: the mean slope over the
+    // verify span times the varactor's shape at the target's eighth of the
+    // span (sixteenths, from the measured curves at tt, ss and ff), held so
+    // that Icp x local slope x 1.2 V stays at 3.35 x 2^w counts with
     // Icp = 125 uA x (2 + code). Each threshold sits halfway between codes.
+    localparam logic [47:0] PUMP_LIMIT = 48'd429;
+
+    logic [55:0] target_times_8;
+    logic [2:0]  pump_eighth;
+    logic [4:0]  pump_shape;
     logic [20:0] span_scaled;
     logic [2:0]  pump_choice;
     logic [47:0] pump_limit;
 
-    assign span_scaled = (count_max - count_min) * nint;
-    assign pump_limit  = 48'd369 << verify_log2;
+    assign target_times_8 = {8'd0, target} << 3;
+    assign span_scaled    = (count_max - count_min) * nint;
+    assign pump_limit     = PUMP_LIMIT << verify_log2;
+
+    always_comb begin
+        pump_eighth = 3'd0;
+        for (int step = 1; step < 8; step++)
+            if (target_times_8 >= {7'd0, 25'(scaled_min * (8 - step)) + 25'(scaled_max * step), 24'd0})
+                pump_eighth = 3'(step);
+    end
+
+    always_comb begin
+        case (pump_eighth)
+            3'd0, 3'd7: pump_shape = 5'd13;
+            3'd1:       pump_shape = 5'd16;
+            3'd2, 3'd5: pump_shape = 5'd17;
+            3'd6:       pump_shape = 5'd15;
+            default:    pump_shape = 5'd18;
+        endcase
+    end
 
     always_comb begin
         pump_choice = 3'd0;
         for (int code = 0; code < 7; code++)
-            if ({21'd0, span_scaled, 6'd0} * (5 + 2 * code) <= pump_limit)
+            if ((({27'd0, span_scaled} * 48'(5 + 2 * code) * {43'd0, pump_shape}) << 2) <= pump_limit)
                 pump_choice = 3'(code + 1);
     end
 

@@ -158,9 +158,13 @@ def test_sequence_locks_and_centres(benches):
     assert result["calibration"] == 0 and result["band"] == 0 and result["oscillator"] == 0
 
 
-@pytest.mark.parametrize("kvco, code", [(60.0, 2), (30.0, 6), (120.0, 0)])
+@pytest.mark.parametrize("kvco, code", [(60.0, 2), (30.0, 7), (120.0, 0)])
 def test_pump_code_follows_kvco(benches, kvco, code):
-    # Icp x Kvco held at 500 uA x 60 MHz/V, Icp = 125 uA x (2 + code)
+    # Icp x local slope held at 3.35 x 2^w counts, Icp = 125 uA x (2 + code).
+    # The plant's band is straight, so the local slope is the shape of the
+    # target's eighth times the mean: at 60 MHz/V the span counts 13 and 2.95 GHz
+    # lies in eighth 2 (code 2), at 30 MHz/V it counts 6 in eighth 5 (code 7),
+    # at 120 MHz/V 25 in eighth 2 (code 0).
     _, result = sequence(run(benches["gamrel_logic_seq_tb"], f"+kvco={kvco}"))
     assert result["pump"] == code
 

@@ -67,16 +67,12 @@ def test_counts_and_verify_move():
     assert band.verify_move(low, high, nint, frac) == -1
 
 
-@pytest.mark.parametrize("span_hz, expected", [(72e6, 2), (60e6, 3), (100e6, 1), (130e6, 0), (36e6, 6),
-                                              (20e6, 7)])
-def test_pump_code_keeps_loop_gain(span_hz, expected):
-    # the code is one above the largest c in 0 to 6 with (c + 2.5) x span / 100 MHz
-    # within 2.883: 72 MHz gives 2, 60 MHz 3, 100 MHz 1, 130 MHz 0, 36 MHz 6, 20 MHz 7
-    nint = 29
-    low = band.window_count(2.90e9, nint, 9)
-    high = band.window_count(2.90e9 + span_hz, nint, 9)
-    assert band.pump_code(low, high, nint) == expected
-    assert band.pump_code(high, low, nint) == expected
+@pytest.mark.parametrize("target_hz, expected", [(2.936e9, 2), (2.9015e9, 4), (2.9705e9, 4)])
+def test_pump_choice_reads_the_verify_levels(target_hz, expected):
+    # 2.90 to 2.972 GHz counts 512 to 524 at Nint 29: the middle of the span
+    # (shape 18/16) takes code 2 and either end (shape 13/16) code 4
+    curve = dict(vtune=np.array([0.3, 0.9, 1.5]), f_hz=np.array([2.90e9, 2.94e9, 2.972e9]))
+    assert model.pump_choice(curve, target_hz) == expected
 
 
 def test_pump_current_scales_with_code():

@@ -9,7 +9,8 @@ CODES          = 32
 SEARCH_LOG2    = 8
 VERIFY_LOG2    = 9
 PUMP_CODES     = 8
-PUMP_LIMIT     = 369             # 2.88 x 2^7, halfway thresholds of gamrel_sequencer
+PUMP_LIMIT     = 429             # 3.35 x 2^7, halfway thresholds of gamrel_sequencer
+PUMP_SHAPE     = (13, 16, 17, 18, 18, 17, 15, 13)    # local over mean slope by eighth, sixteenths
 ICP_UNIT_A     = 125e-6
 
 
@@ -68,13 +69,31 @@ def verify_move(count_low, count_high, nint, frac, log2=VERIFY_LOG2):
     return 0
 
 
-def pump_code(count_low, count_high, nint, log2=VERIFY_LOG2):
-    """Pump code that keeps Icp x (count span x Nint) at 2.88 x 2^w, as gamrel_sequencer chooses it."""
+def pump_position(count_low, count_high, nint, frac, log2=VERIFY_LOG2):
+    """Eighth of the verify span (0 to 7) that holds the target, counted from the slow end."""
+    low, high = sorted((int(count_low), int(count_high)))
+    target_times_8 = _target(nint, frac, log2) << 3
+    eighth = 0
+    for step in range(1, 8):
+        if target_times_8 >= ((8 - step) * low * nint + step * high * nint) * ONE:
+            eighth = step
+    return eighth
+
+
+def pump_code(count_low, count_high, nint, frac, log2=VERIFY_LOG2):
+    """Pump code from the local slope at the target, as gamrel_sequencer chooses it.
+
+    The local slope is the mean slope over the verify span times the
+    varactor's shape at the target's eighth of the span (PUMP_SHAPE), and the
+    code keeps Icp x local slope x 1.2 V at 3.35 x 2^w counts, with
+    Icp = 125 uA x (2 + code) and each threshold halfway between codes.
+    """
     low, high = sorted((int(count_low), int(count_high)))
     span = (high - low) * nint
+    shape = PUMP_SHAPE[pump_position(low, high, nint, frac, log2)]
     choice = 0
     for code in range(PUMP_CODES - 1):
-        if (span << 6) * (5 + 2 * code) <= PUMP_LIMIT << log2:
+        if (span * (5 + 2 * code) * shape) << 2 <= PUMP_LIMIT << log2:
             choice = code + 1
     return choice
 

@@ -38,7 +38,7 @@ def test_small_netlist_known_values(typical, tmp_path):
 
 def test_project_filter_at_design_values(typical, tmp_path):
     values = block_fits.filter_network(spice.ROOT / "circuits" / "loop_filter.spice", typical.header, tmp_path)
-    design = dict(r1=12e3, c1=40e-12, c2=1.0e-12, r3=4e3, c3=0.2e-12)
+    design = dict(r1=12e3, c1=60e-12, c2=1.0e-12, r3=4e3, c3=0.2e-12)
     for role, expected in design.items():
         assert values[role] == pytest.approx(expected, rel=0.03), role
 

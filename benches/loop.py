@@ -10,6 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gamrel import block_fits, cosim, dtc_fit, loop_compare, measure, pump_measure, spice, vco_fit  # noqa: E402
+from gamrel_model import band  # noqa: E402
+from gamrel_model.logic import ONE  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Channel and run
@@ -46,6 +48,7 @@ LEVELS    = [spice.ROOT / "circuits" / name for name in ("vco.spice", "divider.s
 RUNS      = {}                 # rusage counts of each transient, by run name
 START_DIP = {}                 # vtune offset from the lock voltage before the first divider edge, mV
 START_MEAN = 1e-9              # window of that offset, long against the 2f ripple
+PUMP      = {}                 # pump code that the sequencer takes on the fitted code, and its counts
 CELLS     = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer", "div_cml23",
              "cml2cmos", "div_tspc23", "dtc", "pfd", "cp", "bbpd", "loop_filter", "bias_gen"]
 
@@ -56,9 +59,18 @@ CELLS     = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_
 
 def fit_oscillator(corner, workdir):
     """Bank code, lock voltage and Kvco for the channel, with the loop's bias chain settled
-    and the loop's own divider on the tank."""
+    and the loop's own divider on the tank, and the code's frequency at the verify levels."""
     registers = dict(vg=REGISTERS["vg"], vb=REGISTERS["vb"])
-    return vco_fit.fit(corner, CHANNEL_HZ, registers, TIME_STEP, workdir, divider=True, codes=FIT_SCAN)
+    return vco_fit.fit(corner, CHANNEL_HZ, registers, TIME_STEP, workdir, divider=True, codes=FIT_SCAN,
+                       verify=True)
+
+
+def sequencer_pump(verify_hz):
+    """Pump code and verify counts that the sequencer takes on the channel from its code's verify levels."""
+    if verify_hz is None or len(verify_hz) != 2:
+        raise spice.SimulationError("the oscillator fit gave no frequencies at the verify levels")
+    low, high = (band.window_count(f_hz, NINT, band.VERIFY_LOG2, REF_HZ) for f_hz in verify_hz)
+    return dict(code=band.pump_code(low, high, NINT, round(FRACTION * ONE)), count_low=low, count_high=high)
 
 
 def fit_converter(corner, workdir):
@@ -181,7 +193,7 @@ def bits(value, count):
 def register_levels(code):
     """Level of each register bit held through the run."""
     fields = [("b", code, 5), ("vg", REGISTERS["vg"], 4), ("vb", REGISTERS["vb"], 3),
-              ("i", REGISTERS["pump"], 3), ("t", REGISTERS["trim"], 5), ("s", REGISTERS["preset_level"], 2)]
+              ("i", PUMP["code"], 3), ("t", REGISTERS["trim"], 5), ("s", REGISTERS["preset_level"], 2)]
     level = {f"{prefix}{bit}": value for prefix, word, count in fields for bit, value in enumerate(bits(word, count))}
     level.update(en=1, preset=0, preset_b=1)
     return level
@@ -425,6 +437,7 @@ def main():
     workdir = corner.workdir
 
     oscillator = fit_oscillator(corner, workdir / "vco_fit")
+    PUMP.update(sequencer_pump(oscillator.verify_hz))
     converter = fit_converter(corner, workdir)
     settings = cosim.FracSettings(nint=NINT, frac=FRACTION, gain=converter["gain"], ratio=converter["ratio"])
     logic = cosim.frac_block(workdir, settings)
@@ -446,6 +459,9 @@ def main():
     print(f"lock_vtune_v = {oscillator.lock_v:.4f}")
     print(f"kvco_mhz_v = {oscillator.kvco / 1e6:.2f}")
     print(f"fit_drift_mhz = {oscillator.drift / 1e6:.4f}")
+    print(f"pump_code = {PUMP['code']}")
+    print(f"verify_count_low = {PUMP['count_low']}")
+    print(f"verify_count_high = {PUMP['count_high']}")
     print(f"tank_amplitude_v = {oscillator.amplitude:.4f}")
     print(f"tank_common_mode_v = {oscillator.common_mode:.4f}")
     print(f"start_vtune_offset_mv = {START_DIP['mv']:.2f}")

@@ -25,6 +25,9 @@ HOLD         = 25e-9             # each later control voltage
 WINDOW       = 10e-9             # measured end of each hold
 RAMP         = 2e-9              # control steps, gentle enough for the step cap
 OFFSETS      = (0.0, -0.15, 0.15)
+VERIFY_HOLD  = 15e-9             # each verify level, which only feeds the pump code's counts
+VERIFY_WINDOW = 8e-9
+VERIFY_BAND  = 30e-3             # V from the level, about a fifth of a count at the span's ends
 DRIFT_LIMIT  = 0.3e6             # Hz between the halves of the first measured window
 KICK         = 0.05              # V a side, code scan only
 MIN_SWING    = 0.2               # V differential peak of a running core
@@ -43,6 +46,7 @@ class Fit:
     state: dict
     amplitude: float
     common_mode: float
+    verify_hz: tuple = None
 
 
 # ------------------------------------------------------------------------------
@@ -245,12 +249,16 @@ def nearest_code(codes, frequencies_hz, target_hz):
 # Settled curve of one code
 # ------------------------------------------------------------------------------
 
-def hold_windows(count):
-    """Start, measured window and end of each control voltage's hold."""
+def hold_windows(count, verify=0):
+    """Start, measured window and end of each control voltage's hold, the verify levels last."""
     windows, start = [], 0.0
-    for index in range(count):
-        end = start + (SETTLE if index == 0 else HOLD)
-        windows.append((start, end - WINDOW, end))
+    for index in range(count + verify):
+        if index >= count:
+            end = start + VERIFY_HOLD
+            windows.append((start, end - VERIFY_WINDOW, end))
+        else:
+            end = start + (SETTLE if index == 0 else HOLD)
+            windows.append((start, end - WINDOW, end))
         start = end
     return windows
 
@@ -278,10 +286,16 @@ def tank_state(t, traces, begin, end):
 def settled(corner, code, centre, registers, time_step, workdir, divider=False):
     """Frequency at a control voltage and either side of it after the bias chain has settled,
     and the tank state, amplitude and common mode in each window."""
+    return settled_levels(corner, code, centre, registers, time_step, workdir, divider)[:4]
+
+
+def settled_levels(corner, code, centre, registers, time_step, workdir, divider=False, verify=()):
+    """settled(), then the frequency at each verify level (0.3 V and vdd - 0.3 V) in the same run."""
     vtunes = [round(centre + offset, 4) for offset in OFFSETS]
-    windows = hold_windows(len(vtunes))
-    points = [f"0 {vtunes[0]}"]
-    for (start, _, _), before, after in zip(windows[1:], vtunes, vtunes[1:]):
+    controls = vtunes + [round(level, 4) for level in verify]
+    windows = hold_windows(len(vtunes), len(verify))
+    points = [f"0 {controls[0]}"]
+    for (start, _, _), before, after in zip(windows[1:], controls, controls[1:]):
         points.append(f"{start:.4e} {before} {start + RAMP:.4e} {after}")
     levels = register_bits(code, registers["vg"], registers["vb"])
     body = fixture(corner, levels, f"pwl({' '.join(points)})", divider=divider)
@@ -315,10 +329,17 @@ def settled(corner, code, centre, registers, time_step, workdir, divider=False):
         state["common_mode"] = measure.window_mean(t, (traces["outp"] + traces["outn"]) / 2, begin, end)
         states.append(state)
 
+    verify_found = []
+    for (_, begin, end), target in zip(windows[len(vtunes):], verify):
+        level = measure.window_mean(t, vtune, begin, end)
+        if abs(level - target) > VERIFY_BAND:
+            raise spice.SimulationError(f"code {code}: vtune reads {level:.4f} V, not {target:.4f} V")
+        verify_found.append(frequency(t, vd, begin, end))
+
     first_end = windows[0][2]
     drift = (frequency(t, vd, first_end - WINDOW / 2, first_end)
              - frequency(t, vd, first_end - WINDOW, first_end - WINDOW / 2))
-    return np.array(measured), np.array(found), float(drift), states
+    return np.array(measured), np.array(found), float(drift), states, tuple(verify_found)
 
 
 def lock_voltage(vtunes, frequencies_hz, target_hz):
@@ -354,12 +375,14 @@ def local_gain(vtunes, frequencies_hz, at):
 # Whole fit
 # ------------------------------------------------------------------------------
 
-def fit(corner, target_hz, registers, time_step, workdir, divider=False, codes=SCAN_CODES):
+def fit(corner, target_hz, registers, time_step, workdir, divider=False, codes=SCAN_CODES, verify=False):
     """Bank code, lock voltage, Kvco and settled bias for a channel, from the loop's bias chain.
 
     The code scan always carries the divider's input estimate; with divider
-    the settled runs carry the divider itself.
+    the settled runs carry the divider itself. With verify the run also reads
+    the code at 0.3 V and vdd - 0.3 V (verify_hz), as the sequencer counts it.
     """
+    levels = (0.3, corner.vdd - 0.3) if verify else ()
     workdir = Path(workdir)
     codes = sorted(int(code) for code in codes)
     scanned = scan(corner, registers, time_step, workdir, codes)
@@ -368,7 +391,8 @@ def fit(corner, target_hz, registers, time_step, workdir, divider=False, codes=S
     centre = float(np.clip(corner.vdd / 2 + (target_hz - near) / KVCO_GUESS, 0.45, corner.vdd - 0.45))
     tried = []
     while True:
-        vtunes, found, drift, states = settled(corner, code, centre, registers, time_step, workdir, divider)
+        vtunes, found, drift, states, verify_hz = settled_levels(corner, code, centre, registers, time_step,
+                                                                 workdir, divider, levels)
         if abs(drift) > DRIFT_LIMIT:
             raise spice.SimulationError(f"code {code}: the frequency still moves by {drift / 1e6:.2f} MHz "
                                         f"over {WINDOW * 1e9 / 2:.0f} ns after {SETTLE * 1e9:.0f} ns")
@@ -386,4 +410,4 @@ def fit(corner, target_hz, registers, time_step, workdir, divider=False, codes=S
     state = dict(states[int(np.argmin(np.abs(vtunes - lock)))])
     amplitude, common_mode = state.pop("amplitude"), state.pop("common_mode")
     return Fit(code=code, lock_v=lock, kvco=local_gain(vtunes, found, lock), drift=drift,
-               state=state, amplitude=amplitude, common_mode=common_mode)
+               state=state, amplitude=amplitude, common_mode=common_mode, verify_hz=verify_hz or None)

@@ -172,6 +172,7 @@ def test_divider_rising_before_reset_release_fails():
 # ------------------------------------------------------------------------------
 
 def test_synth_instance_follows_the_port_list(monkeypatch):
+    monkeypatch.setitem(loop.PUMP, "code", 2)
     ports = [port for port in loop.spice.ports(ROOT / "circuits" / "synth.spice", "synth")
              if port not in ("preset_b", "vdd", "vss")] + ["preset_b", "vdd", "vss"]
     monkeypatch.setattr(loop.spice, "ports", lambda path, name: ports)
@@ -211,7 +212,8 @@ def test_detector_flops_start_cleared():
     assert "v(xsynth.xpfd.qup)=0 v(xsynth.xpfd.qdn)=0" in text
 
 
-def test_loop_body_sets_the_divider_and_the_tank():
+def test_loop_body_sets_the_divider_and_the_tank(monkeypatch):
+    monkeypatch.setitem(loop.PUMP, "code", 2)
     corner = loop.spice.Corner("ss", 1.71, 105, 10, "header", "netlist", "work")
     body = loop.loop_body(corner, vco_fit_state(outp=1.2, outn=0.7, gate=0.61), 20e-9)
     assert "v(xsynth.xdiv.xcell3.q1b)=0.0000" in body
@@ -221,8 +223,34 @@ def test_loop_body_sets_the_divider_and_the_tank():
 
 
 # ------------------------------------------------------------------------------
-# Pump gain
+# Pump code and gain
 # ------------------------------------------------------------------------------
+
+def test_pump_code_from_the_verify_levels():
+    # 2.90 and 2.972 GHz count 512 and 524 at Nint 29; 2.95 GHz lies at 0.74
+    # of the span (eighth 5, shape 17/16), and 348 x (5 + 2c) x 17 x 4 stays
+    # within 429 x 512 up to c = 2, so the code is 3
+    chosen = loop.sequencer_pump((2.90e9, 2.972e9))
+    assert chosen == dict(code=3, count_low=512, count_high=524)
+    assert loop.sequencer_pump((2.972e9, 2.90e9))["code"] == 3
+    # 2.92 to 2.956 GHz count 515 to 521, 2.95 GHz lies in the top eighth
+    # (shape 13/16) and 174 x (5 + 2c) x 13 x 4 passes for every c, so code 7
+    assert loop.sequencer_pump((2.92e9, 2.956e9))["code"] == 7
+
+
+def test_pump_code_without_verify_levels_fails():
+    with pytest.raises(loop.spice.SimulationError):
+        loop.sequencer_pump(None)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.sequencer_pump((2.90e9,))
+
+
+@pytest.mark.parametrize("code, bits", [(3, (1, 1, 0)), (5, (1, 0, 1)), (6, (0, 1, 1))])
+def test_register_levels_carry_the_pump_code(monkeypatch, code, bits):
+    monkeypatch.setitem(loop.PUMP, "code", code)
+    level = loop.register_levels(16)
+    assert (level["i0"], level["i1"], level["i2"]) == bits
+
 
 def test_pump_gain_known_answer():
     # 500 uA for 1 ns either way; a static charge a cycle cancels

@@ -27,7 +27,7 @@ RAMP         = 2e-9              # control steps, gentle enough for the step cap
 OFFSETS      = (0.0, -0.15, 0.15)
 VERIFY_HOLD  = 15e-9             # each verify level, which only feeds the pump code's counts
 VERIFY_WINDOW = 8e-9
-VERIFY_BAND  = 30e-3             # V from the level, about a fifth of a count at the span's ends
+VERIFY_BAND  = 60e-3             # V from the level before the reading is moved onto it
 DRIFT_LIMIT  = 0.3e6             # Hz between the halves of the first measured window
 KICK         = 0.05              # V a side, code scan only
 MIN_SWING    = 0.2               # V differential peak of a running core
@@ -329,17 +329,34 @@ def settled_levels(corner, code, centre, registers, time_step, workdir, divider=
         state["common_mode"] = measure.window_mean(t, (traces["outp"] + traces["outn"]) / 2, begin, end)
         states.append(state)
 
-    verify_found = []
+    # The tank's swing rectifies through the varactor near the control range's
+    # ends, so vtune reads up to about 35 mV off each verify level; each reading
+    # is moved to its level along the mean slope of the two.
+    readings = []
     for (_, begin, end), target in zip(windows[len(vtunes):], verify):
         level = measure.window_mean(t, vtune, begin, end)
         if abs(level - target) > VERIFY_BAND:
             raise spice.SimulationError(f"code {code}: vtune reads {level:.4f} V, not {target:.4f} V")
-        verify_found.append(frequency(t, vd, begin, end))
+        readings.append((target, level, frequency(t, vd, begin, end)))
+    verify_found = verify_levels(readings)
 
     first_end = windows[0][2]
     drift = (frequency(t, vd, first_end - WINDOW / 2, first_end)
              - frequency(t, vd, first_end - WINDOW, first_end - WINDOW / 2))
     return np.array(measured), np.array(found), float(drift), states, tuple(verify_found)
+
+
+def verify_levels(readings):
+    """Frequency at each verify level from (level, vtune read, frequency) pairs, along their mean slope."""
+    if not readings:
+        return ()
+    if len(readings) != 2:
+        raise ValueError("verify readings come in pairs")
+    (_, low_v, low_f), (_, high_v, high_f) = readings
+    if abs(high_v - low_v) < 0.1:
+        raise ValueError("the verify readings lie less than 0.1 V apart")
+    slope = (high_f - low_f) / (high_v - low_v)
+    return tuple(float(found + slope * (target - level)) for target, level, found in readings)
 
 
 def lock_voltage(vtunes, frequencies_hz, target_hz):

@@ -209,3 +209,25 @@ def test_ignored_initial_condition_fails():
     vco_fit.unset_conditions("Note: all fine\n")
     with pytest.raises(spice.SimulationError, match="names no node"):
         vco_fit.unset_conditions("Warning : IC on non-existent node - xdiv.out, ignored\n")
+
+
+# ------------------------------------------------------------------------------
+# Verify levels
+# ------------------------------------------------------------------------------
+
+def test_verify_readings_move_onto_their_levels():
+    # a straight 60 MHz/V curve read 33 mV high at 0.3 V and 28 mV low at 1.5 V
+    curve = lambda v: 2.90e9 + 60e6 * (v - 0.3)
+    readings = [(0.3, 0.333, curve(0.333)), (1.5, 1.472, curve(1.472))]
+    low, high = vco_fit.verify_levels(readings)
+    assert low == pytest.approx(2.90e9, abs=1.0)
+    assert high == pytest.approx(2.972e9, abs=1.0)
+    assert vco_fit.verify_levels(readings[::-1]) == pytest.approx((high, low), abs=1.0)
+    assert vco_fit.verify_levels([]) == ()
+
+
+def test_verify_readings_garbled_fail():
+    with pytest.raises(ValueError):
+        vco_fit.verify_levels([(0.3, 0.31, 2.9e9)])
+    with pytest.raises(ValueError):
+        vco_fit.verify_levels([(0.3, 0.9, 2.9e9), (1.5, 0.95, 2.95e9)])

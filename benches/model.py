@@ -257,7 +257,8 @@ def main():
     # jitter estimate: sources at the middle channel's lock point, shaped by each channel's loop
 
     lock = dict(code=bands[MIDDLE]["code"], vg_code=REGISTERS["vg"], vb_code=REGISTERS["vb"], vtune_v=lock_vtune,
-                f_out_hz=CHANNELS[MIDDLE], icp_a=middle.icp_a, kvco_hz_v=middle.kvco_hz_v)
+                f_out_hz=CHANNELS[MIDDLE], icp_a=middle.icp_a, kvco_hz_v=middle.kvco_hz_v,
+                pump_code=bands[MIDDLE]["pump_code"])
     sources = jitter.noise_sources(corner, workdir / "jitter", lock)
     for key in CHANNELS:
         total, parts = gamrel_model.jitter_estimate(params[key], sources)

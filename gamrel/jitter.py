@@ -641,7 +641,11 @@ def pump_code(icp_a):
 def pump_and_filter(lock):
     """Pump with both sources on into the lock vtune, and the loop filter with its input open."""
     vtune = float(lock["vtune_v"])
-    code = pump_code(float(lock["icp_a"]))
+    # The sequencer's code where the bench gives it: at ss and ff the current
+    # of one code lies nearer another code's nominal current.
+    code = int(lock["pump_code"]) if "pump_code" in lock else pump_code(float(lock["icp_a"]))
+    if not 0 <= code <= 7:
+        raise ValueError(f"pump code {code} lies outside 0 to 7")
     bits = " ".join(level((code >> bit) & 1) for bit in range(3))
     names = spice.ports(spice.ROOT / "circuits" / "loop_filter.spice", "loop_filter")
     fixed = dict(vtune="lf_vtune", vpreset="lf_preset", preset="reg_low", preset_b="reg_high", vdd="vdd", vss="0")

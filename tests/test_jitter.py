@@ -293,6 +293,19 @@ def test_pump_code_from_current():
         jitter.pump_code(100e-6)
 
 
+@pytest.mark.parametrize("code, bits", [(3, "reg_high reg_high reg_low"), (4, "reg_low reg_low reg_high")])
+def test_pump_deck_takes_the_sequencer_code(code, bits):
+    # 547 uA is code 3 at ss, nearer code 2's nominal 500 uA than code 3's 625 uA
+    lock = dict(code=19, vg_code=2, vb_code=2, vtune_v=0.97, f_out_hz=2.95e9, icp_a=547e-6, kvco_hz_v=6e7,
+                pump_code=code)
+    assert f"cp_out cp_ibias {bits} vdd 0 cp" in jitter.pump_and_filter(lock)
+    # without it the nearest nominal current gives code 2
+    del lock["pump_code"]
+    assert "cp_out cp_ibias reg_low reg_high reg_low vdd 0 cp" in jitter.pump_and_filter(lock)
+    with pytest.raises(ValueError):
+        jitter.pump_and_filter(dict(lock, pump_code=8))
+
+
 def test_noise_run_fails_without_its_vectors(tmp_path, monkeypatch):
     corner = spice.Corner("tt", 1.8, 27, 11, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     monkeypatch.setattr(jitter.spice, "run", lambda text, workdir, name: "drive_0 = 1.0e-05\n")

@@ -27,7 +27,7 @@ RAMP         = 2e-9              # control steps, gentle enough for the step cap
 OFFSETS      = (0.0, -0.15, 0.15)
 VERIFY_HOLD  = 15e-9             # each verify level, which only feeds the pump code's counts
 VERIFY_WINDOW = 8e-9
-VERIFY_BAND  = 60e-3             # V from the level before the reading is moved onto it
+VERIFY_BAND  = 0.1               # V from the level before the reading is moved onto it
 DRIFT_LIMIT  = 0.3e6             # Hz between the halves of the first measured window
 KICK         = 0.05              # V a side, code scan only
 MIN_SWING    = 0.2               # V differential peak of a running core
@@ -329,9 +329,10 @@ def settled_levels(corner, code, centre, registers, time_step, workdir, divider=
         state["common_mode"] = measure.window_mean(t, (traces["outp"] + traces["outn"]) / 2, begin, end)
         states.append(state)
 
-    # The tank's swing rectifies through the varactor near the control range's
-    # ends, so vtune reads up to about 35 mV off each verify level; each reading
-    # is moved to its level along the mean slope of the two.
+    # After a step of up to 1.2 V, R3 with C3 and the varactor (about 4 ns)
+    # leaves the mean of vtune over a verify window up to about 65 mV short of
+    # its level, so each reading is moved onto its level along the mean slope
+    # of the two.
     readings = []
     for (_, begin, end), target in zip(windows[len(vtunes):], verify):
         level = measure.window_mean(t, vtune, begin, end)

@@ -970,3 +970,233 @@ The loop held 23.4, 16.3 and 44.1 ps. At ff the undershoot after the step
 decays with the filter zero (R1 C1 near 0.36 us at ff), which the model
 follows within 6.4%, so the hold window of the 1.0 us run still sees the
 tail; moving the zero or the step is the next attempt.
+
+4. Calibration from reset
+=========================
+
+4.2 Loop sizing over the lock range
+-----------------------------------
+
+The loop gain is held over the whole lock range (vdd/2 plus and minus
+0.45 V on each channel's bank code) by the pump code, and the filter zero is
+placed for settling within the 1.0 us of the whole-loop run. The model bench
+prints bandwidth_mhz and phase_margin_deg at each channel's lock point and at
+both lock-range ends of its code, so the bandwidth and margin rows judge
+nine points a corner.
+
+**Bandwidth low at the lock-range ends.** The pump code followed the mean
+slope of the verify span (0.3 V to vdd - 0.3 V), but the varactor's slope
+is about 1.13 times that mean in the middle of the span and 0.7 to 0.9 times
+it at the ends, so the model bench read 1.33 to 1.50 MHz at the range ends
+against 1.96 to 2.22 MHz at the lock points. The sequencer now takes the
+local slope as the mean slope times the varactor's shape at the eighth of the
+span that holds the target (compared with the verify counts, like the verify
+move), and keeps Icp x local slope x 1.2 V at 3.35 x 2^w counts, with each
+threshold halfway between codes. The same rule is in
+``gamrel_model.band.pump_code``, and ``tests/test_pump_code.py`` checks the
+two bit for bit on random counts through ``tests/cases/gamrel_pump_code_tb.sv``.
+The shape in each eighth is the mean of the local over mean slope of the nine
+measured curves (three channels at tt, ss and ff, model bench design runs of
+commit 9842c9a), given below in sixteenths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Eighth of the span
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Local over mean slope, tt, ss, ff
+     - 0.82, 0.72, 0.90
+     - 0.99, 0.93, 1.03
+     - 1.11, 1.06, 1.11
+     - 1.13, 1.13, 1.13
+     - 1.12, 1.13, 1.10
+     - 1.04, 1.10, 1.02
+     - 0.94, 1.01, 0.91
+     - 0.80, 0.88, 0.79
+   * - Shape used (sixteenths)
+     - 13
+     - 16
+     - 17
+     - 18
+     - 18
+     - 17
+     - 15
+     - 13
+
+The 3.35 (429 / 128) centres the bandwidth near 2.1 MHz. What is left of the
+spread comes from the pump code's steps (20 to 25%), the counts' resolution
+(5.7 MHz, about 8% of the span) and the shape within an eighth.
+
+**Slow tail after the phase step at ff.** With C1 at 40 pF the zero sat at
+0.44 MHz (R1 C1 near 0.36 us at ff), and the undershoot after the 500 ps step
+still moved through the hold window (44.1 ps at ff, schematic). The edge
+model (``gamrel_model.step_response``) with the ff loop's figures gave 32 ps at
+C1 35.5 pF and 592 uA, 22 ps with the pump at 740 uA, and 15 ps with C1 at
+53 pF and 740 uA. C1 is now 60 pF (six 10 pF plates), which also raises the
+margin at a given bandwidth by 1.5 to 3.4 degrees (exact network). The plate's preset gate kept its size: with it
+widened by half the operating point of the model bench's code scan at ff went
+through gmin stepping and failed in a kit resistor's body expression.
+
+**Preset slower with 60 pF.** The preset buffer slews the larger C1, so the
+preset bench (``benches/preset.py``, schematic) settles within 0.196, 0.258
+and 0.143 us at tt, ss and ff against 0.174 us at ss with 40 pF. The
+sequencer waits 0.24 us before each verify count, so at ss the low level is
+still within a few millivolts when the count starts.
+
+**Verify levels in the loop bench's fit.** The loop bench now runs the pump
+code that the sequencer takes on its channel, from its own fit's frequencies
+at 0.3 V and vdd - 0.3 V, read in two 15 ns windows after the fit's three
+points. The first runs stopped on the fit's 10 mV check of vtune: after a
+step of up to 1.2 V, R3 with C3 and the varactor (about 4 ns) left the
+window's mean of vtune 31.6 mV above 0.3 V at ff and 63.5 mV below
+vdd - 0.3 V at ss. Each reading is now accepted within 0.1 V and moved onto
+its level along the mean slope of the two, which leaves about 1 MHz (0.2 of a
+count) where the local slope is 0.8 of the mean. The two windows add 30 ns to
+the fit's 150 ns run, about 0.3 CPU minutes of the loop bench.
+
+The model bench (``python3 benches/model.py --corner X``, design runs, model
+from schematic blocks) gave the figures below before the change (commit
+9842c9a, C1 40 pF, pump code from the mean slope) and after it (tree of
+commit d0f76ad, C1 60 pF, pump code from the local slope). Bandwidth and
+margin are taken over the nine points a corner, lock points and lock-range
+ends. The jitter is an estimate. The runs after the change took the jitter
+estimate's pump at the code nearest its current (0.48, 0.62 and 0.44 ps at
+tt, ss and ff). With the sequencer's code (commit d359529, 3.42 and 3.88 CPU
+minutes) it reads 0.72 ps at ss and 0.39 ps at ff, every other figure as
+below; at tt the two codes agree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - ss before
+     - ff before
+     - tt after
+     - ss after
+     - ff after
+   * - Bandwidth, lock points (MHz)
+     - 2.01 to 2.22
+     - 1.96 to 2.06
+     - 2.00 to 2.18
+     - 2.04 to 2.47
+     - 2.05 to 2.40
+     - 2.00 to 2.19
+   * - Bandwidth, all nine points (MHz)
+     - 1.50 to 2.22
+     - 1.33 to 2.06
+     - 1.47 to 2.18
+     - 1.76 to 2.48
+     - 1.64 to 2.44
+     - 1.86 to 2.25
+   * - Phase margin, worst point (deg)
+     - 60.5
+     - 59.0
+     - 61.1
+     - 59.7
+     - 58.0
+     - 63.7
+   * - Fractional spur (dBc)
+     - -40.89
+     - -37.86
+     - -39.85
+     - -42.04
+     - -41.11
+     - -39.92
+   * - Lock time from reset (us)
+     - 35.04
+     - 35.55
+     - 34.52
+     - 36.03
+     - 36.60
+     - 35.35
+   * - CPU minutes
+     - 4.11
+     - 3.32
+     - 3.90
+     - 3.73
+     - 3.64
+     - 4.35
+
+The fractional spur after the change runs on the middle channel's measured
+band curve, each word's channel moved to the middle channel's lock voltage,
+where before each word ran on a straight line of the lock point's Kvco. The
+lock time rose by about 1 us at every corner, still under the 40 us of its
+row; how much of that comes from C1 and how much from the pump codes was not
+separated. The CPU minutes move by up to 0.5 with
+the load of the machine from run to run.
+
+The whole-loop bench (``signoff sim signoff/gamrel.toml loop --corner X``,
+schematic) with C1 at 60 pF and the sequencer's pump code gave the figures
+below. At ff the fitted code 26 counts 511 and 524 at the verify levels, and
+2.95 GHz lies in eighth 6 of the span (shape 15/16), so the sequencer takes code 3
+(654 uA of pump gain), where the mean-slope rule took code 2; at tt and ss it
+takes code 2 as before. Before the change the same bench held 23.4, 16.3 and
+44.1 ps (CI of commit 2540239).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Commit
+     - f72b7e9
+     - d359529
+     - b6f0779
+   * - Pump code and gain (uA)
+     - 2, 462.0
+     - 2, 397.7
+     - 3, 653.7
+   * - Lock vtune (V) and Kvco there (MHz/V)
+     - 1.003, 61.8
+     - 1.015, 71.3
+     - 1.169, 52.6
+   * - Hold wander (ps)
+     - 13.08
+     - 8.31
+     - 21.79
+   * - Start error (ps)
+     - 532.1
+     - 541.9
+     - 536.1
+   * - Step error against the model (%)
+     - 2.05
+     - 7.15
+     - 7.02
+   * - Lock vtune error (mV)
+     - -2.19
+     - 1.45
+     - -5.01
+   * - Power in lock (mW)
+     - 18.67
+     - 15.37
+     - 22.78
+   * - Main run, time points
+     - 101207
+     - 101255
+     - 101220
+   * - CPU minutes, main run and whole bench
+     - 25.9, 31.7
+     - 24.6, 29.4
+     - 28.0, 36.3
+
+The first run at ff stopped in the fit on the 30 mV check of its verify
+readings, and the first at ss on the 60 mV check (both within the first two
+CPU minutes), before the check was set to 0.1 V. The CPU minutes are above
+those of the last CI (29.7, 26.7 and 31.4) with the same number of time
+points, as the machine carried other engineers' runs at the same time; the
+fit's two verify windows account for about 0.3 of them.
+
+The settle bench at ff (``signoff sim signoff/gamrel.toml settle --corner ff``,
+tree of commit d0f76ad, still at pump code 2 from the register table) held
+12.2 ps with a start error of 506.8 ps, in 12.99 CPU minutes, against 9.1 ps
+with C1 at 40 pF in the last CI.

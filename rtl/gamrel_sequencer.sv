@@ -159,17 +159,27 @@ module gamrel_sequencer (
     logic [2:0]  pump_eighth;
     logic [4:0]  pump_shape;
     logic [20:0] span_scaled;
+    logic [25:0] span_shaped;
     logic [2:0]  pump_choice;
-    logic [47:0] pump_limit;
 
     assign target_times_8 = {8'd0, target} << 3;
     assign span_scaled    = (count_max - count_min) * nint;
-    assign pump_limit     = PUMP_LIMIT << verify_log2;
+    assign span_shaped    = span_scaled * pump_shape;
+
+    // The target's eighth: 8 x target - 8 x low against step x span, with
+    // every term a multiple of 2^24.
+    logic [20:0] span_counts;
+    logic [55:0] target_above_low;
+    logic        target_under_low;
+
+    assign span_counts      = scaled_max - scaled_min;
+    assign target_under_low = target_times_8 < {8'd0, scaled_min, 27'd0};
+    assign target_above_low = target_times_8 - {8'd0, scaled_min, 27'd0};
 
     always_comb begin
         pump_eighth = 3'd0;
         for (int step = 1; step < 8; step++)
-            if (target_times_8 >= {7'd0, 25'(scaled_min * (8 - step)) + 25'(scaled_max * step), 24'd0})
+            if (!target_under_low && target_above_low >= {8'd0, 24'(span_counts * 3'(step)), 24'd0})
                 pump_eighth = 3'(step);
     end
 
@@ -183,10 +193,30 @@ module gamrel_sequencer (
         endcase
     end
 
+    // span_shaped x (5 + 2 code) x 4 <= limit x 2^w holds exactly when
+    // span_shaped <= floor(limit x 2^w / (4 (5 + 2 code))), so each code
+    // compares with a constant of its own instead of a product.
+    function automatic logic [25:0] pump_bound(input int code, input logic [3:0] log2);
+        logic [47:0] limit;
+        limit      = PUMP_LIMIT << log2;
+        pump_bound = 26'(limit / (4 * (5 + 2 * code)));
+    endfunction
+
+    logic [25:0] pump_bounds [7];
+
+    always_comb begin
+        for (int code = 0; code < 7; code++) begin
+            pump_bounds[code] = 26'd0;
+            for (int log2 = 0; log2 < 16; log2++)
+                if (verify_log2 == 4'(log2))
+                    pump_bounds[code] = pump_bound(code, 4'(log2));
+        end
+    end
+
     always_comb begin
         pump_choice = 3'd0;
         for (int code = 0; code < 7; code++)
-            if ((({27'd0, span_scaled} * 48'(5 + 2 * code) * {43'd0, pump_shape}) << 2) <= pump_limit)
+            if (span_shaped <= pump_bounds[code])
                 pump_choice = 3'(code + 1);
     end
 

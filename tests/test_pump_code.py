@@ -84,7 +84,9 @@ def vectors(count=1500, seed=11):
     rng = random.Random(seed)
     found = [(512, 524, 29, ONE // 2, 9), (524, 512, 29, ONE // 2, 9), (512, 512, 29, 0, 9),
              (0, 65535, 31, ONE - 1, 9), (65535, 0, 1, 0, 8), (300, 301, 30, 123456, 12),
-             (512, 524, 29, 0, 15), (512, 524, 29, ONE - 1, 0)]
+             (512, 524, 29, 0, 15), (512, 524, 29, ONE - 1, 0),
+             # products that overflow 26 bits, where a narrow multiplier would pass every code
+             (0, 9796, 31, 0, 9), (0, 9798, 31, 0, 9), (1000, 60000, 31, ONE - 1, 9)]
     while len(found) < count:
         nint = rng.choice([29, 30, 31, rng.randint(1, 31)])
         log2 = rng.choice([8, 9, 9, 10, rng.randint(0, 12)])

@@ -196,21 +196,14 @@ module gamrel_sequencer (
     // span_shaped x (5 + 2 code) x 4 <= limit x 2^w holds exactly when
     // span_shaped <= floor(limit x 2^w / (4 (5 + 2 code))), so each code
     // compares with a constant of its own instead of a product.
-    function automatic logic [25:0] pump_bound(input int code, input logic [3:0] log2);
-        logic [47:0] limit;
-        limit      = PUMP_LIMIT << log2;
-        pump_bound = 26'(limit / (4 * (5 + 2 * code)));
-    endfunction
-
     logic [25:0] pump_bounds [7];
 
-    always_comb begin
-        for (int code = 0; code < 7; code++) begin
-            pump_bounds[code] = 26'd0;
-            for (int log2 = 0; log2 < 16; log2++)
-                if (verify_log2 == 4'(log2))
-                    pump_bounds[code] = pump_bound(code, 4'(log2));
+    for (genvar code = 0; code < 7; code++) begin : pump_levels
+        logic [25:0] bound [16];
+        for (genvar log2 = 0; log2 < 16; log2++) begin : level
+            assign bound[log2] = 26'((PUMP_LIMIT << log2) / (4 * (5 + 2 * code)));
         end
+        assign pump_bounds[code] = bound[verify_log2];
     end
 
     always_comb begin

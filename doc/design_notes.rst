@@ -1200,3 +1200,11 @@ The settle bench at ff (``signoff sim signoff/gamrel.toml settle --corner ff``,
 tree of commit d0f76ad, still at pump code 2 from the register table) held
 12.2 ps with a start error of 506.8 ps, in 12.99 CPU minutes, against 9.1 ps
 with C1 at 40 pF in the last CI.
+
+**Synthesis of the pump-code logic not closed.** With the target's eighth
+the sequencer alone did not finish Yosys synthesis within 100 to 200 s
+(``synth -top gamrel_sequencer``), against 3 s with the mean-slope rule. With
+the eighth's comparators taken out, or with nothing downstream of them, it
+finished within 90 s, so the seven 56-bit comparisons of the shifted target
+behind the code's comparators are the cost. Forming each shape's code before
+the eighth selects it did not cure it. Not mended yet.

@@ -159,12 +159,10 @@ module gamrel_sequencer (
     logic [2:0]  pump_eighth;
     logic [4:0]  pump_shape;
     logic [20:0] span_scaled;
-    logic [25:0] span_shaped;
     logic [2:0]  pump_choice;
 
     assign target_times_8 = {8'd0, target} << 3;
     assign span_scaled    = (count_max - count_min) * nint;
-    assign span_shaped    = span_scaled * pump_shape;
 
     // The target's eighth: 8 x target - 8 x low against step x span, with
     // every term a multiple of 2^24.
@@ -206,11 +204,30 @@ module gamrel_sequencer (
         assign pump_bounds[code] = bound[verify_log2];
     end
 
+    // The code is found for each shape and the eighth then selects one, since
+    // a multiplier behind the eighth's comparators held synthesis for minutes.
+    logic [2:0] choice_by_shape [5];
+
+    for (genvar index = 0; index < 5; index++) begin : shapes
+        localparam logic [25:0] SHAPE = index == 0 ? 26'd13 : 26'(index + 14);
+        logic [25:0] shaped;
+        assign shaped = 26'(span_scaled) * SHAPE;
+        always_comb begin
+            choice_by_shape[index] = 3'd0;
+            for (int code = 0; code < 7; code++)
+                if (shaped <= pump_bounds[code])
+                    choice_by_shape[index] = 3'(code + 1);
+        end
+    end
+
     always_comb begin
-        pump_choice = 3'd0;
-        for (int code = 0; code < 7; code++)
-            if (span_shaped <= pump_bounds[code])
-                pump_choice = 3'(code + 1);
+        case (pump_shape)
+            5'd13:   pump_choice = choice_by_shape[0];
+            5'd15:   pump_choice = choice_by_shape[1];
+            5'd16:   pump_choice = choice_by_shape[2];
+            5'd17:   pump_choice = choice_by_shape[3];
+            default: pump_choice = choice_by_shape[4];
+        endcase
     end
 
     // -------------------------------------------------------------------------

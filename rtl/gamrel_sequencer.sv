@@ -154,21 +154,86 @@ module gamrel_sequencer (
     assign target_below   = target_times_4 < quarter_low;
     assign target_above   = target_times_4 > quarter_high;
 
-    // Pump code so that Icp x (count span x Nint) stays at 2.88 x 2^w, the
-    // product of 500 uA and 60 MHz/V over the 1.2 V verify span, with
+    // Pump code from the local slope at the target: the mean slope over the
+    // verify span times the varactor's shape at the target's eighth of the
+    // span (sixteenths, from the measured curves at tt, ss and ff), held so
+    // that Icp x local slope x 1.2 V stays at 3.35 x 2^w counts with
     // Icp = 125 uA x (2 + code). Each threshold sits halfway between codes.
+    localparam logic [47:0] PUMP_LIMIT = 48'd429;
+
+    logic [55:0] target_times_8;
+    logic [2:0]  pump_eighth;
+    logic [4:0]  pump_shape;
     logic [20:0] span_scaled;
     logic [2:0]  pump_choice;
-    logic [47:0] pump_limit;
 
-    assign span_scaled = (count_max - count_min) * nint;
-    assign pump_limit  = 48'd369 << verify_log2;
+    assign target_times_8 = {8'd0, target} << 3;
+    assign span_scaled    = (count_max - count_min) * nint;
+
+    // The target's eighth: 8 x target - 8 x low against step x span, with
+    // every term a multiple of 2^24.
+    logic [20:0] span_counts;
+    logic [55:0] target_above_low;
+    logic        target_under_low;
+
+    assign span_counts      = scaled_max - scaled_min;
+    assign target_under_low = target_times_8 < {8'd0, scaled_min, 27'd0};
+    assign target_above_low = target_times_8 - {8'd0, scaled_min, 27'd0};
 
     always_comb begin
-        pump_choice = 3'd0;
-        for (int code = 0; code < 7; code++)
-            if ({21'd0, span_scaled, 6'd0} * (5 + 2 * code) <= pump_limit)
-                pump_choice = 3'(code + 1);
+        pump_eighth = 3'd0;
+        for (int step = 1; step < 8; step++)
+            if (!target_under_low && target_above_low >= {8'd0, 24'(span_counts * 3'(step)), 24'd0})
+                pump_eighth = 3'(step);
+    end
+
+    always_comb begin
+        case (pump_eighth)
+            3'd0, 3'd7: pump_shape = 5'd13;
+            3'd1:       pump_shape = 5'd16;
+            3'd2, 3'd5: pump_shape = 5'd17;
+            3'd6:       pump_shape = 5'd15;
+            default:    pump_shape = 5'd18;
+        endcase
+    end
+
+    // span_shaped x (5 + 2 code) x 4 <= limit x 2^w holds exactly when
+    // span_shaped <= floor(limit x 2^w / (4 (5 + 2 code))), so each code
+    // compares with a constant of its own instead of a product.
+    logic [25:0] pump_bounds [7];
+
+    for (genvar code = 0; code < 7; code++) begin : pump_levels
+        logic [25:0] bound [16];
+        for (genvar log2 = 0; log2 < 16; log2++) begin : level
+            assign bound[log2] = 26'((PUMP_LIMIT << log2) / (4 * (5 + 2 * code)));
+        end
+        assign pump_bounds[code] = bound[verify_log2];
+    end
+
+    // The code is found for each shape and the eighth then selects one, since
+    // a multiplier behind the eighth's comparators held synthesis for minutes.
+    logic [2:0] choice_by_shape [5];
+
+    for (genvar index = 0; index < 5; index++) begin : shapes
+        localparam logic [25:0] SHAPE = index == 0 ? 26'd13 : 26'(index + 14);
+        logic [25:0] shaped;
+        assign shaped = 26'(span_scaled) * SHAPE;
+        always_comb begin
+            choice_by_shape[index] = 3'd0;
+            for (int code = 0; code < 7; code++)
+                if (shaped <= pump_bounds[code])
+                    choice_by_shape[index] = 3'(code + 1);
+        end
+    end
+
+    always_comb begin
+        case (pump_shape)
+            5'd13:   pump_choice = choice_by_shape[0];
+            5'd15:   pump_choice = choice_by_shape[1];
+            5'd16:   pump_choice = choice_by_shape[2];
+            5'd17:   pump_choice = choice_by_shape[3];
+            default: pump_choice = choice_by_shape[4];
+        endcase
     end
 
     // -------------------------------------------------------------------------

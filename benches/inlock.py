@@ -69,7 +69,8 @@ def fit_oscillator(corner, workdir):
     near = float(np.interp(code, vco_fit.SCAN_CODES, scanned))
     centre = float(np.clip(corner.vdd / 2 + (CHANNEL_HZ - near) / vco_fit.KVCO_GUESS, 0.45, corner.vdd - 0.45))
     for _ in range(2):
-        vtunes, found, drift, states = vco_fit.settled(corner, code, centre, registers, TIME_STEP, workdir)
+        vtunes, found, drift, states, verify_hz = vco_fit.settled_levels(corner, code, centre, registers, TIME_STEP,
+                                                                         workdir, verify=(0.3, corner.vdd - 0.3))
         if abs(drift) > vco_fit.DRIFT_LIMIT:
             raise spice.SimulationError(f"code {code}: the frequency still moves by {drift / 1e6:.2f} MHz")
         lock = extend_lock(vtunes, found, CHANNEL_HZ)
@@ -84,7 +85,7 @@ def fit_oscillator(corner, workdir):
     order = np.argsort(vtunes)
     at = float(np.clip(lock, vtunes[order][0], vtunes[order][-1]))
     return vco_fit.Fit(code=code, lock_v=lock, kvco=vco_fit.local_gain(vtunes, found, at), drift=drift,
-                       state=state, amplitude=amplitude, common_mode=common_mode)
+                       state=state, amplitude=amplitude, common_mode=common_mode, verify_hz=verify_hz)
 
 
 def extend_lock(vtunes, frequencies_hz, target_hz):
@@ -304,6 +305,7 @@ def main():
     workdir = corner.workdir
 
     oscillator = fit_oscillator(corner, workdir / "vco_fit")
+    loop.PUMP.update(loop.sequencer_pump(oscillator.verify_hz))
     path = converter(path_delays(corner, workdir))
     logic = logic_cosim.logic_block(workdir, loop.logic_settings(oscillator.code, path))
 
@@ -317,6 +319,7 @@ def main():
     np.savetxt(workdir / "inlock_cycles.csv", np.column_stack([errors, charges, counted, asked]),
                delimiter=",", header="phase error (s), pump charge (C), periods counted, modulus asked")
     print(f"bank_code = {oscillator.code}")
+    print(f"pump_code = {loop.PUMP['code']}")
     print(f"lock_vtune_v = {oscillator.lock_v:.4f}")
     print(f"kvco_mhz_v = {oscillator.kvco / 1e6:.2f}")
     print(f"dtc_delay_ps = {path['delay'] * 1e12:.2f}")

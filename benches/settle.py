@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import divider as divider_bench  # noqa: E402
+from benches import loop as loop_bench  # noqa: E402
 from gamrel import block_fits, cosim, dtc_fit, measure, settle_models, spice, vco_fit  # noqa: E402
 from gamrel_model.registers import RESET  # noqa: E402
 
@@ -67,14 +68,15 @@ def fit_oscillator(corner):
     near = float(np.interp(code, SCAN_CODES, scanned))
     centre = float(np.clip(corner.vdd / 2 + (CHANNEL_HZ - near) / vco_fit.KVCO_GUESS, 0.45, corner.vdd - 0.45))
     for _ in range(3):
-        vtunes, found, drift, states = vco_fit.settled(corner, code, centre, registers, FIT_STEP, workdir)
+        vtunes, found, drift, states, verify_hz = vco_fit.settled_levels(corner, code, centre, registers, FIT_STEP,
+                                                                         workdir, verify=(0.3, corner.vdd - 0.3))
         if abs(drift) > vco_fit.DRIFT_LIMIT:
             raise spice.SimulationError(f"code {code}: the frequency still moves by {drift / 1e6:.2f} MHz "
                                         "at the end of the first hold")
         if found.min() <= CHANNEL_HZ <= found.max():
             curve = settle_models.curve(vtunes, found, CHANNEL_HZ)
             state = states[int(np.argmin(np.abs(vtunes - curve.vlock)))]
-            return code, curve, state
+            return code, curve, state, verify_hz
         gain = vco_fit.local_gain(vtunes, found, vtunes[0])
         centre = vtunes[0] + (CHANNEL_HZ - found[0]) / gain
         if not 0.3 <= centre <= corner.vdd - 0.3:
@@ -130,9 +132,9 @@ def bits(value, count):
     return [(value >> bit) & 1 for bit in range(count)]
 
 
-def register_levels():
-    """Level of each static register bit of the blocks on transistors."""
-    fields = [("i", REGISTERS["pump"], 3), ("t", REGISTERS["trim"], 5), ("s", REGISTERS["preset_level"], 2)]
+def register_levels(pump_code):
+    """Level of each static register bit of the blocks on transistors, at the sequencer's pump code."""
+    fields = [("i", pump_code, 3), ("t", REGISTERS["trim"], 5), ("s", REGISTERS["preset_level"], 2)]
     level = {f"{prefix}{bit}": value for prefix, word, count in fields for bit, value in enumerate(bits(word, count))}
     level.update(en=1, preset=0, preset_b=1)
     return {name: "reg_high" if value else "reg_low" for name, value in level.items()}
@@ -159,7 +161,7 @@ xrefb  ref_g 0 0 vdig vdig ref sky130_fd_sc_hd__buf_2
 
 def settle_body(corner, fits, ref_delay, down=False):
     """Supplies, reference, logic, the blocks on transistors and the behavioural oscillator and divider."""
-    level = register_levels()
+    level = register_levels(fits["pump"]["code"])
     code = " ".join(f"c{bit}" for bit in range(cosim.CODE_BITS))
     trim = " ".join(level[f"t{bit}"] for bit in range(5))
     pump = " ".join(level[f"i{bit}"] for bit in range(3))
@@ -326,8 +328,9 @@ def main():
         corner = spice.corner_from_env()
     workdir = Path(corner.workdir)
 
-    code, curve, state = fit_oscillator(corner)
-    fits = dict(curve=curve, load=fit_load(corner, curve, state), divider=fit_divider(corner))
+    code, curve, state, verify_hz = fit_oscillator(corner)
+    fits = dict(curve=curve, load=fit_load(corner, curve, state), divider=fit_divider(corner),
+                pump=loop_bench.sequencer_pump(verify_hz))
     converter = fit_converter(corner)
     settings = cosim.FracSettings(nint=NINT, frac=FRACTION, gain=converter["gain"], ratio=converter["ratio"])
     settle_models.logic_block(workdir, settings, fits["divider"], FIRST_COUNT)
@@ -343,6 +346,7 @@ def main():
                header="ref_d edge time (s), divider edge minus ref_d edge (s)")
 
     print(f"bank_code = {code}")
+    print(f"pump_code = {fits['pump']['code']}")
     print(f"fit_lock_vtune_v = {curve.vlock:.4f}")
     print(f"kvco_mhz_v = {curve.k1 / 1e6:.2f}")
     print(f"varactor_load_pf = {fits['load'] * 1e12:.4f}")

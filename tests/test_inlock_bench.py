@@ -79,7 +79,8 @@ def test_converter_falling_delay_fails():
 # Deck
 # ------------------------------------------------------------------------------
 
-def test_loop_deck_starts_with_the_detector_cleared(tmp_path):
+def test_loop_deck_starts_with_the_detector_cleared(tmp_path, monkeypatch):
+    monkeypatch.setitem(inlock.loop.PUMP, "code", 2)
     corner = spice.Corner("tt", VDD, 27, 11, tmp_path / "h.spice", tmp_path / "c.spice", tmp_path)
     start = vco_fit.Fit(code=19, lock_v=0.96, kvco=64e6, drift=0.0, state={"outp": 1.1, "outn": 0.9},
                         amplitude=1.7, common_mode=0.95)

@@ -200,9 +200,10 @@ def test_pump_enable_falling_gives_the_time_it_left_lock():
     assert loop.left_lock(t, VDD * (t > 20e-9), VDD, 5e-9) == pytest.approx(5e-9)
 
 
-def test_logic_settings_follow_the_static_bits_and_clamp_the_ratio():
+def test_logic_settings_follow_the_static_bits_and_clamp_the_ratio(monkeypatch):
+    monkeypatch.setitem(loop.PUMP, "code", 5)
     settings = loop.logic_settings(19, dict(gain=179.3, ratio=33.1))
-    assert (settings.bank, settings.pump_code, settings.ratio) == (19, loop.REGISTERS["pump"], 32.0)
+    assert (settings.bank, settings.pump_code, settings.ratio) == (19, 5, 32.0)
     assert settings.words()["gain"] == round(179.3 * 8)
     assert loop.logic_settings(19, dict(gain=179.3, ratio=23.0)).ratio == 24.0
 

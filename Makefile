@@ -41,9 +41,12 @@ $(BUILD)/rtl/gamrel_logic_cosim.vvp: $(LOGIC_RTL) rtl/sim/gamrel_logic_cosim.sv 
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 $(RTL_FLAGS) -s gamrel_logic_cosim -o $@ $(LOGIC_RTL) rtl/sim/gamrel_logic_cosim.sv
 
+# ABC does not finish mapping the sequencer's pump-code compare cone within
+# ten minutes, so the check synthesises without it, as the stock flow is set
+# for sky130hd (SYNTH_ARGS = -noabc).
 $(BUILD)/rtl/gamrel_logic_synth.json: $(LOGIC_RTL) $(RESET_SVH)
 	mkdir -p $(BUILD)/rtl
-	yosys -q -l $(BUILD)/rtl/logic_synth.log -p "read_verilog -sv $(RTL_FLAGS) $(LOGIC_RTL); synth -top gamrel_logic; check -assert; write_json $@"
+	yosys -q -l $(BUILD)/rtl/logic_synth.log -p "read_verilog -sv $(RTL_FLAGS) $(LOGIC_RTL); synth -top gamrel_logic -noabc; check -assert; write_json $@"
 
 # Reset localparams, generated from model/gamrel_model/registers.py
 reset-table:

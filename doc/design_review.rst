@@ -318,7 +318,11 @@ each finding, its fix and its cover in this design.
      - Breaks start-up
      - The trim compares one bit wider, and TRIM and every other state that
        waits on a comparison has a time-out that raises a status bit.
-     - @DR17@
+     - The logic bench cases vg_top_code and body_top_code reach SEARCH
+       from VG 15 and body 7, and ``tests/test_logic_directed.py`` applies a
+       planted narrow compare (``tests/faults/trim_compare_narrow.patch``)
+       to a copy and sees the trim time-out raise oscillator failure. CENTRE
+       has a time-out of its own (status bit 15).
    * - DR-18
      - The tap ratio resets to its upper limit, and every update on hold
        counts toward the stuck limit, so calibration failure is raised after
@@ -326,7 +330,10 @@ each finding, its fix and its cover in this design.
      - Breaks calibration
      - Only votes that a clamp cut count as stuck, in the RTL and in the
        model's LMS alike.
-     - @DR18@
+     - The logic bench cases fraction_half_from_reset and tap_34_steps run
+       8000 edges in CALIBRATE with about 1 ps rms sampler noise and keep the
+       calibration bit at 0; the Icarus vector tests hold the RTL's and the
+       model's stuck count bit-exact.
    * - DR-19
      - The reset gain (3616) belonged to a 0.75 ps DTC, 2.0 to 3.2 times the
        gain of the built one, while lock_time started from the computed gain
@@ -335,13 +342,20 @@ each finding, its fix and its cover in this design.
      - The gain and ratio reset to those of the built DTC at tt, lock_time
        runs from the reset registers, and the plant takes the model bench's
        parameters at tt.
-     - @DR19@
+     - The gain and ratio reset to 1491 and 238, which the model bench reads
+       for the resized DTC at tt. lock_time (model bench, every corner) runs
+       from the reset registers with the gain LMS in gears, and the logic
+       bench's plant reads ``tests/cases/plant_params_tt.json``, written by
+       ``make plant-params``; its LMS cases start from the reset gain and
+       from 30% high and low.
    * - DR-20
      - The registers reset VG to code 8 while every bench runs VG 2.
      - Voids vco, loop, power and jitter figures out of reset
      - One table of reset values (``model/gamrel_model/registers.py``) that
        the RTL includes through a generated header and every bench reads.
-     - @DR20@
+     - ``tests/test_reset_table.py`` reads every register back through the
+       port in Icarus after reset and compares it with the table, and checks
+       that the committed header is the generator's output.
    * - DR-21
      - The rows judged bandwidth at three lock points only, where the range
        ends read 1.35 MHz (ss) and 1.48 MHz (ff), and the loop bench's
@@ -351,4 +365,8 @@ each finding, its fix and its cover in this design.
      - The model bench prints bandwidth and margin at the lock-range ends of
        each channel's code too, and the loop is sized over the whole lock
        range; the settle run lasts 1.0 us like the loop run.
-     - @DR21@
+     - The model bench rows bandwidth_low, bandwidth_high and phase_margin
+       judge nine points a corner (three lock points and both range ends of
+       each code), with the pump code from the local slope at the target's
+       eighth of the verify span and C1 at 60 pF; lock_corners and
+       lock_settle at tt, ss and ff over 1.0 us runs.

@@ -239,7 +239,8 @@ tt. The table below gives each finding, its fix and its cover in this design.
        ramped sweep and is withdrawn.
      - lock_typical without bypass. The varactor bench
        (``benches/varactor.py``) holds vtune under full swing at 2.95 GHz and
-       reads 0.009 to 0.013 uA at tt, ss and ff against 0.5 uA.
+       reads 0.009 to 0.013 uA at tt, ss and ff against 0.5 uA; ``make test``
+       runs it at tt and fails above 0.5 uA.
    * - DR-12
      - The oscillator fit read 2 to 8 ns after a kick, so at tt the loop
        settled 0.2 V from the fitted lock voltage and started with a
@@ -286,9 +287,9 @@ tt. The table below gives each finding, its fix and its cover in this design.
        vdd - 0.3 V.
      - Risks logic_bench, lock_corners
      - Buffered bias outputs, a transmission-gate preset.
-     - ``benches/preset.py`` at every corner: 0.096 to 0.174 us to every
-       level, with a level error of up to 46 mV near vdd - 0.3 V
-       (``preset_level_error``). The vco bench's start-up run steps the VG
+     - ``benches/preset.py`` at every corner, and at tt in ``make test``,
+       which fails when a level takes over 0.2 us; the level error reaches
+       46 mV near vdd - 0.3 V (``preset_level_error``). The vco bench's start-up run steps the VG
        and body codes down together at 0.1 us a code from the kick codes to
        the register codes and fails if the core stops; it prints the
        smallest amplitude over the trim (amplitude_trim_v, 1.73 V at tt in

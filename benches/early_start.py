@@ -53,7 +53,7 @@ def logic_settings():
 
 def early_body(vdd, early=EARLY):
     """Reference, divider, logic, converter, both detectors and the pump, each on its next stage."""
-    level = loop.register_levels(RESET["bank"])
+    level = loop.register_levels(RESET["bank"], RESET["pump_code"])
     trims = " ".join("reg_high" if level[f"t{bit}"] else "reg_low" for bit in range(5))
     pump = " ".join("reg_high" if level[f"i{bit}"] else "reg_low" for bit in range(3))
     codes = " ".join(f"c{bit}" for bit in range(cosim.CODE_BITS))

@@ -194,10 +194,10 @@ def bits(value, count):
     return [(value >> bit) & 1 for bit in range(count)]
 
 
-def register_levels(code):
-    """Level of each register bit held through the run."""
+def register_levels(code, pump_code=None):
+    """Level of each register bit held through the run, at the sequencer's pump code unless one is given."""
     fields = [("b", code, 5), ("vg", REGISTERS["vg"], 4), ("vb", REGISTERS["vb"], 3),
-              ("i", PUMP["code"], 3), ("t", REGISTERS["trim"], 5), ("s", REGISTERS["preset_level"], 2)]
+              ("i", PUMP["code"] if pump_code is None else pump_code, 3), ("t", REGISTERS["trim"], 5), ("s", REGISTERS["preset_level"], 2)]
     level = {f"{prefix}{bit}": value for prefix, word, count in fields for bit, value in enumerate(bits(word, count))}
     level.update(en=1, preset=0, preset_b=1)
     return level

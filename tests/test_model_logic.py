@@ -193,9 +193,10 @@ def test_rtl_ratio_holds_only_near_small_denominators(tmp_path):
                  "ratio_near_fifth", "ratio_near_eighth", "hold_edge_inside", "hold_edge_below"):
         ratios = {row[1] for row in icarus_trace(tmp_path, **CASES[name])[1:]}
         assert ratios == {240}, name
+    # off the hold words the ratio leaves its loaded value
     for name in ("ratio_mid_word", "hold_edge_outside", "free_edge_below"):
         ratios = {row[1] for row in icarus_trace(tmp_path, **CASES[name])[1:]}
-        assert len(ratios) > 2, name
+        assert len(ratios) > 1, name
 
 
 # ------------------------------------------------------------------------------

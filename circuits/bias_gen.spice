@@ -136,15 +136,15 @@ xtg_high_n level_high s1 level vss        sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=
 xtg_high_p level_high s1b level vdd       sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
-* Preset buffer, complementary inputs, 450 uA tails
+* Preset buffer, complementary inputs, 700 uA tails
 * ------------------------------------------------------------------------------
 
-* The tails set the slew into the 40 pF plate, so the far rail comes within 5 mV
-* in 0.2 us. Near either end one half is cut off and the other settles the
-* plate alone. Both run whether the preset is on or not.
+* Near either end one half is cut off and the other settles the 60 pF plate
+* alone, first in slew and then with its own pair's gm, so its tail current
+* sets both parts of the preset time. Both run whether the preset is on or not.
 xbuf_nref  buf_nr pg vdd vdd   sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 xbuf_ndio  buf_nr buf_nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbuf_tn    buf_ns buf_nr vss vss sky130_fd_pr__nfet_01v8 w=90 l=2 nf=45 ad=13 as=13.3 pd=116 ps=118   ; 45 diode fingers
+xbuf_tn    buf_ns buf_nr vss vss sky130_fd_pr__nfet_01v8 w=140 l=2 nf=70 ad=20.3 as=20.6 pd=181 ps=183  ; 70 diode fingers, vdd - 0.3 V within 0.2 us at ss
 
 * tail bias held apart from the core
 * The tails' drains swing by a volt while the buffer slews, so their gates sit
@@ -153,19 +153,19 @@ xbuf_cn    buf_nr vss          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xbuf_pmir  buf_pr buf_nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbuf_pdio  buf_pr buf_pr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 xbuf_cp    vdd buf_pr          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xbuf_tp    buf_ps buf_pr vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=90 ad=52.2 as=52.8 pd=386 ps=390  ; 45 branch fingers
+xbuf_tp    buf_ps buf_pr vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=1 nf=140 ad=81.2 as=81.8 pd=601 ps=605  ; 70 branch fingers, 0.3 V within 0.2 us at ss
 
 * n-input half
-xbuf_n1    buf_na level buf_ns vss     sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=30 ad=17.4 as=18.6 pd=129 ps=137
-xbuf_n2    vpreset vpreset buf_ns vss  sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=30 ad=17.4 as=18.6 pd=129 ps=137
-xbuf_n3    buf_na buf_na vdd vdd       sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=36 ad=20.9 as=21.5 pd=155 ps=159
-xbuf_n4    vpreset buf_na vdd vdd      sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=36 ad=20.9 as=21.5 pd=155 ps=159
+xbuf_n1    buf_na level buf_ns vss     sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 nf=45 ad=26.1 as=27.3 pd=194 ps=202  ; widths follow the tail, same densities
+xbuf_n2    vpreset vpreset buf_ns vss  sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 nf=45 ad=26.1 as=27.3 pd=194 ps=202
+xbuf_n3    buf_na buf_na vdd vdd       sky130_fd_pr__pfet_01v8_lvt w=224 l=0.5 nf=56 ad=32.5 as=33.1 pd=241 ps=245
+xbuf_n4    vpreset buf_na vdd vdd      sky130_fd_pr__pfet_01v8_lvt w=224 l=0.5 nf=56 ad=32.5 as=33.1 pd=241 ps=245
 
 * p-input half
-xbuf_p1    buf_pa level buf_ps vdd     sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=60 ad=34.8 as=35.4 pd=257 ps=262
-xbuf_p2    vpreset vpreset buf_ps vdd  sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=60 ad=34.8 as=35.4 pd=257 ps=262
-xbuf_p3    buf_pa buf_pa vss vss       sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=15 ad=8.7 as=9.86 pd=64.3 ps=72.9
-xbuf_p4    vpreset buf_pa vss vss      sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=15 ad=8.7 as=9.86 pd=64.3 ps=72.9
+xbuf_p1    buf_pa level buf_ps vdd     sky130_fd_pr__pfet_01v8_lvt w=372 l=0.5 nf=93 ad=54.1 as=54.7 pd=400 ps=405  ; widths follow the tail, same densities
+xbuf_p2    vpreset vpreset buf_ps vdd  sky130_fd_pr__pfet_01v8_lvt w=372 l=0.5 nf=93 ad=54.1 as=54.7 pd=400 ps=405
+xbuf_p3    buf_pa buf_pa vss vss       sky130_fd_pr__nfet_01v8_lvt w=92 l=0.5 nf=23 ad=13.3 as=14.5 pd=99 ps=107
+xbuf_p4    vpreset buf_pa vss vss      sky130_fd_pr__nfet_01v8_lvt w=92 l=0.5 nf=23 ad=13.3 as=14.5 pd=99 ps=107
 
 * wire load under 10 fF a local net, inside the junction estimate
 .ends bias_gen

@@ -970,3 +970,52 @@ The loop held 23.4, 16.3 and 44.1 ps. At ff the undershoot after the step
 decays with the filter zero (R1 C1 near 0.36 us at ff), which the model
 follows within 6.4%, so the hold window of the 1.0 us run still sees the
 tail; moving the zero or the step is the next attempt.
+
+4.6 Preset with the larger C1
+-----------------------------
+
+With C1 at 60 pF the preset bench (``benches/preset.py``, schematic, design
+runs) took 0.196, 0.258 and 0.143 us at tt, ss and ff, set in each case by the
+low level from vdd. Near 0.3 V the n-input half of the buffer is cut off, and
+at ss the p-input half slewed the plate with 360 to 750 uA and then settled
+the last 0.1 V with a time constant of about 36 ns, which its pair's gm of
+2.2 mS into the plate accounts for. The plate gate dropped under 0.1 V at the
+full slew current and added about 8 ns, so neither slew nor loop settling
+alone set the time and the gate was left at its size. Both follow the tail
+current, so the tails went from 450 to 700 uA with the pairs and mirrors
+widened by the same ratio. The buffer has no preset input, and a slew boost
+gated by the preset would need a new port on bias_gen, so the larger tails
+also flow while the preset is off.
+
+The figures before and after the change are given in the following table
+(worst of vtune and the plate, 5 mV band).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - time before (us)
+     - time after (us)
+     - error at 0.3 V (mV)
+     - error at vdd - 0.3 V (mV)
+   * - tt
+     - 0.196
+     - 0.132
+     - +21.3
+     - -38.7
+   * - ss
+     - 0.258
+     - 0.176
+     - +21.6
+     - -32.3
+   * - ff
+     - 0.143
+     - 0.093
+     - +20.2
+     - -45.7
+
+The level errors moved by less than 0.1 mV, and vdd/2 stays within 2 mV. The
+price is supply current. At tt bias_gen draws 1.04, 1.82 and 1.19 mA with the
+low, mid and high level selected (0.80, 1.30 and 0.90 mA before), and the
+same with the preset off, since the buffer runs on either way. The
+``preset_level_error`` row stays open on both counts.

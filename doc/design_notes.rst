@@ -1019,3 +1019,19 @@ price is supply current. At tt bias_gen draws 1.04, 1.82 and 1.19 mA with the
 low, mid and high level selected (0.80, 1.30 and 0.90 mA before), and the
 same with the preset off, since the buffer runs on either way. The
 ``preset_level_error`` row stays open on both counts.
+
+Two attempts to keep the extra current off at vdd/2, where both halves share
+the load, were made and dropped. Each tail kept 45 fingers and took 25 more
+through a source switch opened by the mid select, so the buffer would have
+drawn its old current at vdd/2. At the preset edge the extra fingers' channel
+charge pulled the tail gate line by about 30 mV, which its 10 uA diode
+restores only over some 100 ns, so the low level at ss took 0.203 us with
+4 um of switch fingers and 0.198 us with four times that width. A slew boost
+that does not cost standing current needs the preset itself inside bias_gen
+(a new port) or a class-AB output stage.
+
+The model bench at ff (``benches/model.py --corner ff``, design run with the
+branch's model package) found its operating points with the old and the new
+buffer alike. Its code scan passes through true gmin stepping five times in
+both, and every figure agrees, bar the jitter at 2.97 GHz (0.3835 against
+0.3836 ps, an estimate). It took 4.0 and 4.5 CPU minutes.

@@ -136,24 +136,30 @@ xtg_high_n level_high s1 level vss        sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=
 xtg_high_p level_high s1b level vdd       sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
-* Preset buffer, complementary inputs, 700 uA tails
+* Preset buffer, complementary inputs, 700 uA tails at the ends
 * ------------------------------------------------------------------------------
 
 * Near either end one half is cut off and the other settles the 60 pF plate
 * alone, first in slew and then with its own pair's gm, so its tail current
-* sets both parts of the preset time. Both run whether the preset is on or not.
-xbuf_nref  buf_nr pg vdd vdd   sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xbuf_ndio  buf_nr buf_nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbuf_tn    buf_ns buf_nr vss vss sky130_fd_pr__nfet_01v8 w=140 l=2 nf=70 ad=20.3 as=20.6 pd=181 ps=183  ; 70 diode fingers, vdd - 0.3 V within 0.2 us at ss
+* sets both parts of the preset time. At vdd/2 both halves drive the plate, so
+* each tail drops its extra fingers there. Both run whether the preset is on
+* or not.
+xbuf_nref  buf_nr pg vdd vdd   sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9  ; 40 uA, so the tail line recovers from the extra fingers' edge
+xbuf_ndio  buf_nr buf_nr vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.45 pd=8.58 ps=10.7
+xbuf_tn    buf_ns buf_nr vss vss sky130_fd_pr__nfet_01v8 w=90 l=2 nf=45 ad=13 as=13.3 pd=116 ps=118   ; 45 diode fingers
+xbuf_tnx   buf_ns buf_nr buf_nx vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=25 ad=7.25 as=7.54 pd=64.5 ps=67  ; 25 more at the ends, vdd - 0.3 V within 0.2 us at ss
+xbuf_nsw   buf_nx sel_midb vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13 pd=85.8 ps=96.2  ; a few mV at 250 uA
 
 * tail bias held apart from the core
 * The tails' drains swing by a volt while the buffer slews, so their gates sit
 * on their own diodes with 2 pF each, and the kick stays out of pg.
 xbuf_cn    buf_nr vss          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xbuf_pmir  buf_pr buf_nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbuf_pdio  buf_pr buf_pr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xbuf_pmir  buf_pr buf_nr vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.45 pd=8.58 ps=10.7
+xbuf_pdio  buf_pr buf_pr vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
 xbuf_cp    vdd buf_pr          sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xbuf_tp    buf_ps buf_pr vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=1 nf=140 ad=81.2 as=81.8 pd=601 ps=605  ; 70 branch fingers, 0.3 V within 0.2 us at ss
+xbuf_tp    buf_ps buf_pr vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=90 ad=52.2 as=52.8 pd=386 ps=390  ; 45 branch fingers
+xbuf_tpx   buf_ps buf_pr buf_px vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=50 ad=29 as=29.6 pd=215 ps=219  ; 25 more at the ends, 0.3 V within 0.2 us at ss
+xbuf_psw   buf_px sel_mid vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=172 ps=182  ; a few mV at 250 uA
 
 * n-input half
 xbuf_n1    buf_na level buf_ns vss     sky130_fd_pr__nfet_01v8_lvt w=180 l=0.5 nf=45 ad=26.1 as=27.3 pd=194 ps=202  ; widths follow the tail, same densities

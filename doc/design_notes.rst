@@ -981,11 +981,17 @@ at ss the p-input half slewed the plate with 360 to 750 uA and then settled
 the last 0.1 V with a time constant of about 36 ns, which its pair's gm of
 2.2 mS into the plate accounts for. The plate gate dropped under 0.1 V at the
 full slew current and added about 8 ns, so neither slew nor loop settling
-alone set the time and the gate was left at its size. Both follow the tail
-current, so the tails went from 450 to 700 uA with the pairs and mirrors
-widened by the same ratio. The buffer has no preset input, and a slew boost
-gated by the preset would need a new port on bias_gen, so the larger tails
-also flow while the preset is off.
+alone set the time, and the gate was left at its size. Both follow the tail
+current of the half that is left.
+
+Each tail now has 70 fingers at 10 uA (700 uA) at 0.3 V and vdd - 0.3 V, and
+the input pairs and mirrors are widened by the same ratio. At vdd/2, where both
+halves drive the plate, a source switch opened by the mid select takes 25
+fingers out of each tail, so the buffer there draws about what it drew
+before. The extra fingers' channel charge pulls the tail gate lines at the
+select edge, so their diodes now run at 40 uA and restore the lines within a
+few tens of nanoseconds. The buffer has no preset input, so the tails run
+whether the preset is on or not.
 
 The figures before and after the change are given in the following table
 (worst of vtune and the plate, 5 mV band).
@@ -1000,38 +1006,36 @@ The figures before and after the change are given in the following table
      - error at vdd - 0.3 V (mV)
    * - tt
      - 0.196
-     - 0.132
+     - 0.141
      - +21.3
-     - -38.7
+     - -38.5
    * - ss
      - 0.258
-     - 0.176
-     - +21.6
+     - 0.185
+     - +21.5
      - -32.3
    * - ff
      - 0.143
-     - 0.093
-     - +20.2
-     - -45.7
+     - 0.103
+     - +20.1
+     - -45.4
 
-The level errors moved by less than 0.1 mV, and vdd/2 stays within 2 mV. The
-price is supply current. At tt bias_gen draws 1.04, 1.82 and 1.19 mA with the
-low, mid and high level selected (0.80, 1.30 and 0.90 mA before), and the
-same with the preset off, since the buffer runs on either way. The
+The level errors moved by under 0.3 mV, and vdd/2 stays within 2 mV. At tt
+bias_gen draws 1.09, 1.33 and 1.17 mA with the low, mid and high level
+selected (0.80, 1.30 and 0.90 mA before), the same with the preset off. The
 ``preset_level_error`` row stays open on both counts.
 
-Two attempts to keep the extra current off at vdd/2, where both halves share
-the load, were made and dropped. Each tail kept 45 fingers and took 25 more
-through a source switch opened by the mid select, so the buffer would have
-drawn its old current at vdd/2. At the preset edge the extra fingers' channel
-charge pulled the tail gate line by about 30 mV, which its 10 uA diode
-restores only over some 100 ns, so the low level at ss took 0.203 us with
-4 um of switch fingers and 0.198 us with four times that width. A slew boost
-that does not cost standing current needs the preset itself inside bias_gen
-(a new port) or a class-AB output stage.
+Three designs were run. With all 70 fingers always on (and 10 uA diodes) the
+times were 0.132, 0.176 and 0.093 us at tt, ss and ff, but bias_gen drew
+1.82 mA at vdd/2 at tt. With the switched fingers on 10 uA diodes the gate
+lines recovered only over some 100 ns after the select edge, and the low
+level at ss took 0.203 us with 4 um of switch fingers and 0.198 us with four
+times that width. A slew boost that costs no standing current needs the
+preset itself inside bias_gen (a new port) or a class-AB output stage.
 
 The model bench at ff (``benches/model.py --corner ff``, design run with the
-branch's model package) found its operating points with the old and the new
-buffer alike. Its code scan passes through true gmin stepping five times in
-both, and every figure agrees, bar the jitter at 2.97 GHz (0.3835 against
-0.3836 ps, an estimate). It took 4.0 and 4.5 CPU minutes.
+branch's model package) found its operating points with the old buffer and
+with the always-on 70-finger tails alike. Its code scan passes through true
+gmin stepping five times in both, and every figure agrees, bar the jitter at
+2.97 GHz (0.3835 against 0.3836 ps, an estimate). It took 4.0 and 4.5 CPU
+minutes.

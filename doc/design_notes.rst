@@ -1034,8 +1034,8 @@ times that width. A slew boost that costs no standing current needs the
 preset itself inside bias_gen (a new port) or a class-AB output stage.
 
 The model bench at ff (``benches/model.py --corner ff``, design run with the
-branch's model package) found its operating points with the old buffer and
-with the always-on 70-finger tails alike. Its code scan passes through true
-gmin stepping five times in both, and every figure agrees, bar the jitter at
-2.97 GHz (0.3835 against 0.3836 ps, an estimate). It took 4.0 and 4.5 CPU
-minutes.
+branch's model package) found its operating points with the old buffer, the
+always-on tails and the switched tails alike. Its code scan passes through
+true gmin stepping five times in each, and its figures agree within 0.3 fs of
+pump jitter (an estimate) and the fourth digit elsewhere. The three runs took
+4.0, 4.5 and 4.8 CPU minutes.

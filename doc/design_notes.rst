@@ -2070,3 +2070,98 @@ runs above on this shared machine, against the last CI.
 Together these take about 12 CPU minutes less than before, so the CI sum
 falls from about 248 to about 236 CPU minutes, still over the 160 that CI
 allows.
+
+
+4.6 Preset with the larger C1
+-----------------------------
+
+With C1 at 60 pF the preset bench (``benches/preset.py``, schematic, design
+runs) took 0.196, 0.258 and 0.143 us at tt, ss and ff, set in each case by the
+low level from vdd. Near 0.3 V the n-input half of the buffer is cut off, and
+at ss the p-input half slewed the plate with 360 to 750 uA and then settled
+the last 0.1 V with a time constant of about 36 ns, which its pair's gm of
+2.2 mS into the plate accounts for. The plate gate dropped under 0.1 V at the
+full slew current and added about 8 ns, so neither slew nor loop settling
+alone set the time, and the gate was left at its size. Both follow the tail
+current of the half that is left.
+
+Each tail now has 70 fingers at 10 uA (700 uA) at 0.3 V and vdd - 0.3 V, and
+the input pairs and mirrors are widened by the same ratio. At vdd/2, where both
+halves drive the plate, a source switch opened by the mid select takes 25
+fingers out of each tail, so the buffer there draws about what it drew
+before. The extra fingers' channel charge pulls the tail gate lines at the
+select edge, so their diodes now run at 40 uA and restore the lines within a
+few tens of nanoseconds. The buffer has no preset input, so the tails run
+whether the preset is on or not.
+
+The figures before and after the change are given in the following table
+(worst of vtune and the plate, 5 mV band).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - time before (us)
+     - time after (us)
+     - error at 0.3 V (mV)
+     - error at vdd - 0.3 V (mV)
+   * - tt
+     - 0.196
+     - 0.141
+     - +21.3
+     - -38.5
+   * - ss
+     - 0.258
+     - 0.185
+     - +21.5
+     - -32.3
+   * - ff
+     - 0.143
+     - 0.103
+     - +20.1
+     - -45.4
+
+The level errors moved by under 0.3 mV, and vdd/2 stays within 2 mV. At tt
+bias_gen draws 1.09, 1.33 and 1.17 mA with the low, mid and high level
+selected (0.80, 1.30 and 0.90 mA before), the same with the preset off. The
+``preset_level_error`` row stays open on both counts.
+
+Three designs were run. With all 70 fingers always on (and 10 uA diodes) the
+times were 0.132, 0.176 and 0.093 us at tt, ss and ff, but bias_gen drew
+1.82 mA at vdd/2 at tt. With the switched fingers on 10 uA diodes the gate
+lines recovered only over some 100 ns after the select edge, and the low
+level at ss took 0.203 us with 4 um of switch fingers and 0.198 us with four
+times that width. A slew boost that costs no standing current needs the
+preset itself inside bias_gen (a new port) or a class-AB output stage.
+
+The model bench at ff (``benches/model.py --corner ff``, design run with the
+branch's model package) found its operating points with the old buffer, the
+always-on tails and the switched tails alike. Its code scan passes through
+true gmin stepping five times in each, and its figures agree within 0.3 fs of
+pump jitter (an estimate) and the fourth digit elsewhere. The three runs took
+4.0, 4.5 and 4.8 CPU minutes.
+
+
+4.7 Design runs against signoff runs
+------------------------------------
+
+A design run (``python3 benches/X.py --corner C``) ran ngspice without the
+front-end settings that a signoff run gives it (``ngbehavior=hsa``,
+``ng_nomodcheck``), so the kit's devices carried 6 to 12% other currents: a
+192 um low-threshold PMOS drew 655 uA in a design run and 733 uA under
+``signoff sim`` at the same bias, and the in-lock run's zero of net charge
+at ss read +0.2 ps in a design run against -26.0 ps under signoff on the
+same files. The design figures recorded before this section (the pump
+handover's 1 to 8 ps on nominal models, the crossings of section 3.7, the
+design runs of the preset, bias and divider benches) therefore carry that
+difference. Design runs now write the same settings into each run folder's
+``.spiceinit`` (``gamrel/spice.py``), and ``tests/test_spice.py`` checks it.
+
+The in-lock and settle runs take the pump code that the sequencer would
+choose on their channel, from their own oscillator fit's frequencies at
+0.3 V and vdd - 0.3 V (the loop bench's rule, section 4.2), instead of the
+reset code. With the loop sizing, the resized DTC and the pump repair merged,
+``signoff sim`` gave at ss for the in-lock run code 3, ten cycles, no count
+error, no wrong sign and a zero of net charge at -7.6 ps (6.2 CPU minutes),
+and at ff for the settle run code 2, a hold wander of 22.2 ps and a start
+error of 535.0 ps over 1.0 us (10.5 CPU minutes), both schematic.

@@ -48,7 +48,8 @@ INSIDE_FALL     = -2.35e-9
 
 def logic_settings():
     """The lock registers of the channel from the reset table, gain and ratio of the built DTC at tt."""
-    return loop.logic_settings(RESET["bank"], dict(gain=RESET["gain"] / 8, ratio=RESET["ratio"] / 8))
+    return loop.logic_settings(RESET["bank"], dict(gain=RESET["gain"] / 8, ratio=RESET["ratio"] / 8),
+                               RESET["pump_code"])
 
 
 def early_body(vdd, early=EARLY):

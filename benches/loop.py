@@ -287,13 +287,13 @@ xlogic ref div rst_n early p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 c8 pump_on logic_
 """
 
 
-def logic_settings(code, converter):
+def logic_settings(code, converter, pump_code=None):
     """Registers of the lock state: the channel, the bank code, the static pump code and the converter's words.
 
     The ratio register holds 24 to 32 fine steps and clamps a write beyond,
     so the fitted ratio is clamped the same way.
     """
-    level = register_levels(code)
+    level = register_levels(code, pump_code)
     pump = sum(level[f"i{bit}"] << bit for bit in range(3))
     ratio = float(np.clip(converter["ratio"], RATIO_LIMITS[0], RATIO_LIMITS[1]))
     return logic_cosim.LogicSettings(nint=NINT, frac=FRACTION, gain=converter["gain"], ratio=ratio, bank=code,

@@ -2165,3 +2165,37 @@ reset code. With the loop sizing, the resized DTC and the pump repair merged,
 error, no wrong sign and a zero of net charge at -7.6 ps (6.2 CPU minutes),
 and at ff for the settle run code 2, a hold wander of 22.2 ps and a start
 error of 535.0 ps over 1.0 us (10.5 CPU minutes), both schematic.
+
+4.8 Clean-clone run with every part merged
+------------------------------------------
+
+``.ci/run`` on a clean clone of commit cad25dd beside the shared folder, with
+an empty HOME, passed ``make test`` (823 tests) and ran ``signoff run
+signoff/gamrel.toml`` whole. It met every row met before except frac_spur at
+ss (-34.43 dBc on the word 10 kHz above an integer channel, -40.30 and
+-41.45 dBc at tt and ff, model from schematic blocks), and it met
+lock_corners (13.0, 7.9 and 19.5 ps at tt, ss and ff), lock_settle (11.9,
+13.2 and 22.4 ps), lock_inlock_sign (no wrong sign, zero of net charge at
++3.1, -7.6 and -5.3 ps) and the bandwidth and margin rows over the lock
+range (1.79 to 2.53, 1.92 to 2.43 and 1.87 to 2.26 MHz, at least 60.4, 57.6
+and 63.6 degrees). lock_time from the reset registers read 35.5, 44.2 and
+36.1 us (model). The reset gain of 1491 walks to the gains that the model
+converges to, 1489, 1165 and 1919 at tt, ss and ff, so at ss about a fifth
+of the delay scale is walked in calibration and the gain LMS stalls before
+the sampler is centred (section 4.1), which makes ss the slow corner.
+
+**Fractional spur at ss after the merge.** Each part alone held frac_spur at
+ss in design runs (the LMS in gears on the old DTC -38.0 dBc, the loop sizing
+with C1 at 60 pF on the old DTC -41.1 dBc), but with the resized DTC's ss
+table the word 10 kHz above an integer channel reads -34.43 dBc. On that
+word the residue sweeps the DTC once every 10 000 edges and the gain LMS
+votes only near the wrap, where it walks from 1147 to 1187; the phase-error
+sawtooth grows from 7.2 ps (LMS held, -37.18 dBc) to 12.9 ps peak to peak.
+Starting the word's LMS in its last gear changes nothing. The row stands in
+``signoff/pending``.
+
+**CPU.** Every transistor bench read 10 to 25% more CPU than in design runs
+with the same time points, since all of them ran at once: loop 36.1, 32.8
+and 40.2, dtc 13.1, 12.2 and 15.1, settle 7.9, 8.3 and 10.4, in-lock 6.6,
+5.6 and 10.5, vco 5.5, 5.1 and 6.7, model 4.3, 4.0 and 4.4 CPU minutes at
+tt, ss and ff, pump 9.9 for sixteen samples and logic 1.5.

@@ -26,73 +26,75 @@ ngspice loop through d_cosim.
 
 ## Results
 
-The table below gives the figures of `signoff run signoff/gamrel.toml` in CI
-on a clean clone of commit 2540239, each at its worst over the channels,
-samples or values that the bench prints. The source column says where each
-figure comes from: the schematic (kit models with junction areas and
-estimated wire loads, no layout), the loop model (gamrel_model, fed by block
-benches on the schematic at the same corner), or RTL simulation in Icarus.
-The jitter is an estimate. Rows not yet met or not yet built stand in
-`signoff/pending` with their reasons.
+The table below gives the figures of `signoff run signoff/gamrel.toml` in a
+clean-clone run of `.ci/run` on commit cad25dd, each at its worst over the
+channels, lock points, samples or values that the bench prints. The source
+column says where each figure comes from: the schematic (kit models with
+junction areas and estimated wire loads, no layout), the loop model
+(gamrel_model, fed by block benches on the schematic at the same corner), or
+RTL simulation in Icarus. The jitter is an estimate. Rows not yet met or not
+yet built stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Coverage, low end (vco_low) | at most 2.90 GHz | 2.722 GHz | 2.605 GHz | 2.845 GHz | schematic |
 | Coverage, high end (vco_high) | at least 3.04 GHz | 3.430 GHz | 3.301 GHz | 3.555 GHz | schematic |
 | Overlap of adjacent bank codes (vco_overlap) | at least 10 MHz | 41.7 MHz | 31.8 MHz | 51.3 MHz | schematic |
-| DTC range (dtc_range) | at least 380 ps | 912.7 ps | 1166.4 ps | 735.1 ps | schematic |
-| DTC step (dtc_step) | at most 3 ps | 2.11 ps | 2.60 ps | 1.73 ps | schematic |
-| Whole loop, hold wander (lock_typical) | at most 25 ps | 23.4 ps |  |  | schematic |
-| Whole loop, start error (lock_typical_start) | at least 100 ps | 532.4 ps |  |  | schematic |
-| Whole loop at every corner, hold wander (lock_corners) | at most 25 ps | 23.4 ps | 16.3 ps | 44.1 ps | schematic |
-| Model against transistors, step response (model_agreement) | at most 20% | 2.4% | 7.8% | 6.4% | schematic and model |
-| Power of the whole loop in lock (power) | at most 50 mW | 18.7 mW |  |  | schematic |
-| Settling run, hold wander (lock_settle) | at most 25 ps | 9.0 ps | 11.3 ps | 9.1 ps | behavioural oscillator and divider, schematic elsewhere |
-| Settling run, start error (lock_settle_start) | at least 100 ps | 500.1 ps | 516.0 ps | 498.2 ps | behavioural oscillator and divider, schematic elsewhere |
+| DTC range (dtc_range) | at least 380 ps | 871.1 ps | 1128.4 ps | 692.2 ps | schematic |
+| DTC step (dtc_step) | at most 3 ps | 2.22 ps | 2.49 ps | 1.50 ps | schematic |
+| Whole loop, hold wander (lock_typical) | at most 25 ps | 13.0 ps |  |  | schematic |
+| Whole loop, start error (lock_typical_start) | at least 100 ps | 520.5 ps |  |  | schematic |
+| Whole loop at every corner, hold wander (lock_corners) | at most 25 ps | 13.0 ps | 7.9 ps | 19.5 ps | schematic |
+| Model against transistors, step response (model_agreement) | at most 20% | 2.0% | 5.2% | 5.2% | schematic and model |
+| Power of the whole loop in lock (power) | at most 50 mW | 19.1 mW |  |  | schematic |
+| Settling run, hold wander (lock_settle) | at most 25 ps | 11.9 ps | 13.2 ps | 22.4 ps | behavioural oscillator and divider, schematic elsewhere |
+| Settling run, start error (lock_settle_start) | at least 100 ps | 510.4 ps | 514.7 ps | 535.0 ps | behavioural oscillator and divider, schematic elsewhere |
 | In-lock run, cycles judged (lock_inlock_cycles) | at least 10 | 10 | 10 | 10 | schematic |
 | In-lock run, count errors (lock_inlock_count) | 0 | 0 | 0 | 0 | schematic |
-| In-lock run, corrections of the wrong sign (lock_inlock_sign) | 0 | 0 | 1 | 0 | schematic |
-| Loop bandwidth, worst channel, low (bandwidth_low) | at least 1.3 MHz | 2.06 MHz | 1.98 MHz | 2.02 MHz | model |
-| Loop bandwidth, worst channel, high (bandwidth_high) | at most 2.7 MHz | 2.24 MHz | 2.10 MHz | 2.20 MHz | model |
-| Phase margin, worst channel (phase_margin) | at least 55 deg | 60.4 deg | 58.6 deg | 61.5 deg | model |
-| Rms jitter, 10 kHz to 50 MHz, worst channel, estimate (jitter) | at most 2.0 ps | 0.48 ps | 0.62 ps | 0.45 ps | model, estimate |
-| Fractional spur after calibration (frac_spur) | at most -35 dBc | -40.6 dBc | -39.5 dBc | -39.1 dBc | model |
-| Lock time from reset, stretch (lock_time) | at most 40 us | 35.0 us | 35.5 us | 34.5 us | model |
-| Reference spur, 8 mismatch samples (ref_spur) | at most -45 dBc |  | -62.4 dBc |  | schematic |
-| Static phase error, 8 samples, stretch (static_phase_error) | at most 20 ps | 43.1 ps |  |  | schematic |
+| In-lock run, corrections of the wrong sign (lock_inlock_sign) | 0 | 0 | 0 | 0 | schematic |
+| Loop bandwidth over the lock range, low (bandwidth_low) | at least 1.3 MHz | 1.79 MHz | 1.92 MHz | 1.87 MHz | model |
+| Loop bandwidth over the lock range, high (bandwidth_high) | at most 2.7 MHz | 2.53 MHz | 2.43 MHz | 2.26 MHz | model |
+| Phase margin over the lock range (phase_margin) | at least 55 deg | 60.4 deg | 57.6 deg | 63.6 deg | model |
+| Rms jitter, 10 kHz to 50 MHz, worst channel, estimate (jitter) | at most 2.0 ps | 0.42 ps | 0.57 ps | 0.38 ps | model, estimate |
+| Fractional spur after calibration (frac_spur) | at most -35 dBc | -40.3 dBc | -34.4 dBc | -41.5 dBc | model |
+| Lock time from reset, stretch (lock_time) | at most 40 us | 35.5 us | 44.2 us | 36.1 us | model |
+| Reference spur, 8 mismatch samples (ref_spur) | at most -45 dBc |  | -73.4 dBc |  | schematic |
+| Static phase error, 8 samples, stretch (static_phase_error) | at most 20 ps | 30.8 ps |  |  | schematic |
 | Logic bench, failed cases (logic_bench) | 0 | 0 |  |  | RTL |
 | Logic reset test, unknown outputs (logic_reset) | 0 | 0 |  |  | RTL |
 
-Rows missed in this run, all listed in `signoff/pending`: lock_corners at ff
-(44.1 ps), lock_inlock_sign at ss (one comparison of seven beyond 20 ps, at
--24.8 ps, with the pump's zero of net charge 26.0 ps early in the loop), and
-the static phase error stretch row (16.5 to 43.1 ps over the eight tt
-samples). The OpenROAD flow rows (flow_routed, flow_setup, flow_hold) and the
-drawn DTC are not built yet.
+The bandwidth and margin rows judge nine points a corner: each channel's
+lock point (2.90, 2.97 and 3.04 GHz) and both ends of the permitted lock
+range (vdd/2 plus and minus 0.45 V) on its bank code, with the pump code
+that the sequencer takes from the local slope at the target. Rows missed in this run, all listed in
+`signoff/pending`: frac_spur at ss (-34.4 dBc on the word 10 kHz above an
+integer channel, met at every corner before the DTC was resized), and the
+stretch rows lock_time at ss and static_phase_error. The OpenROAD flow rows
+(flow_routed, flow_setup, flow_hold) and the drawn DTC are not built yet.
 
-The whole-loop run starts at 2.95 GHz (Nint 29, fraction 0.5) on the bank code
-of its own settled oscillator fit, with the divider in the fit, vtune preset
-to the fitted lock voltage, the tank on its settled orbit, the divider's
-latches and the detector's flops set by `.ic`, and the divider edge 500 ps
-late; it runs for 1.0 us with no device bypass. The loop settles within 3.6,
-0.3 and 9.1 mV of the fitted lock voltage. At ff the undershoot after the 500
-ps step still moves through the hold window, which the model shows too. The
-lock transient below is the loop bench's tt run in that CI (schematic, with
-the model's response drawn over it); lock_ss.png and lock_ff.png in
-`doc/plots` are the other corners. The phase noise comes from `python3
-benches/model.py --corner tt --plot` (design run of commit 2540239, model from
-schematic blocks, estimate).
+The whole-loop run starts at 2.95 GHz (Nint 29, fraction 0.5) on the bank
+code and pump code of its own settled oscillator fit, with `gamrel_logic`
+itself loaded into its lock registers through d_cosim, vtune preset to the
+fitted lock voltage, the tank on its settled orbit, the divider's latches
+and the detector's flops set by `.ic`, and the divider edge 500 ps late; it
+runs for 1.0 us with no device bypass. The loop settles within 2.0, 1.7 and
+4.6 mV of the fitted lock voltage. The lock transient below is the loop
+bench's tt run in that CI (schematic, with the model's response drawn over
+it); lock_ss.png and lock_ff.png in `doc/plots` are the other corners. The
+phase noise comes from `python3 benches/model.py --corner tt --plot` (design
+run of commit cad25dd, model from schematic blocks, estimate).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
 ![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
-CPU minutes of the benches in the same CI (tt, ss, ff): loop 29.7, 26.7 and
-31.4, dtc 11.5, 10.6 and 14.8, settle 10.4, 10.1 and 11.7, in-lock 6.9, 4.5
-and 8.3, vco 5.6, 5.4 and 7.0, model 3.5, 3.2 and 3.8, pump 8.2 for sixteen
-samples, logic 0.8: about 214 without the planted faults, over the 160 that
-CI allows (`ci_cpu_budget`), and the loop is over 15 a corner
-(`loop_bench_time`).
+CPU minutes of the benches in the same run (tt, ss, ff): loop 36.1, 32.8
+and 40.2, dtc 13.1, 12.2 and 15.1, settle 7.9, 8.3 and 10.4, in-lock 6.6,
+5.6 and 10.5, vco 5.5, 5.1 and 6.7, model 4.3, 4.0 and 4.4, pump 9.9 for
+sixteen samples, logic 1.5, and about 2 for the transistor checks in `make
+test`: about 242 without the planted faults and about 273 with them, over
+the 160 that CI allows (`ci_cpu_budget`), and the loop is over 15 a corner
+(`loop_bench_time`). The run took 58 minutes of wall time on 8 cores.
 
 ## Set-up and use
 

@@ -94,7 +94,7 @@ and 40.2, dtc 13.1, 12.2 and 15.1, settle 7.9, 8.3 and 10.4, in-lock 6.6,
 sixteen samples, logic 1.5, and about 2 for the transistor checks in `make
 test`: about 242 without the planted faults and about 273 with them, over
 the 160 that CI allows (`ci_cpu_budget`), and the loop is over 15 a corner
-(`loop_bench_time`). The run took 58 minutes of wall time on 8 cores.
+(`loop_bench_time`). The run took 66 minutes of wall time on 8 cores, over the 60 that this machine must keep.
 
 ## Set-up and use
 

@@ -220,12 +220,9 @@ def run_deck(corner, logic, start, ref_delay, stop, workdir, name, probes):
     log = spice.run(inlock_deck(corner, logic, start, ref_delay, stop, name, probes), workdir, name)
     vco_fit.unset_conditions(log)
     RUNS[name] = spice.transient_counts(log)
-    LOADED[name] = loop.logic_loaded(log)
     t, traces = cosim.read_trace(Path(workdir) / f"{name}.data", len(probes))
     traces = dict(zip(probes, traces))
-    left = loop.left_lock(t, traces["v(pump_on)"], corner.vdd, LOADED[name] + loop.FLAG_DELAY)
-    if left is not None:
-        raise spice.SimulationError(f"{name}: the logic left its lock state at {left * 1e9:.2f} ns")
+    LOADED[name] = loop.check_lock_held(name, log, t, traces["v(pump_on)"], corner.vdd)
     return t, traces
 
 

@@ -293,8 +293,7 @@ def logic_settings(code, converter, pump_code=None):
     The ratio register holds 24 to 32 fine steps and clamps a write beyond,
     so the fitted ratio is clamped the same way.
     """
-    level = register_levels(code, pump_code)
-    pump = sum(level[f"i{bit}"] << bit for bit in range(3))
+    pump = PUMP["code"] if pump_code is None else pump_code
     ratio = float(np.clip(converter["ratio"], RATIO_LIMITS[0], RATIO_LIMITS[1]))
     return logic_cosim.LogicSettings(nint=NINT, frac=FRACTION, gain=converter["gain"], ratio=ratio, bank=code,
                                      pump_code=pump)
@@ -306,6 +305,15 @@ def logic_loaded(log):
     if state != logic_cosim.STATE_LOCK:
         raise spice.SimulationError(f"the logic was loaded in state {state}, not in lock ({logic_cosim.STATE_LOCK})")
     return loaded
+
+
+def check_lock_held(name, log, t, pump_on, vdd):
+    """Load time of a run's logic (LOADED); the run fails if the logic left its lock state after it."""
+    LOADED[name] = logic_loaded(log)
+    left = left_lock(t, pump_on, vdd, LOADED[name] + FLAG_DELAY)
+    if left is not None:
+        raise spice.SimulationError(f"{name}: the logic left its lock state at {left * 1e9:.2f} ns")
+    return LOADED[name]
 
 
 def left_lock(t, pump_on, vdd, after):
@@ -369,11 +377,8 @@ def run_loop(corner, logic, start, ref_delay, stop, workdir, name):
     log = spice.run(loop_deck(corner, logic, start, ref_delay, stop, name), workdir, name)
     vco_fit.unset_conditions(log)
     RUNS[name] = spice.transient_counts(log)
-    LOADED[name] = logic_loaded(log)
     t, (refd, div, vtune, isup, pump_on) = cosim.read_trace(Path(workdir) / f"{name}.data", 5)
-    left = left_lock(t, pump_on, corner.vdd, LOADED[name] + FLAG_DELAY)
-    if left is not None:
-        raise spice.SimulationError(f"{name}: the logic left its lock state at {left * 1e9:.2f} ns")
+    check_lock_held(name, log, t, pump_on, corner.vdd)
     return t, refd, div, vtune, isup
 
 

@@ -29,6 +29,7 @@ module gamrel_lms #(
     localparam logic signed [10:0] RATIO_MAX   = 11'sd256;
     localparam logic signed [13:0] GAIN_MAX    = 14'sd4095;
     localparam logic signed [28:0] DEAD_ZONE   = 29'sd16777216;
+    localparam logic signed [29:0] PULSE_DEAD  = 30'sd41943040;
     localparam logic signed [16:0] RATIO_DEAD  = 17'sd1024;
 
     // -------------------------------------------------------------------------
@@ -64,7 +65,13 @@ module gamrel_lms #(
     // Each mean tracks with a shift of 4; regressors are scaled by 16. The
     // residue passes a second section, so that a ramp reads zero and a wrap
     // reads a pulse that reverses after 16 cycles, as the loop's error does.
-    // The dead zone stays on the first section, which is flat on a ramp.
+    // The dead zone stays on the first section, which is flat on a ramp. A
+    // vote also needs the second section outside PULSE_DEAD (2.5 x 2^24):
+    // after a wrap of 2^28 it holds the pulse's first lobe, eleven cycles
+    // in which the loop's error still carries the wrap's step, and cuts the
+    // zero crossing and the reversed lobe (at most 0.144 of the wrap, 3.9e7),
+    // where the sampler reads the loop's own settling. On a word near an
+    // integer the gain then votes eleven times a wrap, not 43.
     logic [27:0]        gain_mean;
     logic signed [28:0] gain_mean2;
     logic signed [28:0] gain_first;
@@ -77,7 +84,8 @@ module gamrel_lms #(
     assign gain_regressor  = gain_first - gain_mean2;
     assign gain_mean_next  = $signed({2'b00, gain_mean}) + (gain_first >>> 4);
     assign gain_mean2_next = gain_mean2 + (gain_regressor >>> 4);
-    assign dead            = (gain_first > -DEAD_ZONE) && (gain_first < DEAD_ZONE);
+    assign dead            = ((gain_first > -DEAD_ZONE) && (gain_first < DEAD_ZONE))
+                          || ((gain_regressor > -PULSE_DEAD) && (gain_regressor < PULSE_DEAD));
 
     logic signed [15:0] ratio_mean;
     logic signed [14:0] ratio_sample;
@@ -148,18 +156,23 @@ module gamrel_lms #(
     // Gears
     // -------------------------------------------------------------------------
 
-    // Each load or clear starts in gear 0, and gears 0 to 3 move g by 8, 4, 2
-    // and 1 register steps a vote. A gear ends after a window of 64 running
-    // edges whose net votes of g and of p both stay under 16, and a window
-    // with more starts again in the same gear. Frozen edges count, so that a
-    // word near an integer, which votes only after its wraps, soon reaches
-    // gear 3.
+    // Gears 0 to 3 move g by 8, 4, 2 and 1 register steps a vote. A gear ends
+    // after a window of 64 votes whose net votes of g and of p both stay under
+    // 16, and a window with more starts again in the same gear. Windows count
+    // votes, not edges: a word near an integer votes only after its wraps,
+    // about eleven times each, and a window of edges would always read
+    // balanced there and leave gear 0 before the gain has moved. A load starts
+    // in gear 0 and clears trained; a clear (the LMS off, or the centring)
+    // restarts in gear 0 until the LMS has once reached gear 3, and in gear 3
+    // after that, so that a trained gain is not shaken by eight-step votes on
+    // a new channel, where a wrap may come only every 10 000 edges.
     localparam logic [1:0]        GEAR_LAST    = 2'd3;
     localparam int                GEAR_LOG2    = 6;
     localparam logic signed [7:0] GEAR_BALANCE = 8'sd16;
 
     logic [1:0]           gear;
     logic [GEAR_LOG2-1:0] gear_count;
+    logic                 trained;
     logic [6:0]           gain_step;
 
     assign gain_step = {3'd0, step} << (GEAR_LAST - gear);
@@ -237,15 +250,17 @@ module gamrel_lms #(
             ratio       <= RESET_RATIO;
             gear        <= 2'd0;
             gear_count  <= '0;
+            trained     <= 1'b0;
             ratio_votes <= 6'sd0;
             gain_net    <= 8'sd0;
             ratio_net   <= 8'sd0;
         end else if (load || clear) begin
             if (load) begin
-                gain  <= gain_init;
-                ratio <= ratio_load;
+                gain    <= gain_init;
+                ratio   <= ratio_load;
+                trained <= 1'b0;
             end
-            gear        <= 2'd0;
+            gear        <= (trained && !load) ? GEAR_LAST : 2'd0;
             gear_count  <= '0;
             ratio_votes <= 6'sd0;
             gain_net    <= 8'sd0;
@@ -261,11 +276,14 @@ module gamrel_lms #(
                 end
             end
 
-            if (running && gear != GEAR_LAST) begin
+            if (update && gear != GEAR_LAST) begin
                 gear_count <= gear_count + 1'b1;
                 if (&gear_count) begin
-                    if (balanced)
+                    if (balanced) begin
                         gear <= gear + 2'd1;
+                        if (gear == GEAR_LAST - 2'd1)
+                            trained <= 1'b1;
+                    end
                     gain_net  <= 8'sd0;
                     ratio_net <= 8'sd0;
                 end else begin

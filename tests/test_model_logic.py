@@ -110,11 +110,12 @@ CASES = {
     "hold_edge_outside":    dict(frac=4 * 65536, gain=2900, ratio=240, step=2, cycles=3000),
     "hold_edge_below":      dict(frac=ONE - 4 * 65536 + 1, gain=2900, ratio=240, step=2, cycles=800),
     "free_edge_below":      dict(frac=ONE - 5 * 65536, gain=2900, ratio=240, step=2, cycles=3000),
-    "stuck_gain_ceiling":   dict(frac=0x3A0001, gain=4090, truth=6000, step=15, clear=8800, cycles=9000),
+    "stuck_gain_ceiling":   dict(frac=0x3A0001, gain=4090, truth=6000, step=15, clear=9800, cycles=10000),
     "stuck_ratio_on_hold":  dict(frac=ONE // 2, gain=1300, truth=1457, ratio=256, step=4, cycles=3000),
     "gears_to_the_last":    dict(frac=0x5F0690, gain=round(TRUTH * 1.25), ratio=243, seed=5, cycles=6000),
     "gears_step_3":         dict(frac=0x5F0690, gain=round(TRUTH * 0.8), ratio=243, step=3, seed=7, cycles=4000),
     "gears_after_clear":    dict(frac=0x5F0690, gain=round(TRUTH * 0.7), clear=2500, cycles=4000),
+    "gears_clear_untrained": dict(frac=0x5F0690, gain=round(TRUTH * 0.7), clear=330, cycles=2500),
     "gears_after_reload":   dict(frac=0x5F0690, gain=round(TRUTH * 0.7), reload=2500, gain2=TRUTH + 300, cycles=4000),
 }
 
@@ -147,10 +148,19 @@ def test_rtl_gears_shift_down_once_the_votes_balance(tmp_path):
     assert np.abs(gains - TRUTH).max() < 0.005 * TRUTH
 
 
-@pytest.mark.parametrize("name, start", [("gears_after_clear", TRUTH), ("gears_after_reload", TRUTH + 300)])
-def test_rtl_gears_restart_on_clear_and_load(tmp_path, name, start):
+@pytest.mark.parametrize("name, start, gear", [("gears_after_clear", None, 3), ("gears_after_reload", TRUTH + 300, 0)])
+def test_rtl_gears_restart_on_clear_and_load(tmp_path, name, start, gear):
+    # a trained LMS restarts in gear 3 after a clear and keeps its gain; a load starts it in gear 0
     trace = icarus_trace(tmp_path, **CASES[name])
-    assert trace[2500][7] == 3 and trace[2501][7] == 0 and trace[2501][0] == start
+    start = trace[2500][0] if start is None else start
+    assert trace[2500][7] == 3 and trace[2501][7] == gear and trace[2501][0] == start
+    assert trace[-1][7] == 3 and abs(trace[-1][0] - TRUTH) < 0.005 * TRUTH
+
+
+def test_rtl_clear_before_gear_3_restarts_in_gear_0(tmp_path):
+    # cleared in gear 1, before it was ever trained, the LMS starts again from gear 0 and still converges
+    trace = icarus_trace(tmp_path, **CASES["gears_clear_untrained"])
+    assert trace[330][7] == 1 and trace[331][7] == 0
     assert trace[-1][7] == 3 and abs(trace[-1][0] - TRUTH) < 0.005 * TRUTH
 
 
@@ -178,9 +188,10 @@ def test_stuck_counts_only_votes_a_clamp_cut(tmp_path):
     # a gain pinned at its ceiling is stuck after 4096 more cut votes than free ones
     trace = icarus_trace(tmp_path, **CASES["stuck_gain_ceiling"])
     stuck_at = next(cycle for cycle, row in enumerate(trace) if row[6])
-    assert 4096 < stuck_at < 8800 and trace[stuck_at][5] == 4096
-    assert all(row[6] == 1 for row in trace[stuck_at:8800])
-    assert trace[8801][5] == 0 and trace[-1][6] == 0
+    clear = CASES["stuck_gain_ceiling"]["clear"]
+    assert 4096 < stuck_at < clear and trace[stuck_at][5] == 4096
+    assert all(row[6] == 1 for row in trace[stuck_at:clear])
+    assert trace[clear + 1][5] == 0 and trace[-1][6] == 0
 
     # the reset channel holds the ratio at its upper limit, which is never counted
     trace = icarus_trace(tmp_path, **CASES["stuck_ratio_on_hold"])
@@ -252,8 +263,10 @@ def test_ratio_holds_for_8_edges_after_a_load():
     state = logic.lms_reset(1)
     ratios, votes = [], []
     for edge in range(12):
+        # the gain's means held at zero keep both sections outside their dead zones
         state[logic.LINES] = ONE - 1
         state[logic.LINES + 1] = 30
+        state[logic.GAIN_MEAN] = state[logic.GAIN_MEAN2] = 0
         logic.lms_edge(state, 1, edge > 0, 1, 1, (0x5F0690 * edge + 0x123456) % ONE, 0, edge == 0, 3000, 250)
         ratios.append(int(state[logic.RATIO]))
         votes.append(int(state[logic.RATIO_VOTES]))

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 from numba import njit
 
-from gamrel_model.logic import (FINE_Q, RESIDUE_Q, frac_edge, frac_reset, lms_edge, lms_load, lms_reset,
+from gamrel_model.logic import (FINE_Q, GEAR, GEAR_LAST, RESIDUE_Q, TRAINED, frac_edge, frac_reset, lms_edge, lms_load, lms_reset,
                                 LATENCY, ONE)
 from gamrel_model.network import state_space
 
@@ -256,13 +256,16 @@ def _word(value, bits, name):
 
 
 def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0, *, fractional=True,
-             lms_step=0, lms_start=0, lms_pause=None, sampler_offset_s=0.0, latency=LATENCY, lms_init=None):
+             lms_step=0, lms_start=0, lms_pause=None, sampler_offset_s=0.0, latency=LATENCY, lms_init=None,
+             lms_trained=False):
     """Edge-by-edge run from reset; returns a Run with every comparison's edges and logic state.
 
     The LMS runs from comparison lms_start on; its filters run from the start.
     lms_pause (begin, end) stops it and holds it clear over those
     comparisons, as the sequencer's centring does. sampler_offset_s is one
-    offset, or one for each comparison.
+    offset, or one for each comparison. lms_trained starts the LMS as one
+    that has reached its last gear since the registers were written, as after
+    a calibration: it runs, and restarts after each clear, in gear 3.
     """
     params.check()
     nint = _word(nint, 5, "nint")
@@ -295,6 +298,8 @@ def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0,
     rates, modes, inverse, drive = state_space(params)
     lms_state = lms_reset(latency) if lms_init is None else np.array(lms_init, dtype=np.int64)
     lms_load(lms_state, gain, ratio)
+    if lms_trained:
+        lms_state[TRAINED], lms_state[GEAR] = 1, GEAR_LAST
     x = np.full(3, float(vtune0))
     result = _run(x, rates, modes, inverse, drive, vt, ft, params.dtc_table(), params.icp_a,
                   params.icp_mismatch, params.overlap_s, params.div_delay_s, 1 / params.ref_hz,

@@ -92,7 +92,8 @@ def frac_spur_dbc(params, words=None, *, nint=29, vtune0=0.9, gain=None, ratio=2
     gives (gain, ratio, sampler offset). Each word then runs from that gain and
     ratio, with the LMS on from comparison CENTRE_EDGES, once the loop and the
     regressors' filters have settled, as they have when the sequencer reaches
-    calibration. Returns (worst dBc, {word: dBc}).
+    calibration, and in its last gear, as a trained LMS restarts after a
+    channel change. Returns (worst dBc, {word: dBc}).
     """
     params.check()
     words = spur_words(params.ref_hz) if words is None else [int(word) for word in words]
@@ -114,7 +115,7 @@ def frac_spur_dbc(params, words=None, *, nint=29, vtune0=0.9, gain=None, ratio=2
         record = int(min(max_cycles, max(2000, SPUR_PERIODS * params.ref_hz / tones[0])))
         settle = 1000
         run = simulate(params, nint, word, gain, ratio, 0.0, settle + record, vtune0, lms_step=lms_step,
-                       lms_start=CENTRE_EDGES, sampler_offset_s=offset)
+                       lms_start=CENTRE_EDGES, sampler_offset_s=offset, lms_trained=True)
         phase = run.output_phase_rad()[settle:]
         levels[word] = float(np.max(tone_dbc(phase - phase.mean(), params.ref_hz, tones)))
     worst = max(levels.values())

@@ -14,13 +14,14 @@ RATIO_MAX      = 256
 GAIN_RESET     = RESET["gain"]
 RATIO_RESET    = RESET["ratio"]
 DEAD_ZONE      = 1 << 24
+PULSE_DEAD     = 5 << 23    # the gain votes on a wrap's first lobe only
 RATIO_DEAD     = 4 << 8
 REPEATS        = 8
 FILTER_SHIFT   = 4
 LATENCY        = 2
 STUCK_LIMIT    = 1 << 12
 GEAR_LAST      = 3          # gear 0 moves g by 8 steps a vote, gear 3 by one
-GEAR_EDGES     = 64
+GEAR_EDGES     = 64         # votes a gear window
 GEAR_BALANCE   = 16
 RATIO_NEED     = 16         # net votes that move p
 
@@ -28,10 +29,11 @@ RATIO_NEED     = 16         # net votes that move p
 ACC, ERROR, RESIDUE_Q, FINE_Q = range(4)
 
 # LMS state: gain, ratio, the regressors' means, frozen, the gain's second mean, edges since load, the stuck
-# count, the gear, edges in the gear's window, p's net votes since its last move, the net votes of g and p in the
-# window, the delay lines, then the residue's top bytes of the last REPEATS edges
+# count, the gear, votes in the gear's window, p's net votes since its last move, the net votes of g and p in the
+# window, trained (gear 3 reached since the last load), the delay lines, then the residue's top bytes of the last
+# REPEATS edges
 (GAIN, RATIO, GAIN_MEAN, RATIO_MEAN, FROZEN, GAIN_MEAN2, FILLED, STUCK, GEAR, GEAR_COUNT, RATIO_VOTES, GAIN_NET,
- RATIO_NET, LINES) = range(14)
+ RATIO_NET, TRAINED, LINES) = range(15)
 
 
 # ------------------------------------------------------------------------------
@@ -85,6 +87,7 @@ def lms_reset(latency=LATENCY):
 @njit(cache=False)
 def lms_load(state, gain_init, ratio_init):
     state[FILLED] = 0
+    state[TRAINED] = 0
     lms_gear_reset(state)
     state[GAIN] = gain_init
     state[RATIO] = min(max(ratio_init, RATIO_MIN), RATIO_MAX)
@@ -92,7 +95,7 @@ def lms_load(state, gain_init, ratio_init):
 
 @njit(cache=False)
 def lms_gear_reset(state):
-    state[GEAR] = 0
+    state[GEAR] = GEAR_LAST if state[TRAINED] else 0
     state[GEAR_COUNT] = 0
     state[RATIO_VOTES] = 0
     state[GAIN_NET] = 0
@@ -116,7 +119,9 @@ def lms_edge(state, latency, run, step, early, residue, fine, load=False, gain_i
     gain_regressor = gain_first - state[GAIN_MEAN2]
     ratio_sample = ((state[fine_line + latency - 1] << 4) - ratio) << FILTER_SHIFT
     ratio_regressor = ratio_sample - state[RATIO_MEAN]
-    dead = -DEAD_ZONE < gain_first < DEAD_ZONE
+    # a ramp holds the first section inside its dead zone; a wrap's pulse leaves it, and the vote also needs the
+    # second section outside its own, so that the gain reads the wrap's step before the loop has taken it up
+    dead = (-DEAD_ZONE < gain_first < DEAD_ZONE) or (-PULSE_DEAD < gain_regressor < PULSE_DEAD)
 
     # residue within 1/64 of one of the last REPEATS residues
     tops = LINES + 2 * latency
@@ -154,13 +159,15 @@ def lms_edge(state, latency, run, step, early, residue, fine, load=False, gain_i
             elif count > 0:
                 count -= 1
 
-    # gear windows of running edges, frozen ones included
-    if not (load or clear) and run and step > 0 and state[GEAR] != GEAR_LAST:
+    # gear windows of votes; a trained LMS restarts in gear 3
+    if not (load or clear) and update and state[GEAR] != GEAR_LAST:
         gain_net = state[GAIN_NET] + gain_vote
         ratio_net = state[RATIO_NET] + ratio_vote
         if state[GEAR_COUNT] == GEAR_EDGES - 1:
             if abs(gain_net) < GEAR_BALANCE and abs(ratio_net) < GEAR_BALANCE:
                 state[GEAR] += 1
+                if state[GEAR] == GEAR_LAST:
+                    state[TRAINED] = 1
             state[GEAR_COUNT] = 0
             state[GAIN_NET] = 0
             state[RATIO_NET] = 0

@@ -22,8 +22,8 @@ CELLS = ["loop_filter"]
 SIZED = dict(r1=12e3, c1=60e-12, c2=1.0e-12, r3=4e3, c3=0.2e-12)
 VARACTOR_LOAD = 0.434e-12     # F on vtune at the lock vtune, tt (pump bench)
 
-# The load MIM is drawn for 0.434 pF at tt (2.0 fF/um2 and 0.19 fF/um).
-LOAD_SIDE = 14.54
+# square load MIM, read alone at tt as 0.434 pF
+LOAD_SIDE = 14.58
 
 # The kit's parts at tt read within 0.5% of the sized values, the preset
 # switches' junctions add under 1% to C3 with its load, and the fit holds the

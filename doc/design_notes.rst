@@ -2199,3 +2199,136 @@ with the same time points, since all of them ran at once: loop 36.1, 32.8
 and 40.2, dtc 13.1, 12.2 and 15.1, settle 7.9, 8.3 and 10.4, in-lock 6.6,
 5.6 and 10.5, vco 5.5, 5.1 and 6.7, model 4.3, 4.0 and 4.4 CPU minutes at
 tt, ss and ff, pump 9.9 for sixteen samples and logic 1.5.
+
+4.9 Block checks for the planted faults
+---------------------------------------
+
+The bank fault (``tests/faults/vco_bank_bits_swapped.patch``) and the filter
+fault (``tests/faults/loop_filter_r1_short.patch``) were caught on whole
+corner benches, the first by the overlap row of the vco bench and the second
+by the low bandwidth row of the model bench, each at three corners (18.9 and
+12.0 CPU minutes in the clean-clone run of commit cad25dd). Each is now caught
+by a short check of its own block at tt, which the faults group of
+``signoff/gamrel.toml`` runs as a command with ``--check``. Both checks are
+kept for their blocks and run in ``make test`` at tt.
+
+**Bank weights.** ``benches/bank.py`` runs six copies of ``vco_bank`` in one
+deck, one with every bit off and one with each bit alone on. Each copy's
+sides sit at the tank common mode (0.6 vdd) and are driven in antiphase at
+3 GHz through 24 Ohm of kit poly, and its bits come through kit buf_2 cells,
+so an on bit's plates sit at 0 V and an off bit's at vdd through the 48 kOhm
+pull resistors. The differential capacitance is the imaginary part of the
+differential admittance over the angular frequency, and a bit's switched
+capacitance is its copy's reading minus the all-off reading. The bench
+judges each bit against twice the one below within 5%, and checks at the
+operating point that every on plate is within 0.1 V of ground and every off
+plate within 0.1 V of vdd. The drawn pairs double in area but not in
+perimeter, which brings their ratios to 1.96 at tt and 1.94 at the high-cap
+corner (0.19 and 0.35 fF/um), and the switches' off-state capacitance moves
+a ratio by under 1% more, so 5% leaves about 2 points in hand.
+
+The design runs (``python3 benches/bank.py --corner X``, tree of commit
+abd95cb, schematic) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - LSB, bank_lsb_ff (fF)
+     - 17.44
+     - 20.40
+     - 14.75
+   * - bank_ratio_1 to bank_ratio_4
+     - 1.971, 1.962, 1.986, 1.977
+     - 1.950, 1.940, 1.976, 1.965
+     - 1.993, 1.987, 1.998, 1.989
+   * - Worst ratio error (%)
+     - -1.9
+     - -3.0
+     - -0.6
+   * - All bits off (fF)
+     - 615.1
+     - 690.8
+     - 543.6
+   * - bank_weights
+     - pass
+     - pass
+     - pass
+   * - CPU time (minutes)
+     - 0.027
+     - 0.028
+     - 0.034
+
+With the swapped pairs the ratios of bits 3 and 4 read 4.11 and 0.44 at tt
+(4.03 and 0.45 at ss, 4.18 and 0.43 at ff), and bank_weights is FAIL. The LSB
+reads 17.4 fF at tt against the 16 fF of the bank's comments. The coverage
+rows are met with it, so the bank is unchanged.
+
+**Loop filter network.** ``benches/filter.py`` runs ``loop_filter`` with the
+preset off (preset and preset_b through kit buf_2 cells, vpreset at vdd/2
+through 1 kOhm of kit poly) and a 0.434 pF kit MIM on vtune, the varactor's
+load at the lock vtune at tt (pump bench design run). An AC current drives
+the in node through a 0 V sense source, and the node is held at vdd/2 through
+100 kOhm of kit poly. The transimpedance Z = v(vtune) / i(in) from 1 kHz to
+1 GHz (10 points a decade) is fitted to the exact network's form
+Z = (1 + s tz) / (s (C + b1 s + b2 s^2)), which is linear in its four
+coefficients once multiplied out, with each pass weighted by the last pass's
+denominator. The fit gives the zero, the two upper poles and the
+integrating capacitance, and fails when it misses the measured Z by more
+than 2% rms or its poles are not real and negative. These are judged at tt
+within 5% of the network the loop was sized on (R1 12 kOhm, C1 60 pF, C2
+1.0 pF, R3 4 kOhm, C3 0.2 pF with the 0.434 pF load): 221.05 kHz, 7.908 and
+108.1 MHz, and 61.63 pF. The kit's parts at tt read within 0.5% of those
+values (R1 11.998 kOhm, C1 60.00 pF, read alone), the load MIM reads
+0.434 pF, and the preset switches add under 1% on vtune, while any one part at
+half or twice its size moves a figure by 10% (C3 beside its larger load) to
+100%. The other corners move every part by the kit's passive spread, so
+there the bench prints its figures without a verdict.
+
+The design runs (``python3 benches/filter.py --corner X``, commit 346c1e9,
+schematic) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Zero, filter_zero_khz (kHz)
+     - 221.1
+     - 172.2
+     - 293.0
+   * - Upper poles, filter_pole2_mhz and filter_pole3_mhz (MHz)
+     - 7.890 and 107.7
+     - 6.097 and 83.5
+     - 10.55 and 144.1
+   * - Integrating capacitance, filter_c_int_pf (pF)
+     - 61.66
+     - 68.95
+     - 54.72
+   * - Worst error against the sized network (%)
+     - -0.36
+     - -22.9
+     - +33.4
+   * - filter_network
+     - pass
+     - not judged
+     - not judged
+   * - CPU time (minutes)
+     - 0.014
+     - 0.012
+     - 0.012
+
+With R1 at half its length the zero reads 435.6 kHz (+97%) and the lower
+upper pole 14.69 MHz (+86%) at tt, and filter_network is FAIL.
+
+**Faults run.** ``signoff run signoff/gamrel.toml --only faults -j 2`` on
+commit 346c1e9 caught all three planted faults and passed the clean copy of
+each, in 12 s of wall time and 0.28 CPU minutes in all, signoff's copies of
+the project included. The bank check took 0.016 and 0.020 CPU minutes (clean
+and planted), the filter check 0.010 and 0.010 and the logic case 0.094 and
+0.096, against about 31 CPU minutes for the same three faults before.

@@ -2332,3 +2332,54 @@ each, in 12 s of wall time and 0.28 CPU minutes in all, signoff's copies of
 the project included. The bank check took 0.016 and 0.020 CPU minutes (clean
 and planted), the filter check 0.010 and 0.010 and the logic case 0.094 and
 0.096, against about 31 CPU minutes for the same three faults before.
+
+4.11 Gain LMS on words near an integer
+--------------------------------------
+
+**Gain walk at the wraps.** On a word 10 kHz above an integer channel the
+residue sweeps the converter once every 10 000 edges, and the first
+section of the gain regressor leaves its dead zone only for the 43 edges
+after each wrap. In the last gear each of those edges moved the gain by one
+step, and over the later 30 of them the sampler reads the loop's own
+settling and the converter's nonlinearity rather than the wrap's step. The
+votes of one wrap summed to between -23 and +29 (model on the ss record of
+the clean-clone run of cad25dd), the gain walked from 1147 to 1187, and the
+word read -34.43 dBc. A vote now also needs the second section outside
+2.5 x 2^24. After a wrap of 2^28 that holds the pulse's first lobe, eleven
+edges in which the loop's error still carries the wrap's step, and cuts the
+zero crossing and the reversed lobe, which peaks at 0.144 of the wrap. The
+same word then reads -48.9 dBc at ss. Of the thresholds tried (model on
+the records of tt, ss and ff, every spur word, gear windows of running
+edges), 2^24 and 2^25 changed little (-34.3 dBc at ss), 2.5 x 2^24 to
+3.5 x 2^24 gave -39.4 to -47 dBc worst at each corner, and 2^26 and 2^27
+read -39.3 and -37.8 dBc worst, on other words near an integer. A larger
+dead zone on the first section alone (2^26) gave -39.2 dBc at ss and
+-38.97 dBc at tt. 2.5 x 2^24 had the best worst of the three corners.
+
+**Gears that never leave gear 0.** With eleven votes a wrap no window of
+64 edges on such a word can hold 16 net votes, so the gear windows, which
+counted every running edge, read balanced and reached gear 3 before the
+first wrap (the windows of running edges of section 4.1). From a gain 30%
+high or low on a word 300 kHz below channel 30
+the gain then moved only 150 to 190 steps in 6000 edges against the 421
+needed. The windows now count votes, so a window near an integer spans about
+six wraps and stays in its gear while the wraps agree. Windows of votes
+alone let a channel change restart a converged gain in gear 0, where eight
+steps a vote on a word with a wrap every 10 000 edges read -31.0 dBc at ss.
+The LMS therefore keeps a trained bit, set when it reaches gear 3 and
+cleared by a register load, and a clear (the LMS off, or the sampler's
+centring) restarts a trained LMS in gear 3. Windows of 16 votes with a
+balance of 8, and of 32 votes with 12, were tried instead of the trained bit
+and read -35.1 and -32.8 dBc worst at ss.
+
+**Result.** In ``signoff sim signoff/gamrel.toml model`` at tt, ss and ff
+(model from schematic blocks, commit b78be13) frac_spur reads -45.24,
+-44.93 and -40.78 dBc, the LMS converges to gains 1494, 1161 and 1922 and
+ratios 239, 240 and 244, and lock_time from the reset registers reads
+35.52, 39.32 and 36.32 us (35.54, 44.19 and 36.09 before), so the stretch
+row is met at ss too: centring now restarts the trained gain in gear 3. The
+gain from 1825 and from 983 on the word 300 kHz below channel 30 reaches
+1414 and 1412 in 6000 edges (1404 expected, ``tests/test_model_logic.py``),
+and the logic bench passes its 18 cases. The RTL and the model match on
+every cycle of the Icarus vectors, two new ones included (a clear in gear 1
+before training restarts in gear 0, a clear after training in gear 3).

@@ -2383,3 +2383,97 @@ gain from 1825 and from 983 on the word 300 kHz below channel 30 reaches
 and the logic bench passes its 18 cases. The RTL and the model match on
 every cycle of the Icarus vectors, two new ones included (a clear in gear 1
 before training restarts in gear 0, a clear after training in gear 3).
+
+4.12 Crossings after the repairs
+--------------------------------
+
+``make crossings`` was run again after the pump, bias, preset and DTC
+repairs of this part (one process a crossing, ``benches/sweeps/crossings.py
+--crossing NAME``, commit b78be13, whose circuits are those of cad25dd;
+schematic, design runs). The table below gives the figures, with those of
+section 3.7 replaced.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold
+     - ff_hot
+     - ss_passives_low
+     - ff_passives_high
+   * - vco: band (GHz)
+     - 2.648 to 3.371
+     - 2.830 to 3.508
+     - 2.883 to 3.571
+     - 2.580 to 3.275
+   * - vco: smallest overlap (MHz)
+     - 27.5
+     - 44.4
+     - 61.8
+     - 31.0
+   * - vco: start-up to 90% (ns)
+     - 38.5
+     - 14.5
+     - 33.7
+     - 2.8
+   * - varactor: mean vtune current (uA)
+     - 0.017
+     - 0.005
+     - 0.007
+     - 0.017
+   * - preset: worst time to level (us)
+     - fails, still moving
+     - 0.112
+     - 0.122
+     - 0.162
+   * - divider: count errors at 3.04 GHz
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bias: Icp x R1 (V)
+     - 6.002
+     - 5.973
+     - 5.983
+     - 5.961
+   * - pump: up and down mismatch (%)
+     - -5.47
+     - 4.63
+     - 0.10
+     - fails, oscillator fit
+   * - pump: static offset, nominal models (ps)
+     - 107.0
+     - -40.3
+     - 11.3
+     - fails, oscillator fit
+   * - pump: reference spur (dBc)
+     - -62.4
+     - -73.2
+     - -72.3
+     - fails, oscillator fit
+   * - DTC: fine step (ps)
+     - 2.207
+     - 1.730
+     - 2.336
+     - 1.419
+   * - DTC: tap over fine step
+     - 31.17
+     - 30.67
+     - 30.14
+     - 30.47
+
+Every tap now spans fewer than the 32 codes of the fine field, so no tap
+boundary leaves a gap at any crossing (34.2 and 32.7 fine steps at ss_cold
+and ff_hot before the fine field was resized, section 4.4). Icp x R1 holds
+within 0.7% over the crossings. The preset's mid level at ss_cold still
+moves in the last fifth of its window (``crossing_preset_ss_cold``).
+
+**Pump at the crossings.** The pump bench had not been run at the crossings
+before. At ss_cold its zero of net charge on nominal models sits at 107 ps
+(divider early) with 5.5% more down than up current, against 11 to 40 ps at
+the other crossings; the up switch's release at 1.71 V and -40 °C comes late,
+as it did at ss before the PFD drivers were resized (section 4.3). At
+ff_passives_high the bench stops in its oscillator fit: on bank code 12 the
+frequency still moves by -0.31 MHz over 3 ns after 16 ns, so no pump figure
+is read. Both are listed in ``signoff/pending`` (``crossing_pump_ss_cold``,
+``crossing_pump_ff_passives_high``).

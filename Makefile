@@ -18,8 +18,8 @@ RESET_SVH = rtl/gamrel_reset.svh
 RTL_FLAGS = -I rtl
 
 LOGIC_RTL = rtl/gamrel_frac.sv rtl/gamrel_lms.sv rtl/gamrel_sync.sv rtl/gamrel_reset_sync.sv \
-            rtl/gamrel_mirror.sv rtl/gamrel_regs.sv rtl/gamrel_count.sv rtl/gamrel_sequencer.sv \
-            rtl/gamrel_div_domain.sv rtl/gamrel_logic.sv
+            rtl/gamrel_mirror.sv rtl/gamrel_regs.sv rtl/gamrel_count.sv rtl/gamrel_verify.sv \
+            rtl/gamrel_sequencer.sv rtl/gamrel_div_domain.sv rtl/gamrel_logic.sv
 
 build: $(BUILD)/rtl/gamrel_frac.vvp $(BUILD)/rtl/gamrel_frac_synth.json \
        $(BUILD)/rtl/gamrel_logic.vvp $(BUILD)/rtl/gamrel_logic_synth.json \
@@ -41,12 +41,9 @@ $(BUILD)/rtl/gamrel_logic_cosim.vvp: $(LOGIC_RTL) rtl/sim/gamrel_logic_cosim.sv 
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 $(RTL_FLAGS) -s gamrel_logic_cosim -o $@ $(LOGIC_RTL) rtl/sim/gamrel_logic_cosim.sv
 
-# ABC does not finish mapping the sequencer's pump-code compare cone within
-# ten minutes, so the check synthesises without it, as the stock flow is set
-# for sky130hd (SYNTH_ARGS = -noabc).
 $(BUILD)/rtl/gamrel_logic_synth.json: $(LOGIC_RTL) $(RESET_SVH)
 	mkdir -p $(BUILD)/rtl
-	yosys -q -l $(BUILD)/rtl/logic_synth.log -p "read_verilog -sv $(RTL_FLAGS) $(LOGIC_RTL); synth -top gamrel_logic -noabc; check -assert; write_json $@"
+	yosys -q -l $(BUILD)/rtl/logic_synth.log -p "read_verilog -sv $(RTL_FLAGS) $(LOGIC_RTL); synth -top gamrel_logic; check -assert; write_json $@"
 
 # Reset localparams, generated from model/gamrel_model/registers.py
 reset-table:

@@ -129,114 +129,6 @@ module gamrel_sequencer (
     assign drifted = (drift >= 16'sd2) || (drift <= -16'sd2);
 
     // -------------------------------------------------------------------------
-    // Verify arithmetic
-    // -------------------------------------------------------------------------
-
-    logic [15:0] count_low_end;
-    logic [15:0] count_high_end;
-    logic [15:0] count_min;
-    logic [15:0] count_max;
-    logic [20:0] scaled_min;
-    logic [20:0] scaled_max;
-    logic [47:0] quarter_low;
-    logic [47:0] quarter_high;
-    logic [47:0] target_times_4;
-    logic        target_below;
-    logic        target_above;
-
-    assign count_min      = (count_low_end < count_high_end) ? count_low_end : count_high_end;
-    assign count_max      = (count_low_end < count_high_end) ? count_high_end : count_low_end;
-    assign scaled_min     = count_min * nint;
-    assign scaled_max     = count_max * nint;
-    assign quarter_low    = {1'b0, (scaled_min * 23'd3) + {2'd0, scaled_max}, 24'd0};
-    assign quarter_high   = {1'b0, {2'd0, scaled_min} + (scaled_max * 23'd3), 24'd0};
-    assign target_times_4 = target << 2;
-    assign target_below   = target_times_4 < quarter_low;
-    assign target_above   = target_times_4 > quarter_high;
-
-    // Pump code from the local slope at the target: the mean slope over the
-    // verify span times the varactor's shape at the target's eighth of the
-    // span (sixteenths, from the measured curves at tt, ss and ff), held so
-    // that Icp x local slope x 1.2 V stays at 3.35 x 2^w counts with
-    // Icp = 125 uA x (2 + code). Each threshold sits halfway between codes.
-    localparam logic [47:0] PUMP_LIMIT = 48'd429;
-
-    logic [55:0] target_times_8;
-    logic [2:0]  pump_eighth;
-    logic [4:0]  pump_shape;
-    logic [20:0] span_scaled;
-    logic [2:0]  pump_choice;
-
-    assign target_times_8 = {8'd0, target} << 3;
-    assign span_scaled    = (count_max - count_min) * nint;
-
-    // The target's eighth: 8 x target - 8 x low against step x span, with
-    // every term a multiple of 2^24.
-    logic [20:0] span_counts;
-    logic [55:0] target_above_low;
-    logic        target_under_low;
-
-    assign span_counts      = scaled_max - scaled_min;
-    assign target_under_low = target_times_8 < {8'd0, scaled_min, 27'd0};
-    assign target_above_low = target_times_8 - {8'd0, scaled_min, 27'd0};
-
-    always_comb begin
-        pump_eighth = 3'd0;
-        for (int step = 1; step < 8; step++)
-            if (!target_under_low && target_above_low >= {8'd0, 24'(span_counts * 3'(step)), 24'd0})
-                pump_eighth = 3'(step);
-    end
-
-    always_comb begin
-        case (pump_eighth)
-            3'd0, 3'd7: pump_shape = 5'd13;
-            3'd1:       pump_shape = 5'd16;
-            3'd2, 3'd5: pump_shape = 5'd17;
-            3'd6:       pump_shape = 5'd15;
-            default:    pump_shape = 5'd18;
-        endcase
-    end
-
-    // span_shaped x (5 + 2 code) x 4 <= limit x 2^w holds exactly when
-    // span_shaped <= floor(limit x 2^w / (4 (5 + 2 code))), so each code
-    // compares with a constant of its own instead of a product.
-    logic [25:0] pump_bounds [7];
-
-    for (genvar code = 0; code < 7; code++) begin : pump_levels
-        logic [25:0] bound [16];
-        for (genvar log2 = 0; log2 < 16; log2++) begin : level
-            assign bound[log2] = 26'((PUMP_LIMIT << log2) / (4 * (5 + 2 * code)));
-        end
-        assign pump_bounds[code] = bound[verify_log2];
-    end
-
-    // The code is found for each shape and the eighth then selects one, since
-    // a multiplier behind the eighth's comparators held synthesis for minutes.
-    logic [2:0] choice_by_shape [5];
-
-    for (genvar index = 0; index < 5; index++) begin : shapes
-        localparam logic [25:0] SHAPE = index == 0 ? 26'd13 : 26'(index + 14);
-        logic [25:0] shaped;
-        assign shaped = 26'(span_scaled) * SHAPE;
-        always_comb begin
-            choice_by_shape[index] = 3'd0;
-            for (int code = 0; code < 7; code++)
-                if (shaped <= pump_bounds[code])
-                    choice_by_shape[index] = 3'(code + 1);
-        end
-    end
-
-    always_comb begin
-        case (pump_shape)
-            5'd13:   pump_choice = choice_by_shape[0];
-            5'd15:   pump_choice = choice_by_shape[1];
-            5'd16:   pump_choice = choice_by_shape[2];
-            5'd17:   pump_choice = choice_by_shape[3];
-            default: pump_choice = choice_by_shape[4];
-        endcase
-    end
-
-    // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
 
@@ -247,8 +139,11 @@ module gamrel_sequencer (
     logic [4:0]  trim_steps;
     logic [2:0]  search_step;
     logic [15:0] count_code_24;
+    logic [15:0] count_low_end;
+    logic [15:0] count_high_end;
     logic        verify_high;
     logic        verify_decide;
+    logic        verify_search;
     logic [1:0]  verify_moves;
     logic [1:0]  retries;
     logic [1:0]  good_windows;
@@ -270,6 +165,30 @@ module gamrel_sequencer (
     assign lock_loop          = state == LOCK || state == CENTRE || state == CALIBRATE;
     assign new_sampler_window = sampler_window != sampler_window_seen;
 
+    // Verify decision, and the pump code from the local slope at the target,
+    // searched after each verify. The counts, the channel and the window stay
+    // still while it runs, and the decision waits for its code.
+    logic       target_below;
+    logic       target_above;
+    logic       search_done;
+    logic [2:0] search_code;
+
+    gamrel_verify verifier (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .count_low    (count_low_end),
+        .count_high   (count_high_end),
+        .nint         (nint),
+        .target       (target),
+        .log2         (window_log2),
+        .target_below (target_below),
+        .target_above (target_above),
+        .start        (verify_decide),
+        .done         (search_done),
+        .eighth       (),
+        .code         (search_code)
+    );
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state               <= BIAS;
@@ -285,12 +204,13 @@ module gamrel_sequencer (
             count_high_end      <= 16'd0;
             verify_high         <= 1'b0;
             verify_decide       <= 1'b0;
+            verify_search       <= 1'b0;
             verify_moves        <= 2'd0;
             retries             <= 2'd0;
             good_windows        <= 2'd0;
             baseline            <= 16'd0;
             lock                <= 1'b0;
-            auto_code           <= 3'd2;
+            auto_code           <= RESET_PUMP_CODE;
             band_failure        <= 1'b0;
             oscillator_failure  <= 1'b0;
             calibration_failure <= 1'b0;
@@ -344,10 +264,12 @@ module gamrel_sequencer (
 
             end else if (!entered) begin
                 // state entry
-                entered      <= 1'b1;
-                timer        <= 12'd0;
-                counting     <= 1'b0;
-                preset_level <= 2'd0;
+                entered       <= 1'b1;
+                timer         <= 12'd0;
+                counting      <= 1'b0;
+                verify_decide <= 1'b0;
+                verify_search <= 1'b0;
+                preset_level  <= 2'd0;
                 case (state)
                     BIAS: begin
                         bank <= 5'd16;
@@ -478,20 +400,27 @@ module gamrel_sequencer (
 
                     VERIFY: begin
                         if (verify_decide) begin
+                            // the pump-code search starts on this cycle
                             verify_decide <= 1'b0;
-                            auto_code     <= pump_choice;
-                            entered       <= 1'b0;
-                            if (bank_override || (!target_below && !target_above)) begin
-                                state <= CLOSE;
-                            end else if (verify_moves == VERIFY_MOVES ||
-                                         (target_below && bank == 5'd31) ||
-                                         (target_above && bank == 5'd0)) begin
-                                band_failure <= 1'b1;
-                                state        <= FAILED;
-                            end else begin
-                                // one code toward the target, more capacitance when below
-                                verify_moves <= verify_moves + 2'd1;
-                                bank         <= target_below ? bank + 5'd1 : bank - 5'd1;
+                            verify_search <= 1'b1;
+                        end else if (verify_search) begin
+                            // decision waits for the code
+                            if (search_done) begin
+                                verify_search <= 1'b0;
+                                auto_code     <= search_code;
+                                entered       <= 1'b0;
+                                if (bank_override || (!target_below && !target_above)) begin
+                                    state <= CLOSE;
+                                end else if (verify_moves == VERIFY_MOVES ||
+                                             (target_below && bank == 5'd31) ||
+                                             (target_above && bank == 5'd0)) begin
+                                    band_failure <= 1'b1;
+                                    state        <= FAILED;
+                                end else begin
+                                    // one code toward the target, more capacitance when below
+                                    verify_moves <= verify_moves + 2'd1;
+                                    bank         <= target_below ? bank + 5'd1 : bank - 5'd1;
+                                end
                             end
                         end else if (!counting && timer == SETTLE_CYCLES - 12'd1) begin
                             counting     <= 1'b1;

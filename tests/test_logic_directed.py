@@ -9,6 +9,8 @@ import pytest
 
 from gamrel import cosim
 from gamrel.spice import ROOT
+from gamrel_model.figures import PUMP_SEARCH_US, VERIFY_US, sequencer_us
+from gamrel_model.registers import RESET
 
 CASES   = ROOT / "tests" / "cases"
 RTL     = sorted((ROOT / "rtl").glob("gamrel_*.sv"))
@@ -18,6 +20,8 @@ CHECK   = re.compile(r"^check (\w+) (\d+) (\d+) (ok|fail)$")
 STATE   = re.compile(r"^state (\d+) time_ns \d+ bank (\d+) lock ([01])$")
 RESULT  = re.compile(r"^result status (\d+) state (\d+) bank (\d+) pump (\d+) trim (\d+) lock ([01])$")
 CYCLE   = re.compile(r"^cycle (\d+) gain (\d+) ratio (\d+) stuck ([01])$")
+SEARCH  = re.compile(r"^search time_ns (\d+) cycles (\d+) held ([01]) code (\d)$")
+TIMED   = re.compile(r"^state (\d+) time_ns (\d+) ")
 TRUTH   = 2724
 
 # behavioural band of gamrel_logic_plant.sv and the reset channel (N 29.5)
@@ -85,6 +89,35 @@ def sequence(log):
     if not states:
         raise BenchError("no state line")
     return states, result
+
+
+def state_times(log):
+    """(state, ns) of each state change, as the bench sees it one cycle after the change."""
+    times = []
+    for line in log.splitlines():
+        line = line.strip()
+        if line.startswith("state "):
+            match = TIMED.match(line)
+            if not match:
+                raise BenchError(f"unparsed line: {line!r}")
+            times.append((int(match.group(1)), int(match.group(2))))
+    if not times:
+        raise BenchError("no state line")
+    return times
+
+
+def searches(log):
+    """End time, length, hold of the pump code and code found of each pump-code search."""
+    found = []
+    for line in log.splitlines():
+        line = line.strip()
+        if line.startswith("search "):
+            match = SEARCH.match(line)
+            if not match:
+                raise BenchError(f"unparsed line: {line!r}")
+            time_ns, cycles, held, code = (int(item) for item in match.groups())
+            found.append(dict(time_ns=time_ns, cycles=cycles, held=held == 1, code=code))
+    return found
 
 
 def gains(log, cycles):
@@ -171,6 +204,28 @@ def test_pump_code_follows_kvco(benches, kvco, codes):
     assert result["pump"] in codes
 
 
+def test_pump_code_waits_for_its_search(benches):
+    # At 30 MHz/V the search moves the code from its reset value; the pump
+    # code output holds the old value on every cycle until the search is done.
+    log = run(benches["gamrel_logic_seq_tb"], "+kvco=30.0")
+    _, result = sequence(log)
+    found = searches(log)
+    assert len(found) == 1
+    assert found[0]["held"] and found[0]["cycles"] == round(PUMP_SEARCH_US * 100)
+    assert found[0]["code"] == result["pump"] != RESET["pump_code"]
+    close = [time for state, time in state_times(log) if state == 5]
+    assert close == [found[0]["time_ns"] + 10]
+
+
+def test_sequence_time_agrees_with_the_model(benches):
+    # The model leaves out the entry cycle of each state and the few cycles
+    # that start and end each count window, 26 cycles on this channel.
+    times = dict(state_times(run(benches["gamrel_logic_seq_tb"])))
+    verify_us = (times[5] - times[4]) / 1000
+    assert 0 <= verify_us - (2 * VERIFY_US + PUMP_SEARCH_US) < 0.1
+    assert 0 <= times[6] / 1000 - sequencer_us() < 0.35
+
+
 def test_slipping_loop_never_locks(benches):
     # 2034 ppm slow (6 MHz at 2.95 GHz) slips a cycle every 492 reference
     # cycles while each 256-cycle count reads 255 or 256. The phase check
@@ -206,22 +261,22 @@ def test_top_bias_codes_leave_the_trim(benches, name):
     assert result["oscillator"] == 0 and result["lock"] == 1
 
 
-def narrow_trim_bench(tmp_path):
+def patched_bench(tmp_path, fault):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "rtl", copy / "rtl", ignore=shutil.ignore_patterns("sim"))
     if shutil.which("patch") is None:
         pytest.fail("patch is not installed")
-    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "trim_compare_narrow.patch")],
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")],
                              cwd=copy, capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
     sources = [CASES / "gamrel_logic_seq_tb.sv", PLANT] + sorted((copy / "rtl").glob("gamrel_*.sv"))
-    return cosim.compile_vvp(sources, tmp_path, "narrow_trim", top="gamrel_logic_seq_tb")
+    return cosim.compile_vvp(sources, tmp_path, fault, top="gamrel_logic_seq_tb")
 
 
 @pytest.mark.parametrize("name", sorted(TOP_CODES))
 def test_trim_time_out_raises_oscillator_failure(tmp_path, name):
     # the planted narrow compare never ends the trim; its time-out does, after 16 steps
-    states, result = sequence(run(narrow_trim_bench(tmp_path), f"+bias={TOP_CODES[name]}", "+us=20"))
+    states, result = sequence(run(patched_bench(tmp_path, "trim_compare_narrow"), f"+bias={TOP_CODES[name]}", "+us=20"))
     assert states == [0, 1, 2, 9]
     assert result["oscillator"] == 1 and result["lock_seen"] == 0
 
@@ -287,6 +342,24 @@ def test_good_logs_parse():
 def test_garbled_register_log_fails(log):
     with pytest.raises(BenchError):
         register_checks(log)
+
+
+@pytest.mark.parametrize("log", [
+    "search time_ns 33055 cycles 16 held 1 code x\n",
+    "search time_ns 33055 cycles 16 held 2 code 2\n",
+    "search 33055 16 1 2\n",
+])
+def test_garbled_search_line_fails(log):
+    with pytest.raises(BenchError):
+        searches(log)
+
+
+def test_state_times_need_their_lines():
+    assert state_times(GOOD_SEQ) == [(0, 0)]
+    with pytest.raises(BenchError):
+        state_times("")
+    with pytest.raises(BenchError):
+        state_times("state 4 time_ns later bank 17 lock 0\n")
 
 
 @pytest.mark.parametrize("log", [

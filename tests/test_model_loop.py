@@ -102,11 +102,12 @@ def test_lms_frozen_on_integer_channel():
 # ------------------------------------------------------------------------------
 
 def test_sequencer_time_from_reset_values():
-    # 1 + 0.5 + 0.8 (VG 10 to 2) + 19.6 (7 x 280 cycles) + 10.72 (2 x 536 cycles) + 0.16
-    assert sequencer_us() == pytest.approx(32.78)
-    assert sequencer_us(verify_steps=2) == pytest.approx(32.78 + 21.44)
-    assert sequencer_us(vg=2, vg_kick=2, body=2, body_kick=2) == pytest.approx(32.78 - 0.7)
-    assert sequencer_us(vg=15, vg_kick=10, body=7, body_kick=7) == pytest.approx(32.78 - 0.7)
+    # 1 + 0.5 + 0.8 (VG 10 to 2) + 19.6 (7 x 280 cycles) + 10.72 (2 x 536 cycles) + 0.16 (pump-code search)
+    # + 0.16 (close)
+    assert sequencer_us() == pytest.approx(32.94)
+    assert sequencer_us(verify_steps=2) == pytest.approx(32.94 + 21.76)
+    assert sequencer_us(vg=2, vg_kick=2, body=2, body_kick=2) == pytest.approx(32.94 - 0.7)
+    assert sequencer_us(vg=15, vg_kick=10, body=7, body_kick=7) == pytest.approx(32.94 - 0.7)
 
 
 def test_settle_cycles_known_record():

@@ -19,6 +19,7 @@ KICK_US         = 0.5
 TRIM_STEP_US    = 0.1
 SEARCH_US       = 7 * 2.8            # seven windows of 24 + 256 cycles
 VERIFY_US       = 5.36               # one window of 24 + 512 cycles, two a verify
+PUMP_SEARCH_US  = 0.16               # pump-code search of 16 cycles after each verify
 CLOSE_US        = 0.16
 
 # Comparisons from loop close: close, then lock windows of 2^8 cycles and the restart cycle of each; calibration
@@ -128,13 +129,13 @@ def frac_spur_dbc(params, words=None, *, nint=29, vtune0=0.9, gain=None, ratio=2
 
 def sequencer_us(vg=RESET["vg"], body=RESET["vb"], vg_kick=RESET["vg_kick"], body_kick=RESET["vb_kick"],
                  verify_steps=0):
-    """Time from reset to loop close (us): bias, kick, trim, search, verify and close.
+    """Time from reset to loop close (us): bias, kick, trim, search, verify, pump-code search and close.
 
     The trim ends on the step that brings both codes to their registers, and
     takes one step when the kick codes equal them.
     """
     trim = max(vg_kick - vg, body_kick - body, 1) * TRIM_STEP_US
-    return BIAS_US + KICK_US + trim + SEARCH_US + 2 * VERIFY_US * (1 + verify_steps) + CLOSE_US
+    return BIAS_US + KICK_US + trim + SEARCH_US + (2 * VERIFY_US + PUMP_SEARCH_US) * (1 + verify_steps) + CLOSE_US
 
 
 def settle_cycles(error_s, settled_s=SETTLED_S, hold=HOLD_CYCLES):

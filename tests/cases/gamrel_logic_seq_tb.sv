@@ -56,7 +56,27 @@ module gamrel_logic_seq_tb;
     always @(posedge ref_clk) begin
         if (dut.sequencer.state !== state_seen) begin
             state_seen = dut.sequencer.state;
-            $display("state %0d time_ns %0t bank %0d lock %0b", state_seen, $time / 1000, bank, lock);
+            $display("state %0d time_ns %0d bank %0d lock %0b", state_seen, $time, bank, lock);
+        end
+    end
+
+    // Pump code while the search after each verify runs, and at its end
+    logic [2:0] code_held;
+    logic       code_moved;
+    int         search_cycles;
+
+    always @(posedge ref_clk) begin
+        if (dut.sequencer.verify_decide) begin
+            code_held     = pump_code;
+            code_moved    = 1'b0;
+            search_cycles = 0;
+        end else if (dut.sequencer.verify_search) begin
+            search_cycles++;
+            if (pump_code !== code_held)
+                code_moved = 1'b1;
+            if (dut.sequencer.search_done)
+                $display("search time_ns %0d cycles %0d held %0b code %0d", $time, search_cycles,
+                         !code_moved, dut.sequencer.search_code);
         end
     end
 

@@ -1,44 +1,58 @@
 // =============================================================================
-// gamrel_pump_code_tb.sv      Pump code of the sequencer from given counts
+// gamrel_pump_code_tb.sv      Verify decision and pump-code search from counts
 // =============================================================================
 `timescale 1ns / 1ps
 
-// Each line of +vectors= holds count_low count_high nint frac verify_log2. The
-// sequencer stays in reset and its verify counts are forced, so only the
-// combinational pump-code path is exercised.
+// Each line of +vectors= holds count_low count_high nint frac log2. One search
+// runs for each line, and the code must hold the previous line's value on
+// every cycle until done. The target is formed as gamrel_sequencer forms it.
 module gamrel_pump_code_tb;
 
     logic        clk;
     logic        rst_n;
+    logic        start;
+    logic [15:0] count_low;
+    logic [15:0] count_high;
     logic [4:0]  nint;
     logic [23:0] frac;
-    logic [3:0]  verify_log2;
-    logic [2:0]  pump_code;
+    logic [3:0]  log2;
+    logic [47:0] target;
+    logic        target_below;
+    logic        target_above;
+    logic        done;
+    logic [2:0]  eighth;
+    logic [2:0]  code;
 
-    gamrel_sequencer dut (
-        .clk(clk), .rst_n(rst_n), .commit(1'b0), .frac_mode(1'b1), .nint(nint), .frac(frac),
-        .hold(1'b0), .bank_override(1'b0), .bring_up(1'b0), .vg_register(4'd2), .vb_register(3'd2),
-        .vg_kick(4'd10), .vb_kick(3'd7), .pump_register(3'd2), .pump_auto(1'b1),
-        .bank_register(5'd16), .trim_register(5'd16), .search_log2(4'd8), .verify_log2(verify_log2),
-        .window_start(), .window_log2(), .window_done(1'b0), .window_count(16'd0),
-        .difference(16'd0), .watchdog_enable(), .watchdog_fired(1'b0), .sampler_window(2'd0),
-        .sampler_early(1'b0), .lms_stuck(1'b0), .bias_en(), .preset(), .preset_level(),
-        .pump_on(), .pump_code(pump_code), .bank(), .vg(), .vb(), .trim(), .frac_on(),
-        .lms_enable(), .lock(), .status()
-    );
+    gamrel_verify dut (.*);
+
+    assign target = {19'd0, nint, frac} << log2;
+
+    initial begin
+        clk = 1'b0;
+        forever #5 clk = ~clk;
+    end
 
     string  path;
     int     file;
     int     fields;
-    int     count_low;
-    int     count_high;
+    int     word_low;
+    int     word_high;
     int     word_nint;
     int     word_frac;
-    int     log2;
+    int     word_log2;
+    int     cycles;
+    int     changes;
+    int     move;
+    logic [2:0] held;
 
     initial begin
-        clk   = 1'b0;
-        rst_n = 1'b0;
+        rst_n      = 1'b0;
+        start      = 1'b0;
+        count_low  = 16'd0;
+        count_high = 16'd0;
+        nint       = 5'd1;
+        frac       = 24'd0;
+        log2       = 4'd0;
         if (!$value$plusargs("vectors=%s", path)) begin
             $display("error no vectors");
             $finish;
@@ -48,19 +62,37 @@ module gamrel_pump_code_tb;
             $display("error cannot open %s", path);
             $finish;
         end
+        #12 rst_n = 1'b1;
+        $display("reset code %0d", code);
+
         fields = 5;
         while (!$feof(file) && (fields == 5 || fields <= 0)) begin
-            fields = $fscanf(file, "%d %d %d %d %d\n", count_low, count_high, word_nint, word_frac, log2);
+            fields = $fscanf(file, "%d %d %d %d %d\n", word_low, word_high, word_nint, word_frac, word_log2);
             if (fields == 5) begin
-                nint        = 5'(word_nint);
-                frac        = 24'(word_frac);
-                verify_log2 = 4'(log2);
-                force dut.count_low_end  = 16'(count_low);
-                force dut.count_high_end = 16'(count_high);
-                force dut.window_log2    = 4'(log2);
-                #1;
-                $display("pump %0d %0d %0d %0d %0d eighth %0d code %0d", count_low, count_high, word_nint,
-                         word_frac, log2, dut.pump_eighth, dut.pump_choice);
+                // inputs and start on the falling edge
+                @(negedge clk);
+                count_low  = 16'(word_low);
+                count_high = 16'(word_high);
+                nint       = 5'(word_nint);
+                frac       = 24'(word_frac);
+                log2       = 4'(word_log2);
+                start      = 1'b1;
+                held       = code;
+                @(negedge clk);
+                start   = 1'b0;
+                cycles  = 1;
+                changes = 0;
+                while (!done && cycles < 64) begin
+                    if (code !== held)
+                        changes++;
+                    @(negedge clk);
+                    cycles++;
+                end
+                if (changes != 0)
+                    $display("error code moved before done, %0d cycles", changes);
+                move = target_below ? 1 : target_above ? -1 : 0;
+                $display("pump %0d %0d %0d %0d %0d move %0d eighth %0d code %0d cycles %0d", word_low, word_high,
+                         word_nint, word_frac, word_log2, move, eighth, code, cycles);
             end else if (fields > 0) begin
                 $display("error unparsed vector");
             end else if (fields == 0) begin

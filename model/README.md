@@ -53,7 +53,7 @@ The model bench writes model_params.json into its run folder at each corner. It 
     params = gamrel_model.load_params("model_params.json", "2.97")
     fc, margin = gamrel_model.bandwidth_margin(params)
 
-The sequencer times of lock_time_us follow gamrel_sequencer at 100 MHz: 1 us of bias, 0.5 us of kick, 0.1 us a trim step, seven search windows of 24 + 256 cycles, two verify windows of 24 + 512 cycles for each verify, and 16 cycles of close. The lock time adds the settling from the high verify level, vdd - 0.3 V, at which the preset leaves vtune.
+The sequencer times of lock_time_us follow gamrel_sequencer at 100 MHz: 1 us of bias, 0.5 us of kick, 0.1 us a trim step, seven search windows of 24 + 256 cycles, two verify windows of 24 + 512 cycles and a pump-code search of 16 cycles for each verify, and 16 cycles of close. The lock time adds the settling from the high verify level, vdd - 0.3 V, at which the preset leaves vtune.
 
 ## 4. LMS
 

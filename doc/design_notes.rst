@@ -2199,3 +2199,101 @@ with the same time points, since all of them ran at once: loop 36.1, 32.8
 and 40.2, dtc 13.1, 12.2 and 15.1, settle 7.9, 8.3 and 10.4, in-lock 6.6,
 5.6 and 10.5, vco 5.5, 5.1 and 6.7, model 4.3, 4.0 and 4.4 CPU minutes at
 tt, ss and ff, pump 9.9 for sixteen samples and logic 1.5.
+
+4.10 Sequential pump-code search
+--------------------------------
+
+The pump code of section 4.2 is now found by a short search after each
+verify, in ``rtl/gamrel_verify.sv``, which also holds the verify decision.
+One 32-bit subtractor serves every step, and the code keeps the rule of
+``gamrel_model.band.pump_code`` unchanged. The steps are given below, in
+reference cycles from the cycle after the high-end count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Step
+   * - 0
+     - load 8 x target - 8 x low end, in units of 2^24 (target floored)
+   * - 1 to 7
+     - subtract the span, and count one eighth for each difference that is not negative
+   * - 8
+     - load the limit (429 x 2^w) minus 16 x the span times the eighth's shape
+   * - 9 to 15
+     - subtract 4 and then 8 x the shaped span, and count one code for each difference that is not negative
+   * - 16
+     - code in the sequencer, verify decision taken (close, bank move or band failure)
+
+A negative difference is not kept, so the remainder never wraps and each
+count stops where the model's comparisons stop passing. The code output
+holds its previous value until the search is done, and the sequencer takes it
+and decides on the same cycle, so every verify lasts 16 cycles more and the
+code is settled before CLOSE turns the pump on. The model's sequencer time
+adds ``PUMP_SEARCH_US`` (0.16 us) to each verify, which raises
+``sequencer_us`` from the reset registers from 32.78 to 32.94 us and each
+lock_time figure by 0.16 us (model).
+
+**Pump-code cone not mapped by ABC.** The code from the target's eighth was
+one combinational cone of seven compares of the shifted target against
+multiples of the span, five shaped spans and their code bounds. A full
+``synth -top gamrel_logic`` with ABC on commit b78be13 was stopped after 612 s
+of wall time (yosys-abc 10 min 3 s of CPU) without a result, so the check in
+``make build`` had run ``synth -noabc``. Forming that cone's span one way
+only did not cure it (``synth -top gamrel_sequencer`` still in ABC after
+5 minutes). The sequential search removes the cone, and the check is a full
+``synth -top gamrel_logic`` with ABC again.
+
+**Span as a difference of products.** The first cut of ``gamrel_verify``
+formed the span as the difference of the two scaled ends (both products of a
+count and Nint), and ABC took 373 s on that block alone (136 s with the
+verify compares taken out). The span is now one product, (high - low) x
+Nint, and the top end is the low end plus the span, and the block maps in
+0.8 s.
+
+The synthesis check before and after the repair is given below (Yosys
+generic gates, one thread).
+
+.. list-table::
+   :header-rows: 1
+
+   * - RTL
+     - Command
+     - Wall time
+     - Cells
+   * - b78be13, combinational code
+     - ``synth -top gamrel_logic -noabc``
+     - 3.4 s
+     - 19 626, unmapped
+   * - b78be13, combinational code
+     - ``synth -top gamrel_logic``
+     - stopped at 612 s
+     - none
+   * - sequential search
+     - ``synth -top gamrel_logic``
+     - 4.2 s
+     - 10 751 (gamrel_verify 2 759, the rest of the sequencer 1 765)
+
+The search takes the limit from the window's own log2, as the target does,
+where the cone took the verify_log2 register, and the two differ only when
+that register is written during a verify. The decision flag is now cleared
+on every state entry, so a commit or a stopped core in the decision cycle
+leaves no stale decision for the next verify.
+
+``tests/test_pump_code.py`` runs 38 995 searches through
+``tests/cases/gamrel_pump_code_tb.sv`` and compares the verify move, the
+eighth and the code with the model on each. The vectors hold 3 000 random
+counts, targets one fraction step either side of every eighth's edge,
+spans one count either side of every code's threshold for each shape, a
+dense sweep of low count, span and fraction around five channels (Nint 1 to
+31, windows 2^0 to 2^15) and both code ends. Every search takes 16 cycles,
+the code never leaves its previous value before done, and the planted
+``tests/faults/pump_code_early.patch`` (the code following the running
+count) is caught. In the sequence bench at 30 MHz/V the pump code stays at
+its reset value 2 through the search and becomes 6 on the cycle that CLOSE
+is entered, VERIFY lasts 10.94 us against the model's 10.88 us, and LOCK
+is reached 33.20 us after reset against the model's 32.94 us (Icarus, RTL).
+The model leaves out the entry cycle of each state and the cycles that
+start and end each count window. The logic bench (``python3
+benches/logic.py``, design run on commit 41a7315) passed 18 of 18 cases with
+0 unknown outputs in 1.16 CPU minutes.

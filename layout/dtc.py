@@ -1,0 +1,344 @@
+# ==============================================================================
+# dtc.py                      DTC layout drawn with gdstk
+# ==============================================================================
+"""Draws circuits/dtc.spice as build/gds/dtc.gds; --png also draws a small plot."""
+import argparse
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# GDS layer and datatype pairs of the kit (klayout sky130A.lyp)
+LAYERS = {
+    "nwell": (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20),
+    "licon": (66, 44), "npc":   (95, 20), "nsdm":  (93, 44), "psdm":  (94, 20),
+    "li":    (67, 20), "mcon":  (67, 44), "met1":  (68, 20), "via":   (68, 44),
+    "met2":  (69, 20), "via2":  (69, 44), "met3":  (70, 20),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+# Device rules in um
+L_GATE    = 0.15
+CUT       = 0.17
+END       = 0.31      # end region: 0.06 diffusion, contact, 0.08 to the gate
+SHARED    = 0.33      # contacted region between two gates
+OPEN      = 0.25      # uncontacted region between two gates
+ENDCAP    = 0.13
+IMPLANT   = 0.125
+RAIL      = 0.48
+TAP_HALF  = 0.17
+DIFF_GAP  = 0.45      # rail centre to the diffusion edge
+TRACK     = 0.34      # met3 track width
+PAD       = 0.33
+M1_PAD    = 0.32
+M2_PAD    = 0.37
+WIRE      = 0.2
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+# ------------------------------------------------------------------------------
+# Drawing functions
+# ------------------------------------------------------------------------------
+
+class Sheet:
+    """One gdstk cell with the drawing functions of this block."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        layer, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        layer, datatype = LABELS[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=datatype))
+
+    def wire(self, layer, x0, y0, x1, y1, width=WIRE):
+        """Straight wire from (x0, y0) to (x1, y1), horizontal or vertical."""
+        half = width / 2
+        if abs(x0 - x1) < 1e-9:
+            self.box(layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+        elif abs(y0 - y1) < 1e-9:
+            self.box(layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+        else:
+            raise ValueError("wires are horizontal or vertical")
+
+    def contacts(self, x, y0, y1):
+        """Column of diffusion contacts with li1 over them, in diffusion from y0 to y1."""
+        count = max(1, int((y1 - y0 - 0.12 - CUT) / 0.34 + 1e-6) + 1)
+        first = (y0 + y1) / 2 - (count - 1) * 0.17
+        for k in range(count):
+            self.square("licon", x, first + 0.34 * k, CUT)
+        self.box("li", x - CUT / 2, first - CUT / 2 - 0.08, x + CUT / 2, first + 0.34 * (count - 1) + CUT / 2 + 0.08)
+
+    def island(self, x, y0, width, pattern):
+        """Diffusion from x with gates and regions in pattern (c contacted, o open, g gate).
+
+        Returns the x of every gate and of every contacted region.
+        """
+        at, gates, regions = x, [], []
+        for k, kind in enumerate(pattern):
+            if kind == "g":
+                gates.append(at + L_GATE / 2)
+                at += L_GATE
+                continue
+            if kind == "o":
+                at += OPEN
+                continue
+            if k == 0:
+                centre, length = at + 0.145, END
+            elif k == len(pattern) - 1:
+                centre, length = at + 0.165, END
+            else:
+                centre, length = at + SHARED / 2, SHARED
+            self.contacts(centre, y0, y0 + width)
+            regions.append(centre)
+            at += length
+        self.box("diff", x, y0, at, y0 + width)
+        return gates, regions, at
+
+    def gate_pad(self, x, y, gate=None):
+        """Poly contact with li1 over it, joined to the gate line at x = gate."""
+        self.square("poly", x, y, PAD)
+        if gate is not None:
+            self.box("poly", x, y - PAD / 2, gate + (L_GATE / 2 if gate > x else -L_GATE / 2), y + PAD / 2)
+        self.square("licon", x, y, CUT)
+        self.square("npc", x, y, CUT + 0.2)
+        self.square("li", x, y, PAD)
+
+    def via(self, x, y, top):
+        """Stack from li1 up to top (met1, met2 or met3) at one point."""
+        self.square("mcon", x, y, CUT)
+        self.square("met1", x, y, M1_PAD)
+        if top in ("met2", "met3"):
+            self.square("via", x, y, 0.15)
+            self.square("met2", x, y, M1_PAD)
+        if top == "met3":
+            self.square("via2", x, y, 0.2)
+            self.square("met2", x, y, M2_PAD)
+            self.square("met3", x, y, TRACK)
+
+    def via12(self, x, y):
+        self.square("met1", x, y, M1_PAD)
+        self.square("via", x, y, 0.15)
+        self.square("met2", x, y, M1_PAD)
+
+    def via23(self, x, y):
+        self.square("met2", x, y, M2_PAD)
+        self.square("via2", x, y, 0.2)
+        self.square("met3", x, y, TRACK)
+
+
+class Row:
+    """A row of devices between a vss rail and a vdd rail; flipped rows have vdd below."""
+
+    def __init__(self, sheet, x0, x1, y, wn, middle, wp, flip=False, gap=DIFF_GAP):
+        self.sheet, self.x0, self.x1, self.flip, self.gap = sheet, x0, x1, flip, gap
+        self.wn, self.wp = wn, wp
+        self.bottom = y
+        self.top = y + 2 * gap + wn + middle + wp
+        low = wp if flip else wn
+        self.centre = y + gap + low + middle / 2
+        self.vss, self.vdd = (self.top, self.bottom) if flip else (self.bottom, self.top)
+
+    # device placement
+    def y0(self, kind, width):
+        near = self.gap if (kind == "n") != self.flip else -self.gap - width
+        return (self.bottom if (kind == "n") != self.flip else self.top) + near
+
+    def edges(self, kind, width):
+        y0 = self.y0(kind, width)
+        return y0, y0 + width
+
+    def inner(self, kind, width):
+        """Edge of a device that faces the middle of the row."""
+        y0, y1 = self.edges(kind, width)
+        return y1 if (kind == "n") != self.flip else y0
+
+    def outer(self, kind, width):
+        y0, y1 = self.edges(kind, width)
+        return y0 if (kind == "n") != self.flip else y1
+
+    def rail(self, kind):
+        return self.vss if kind == "n" else self.vdd
+
+    def pad_out(self, kind):
+        """Height of a gate contact between a device and its rail."""
+        zone = self.outer(kind, self.wn if kind == "n" else self.wp)
+        return snap(zone + (-0.32 if (kind == "n") != self.flip else 0.32))
+
+    def inverter(self, x, wn, wp, at=0.5):
+        """Inverter with its gate contact in the middle, left of the gate; returns pad and drain."""
+        n_gates, n_regions, right = self.device(x, "n", wn, "cgc")
+        self.device(x, "p", wp, "cgc")
+        gate = n_gates[0]
+        self.through(gate, wn, wp)
+        self.to_rail(n_regions[0], "n", wn)
+        self.to_rail(n_regions[0], "p", wp)
+        self.strap(n_regions[1], wn, wp)
+        pad = (gate - 0.25, self.mid(at))
+        self.sheet.gate_pad(*pad, gate=gate)
+        return pad, n_regions[1], right
+
+    def device(self, x, kind, width, pattern):
+        return self.sheet.island(x, self.y0(kind, width), width, pattern)
+
+    def gate(self, x, kind, width, to):
+        """Poly of one gate from its inner endcap across the device to y = to."""
+        inner = self.inner(kind, width)
+        cap = ENDCAP if inner > to else -ENDCAP
+        self.sheet.box("poly", x - L_GATE / 2, inner + cap, x + L_GATE / 2, to)
+
+    def through(self, x, wn, wp):
+        """Poly of a gate shared by an n and a p device."""
+        ends = (self.outer("n", wn), self.outer("p", wp))
+        self.sheet.box("poly", x - L_GATE / 2, min(ends) - ENDCAP, x + L_GATE / 2, max(ends) + ENDCAP)
+
+    def to_rail(self, x, kind, width):
+        """li1 from a contacted region to its rail."""
+        y0, y1 = self.edges(kind, width)
+        self.sheet.wire("li", x, (y0 + y1) / 2, x, self.rail(kind), width=CUT)
+
+    def strap(self, x, wn, wp):
+        """li1 from an n region across the middle to a p region."""
+        n0, n1 = self.edges("n", wn)
+        p0, p1 = self.edges("p", wp)
+        self.sheet.wire("li", x, (n0 + n1) / 2, x, (p0 + p1) / 2, width=CUT)
+
+    def mid(self, fraction):
+        """A height in the middle of the row: 0 at the n devices' zone, 1 at the p devices'."""
+        n_edge = self.inner("n", self.wn)
+        p_edge = self.inner("p", self.wp)
+        return snap(n_edge + (p_edge - n_edge) * fraction)
+
+    # rails, taps, implants and well
+    def frame(self):
+        s, x0, x1 = self.sheet, self.x0, self.x1
+        for kind in ("n", "p"):
+            y = self.rail(kind)
+            s.box("met1", x0, y - RAIL / 2, x1, y + RAIL / 2)
+            s.box("li", x0, y - TAP_HALF, x1, y + TAP_HALF)
+            s.box("tap", x0, y - TAP_HALF, x1, y + TAP_HALF)
+            s.box("psdm" if kind == "n" else "nsdm", x0 - IMPLANT, y - TAP_HALF - IMPLANT,
+                  x1 + IMPLANT, y + TAP_HALF + IMPLANT)
+            count = int((x1 - x0 - 0.24 - CUT) / 0.5) + 1
+            first = (x0 + x1) / 2 - (count - 1) * 0.25
+            for k in range(count):
+                s.square("licon", first + 0.5 * k, y, CUT)
+                s.square("mcon", first + 0.5 * k, y, CUT)
+        edge = TAP_HALF + IMPLANT
+        n_span = sorted((self.vss + (edge if not self.flip else -edge), self.centre))
+        p_span = sorted((self.vdd + (-edge if not self.flip else edge), self.centre))
+        s.box("nsdm", x0 - IMPLANT, n_span[0], x1 + IMPLANT, n_span[1])
+        s.box("psdm", x0 - IMPLANT, p_span[0], x1 + IMPLANT, p_span[1])
+        well = self.vdd + (0.4 if not self.flip else -0.4)
+        s.box("nwell", x0 - 0.4, self.centre, x1 + 0.4, well)
+
+
+# ------------------------------------------------------------------------------
+# Delay line and first multiplexer level
+# ------------------------------------------------------------------------------
+
+PITCH  = 2.6          # one tap: m and t inverters below, inverter and gate above
+TAPS   = 16
+TRACKS = 0.7          # met3 track pitch
+
+
+def line(s, x0, y0):
+    """Delay line with the first multiplexer level; returns its met3 tracks and extent.
+
+    Every tap is the same drawing shifted by PITCH, so each tap wire (t to the
+    multiplexer inverter) and each line node has the same wiring.
+    """
+    x1 = x0 + 0.6 + TAPS * PITCH + 2.6
+    low = Row(s, x0, x1, y0, 1.26, 1.0, 1.89)
+    high = Row(s, x0, x1, low.top, 0.42, 1.2, 0.84, flip=True, gap=0.9)
+    tracks = {"g": high.top + 0.9}
+    for k in range(4):
+        tracks[f"e1b{k}"] = tracks["g"] + TRACKS * (k + 1)
+        tracks[f"e1{k}"] = tracks["g"] + TRACKS * (k + 5)
+    ends = {}
+
+    for k in range(TAPS + 1):
+        at = x0 + 0.6 + k * PITCH
+
+        # line: m (skipped at the input stage) then t; the dummy is m alone
+        if k > 0:
+            pad, drain, _ = low.inverter(at, 1.26, 1.89)
+            s.wire("li", previous, low.mid(0.5), pad[0], pad[1], width=CUT)
+            if k == TAPS:
+                break
+            tap_pad, tap_drain, _ = low.inverter(at + 1.04, 1.26, 1.89)
+            s.wire("li", drain, pad[1], tap_pad[0], pad[1], width=CUT)
+        else:
+            tap_pad, tap_drain, _ = low.inverter(at + 1.04, 1.26, 1.89)
+            s.wire("li", tap_pad[0], tap_pad[1], tap_pad[0] - 0.6, tap_pad[1], width=CUT)
+            s.via(tap_pad[0] - 0.6, tap_pad[1], "met1")
+            ends["in"] = (tap_pad[0] - 0.6, tap_pad[1])
+        previous = tap_drain
+
+        # tap wire up to the multiplexer inverter
+        tap = at + 2.2
+        s.via(tap, low.mid(0.5), "met2")
+        middle = high.mid(0.5)
+        s.wire("met2", tap, low.mid(0.5), tap, middle)
+        s.via(tap, middle, "met2")
+
+        # multiplexer input: inverter into a transmission gate, one island each side
+        left = at + 2.065
+        gates, regions, _ = high.device(left, "n", 0.42, "cgcgc")
+        high.device(left, "p", 0.84, "cgcgc")
+        high.through(gates[0], 0.42, 0.84)
+        s.gate_pad(tap, middle, gate=gates[0])
+        for kind, width in (("n", 0.42), ("p", 0.84)):
+            high.to_rail(regions[0], kind, width)
+        high.strap(regions[1], 0.42, 0.84)
+        high.strap(regions[2], 0.42, 0.84)
+
+        # gate's enables: pads outside each device, stubs up to the tracks
+        group, index = divmod(k, 4)
+        for kind, width, stub, track in (("n", 0.42, at + 3.665, f"e1{index}"),
+                                         ("p", 0.84, at + 2.7, f"e1b{index}")):
+            y = high.pad_out(kind)
+            high.gate(gates[1], kind, width, y)
+            s.gate_pad(gates[1], y)
+            s.via(gates[1], y, "met1")
+            s.wire("met1", gates[1], y, stub, y)
+            s.via12(stub, y)
+            s.wire("met2", stub, y, stub, tracks[track])
+            s.via23(stub, tracks[track])
+
+        # gate output onto its group node
+        s.via(regions[2], middle, "met2")
+        s.wire("met2", regions[2], middle, regions[2], tracks["g"])
+        s.via23(regions[2], tracks["g"])
+        ends.setdefault(f"g{group}", [regions[2], regions[2]])[1] = regions[2]
+
+    low.frame()
+    high.frame()
+
+    # rails joined at both ends
+    for x in (x0 + 0.25, x1 - 0.25):
+        for y in (low.vss, high.vss):
+            s.via12(x, y)
+        s.wire("met2", x, low.vss, x, high.vss)
+
+    for name, y in tracks.items():
+        if name == "g":
+            continue
+        s.wire("met3", x0 + 2.0, y, x1 - 0.6, y, width=TRACK)
+    for k in range(4):
+        first, last = ends[f"g{k}"]
+        s.wire("met3", first, tracks["g"], last, tracks["g"], width=TRACK)
+    return {"x1": x1, "top": high.top, "tracks": tracks, "ends": ends, "rows": (low, high)}

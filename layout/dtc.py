@@ -83,7 +83,7 @@ class Sheet:
         self.box("li", x - CUT / 2, first - CUT / 2 - 0.08, x + CUT / 2, first + 0.34 * (count - 1) + CUT / 2 + 0.08)
 
     def island(self, x, y0, width, pattern):
-        """Diffusion from x with gates and regions in pattern (c contacted, o open, g gate).
+        """Diffusion from x with gates and regions in pattern (c contacted, u or o not, g gate).
 
         Returns the x of every gate and of every contacted region.
         """
@@ -95,6 +95,9 @@ class Sheet:
                 continue
             if kind == "o":
                 at += OPEN
+                continue
+            if kind == "u":
+                at += SHARED
                 continue
             if k == 0:
                 centre, length = at + 0.145, END
@@ -195,10 +198,10 @@ class Row:
         return self.sheet.island(x, self.y0(kind, width), width, pattern)
 
     def gate(self, x, kind, width, to):
-        """Poly of one gate from its inner endcap across the device to y = to."""
-        inner = self.inner(kind, width)
-        cap = ENDCAP if inner > to else -ENDCAP
-        self.sheet.box("poly", x - L_GATE / 2, inner + cap, x + L_GATE / 2, to)
+        """Poly of one gate across its device, from the far endcap to y = to."""
+        y0, y1 = self.edges(kind, width)
+        far = y0 - ENDCAP if to > y1 else y1 + ENDCAP
+        self.sheet.box("poly", x - L_GATE / 2, far, x + L_GATE / 2, to)
 
     def through(self, x, wn, wp):
         """Poly of a gate shared by an n and a p device."""
@@ -246,6 +249,38 @@ class Row:
         s.box("nwell", x0 - 0.4, self.centre, x1 + 0.4, well)
 
 
+class Channel:
+    """Horizontal met3 tracks, one a net, reached by met2 stubs."""
+
+    def __init__(self, sheet, y, names):
+        """names bottom to top; a tuple of nets shares one track in pieces."""
+        self.sheet, self.y, self.taps = sheet, {}, {}
+        for k, entry in enumerate(names):
+            for net in (entry if isinstance(entry, tuple) else (entry,)):
+                self.y[net] = y + TRACKS * k
+                self.taps[net] = []
+        self.top = y + TRACKS * (len(names) - 1)
+
+    def stub(self, net, x, y):
+        """met2 from a via at (x, y) to the net's track."""
+        s = self.sheet
+        s.via12(x, y)
+        s.wire("met2", x, y, x, self.y[net])
+        s.via23(x, self.y[net])
+        self.taps[net].append(x)
+
+    def finish(self, labels=()):
+        for net, xs in self.taps.items():
+            if not xs:
+                raise ValueError(f"track {net} has no stub")
+            low, high = min(xs), max(xs)
+            if high - low < 1.0:
+                low, high = (low + high) / 2 - 0.5, (low + high) / 2 + 0.5
+            self.sheet.wire("met3", low, self.y[net], high, self.y[net], width=TRACK)
+            if net in labels:
+                self.sheet.label("met3", net, min(xs), self.y[net])
+
+
 # ------------------------------------------------------------------------------
 # Delay line and first multiplexer level
 # ------------------------------------------------------------------------------
@@ -256,7 +291,7 @@ TRACKS = 0.7          # met3 track pitch
 
 
 def line(s, x0, y0):
-    """Delay line with the first multiplexer level; returns its met3 tracks and extent.
+    """Delay line and first multiplexer level; returns its rows, its stubs and the input.
 
     Every tap is the same drawing shifted by PITCH, so each tap wire (t to the
     multiplexer inverter) and each line node has the same wiring.
@@ -264,16 +299,12 @@ def line(s, x0, y0):
     x1 = x0 + 0.6 + TAPS * PITCH + 2.6
     low = Row(s, x0, x1, y0, 1.26, 1.0, 1.89)
     high = Row(s, x0, x1, low.top, 0.42, 1.2, 0.84, flip=True, gap=0.9)
-    tracks = {"g": high.top + 0.9}
-    for k in range(4):
-        tracks[f"e1b{k}"] = tracks["g"] + TRACKS * (k + 1)
-        tracks[f"e1{k}"] = tracks["g"] + TRACKS * (k + 5)
-    ends = {}
+    stubs = []
 
     for k in range(TAPS + 1):
         at = x0 + 0.6 + k * PITCH
 
-        # line: m (skipped at the input stage) then t; the dummy is m alone
+        # line: m (none at the input stage) then t; the dummy is m alone
         if k > 0:
             pad, drain, _ = low.inverter(at, 1.26, 1.89)
             s.wire("li", previous, low.mid(0.5), pad[0], pad[1], width=CUT)
@@ -285,20 +316,19 @@ def line(s, x0, y0):
             tap_pad, tap_drain, _ = low.inverter(at + 1.04, 1.26, 1.89)
             s.wire("li", tap_pad[0], tap_pad[1], tap_pad[0] - 0.6, tap_pad[1], width=CUT)
             s.via(tap_pad[0] - 0.6, tap_pad[1], "met1")
-            ends["in"] = (tap_pad[0] - 0.6, tap_pad[1])
+            entry = (tap_pad[0] - 0.6, tap_pad[1])
         previous = tap_drain
 
         # tap wire up to the multiplexer inverter
         tap = at + 2.2
-        s.via(tap, low.mid(0.5), "met2")
         middle = high.mid(0.5)
+        s.via(tap, low.mid(0.5), "met2")
         s.wire("met2", tap, low.mid(0.5), tap, middle)
         s.via(tap, middle, "met2")
 
         # multiplexer input: inverter into a transmission gate, one island each side
-        left = at + 2.065
-        gates, regions, _ = high.device(left, "n", 0.42, "cgcgc")
-        high.device(left, "p", 0.84, "cgcgc")
+        gates, regions, _ = high.device(at + 2.065, "n", 0.42, "cgcgc")
+        high.device(at + 2.065, "p", 0.84, "cgcgc")
         high.through(gates[0], 0.42, 0.84)
         s.gate_pad(tap, middle, gate=gates[0])
         for kind, width in (("n", 0.42), ("p", 0.84)):
@@ -306,39 +336,241 @@ def line(s, x0, y0):
         high.strap(regions[1], 0.42, 0.84)
         high.strap(regions[2], 0.42, 0.84)
 
-        # gate's enables: pads outside each device, stubs up to the tracks
+        # enables: contacts outside each device, hops to the stubs
         group, index = divmod(k, 4)
-        for kind, width, stub, track in (("n", 0.42, at + 3.665, f"e1{index}"),
-                                         ("p", 0.84, at + 2.7, f"e1b{index}")):
+        for kind, width, stub, net in (("n", 0.42, at + 3.665, f"e1{index}"),
+                                       ("p", 0.84, at + 2.7, f"e1b{index}")):
             y = high.pad_out(kind)
             high.gate(gates[1], kind, width, y)
             s.gate_pad(gates[1], y)
             s.via(gates[1], y, "met1")
             s.wire("met1", gates[1], y, stub, y)
-            s.via12(stub, y)
-            s.wire("met2", stub, y, stub, tracks[track])
-            s.via23(stub, tracks[track])
+            stubs.append((net, stub, y))
 
-        # gate output onto its group node
-        s.via(regions[2], middle, "met2")
-        s.wire("met2", regions[2], middle, regions[2], tracks["g"])
-        s.via23(regions[2], tracks["g"])
-        ends.setdefault(f"g{group}", [regions[2], regions[2]])[1] = regions[2]
+        # output onto the group node
+        s.via(regions[2], middle, "met1")
+        stubs.append((f"g{group}", regions[2], middle))
 
     low.frame()
     high.frame()
+    return low, high, stubs, entry
 
-    # rails joined at both ends
-    for x in (x0 + 0.25, x1 - 0.25):
-        for y in (low.vss, high.vss):
+
+# ------------------------------------------------------------------------------
+# Second level, enables, fine field and output
+# ------------------------------------------------------------------------------
+
+SWITCH = ((1, 0.42, 0.84), (1, 0.84, 1.68), (1, 1.68, 3.36), (2, 1.68, 3.36), (4, 1.68, 3.36))
+UNIT   = 1.42
+
+
+def second_level(s, row, left, j, down, up):
+    """Inverter and transmission gate from group node g onto sel."""
+    gates, regions, _ = row.device(left, "n", 1.26, "cgcgc")
+    row.device(left, "p", 2.52, "cgcgc")
+    row.through(gates[0], 1.26, 2.52)
+    middle = row.mid(0.5)
+    s.gate_pad(left + 0.135, middle, gate=gates[0])
+    s.via(left + 0.135, middle, "met1")
+    down.stub(f"g{j}", left + 0.135, middle)
+    for kind, width in (("n", 1.26), ("p", 2.52)):
+        row.to_rail(regions[0], kind, width)
+    row.strap(regions[1], 1.26, 2.52)
+    row.strap(regions[2], 1.26, 2.52)
+    for kind, width, stub, channel, net in (("n", 1.26, left + 1.4, down, f"e2{j}"),
+                                            ("p", 2.52, left + 0.365, up, f"e2b{j}")):
+        y = row.pad_out(kind)
+        row.gate(gates[1], kind, width, y)
+        s.gate_pad(gates[1], y)
+        s.via(gates[1], y, "met1")
+        s.wire("met1", gates[1], y, stub, y)
+        channel.stub(net, stub, y)
+    s.via(regions[2], middle, "met1")
+    up.stub("sel", regions[2], middle)
+
+
+def enable(s, row, x, a, b, out_b, out, channel_b, channel, up):
+    """NAND of two code bits and its inverter: out_b and out."""
+    gates, n_regions, _ = row.device(x, "n", 0.84, "cgugc")
+    _, p_regions, _ = row.device(x, "p", 0.84, "cgcgc")
+    for gate in gates:
+        row.through(gate, 0.84, 0.84)
+    row.to_rail(n_regions[1], "n", 0.84)
+    row.to_rail(p_regions[0], "p", 0.84)
+    row.to_rail(p_regions[2], "p", 0.84)
+    low, high = row.mid(0.25), row.mid(0.6)
+    for gate, pad, net in ((gates[0], x + 0.135, a), (gates[1], x + 1.115, b)):
+        s.gate_pad(pad, high, gate=gate)
+        s.via(pad, high, "met1")
+        up.stub(net, pad, high)
+
+    # output joined on met1, since li1 in the middle carries the gate contacts
+    n_centre = sum(row.edges("n", 0.84)) / 2
+    p_centre = sum(row.edges("p", 0.84)) / 2
+    s.via(n_regions[0], n_centre, "met1")
+    s.via(p_regions[1], p_centre, "met1")
+    s.wire("met1", n_regions[0], n_centre, n_regions[0], low)
+    s.wire("met1", n_regions[0], low, p_regions[1], low)
+    s.wire("met1", p_regions[1], low, p_regions[1], p_centre)
+    channel_b.stub(out_b, p_regions[1], low)
+
+    pad, drain, _ = row.inverter(x + 1.6, 0.42, 0.84, at=0.25)
+    s.wire("met1", p_regions[1], low, pad[0], low)
+    s.via(pad[0], low, "met1")
+    s.via(drain, row.mid(0.5), "met1")
+    channel.stub(out, drain, row.mid(0.5))
+
+
+def fine_bit(s, row, x, bit, up):
+    """Minimum inverter, switch inverter and the bit's PMOS units on the fine node."""
+    pad, drain, right = row.inverter(x, 0.42, 0.84)
+    s.via(*pad, "met1")
+    up.stub(f"c{bit}", *pad)
+
+    # switch inverter, one gate a finger, fingers joined by poly in the middle
+    fingers, wn, wp = SWITCH[bit]
+    x = right + 0.3
+    gates, regions, right = row.device(x, "n", wn, "c" + "gc" * fingers)
+    row.device(x, "p", wp, "c" + "gc" * fingers)
+    for gate in gates:
+        row.through(gate, wn, wp)
+    s.gate_pad(gates[0] - 0.25, pad[1], gate=gates[-1])
+    s.wire("li", drain, pad[1], gates[0] - 0.25, pad[1], width=CUT)
+    # x bar inside both the switch's and the units' contacts
+    bar = row.top - row.gap - 0.6
+    for k, region in enumerate(regions):
+        if k % 2:
+            row.strap(region, wn, wp)
+            s.via(region, bar, "met1")
+        else:
+            row.to_rail(region, "n", wn)
+            row.to_rail(region, "p", wp)
+    first = regions[1]
+
+    # units: one island, every region on x, every gate on the fine node
+    units = 2 ** bit
+    x = right + 0.3
+    gates, regions, right = row.device(x, "p", UNIT, "c" + "gc" * units)
+    y = row.mid(0.5)
+    for gate in gates:
+        row.gate(gate, "p", UNIT, y)
+    s.gate_pad(gates[0] - 0.25, y, gate=gates[-1])
+    s.via(gates[0] - 0.25, y, "met1")
+    up.stub("fine", gates[0] - 0.25, y)
+    for region in regions:
+        s.via(region, bar, "met1")
+    s.wire("met1", first, bar, regions[-1], bar)
+    return right
+
+
+def dtc():
+    s = Sheet("dtc")
+    x0 = 0.0
+    low, high, stubs, entry = line(s, x0, 0.0)
+    x1 = low.x1
+
+    down = Channel(s, high.top + 0.9, [("g0", "g1", "g2", "g3")] + [f"e1b{k}" for k in range(4)]
+                   + [f"e1{k}" for k in range(4)] + [f"e2{k}" for k in range(4)])
+    for net, x, y in stubs:
+        down.stub(net, x, y)
+
+    x3 = x1 + 80.0
+    row = Row(s, x0, x3, down.top + 0.9, 1.68, 1.6, 3.78, gap=0.9)
+    up = Channel(s, row.top + 0.9, ["sel", "fine"] + [f"c{k}b" for k in range(5, 9)]
+                 + [f"e2b{k}" for k in range(4)] + [f"c{k}" for k in range(9)])
+
+    # second level above the line, each input stub between the first level's stubs
+    for j in range(4):
+        slot = x0 + 0.6 + (4 * j + 1) * PITCH + 1.88
+        second_level(s, row, slot - 0.135, j, down, up)
+
+    # fine-node driver, fine bits and output stage
+    at = x0 + 0.6 + 15 * PITCH
+    pad, drain, right = row.inverter(at, 1.26, 3.78)
+    s.via(*pad, "met1")
+    up.stub("sel", *pad)
+    s.via(drain, row.mid(0.3), "met1")
+    up.stub("fine", drain, row.mid(0.3))
+    for bit in (4, 3, 2, 1, 0):
+        right = fine_bit(s, row, right + 0.6, bit, up)
+    pad, drain, right = row.inverter(right + 0.6, 0.84, 1.68)
+    s.via(*pad, "met1")
+    up.stub("fine", *pad)
+    out_pad, out_drain, right = row.inverter(right + 0.3, 0.84, 1.68)
+    s.wire("li", drain, pad[1], out_pad[0], pad[1], width=CUT)
+    s.via(out_drain, row.mid(0.8), "met1")
+    s.label("met1", "out", out_drain, row.mid(0.8))
+
+    # code complements and enables
+    x = right + 0.8
+    for bit in range(5, 9):
+        pad, drain, right = row.inverter(x, 0.42, 0.84)
+        s.via(*pad, "met1")
+        up.stub(f"c{bit}", *pad)
+        s.via(drain, row.mid(0.5), "met1")
+        up.stub(f"c{bit}b", drain, row.mid(0.5))
+        x = right + 0.7
+    for level, (first, second) in ((1, (5, 6)), (2, (7, 8))):
+        for j in range(4):
+            a = f"c{first}" if j & 1 else f"c{first}b"
+            b = f"c{second}" if j & 2 else f"c{second}b"
+            channel_b = down if level == 1 else up
+            enable(s, row, x, a, b, f"e{level}b{j}", f"e{level}{j}", channel_b, down, up)
+            x += 2.9
+    row.x1 = x + 0.5
+
+    low.frame()
+    high.frame()
+    row.frame()
+    down.finish()
+    up.finish(labels=[f"c{k}" for k in range(9)])
+
+    # rails joined at the left end and between the lower rows at the right
+    for x, ys in ((x0 + 0.25, (low.vss, high.vss, row.vss)), (x0 + 0.75, (low.vdd, row.vdd)),
+                  (x1 - 0.25, (low.vss, high.vss, row.vss))):
+        for y in ys:
             s.via12(x, y)
-        s.wire("met2", x, low.vss, x, high.vss)
+        s.wire("met2", x, ys[0], x, ys[-1])
+    s.label("met1", "in", *entry)
+    s.label("met1", "vdd", x0 + 1.0, low.vdd)
+    s.label("met1", "vss", x0 + 1.0, low.vss)
+    return s.cell
 
-    for name, y in tracks.items():
-        if name == "g":
-            continue
-        s.wire("met3", x0 + 2.0, y, x1 - 0.6, y, width=TRACK)
-    for k in range(4):
-        first, last = ends[f"g{k}"]
-        s.wire("met3", first, tracks["g"], last, tracks["g"], width=TRACK)
-    return {"x1": x1, "top": high.top, "tracks": tracks, "ends": ends, "rows": (low, high)}
+
+def plot(cell, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    colours = {LAYERS["nwell"]: "#dddddd", LAYERS["diff"]: "#4caf50", LAYERS["poly"]: "#e53935",
+               LAYERS["li"]: "#8e24aa", LAYERS["met1"]: "#1e88e5", LAYERS["met2"]: "#fb8c00",
+               LAYERS["met3"]: "#00897b"}
+    figure, axes = plt.subplots(figsize=(8, 3.2))
+    for polygon in cell.polygons:
+        colour = colours.get((polygon.layer, polygon.datatype))
+        if colour:
+            axes.fill(*polygon.points.T, color=colour, alpha=0.45, lw=0)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title("dtc layout (layout/dtc.py)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the DTC")
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "dtc.gds"))
+    parser.add_argument("--png", help="also draw the layout into this PNG")
+    args = parser.parse_args()
+    cell = dtc()
+    library = gdstk.Library("dtc")
+    library.add(cell)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+    if args.png:
+        plot(cell, args.png)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2480,7 +2480,10 @@ gain from 1825 and from 983 on the word 300 kHz below channel 30 reaches
 1414 and 1412 in 6000 edges (1404 expected, ``tests/test_model_logic.py``),
 and the logic bench passes its 18 cases. The RTL and the model match on
 every cycle of the Icarus vectors, two new ones included (a clear in gear 1
-before training restarts in gear 0, a clear after training in gear 3).
+before training restarts in gear 0, a clear after training in gear 3). With
+the sequential pump-code search of section 4.10 (0.16 us more in the
+sequencer), the clean-clone CI of commit e63d7ce reads lock_time 35.68,
+39.48 and 36.48 us and the same frac_spur figures.
 
 4.12 Crossings after the repairs
 --------------------------------
@@ -2575,3 +2578,19 @@ ff_passives_high the bench stops in its oscillator fit: on bank code 12 the
 frequency still moves by -0.31 MHz over 3 ns after 16 ns, so no pump figure
 is read. Both are listed in ``signoff/pending`` (``crossing_pump_ss_cold``,
 ``crossing_pump_ff_passives_high``).
+
+4.13 CPU and wall time after the repairs
+----------------------------------------
+
+The clean-clone run of ``.ci/run`` on commit e63d7ce (8 cores, one light
+helper process beside it) took 35.5 minutes of wall time (66 in the run of
+cad25dd) and about 177 CPU minutes (about 273 before): loop 23.80, 22.01
+and 26.44, dtc 10.39, 9.58 and 12.51, settle 6.51, 6.82 and 7.67, in-lock
+4.67, 4.31 and 6.01, vco 5.24, 4.94 and 6.27, model 3.21, 3.00 and 3.45 at
+tt, ss and ff, pump 7.6 for sixteen samples, logic 1.13, planted faults
+0.23 and the transistor checks in ``make test`` 1.33. The planted faults
+moved from the vco and model benches (about 31 minutes) to the short bank
+and filter checks; the rest of the drop is the machine's load, since the
+transistor benches ran the decks and circuits of the run of cad25dd. The
+sum is still over the 160 minutes of ``ci_cpu_budget`` and the loop over
+15 a corner (``loop_bench_time``); both stay in ``signoff/pending``.

@@ -27,7 +27,7 @@ ngspice loop through d_cosim.
 ## Results
 
 The table below gives the figures of `signoff run signoff/gamrel.toml` in a
-clean-clone run of `.ci/run` on commit cad25dd, each at its worst over the
+clean-clone run of `.ci/run` on commit e63d7ce, each at its worst over the
 channels, lock points, samples or values that the bench prints. The source
 column says where each figure comes from: the schematic (kit models with
 junction areas and estimated wire loads, no layout), the loop model
@@ -56,8 +56,8 @@ yet built stand in `signoff/pending` with their reasons.
 | Loop bandwidth over the lock range, high (bandwidth_high) | at most 2.7 MHz | 2.53 MHz | 2.43 MHz | 2.26 MHz | model |
 | Phase margin over the lock range (phase_margin) | at least 55 deg | 60.4 deg | 57.6 deg | 63.6 deg | model |
 | Rms jitter, 10 kHz to 50 MHz, worst channel, estimate (jitter) | at most 2.0 ps | 0.42 ps | 0.57 ps | 0.38 ps | model, estimate |
-| Fractional spur after calibration (frac_spur) | at most -35 dBc | -40.3 dBc | -34.4 dBc | -41.5 dBc | model |
-| Lock time from reset, stretch (lock_time) | at most 40 us | 35.5 us | 44.2 us | 36.1 us | model |
+| Fractional spur after calibration (frac_spur) | at most -35 dBc | -45.2 dBc | -44.9 dBc | -40.8 dBc | model |
+| Lock time from reset, stretch (lock_time) | at most 40 us | 35.7 us | 39.5 us | 36.5 us | model |
 | Reference spur, 8 mismatch samples (ref_spur) | at most -45 dBc |  | -73.4 dBc |  | schematic |
 | Static phase error, 8 samples, stretch (static_phase_error) | at most 20 ps | 30.8 ps |  |  | schematic |
 | Logic bench, failed cases (logic_bench) | 0 | 0 |  |  | RTL |
@@ -66,11 +66,10 @@ yet built stand in `signoff/pending` with their reasons.
 The bandwidth and margin rows judge nine points a corner: each channel's
 lock point (2.90, 2.97 and 3.04 GHz) and both ends of the permitted lock
 range (vdd/2 plus and minus 0.45 V) on its bank code, with the pump code
-that the sequencer takes from the local slope at the target. Rows missed in this run, all listed in
-`signoff/pending`: frac_spur at ss (-34.4 dBc on the word 10 kHz above an
-integer channel, met at every corner before the DTC was resized), and the
-stretch rows lock_time at ss and static_phase_error. The OpenROAD flow rows
-(flow_routed, flow_setup, flow_hold) and the drawn DTC are not built yet.
+that the sequencer takes from the local slope at the target. The one row
+missed in this run is the stretch row static_phase_error, listed in
+`signoff/pending`. The OpenROAD flow rows (flow_routed, flow_setup,
+flow_hold) and the drawn DTC are not built yet.
 
 The whole-loop run starts at 2.95 GHz (Nint 29, fraction 0.5) on the bank
 code and pump code of its own settled oscillator fit, with `gamrel_logic`
@@ -79,8 +78,9 @@ fitted lock voltage, the tank on its settled orbit, the divider's latches
 and the detector's flops set by `.ic`, and the divider edge 500 ps late; it
 runs for 1.0 us with no device bypass. The loop settles within 2.0, 1.7 and
 4.6 mV of the fitted lock voltage. The lock transient below is the loop
-bench's tt run in that CI (schematic, with the model's response drawn over
-it); lock_ss.png and lock_ff.png in `doc/plots` are the other corners. The
+bench's tt run in the CI of cad25dd, whose circuits are those of e63d7ce and
+whose hold wander it repeated (schematic, with the model's response drawn
+over it); lock_ss.png and lock_ff.png in `doc/plots` are the other corners. The
 phase noise comes from `python3 benches/model.py --corner tt --plot` (design
 run of commit cad25dd, model from schematic blocks, estimate).
 
@@ -88,13 +88,13 @@ run of commit cad25dd, model from schematic blocks, estimate).
 
 ![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
-CPU minutes of the benches in the same run (tt, ss, ff): loop 36.1, 32.8
-and 40.2, dtc 13.1, 12.2 and 15.1, settle 7.9, 8.3 and 10.4, in-lock 6.6,
-5.6 and 10.5, vco 5.5, 5.1 and 6.7, model 4.3, 4.0 and 4.4, pump 9.9 for
-sixteen samples, logic 1.5, and about 2 for the transistor checks in `make
-test`: about 242 without the planted faults and about 273 with them, over
-the 160 that CI allows (`ci_cpu_budget`), and the loop is over 15 a corner
-(`loop_bench_time`). The run took 66 minutes of wall time on 8 cores, over the 60 that this machine must keep.
+CPU minutes of the benches in the same run (tt, ss, ff): loop 23.8, 22.0
+and 26.4, dtc 10.4, 9.6 and 12.5, settle 6.5, 6.8 and 7.7, in-lock 4.7, 4.3
+and 6.0, vco 5.2, 4.9 and 6.3, model 3.2, 3.0 and 3.5, pump 7.6 for sixteen
+samples, logic 1.1, the planted faults 0.2 and the transistor checks in
+`make test` 1.3: about 177 in all, over the 160 that CI allows
+(`ci_cpu_budget`), and the loop is over 15 a corner (`loop_bench_time`). The
+run took 35.5 minutes of wall time on 8 cores.
 
 ## Set-up and use
 
@@ -106,7 +106,7 @@ Two commands do all the set-up on a fresh machine of this project's kind
 | Command | What it does |
 |---|---|
 | `make run` | The loop model at typical on the default channel (2.95 GHz) from the block benches at tt, with `doc/plots/phase_noise_tt.png` (about 4 CPU minutes), then the whole synthesizer on transistors from a 500 ps phase step with `doc/plots/lock_tt.png` (about 25 CPU minutes) |
-| `make test` | Builds the logic (Icarus, the d_cosim tops and a Yosys synthesis check of `gamrel_frac` and `gamrel_logic`) and runs the tests (pytest), among them three short transistor checks at tt: the vtune preset levels within 0.2 us, the varactor's mean vtune current under full swing at most 0.5 uA, and the early-start run (divider 1 ns early through DTC code changes, no extra or missing reference edge) |
+| `make test` | Builds the logic (Icarus, the d_cosim tops and a Yosys synthesis check of `gamrel_frac` and `gamrel_logic`) and runs the tests (pytest), among them five short transistor checks at tt: the vtune preset levels within 0.2 us, the varactor's mean vtune current under full swing at most 0.5 uA, the early-start run (divider 1 ns early through DTC code changes, no extra or missing reference edge), the oscillator bank's binary weights and the loop filter's zero, poles and integrating capacitance against their sizing |
 | `make logic` | The logic bench: cocotb cases of `gamrel_logic` closed around the plant model, and the Icarus reset test |
 
 Longer design runs are make targets whose results are recorded in
@@ -134,7 +134,7 @@ on Icarus, and the model uses numba, both from `requirements.txt`.
 | `circuits/` | One SPICE subcircuit a block, the levels vco, divider and synth, and the settling bench's behavioural oscillator and divider in `circuits/behavioural/` |
 | `rtl/` | Synthesisable SystemVerilog under the top `gamrel_logic` (registers, sequencer, counters, divider domain, accumulator and LMS), and the d_cosim wrapper and bench models in `rtl/sim/` |
 | `model/` | The Python loop model (`gamrel_model`, numpy and numba), installable with `pip install ./model` |
-| `benches/` | Signoff command benches (`vco.py`, `dtc.py`, `loop.py`, `settle.py`, `inlock.py`, `model.py`, `pump.py`, `logic.py`), transistor checks that `make test` runs at tt (`preset.py`, `varactor.py`, `early_start.py`), design benches (`bias_start.py`, `bias.py`, `divider.py`, `vco_bias_step.py`), sizing sweeps and crossings in `benches/sweeps/`, the behavioural loop in `benches/dev/` |
+| `benches/` | Signoff command benches (`vco.py`, `dtc.py`, `loop.py`, `settle.py`, `inlock.py`, `model.py`, `pump.py`, `logic.py`), transistor checks that `make test` runs at tt (`preset.py`, `varactor.py`, `early_start.py`, `bank.py`, `filter.py`), the last two also catching the planted bank and filter faults, design benches (`bias_start.py`, `bias.py`, `divider.py`, `vco_bias_step.py`), sizing sweeps and crossings in `benches/sweeps/`, the behavioural loop in `benches/dev/` |
 | `gamrel/` | Measurement code, deck helpers, d_cosim helpers and the block fits (Python) |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design notes, review findings, gm/ID and delay tables, plots |

@@ -5,7 +5,7 @@ PYTHON  ?= python3
 BUILD   ?= build
 CORNER  ?= tt
 
-.PHONY: all build run test signoff logic reset-table plant-params dr3 loop-dev tables vco-plot divider div-margin \
+.PHONY: all build run test signoff logic layout-plot reset-table plant-params dr3 loop-dev tables vco-plot divider div-margin \
         crossings clean
 
 all: build
@@ -23,7 +23,7 @@ LOGIC_RTL = rtl/gamrel_frac.sv rtl/gamrel_lms.sv rtl/gamrel_sync.sv rtl/gamrel_r
 
 build: $(BUILD)/rtl/gamrel_frac.vvp $(BUILD)/rtl/gamrel_frac_synth.json \
        $(BUILD)/rtl/gamrel_logic.vvp $(BUILD)/rtl/gamrel_logic_synth.json \
-       $(BUILD)/rtl/gamrel_logic_cosim.vvp
+       $(BUILD)/rtl/gamrel_logic_cosim.vvp $(BUILD)/gds/dtc.gds
 
 $(BUILD)/rtl/gamrel_frac.vvp: rtl/gamrel_frac.sv rtl/sim/gamrel_frac_cosim.sv
 	mkdir -p $(BUILD)/rtl
@@ -44,6 +44,13 @@ $(BUILD)/rtl/gamrel_logic_cosim.vvp: $(LOGIC_RTL) rtl/sim/gamrel_logic_cosim.sv 
 $(BUILD)/rtl/gamrel_logic_synth.json: $(LOGIC_RTL) $(RESET_SVH)
 	mkdir -p $(BUILD)/rtl
 	yosys -q -l $(BUILD)/rtl/logic_synth.log -p "read_verilog -sv $(RTL_FLAGS) $(LOGIC_RTL); synth -top gamrel_logic; check -assert; write_json $@"
+
+# The drawn DTC (never committed); layout-plot redraws doc/plots/dtc_layout.png
+$(BUILD)/gds/dtc.gds: layout/dtc.py
+	$(PYTHON) layout/dtc.py --out $@
+
+layout-plot:
+	$(PYTHON) layout/dtc.py --out $(BUILD)/gds/dtc.gds --png doc/plots/dtc_layout.png
 
 # Reset localparams, generated from model/gamrel_model/registers.py
 reset-table:

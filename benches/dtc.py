@@ -35,6 +35,20 @@ def figures(rise, fall):
     }
 
 
+def range_figures(rise, fall):
+    """Range figures in ps from the delays at the first and the last code."""
+    rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
+    if rise.size != 2 or fall.size != 2:
+        raise ValueError(f"{rise.size} rising and {fall.size} falling delays, expected 2")
+    span, _ = measure.dtc_range_step(rise)
+    fall_span, _ = measure.dtc_range_step(fall)
+    return {
+        "range_ps":      span * 1e12,
+        "delay0_ps":     rise[0] * 1e12,
+        "fall_range_ps": fall_span * 1e12,
+    }
+
+
 def write_table(path, codes, rise, fall):
     rows = ["code,rise_ps,fall_ps"]
     rows += [f"{code},{r * 1e12:.4f},{f * 1e12:.4f}" for code, r, f in zip(codes, rise, fall)]
@@ -64,6 +78,8 @@ def main():
     parser.add_argument("--corner", choices=sorted(spice.DEV_CORNERS), help="design run outside signoff")
     parser.add_argument("--workdir", help="run folder for a design run (default build/dtc/CORNER)")
     parser.add_argument("--plot", help="PNG of delay and step against code")
+    parser.add_argument("--range-only", action="store_true",
+                        help="codes 0 and 511 alone, for the drawn configuration's range row")
     args = parser.parse_args()
 
     if args.corner:
@@ -71,6 +87,20 @@ def main():
         corner = spice.dev_corner(args.corner, ["dtc"], workdir)
     else:
         corner = spice.corner_from_env()
+
+    if args.range_only:
+        codes = np.array([0, dtc_fit.CODES - 1])
+        try:
+            result = dtc_fit.sweep(corner, codes, name="dtc_range")
+            values = range_figures(result.rise, result.fall)
+        except (spice.SimulationError, ValueError) as failure:
+            print(f"dtc bench failed: {failure}", file=sys.stderr)
+            return 1
+        write_table(corner.workdir / "dtc_range.csv", codes, result.rise, result.fall)
+        values["cpu_minutes"] = spice.cpu_minutes()
+        for name, value in values.items():
+            print(f"{name} = {value:.4f}")
+        return 0
 
     codes = np.arange(dtc_fit.CODES)
     try:

@@ -76,6 +76,35 @@ def test_falling_figures_of_a_known_line():
 
 
 # ------------------------------------------------------------------------------
+# Range mode
+# ------------------------------------------------------------------------------
+
+def test_range_of_a_known_pair():
+    values = dtc_bench.range_figures([600e-12, 1500e-12], [650e-12, 1100e-12])
+    assert values["range_ps"] == pytest.approx(900)
+    assert values["delay0_ps"] == pytest.approx(600)
+    assert values["fall_range_ps"] == pytest.approx(450)
+
+
+def test_range_follows_code_order_and_scale():
+    swapped = dtc_bench.range_figures([1500e-12, 600e-12], [650e-12, 1100e-12])
+    assert swapped["range_ps"] == pytest.approx(-900)
+    assert swapped["delay0_ps"] == pytest.approx(1500)
+    doubled = dtc_bench.range_figures([600e-12, 2400e-12], [1100e-12, 650e-12])
+    assert doubled["range_ps"] == pytest.approx(1800)
+    assert doubled["fall_range_ps"] == pytest.approx(-450)
+
+
+def test_short_long_or_garbled_pair_fails():
+    pair = [600e-12, 1500e-12]
+    for rise, fall in (([600e-12], pair), (pair, [600e-12, 900e-12, 1500e-12]), ([], []),
+                       (line(), line()), ([600e-12, np.nan], pair), (pair, [np.inf, 1500e-12]),
+                       ([[600e-12], [1500e-12]], pair)):
+        with pytest.raises(ValueError):
+            dtc_bench.range_figures(rise, fall)
+
+
+# ------------------------------------------------------------------------------
 # Edge pairing
 # ------------------------------------------------------------------------------
 

@@ -91,7 +91,8 @@ def main():
     if args.range_only:
         codes = np.array([0, dtc_fit.CODES - 1])
         try:
-            result = dtc_fit.sweep(corner, codes, name="dtc_range")
+            result = dtc_fit.sweep(corner, codes, name="dtc_range", high=dtc_fit.REF_HIGH,
+                                    run_max=dtc_fit.REF_RUN)
             values = range_figures(result.rise, result.fall)
         except (spice.SimulationError, ValueError) as failure:
             print(f"dtc bench failed: {failure}", file=sys.stderr)

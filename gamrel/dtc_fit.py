@@ -35,6 +35,12 @@ RISE_AT    = 0.25e-9
 HIGH       = 0.4e-9
 RUN_MAX    = 4e-9
 
+# A run of a few codes can afford the reference's own high time. On the drawn
+# line at ss the selector's shared nodes do not swing fully within 0.4 ns at
+# code 0, so the short pulse dies there, while the reference's 5 ns passes.
+REF_HIGH   = 5e-9
+REF_RUN    = 9e-9
+
 # Every 17th run goes on to RUN_MAX for the energy of both edges. As 17 and 32
 # share no factor, these runs over all 512 codes hold every fine code once.
 FULL_EVERY = 17
@@ -131,11 +137,11 @@ def body(code_sources, vdd, reference, buffered=True):
     return "\n".join(lines)
 
 
-def pulse(vdd):
-    return f"pulse(0 {vdd} {RISE_AT:.4e} {EDGE:.1e} {EDGE:.1e} {HIGH - EDGE:.4e} {2 * RUN_MAX:.4e})"
+def pulse(vdd, high=HIGH, run_max=RUN_MAX):
+    return f"pulse(0 {vdd} {RISE_AT:.4e} {EDGE:.1e} {EDGE:.1e} {high - EDGE:.4e} {2 * run_max:.4e})"
 
 
-def control(codes, vdd, full):
+def control(codes, vdd, full, run_max=RUN_MAX):
     """One transient a code; every run but the full ones stops once the output has fallen."""
     lines = [
         "save v(in) v(out) i(vsup)",
@@ -147,7 +153,7 @@ def control(codes, vdd, full):
     for k, code in enumerate(codes):
         lines += [f"alter vc{bit} dc = {bit_level(code, bit, vdd):.4g}" for bit in range(BITS)
                   if bit_level(code, bit, vdd) != bit_level(previous, bit, vdd)]
-        tran = f"tran {STEP:.0e} {RUN_MAX:.4e} 0 {STEP:.0e}"
+        tran = f"tran {STEP:.0e} {run_max:.4e} 0 {STEP:.0e}"
         if k in full:
             lines.append(tran)
         else:
@@ -233,7 +239,7 @@ def step_energy(corner):
     return sum(weight * chain[length] for length, weight in enumerate(carry_weights()) if weight)
 
 
-def sweep(corner, codes, name="dtc"):
+def sweep(corner, codes, name="dtc", high=HIGH, run_max=RUN_MAX):
     """Rising and falling delay for each code, each from its own transient at that code."""
     codes = np.asarray(codes, dtype=int)
     if codes.size == 0 or np.any((codes < 0) | (codes >= CODES)):
@@ -244,8 +250,8 @@ def sweep(corner, codes, name="dtc"):
 
     full = set(range(0, codes.size, FULL_EVERY))
     sources = [f"dc {bit_level(codes[0], bit, vdd):.4g}" for bit in range(BITS)]
-    text = spice.deck(corner, f"dtc {name}", body(sources, vdd, pulse(vdd), buffered=False),
-                      control(codes, vdd, full), std_cells=True)
+    text = spice.deck(corner, f"dtc {name}", body(sources, vdd, pulse(vdd, high, run_max), buffered=False),
+                      control(codes, vdd, full, run_max), std_cells=True)
     spice.run(text, corner.workdir, name, stops=True)
     runs = segments(wave, codes.size)
 

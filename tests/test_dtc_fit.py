@@ -59,6 +59,25 @@ def test_sweep_deck_uses_the_resistive_drive(tmp_path, monkeypatch):
     assert "bypass" not in decks[0]
 
 
+def test_range_run_takes_the_reference_high_time(tmp_path, monkeypatch):
+    decks = []
+
+    def capture(text, workdir, name, stops=False):
+        decks.append(text)
+        raise spice.SimulationError("stopped by the test")
+
+    monkeypatch.setattr(spice, "run", capture)
+    corner = spice.Corner("tt", 1.8, 27, 11, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    for high, run_max in ((dtc_fit.HIGH, dtc_fit.RUN_MAX), (dtc_fit.REF_HIGH, dtc_fit.REF_RUN)):
+        with pytest.raises(spice.SimulationError):
+            dtc_fit.sweep(corner, [0, 511], high=high, run_max=run_max)
+        words = decks[-1].split("pulse(")[1].split(")")[0].split()
+        assert float(words[5]) == pytest.approx(high - dtc_fit.EDGE)
+        assert f"tran {dtc_fit.STEP:.0e} {run_max:.4e}" in decks[-1]
+    # the falling edge of the reference pulse and 2.5 ns of line delay fit in the run
+    assert dtc_fit.REF_RUN > dtc_fit.RISE_AT + dtc_fit.REF_HIGH + 2.5e-9
+
+
 # ------------------------------------------------------------------------------
 # Wave files
 # ------------------------------------------------------------------------------

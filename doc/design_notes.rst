@@ -2594,3 +2594,124 @@ and filter checks; the rest of the drop is the machine's load, since the
 transistor benches ran the decks and circuits of the run of cad25dd. The
 sum is still over the 160 minutes of ``ci_cpu_budget`` and the loop over
 15 a corner (``loop_bench_time``); both stay in ``signoff/pending``.
+
+5. Drawn converter
+==================
+
+5.1 DTC layout
+--------------
+
+``layout/dtc.py`` draws the DTC of ``circuits/dtc.spice`` with gdstk in three
+rows: the delay line with its m and t inverters below, the first multiplexer
+level (inverter and transmission gate per tap) in a flipped row above it, and
+the second level, the fine field, the output stage and the code decoders in a
+third row. Horizontal met3 tracks in two channels carry the group nodes, the
+enables, the code bits and the sel and fine nodes, reached by met2 stubs. Each
+tap is one drawing shifted by a 2.6 um pitch, so every tap wire and line node
+has the same wiring; ``tests/test_dtc_layout.py`` holds the sixteen tap wires
+to one shape. Ports are labelled on metal in the top cell.
+
+``signoff run signoff/dtc.toml`` finds no DRC violation in Magic and KLayout,
+matches 257 devices and 13 ports in netgen, and gives an area of 4486.6 um².
+The planted fault ``tests/faults/dtc_tap_short.patch`` runs tap 9's met2 wire
+on to tap 10's via, which stays within the kit's rules and is caught by LVS.
+
+The range row of the drawn block (dtc_drawn_range) runs codes 0 and 511 with
+the reference's own 5 ns high time. With the 0.4 ns pulse of the 512-code
+table, code 0 of the extraction gives no output edge at ss (5.2).
+
+5.2 Extraction against the schematic
+------------------------------------
+
+The full 512-code bench on the extraction (``signoff sim signoff/gamrel.toml
+dtc`` with the dtc's layout key, not a sign-off, Magic's capacitance only)
+against the schematic in the clean-clone run of commit e63d7ce:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - ss schematic
+     - ss extracted
+     - ff schematic
+     - ff extracted
+   * - tap (ps)
+     - 54.3
+     - 67.2
+     - 70.4
+     - no value
+     - 43.4
+     - 53.3
+   * - fine step (ps)
+     - 1.82
+     - 1.82
+     - 2.33
+     - no value
+     - 1.42
+     - 1.43
+   * - range (ps)
+     - 871.1
+     - 1064.1
+     - 1128.4
+     - no value
+     - 692.2
+     - 844.3
+   * - largest step (ps)
+     - 2.22
+     - 13.33
+     - 2.49
+     - no value
+     - 1.50
+     - 10.54
+
+The drawn wire adds 2.1 fF to each t node and 1.0 fF to each m node of the
+line, 8 fF to each group node, 11 fF to sel and 21 fF to the fine node. The
+tap grows by 23% while the fine step stays, so a tap spans 36.9 fine steps
+at tt and 37.4 at ff against the 32 codes of the fine field, and a 13 ps gap
+opens at each tap boundary. At ss the first-level transmission gate charges
+the group node (about 17 fF) too slowly for the 0.4 ns pulse: at code 0 the
+group node peaks at 1.36 V and the fine node at 0.97 V, and the output never
+switches. With a 2.5 ns pulse the edge passes in 796 ps, 169 ps of it from
+the tap inverter's output to the group node.
+
+5.3 Mending the extraction, three attempts
+------------------------------------------
+
+The converter was resized on its extraction (design runs, three corners,
+codes 0, 1, 15, 16, 31, 32, 33, 480 and 511, then the full table):
+
+- **Attempt 1, sizes.** Line stages n 1.89 / p 2.84 against the tap wire,
+  the first multiplexer level doubled (n 0.84 / p 1.68), two inverters (sa,
+  sb) between sel and the fine driver, fine units 1.68 um; layout redrawn,
+  DRC and LVS clean (261 devices, 4884 um²). The fine step rose at ss alone
+  when the driver took the slow sel edge directly (8% against tt and ff, so
+  a tap spanned 32.0 fine steps at ss and 34.6 at tt); through sa and sb a tap spans 30.9, 31.8 and 31.1 fine steps at tt, ss and ff. But the full
+  table reads a largest step of 3.89, 5.65 and 2.75 ps: the tap increments
+  repeat with period four (82.1, 84.8, 86.7 and 81.7 ps at ss) and each
+  group of four taps adds 3 to 6 ps. With every wire capacitance removed the
+  taps are equal to 0.5 ps, and with only those of the group nodes, the
+  second-level nodes and sel removed they are equal to 0.9 ps. The cause is
+  coupling into the selector's shared passive nodes: every tap inverter runs
+  and every group node toggles, and a neighbour that switches within the
+  slow edge of a group node (0.23 fF from each tap inverter's output, 0.44
+  fF from each second-level inverter to sel) moves it by an amount that
+  depends on the tap's place in its group.
+- **Attempt 2, AND-OR selector** (emulated on the attempt-1 extraction, the
+  selector's devices replaced, its wire kept): a NAND2 of tap and enable, a
+  NAND4 per group, a NAND2 with the group enable and a NAND4 onto sel leave
+  idle paths static, but the NAND4 stack puts each input at a different
+  place: tap increments of 102.4, 95.6, 87.0 and 59.8 ps at ss. Rejected.
+- **Attempt 3, idle paths held** (emulated on the attempt-1 extraction): with
+  the couplings of every idle tap output, group node and second-level node
+  removed, as a one-hot enable and gated tap inverters would leave them,
+  taps inside a group are equal, but each group boundary still adds 6.3, 3.2
+  and 3.5 ps at ss, from the line's own nodes coupled into the active group
+  node while its slow edge lasts.
+
+The selector's shared nodes must switch within a small part of a tap, or be
+shielded from the line, before the extraction can stand in the loop. Until
+then the benches of ``signoff/gamrel.toml`` simulate the schematic, whose
+rows hold, and the drawn block is the schematic's own sizes; the row
+``dtc_layout`` stands in ``signoff/pending``.

@@ -96,6 +96,37 @@ samples, logic 1.1, the planted faults 0.2 and the transistor checks in
 (`ci_cpu_budget`), and the loop is over 15 a corner (`loop_bench_time`). The
 run took 35.5 minutes of wall time on 8 cores.
 
+## Drawn block
+
+The DTC is the one drawn block so far. `layout/dtc.py` draws it with gdstk
+(`make build` writes `build/gds/dtc.gds`), and `signoff/dtc.toml` judges it
+alone: zero DRC errors in Magic and KLayout, an LVS match in netgen (257
+devices, 13 ports) and the range row on its extracted netlist. Its area is
+4486.6 um² (dtc.area_um2). The table below is the clean-clone run of `.ci/run`
+on the commit that adds it (extracted layout, 5 ns reference pulse, codes 0
+and 511).
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Drawn DTC range (dtc_drawn_range) | at least 380 ps | 1059.2 ps | 1371.3 ps | 841.5 ps | extracted layout |
+
+The sixteen taps of the delay line and the first multiplexer level are one
+drawing repeated at a 2.6 um pitch, so every tap sees the same wiring.
+
+![DTC layout](doc/plots/dtc_layout.png)
+
+The benches of `signoff/gamrel.toml` still simulate the DTC's schematic, so
+every DTC figure in the results table above comes from the schematic. On the
+extraction the line runs 23% slower while the fine step barely moves, so a
+tap spans 36.9 fine steps at tt (29.8 on the schematic) and the boundary
+step reads 13.3 ps, and at ss the selector's shared nodes are too slow for
+the 0.4 ns pulse of the 512-code table. A resized converter restored the span
+(30.9, 31.8 and 31.1 steps at tt, ss and ff) but showed a tap-to-tap
+pattern of up to 5.7 ps from wiring coupled into the selector's shared
+nodes; doc/design_notes.rst section 5 gives the figures and the attempts.
+Until the selector is redrawn the row `dtc_layout` stands in
+`signoff/pending`.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project's kind
@@ -119,23 +150,27 @@ sign in open loop), `make loop-dev` (behavioural loop), `make divider` and
 The project's sign-off uses the `signoff` command, which must be installed on
 the machine. `signoff run signoff/gamrel.toml` runs the benches at the
 typical, slow and fast corners and holds each figure to the specification's
-limits, copied unchanged in `signoff/gamrel.limits.toml`. Only a last line of
+limits, copied unchanged in `signoff/gamrel.limits.toml`, and `signoff run
+signoff/dtc.toml` judges the drawn DTC alone against
+`signoff/dtc.limits.toml`. Only a last line of
 `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every
 item that failed stands in `signoff/pending`, the project's single list of
 rows, cells and faults not yet built or met. CI (`.ci/run`) installs what it
 uses, runs `make test`, then `signoff run` on every configuration in
 `signoff/`, and prints the pending list. The logic bench runs cocotb 2.1
-on Icarus, and the model uses numba, both from `requirements.txt`.
+on Icarus, the model uses numba and the layout script gdstk, all from
+`requirements.txt`; the drawn DTC's checks need Magic, netgen and KLayout.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One SPICE subcircuit a block, the levels vco, divider and synth, and the settling bench's behavioural oscillator and divider in `circuits/behavioural/` |
+| `layout/` | The DTC's layout script (`dtc.py`, gdstk) |
 | `rtl/` | Synthesisable SystemVerilog under the top `gamrel_logic` (registers, sequencer, counters, divider domain, accumulator and LMS), and the d_cosim wrapper and bench models in `rtl/sim/` |
 | `model/` | The Python loop model (`gamrel_model`, numpy and numba), installable with `pip install ./model` |
 | `benches/` | Signoff command benches (`vco.py`, `dtc.py`, `loop.py`, `settle.py`, `inlock.py`, `model.py`, `pump.py`, `logic.py`), transistor checks that `make test` runs at tt (`preset.py`, `varactor.py`, `early_start.py`, `bank.py`, `filter.py`), the last two also catching the planted bank and filter faults, design benches (`bias_start.py`, `bias.py`, `divider.py`, `vco_bias_step.py`), sizing sweeps and crossings in `benches/sweeps/`, the behavioural loop in `benches/dev/` |
 | `gamrel/` | Measurement code, deck helpers, d_cosim helpers and the block fits (Python) |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations (`gamrel.toml`, and `dtc.toml` for the drawn DTC), the locked limits and the pending list |
 | `doc/` | Design notes, review findings, gm/ID and delay tables, plots |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |

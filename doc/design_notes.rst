@@ -2708,10 +2708,18 @@ codes 0, 1, 15, 16, 31, 32, 33, 480 and 511, then the full table):
   removed, as a one-hot enable and gated tap inverters would leave them,
   taps inside a group are equal, but each group boundary still adds 6.3, 3.2
   and 3.5 ps at ss, from the line's own nodes coupled into the active group
-  node while its slow edge lasts.
+  node while its slow edge lasts. With the selector's drive doubled once
+  more (tap inverters, first-level gates, second-level inverters and gates),
+  the tap increments at ss spread over 4.0 ps (87.6 to 91.6 ps), and with
+  idle paths held as well over 1.9 ps, but the heavier tap inverter loads
+  the line and lengthens the tap to 89 ps at ss, where the fine step would
+  have to reach 2.8 ps.
 
 The selector's shared nodes must switch within a small part of a tap, or be
-shielded from the line, before the extraction can stand in the loop. Until
+shielded from the line, before the extraction can stand in the loop. The
+next drawing keeps a minimum tap inverter on the line and puts a gated,
+strong driver and gate behind it, so that idle paths stay still and the
+shared nodes switch fast without loading the taps. Until
 then the benches of ``signoff/gamrel.toml`` simulate the schematic, whose
 rows hold, and the drawn block is the schematic's own sizes; the row
 ``dtc_layout`` stands in ``signoff/pending``.

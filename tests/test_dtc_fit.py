@@ -42,7 +42,9 @@ def test_energy_run_keeps_the_kit_buffers():
     assert not any(line.startswith("rc") for line in text.splitlines())
 
 
-def test_sweep_deck_uses_the_resistive_drive(tmp_path, monkeypatch):
+@pytest.fixture
+def captured(tmp_path, monkeypatch):
+    """A tt corner whose runs only record their deck; the list of decks."""
     decks = []
 
     def capture(text, workdir, name, stops=False):
@@ -51,6 +53,11 @@ def test_sweep_deck_uses_the_resistive_drive(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", capture)
     corner = spice.Corner("tt", 1.8, 27, 11, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    return corner, decks
+
+
+def test_sweep_deck_uses_the_resistive_drive(captured):
+    corner, decks = captured
     with pytest.raises(spice.SimulationError):
         dtc_fit.sweep(corner, [0, 1])
     assert len(decks) == 1
@@ -59,15 +66,8 @@ def test_sweep_deck_uses_the_resistive_drive(tmp_path, monkeypatch):
     assert "bypass" not in decks[0]
 
 
-def test_range_run_takes_the_reference_high_time(tmp_path, monkeypatch):
-    decks = []
-
-    def capture(text, workdir, name, stops=False):
-        decks.append(text)
-        raise spice.SimulationError("stopped by the test")
-
-    monkeypatch.setattr(spice, "run", capture)
-    corner = spice.Corner("tt", 1.8, 27, 11, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+def test_range_run_takes_the_reference_high_time(captured):
+    corner, decks = captured
     for high, run_max in ((dtc_fit.HIGH, dtc_fit.RUN_MAX), (dtc_fit.REF_HIGH, dtc_fit.REF_RUN)):
         with pytest.raises(spice.SimulationError):
             dtc_fit.sweep(corner, [0, 511], high=high, run_max=run_max)

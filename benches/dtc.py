@@ -90,29 +90,22 @@ def main():
 
     if args.range_only:
         codes = np.array([0, dtc_fit.CODES - 1])
-        try:
-            result = dtc_fit.sweep(corner, codes, name="dtc_range", high=dtc_fit.REF_HIGH,
-                                    run_max=dtc_fit.REF_RUN)
-            values = range_figures(result.rise, result.fall)
-        except (spice.SimulationError, ValueError) as failure:
-            print(f"dtc bench failed: {failure}", file=sys.stderr)
-            return 1
-        write_table(corner.workdir / "dtc_range.csv", codes, result.rise, result.fall)
-        values["cpu_minutes"] = spice.cpu_minutes()
-        for name, value in values.items():
-            print(f"{name} = {value:.4f}")
-        return 0
-
-    codes = np.arange(dtc_fit.CODES)
+        run = dict(name="dtc_range", high=dtc_fit.REF_HIGH, run_max=dtc_fit.REF_RUN)
+        measure_figures, table = range_figures, "dtc_range.csv"
+    else:
+        codes = np.arange(dtc_fit.CODES)
+        run = dict(with_power=True)
+        measure_figures, table = figures, "dtc_table.csv"
     try:
-        result = dtc_fit.sweep(corner, codes)
-        values = figures(result.rise, result.fall)
+        result = dtc_fit.sweep(corner, codes, **run)
+        values = measure_figures(result.rise, result.fall)
     except (spice.SimulationError, ValueError) as failure:
         print(f"dtc bench failed: {failure}", file=sys.stderr)
         return 1
 
-    write_table(corner.workdir / "dtc_table.csv", codes, result.rise, result.fall)
-    values["power_uw"] = result.power * 1e6
+    write_table(corner.workdir / table, codes, result.rise, result.fall)
+    if result.power is not None:
+        values["power_uw"] = result.power * 1e6
     if args.plot:
         plot(args.plot, codes, result.rise, corner.name)
     values["cpu_minutes"] = spice.cpu_minutes()

@@ -87,7 +87,7 @@ class Sweep:
     codes: np.ndarray
     rise: np.ndarray
     fall: np.ndarray
-    power: float
+    power: float | None
 
 
 def bit_level(code, bit, vdd):
@@ -239,8 +239,11 @@ def step_energy(corner):
     return sum(weight * chain[length] for length, weight in enumerate(carry_weights()) if weight)
 
 
-def sweep(corner, codes, name="dtc", high=HIGH, run_max=RUN_MAX):
-    """Rising and falling delay for each code, each from its own transient at that code."""
+def sweep(corner, codes, name="dtc", high=HIGH, run_max=RUN_MAX, with_power=False):
+    """Rising and falling delay for each code, each from its own transient at that code.
+
+    The power, which needs a run of its own for the code changes, comes only with_power.
+    """
     codes = np.asarray(codes, dtype=int)
     if codes.size == 0 or np.any((codes < 0) | (codes >= CODES)):
         raise ValueError(f"codes must lie in 0 to {CODES - 1}")
@@ -256,6 +259,8 @@ def sweep(corner, codes, name="dtc", high=HIGH, run_max=RUN_MAX):
     runs = segments(wave, codes.size)
 
     rise, fall = np.array([edge_delays(t, v_in, v_out, vdd / 2) for t, v_in, v_out, _ in runs]).T
+    if not with_power:
+        return Sweep(codes, rise, fall, None)
 
     # Energy per reference period: both edges, from the runs that go to the end, and a code change
     edges = [energy(t, i_sup, vdd, 0, t[-1]) for k, (t, _, _, i_sup) in enumerate(runs) if k in full]

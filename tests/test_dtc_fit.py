@@ -78,6 +78,28 @@ def test_range_run_takes_the_reference_high_time(captured):
     assert dtc_fit.REF_RUN > dtc_fit.RISE_AT + dtc_fit.REF_HIGH + 2.5e-9
 
 
+def test_power_run_only_when_asked(tmp_path, monkeypatch):
+    t = np.linspace(0, 4e-9, 4001)
+    v_in = np.where((t > 0.3e-9) & (t < 0.7e-9), 1.8, 0.0)
+    v_out = np.where((t > 0.8e-9) & (t < 1.25e-9), 1.8, 0.0)
+    runs = [(t, v_in, v_out, np.full_like(t, -1e-3))] * 2
+    decks, steps = [], []
+    monkeypatch.setattr(spice, "run", lambda text, workdir, name, stops=False: decks.append(name))
+    monkeypatch.setattr(dtc_fit, "segments", lambda path, count: runs)
+    monkeypatch.setattr(dtc_fit, "step_energy", lambda corner: steps.append(corner) or 0.0)
+    corner = spice.Corner("tt", 1.8, 27, 11, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+    quiet = dtc_fit.sweep(corner, [0, 511])
+    assert quiet.power is None and steps == [] and decks == ["dtc"]
+    assert quiet.rise == pytest.approx([0.5e-9] * 2, abs=2e-12)
+    assert quiet.fall == pytest.approx([0.55e-9] * 2, abs=2e-12)
+
+    powered = dtc_fit.sweep(corner, [0, 511], with_power=True)
+    assert len(steps) == 1
+    assert powered.power == pytest.approx(1.8e-3, rel=1e-6)
+    assert powered.rise == pytest.approx(quiet.rise)
+
+
 # ------------------------------------------------------------------------------
 # Wave files
 # ------------------------------------------------------------------------------

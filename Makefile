@@ -56,10 +56,11 @@ layout-plot:
 reset-table:
 	PYTHONPATH=model:. $(PYTHON) -m gamrel.reset_table $(RESET_SVH)
 
-# Plant parameters of the logic bench: the model bench's record at tt
-plant-params:
-	PYTHONPATH=model:. $(PYTHON) benches/model.py --corner tt --workdir $(BUILD)/model
-	PYTHONPATH=model:. $(PYTHON) -m gamrel.plant_params $(BUILD)/model/tt/model_params.json tests/cases/plant_params_tt.json
+# Plant parameters of the logic bench: the model bench's record at tt, through
+# signoff so that the DTC is its extracted layout
+plant-params: build
+	signoff sim signoff/gamrel.toml model --corner tt --out $(BUILD)/sim_plant
+	PYTHONPATH=model:. $(PYTHON) -m gamrel.plant_params $(BUILD)/sim_plant/spec/model/tt/model_params.json tests/cases/plant_params_tt.json
 
 # ------------------------------------------------------------------------------
 # Main job and tests

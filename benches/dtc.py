@@ -12,13 +12,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from gamrel import dtc_fit, measure, spice
 
 
-def figures(rise, fall):
-    """Bench figures in ps from the rising and falling delay of every code in binary order."""
-    rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
-    if rise.size != dtc_fit.CODES or fall.size != dtc_fit.CODES:
-        raise ValueError(f"{rise.size} rising and {fall.size} falling delays, expected {dtc_fit.CODES}")
+def figures(rise):
+    """Bench figures in ps from the rising delay of every code in binary order."""
+    rise = np.asarray(rise, dtype=float)
+    if rise.shape != (dtc_fit.CODES,):
+        raise ValueError(f"{rise.size} delays, expected {dtc_fit.CODES}")
     span, step = measure.dtc_range_step(rise)
-    fall_span, fall_step = measure.dtc_range_step(fall)
     steps = np.diff(rise)
     boundary = np.arange(dtc_fit.FINE - 1, dtc_fit.CODES - 1, dtc_fit.FINE)
     fine = np.delete(steps, boundary)
@@ -28,30 +27,23 @@ def figures(rise, fall):
         "step_ps":              step * 1e12,
         "lsb_ps":               np.mean(fine) * 1e12,
         "tap_ps":               np.mean(taps) * 1e12,
+        "tap_spread_ps":        (np.max(taps) - np.min(taps)) * 1e12,
         "boundary_step_max_ps": np.max(np.abs(steps[boundary])) * 1e12,
         "delay0_ps":            rise[0] * 1e12,
-        "fall_range_ps":        fall_span * 1e12,
-        "fall_step_ps":         fall_step * 1e12,
     }
 
 
-def range_figures(rise, fall):
+def range_figures(rise):
     """Range figures in ps from the delays at the first and the last code."""
-    rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
-    if rise.size != 2 or fall.size != 2:
-        raise ValueError(f"{rise.size} rising and {fall.size} falling delays, expected 2")
+    rise = np.asarray(rise, dtype=float)
+    if rise.shape != (2,):
+        raise ValueError(f"{rise.size} delays, expected 2")
     span, _ = measure.dtc_range_step(rise)
-    fall_span, _ = measure.dtc_range_step(fall)
-    return {
-        "range_ps":      span * 1e12,
-        "delay0_ps":     rise[0] * 1e12,
-        "fall_range_ps": fall_span * 1e12,
-    }
+    return {"range_ps": span * 1e12, "delay0_ps": rise[0] * 1e12}
 
 
-def write_table(path, codes, rise, fall):
-    rows = ["code,rise_ps,fall_ps"]
-    rows += [f"{code},{r * 1e12:.4f},{f * 1e12:.4f}" for code, r, f in zip(codes, rise, fall)]
+def write_table(path, codes, rise):
+    rows = ["code,rise_ps"] + [f"{code},{r * 1e12:.4f}" for code, r in zip(codes, rise)]
     Path(path).write_text("\n".join(rows) + "\n")
 
 
@@ -68,7 +60,7 @@ def plot(path, codes, rise, corner_name):
     bottom.axhline(-3, color="r", lw=0.8, ls="--")
     bottom.set_ylabel("step (ps)")
     bottom.set_xlabel("code")
-    top.set_title(f"DTC rising-edge delay, schematic, benches/dtc.py --corner {corner_name}", fontsize=9)
+    top.set_title(f"DTC rising-edge delay, benches/dtc.py, corner {corner_name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -90,7 +82,7 @@ def main():
 
     if args.range_only:
         codes = np.array([0, dtc_fit.CODES - 1])
-        run = dict(name="dtc_range", high=dtc_fit.REF_HIGH, run_max=dtc_fit.REF_RUN)
+        run = dict(name="dtc_range")
         measure_figures, table = range_figures, "dtc_range.csv"
     else:
         codes = np.arange(dtc_fit.CODES)
@@ -98,12 +90,12 @@ def main():
         measure_figures, table = figures, "dtc_table.csv"
     try:
         result = dtc_fit.sweep(corner, codes, **run)
-        values = measure_figures(result.rise, result.fall)
+        values = measure_figures(result.rise)
     except (spice.SimulationError, ValueError) as failure:
         print(f"dtc bench failed: {failure}", file=sys.stderr)
         return 1
 
-    write_table(corner.workdir / table, codes, result.rise, result.fall)
+    write_table(corner.workdir / table, codes, result.rise)
     if result.power is not None:
         values["power_uw"] = result.power * 1e6
     if args.plot:

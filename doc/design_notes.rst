@@ -2602,23 +2602,27 @@ sum is still over the 160 minutes of ``ci_cpu_budget`` and the loop over
 --------------
 
 ``layout/dtc.py`` draws the DTC of ``circuits/dtc.spice`` with gdstk in three
-rows: the delay line with its m and t inverters below, the first multiplexer
-level (inverter and transmission gate per tap) in a flipped row above it, and
-the second level, the fine field, the output stage and the code decoders in a
-third row. Horizontal met3 tracks in two channels carry the group nodes, the
-enables, the code bits and the sel and fine nodes, reached by met2 stubs. Each
-tap is one drawing shifted by a 2.6 um pitch, so every tap wire and line node
-has the same wiring; ``tests/test_dtc_layout.py`` holds the sixteen tap wires
-to one shape. Ports are labelled on metal in the top cell.
+rows: the chain row (a NAND2 and an inverter a cell), the entry row above it
+(flipped, one NAND3 a cell), and a third row with the input buffer, the fine
+driver, the fine field, the output stage and the code decoders. Each cell is
+one drawing shifted by a 2.9 um pitch, so every entry wire (the NAND3's
+output down to the chain NAND2) and every chain wire (an inverter's output on
+to the next cell's NAND2) has the same wiring; ``tests/test_dtc_layout.py``
+holds the sixteen entry wires to one shape. A chain cell without entry stands
+at each end, so that cells 15 and 0 have the neighbours the others have. The
+buffered input ``ind`` runs on a met1 line between the entry gates and their
+vss rail; the enables run on met3 tracks above. Ports are labelled on metal
+in the top cell.
 
-``signoff run signoff/dtc.toml`` finds no DRC violation in Magic and KLayout,
-matches 257 devices and 13 ports in netgen, and gives an area of 4486.6 um².
-The planted fault ``tests/faults/dtc_tap_short.patch`` runs tap 9's met2 wire
-on to tap 10's via, which stays within the kit's rules and is caught by LVS.
+``signoff run signoff/dtc.toml`` finds no DRC violation in Magic and KLayout
+and matches 321 devices and 13 ports in netgen; the area is 4494 um²
+(signoff run of this change, before CI). The planted fault
+``tests/faults/dtc_entry_short.patch`` runs cell 9's met2 entry wire on to
+cell 10's pad, which stays within the kit's rules and is caught by LVS.
 
-The range row of the drawn block (dtc_drawn_range) runs codes 0 and 511 with
-the reference's own 5 ns high time. With the 0.4 ns pulse of the 512-code
-table, code 0 of the extraction gives no output edge at ss (5.2).
+Sections 5.2 and 5.3 record the first drawing, a delay line tapped through
+a two-level multiplexer, and why it could not stand in the loop; section 5.4
+the entry chain that replaced it.
 
 5.2 Extraction against the schematic
 ------------------------------------
@@ -2723,3 +2727,127 @@ shared nodes switch fast without loading the taps. Until
 then the benches of ``signoff/gamrel.toml`` simulate the schematic, whose
 rows hold, and the drawn block is the schematic's own sizes; the row
 ``dtc_layout`` stands in ``signoff/pending``.
+
+5.4 Entry chain
+---------------
+
+The multiplexer's shared nodes (group nodes and sel) carry a slow edge that
+wiring couples to the taps around them, so each tap's delay depended on its
+place in its group (5.3). The converter now has no shared selector node: the
+tap code picks which of sixteen NAND2 and inverter cells the edge enters
+through a NAND3 of the buffered input and the two one-of-four enables, and
+the edge runs through every cell below the entry to one output. Each code's
+path ends in the same cells, the cells above the entry hold still, and every
+cell has the same drawing, so a tap is one cell's delay wherever it sits.
+
+Extraction runs (``signoff extract signoff/dtc.toml dtc``, then codes 0, 1,
+2, 16, 17 and every tap's first and last code; design runs) gave:
+
+- **First drawing of the chain** (NAND2 p 1.05, inverter n 1.68, schematic
+  tap 53.2 ps at tt): taps equal to 0.6 ps on the schematic, but on the
+  extraction the tap grew 24% to 66.0 ps (36.96 fine steps) and a pattern of
+  period four came back (2.7 ps spread at tt, 3.5 at ss). Removing the
+  coupling capacitances of either the enables or ``ind`` removed the
+  pattern: ``ind``'s met3 track and stubs lay beside the enable tracks and
+  stubs, and its edge bumped the selected cell's enables by amounts that
+  depend on the track, which moved that cell's entry. ``ind`` now runs on a
+  met1 line by the entry gates' vss rail, which each enable stub crosses
+  once a cell: the pattern went and the taps were equal to 1.9 ps, the rest
+  at the two ends.
+- **End cells**: with a chain cell without entry at each end the taps are
+  equal to 0.25 ps at tt.
+- **Sizes against the wire**: the drawn wire adds about 1.2 to 1.4 fF to each
+  chain node. NAND2 p 1.78 and inverter n 2.52 (1.6 and 1.5 times the first
+  sizes) bring the tap to 57.8 ps at tt, and NAND2 n and inverter p of 1.26
+  shorten the falling edge from 140 to 107 ps a cell at tt. A cell led by
+  its NMOS tracks the PMOS fine units badly (NAND2 p 2.52 and inverter n
+  0.42: 38.4, 43.3 and 35.7 fine steps a tap at tt, ss and ff on the
+  schematic); led by the NAND2's PMOS the tap spans 32.4, 32.5 and 33.9
+  fine steps on the extraction, and fine units of 1.50 um (1.42 before)
+  bring that to 30.8, 30.8 and 32.1.
+
+The 512-code table on the extraction (``signoff sim signoff/gamrel.toml dtc
+--corner tt,ss,ff``, design run of this change, not a sign-off):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted layout)
+     - tt
+     - ss
+     - ff
+   * - tap (ps)
+     - 57.83
+     - 72.41
+     - 47.64
+   * - spread of the fifteen taps (ps)
+     - 0.22
+     - 0.19
+     - 0.19
+   * - fine step (ps)
+     - 1.879
+     - 2.349
+     - 1.483
+   * - range (ps)
+     - 925.7
+     - 1158.9
+     - 760.6
+   * - largest step (ps)
+     - 2.06
+     - 2.55
+     - 1.77
+   * - largest boundary step (ps)
+     - 0.52
+     - 0.53
+     - 1.77
+   * - power (uW)
+     - 117.2
+     - 108.1
+     - 127.0
+   * - CPU minutes
+     - 11.63
+     - 11.57
+     - 13.72
+
+Against the multiplexed line's schematic in the CI of e63d7ce (tap 54.3,
+70.4 and 43.4 ps, fine step 1.82, 2.33 and 1.42 ps, range 871.1, 1128.4 and
+692.2 ps, largest step 2.22, 2.49 and 1.50 ps) the chain's extraction has a
+6 to 10% longer tap and a 3 to 5% longer fine step; its largest steps are
+fine steps, not boundaries, except at ff.
+
+The table's runs now take the rising edge alone: the reference rises once
+and each run stops when the output has risen. With the chain's falling edge
+at about twice its rising tap a cell, the runs with both edges took 19.0
+CPU minutes for the 512 codes at tt. The power comes from eight runs of both
+edges over complementary code pairs (0 and 511, 85 and 426, 170 and 341, 255
+and 256), whose mean equals the mean over all codes for an energy linear in
+the cells that carry the edge and in the set fine bits.
+
+
+**Reset gain and ratio on the extraction.** The model bench reads gain 1451,
+1154 and 1827 and ratio 246, 246 and 256 at tt, ss and ff on the extracted
+table. The lock time from reset at tt is bimodal in the reset word: 35.7 or
+about 44 us (model, 2.97 GHz channel). Before the sampler is centred the
+gain LMS walks from the reset gain down by up to 17% (1451 to about 1200 at
+tt), which lifts the phase error to 25 to 29 ps, and whether that walk
+touches the 25 ps band of the settling criterion decides the mode: over
+gains 1421 to 1481 and ratios 242 to 250 at tt, 18 of 35 words gave 35.7
+to 35.8 us, among them 1451 with 248 and with 250, and the rest 43.2 to 44.5
+us, among them 1451 with 246 (the converged tt values), which gave
+44.5 us. With ratio 250 the logic bench's lms_gain_low case (start gain 0.7
+times the truth) never held over 250 cycles within 4000 (gain walking from
+1419 to 1460), while with 246 and 248 it held after 1250 and 1750 cycles. The
+reset registers are gain 1451 and ratio 248: lock time 35.7, 38.1 and 36.3 us
+at tt, ss and ff, and every logic case passes. The repair of the walk itself
+(the gain LMS held until the sampler is centred, RTL and model) is not
+built.
+
+**The loop on the extraction** (``signoff sim`` design runs, schematic
+elsewhere): hold wander 13.3, 8.0 and 19.1 ps, start error 518.9, 519.4 and
+532.5 ps, step error 2.1, 5.3 and 5.2%, power 19.1 mW at tt; settling run
+15.2, 11.7 and 22.4 ps; in-lock run 10 cycles with no count error and no
+correction of the wrong sign at each corner; fractional spur -42.6, -43.9
+and -42.0 dBc. The loop bench read 45.8, 42.4 and 51.9 CPU minutes with up
+to nine benches on the 8 cores, against 34.3, 31.9 and 38.6 in the CI of
+d53d6f4 with the schematic DTC for the same 101 200 time points; the
+extraction adds 64 devices and about 1 000 capacitors to the loop's netlist.

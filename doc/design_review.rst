@@ -343,8 +343,10 @@ each finding, its fix and its cover in this design.
      - The gain and ratio reset to those of the built DTC at tt, lock_time
        runs from the reset registers, and the plant takes the model bench's
        parameters at tt.
-     - The gain and ratio reset to 1491 and 238, which the model bench reads
-       for the resized DTC at tt. lock_time (model bench, every corner) runs
+     - The gain and ratio reset to 1451 and 248: the gain that the model
+       bench reads for the drawn DTC's extraction at tt, and a ratio within
+       the 246 to 256 it reads at tt, ss and ff (doc/design_notes.rst 5.4).
+       lock_time (model bench, every corner) runs
        from the reset registers with the gain LMS in gears, and the logic
        bench's plant reads ``tests/cases/plant_params_tt.json``, written by
        ``make plant-params``; its LMS cases start from the reset gain and

@@ -17,33 +17,29 @@ FIT_CODES = (0, 1, 15, 16, 31, 32, 480, 511)
 REF_HZ    = 100e6
 
 # Each code gets a transient of its own from its DC operating point, all in one
-# ngspice session, and the run stops at the first time point after the output
-# has fallen.
+# ngspice session. The reference rises once and stays high through the run,
+# which stops at the first time point after the output has risen: the PFD and
+# the sampler take the rising edge alone, and a falling edge in the same run
+# would keep the chain busy for up to twice as long (the entry chain carries a
+# falling edge at about twice its rising tap).
 
-# A train of pulses with the code stepped between them is no cheaper. The
-# converter remembers its last edge for about 1.5 ns (a rising edge 0.8 ns
-# after a falling one comes 0.2 to 2.2 ps early, more with more fine units
-# set), so each code needs 2 ns of its own, and every edge then runs on to the
-# end of the line. Such a train took 19 to 25% more Newton iterations than
-# these runs at tt.
-
-# The input pulse is short so that both edges cross the line in one busy window,
-# which halves the time points a code. The falling edge must trail by 0.4 ns or
-# more: at 0.3 ns it moves the rising delay by up to 0.7 ps, unevenly over the codes,
-# and at 0.4 ns by 0.16 ps, the same for every code.
+# A train of pulses with the code stepped between them was no cheaper on the
+# multiplexed line that came before the entry chain: the converter remembered
+# its last edge for about 1.5 ns (a rising edge 0.8 ns after a falling one
+# came 0.2 to 2.2 ps early, more with more fine units set), so each code
+# needed 2 ns of its own, and such a train took 19 to 25% more Newton
+# iterations than runs of one code each at tt.
 RISE_AT    = 0.25e-9
-HIGH       = 0.4e-9
 RUN_MAX    = 4e-9
 
-# A run of a few codes can afford the reference's own high time. On the drawn
-# line at ss the selector's shared nodes do not swing fully within 0.4 ns at
-# code 0, so the short pulse dies there, while the reference's 5 ns passes.
-REF_HIGH   = 5e-9
-REF_RUN    = 9e-9
-
-# Every 17th run goes on to RUN_MAX for the energy of both edges. As 17 and 32
-# share no factor, these runs over all 512 codes hold every fine code once.
-FULL_EVERY = 17
+# The energy runs take a reference pulse with both edges and run until the
+# falling edge has left the converter. Their codes come in complementary pairs
+# (c and 511 - c): the energy of an edge grows with the cells that carry it and
+# with each set fine bit, so the mean over the pairs is the mean over all
+# codes.
+POWER_HIGH  = 2.5e-9
+POWER_RUN   = 8e-9
+POWER_CODES = (0, 511, 85, 426, 170, 341, 255, 256)
 
 # The time step is set by the truncation error, not by a cap. With chgtol at its
 # default of 10 fC the line's node charges (a few fC) never limit the step, which
@@ -86,7 +82,6 @@ STEP_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 255, 256)
 class Sweep:
     codes: np.ndarray
     rise: np.ndarray
-    fall: np.ndarray
     power: float | None
 
 
@@ -137,12 +132,12 @@ def body(code_sources, vdd, reference, buffered=True):
     return "\n".join(lines)
 
 
-def pulse(vdd, high=HIGH, run_max=RUN_MAX):
-    return f"pulse(0 {vdd} {RISE_AT:.4e} {EDGE:.1e} {EDGE:.1e} {high - EDGE:.4e} {2 * run_max:.4e})"
+def pulse(vdd, high, run):
+    return f"pulse(0 {vdd} {RISE_AT:.4e} {EDGE:.1e} {EDGE:.1e} {high - EDGE:.4e} {2 * run:.4e})"
 
 
-def control(codes, vdd, full, run_max=RUN_MAX):
-    """One transient a code; every run but the full ones stops once the output has fallen."""
+def control(codes, vdd, run, stop):
+    """One transient a code, each stopped once the output has risen when stop is set."""
     lines = [
         "save v(in) v(out) i(vsup)",
         f"option {OPTIONS}",
@@ -150,15 +145,14 @@ def control(codes, vdd, full, run_max=RUN_MAX):
         "set appendwrite",
     ]
     previous = codes[0]
-    for k, code in enumerate(codes):
+    for code in codes:
         lines += [f"alter vc{bit} dc = {bit_level(code, bit, vdd):.4g}" for bit in range(BITS)
                   if bit_level(code, bit, vdd) != bit_level(previous, bit, vdd)]
-        tran = f"tran {STEP:.0e} {run_max:.4e} 0 {STEP:.0e}"
-        if k in full:
-            lines.append(tran)
-        else:
-            lines += [f"stop when v(out) > {0.9 * vdd:.4g}", tran, "delete all",
-                      f"stop when v(out) < {0.4 * vdd:.4g}", "resume", "delete all"]
+        if stop:
+            lines.append(f"stop when v(out) > {0.9 * vdd:.4g}")
+        lines.append(f"tran {STEP:.0e} {run:.4e} 0 {STEP:.0e}")
+        if stop:
+            lines.append("delete all")
         lines += ["wrdata dtc_wave.txt v(in) v(out) i(vsup)", "destroy all"]
         previous = code
     return "\n".join(lines)
@@ -194,18 +188,18 @@ def segments(path, count):
     return [(part[:, 0], part[:, 1], part[:, 3], part[:, 5]) for part in parts]
 
 
-def edge_delays(t, v_in, v_out, level):
-    """Rising and falling delay of one run, which must hold one clean pulse at input and output."""
+def rise_delay(t, v_in, v_out, level):
+    """Rising delay of one run, which must hold one rising edge at input and output and no falling one."""
     edges = {(node, edge): measure.crossings(t, v, level, edge)
              for node, v in (("in", v_in), ("out", v_out)) for edge in ("rise", "fall")}
-    for (node, edge), times in edges.items():
-        if times.size != 1:
-            raise ValueError(f"{times.size} {edge} edges at {node}, expected 1")
+    for node in ("in", "out"):
+        if edges[node, "rise"].size != 1 or edges[node, "fall"].size != 0:
+            raise ValueError(f"{edges[node, 'rise'].size} rising and {edges[node, 'fall'].size} falling "
+                             f"edges at {node}, expected one rising edge")
     rise = edges["out", "rise"][0] - edges["in", "rise"][0]
-    fall = edges["out", "fall"][0] - edges["in", "fall"][0]
-    if rise <= 0 or fall <= 0 or edges["out", "fall"][0] <= edges["out", "rise"][0]:
-        raise ValueError("output edges out of order")
-    return rise, fall
+    if rise <= 0:
+        raise ValueError("output edge before the input edge")
+    return rise
 
 
 def energy(t, i, vdd, t0, t1):
@@ -239,34 +233,41 @@ def step_energy(corner):
     return sum(weight * chain[length] for length, weight in enumerate(carry_weights()) if weight)
 
 
-def sweep(corner, codes, name="dtc", high=HIGH, run_max=RUN_MAX, with_power=False):
-    """Rising and falling delay for each code, each from its own transient at that code.
+def session(corner, codes, name, high, run, stop):
+    """Runs one session of a transient a code; returns the runs of its wave file."""
+    vdd = corner.vdd
+    wave = Path(corner.workdir) / "dtc_wave.txt"
+    wave.unlink(missing_ok=True)
+    sources = [f"dc {bit_level(codes[0], bit, vdd):.4g}" for bit in range(BITS)]
+    text = spice.deck(corner, f"dtc {name}", body(sources, vdd, pulse(vdd, high, run), buffered=False),
+                      control(codes, vdd, run, stop), std_cells=True)
+    spice.run(text, corner.workdir, name, stops=stop)
+    return segments(wave, len(codes))
 
-    The power, which needs a run of its own for the code changes, comes only with_power.
+
+def power(corner):
+    """Mean power at the reference rate over the codes: both edges, a code change and the static draw."""
+    vdd = corner.vdd
+    runs = session(corner, POWER_CODES, "dtc_power", POWER_HIGH, POWER_RUN, stop=False)
+    for t, v_in, v_out, _ in runs:
+        if measure.crossings(t, v_out, vdd / 2, "fall").size != 1 or t[-1] < POWER_RUN * 0.999:
+            raise spice.SimulationError("an energy run ends before its falling output edge")
+    edges = [energy(t, i_sup, vdd, 0, t[-1]) for t, _, _, i_sup in runs]
+    static = -vdd * np.mean([i_sup[0] for _, _, _, i_sup in runs])
+    return (np.mean(edges) + step_energy(corner)) * REF_HZ + static
+
+
+def sweep(corner, codes, name="dtc", with_power=False):
+    """Rising delay for each code, each from its own transient at that code.
+
+    The power, which needs runs of its own, comes only with_power.
     """
     codes = np.asarray(codes, dtype=int)
     if codes.size == 0 or np.any((codes < 0) | (codes >= CODES)):
         raise ValueError(f"codes must lie in 0 to {CODES - 1}")
-    vdd = corner.vdd
-    wave = Path(corner.workdir) / "dtc_wave.txt"
-    wave.unlink(missing_ok=True)
-
-    full = set(range(0, codes.size, FULL_EVERY))
-    sources = [f"dc {bit_level(codes[0], bit, vdd):.4g}" for bit in range(BITS)]
-    text = spice.deck(corner, f"dtc {name}", body(sources, vdd, pulse(vdd, high, run_max), buffered=False),
-                      control(codes, vdd, full, run_max), std_cells=True)
-    spice.run(text, corner.workdir, name, stops=True)
-    runs = segments(wave, codes.size)
-
-    rise, fall = np.array([edge_delays(t, v_in, v_out, vdd / 2) for t, v_in, v_out, _ in runs]).T
-    if not with_power:
-        return Sweep(codes, rise, fall, None)
-
-    # Energy per reference period: both edges, from the runs that go to the end, and a code change
-    edges = [energy(t, i_sup, vdd, 0, t[-1]) for k, (t, _, _, i_sup) in enumerate(runs) if k in full]
-    static = -vdd * np.mean([i_sup[0] for _, _, _, i_sup in runs])
-    power = (np.mean(edges) + step_energy(corner)) * REF_HZ + static
-    return Sweep(codes, rise, fall, power)
+    runs = session(corner, codes, name, 2 * RUN_MAX, RUN_MAX, stop=True)
+    rise = np.array([rise_delay(t, v_in, v_out, corner.vdd / 2) for t, v_in, v_out, _ in runs])
+    return Sweep(codes, rise, power(corner) if with_power else None)
 
 
 # ------------------------------------------------------------------------------

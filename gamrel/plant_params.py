@@ -11,8 +11,9 @@ from gamrel_model import store
 ROOT      = Path(__file__).resolve().parent.parent
 RECORD    = ROOT / "tests" / "cases" / "plant_params_tt.json"
 CORNER    = "tt"
-GENERATOR = "make plant-params (python3 benches/model.py --corner tt --workdir build/model, then " \
-            "python3 -m gamrel.plant_params build/model/tt/model_params.json tests/cases/plant_params_tt.json)"
+GENERATOR = "make plant-params (signoff sim signoff/gamrel.toml model --corner tt --out build/sim_plant, then " \
+            "python3 -m gamrel.plant_params build/sim_plant/spec/model/tt/model_params.json " \
+            "tests/cases/plant_params_tt.json)"
 
 
 def plant_record(source):

@@ -194,6 +194,21 @@ class Row:
         self.sheet.gate_pad(*pad, gate=gate)
         return pad, n_regions[1], right
 
+    def nand(self, x, wn, wp, inputs, vdd_first=True):
+        """NAND: series n devices with the output at the left end, parallel p devices.
+
+        The n island's right end goes to vss; every other p region goes to vdd,
+        from the first one when vdd_first. Returns gates, n regions and p regions.
+        """
+        gates, n_regions, _ = self.device(x, "n", wn, "c" + "gu" * (inputs - 1) + "gc")
+        _, p_regions, _ = self.device(x, "p", wp, "c" + "gc" * inputs)
+        for gate in gates:
+            self.through(gate, wn, wp)
+        self.to_rail(n_regions[-1], "n", wn)
+        for region in p_regions[0 if vdd_first else 1::2]:
+            self.to_rail(region, "p", wp)
+        return gates, n_regions, p_regions
+
     def device(self, x, kind, width, pattern):
         return self.sheet.island(x, self.y0(kind, width), width, pattern)
 
@@ -282,78 +297,113 @@ class Channel:
 
 
 # ------------------------------------------------------------------------------
-# Delay line and first multiplexer level
+# Entry chain
 # ------------------------------------------------------------------------------
 
-PITCH  = 2.6          # one tap: m and t inverters below, inverter and gate above
+PITCH  = 2.9          # one cell: chain NAND2 and inverter below, entry NAND3 above
 TAPS   = 16
 TRACKS = 0.7          # met3 track pitch
 
+# device widths of circuits/dtc.spice
+CHAIN_N, CHAIN_P = 1.26, 1.78
+INV_N, INV_P     = 2.52, 1.26
+ENTRY_N, ENTRY_P = 0.84, 0.84
+NAND2_PADS = (0.135, 1.115)      # gate pads left of gate 0 and right of gate 1
+ENTRY_AT   = 0.49                # NAND3 offset, so that its x node sits above the NAND2's x pad
 
-def line(s, x0, y0):
-    """Delay line and first multiplexer level; returns its rows, its stubs and the input.
 
-    Every tap is the same drawing shifted by PITCH, so each tap wire (t to the
-    multiplexer inverter) and each line node has the same wiring.
+def chain(s, x0, y0):
+    """Entry cells, cell 15 at the left and cell 0 at the right; returns rows, stubs and the output.
+
+    Every cell is the same drawing shifted by PITCH: its entry wire (the NAND3
+    output down to the chain NAND2) and its chain wire (the inverter output to
+    the next cell's NAND2) have the same wiring in every cell. A chain cell
+    without entry at each end (16 at the left, o at the right, x held at vdd)
+    gives cells 15 and 0 the neighbours that the others have.
     """
-    x1 = x0 + 0.6 + TAPS * PITCH + 2.6
-    low = Row(s, x0, x1, y0, 1.26, 1.0, 1.89)
-    high = Row(s, x0, x1, low.top, 0.42, 1.2, 0.84, flip=True, gap=0.9)
-    stubs = []
+    x1 = x0 + 0.6 + (TAPS + 2) * PITCH + 1.0
+    low = Row(s, x0, x1, y0, INV_N, 1.6, CHAIN_P)
+    high = Row(s, x0, x1, low.top, ENTRY_N, 1.4, ENTRY_P, flip=True, gap=0.9)
+    stubs, ind_pads = [], []
+    pad_y = low.mid(0.65)
 
-    for k in range(TAPS + 1):
-        at = x0 + 0.6 + k * PITCH
+    for position in range(TAPS + 2):
+        k = TAPS - position
+        at = x0 + 0.6 + position * PITCH
+        dummy = k in (TAPS, -1)
 
-        # line: m (none at the input stage) then t; the dummy is m alone
-        if k > 0:
-            pad, drain, _ = low.inverter(at, 1.26, 1.89)
-            s.wire("li", previous, low.mid(0.5), pad[0], pad[1], width=CUT)
-            if k == TAPS:
-                break
-            tap_pad, tap_drain, _ = low.inverter(at + 1.04, 1.26, 1.89)
-            s.wire("li", drain, pad[1], tap_pad[0], pad[1], width=CUT)
+        # chain NAND2: gate 0 (the w node of cell k + 1) next to the output, gate 1 (x) next to vss
+        gates, n_regions, p_regions = low.nand(at, CHAIN_N, CHAIN_P, 2)
+        w_pad, x_pad = (at + offset for offset in NAND2_PADS)
+        s.gate_pad(w_pad, pad_y, gate=gates[0])
+        s.gate_pad(x_pad, pad_y, gate=gates[1])
+        if position == 0:
+            # cell 16: nothing above it, its w input held at vdd
+            s.wire("li", w_pad, pad_y, w_pad, low.vdd, width=CUT)
         else:
-            tap_pad, tap_drain, _ = low.inverter(at + 1.04, 1.26, 1.89)
-            s.wire("li", tap_pad[0], tap_pad[1], tap_pad[0] - 0.6, tap_pad[1], width=CUT)
-            s.via(tap_pad[0] - 0.6, tap_pad[1], "met1")
-            entry = (tap_pad[0] - 0.6, tap_pad[1])
-        previous = tap_drain
+            s.wire("li", previous, pad_y, w_pad, pad_y, width=CUT)
+        if dummy:
+            # no entry: x held at vdd through the p region beside the pad
+            s.wire("li", x_pad, pad_y, x_pad, low.vdd, width=CUT)
 
-        # tap wire up to the multiplexer inverter
-        tap = at + 2.2
-        middle = high.mid(0.5)
-        s.via(tap, low.mid(0.5), "met2")
-        s.wire("met2", tap, low.mid(0.5), tap, middle)
-        s.via(tap, middle, "met2")
+        # y joined on met1 below the pads, on to the inverter
+        join = low.mid(0.3)
+        n_centre = sum(low.edges("n", CHAIN_N)) / 2
+        p_centre = sum(low.edges("p", CHAIN_P)) / 2
+        s.via(n_regions[0], n_centre, "met1")
+        s.via(p_regions[1], p_centre, "met1")
+        s.wire("met1", n_regions[0], n_centre, n_regions[0], join)
+        s.wire("met1", n_regions[0], join, p_regions[1], join)
+        s.wire("met1", p_regions[1], join, p_regions[1], p_centre)
+        pad, drain, _ = low.inverter(at + 1.6, INV_N, INV_P, at=0.3)
+        s.wire("met1", p_regions[1], join, pad[0], join)
+        s.via(pad[0], join, "met1")
+        previous = drain
+        if dummy:
+            continue
 
-        # multiplexer input: inverter into a transmission gate, one island each side
-        gates, regions, _ = high.device(at + 2.065, "n", 0.42, "cgcgc")
-        high.device(at + 2.065, "p", 0.84, "cgcgc")
-        high.through(gates[0], 0.42, 0.84)
-        s.gate_pad(tap, middle, gate=gates[0])
-        for kind, width in (("n", 0.42), ("p", 0.84)):
-            high.to_rail(regions[0], kind, width)
-        high.strap(regions[1], 0.42, 0.84)
-        high.strap(regions[2], 0.42, 0.84)
+        # entry NAND3 above: ind next to the output, then e1 and e2
+        entry = at + ENTRY_AT
+        e_gates, en_regions, ep_regions = high.nand(entry, ENTRY_N, ENTRY_P, 3, vdd_first=False)
+        high.strap(en_regions[0], ENTRY_N, ENTRY_P)
+        ep_centre = sum(high.edges("p", ENTRY_P)) / 2
+        s.via(en_regions[0], ep_centre, "met1")
+        s.via(ep_regions[2], ep_centre, "met1")
+        s.wire("met1", en_regions[0], ep_centre, ep_regions[2], ep_centre)
 
-        # enables: contacts outside each device, hops to the stubs
+        # entry wire: x down to the NAND2's x pad
+        s.via12(x_pad, ep_centre)
+        s.wire("met2", x_pad, ep_centre, x_pad, pad_y)
+        s.via(x_pad, pad_y, "met2")
+
+        # entry gate pads: ind beyond the n device, since the x strap runs through
+        # the middle beside it, on a met1 line between the devices and the vss
+        # rail, away from the enable tracks; e1 on its gate and e2 right of it,
+        # each hopped to its track
         group, index = divmod(k, 4)
-        for kind, width, stub, net in (("n", 0.42, at + 3.665, f"e1{index}"),
-                                       ("p", 0.84, at + 2.7, f"e1b{index}")):
-            y = high.pad_out(kind)
-            high.gate(gates[1], kind, width, y)
-            s.gate_pad(gates[1], y)
-            s.via(gates[1], y, "met1")
-            s.wire("met1", gates[1], y, stub, y)
-            stubs.append((net, stub, y))
+        outer = high.pad_out("n")
+        high.gate(e_gates[0], "n", ENTRY_N, outer)
+        middle = high.mid(0.5)
+        s.gate_pad(e_gates[0], outer)
+        s.via(e_gates[0], outer, "met1")
+        ind_pads.append(e_gates[0])
+        for gate, pad_x, net in ((e_gates[1], e_gates[1], f"e1{index}"), (e_gates[2], entry + 1.595, f"e2{group}")):
+            s.gate_pad(pad_x, middle, gate=None if pad_x == gate else gate)
+            s.via(pad_x, middle, "met1")
+            stubs.append((net, pad_x, middle))
 
-        # output onto the group node
-        s.via(regions[2], middle, "met1")
-        stubs.append((f"g{group}", regions[2], middle))
+    # the last cell's w node, on to the fine driver's pad above at the next cell's place
+    w0 = at + PITCH + NAND2_PADS[0]
+    s.wire("li", previous, pad_y, w0, pad_y, width=CUT)
+    s.square("li", w0, pad_y, PAD)
+    s.via(w0, pad_y, "met2")
+
+    # ind line through every entry pad, from the left end where the input buffer joins it
+    s.wire("met1", x0 + 1.0, outer, max(ind_pads), outer)
 
     low.frame()
     high.frame()
-    return low, high, stubs, entry
+    return low, high, stubs, (w0, pad_y), outer
 
 
 # ------------------------------------------------------------------------------
@@ -361,43 +411,12 @@ def line(s, x0, y0):
 # ------------------------------------------------------------------------------
 
 SWITCH = ((1, 0.42, 0.84), (1, 0.84, 1.68), (1, 1.68, 3.36), (2, 1.68, 3.36), (4, 1.68, 3.36))
-UNIT   = 1.42
+UNIT   = 1.5
 
 
-def second_level(s, row, left, j, down, up):
-    """Inverter and transmission gate from group node g onto sel."""
-    gates, regions, _ = row.device(left, "n", 1.26, "cgcgc")
-    row.device(left, "p", 2.52, "cgcgc")
-    row.through(gates[0], 1.26, 2.52)
-    middle = row.mid(0.5)
-    s.gate_pad(left + 0.135, middle, gate=gates[0])
-    s.via(left + 0.135, middle, "met1")
-    down.stub(f"g{j}", left + 0.135, middle)
-    for kind, width in (("n", 1.26), ("p", 2.52)):
-        row.to_rail(regions[0], kind, width)
-    row.strap(regions[1], 1.26, 2.52)
-    row.strap(regions[2], 1.26, 2.52)
-    for kind, width, stub, channel, net in (("n", 1.26, left + 1.4, down, f"e2{j}"),
-                                            ("p", 2.52, left + 0.365, up, f"e2b{j}")):
-        y = row.pad_out(kind)
-        row.gate(gates[1], kind, width, y)
-        s.gate_pad(gates[1], y)
-        s.via(gates[1], y, "met1")
-        s.wire("met1", gates[1], y, stub, y)
-        channel.stub(net, stub, y)
-    s.via(regions[2], middle, "met1")
-    up.stub("sel", regions[2], middle)
-
-
-def enable(s, row, x, a, b, out_b, out, channel_b, channel, up):
-    """NAND of two code bits and its inverter: out_b and out."""
-    gates, n_regions, _ = row.device(x, "n", 0.84, "cgugc")
-    _, p_regions, _ = row.device(x, "p", 0.84, "cgcgc")
-    for gate in gates:
-        row.through(gate, 0.84, 0.84)
-    row.to_rail(n_regions[1], "n", 0.84)
-    row.to_rail(p_regions[0], "p", 0.84)
-    row.to_rail(p_regions[2], "p", 0.84)
+def enable(s, row, x, a, b, out, channel, up):
+    """NAND of two code bits and its inverter: the enable out."""
+    gates, n_regions, p_regions = row.nand(x, 0.84, 0.84, 2)
     low, high = row.mid(0.25), row.mid(0.6)
     for gate, pad, net in ((gates[0], x + 0.135, a), (gates[1], x + 1.115, b)):
         s.gate_pad(pad, high, gate=gate)
@@ -412,7 +431,6 @@ def enable(s, row, x, a, b, out_b, out, channel_b, channel, up):
     s.wire("met1", n_regions[0], n_centre, n_regions[0], low)
     s.wire("met1", n_regions[0], low, p_regions[1], low)
     s.wire("met1", p_regions[1], low, p_regions[1], p_centre)
-    channel_b.stub(out_b, p_regions[1], low)
 
     pad, drain, _ = row.inverter(x + 1.6, 0.42, 0.84, at=0.25)
     s.wire("met1", p_regions[1], low, pad[0], low)
@@ -466,29 +484,30 @@ def fine_bit(s, row, x, bit, up):
 def dtc():
     s = Sheet("dtc")
     x0 = 0.0
-    low, high, stubs, entry = line(s, x0, 0.0)
+    low, high, stubs, w0, ind_y = chain(s, x0, 0.0)
     x1 = low.x1
 
-    down = Channel(s, high.top + 0.9, [("g0", "g1", "g2", "g3")] + [f"e1b{k}" for k in range(4)]
-                   + [f"e1{k}" for k in range(4)] + [f"e2{k}" for k in range(4)])
+    down = Channel(s, high.top + 0.9, [f"e1{k}" for k in range(4)] + [f"e2{k}" for k in range(4)])
     for net, x, y in stubs:
         down.stub(net, x, y)
 
     x3 = x1 + 80.0
     row = Row(s, x0, x3, down.top + 0.9, 1.68, 1.6, 3.78, gap=0.9)
-    up = Channel(s, row.top + 0.9, ["sel", "fine"] + [f"c{k}b" for k in range(5, 9)]
-                 + [f"e2b{k}" for k in range(4)] + [f"c{k}" for k in range(9)])
+    up = Channel(s, row.top + 0.9, ["fine"] + [f"c{k}b" for k in range(5, 9)] + [f"c{k}" for k in range(9)])
 
-    # second level above the line, each input stub between the first level's stubs
-    for j in range(4):
-        slot = x0 + 0.6 + (4 * j + 1) * PITCH + 1.88
-        second_level(s, row, slot - 0.135, j, down, up)
+    # input buffer at the left end, down onto the ind line
+    in_pad, in_drain, right = row.inverter(x0 + 1.4, 0.42, 0.84)
+    s.via(*in_pad, "met1")
+    pad, drain, right = row.inverter(right + 0.4, 1.26, 2.52)
+    s.wire("li", in_drain, pad[1], pad[0], pad[1], width=CUT)
+    s.via(drain, row.mid(0.5), "met2")
+    s.wire("met2", drain, row.mid(0.5), drain, ind_y)
+    s.via12(drain, ind_y)
 
-    # fine-node driver, fine bits and output stage
-    at = x0 + 0.6 + 15 * PITCH
-    pad, drain, right = row.inverter(at, 1.26, 3.78)
-    s.via(*pad, "met1")
-    up.stub("sel", *pad)
+    # fine-node driver straight above cell 0's w node, fine bits and output stage
+    pad, drain, right = row.inverter(w0[0] - 0.135, 1.26, 3.78)
+    s.wire("met2", w0[0], w0[1], pad[0], pad[1])
+    s.via(*pad, "met2")
     s.via(drain, row.mid(0.3), "met1")
     up.stub("fine", drain, row.mid(0.3))
     for bit in (4, 3, 2, 1, 0):
@@ -514,13 +533,10 @@ def dtc():
         for j in range(4):
             a = f"c{first}" if j & 1 else f"c{first}b"
             b = f"c{second}" if j & 2 else f"c{second}b"
-            channel_b = down if level == 1 else up
-            enable(s, row, x, a, b, f"e{level}b{j}", f"e{level}{j}", channel_b, down, up)
+            enable(s, row, x, a, b, f"e{level}{j}", down, up)
             x += 2.9
     row.x1 = x + 0.5
 
-    low.frame()
-    high.frame()
     row.frame()
     down.finish()
     up.finish(labels=[f"c{k}" for k in range(9)])
@@ -531,7 +547,7 @@ def dtc():
         for y in ys:
             s.via12(x, y)
         s.wire("met2", x, ys[0], x, ys[-1])
-    s.label("met1", "in", *entry)
+    s.label("met1", "in", *in_pad)
     s.label("met1", "vdd", x0 + 1.0, low.vdd)
     s.label("met1", "vss", x0 + 1.0, low.vss)
     return s.cell

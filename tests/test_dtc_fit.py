@@ -11,11 +11,11 @@ def sources(code=5, vdd=1.8):
     return [f"dc {dtc_fit.bit_level(code, bit, vdd):.4g}" for bit in range(dtc_fit.BITS)]
 
 
-def pulse_rows(rise_out, fall_out, invert=False):
-    """One run of a wave file (time, in, time, out, time, supply) with ramped edges."""
+def rise_rows(rise_out, invert=False):
+    """One run of a wave file (time, in, time, out, time, supply) with ramped rising edges."""
     t = np.linspace(0, 2e-9, 2001)
-    v_in = np.interp(t, [0.25e-9, 0.26e-9, 0.65e-9, 0.66e-9], [0, 1.8, 1.8, 0])
-    v_out = np.interp(t, [rise_out, rise_out + 10e-12, fall_out, fall_out + 10e-12], [0, 1.8, 1.8, 0])
+    v_in = np.interp(t, [0.25e-9, 0.26e-9], [0, 1.8])
+    v_out = np.interp(t, [rise_out, rise_out + 10e-12], [0, 1.8])
     if invert:
         v_out = 1.8 - v_out
     return np.column_stack([t, v_in, t, v_out, t, np.full_like(t, -1e-6)])
@@ -66,38 +66,40 @@ def test_sweep_deck_uses_the_resistive_drive(captured):
     assert "bypass" not in decks[0]
 
 
-def test_range_run_takes_the_reference_high_time(captured):
-    corner, decks = captured
-    for high, run_max in ((dtc_fit.HIGH, dtc_fit.RUN_MAX), (dtc_fit.REF_HIGH, dtc_fit.REF_RUN)):
-        with pytest.raises(spice.SimulationError):
-            dtc_fit.sweep(corner, [0, 511], high=high, run_max=run_max)
-        words = decks[-1].split("pulse(")[1].split(")")[0].split()
-        assert float(words[5]) == pytest.approx(high - dtc_fit.EDGE)
-        assert f"tran {dtc_fit.STEP:.0e} {run_max:.4e}" in decks[-1]
-    # the falling edge of the reference pulse and 2.5 ns of line delay fit in the run
-    assert dtc_fit.REF_RUN > dtc_fit.RISE_AT + dtc_fit.REF_HIGH + 2.5e-9
-
-
 def test_power_run_only_when_asked(tmp_path, monkeypatch):
-    t = np.linspace(0, 4e-9, 4001)
-    v_in = np.where((t > 0.3e-9) & (t < 0.7e-9), 1.8, 0.0)
-    v_out = np.where((t > 0.8e-9) & (t < 1.25e-9), 1.8, 0.0)
-    runs = [(t, v_in, v_out, np.full_like(t, -1e-3))] * 2
+    t = np.linspace(0, dtc_fit.POWER_RUN, 4001)
+    v_in = np.where(t > 0.3e-9, 1.8, 0.0)
+    v_out = np.where(t > 0.8e-9, 1.8, 0.0)
+    pulse_out = np.where((t > 0.8e-9) & (t < 3.5e-9), 1.8, 0.0)
     decks, steps = [], []
+
+    def segments(path, count):
+        out = pulse_out if decks[-1] == "dtc_power" else v_out
+        return [(t, v_in, out, np.full_like(t, -1e-3))] * count
+
     monkeypatch.setattr(spice, "run", lambda text, workdir, name, stops=False: decks.append(name))
-    monkeypatch.setattr(dtc_fit, "segments", lambda path, count: runs)
+    monkeypatch.setattr(dtc_fit, "segments", segments)
     monkeypatch.setattr(dtc_fit, "step_energy", lambda corner: steps.append(corner) or 0.0)
     corner = spice.Corner("tt", 1.8, 27, 11, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
 
     quiet = dtc_fit.sweep(corner, [0, 511])
     assert quiet.power is None and steps == [] and decks == ["dtc"]
     assert quiet.rise == pytest.approx([0.5e-9] * 2, abs=2e-12)
-    assert quiet.fall == pytest.approx([0.55e-9] * 2, abs=2e-12)
 
     powered = dtc_fit.sweep(corner, [0, 511], with_power=True)
-    assert len(steps) == 1
+    assert decks == ["dtc", "dtc", "dtc_power"] and len(steps) == 1
     assert powered.power == pytest.approx(1.8e-3, rel=1e-6)
     assert powered.rise == pytest.approx(quiet.rise)
+
+
+def test_energy_run_without_a_falling_output_edge_fails(tmp_path, monkeypatch):
+    t = np.linspace(0, dtc_fit.POWER_RUN, 4001)
+    runs = [(t, np.where(t > 0.3e-9, 1.8, 0.0), np.where(t > 0.8e-9, 1.8, 0.0), np.zeros_like(t))]
+    monkeypatch.setattr(spice, "run", lambda text, workdir, name, stops=False: None)
+    monkeypatch.setattr(dtc_fit, "segments", lambda path, count: runs * count)
+    corner = spice.Corner("tt", 1.8, 27, 11, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(spice.SimulationError):
+        dtc_fit.power(corner)
 
 
 # ------------------------------------------------------------------------------
@@ -106,24 +108,23 @@ def test_power_run_only_when_asked(tmp_path, monkeypatch):
 
 def test_known_delays_from_an_appended_wave_file(tmp_path):
     path = tmp_path / "wave.txt"
-    np.savetxt(path, np.vstack([pulse_rows(0.75e-9, 1.20e-9), pulse_rows(1.05e-9, 1.45e-9)]))
+    np.savetxt(path, np.vstack([rise_rows(0.75e-9), rise_rows(1.05e-9)]))
     runs = dtc_fit.segments(path, 2)
-    delays = [dtc_fit.edge_delays(t, v_in, v_out, 0.9) for t, v_in, v_out, _ in runs]
-    assert delays[0] == pytest.approx((0.5e-9, 0.55e-9), abs=1e-13)
-    assert delays[1] == pytest.approx((0.8e-9, 0.8e-9), abs=1e-13)
+    delays = [dtc_fit.rise_delay(t, v_in, v_out, 0.9) for t, v_in, v_out, _ in runs]
+    assert delays == pytest.approx([0.5e-9, 0.8e-9], abs=1e-13)
 
 
 def test_inverted_output_is_caught():
-    rows = pulse_rows(0.75e-9, 1.20e-9, invert=True)
+    rows = rise_rows(0.75e-9, invert=True)
     with pytest.raises(ValueError):
-        dtc_fit.edge_delays(rows[:, 0], rows[:, 1], rows[:, 3], 0.9)
+        dtc_fit.rise_delay(rows[:, 0], rows[:, 1], rows[:, 3], 0.9)
 
 
 def test_missing_short_or_garbled_wave_file_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         dtc_fit.segments(tmp_path / "absent.txt", 1)
     short = tmp_path / "short.txt"
-    np.savetxt(short, pulse_rows(0.75e-9, 1.20e-9)[:, :4])
+    np.savetxt(short, rise_rows(0.75e-9)[:, :4])
     with pytest.raises(spice.SimulationError):
         dtc_fit.segments(short, 1)
     garbled = tmp_path / "garbled.txt"
@@ -147,7 +148,7 @@ def test_fit_reads_a_known_line(monkeypatch):
     def known(corner, codes, name="dtc"):
         codes = np.asarray(codes)
         rise = offset + (codes // dtc_fit.FINE) * tap + (codes % dtc_fit.FINE) * lsb
-        return dtc_fit.Sweep(codes, rise, rise + 40e-12, 1e-4)
+        return dtc_fit.Sweep(codes, rise, 1e-4)
 
     monkeypatch.setattr(dtc_fit, "sweep", known)
     values = dtc_fit.fit(None)

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_dtc_layout.py          Drawn DTC: ports, tap wires and planted short
+# test_dtc_layout.py          Drawn DTC: ports, entry wires and planted short
 # ==============================================================================
 import importlib.util
 import shutil
@@ -13,7 +13,7 @@ import pytest
 
 ROOT   = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "dtc.py"
-PATCH  = ROOT / "tests" / "faults" / "dtc_tap_short.patch"
+PATCH  = ROOT / "tests" / "faults" / "dtc_entry_short.patch"
 
 spec = importlib.util.spec_from_file_location("dtc_layout", SCRIPT)
 dtc_layout = importlib.util.module_from_spec(spec)
@@ -51,8 +51,11 @@ def rail(cell, name):
     raise AssertionError(f"no met1 under {name}")
 
 
-def tap_wires(cell):
-    """met2 shapes that start between the rails of the delay line, left to right."""
+def line_wires(cell):
+    """met2 shapes that start between the rails of the chain row, left to right.
+
+    They are the 16 entry wires, one a cell, and the output wire at the right end.
+    """
     floor = rail(cell, "vss")[1][1]
     ceiling = rail(cell, "vdd")[0][1]
     wires = [p for p in merged(cell, (69, 20)) if floor < p.bounding_box()[0][1] < ceiling]
@@ -81,13 +84,15 @@ def test_every_port_is_labelled_on_its_metal(product):
         assert any(p.contain(label.origin) for p in drawn), label.text
 
 
-def test_tap_wires_are_one_shape_at_the_tap_pitch(product):
-    wires = tap_wires(product["dtc"])
-    assert len(wires) == dtc_layout.TAPS
-    first = np.round(wires[0].points, 4)
-    for k, wire in enumerate(wires):
+def test_entry_wires_are_one_shape_at_the_cell_pitch(product):
+    wires = line_wires(product["dtc"])
+    assert len(wires) == dtc_layout.TAPS + 1
+    entry, output = wires[:-1], wires[-1]
+    first = np.round(entry[0].points, 4)
+    for k, wire in enumerate(entry):
         shifted = np.round(wire.points - (k * dtc_layout.PITCH, 0), 4)
-        assert sorted(map(tuple, shifted)) == sorted(map(tuple, first)), f"tap {k}"
+        assert sorted(map(tuple, shifted)) == sorted(map(tuple, first)), f"cell {dtc_layout.TAPS - 1 - k}"
+    assert output.bounding_box()[1][1] > max(w.bounding_box()[1][1] for w in entry)
 
 
 def test_drawing_repeats(product, tmp_path):
@@ -96,10 +101,10 @@ def test_drawing_repeats(product, tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Planted tap short
+# Planted entry short
 # ------------------------------------------------------------------------------
 
-def test_tap_short_applies_and_changes_the_drawing(product, tmp_path):
+def test_entry_short_applies_and_changes_the_drawing(product, tmp_path):
     assert PATCH.read_text().splitlines()[0].startswith("Deliberate test bug")
     if shutil.which("patch") is None:
         pytest.fail("patch is not installed")
@@ -110,4 +115,4 @@ def test_tap_short_applies_and_changes_the_drawing(product, tmp_path):
 
     faulty = draw(tmp_path / "layout" / "dtc.py", tmp_path / "fault.gds")
     assert shapes(faulty["dtc"]) != shapes(product["dtc"])
-    assert len(tap_wires(faulty["dtc"])) == dtc_layout.TAPS - 1
+    assert len(line_wires(faulty["dtc"])) == dtc_layout.TAPS

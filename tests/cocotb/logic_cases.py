@@ -258,7 +258,7 @@ async def fractional_channel(dut):
 
 
 async def lms_from(dut, share, step=4):
-    # the built converter's gain, about 1491 at tt; no share starts from the reset gain
+    # the drawn converter's gain, about 1451 at tt; no share starts from the reset gain
     frac = round(0.537 * ONE)
     target = (29 + frac / ONE) * 100e6
     plant = built_plant()

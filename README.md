@@ -26,38 +26,43 @@ ngspice loop through d_cosim.
 
 ## Results
 
-The table below gives the figures of `signoff run signoff/gamrel.toml` in a
-clean-clone run of `.ci/run` on commit e63d7ce, each at its worst over the
-channels, lock points, samples or values that the bench prints. The source
-column says where each figure comes from: the schematic (kit models with
-junction areas and estimated wire loads, no layout), the loop model
-(gamrel_model, fed by block benches on the schematic at the same corner), or
-RTL simulation in Icarus. The jitter is an estimate. Rows not yet met or not
-yet built stand in `signoff/pending` with their reasons.
+The table below gives the figures of `signoff run signoff/gamrel.toml`, each
+at its worst over the channels, lock points, samples or values that the
+bench prints. Rows on benches that hold the DTC (dtc, model, loop, settle,
+in-lock) and the logic bench come from `signoff sim` design runs of the
+change that put the drawn DTC's extraction into them; the oscillator, pump,
+reference spur and static phase error rows, whose benches hold no DTC, come
+from the clean-clone run of `.ci/run` on commit e63d7ce. The source column
+says where each figure comes from: the schematic (kit models with junction
+areas and estimated wire loads, no layout), the DTC's extracted layout
+within otherwise schematic benches, the loop model (gamrel_model, fed by
+block benches at the same corner), or RTL simulation in Icarus. The jitter
+is an estimate. Rows not yet met or not yet built stand in `signoff/pending`
+with their reasons.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Coverage, low end (vco_low) | at most 2.90 GHz | 2.722 GHz | 2.605 GHz | 2.845 GHz | schematic |
 | Coverage, high end (vco_high) | at least 3.04 GHz | 3.430 GHz | 3.301 GHz | 3.555 GHz | schematic |
 | Overlap of adjacent bank codes (vco_overlap) | at least 10 MHz | 41.7 MHz | 31.8 MHz | 51.3 MHz | schematic |
-| DTC range (dtc_range) | at least 380 ps | 871.1 ps | 1128.4 ps | 692.2 ps | schematic |
-| DTC step (dtc_step) | at most 3 ps | 2.22 ps | 2.49 ps | 1.50 ps | schematic |
-| Whole loop, hold wander (lock_typical) | at most 25 ps | 13.0 ps |  |  | schematic |
-| Whole loop, start error (lock_typical_start) | at least 100 ps | 520.5 ps |  |  | schematic |
-| Whole loop at every corner, hold wander (lock_corners) | at most 25 ps | 13.0 ps | 7.9 ps | 19.5 ps | schematic |
-| Model against transistors, step response (model_agreement) | at most 20% | 2.0% | 5.2% | 5.2% | schematic and model |
-| Power of the whole loop in lock (power) | at most 50 mW | 19.1 mW |  |  | schematic |
-| Settling run, hold wander (lock_settle) | at most 25 ps | 11.9 ps | 13.2 ps | 22.4 ps | behavioural oscillator and divider, schematic elsewhere |
-| Settling run, start error (lock_settle_start) | at least 100 ps | 510.4 ps | 514.7 ps | 535.0 ps | behavioural oscillator and divider, schematic elsewhere |
-| In-lock run, cycles judged (lock_inlock_cycles) | at least 10 | 10 | 10 | 10 | schematic |
-| In-lock run, count errors (lock_inlock_count) | 0 | 0 | 0 | 0 | schematic |
-| In-lock run, corrections of the wrong sign (lock_inlock_sign) | 0 | 0 | 0 | 0 | schematic |
+| DTC range (dtc_range) | at least 380 ps | 925.7 ps | 1158.9 ps | 760.6 ps | extracted layout |
+| DTC step (dtc_step) | at most 3 ps | 2.06 ps | 2.55 ps | 1.77 ps | extracted layout |
+| Whole loop, hold wander (lock_typical) | at most 25 ps | 13.3 ps |  |  | schematic, DTC extracted |
+| Whole loop, start error (lock_typical_start) | at least 100 ps | 518.9 ps |  |  | schematic, DTC extracted |
+| Whole loop at every corner, hold wander (lock_corners) | at most 25 ps | 13.3 ps | 8.0 ps | 19.1 ps | schematic, DTC extracted |
+| Model against transistors, step response (model_agreement) | at most 20% | 2.1% | 5.3% | 5.2% | schematic, DTC extracted, and model |
+| Power of the whole loop in lock (power) | at most 50 mW | 19.1 mW |  |  | schematic, DTC extracted |
+| Settling run, hold wander (lock_settle) | at most 25 ps | 15.2 ps | 11.7 ps | 22.4 ps | behavioural oscillator and divider, DTC extracted, schematic elsewhere |
+| Settling run, start error (lock_settle_start) | at least 100 ps | 509.3 ps | 513.3 ps | 532.8 ps | behavioural oscillator and divider, DTC extracted, schematic elsewhere |
+| In-lock run, cycles judged (lock_inlock_cycles) | at least 10 | 10 | 10 | 10 | schematic, DTC extracted |
+| In-lock run, count errors (lock_inlock_count) | 0 | 0 | 0 | 0 | schematic, DTC extracted |
+| In-lock run, corrections of the wrong sign (lock_inlock_sign) | 0 | 0 | 0 | 0 | schematic, DTC extracted |
 | Loop bandwidth over the lock range, low (bandwidth_low) | at least 1.3 MHz | 1.79 MHz | 1.92 MHz | 1.87 MHz | model |
 | Loop bandwidth over the lock range, high (bandwidth_high) | at most 2.7 MHz | 2.53 MHz | 2.43 MHz | 2.26 MHz | model |
 | Phase margin over the lock range (phase_margin) | at least 55 deg | 60.4 deg | 57.6 deg | 63.6 deg | model |
-| Rms jitter, 10 kHz to 50 MHz, worst channel, estimate (jitter) | at most 2.0 ps | 0.42 ps | 0.57 ps | 0.38 ps | model, estimate |
-| Fractional spur after calibration (frac_spur) | at most -35 dBc | -45.2 dBc | -44.9 dBc | -40.8 dBc | model |
-| Lock time from reset, stretch (lock_time) | at most 40 us | 35.7 us | 39.5 us | 36.5 us | model |
+| Rms jitter, 10 kHz to 50 MHz, worst channel, estimate (jitter) | at most 2.0 ps | 0.39 ps | 0.55 ps | 0.34 ps | model, estimate |
+| Fractional spur after calibration (frac_spur) | at most -35 dBc | -42.6 dBc | -43.9 dBc | -42.0 dBc | model, DTC table extracted |
+| Lock time from reset, stretch (lock_time) | at most 40 us | 35.7 us | 38.1 us | 36.3 us | model, DTC table extracted |
 | Reference spur, 8 mismatch samples (ref_spur) | at most -45 dBc |  | -73.4 dBc |  | schematic |
 | Static phase error, 8 samples, stretch (static_phase_error) | at most 20 ps | 30.8 ps |  |  | schematic |
 | Logic bench, failed cases (logic_bench) | 0 | 0 |  |  | RTL |
@@ -69,18 +74,18 @@ range (vdd/2 plus and minus 0.45 V) on its bank code, with the pump code
 that the sequencer takes from the local slope at the target. The one row
 missed in this run is the stretch row static_phase_error, listed in
 `signoff/pending`. The OpenROAD flow rows (flow_routed, flow_setup,
-flow_hold) and the drawn DTC are not built yet.
+flow_hold) are not built yet.
 
 The whole-loop run starts at 2.95 GHz (Nint 29, fraction 0.5) on the bank
 code and pump code of its own settled oscillator fit, with `gamrel_logic`
 itself loaded into its lock registers through d_cosim, vtune preset to the
 fitted lock voltage, the tank on its settled orbit, the divider's latches
 and the detector's flops set by `.ic`, and the divider edge 500 ps late; it
-runs for 1.0 us with no device bypass. The loop settles within 2.0, 1.7 and
-4.6 mV of the fitted lock voltage. The lock transient below is the loop
-bench's tt run in the CI of cad25dd, whose circuits are those of e63d7ce and
-whose hold wander it repeated (schematic, with the model's response drawn
-over it); lock_ss.png and lock_ff.png in `doc/plots` are the other corners. The
+runs for 1.0 us with no device bypass. With the DTC extracted the loop
+settles within 2.0, 1.7 and 4.6 mV of the fitted lock voltage at tt, ss and
+ff. The lock transient below is the loop bench's tt run in the CI of cad25dd
+(schematic DTC, with the model's response drawn over it), whose hold wander
+the CI of e63d7ce repeated; lock_ss.png and lock_ff.png in `doc/plots` are the other corners. The
 phase noise comes from `python3 benches/model.py --corner tt --plot` (design
 run of commit cad25dd, model from schematic blocks, estimate).
 
@@ -88,44 +93,44 @@ run of commit cad25dd, model from schematic blocks, estimate).
 
 ![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
-CPU minutes of the benches in the same run (tt, ss, ff): loop 23.8, 22.0
-and 26.4, dtc 10.4, 9.6 and 12.5, settle 6.5, 6.8 and 7.7, in-lock 4.7, 4.3
-and 6.0, vco 5.2, 4.9 and 6.3, model 3.2, 3.0 and 3.5, pump 7.6 for sixteen
-samples, logic 1.1, the planted faults 0.2 and the transistor checks in
-`make test` 1.3: about 177 in all, over the 160 that CI allows
-(`ci_cpu_budget`), and the loop is over 15 a corner (`loop_bench_time`). The
-run took 35.5 minutes of wall time on 8 cores.
+CPU minutes of the benches in the clean-clone run of e63d7ce, with the
+schematic DTC (tt, ss, ff): loop 23.8, 22.0 and 26.4, dtc 10.4, 9.6 and
+12.5, settle 6.5, 6.8 and 7.7, in-lock 4.7, 4.3 and 6.0, vco 5.2, 4.9 and
+6.3, model 3.2, 3.0 and 3.5, pump 7.6 for sixteen samples, logic 1.1, the
+planted faults 0.2 and the transistor checks in `make test` 1.3: about 177
+in all, over the 160 that CI allows (`ci_cpu_budget`), and the loop is over
+15 a corner (`loop_bench_time`). The run took 35.5 minutes of wall time on 8
+cores. With the DTC extracted, the `signoff sim` design runs (up to nine
+benches at once on 8 cores) read loop 45.8, 42.4 and 51.9, dtc 11.6, 11.6
+and 13.7, settle 10.2, 10.6 and 13.2, in-lock 9.3, 8.7 and 11.3 and model
+4.7, 4.7 and 5.0.
 
 ## Drawn block
 
 The DTC is the one drawn block so far. `layout/dtc.py` draws it with gdstk
-(`make build` writes `build/gds/dtc.gds`), and `signoff/dtc.toml` judges it
-alone: zero DRC errors in Magic and KLayout, an LVS match in netgen (257
-devices, 13 ports) and the range row on its extracted netlist. Its area is
-4486.6 um² (dtc.area_um2). The table below is the clean-clone run of `.ci/run`
-on the commit that adds it (extracted layout, 5 ns reference pulse, codes 0
-and 511).
+(`make build` writes `build/gds/dtc.gds`). Every bench of
+`signoff/gamrel.toml` that holds the DTC (dtc, model, loop, settle, in-lock)
+simulates its extracted netlist, so every DTC figure in the results table
+comes from the extracted layout. `signoff/dtc.toml` judges the block alone:
+zero DRC errors in Magic and KLayout, an LVS match in netgen (321 devices,
+13 ports) and the range row on its extracted netlist. Its area is
+4494 um² (dtc.area_um2, `signoff run signoff/dtc.toml` on this change).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Drawn DTC range (dtc_drawn_range) | at least 380 ps | 1059.2 ps | 1371.3 ps | 841.5 ps | extracted layout |
+| Drawn DTC range (dtc_drawn_range) | at least 380 ps | 925.7 ps | 1158.9 ps | 760.6 ps | extracted layout |
 
-The sixteen taps of the delay line and the first multiplexer level are one
-drawing repeated at a 2.6 um pitch, so every tap sees the same wiring.
+The tap code picks which of sixteen identical NAND2 and inverter cells the
+reference edge enters, and the edge runs through every cell below the entry
+to one output; no shared selector node sits on the path. The cells are one
+drawing repeated at a 2.9 um pitch, with a cell without entry at each end.
+On the extraction a tap spans 30.8, 30.8 and 32.1 fine steps at tt, ss and
+ff, and the sixteen taps agree within 0.22 ps (`signoff sim
+signoff/gamrel.toml dtc`, design run). doc/design_notes.rst section 5 gives
+the first drawing (a multiplexed line whose shared nodes made the taps
+differ by 3 to 6 ps once drawn) and the steps to the chain.
 
 ![DTC layout](doc/plots/dtc_layout.png)
-
-The benches of `signoff/gamrel.toml` still simulate the DTC's schematic, so
-every DTC figure in the results table above comes from the schematic. On the
-extraction the line runs 23% slower while the fine step barely moves, so a
-tap spans 36.9 fine steps at tt (29.8 on the schematic) and the boundary
-step reads 13.3 ps, and at ss the selector's shared nodes are too slow for
-the 0.4 ns pulse of the 512-code table. A resized converter restored the span
-(30.9, 31.8 and 31.1 steps at tt, ss and ff) but showed a tap-to-tap
-pattern of up to 5.7 ps from wiring coupled into the selector's shared
-nodes; doc/design_notes.rst section 5 gives the figures and the attempts.
-Until the selector is redrawn the row `dtc_layout` stands in
-`signoff/pending`.
 
 ## Set-up and use
 

@@ -2809,6 +2809,15 @@ The 512-code table on the extraction (``signoff sim signoff/gamrel.toml dtc
      - 11.57
      - 13.72
 
+The chain's schematic alone, without its wiring (codes 0, 1, 2, 16, 17 and
+every tap's first and last code, design runs), reads a tap of 49.1, 61.9
+and 40.2 ps, a fine step of 1.875, 2.343 and 1.479 ps and a range of 794.9,
+1000.5 and 648.7 ps at tt, ss and ff: a tap of 26.2 to 27.2 fine steps and
+boundary steps of -9.0, -10.8 and -5.7 ps. The sizes are set for the drawn
+wiring (15 to 16% of the extracted tap, while the fine step moves by under 0.3%), so
+only the extraction meets the step row, and every bench of
+``signoff/gamrel.toml`` that holds the DTC simulates the extraction.
+
 Against the multiplexed line's schematic in the CI of e63d7ce (tap 54.3,
 70.4 and 43.4 ps, fine step 1.82, 2.33 and 1.42 ps, range 871.1, 1128.4 and
 692.2 ps, largest step 2.22, 2.49 and 1.50 ps) the chain's extraction has a
@@ -2847,7 +2856,11 @@ elsewhere): hold wander 13.3, 8.0 and 19.1 ps, start error 518.9, 519.4 and
 532.5 ps, step error 2.1, 5.3 and 5.2%, power 19.1 mW at tt; settling run
 15.2, 11.7 and 22.4 ps; in-lock run 10 cycles with no count error and no
 correction of the wrong sign at each corner; fractional spur -42.6, -43.9
-and -42.0 dBc. The loop bench read 45.8, 42.4 and 51.9 CPU minutes with up
-to nine benches on the 8 cores, against 34.3, 31.9 and 38.6 in the CI of
-d53d6f4 with the schematic DTC for the same 101 200 time points; the
-extraction adds 64 devices and about 1 000 capacitors to the loop's netlist.
+and -42.0 dBc. The clean-clone run of ``.ci/run`` on commit 6790fe3 gave
+the same figures to the first decimal. There the loop bench took 48.1, 45.3 and 55.0 CPU minutes
+against 34.3, 31.9 and 38.6 in the CI of d53d6f4 with the schematic DTC for
+the same 101 200 time points (the extraction adds 64 devices and about
+1 000 capacitors to the loop's netlist), the whole run about 315 CPU minutes
+and 69.5 minutes of wall time, against about 234 and 49.4; the vco bench,
+which holds no DTC, read 21 to 26% more than in that run
+(``ci_cpu_budget``).

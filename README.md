@@ -26,19 +26,15 @@ ngspice loop through d_cosim.
 
 ## Results
 
-The table below gives the figures of `signoff run signoff/gamrel.toml`, each
-at its worst over the channels, lock points, samples or values that the
-bench prints. Rows on benches that hold the DTC (dtc, model, loop, settle,
-in-lock) and the logic bench come from `signoff sim` design runs of the
-change that put the drawn DTC's extraction into them; the oscillator, pump,
-reference spur and static phase error rows, whose benches hold no DTC, come
-from the clean-clone run of `.ci/run` on commit e63d7ce. The source column
-says where each figure comes from: the schematic (kit models with junction
-areas and estimated wire loads, no layout), the DTC's extracted layout
-within otherwise schematic benches, the loop model (gamrel_model, fed by
-block benches at the same corner), or RTL simulation in Icarus. The jitter
-is an estimate. Rows not yet met or not yet built stand in `signoff/pending`
-with their reasons.
+The table below gives the figures of `signoff run signoff/gamrel.toml` in a
+clean-clone run of `.ci/run` on commit 6790fe3, each at its worst over the
+channels, lock points, samples or values that the bench prints. The source
+column says where each figure comes from: the schematic (kit models with
+junction areas and estimated wire loads, no layout), the DTC's extracted
+layout within otherwise schematic benches, the loop model (gamrel_model, fed
+by block benches at the same corner), or RTL simulation in Icarus. The
+jitter is an estimate. Rows not yet met or not yet built stand in
+`signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -93,17 +89,16 @@ run of commit cad25dd, model from schematic blocks, estimate).
 
 ![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
-CPU minutes of the benches in the clean-clone run of e63d7ce, with the
-schematic DTC (tt, ss, ff): loop 23.8, 22.0 and 26.4, dtc 10.4, 9.6 and
-12.5, settle 6.5, 6.8 and 7.7, in-lock 4.7, 4.3 and 6.0, vco 5.2, 4.9 and
-6.3, model 3.2, 3.0 and 3.5, pump 7.6 for sixteen samples, logic 1.1, the
-planted faults 0.2 and the transistor checks in `make test` 1.3: about 177
-in all, over the 160 that CI allows (`ci_cpu_budget`), and the loop is over
-15 a corner (`loop_bench_time`). The run took 35.5 minutes of wall time on 8
-cores. With the DTC extracted, the `signoff sim` design runs (up to nine
-benches at once on 8 cores) read loop 45.8, 42.4 and 51.9, dtc 11.6, 11.6
-and 13.7, settle 10.2, 10.6 and 13.2, in-lock 9.3, 8.7 and 11.3 and model
-4.7, 4.7 and 5.0.
+CPU minutes of the benches in the same run (tt, ss, ff): loop 48.1, 45.3
+and 55.0, dtc 14.2, 13.2 and 16.0, settle 11.5, 10.7 and 15.5, in-lock 7.5,
+7.3 and 12.6, vco 6.3, 6.0 and 7.9, model 4.5, 4.4 and 4.5, pump 10.5 for
+sixteen samples, logic 1.9, the planted faults 0.3 and the transistor checks
+in `make test` about 3: about 315 in all, over the 160 that CI allows
+(`ci_cpu_budget`), with the loop, and the dtc, settle and in-lock benches
+at ff, over 15 a corner (`loop_bench_time`, `dtc_bench_time`). The run took
+69.5 minutes of wall time on 8 cores, over the 60 this machine must keep.
+The clean-clone run of e63d7ce, with the DTC's schematic, took about 177
+CPU minutes and 35.5 minutes of wall time.
 
 ## Drawn block
 

@@ -312,6 +312,25 @@ NAND2_PADS = (0.135, 1.115)      # gate pads left of gate 0 and right of gate 1
 ENTRY_AT   = 0.49                # NAND3 offset, so that its x node sits above the NAND2's x pad
 
 
+def nand_inverter(s, row, x, n_regions, p_regions, wn, wp, inv_n, inv_p, level):
+    """NAND2 output joined on met1 at row.mid(level) and on to an inverter at x + 1.6; returns its pad and drain.
+
+    met1, since li1 in the middle carries the gate contacts.
+    """
+    join = row.mid(level)
+    n_centre = sum(row.edges("n", wn)) / 2
+    p_centre = sum(row.edges("p", wp)) / 2
+    s.via(n_regions[0], n_centre, "met1")
+    s.via(p_regions[1], p_centre, "met1")
+    s.wire("met1", n_regions[0], n_centre, n_regions[0], join)
+    s.wire("met1", n_regions[0], join, p_regions[1], join)
+    s.wire("met1", p_regions[1], join, p_regions[1], p_centre)
+    pad, drain, _ = row.inverter(x + 1.6, inv_n, inv_p, at=level)
+    s.wire("met1", p_regions[1], join, pad[0], join)
+    s.via(pad[0], join, "met1")
+    return pad, drain
+
+
 def chain(s, x0, y0):
     """Entry cells, cell 15 at the left and cell 0 at the right; returns rows, stubs and the output.
 
@@ -347,18 +366,7 @@ def chain(s, x0, y0):
             s.wire("li", x_pad, pad_y, x_pad, low.vdd, width=CUT)
 
         # y joined on met1 below the pads, on to the inverter
-        join = low.mid(0.3)
-        n_centre = sum(low.edges("n", CHAIN_N)) / 2
-        p_centre = sum(low.edges("p", CHAIN_P)) / 2
-        s.via(n_regions[0], n_centre, "met1")
-        s.via(p_regions[1], p_centre, "met1")
-        s.wire("met1", n_regions[0], n_centre, n_regions[0], join)
-        s.wire("met1", n_regions[0], join, p_regions[1], join)
-        s.wire("met1", p_regions[1], join, p_regions[1], p_centre)
-        pad, drain, _ = low.inverter(at + 1.6, INV_N, INV_P, at=0.3)
-        s.wire("met1", p_regions[1], join, pad[0], join)
-        s.via(pad[0], join, "met1")
-        previous = drain
+        _, previous = nand_inverter(s, low, at, n_regions, p_regions, CHAIN_N, CHAIN_P, INV_N, INV_P, 0.3)
         if dummy:
             continue
 
@@ -417,24 +425,12 @@ UNIT   = 1.5
 def enable(s, row, x, a, b, out, channel, up):
     """NAND of two code bits and its inverter: the enable out."""
     gates, n_regions, p_regions = row.nand(x, 0.84, 0.84, 2)
-    low, high = row.mid(0.25), row.mid(0.6)
+    high = row.mid(0.6)
     for gate, pad, net in ((gates[0], x + 0.135, a), (gates[1], x + 1.115, b)):
         s.gate_pad(pad, high, gate=gate)
         s.via(pad, high, "met1")
         up.stub(net, pad, high)
-
-    # output joined on met1, since li1 in the middle carries the gate contacts
-    n_centre = sum(row.edges("n", 0.84)) / 2
-    p_centre = sum(row.edges("p", 0.84)) / 2
-    s.via(n_regions[0], n_centre, "met1")
-    s.via(p_regions[1], p_centre, "met1")
-    s.wire("met1", n_regions[0], n_centre, n_regions[0], low)
-    s.wire("met1", n_regions[0], low, p_regions[1], low)
-    s.wire("met1", p_regions[1], low, p_regions[1], p_centre)
-
-    pad, drain, _ = row.inverter(x + 1.6, 0.42, 0.84, at=0.25)
-    s.wire("met1", p_regions[1], low, pad[0], low)
-    s.via(pad[0], low, "met1")
+    _, drain = nand_inverter(s, row, x, n_regions, p_regions, 0.84, 0.84, 0.42, 0.84, 0.25)
     s.via(drain, row.mid(0.5), "met1")
     channel.stub(out, drain, row.mid(0.5))
 

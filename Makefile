@@ -104,7 +104,7 @@ divider:
 div-margin:
 	$(PYTHON) benches/sweeps/div_margin.py
 
-crossings:
+crossings: build
 	$(PYTHON) benches/sweeps/crossings.py
 
 clean:

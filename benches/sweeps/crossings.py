@@ -2,7 +2,6 @@
 # crossings.py                Shortest block benches at the crossing corners
 # ==============================================================================
 import argparse
-import importlib.util
 import os
 import subprocess
 import sys
@@ -11,7 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gamrel import spice  # noqa: E402
+import dtc_ratio  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -52,16 +53,10 @@ def run_bench(label, bench, workdir):
     return result.returncode, lines
 
 
-def converter(label, workdir):
-    """Fine step and tap ratio of the DTC from the loop's few codes."""
-    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-    loop = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(loop)
-    process, vdd, temp, passives, coil_q = spice.CROSSINGS[label]
-    corner = spice.dev_corner(process, ["dtc"], workdir / label / "dtc", vdd=vdd, temp=temp,
-                              passives=passives, coil_q=coil_q)
-    fit = loop.fit_converter(corner, corner.workdir)
-    return [f"fine_step_ps = {1e12 * fit['lsb']:.3f}", f"tap_ratio = {fit['ratio']:.3f}"]
+def converter(label, workdir, netlist):
+    """Tap, fine step, boundary steps and the last code's falling delay on the drawn converter's extraction."""
+    values = dtc_ratio.run_point(label, netlist, workdir / label / "dtc")
+    return [f"{name} = {value:.4f}" for name, value in values.items()]
 
 
 # ------------------------------------------------------------------------------
@@ -76,12 +71,24 @@ def main():
     args = parser.parse_args()
     workdir = Path(args.workdir).resolve()
 
+    # The converter runs on its capacitance-only extraction, never its
+    # schematic, whose chain is sized for the drawn wire.
+    benches = args.bench or [*COMMANDS, "dtc"]
+    netlist, extraction = None, None
+    if "dtc" in benches:
+        try:
+            netlist = dtc_ratio.extract()
+        except spice.SimulationError as failure:
+            extraction = failure
+
     failed = []
     for label in args.crossing or list(spice.CROSSINGS):
-        for bench in args.bench or [*COMMANDS, "dtc"]:
+        for bench in benches:
             if bench == "dtc":
                 try:
-                    code, lines = 0, converter(label, workdir)
+                    if extraction:
+                        raise extraction
+                    code, lines = 0, converter(label, workdir, netlist)
                 except (spice.SimulationError, ValueError) as failure:
                     code, lines = 1, [f"error = {failure}"]
             else:

@@ -144,11 +144,15 @@ class Sheet:
 
 
 class Row:
-    """A row of devices between a vss rail and a vdd rail; flipped rows have vdd below."""
+    """A row of devices between a vss rail and a vdd rail; flipped rows have vdd below.
 
-    def __init__(self, sheet, x0, x1, y, wn, middle, wp, flip=False, gap=DIFF_GAP):
+    Devices sit against their rail, or against the middle when inside is set, so
+    that every gate is reached from the middle through the same short poly.
+    """
+
+    def __init__(self, sheet, x0, x1, y, wn, middle, wp, flip=False, gap=DIFF_GAP, inside=False):
         self.sheet, self.x0, self.x1, self.flip, self.gap = sheet, x0, x1, flip, gap
-        self.wn, self.wp = wn, wp
+        self.wn, self.wp, self.inside = wn, wp, inside
         self.bottom = y
         self.top = y + 2 * gap + wn + middle + wp
         low = wp if flip else wn
@@ -157,8 +161,11 @@ class Row:
 
     # device placement
     def y0(self, kind, width):
-        near = self.gap if (kind == "n") != self.flip else -self.gap - width
-        return (self.bottom if (kind == "n") != self.flip else self.top) + near
+        zone = self.wn if kind == "n" else self.wp
+        shift = zone - width if self.inside else 0.0
+        if (kind == "n") != self.flip:
+            return self.bottom + self.gap + shift
+        return self.top - self.gap - width - shift
 
     def edges(self, kind, width):
         y0 = self.y0(kind, width)
@@ -305,8 +312,8 @@ TAPS   = 16
 TRACKS = 0.7          # met3 track pitch
 
 # device widths of circuits/dtc.spice
-CHAIN_N, CHAIN_P = 1.26, 1.78
-INV_N, INV_P     = 2.52, 1.26
+CHAIN_N, CHAIN_P = 1.68, 2.52
+INV_N, INV_P     = 3.36, 1.68
 ENTRY_N, ENTRY_P = 0.84, 0.84
 NAND2_PADS = (0.135, 1.115)      # gate pads left of gate 0 and right of gate 1
 ENTRY_AT   = 0.49                # NAND3 offset, so that its x node sits above the NAND2's x pad
@@ -341,7 +348,7 @@ def chain(s, x0, y0):
     gives cells 15 and 0 the neighbours that the others have.
     """
     x1 = x0 + 0.6 + (TAPS + 2) * PITCH + 1.0
-    low = Row(s, x0, x1, y0, INV_N, 1.6, CHAIN_P)
+    low = Row(s, x0, x1, y0, INV_N, 1.6, CHAIN_P, inside=True)
     high = Row(s, x0, x1, low.top, ENTRY_N, 1.4, ENTRY_P, flip=True, gap=0.9)
     stubs, ind_pads = [], []
     pad_y = low.mid(0.65)
@@ -419,7 +426,11 @@ def chain(s, x0, y0):
 # ------------------------------------------------------------------------------
 
 SWITCH = ((1, 0.42, 0.84), (1, 0.84, 1.68), (1, 1.68, 3.36), (2, 1.68, 3.36), (4, 1.68, 3.36))
-UNIT   = 1.5
+UNIT   = 1.37
+DRIVER = (1.26, 3.36)
+OB     = (1.68, 1.26)
+OUT    = (0.84, 1.68)
+STRAP  = 0.35          # unit gate strap centre below the units' diffusion
 
 
 def enable(s, row, x, a, b, out, channel, up):
@@ -433,6 +444,23 @@ def enable(s, row, x, a, b, out, channel, up):
     _, drain = nand_inverter(s, row, x, n_regions, p_regions, 0.84, 0.84, 0.42, 0.84, 0.25)
     s.via(drain, row.mid(0.5), "met1")
     channel.stub(out, drain, row.mid(0.5))
+
+
+def strap(s, gates, y):
+    """Poly bar just below the unit gates, contacted up to met1 at every second gate.
+
+    Each unit gate then sees about one square of poly to its contact, where a
+    bar contacted at one end put the far units of c4 behind 1 to 2 kOhm.
+    """
+    half = PAD / 2
+    s.box("poly", gates[0] - half, y - half, gates[-1] + half, y + half)
+    s.box("li", gates[0] - half, y - half, gates[-1] + half, y + half)
+    s.box("met1", gates[0] - M1_PAD / 2, y - M1_PAD / 2, gates[-1] + M1_PAD / 2, y + M1_PAD / 2)
+    contacted = gates[::2]
+    s.box("npc", contacted[0] - CUT / 2 - 0.1, y - CUT / 2 - 0.1, contacted[-1] + CUT / 2 + 0.1, y + CUT / 2 + 0.1)
+    for gate in contacted:
+        s.square("licon", gate, y, CUT)
+        s.square("mcon", gate, y, CUT)
 
 
 def fine_bit(s, row, x, bit, up):
@@ -451,7 +479,7 @@ def fine_bit(s, row, x, bit, up):
     s.gate_pad(gates[0] - 0.25, pad[1], gate=gates[-1])
     s.wire("li", drain, pad[1], gates[0] - 0.25, pad[1], width=CUT)
     # x bar inside both the switch's and the units' contacts
-    bar = row.top - row.gap - 0.6
+    bar = sum(row.edges("p", SWITCH[0][2])) / 2
     for k, region in enumerate(regions):
         if k % 2:
             row.strap(region, wn, wp)
@@ -465,12 +493,11 @@ def fine_bit(s, row, x, bit, up):
     units = 2 ** bit
     x = right + 0.3
     gates, regions, right = row.device(x, "p", UNIT, "c" + "gc" * units)
-    y = row.mid(0.5)
+    y = row.inner("p", UNIT) - STRAP
     for gate in gates:
         row.gate(gate, "p", UNIT, y)
-    s.gate_pad(gates[0] - 0.25, y, gate=gates[-1])
-    s.via(gates[0] - 0.25, y, "met1")
-    up.stub("fine", gates[0] - 0.25, y)
+    strap(s, gates, y)
+    up.stub("fine", gates[0], y)
     for region in regions:
         s.via(region, bar, "met1")
     s.wire("met1", first, bar, regions[-1], bar)
@@ -488,7 +515,7 @@ def dtc():
         down.stub(net, x, y)
 
     x3 = x1 + 80.0
-    row = Row(s, x0, x3, down.top + 0.9, 1.68, 1.6, 3.78, gap=0.9)
+    row = Row(s, x0, x3, down.top + 0.9, 1.68, 1.6, DRIVER[1], gap=0.9, inside=True)
     up = Channel(s, row.top + 0.9, ["fine"] + [f"c{k}b" for k in range(5, 9)] + [f"c{k}" for k in range(9)])
 
     # input buffer at the left end, down onto the ind line
@@ -501,17 +528,17 @@ def dtc():
     s.via12(drain, ind_y)
 
     # fine-node driver straight above cell 0's w node, fine bits and output stage
-    pad, drain, right = row.inverter(w0[0] - 0.135, 1.26, 3.78)
+    pad, drain, right = row.inverter(w0[0] - 0.135, *DRIVER)
     s.wire("met2", w0[0], w0[1], pad[0], pad[1])
     s.via(*pad, "met2")
     s.via(drain, row.mid(0.3), "met1")
     up.stub("fine", drain, row.mid(0.3))
     for bit in (4, 3, 2, 1, 0):
         right = fine_bit(s, row, right + 0.6, bit, up)
-    pad, drain, right = row.inverter(right + 0.6, 0.84, 1.68)
+    pad, drain, right = row.inverter(right + 0.6, *OB)
     s.via(*pad, "met1")
     up.stub("fine", *pad)
-    out_pad, out_drain, right = row.inverter(right + 0.3, 0.84, 1.68)
+    out_pad, out_drain, right = row.inverter(right + 0.3, *OUT)
     s.wire("li", drain, pad[1], out_pad[0], pad[1], width=CUT)
     s.via(out_drain, row.mid(0.8), "met1")
     s.label("met1", "out", out_drain, row.mid(0.8))

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_dtc_circuit.py         DTC fine field weights and set levels
 # ==============================================================================
+import importlib.util
 import re
 from pathlib import Path
 
@@ -8,6 +9,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "circuits" / "dtc.spice"
+
+spec = importlib.util.spec_from_file_location("dtc_layout", ROOT / "layout" / "dtc.py")
+dtc_layout = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(dtc_layout)
 
 
 def devices(text):
@@ -72,6 +77,27 @@ def test_a_swapped_weight_is_caught():
     assert moved != text
     found = devices(moved)
     assert len(units(found, 3)) == 9 and len(units(found, 4)) == 15
+
+
+# ------------------------------------------------------------------------------
+# Chain and fine path against the drawing
+# ------------------------------------------------------------------------------
+
+def test_every_chain_cell_has_the_drawn_sizes():
+    found = devices(NETLIST.read_text())
+    cells = [str(k) for k in range(17)] + ["o"]
+    expected = {"xmpa_y": dtc_layout.CHAIN_P, "xmpb_y": dtc_layout.CHAIN_P, "xmna_y": dtc_layout.CHAIN_N,
+                "xmnb_y": dtc_layout.CHAIN_N, "xmp_w": dtc_layout.INV_P, "xmn_w": dtc_layout.INV_N}
+    for cell in cells:
+        for prefix, width in expected.items():
+            assert found[prefix + cell][5] == pytest.approx(width), prefix + cell
+
+
+def test_fine_path_has_the_drawn_sizes():
+    found = devices(NETLIST.read_text())
+    for stage, (wn, wp) in (("drv", dtc_layout.DRIVER), ("ob", dtc_layout.OB), ("out", dtc_layout.OUT)):
+        assert (found[f"xmn_{stage}"][5], found[f"xmp_{stage}"][5]) == pytest.approx((wn, wp)), stage
+    assert {dev[5] for dev in units(found, 4).values()} == {dtc_layout.UNIT}
 
 
 def test_garbled_netlist_fails():

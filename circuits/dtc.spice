@@ -27,14 +27,14 @@ xmn_id       ind    inb    vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=
 * chain NAND2 y = !(w(k+1) x) and inverter w = !y.
 * Chain NAND2 p 2.52 (its rise) and inverter n 3.36 (its fall) set the rising
 * tap: 53.1 ps at tt on the capacitance-only extraction, 29.6 fine steps. The
-* NAND2's rise tracks the fine driver's PMOS within 3% over the corners and
-* crossings, the inverter's NMOS fall does not (0.85 to 1.15 of it), so the
-* inverter is wide enough that its fall is a third of the tap; at n 2.52 and
-* p 1.78 a tap spanned 30.8 to 33.6 fine steps over tt, ss, ff, ss_cold and
-* ff_hot, where these give 29.6 to 30.5. NAND2 n 1.68 and inverter p 1.68
-* carry the falling edge, so that the last code's falling edge has left the
-* chain 2.3 ns after the reference falls at tt (3.0 ns at ss and ss_cold),
-* well before the code and the next rising edge. Entry NAND3 at 0.84: its
+* NAND2's rise tracks the fine driver's pull-up within 3% over tt, ss, ff,
+* ss_cold and ff_hot, while the inverter's fall, a third of the tap, moves
+* from 0.85 to 1.15 of it. Both are 1.4 and 1.33 times their former sizes,
+* which shortened the tap from 57.8 ps, so that the 3 ps allowed at a tap
+* boundary is a larger share of it (1.7 fine steps at tt). NAND2 n 1.68 and
+* inverter p 1.68 carry the falling edge: the last code's falling edge has
+* left the chain 2.3 ns after the reference falls at tt (3.0 ns at ss, 2.9
+* ns at ss_cold), well before the next rising edge. Entry NAND3 at 0.84: its
 * delay is common to every code.
 
 * cell 16: chain alone, inputs at vdd, so that cell 15 has a neighbour like the others
@@ -355,10 +355,10 @@ xmn_e23      e23    e2b3   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 * ahead of each makes a set bit's level vdd.
 
 * driver: pull-up 3.36 and unit 1.37 give a fine step of 1.79 ps at tt on the
-* extraction, 29.6 fine steps a tap. A stronger pull-up makes the fine step
-* shorter at the fast corner than the tap (3.78: 33.3 at ff against 33.1 at
-* tt with 1.22 um units), a weaker one at the slow corner (2.52: 22.6 at ss
-* against 22.1). The pull-down carries only the falling edge.
+* extraction. The pull-up's strength against the unit load sets the fast
+* corner: with 1.5 um units a 3.78 pull-up put the tap 3.4% more fine steps
+* at ff than at tt, a 2.52 one 1.6% fewer, and 3.36 puts ff within 0.5% of
+* tt. The pull-down carries only the falling edge.
 xmp_drv      fine   wo     vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmn_drv      fine   wo     vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
@@ -427,10 +427,10 @@ xmcp4_15     x4     fine   x4     vdd  sky130_fd_pr__pfet_01v8 w=1.37 l=0.15 ad=
 * Output
 * ------------------------------------------------------------------------------
 * ob restores the output's polarity. Its switching level sits low (n 1.68
-* against p 1.26) so that it switches before the fine node's half swing: with
-* n 0.84 and p 1.68 each set unit also slowed ob through the fine node's
-* slower edge, by 0.11 to 0.44 ps at ff and ss and only 0.22 at ss_cold, which
-* put a tap at 33.6 fine steps at ss_cold against 30.8 at tt.
+* against p 1.26), so it switches before the fine node's half swing and a set
+* unit's slower fine edge adds little to ob's delay: with n 0.84 and p 1.68
+* that addition was 7 to 19% of a fine step, least at ff and ss_cold, which
+* put a tap at 33.6 fine steps at ss_cold against 30.8 at tt; now -1 to 10%.
 * out: two kit flop clock pins and about 20 um of wire (5 fF)
 xmp_ob       ob     fine   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xmn_ob       ob     fine   vss    vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

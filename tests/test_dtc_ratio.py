@@ -124,6 +124,12 @@ def test_parts_of_a_known_run():
     assert values["fine_out_ps"] == pytest.approx(0.0, abs=1e-9)
 
 
+def test_parts_need_no_chain_edge_where_the_entry_is_cell_0():
+    times = {0: probe(), 31: probe(fine=62e-12), 32: probe()}
+    times[0]["w1"] = np.nan
+    assert dtc_ratio.parts(times)["fine_driver_ps"] == pytest.approx(2.0)
+
+
 def test_parts_fail_on_a_missing_or_swapped_edge():
     with pytest.raises(ValueError, match="code 31"):
         dtc_ratio.parts({0: probe(), 32: probe()})

@@ -110,10 +110,11 @@ def parts(times):
     code 32. The fine step's parts are the growth of each fine-path stage's
     delay from code 0 to code 31, over 31: the driver (wo to fine), ob and out.
     """
-    for code in (0, 31, 32):
+    needed = {0: ("wo", "fine", "ob", "out"), 31: ("wo", "fine", "ob", "out"), 32: ("w1", "y0", "w0")}
+    for code, nodes in needed.items():
         if code not in times:
             raise ValueError(f"no probe times for code {code}")
-        lacking = [node for node in PROBES if not np.isfinite(times[code].get(node, np.nan))]
+        lacking = [node for node in nodes if not np.isfinite(times[code].get(node, np.nan))]
         if lacking:
             raise ValueError(f"code {code}: no {', '.join(lacking)} edge")
 

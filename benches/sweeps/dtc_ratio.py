@@ -80,18 +80,16 @@ def figures(codes, rise):
 
 def fall_delay(t, v_in, v_out, level):
     """Falling delay of a run that holds one reference pulse at input and output."""
-    edges = {(node, edge): measure.crossings(t, v, level, edge)
-             for node, v in (("in", v_in), ("out", v_out)) for edge in ("rise", "fall")}
-    for node in ("in", "out"):
-        if edges[node, "rise"].size != 1 or edges[node, "fall"].size != 1:
-            raise ValueError(f"{edges[node, 'rise'].size} rising and {edges[node, 'fall'].size} falling "
-                             f"edges at {node}, expected one of each")
-    if edges["out", "fall"][0] < edges["out", "rise"][0]:
-        raise ValueError("the output falls before it rises")
-    fall = edges["out", "fall"][0] - edges["in", "fall"][0]
-    if fall <= 0:
+    falls = {}
+    for node, v in (("in", v_in), ("out", v_out)):
+        rise, fall = (measure.crossings(t, v, level, edge) for edge in ("rise", "fall"))
+        if rise.size != 1 or fall.size != 1 or fall[0] < rise[0]:
+            raise ValueError(f"{node}: {rise.size} rising and {fall.size} falling edges, expected one pulse")
+        falls[node] = fall[0]
+    delay = falls["out"] - falls["in"]
+    if delay <= 0:
         raise ValueError("output edge before the input edge")
-    return fall
+    return delay
 
 
 # ------------------------------------------------------------------------------

@@ -1677,8 +1677,11 @@ seconds a corner.
 4.4 DTC fine field over the crossings
 -------------------------------------
 
-The fine field now holds a tap within its 32 codes at every corner and
-crossing. Each fine unit is a PMOS gate (w 1.42 um) on a fine node that rises
+The fine field held a tap within its 32 codes at every corner and crossing
+on the schematic of the multiplexed line that this section describes. The
+drawn converter's capacitance-only extraction did not (30.8, 30.8 and 32.1
+fine steps a tap at tt, ss and ff, 33.6 at ss_cold), and section 6.2 gives
+the repair. Each fine unit is a PMOS gate (w 1.42 um) on a fine node that rises
 through the driver's 3.78 um pull-up, with its source and drain at vdd when
 its bit is set. A single input inversion and an added output stage (ob) give
 the fine node its rising edge, and a minimum inverter ahead of each switch
@@ -2563,9 +2566,11 @@ section 3.7 replaced.
      - 30.14
      - 30.47
 
-Every tap now spans fewer than the 32 codes of the fine field, so no tap
-boundary leaves a gap at any crossing (34.2 and 32.7 fine steps at ss_cold
-and ff_hot before the fine field was resized, section 4.4). Icp x R1 holds
+On the schematic of the multiplexed line every tap spans fewer than the 32
+codes of the fine field, so no tap boundary leaves a gap at any crossing
+(34.2 and 32.7 fine steps at ss_cold and ff_hot before the fine field was
+resized, section 4.4). These DTC figures do not hold for the drawn
+converter, whose extraction was first run at the crossings in section 6.2. Icp x R1 holds
 within 0.7% over the crossings. The preset's mid level at ss_cold still
 moves in the last fifth of its window (``crossing_preset_ss_cold``).
 
@@ -2864,3 +2869,499 @@ the same 101 200 time points (the extraction adds 64 devices and about
 and 69.5 minutes of wall time, against about 234 and 49.4; the vco bench,
 which holds no DTC, read 21 to 26% more than in that run
 (``ci_cpu_budget``).
+
+6. The drawn converter on every channel
+=======================================
+
+6.2 Tap ratio over the corners and crossings
+--------------------------------------------
+
+In binary order the step from code 32k+31 to 32(k+1) is the tap less 31
+fine steps. A tap of at most 31.0 fine steps leaves one fine step of the
+field to spare, and a boundary step within 3 ps then needs a tap of at
+least 31 - 3/f fine steps for a fine step of f ps. For the fine steps of
+the present drawing the window runs from 29.3 to 31.0 fine steps at tt,
+from 29.6 at ss, 29.7 at ss_cold and 28.9 at ff, so it is 4 to 7% wide.
+
+``make crossings`` now runs the converter on its capacitance-only
+extraction, written afresh by ``signoff extract signoff/dtc.toml dtc``,
+never on the schematic, whose chain is sized for the drawn wire.
+``benches/sweeps/dtc_ratio.py`` reads the rising delay of codes 0, 1, 2,
+4, 8, 15, 16, 17 and every tap's first and last code, and the falling
+delay of code 511 in a run with the reference's 5 ns high time. The tap is
+the mean step between the taps' first codes and the fine step the mean
+over the taps of the last code less the first over 31. The crossings
+ss_passives_low and ff_passives_high hold the process, supply and
+temperature of ss and ff, and the converter holds no kit resistor or
+capacitor, so they read exactly as ss and ff.
+
+**Tap longer than the fine field on the extraction.** The drawing of
+commit 1a5a217 was run with the sweep at tt, ss, ff, ss_cold and ff_hot
+(design runs, capacitance-only extraction). The table below gives its
+figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (commit 1a5a217)
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot
+   * - tap in fine steps
+     - 30.78
+     - 30.82
+     - 32.12
+     - 33.61
+     - 31.34
+   * - largest boundary step (ps)
+     - -0.52
+     - -0.53
+     - 1.77
+     - 6.20
+     - 0.66
+   * - falling delay of code 511 (ns)
+     - 2.37
+     - 3.13
+     - 1.87
+     - 3.08
+     - 2.28
+
+At ff and at both crossings the tap spans more than 31 fine steps, and at
+ss_cold more than the whole field, so the boundary step of 6.2 ps breaks
+the step row there. ``dtc_ratio.py --parts`` splits the tap into cell 0's
+NAND2 rise and inverter fall on code 32, and the fine step into the growth
+of each fine-path stage's delay from code 0 to code 31 (the driver from wo
+to the fine node, ob, and out). The table below gives these parts for the
+drawing of commit 1a5a217.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (ps, commit 1a5a217)
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot
+   * - NAND2 rise
+     - 37.77
+     - 45.44
+     - 32.79
+     - 50.63
+     - 35.38
+   * - inverter fall
+     - 20.46
+     - 27.57
+     - 15.18
+     - 27.31
+     - 20.42
+   * - fine step, driver
+     - 1.556
+     - 1.826
+     - 1.316
+     - 2.062
+     - 1.401
+   * - fine step, ob
+     - 0.256
+     - 0.443
+     - 0.112
+     - 0.217
+     - 0.310
+
+The NAND2's rise keeps 24.3 to 25.3 times the driver's part at all five
+points, since both are a PMOS pull-up on a gate load. The inverter's fall
+moves from 11.5 to 15.1 times it, hot and slow against fast and cold. The
+ob part, the later switching of ob under the slower fine edge of each set
+unit, is 7 to 19% of a fine step and moves most: it falls at ss_cold as
+the driver's part grows, so there the fine step is short for the tap.
+The fix lowers ob's switching level (n 1.68 against p 1.26, before n 0.84
+against p 1.68), so that ob switches before the fine node's half swing and
+its part falls to -1 to 10% of a fine step, and sets the driver's pull-up
+(3.36, before 3.78) so that the fast corner stays with tt. The chain's
+NAND2 p and inverter n grew to 2.52 and 3.36 (1.78 and 2.52 before), which
+shortens the tap to 53.1 ps at tt, so that 3 ps is 1.7 fine steps there
+instead of 1.6, and its NAND2 n and inverter p to 1.68 for the falling
+edge. The units were then set to 1.37 um, which centres the taps in the
+window.
+
+The attempts below were made on copies of the extraction with devices
+resized by role (``dtc_ratio.py --resize``, which keeps the drawn wire),
+read at codes 0, 31, 32, 480 and 511 only (tap over 15 taps, fine step
+over 31 codes). Each row gives the tap in fine steps at tt, ss, ff, ss_cold
+and ff_hot. The spread is the largest over the smallest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the drawing of 1a5a217
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot
+     - spread
+   * - none
+     - 30.78
+     - 30.81
+     - 32.13
+     - 33.61
+     - 31.34
+     - 9.2%
+   * - inverter n 1.68
+     - 31.48
+     - 31.99
+     - 32.45
+     - 33.89
+     - 32.16
+     - 7.7%
+   * - ob n 1.26
+     - 31.99
+     - 32.20
+     - 33.25
+     - 33.86
+     - 32.92
+     - 5.8%
+   * - ob n 1.68, p 1.26
+     - 33.18
+     - 33.52
+     - 34.30
+     - 34.22
+     - 34.66
+     - 4.5%
+   * - the same, driver 2.52
+     - 22.10
+     - 22.56
+     - 21.74
+     - 22.70
+     - 22.07
+     - 4.4%
+   * - the same, units l 0.18
+     - 26.58
+     - 27.20
+     - 27.02
+     - 27.73
+     - 27.59
+     - 4.3%
+   * - ob n 1.68, p 1.26, driver 3.15, units 1.3
+     - 31.50
+     - 32.02
+     - 31.74
+     - 32.65
+     - 31.92
+     - 3.6%
+   * - the same with NAND2 p 2.52, inverter n 3.36, units 1.17
+     - 29.63
+     - 30.04
+     - 29.43
+     - 30.48
+     - 29.92
+     - 3.6%
+   * - the same with NAND2 p 3.2, inverter n 4.2, units 1.05
+     - 29.71
+     - 30.14
+     - 27.57
+     - 30.73
+     - 29.63
+     - 11.5%
+
+A lower ob level trades the cold points against the hot ones, and the
+driver's strength moves ff and ff_hot against tt. No change moved tt off
+the bottom of the spread, so the design centres tt near 29.6 fine steps,
+where its boundary step is about -2.5 ps. The largest chain cells were
+rejected, since their tap at ff fell to 33.6 ps against a fine step that
+did not follow. The unit length of 0.18 um changed the spread little and
+gave a larger fine step than the tap needs.
+
+**Figures of the built drawing.** The 512-code table on the extraction
+(``signoff sim signoff/gamrel.toml dtc --corner X``, design runs of commit
+dbc12ad, not a sign-off) and the sweep at every crossing (``make
+crossings``, converter part alone with ``--bench dtc``, commit 07a20d3,
+whose circuit and drawing are those of dbc12ad) are given below, all on the
+capacitance-only extraction. The largest step at the crossings is taken
+over the sampled codes' adjacent pairs, and the falling delay at tt, ss and
+ff comes from the sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (capacitance-only extraction)
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot
+     - ss_passives_low
+     - ff_passives_high
+   * - tap (ps)
+     - 53.06
+     - 66.44
+     - 43.13
+     - 70.65
+     - 50.89
+     - 66.44
+     - 43.13
+   * - fine step (ps)
+     - 1.790
+     - 2.210
+     - 1.448
+     - 2.338
+     - 1.669
+     - 2.210
+     - 1.448
+   * - tap in fine steps
+     - 29.65
+     - 30.06
+     - 29.80
+     - 30.22
+     - 30.49
+     - 30.06
+     - 29.80
+   * - largest boundary step (ps)
+     - -2.50
+     - -2.18
+     - -1.80
+     - -2.03
+     - -0.93
+     - -2.18
+     - -1.80
+   * - largest step (ps)
+     - 2.50
+     - 2.37
+     - 1.80
+     - 2.39
+     - 1.74
+     - 2.33
+     - 1.80
+   * - range (ps)
+     - 851.3
+     - 1065.1
+     - 691.9
+     - 1132.2
+     - 815.1
+     - 1065.1
+     - 691.9
+   * - falling delay of code 511 (ns)
+     - 2.26
+     - 2.97
+     - 1.78
+     - 2.90
+     - 2.20
+     - 2.97
+     - 1.78
+   * - weight of c4
+     - 1.010
+     - 1.010
+     - 1.015
+     - 1.013
+     - 1.011
+     - 1.010
+     - 1.015
+   * - spread of the fifteen taps (ps)
+     - 0.23
+     - 0.31
+     - 0.12
+     - 0.34
+     - 0.18
+     - 0.31
+     - 0.12
+   * - power (uW)
+     - 131.0
+     - 120.7
+     - 141.4
+     - not run
+     - not run
+     - not run
+     - not run
+   * - CPU minutes
+     - 17.02
+     - 17.76
+     - 18.73
+     - not run
+     - not run
+     - not run
+     - not run
+
+Every tap spans 29.6 to 30.5 fine steps, and every boundary step lies
+within -2.5 to -0.9 ps. The weight of c4 is code 16's delay over the sum
+of codes 1, 2, 4 and 8 plus one fine step, each less code 0's. The falling
+edge of the longest code leaves the converter at most 2.97 ns after the
+reference falls, so with ref_d falling at 5 ns plus that delay about 2 ns
+remain for the code register, the decoders and the entry gates before the
+next rising edge. The trained ratio therefore lies between about 237 and
+244 (29.6 to 30.5 fine steps in 6.3 fixed point), inside the ratio
+register's limits of 192 and 256 with 45 and 12 codes to spare, and no
+trained ratio rests on a clamp. The model bench at tt on this drawing
+(``signoff sim signoff/gamrel.toml model --corner tt``, design run of
+commit 07a20d3) trains gain 1518 and ratio 237, with a fractional spur of
+-45.44 dBc. From the reset registers of the previous drawing (gain 1451,
+ratio 248) it reads a lock time of 45.05 us at tt, and from 1518 with 237
+35.68 us (model, the same run's parameters), so the reset table must move
+with the drawing.
+
+The model bench at ss and ff (design runs of the same commit) trains gain
+1232 and 1872 and ratio 239 and 237, with fractional spurs of -39.79 and
+-39.84 dBc (-43.9 and -42.0 dBc on the previous drawing) and lock times of
+36.88 and 36.45 us from the old reset registers. With reset gain 1518 and
+ratio 240 the model's lock time from the same corners' parameters is
+35.69, 37.98 and 36.35 us at tt, ss and ff, and with 1518 and 237 it is
+35.68, 38.28 and 36.35 us. The reset table is not changed here.
+
+The dtc bench's CPU minutes above came while the machine carried up to
+eight other simulations, and read 17.0 to 18.7 against 11.6 to 13.7 for
+the drawing of section 5.4 on a quieter machine. Run side by side on the
+same machine, the sweep at ff and tt took 2.12 CPU minutes on this drawing
+and 2.21 on that of 1a5a217, so the bench itself is not slower. The
+converter's device count is unchanged (321 in the schematic, 329 in the
+extraction, where the wide switch inverters of c3 and c4 are drawn as
+fingers), and its extraction has 1 018 capacitors against 1 043.
+
+6.3 Fine-field gates and a resistive extraction
+-----------------------------------------------
+
+Each fine bit's units were joined by a poly bar in the row's middle,
+contacted at one end, and each unit's gate ran about 3 um of poly down to
+it. The bar now runs 0.35 um below the units' diffusion and carries a poly
+contact, li and an mcon at every second gate, under a met1 strip on the
+fine node, so each unit gate is reached through about one square of poly.
+The chain row and the fine row now place their devices against the row's
+middle, where the gate contacts are, instead of against the rails.
+``tests/test_dtc_layout.py`` measures the straight distance from every gate
+to the nearest contact on its own poly, in gate lengths of 0.15 um, and the
+table below gives it for both drawings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gates
+     - commit 1a5a217
+     - this drawing
+   * - chain NAND2 p (rising edge)
+     - 3.2
+     - 3.2
+   * - chain inverter n (rising edge)
+     - 2.7
+     - 2.7
+   * - chain NAND2 n (falling edge)
+     - 14.8
+     - 6.4
+   * - chain inverter p (falling edge)
+     - 10.4
+     - 6.9
+   * - fine units
+     - 20.0 to 52.5
+     - 1.8 to 2.8
+
+The entry NAND3's gates read 1.6 to 16.5. The longest is the ind gate of
+its PMOS, reached across the row from a contact beside the NMOS, which
+carries only the falling edge and is common to every code. ``signoff run
+signoff/dtc.toml`` on this drawing ends SIGNOFF PASS (Magic and KLayout DRC
+clean, netgen match of 307 devices after merging, range 691.9 ps at ff, the
+planted ``dtc_entry_short`` caught by LVS, its patch regenerated for the
+moved lines). The area is 4632.2 um² against 4494 and the wiring 417.6 fF
+against 454.6 (``dtc.area_um2`` and ``dtc.wiring_fF``).
+
+**A resistive extraction.** A copy of ``signoff/dtc.toml`` with
+``parasitics = "rc"`` under ``build/`` gave a netlist with 7 894 resistors
+and 3 286 capacitors, which the sweep ran (design runs, commit 07a20d3).
+The sign-off extraction stays capacitance only. The table below compares
+the two extractions at tt for both drawings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - 1a5a217, C
+     - 1a5a217, RC
+     - this drawing, C
+     - this drawing, RC
+   * - tap (ps)
+     - 57.83
+     - 69.68
+     - 53.06
+     - 72.00
+   * - fine step (ps)
+     - 1.879
+     - 2.167
+     - 1.790
+     - 2.355
+   * - tap in fine steps
+     - 30.78
+     - 32.16
+     - 29.65
+     - 30.58
+   * - weight of c4
+     - 1.010
+     - 0.887
+     - 1.010
+     - 1.003
+   * - largest boundary step (ps)
+     - -0.52
+     - 4.12
+     - -2.50
+     - -2.58
+   * - largest sampled step (ps)
+     - 2.01
+     - 4.12
+     - 2.50
+     - 2.58
+   * - spread of the fifteen taps (ps)
+     - 0.22
+     - 3.21
+     - 0.23
+     - 3.14
+
+On the previous drawing the resistive extraction shows what the poly bar
+did: c4 weighs 11% less than c0 to c3 plus one step, and the tap spans 32.2
+fine steps with a boundary step of +4.1 ps. On the strapped field c4 weighs
+within 0.3% of its share. Both drawings lose much more to the resistance
+of li and poly in the chain and the fine path, which the capacitance-only
+extraction does not see. In cell 5 the inverter's NMOS gate lies about
+1.3 kOhm from the net y5 and its drain about 1 kOhm from w5, mostly along
+li, and the fine driver's gate lies about 1.2 kOhm from the drain of the
+stage before it. The
+tap grows by 36% and the fine step by 32%. In both drawings the tap into
+cell 9 reads about 1.6 ps longer and the next one about 1.6 ps shorter,
+though the cells are one drawing. Magic's resistor network of the entry node n9 has
+another shape than those of n8 and n10 (12.5 against 10.1 kOhm summed),
+which the capacitance-only extraction does not show.
+
+The resistive extraction of this drawing was run at ss_cold and ff_hot as
+well, since those bound the window. The table below gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, resistive extraction
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tap (ps)
+     - 72.00
+     - 93.41
+     - 68.29
+   * - fine step (ps)
+     - 2.355
+     - 3.081
+     - 2.169
+   * - tap in fine steps
+     - 30.58
+     - 30.31
+     - 31.49
+   * - largest boundary step (ps)
+     - -2.58
+     - -3.47
+     - 2.71
+   * - falling delay of code 511 (ns)
+     - 2.71
+     - 3.46
+     - 2.62
+
+With the wire resistance the tap at ff_hot spans 31.5 fine steps, the fine
+step at ss_cold reaches 3.08 ps, and the boundary into tap 10 there reads
+-3.47 ps (-2.5 ps at the other boundaries), so neither the one spare fine step nor the 3 ps step would hold on
+such an extraction. Carrying the chain's y and w nodes and the fine
+driver's gate on metal instead of li is the next step for the drawing.
+The resistive runs took 7.1 to 8.7 CPU minutes each against about 1 for
+the capacitance-only ones.

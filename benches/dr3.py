@@ -62,7 +62,7 @@ def phase_error_run(corner, frac, workdir, sources=cosim.FRAC_SOURCES, model_arg
     settings = cosim.FracSettings(nint=29, frac=frac)
     sense = [f"p{bit}" for bit in reversed(range(4))] + [f"c{bit}" for bit in reversed(range(cosim.CODE_BITS))]
     logic = cosim.frac_block(workdir, settings, sources=list(sources) + MODELS, top="frac_openloop_bench",
-                             name="frac_openloop", sense=sense, drive=["div"],
+                             name="frac_openloop", clocks=("clk",), sense=sense, drive=["div"],
                              model_args=model_plusargs(settings) + list(model_args))
     log = spice.run(openloop_deck(corner, logic), workdir, "openloop")
     events = cosim.printed_events(log)

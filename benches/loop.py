@@ -282,7 +282,7 @@ def logic_instance(vdd):
     """
     return f"""* logic, loaded with its lock registers after reset
 vreset rst_n 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 1n 0 1.1n {vdd})
-xlogic ref div rst_n early p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 c8 pump_on logic_preset lock vdig 0
+xlogic ref refd div rst_n early p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 c8 pump_on logic_preset lock vdig 0
 + gamrel_logic_block
 """
 

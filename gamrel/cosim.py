@@ -76,14 +76,16 @@ def _model_args(vvp, plusargs):
 # ------------------------------------------------------------------------------
 
 def frac_block(workdir, settings, sources=FRAC_SOURCES, top="gamrel_frac_cosim", name="gamrel_frac",
-               sense=(), digital=(), drive=(), model_args=()):
+               clocks=("clk", "refd"), sense=(), digital=(), drive=(), model_args=()):
     """Compile the accumulator and write its subcircuit; returns the include file.
 
-    The subcircuit reads clk and rst_n through a threshold bridge, runs the RTL
-    in Icarus and drives p0..p3 and c0..c8 through kit buf_2 cells on vdd and
-    vss. A bench top built around the RTL may read more nodes (sense, in its
-    port order after rst_n), take digital nodes (digital, after those) and
-    drive more (drive, after the code) directly.
+    The subcircuit reads its clocks (the divider clk and the converter's
+    output refd, whose falling edge loads the code) and rst_n through a
+    threshold bridge, runs the RTL in Icarus and drives p0..p3 and c0..c8
+    through kit buf_2 cells on vdd and vss. A bench top whose ref_d is a model
+    inside it takes clk alone. A bench top built around the RTL may read more
+    nodes (sense, in its port order after rst_n), take digital nodes (digital,
+    after those) and drive more (drive, after the code) directly.
 
     Icarus runs once in an ngspice process, so a deck holds one such block.
     Icarus also misses a reset edge at time zero, so rst_n must fall after it.
@@ -97,8 +99,8 @@ def frac_block(workdir, settings, sources=FRAC_SOURCES, top="gamrel_frac_cosim",
     outputs = modulus + code
     vector = list(reversed(modulus)) + list(reversed(code))
     extra = list(sense) + list(digital) + list(drive)
-    ports = ["clk", "rst_n"] + outputs + [node for node in extra if node not in outputs]
-    inputs = ["clk", "rst_n"] + list(sense)
+    inputs = list(clocks) + ["rst_n"] + list(sense)
+    ports = list(clocks) + ["rst_n"] + outputs + [node for node in extra if node not in outputs]
     logic_inputs = [node + "_d" for node in inputs] + list(digital)
     lines = [
         f".subckt {name} {' '.join(ports)} vdd vss",

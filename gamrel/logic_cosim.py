@@ -10,7 +10,7 @@ from gamrel.spice import ROOT, SimulationError
 from gamrel_model.registers import RESET
 
 LOGIC_SOURCES = tuple(sorted((ROOT / "rtl").glob("gamrel_*.sv"))) + (ROOT / "rtl" / "sim" / "gamrel_logic_cosim.sv",)
-INPUTS        = ("ref_clk", "div_clk", "rst_n", "early")
+INPUTS        = ("ref_clk", "refd_clk", "div_clk", "rst_n", "early")
 FLAGS         = ("pump_on", "preset", "lock")
 LOADED        = re.compile(r"^logic loaded at (\d+) ps, state (\d+)$", re.M)
 STATE_LOCK    = 6
@@ -56,11 +56,12 @@ class LogicSettings:
 def logic_block(workdir, settings, sources=LOGIC_SOURCES, name="gamrel_logic_block"):
     """Compile the logic with its lock-state loader and write its subcircuit; returns the include file.
 
-    The subcircuit reads ref_clk, div_clk, rst_n and early through a threshold
+    The subcircuit reads ref_clk, refd_clk (the converter's output, whose
+    falling edge loads the code), div_clk, rst_n and early through a threshold
     bridge and drives p0..p3, c0..c8, pump_on, preset and lock through kit
     buf_2 cells on vdd and vss. After rst_n rises the logic loads its registers
     on its own 20 GHz clock for about 3 ns, and takes the deck's clocks at the
-    first moment after that when both are low; their edges before are lost.
+    first moment after that when all three are low; their edges before are lost.
 
     Icarus runs once in an ngspice process, so a deck holds one such block.
     Icarus also misses a reset edge at time zero, so rst_n must fall after it.

@@ -230,6 +230,9 @@ def model_deck(corner, workdir, curve_fit, timing, load, vtune, stop, name):
 vdig   vdig  0 {corner.vdd}
 vtune  vtune 0 {vtune:.6f}
 {RESET.format(vdd=corner.vdd)}
+
+* ref_d held low: the count check reads the modulus alone, and the code stays at its reset
+vrefd  refd  0 0
 {logic_instance(workdir)}
 {oscillator_instance(curve_fit, timing, load, corner.vdd)}
 

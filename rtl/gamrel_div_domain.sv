@@ -5,6 +5,7 @@
 
 module gamrel_div_domain (
     input  logic        clk,
+    input  logic        ref_d,
     input  logic        rst_n,
     input  logic        early,
 
@@ -62,6 +63,7 @@ module gamrel_div_domain (
 
     gamrel_frac accumulator (
         .clk       (clk),
+        .ref_d     (ref_d),
         .rst_n     (frac_rst_n),
         .frac_mode (frac_mode),
         .nint      (nint),
@@ -76,8 +78,8 @@ module gamrel_div_domain (
     assign dtc_code = frac_code;
 
     // The accumulator's ports are shared with the loop benches, so its state is
-    // copied here. residue_q moves with the code on the falling edge, so the
-    // pair (residue_q, fine_q) always belongs to the word on the DTC.
+    // copied here. residue_q moves with the code on the falling edge of ref_d,
+    // so the pair (residue_q, fine_q) always belongs to the word on the DTC.
     logic [23:0] residue;
     logic [23:0] residue_q;
     logic [4:0]  fine_q;
@@ -89,7 +91,7 @@ module gamrel_div_domain (
             residue <= frac_mode ? residue + frac : 24'd0;
     end
 
-    always_ff @(negedge clk or negedge frac_rst_n) begin
+    always_ff @(negedge ref_d or negedge frac_rst_n) begin
         if (!frac_rst_n)
             residue_q <= 24'hffffff;
         else

@@ -5,6 +5,7 @@
 
 module gamrel_frac (
     input  logic        clk,
+    input  logic        ref_d,
     input  logic        rst_n,
     input  logic        frac_mode,
     input  logic [4:0]  nint,
@@ -98,12 +99,14 @@ module gamrel_frac (
         end
     end
 
-    // The code moves to the DTC on the falling edge of the divider clock. It
-    // must change while neither reference edge is inside the converter, and
-    // the rising edge comes about 0.3 ns after ref_d in lock, while the rising
-    // reference edge may still be in the chain. The divider must stay high
-    // long enough for the change to clear the falling reference edge too.
-    always_ff @(negedge clk or negedge rst_n) begin
+    // The code moves to the DTC on the falling edge of ref_d, the converter's
+    // own output, so every bit changes while the reference is low and after
+    // its falling edge has left the chain. With the reference high, an entry
+    // that moves up releases the cells below it before the new front arrives
+    // and gives ref_d a second rising edge; with the reference low every entry
+    // gate is held off whatever the code. The word is ready from the divider's
+    // rising edge, about half a reference period before.
+    always_ff @(negedge ref_d or negedge rst_n) begin
         if (!rst_n)
             code <= 9'd0;
         else

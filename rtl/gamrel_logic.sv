@@ -5,6 +5,7 @@
 
 module gamrel_logic (
     input  logic        ref_clk,
+    input  logic        refd_clk,
     input  logic        div_clk,
     input  logic        rst_n,
     input  logic [3:0]  addr,
@@ -261,6 +262,7 @@ module gamrel_logic (
 
     gamrel_div_domain divider_domain (
         .clk             (div_clk),
+        .ref_d           (refd_clk),
         .rst_n           (div_rst_n),
         .early           (early),
         .frac_mode       (div_frac_mode),

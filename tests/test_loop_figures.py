@@ -208,9 +208,9 @@ def test_logic_settings_follow_the_static_bits_and_clamp_the_ratio(monkeypatch):
     assert loop.logic_settings(19, dict(gain=179.3, ratio=23.0)).ratio == 24.0
 
 
-def test_logic_instance_reads_the_reference_divider_and_sampler():
+def test_logic_instance_reads_the_reference_ref_d_divider_and_sampler():
     words = loop.logic_instance(1.8).replace("\n+", " ").split("\n")[-2].split()
-    assert words[:5] == ["xlogic", "ref", "div", "rst_n", "early"]
+    assert words[:6] == ["xlogic", "ref", "refd", "div", "rst_n", "early"]
     assert words[-3:] == ["vdig", "0", "gamrel_logic_block"]
 
 

@@ -14,16 +14,17 @@ from gamrel.spice import ROOT
 sys.path.insert(0, str(ROOT / "benches"))
 import dr3  # noqa: E402
 
-FAULT = ROOT / "tests" / "faults" / "dtc_code_sign.patch"
+FAULT        = ROOT / "tests" / "faults" / "dtc_code_sign.patch"
+DIVIDER_EDGE = ROOT / "tests" / "faults" / "dtc_code_divider_edge.patch"
 
 
-def patched_sources(tmp_path):
+def patched_sources(tmp_path, fault=FAULT):
     copy = tmp_path / "copy"
     (copy / "rtl").mkdir(parents=True)
     shutil.copy(cosim.FRAC_SOURCES[0], copy / "rtl" / "gamrel_frac.sv")
     if shutil.which("patch") is None:
         pytest.fail("patch is not installed")
-    result = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, capture_output=True, text=True)
+    result = subprocess.run(["patch", "-p1", "-i", str(fault)], cwd=copy, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return [copy / "rtl" / "gamrel_frac.sv"] + list(cosim.FRAC_SOURCES[1:])
 
@@ -51,12 +52,20 @@ def test_sign_error_is_not_flat(tmp_path):
 
 
 def test_code_moving_under_falling_reference_edge_is_reported(tmp_path):
-    # With the divider falling 12 oscillator periods (4.07 ns) after its rising
+    # With the tap bits on the divider's falling edge (the planted timing bug)
+    # and the divider falling 12 oscillator periods (4.07 ns) after its rising
     # edge, the code moves about 5.2 ns after the reference rising edge, while
     # the reference falling edge (in flight from 5.0 to 5.67 ns at least) is
     # inside the converter.
-    _, _, hazards = run(tmp_path, "early_fall", model_args=["+fall_count=12"])
+    _, _, hazards = run(tmp_path, "early_fall", sources=patched_sources(tmp_path, DIVIDER_EDGE),
+                        model_args=["+fall_count=12"])
     assert hazards >= dr3.CYCLES - 2
+
+
+def test_code_on_the_falling_edge_of_ref_d_never_moves_under_an_edge(tmp_path):
+    # The product loads the code once ref_d has fallen, whatever the divider does.
+    _, _, hazards = run(tmp_path, "early_fall", model_args=["+fall_count=12"])
+    assert hazards == 0
 
 
 # ------------------------------------------------------------------------------

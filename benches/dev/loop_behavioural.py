@@ -108,8 +108,8 @@ def lock_run(corner, workdir, settings):
     sense = [f"p{bit}" for bit in reversed(range(4))] + [f"c{bit}" for bit in reversed(range(cosim.CODE_BITS))]
     drive = ["div", "window"] + [f"q{bit}" for bit in reversed(range(16))]
     logic = cosim.frac_block(workdir, settings, sources=list(cosim.FRAC_SOURCES) + MODELS,
-                             top="frac_loop_bench", name="frac_loop", sense=sense, digital=["vco"],
-                             drive=drive, model_args=plusargs)
+                             top="frac_loop_bench", name="frac_loop", clocks=("clk",), sense=sense,
+                             digital=["vco"], drive=drive, model_args=plusargs)
     log = spice.run(loop_deck(corner, logic, settings), workdir, "loop")
     events = cosim.printed_events(log)
     if events["charge_overflow"].size:

@@ -126,7 +126,7 @@ def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, d
     next_raw, raw_index = 0.0, 0
     next_refd, refd_index = INFINITE, 0
     next_div, div_index = INFINITE, 0
-    next_code, code_value = INFINITE, 0
+    next_fall, code_value = INFINITE, 0
     crossings, cumulative = 0, 0
     guard = 0
 
@@ -134,7 +134,7 @@ def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, d
         guard += 1
         if guard > 40 * cycles + 1000 or raw_index > 4 * cycles + 100:
             break
-        t_next = min(next_raw, next_refd, next_div, next_code, reset_at)
+        t_next = min(next_raw, next_refd, next_div, next_fall, reset_at)
         current = icp * up - icp * (1.0 + mismatch) * dn
         duration = t_next - t
         z = _product(inverse, x)
@@ -171,6 +171,7 @@ def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, d
                 t_ref[refd_index] = t
             refd_index += 1
             next_refd = INFINITE
+            next_fall = t + 0.5 * ref_period
             if reset_at == INFINITE:
                 up = 1
                 if dn:
@@ -206,13 +207,12 @@ def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, d
                 frozen[k] = lms_state[4]
             cumulative += modulus
             target = float(cumulative)
-            next_code = t + 0.5 * modulus / np.interp(x[2], vt, ft)
             code_value = code_next
             div_index += 1
-        # code register on the divider's falling edge
-        elif t == next_code:
+        # code register on the falling edge of ref_d
+        elif t == next_fall:
             code = code_value
-            next_code = INFINITE
+            next_fall = INFINITE
         # PFD reset
         else:
             up, dn = 0, 0

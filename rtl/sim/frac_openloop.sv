@@ -21,6 +21,7 @@ module frac_openloop_bench (
 
     gamrel_frac_cosim logic_under_test (
         .clk   (clk),
+        .refd  (ref_d),
         .rst_n (rst_n),
         .p     (p),
         .code  (code)

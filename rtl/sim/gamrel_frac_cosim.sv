@@ -5,6 +5,7 @@
 
 module gamrel_frac_cosim (
     input  logic       clk,
+    input  logic       refd,
     input  logic       rst_n,
     output logic [3:0] p,
     output logic [8:0] code
@@ -38,6 +39,7 @@ module gamrel_frac_cosim (
 
     gamrel_frac core (
         .clk       (clk),
+        .ref_d     (refd),
         .rst_n     (rst_n),
         .frac_mode (frac_mode),
         .nint      (nint),

@@ -5,6 +5,7 @@
 
 module gamrel_logic_cosim (
     input  logic       ref_clk,
+    input  logic       refd_clk,
     input  logic       div_clk,
     input  logic       rst_n,
     input  logic       early,
@@ -78,6 +79,7 @@ module gamrel_logic_cosim (
     // then on the deck's clocks; the switch falls while every clock is low.
     gamrel_logic dut (
         .ref_clk      (loading ? load_clk : ref_clk),
+        .refd_clk     (loading ? load_clk : refd_clk),
         .div_clk      (loading ? load_clk : div_clk),
         .rst_n        (rst_n),
         .addr         (addr),
@@ -156,7 +158,7 @@ module gamrel_logic_cosim (
             tick();
 
         // A deck clock high at the switch would reach the logic as an edge.
-        wait (!ref_clk && !div_clk);
+        wait (!ref_clk && !refd_clk && !div_clk);
         loading = 1'b0;
         if (dut.gain_live != gain || dut.ratio_live != ratio)
             $display("logic load failed: gain %0d and ratio %0d live, %0d and %0d asked",

@@ -7,6 +7,7 @@
 // divider's count share one top. The phase integrator is outside, in ngspice.
 module settle_loop_bench (
     input  logic        clk,
+    input  logic        refd,
     input  logic        rst_n,
     input  logic [3:0]  p_sense,
     output logic [3:0]  p,
@@ -17,6 +18,7 @@ module settle_loop_bench (
 
     gamrel_frac_cosim logic_under_test (
         .clk   (clk),
+        .refd  (refd),
         .rst_n (rst_n),
         .p     (p),
         .code  (code)

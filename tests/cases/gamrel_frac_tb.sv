@@ -6,6 +6,7 @@
 module gamrel_frac_tb;
 
     logic        clk;
+    logic        ref_d;
     logic        rst_n;
     logic        frac_mode;
     logic [4:0]  nint;
@@ -44,7 +45,10 @@ module gamrel_frac_tb;
     // -------------------------------------------------------------------------
 
     // Each line: cycle, p and code 2 ns after the rising edge, code 2 ns
-    // after the falling edge. The clock period is 8 ns (125 MHz).
+    // after the falling edge. The clock period is 8 ns (125 MHz), and ref_d
+    // follows the clock by 1 ns, so the code loads between the two lines.
+    always @(clk) ref_d <= #1 clk;
+
     initial begin
         clk   = 1'b0;
         rst_n = 1'b1;

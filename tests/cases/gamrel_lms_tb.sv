@@ -8,6 +8,7 @@ module gamrel_lms_tb;
     localparam int LATENCY = 2;
 
     logic        clk;
+    logic        ref_d;
     logic        rst_n;
     logic        frac_mode;
     logic [4:0]  nint;
@@ -41,6 +42,7 @@ module gamrel_lms_tb;
 
     gamrel_frac frac_path (
         .clk       (clk),
+        .ref_d     (ref_d),
         .rst_n     (rst_n),
         .frac_mode (frac_mode),
         .nint      (nint),
@@ -70,7 +72,7 @@ module gamrel_lms_tb;
     );
 
     // residue and fine code behind the current code
-    always_ff @(negedge clk or negedge rst_n) begin
+    always_ff @(negedge ref_d or negedge rst_n) begin
         if (!rst_n)
             residue_q <= 24'hffffff;
         else
@@ -131,7 +133,10 @@ module gamrel_lms_tb;
 
     // Each line, 2 ns after the falling edge: cycle, gain, ratio, frozen, p,
     // code, stuck count, stuck flag and gear. Inputs change 2 ns before the rising
-    // edge; the period is 8 ns.
+    // edge; the period is 8 ns. ref_d follows the clock by 1 ns, so the code
+    // loads before each line.
+    always @(clk) ref_d <= #1 clk;
+
     initial begin
         clk   = 1'b0;
         rst_n = 1'b1;

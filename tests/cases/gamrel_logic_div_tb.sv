@@ -6,6 +6,7 @@
 module gamrel_logic_div_tb;
 
     logic        clk;
+    logic        ref_d;
     logic        rst_n;
     logic        early;
     logic        frac_on;
@@ -31,6 +32,7 @@ module gamrel_logic_div_tb;
 
     gamrel_div_domain dut (
         .clk             (clk),
+        .ref_d           (ref_d),
         .rst_n           (rst_n),
         .early           (early),
         .frac_mode       (1'b1),
@@ -95,6 +97,9 @@ module gamrel_logic_div_tb;
     // -------------------------------------------------------------------------
     // Clock, reset and trace
     // -------------------------------------------------------------------------
+
+    // ref_d follows the divider clock by 1 ns, as in lock
+    always @(clk) ref_d <= #1 clk;
 
     initial begin
         clk             = 1'b0;

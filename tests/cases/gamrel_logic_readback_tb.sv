@@ -5,8 +5,9 @@
 
 module gamrel_logic_readback_tb;
 
-    logic        ref_clk = 1'b0;
-    logic        div_clk = 1'b0;
+    logic        ref_clk  = 1'b0;
+    logic        refd_clk = 1'b0;
+    logic        div_clk  = 1'b0;
     logic        rst_n   = 1'b0;
     logic [3:0]  addr    = 4'd0;
     logic [15:0] wdata   = 16'd0;
@@ -23,6 +24,7 @@ module gamrel_logic_readback_tb;
 
     // clocks: reference 100 MHz, divider near 2.95 GHz / 29.5
     always #5.0 ref_clk = ~ref_clk;
+    always @(ref_clk) refd_clk <= #0.6 ref_clk;
     always #5.1 div_clk = ~div_clk;
 
     gamrel_logic dut (.*);

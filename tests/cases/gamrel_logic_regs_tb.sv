@@ -8,6 +8,7 @@ module gamrel_logic_regs_tb;
     `include "gamrel_reset.svh"
 
     logic        ref_clk;
+    logic        refd_clk;
     logic        div_clk;
     logic        rst_n;
     logic [3:0]  addr;
@@ -38,6 +39,9 @@ module gamrel_logic_regs_tb;
         ref_clk = 1'b0;
         forever #5 ref_clk = ~ref_clk;
     end
+
+    // ref_d, the converter's output, 0.6 ns behind the reference
+    always @(ref_clk) refd_clk <= #0.6 ref_clk;
 
     gamrel_logic_plant plant (.*);
 

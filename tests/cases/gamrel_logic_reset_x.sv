@@ -5,6 +5,7 @@
 
 module gamrel_logic_reset_x (
     input  logic        ref_clk,
+    input  logic        refd_clk,
     input  logic        div_clk,
     input  logic        rst_n,
     input  logic [3:0]  addr,

@@ -6,6 +6,7 @@
 module gamrel_logic_seq_tb;
 
     logic        ref_clk;
+    logic        refd_clk;
     logic        div_clk;
     logic        rst_n;
     logic [3:0]  addr;
@@ -33,6 +34,9 @@ module gamrel_logic_seq_tb;
         ref_clk = 1'b0;
         forever #5 ref_clk = ~ref_clk;
     end
+
+    // ref_d, the converter's output, 0.6 ns behind the reference
+    always @(ref_clk) refd_clk <= #0.6 ref_clk;
 
     // -------------------------------------------------------------------------
     // Sampler

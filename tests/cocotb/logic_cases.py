@@ -15,6 +15,7 @@ from gamrel_model.store import load_params
 
 STATE_TRIM, STATE_SEARCH, STATE_CENTRE, STATE_CALIBRATE, STATE_FAILED = 2, 3, 7, 8, 9
 ONE = 1 << 24
+REFD_LAG_PS = 600      # ref_d behind the reference, which clocks the code register
 
 # The built converter and the blocks of the model bench at tt, middle channel
 RECORD = Path(__file__).resolve().parents[1] / "cases" / "plant_params_tt.json"
@@ -45,9 +46,11 @@ class Loop:
         dut.wdata.value = 0
         dut.early.value = 0
         dut.div_clk.value = 0
+        dut.refd_clk.value = 0
         # cases share one simulation, so the reference starts at the present time
         self.plant.ref_t0 = get_sim_time("ps") * 1e-12
         cocotb.start_soon(Clock(dut.ref_clk, self.ref_period_ps, unit="ps").start())
+        cocotb.start_soon(self.reference_delayed())
         for _ in range(3):
             await RisingEdge(dut.ref_clk)
         dut.rst_n.value = 1
@@ -72,6 +75,23 @@ class Loop:
         await RisingEdge(dut.ref_clk)
         await FallingEdge(dut.ref_clk)
         return int(dut.rdata.value)
+
+    async def reference_delayed(self):
+        """ref_d, the reference REFD_LAG_PS later; its falling edge loads the code register."""
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.ref_clk)
+            await Timer(REFD_LAG_PS, unit="ps")
+            dut.refd_clk.value = 1
+            await FallingEdge(dut.ref_clk)
+            await Timer(REFD_LAG_PS, unit="ps")
+            dut.refd_clk.value = 0
+
+    def next_refd_fall(self, now_ps):
+        """Time (s) of the first falling edge of ref_d after now_ps."""
+        start_ps = self.plant.ref_t0 * 1e12 + self.ref_period_ps / 2 + REFD_LAG_PS
+        index = max(int((now_ps - start_ps) // self.ref_period_ps) + 1, 0)
+        return (start_ps + index * self.ref_period_ps) * 1e-12
 
     def controls(self):
         dut = self.dut
@@ -112,9 +132,11 @@ class Loop:
             half_ps = round(0.45 * modulus / plant.frequency() * 1e12)
             await Timer(max(half_ps - 200, 1), unit="ps")
             dut.div_clk.value = 0
+            # The word of this edge reaches the converter on the next falling
+            # edge of ref_d, after the divider's own falling edge in lock.
             await Timer(10, unit="ps")
-            code = int(dut.dtc_code.value)
-            code_from = get_sim_time("ps") * 1e-12
+            code = int(dut.divider_domain.accumulator.code_next.value)
+            code_from = self.next_refd_fall(get_sim_time("ps"))
 
     async def run(self, cycles):
         for _ in range(cycles):

@@ -158,12 +158,19 @@ module gamrel_sequencer (
     logic        sampler_discard;
     logic        centre_first;
     logic        centre_sign;
+    logic        centring;
+    logic        centred;
 
     logic        lock_loop;
     logic        new_sampler_window;
 
     assign lock_loop          = state == LOCK || state == CENTRE || state == CALIBRATE;
     assign new_sampler_window = sampler_window != sampler_window_seen;
+
+    // The centring runs from the first good lock window, and again in CENTRE.
+    logic centre_active;
+
+    assign centre_active = centring && ((state == LOCK && good_windows != 2'd0) || state == CENTRE);
 
     // Verify decision, and the pump code from the local slope at the target,
     // searched after each verify. The counts, the channel and the window stay
@@ -221,6 +228,8 @@ module gamrel_sequencer (
             sampler_discard     <= 1'b0;
             centre_first        <= 1'b0;
             centre_sign         <= 1'b0;
+            centring            <= 1'b0;
+            centred             <= 1'b0;
             bias_en             <= 1'b0;
             preset_level        <= 2'd0;
             bank                <= RESET_BANK;
@@ -303,11 +312,15 @@ module gamrel_sequencer (
                         window_log2  <= LOCK_LOG2;
                         window_start <= 1'b1;
                         lock         <= 1'b0;
+                        centring     <= 1'b0;
+                        centred      <= 1'b0;
                     end
                     CENTRE: begin
-                        trim                <= trim_register;
-                        sampler_discard     <= 1'b1;
-                        centre_first        <= 1'b1;
+                        // again on the settled loop, from the trim found in lock
+                        sampler_discard <= 1'b1;
+                        centre_first    <= 1'b1;
+                        centring        <= 1'b1;
+                        centred         <= 1'b0;
                     end
                     default: ;
                 endcase
@@ -318,6 +331,31 @@ module gamrel_sequencer (
                 // lock watch while the loop is closed
                 if (lock_loop && window_done)
                     window_start <= 1'b1;
+
+                // Sampler centring, one trim step a window. Only the window in flight at
+                // the start is dropped: a step lands within the first few edges of the
+                // next window, and a step a window ends the first centring early enough
+                // for the LMS to act before lock.
+                if (centre_active && new_sampler_window) begin
+                    if (sampler_discard) begin
+                        sampler_discard <= 1'b0;
+                    end else begin
+                        centre_first <= 1'b0;
+                        if (centre_first)
+                            centre_sign <= sampler_early;
+                        if (!centre_first && sampler_early != centre_sign) begin
+                            centring <= 1'b0;
+                            centred  <= 1'b1;
+                        end else if (sampler_early ? trim == 5'd0 : trim == 5'd31) begin
+                            trim_at_end <= 1'b1;
+                            centring    <= 1'b0;
+                            centred     <= 1'b1;
+                        end else begin
+                            // more reference delay makes early more likely
+                            trim <= sampler_early ? trim - 5'd1 : trim + 5'd1;
+                        end
+                    end
+                end
 
                 case (state)
                     BIAS: begin
@@ -458,9 +496,17 @@ module gamrel_sequencer (
                         end else if (good_windows != 2'd0 && !steady) begin
                             // phase check: the loop slipped since the first good window
                             good_windows <= 2'd0;
+                            centring     <= 1'b0;
+                            centred      <= 1'b0;
                         end else if (window_done && lock_good) begin
-                            if (good_windows == 2'd0)
-                                baseline <= difference;
+                            if (good_windows == 2'd0) begin
+                                baseline        <= difference;
+                                trim            <= trim_register;
+                                sampler_discard <= 1'b1;
+                                centre_first    <= 1'b1;
+                                centring        <= 1'b1;
+                                centred         <= 1'b0;
+                            end
                             good_windows <= good_windows + 2'd1;
                             if (good_windows == LOCK_WINDOWS) begin
                                 lock    <= 1'b1;
@@ -469,6 +515,8 @@ module gamrel_sequencer (
                             end
                         end else if (window_done) begin
                             good_windows <= 2'd0;
+                            centring     <= 1'b0;
+                            centred      <= 1'b0;
                         end
                     end
 
@@ -490,28 +538,12 @@ module gamrel_sequencer (
                         end else if (state == CENTRE && timer == CENTRE_CYCLES - 12'd1) begin
                             // no sign change and no trim end: the sampler windows stopped
                             centre_timeout <= 1'b1;
+                            centring       <= 1'b0;
                             state          <= CALIBRATE;
                             entered        <= 1'b0;
-                        end else if (state == CENTRE && new_sampler_window) begin
-                            if (sampler_discard) begin
-                                sampler_discard <= 1'b0;
-                            end else begin
-                                sampler_discard <= 1'b1;
-                                centre_first    <= 1'b0;
-                                if (centre_first)
-                                    centre_sign <= sampler_early;
-                                if (!centre_first && sampler_early != centre_sign) begin
-                                    state   <= CALIBRATE;
-                                    entered <= 1'b0;
-                                end else if (sampler_early ? trim == 5'd0 : trim == 5'd31) begin
-                                    trim_at_end <= 1'b1;
-                                    state       <= CALIBRATE;
-                                    entered     <= 1'b0;
-                                end else begin
-                                    // more reference delay makes early more likely
-                                    trim <= sampler_early ? trim - 5'd1 : trim + 5'd1;
-                                end
-                            end
+                        end else if (state == CENTRE && centred) begin
+                            state   <= CALIBRATE;
+                            entered <= 1'b0;
                         end else if (state == CALIBRATE && lms_enable && lms_stuck) begin
                             // A quiet sampler only holds the LMS: once the residual error
                             // sits inside the trim step the sampler stops toggling in a
@@ -531,13 +563,15 @@ module gamrel_sequencer (
     // Outputs
     // -------------------------------------------------------------------------
 
-    // The LMS starts at the first good lock window, once the loop has pulled
-    // in, so that a gain far from the converter's is mostly corrected by the
-    // time lock is declared. It stops while the sampler is centred, and
-    // starts again from its first gear in calibration.
+    // The sampler is centred from the first good lock window, and the LMS
+    // runs once that centring ends, so that a gain far from the converter's
+    // is mostly corrected by the time lock is declared. An LMS that ran on
+    // the sampler's own offset walked the gain away from a right reset value.
+    // The centring is repeated after lock on the settled loop with the LMS
+    // stopped, and the LMS starts again in calibration.
     logic lms_state;
 
-    assign lms_state = entered && ((state == LOCK && good_windows != 2'd0) || state == CALIBRATE);
+    assign lms_state = entered && ((state == LOCK && good_windows != 2'd0 && centred) || state == CALIBRATE);
 
     assign preset          = !(state == CLOSE || lock_loop);
     assign pump_on         = state == CLOSE || lock_loop;

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_model_logic.py         Model accumulator, DTC word and LMS against Icarus
 # ==============================================================================
+import re
 import shutil
 import subprocess
 
@@ -358,3 +359,80 @@ def test_missing_lms_source_fails(tmp_path):
     from gamrel.spice import SimulationError
     with pytest.raises(SimulationError, match="missing source"):
         cosim.compile_vvp([tmp_path / "absent_lms.sv", BENCH], tmp_path, "absent")
+
+
+# ------------------------------------------------------------------------------
+# Sampler windows and the LMS's run gate against gamrel_div_domain
+# ------------------------------------------------------------------------------
+
+WINDOW_BENCH = ROOT / "tests" / "cases" / "gamrel_div_window_tb.sv"
+WINDOW_LINE  = re.compile(r"^cycle (\d+) early ([01]) gate ([01]) index ([0-3]) window ([01])$")
+
+
+def window_trace(log, cycles):
+    """(early, gate, index, window) of every cycle of the window bench."""
+    trace = []
+    for line in log.splitlines():
+        if not line.startswith("cycle "):
+            continue
+        match = WINDOW_LINE.match(line.strip())
+        if not match or int(match.group(1)) != len(trace):
+            raise ValueError(f"unparsed or out-of-order line: {line!r}")
+        trace.append(tuple(int(item) for item in match.groups()[1:]))
+    if len(trace) != cycles:
+        raise ValueError(f"{len(trace)} cycles traced, not {cycles}")
+    return trace
+
+
+def model_windows(bits):
+    """(gate, index, window) of the model's sampler windows for a sequence of sampler bits."""
+    state = logic.window_reset()
+    registered = 0
+    trace = []
+    for bit in bits:
+        gate = logic.window_edge(state, registered, bit)
+        trace.append((int(gate), int(state[logic.WINDOW_INDEX]), int(state[logic.WINDOW_EARLY])))
+        registered = bit
+    return trace
+
+
+def test_window_gate_matches_rtl_every_cycle(tmp_path):
+    sources = [ROOT / "rtl" / name for name in ("gamrel_frac.sv", "gamrel_lms.sv", "gamrel_div_domain.sv")]
+    vvp = cosim.compile_vvp(sources + [WINDOW_BENCH], tmp_path, "window_tb", top="gamrel_div_window_tb")
+    result = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    rtl = window_trace(result.stdout, 2000)
+    model = model_windows([row[0] for row in rtl])
+    for cycle, (expected, seen) in enumerate(zip(model, (row[1:] for row in rtl))):
+        assert seen == expected, f"cycle {cycle}: RTL {seen}, model {expected}"
+
+    # both gate values and whole windows without a toggle occur
+    gates = [row[1] for row in rtl]
+    assert 0 < sum(gates) < len(gates) - 100
+
+
+def test_window_gate_known_sequence():
+    # 48 edges of 1 from reset: the first window holds the toggle from the
+    # reset value, so the gate opens at its end and shuts after two quiet
+    # windows. Alternating bits from edge 48 open it at that window's end.
+    trace = model_windows([1] * 48 + [0, 1] * 16)
+    gates = [row[0] for row in trace]
+    assert gates[:16] == [0] * 16 and gates[16:48] == [1] * 32 and gates[48:64] == [0] * 16
+    assert gates[64:] == [1] * 16
+    assert [row[2] for row in trace][15] == 1 and trace[15][1] == 1
+    # a window with 8 earlies of 16 is not early
+    state = logic.window_reset()
+    for index in range(16):
+        logic.window_edge(state, index % 2, (index + 1) % 2)
+    assert state[logic.WINDOW_EARLY] == 0 and state[logic.WINDOW_INDEX] == 1
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "cycle 0 early 1 gate 0 index 0 window 0\ncycle 2 early 1 gate 0 index 0 window 0\n",
+    "cycle 0 early 1 gate x index 0 window 0\ncycle 1 early 1 gate 0 index 0 window 0\n",
+    "cycle 0 early 1 gate 0 index 4 window 0\ncycle 1 early 1 gate 0 index 0 window 0\n",
+])
+def test_garbled_window_trace_fails(log):
+    with pytest.raises(ValueError):
+        window_trace(log, 2)

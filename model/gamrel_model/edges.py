@@ -8,7 +8,7 @@ import numpy as np
 from numba import njit
 
 from gamrel_model.logic import (FINE_Q, GEAR, GEAR_LAST, RESIDUE_Q, TRAINED, frac_edge, frac_reset, lms_edge, lms_load, lms_reset,
-                                LATENCY, ONE)
+                                window_edge, window_reset, LATENCY, ONE, WINDOW_EDGES)
 from gamrel_model.network import state_space
 
 GAUSS_NODES   = np.array([-math.sqrt(0.6), 0.0, math.sqrt(0.6)])
@@ -101,9 +101,19 @@ def _crossing(z, w, current, duration, need, rates, modes, vt, ft, nodes, weight
 # ------------------------------------------------------------------------------
 
 @njit(cache=False)
+def _decision(t_ref, t_div, sampler_offset, j):
+    """Sampler bit of comparison j: 1 when the divider edge leads the reference by more than the offset."""
+    if j < 0 or j >= t_ref.size:
+        return 0
+    if np.isnan(t_ref[j]) or t_div[j] - t_ref[j] < sampler_offset[j]:
+        return 1
+    return 0
+
+
+@njit(cache=False)
 def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, div_delay, ref_period,
-         mode, nint, frac, frac_state, lms_state, latency, lms_step, lms_start, pause_begin, pause_end, sampler_offset,
-         phase_step, cycles, nodes, weights):
+         mode, nint, frac, frac_state, lms_state, window_state, latency, lms_step, lms_start, pause_begin, pause_end,
+         sampler_offset, phase_step, cycles, nodes, weights):
     t_ref = np.full(cycles, np.nan)
     t_div = np.full(cycles, np.nan)
     t_vco = np.full(cycles, np.nan)
@@ -187,19 +197,17 @@ def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, d
                 if up:
                     reset_at = t + overlap
 
-            bit = 0
-            j = k - latency
-            if j >= 0 and j < cycles:
-                if np.isnan(t_ref[j]) or t_div[j] - t_ref[j] < sampler_offset[j]:
-                    bit = 1
+            # the LMS reads the bit of comparison k - latency, and runs only on a sampler that toggles
+            bit = _decision(t_ref, t_div, sampler_offset, k - latency)
+            toggling = window_edge(window_state, bit, _decision(t_ref, t_div, sampler_offset, k + 1 - latency))
             if k < cycles:
                 early[k] = bit
             residue_in, fine_in = frac_state[RESIDUE_Q], frac_state[FINE_Q]
             modulus, code_next, residue, fine = frac_edge(frac_state, mode, nint, frac, lms_state[0],
                                                           lms_state[1])
             paused = pause_begin <= k < pause_end
-            lms_edge(lms_state, latency, lms_step > 0 and k >= lms_start and not paused, lms_step, bit, residue_in,
-                     fine_in, clear=paused)
+            running = lms_step > 0 and k >= lms_start and not paused and toggling == 1
+            lms_edge(lms_state, latency, running, lms_step, bit, residue_in, fine_in, clear=paused)
             if k < cycles:
                 gains[k] = lms_state[0]
                 ratios[k] = lms_state[1]
@@ -257,7 +265,7 @@ def _word(value, bits, name):
 
 def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0, *, fractional=True,
              lms_step=0, lms_start=0, lms_pause=None, sampler_offset_s=0.0, latency=LATENCY, lms_init=None,
-             lms_trained=False):
+             lms_trained=False, window_phase=0):
     """Edge-by-edge run from reset; returns a Run with every comparison's edges and logic state.
 
     The LMS runs from comparison lms_start on; its filters run from the start.
@@ -265,7 +273,10 @@ def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0,
     comparisons, as the sequencer's centring does. sampler_offset_s is one
     offset, or one for each comparison. lms_trained starts the LMS as one
     that has reached its last gear since the registers were written, as after
-    a calibration: it runs, and restarts after each clear, in gear 3.
+    a calibration: it runs, and restarts after each clear, in gear 3. The
+    LMS moves only while the sampler toggled in its present or last window
+    of 16 edges, and window_phase is the edge of that window on which
+    comparison 0 falls.
     """
     params.check()
     nint = _word(nint, 5, "nint")
@@ -292,6 +303,9 @@ def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0,
         raise ValueError(f"sampler_offset_s must be one finite value or {cycles} of them")
     if abs(phase_step_s) >= 0.5 / params.ref_hz:
         raise ValueError("phase_step_s must lie within half a reference period")
+    if isinstance(window_phase, (bool, np.bool_)) or not isinstance(window_phase, (int, np.integer)) \
+            or not 0 <= window_phase < WINDOW_EDGES:
+        raise ValueError(f"window_phase must be an edge 0 to {WINDOW_EDGES - 1}, got {window_phase!r}")
 
     f_out = (nint + (frac_word / ONE if fractional else 0.0)) * params.ref_hz
     vt, ft = params.band(f_centre_hz=f_out, v_centre=vtune0)
@@ -303,9 +317,9 @@ def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0,
     x = np.full(3, float(vtune0))
     result = _run(x, rates, modes, inverse, drive, vt, ft, params.dtc_table(), params.icp_a,
                   params.icp_mismatch, params.overlap_s, params.div_delay_s, 1 / params.ref_hz,
-                  bool(fractional), nint, frac_word, frac_reset(), lms_state, int(latency), lms_step,
-                  int(lms_start), int(pause[0]), int(pause[1]), offsets, float(phase_step_s), cycles, GAUSS_NODES,
-                  GAUSS_WEIGHTS)
+                  bool(fractional), nint, frac_word, frac_reset(), lms_state, window_reset(window_phase),
+                  int(latency), lms_step, int(lms_start), int(pause[0]), int(pause[1]), offsets, float(phase_step_s),
+                  cycles, GAUSS_NODES, GAUSS_WEIGHTS)
     t_ref, t_div, t_vco, counts, gains, ratios, frozen, vtunes, early = result
     if np.any(np.isnan(t_ref)) or np.any(np.isnan(t_div)) or np.any(np.isnan(t_vco)):
         raise RuntimeError("the loop lost edges: the divider or the reference stopped before the last cycle")

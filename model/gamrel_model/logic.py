@@ -24,6 +24,7 @@ GEAR_LAST      = 3          # gear 0 moves g by 8 steps a vote, gear 3 by one
 GEAR_EDGES     = 64         # votes a gear window
 GEAR_BALANCE   = 16
 RATIO_NEED     = 16         # net votes that move p
+WINDOW_EDGES   = 16         # sampler window of gamrel_div_domain
 
 # Accumulator state: acc, error, residue_q, fine_q
 ACC, ERROR, RESIDUE_Q, FINE_Q = range(4)
@@ -34,6 +35,10 @@ ACC, ERROR, RESIDUE_Q, FINE_Q = range(4)
 # REPEATS edges
 (GAIN, RATIO, GAIN_MEAN, RATIO_MEAN, FROZEN, GAIN_MEAN2, FILLED, STUCK, GEAR, GEAR_COUNT, RATIO_VOTES, GAIN_NET,
  RATIO_NET, TRAINED, LINES) = range(15)
+
+# Sampler window state: edge in the window, earlies counted, a toggle in this window, in the last window, in
+# either (the LMS's run gate), the last window's majority and its index
+(WINDOW_CYCLE, EARLY_TOTAL, TOGGLED, WINDOW_TOGGLED, RECENT_TOGGLE, WINDOW_EARLY, WINDOW_INDEX) = range(7)
 
 
 # ------------------------------------------------------------------------------
@@ -192,3 +197,38 @@ def lms_edge(state, latency, run, step, early, residue, fine, load=False, gain_i
     if not load and state[FILLED] < REPEATS:
         state[FILLED] += 1
     state[FROZEN] = 1 if dead else 0
+
+
+# ------------------------------------------------------------------------------
+# Sampler windows (gamrel_div_domain)
+# ------------------------------------------------------------------------------
+
+def window_reset(phase=0):
+    """Window state at reset; phase is the window cycle of the first rising edge after it."""
+    state = np.zeros(7, dtype=np.int64)
+    state[WINDOW_CYCLE] = int(phase) % WINDOW_EDGES
+    return state
+
+
+@njit(cache=False)
+def window_edge(state, early_q, early):
+    """One rising divider edge of the sampler windows; returns the LMS's run gate as it stood before the edge.
+
+    early_q is the registered sampler bit that the LMS reads on this edge and
+    early the bit at the sampler's output, which the next edge registers. The
+    LMS runs only while the sampler toggled in this window or the last.
+    """
+    gate = state[RECENT_TOGGLE]
+    change = 1 if early_q != early else 0
+    if state[WINDOW_CYCLE] == WINDOW_EDGES - 1:
+        state[WINDOW_INDEX] = (state[WINDOW_INDEX] + 1) & 3
+        state[WINDOW_EARLY] = 1 if state[EARLY_TOTAL] + early_q > WINDOW_EDGES // 2 else 0
+        state[RECENT_TOGGLE] = 1 if state[TOGGLED] or change or state[WINDOW_TOGGLED] else 0
+        state[WINDOW_TOGGLED] = 1 if state[TOGGLED] or change else 0
+        state[EARLY_TOTAL] = 0
+        state[TOGGLED] = 0
+    else:
+        state[EARLY_TOTAL] += early_q
+        state[TOGGLED] = 1 if state[TOGGLED] or change else 0
+    state[WINDOW_CYCLE] = (state[WINDOW_CYCLE] + 1) % WINDOW_EDGES
+    return gate

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 import gamrel_model
-from gamrel_model.figures import CALIBRATE_EDGES, first_good_window, settle_cycles, sequencer_us
+from gamrel_model.figures import (LOCK_WINDOW, TRIM_STEP_S, centring, first_good_window, settle_cycles,
+                                  sequencer_us, trim_offsets)
 
 ONE       = 1 << 24
 FRACTION  = round(0.3712 * ONE)
@@ -138,23 +139,75 @@ def test_lock_time_with_the_right_gain_is_sequencer_plus_settling():
 @pytest.mark.parametrize("share", [1.3, 0.7])
 def test_lock_time_counts_the_lms_walk(share):
     # The sawtooth of a gain off by more than about 15% reaches past 25 ps.
-    # The LMS starts at the first good lock window, moves the gain by at most
-    # 8 steps an edge in its first gear, and has it right before calibration.
+    # The LMS starts once the sampler is centred after the first good lock
+    # window, moves the gain by at most 8 steps an edge in its first gear,
+    # and has it right before lock.
     params = table_params()
     right = round(true_gain())
     right_us = gamrel_model.lock_time_us(params, frac_word=FRACTION, gain=right, ratio=256)
     total = gamrel_model.lock_time_us(params, frac_word=FRACTION, gain=round(right * share), ratio=256)
-    start = first_good_window(gamrel_model.simulate(params, 29, FRACTION, round(right * share), 256, 0.0,
-                                                    CALIBRATE_EDGES, 0.9).div_s, 100e6)
+    run, marks = gamrel_model.lock_run(params, frac_word=FRACTION, gain=round(right * share), ratio=256)
     walk_us = (abs(share - 1) - 0.15) * right / 8 / 100
-    assert start == 16 + 257
-    assert sequencer_us() + start / 100 + walk_us < total < sequencer_us() + CALIBRATE_EDGES / 100
+    assert marks["first"] == 16 + 257 and marks["lock"] == 16 + 4 * 257
+    assert marks["first"] < marks["centred"] < marks["lock"] < marks["calibrate"]
+    assert sequencer_us() + marks["centred"] / 100 + walk_us < total < sequencer_us() + marks["lock"] / 100
+    assert total == pytest.approx(sequencer_us() + marks["settle"] / 100)
     assert total > right_us + 1
 
-    # from the third window on the walk ends later
-    late = gamrel_model.lock_time_us(params, frac_word=FRACTION, gain=round(right * share), ratio=256,
-                                     lms_start=16 + 3 * 257)
-    assert late > sequencer_us() + (16 + 3 * 257) / 100 + walk_us and late > total + 4
+
+def test_lms_holds_until_the_sampler_is_centred():
+    # g 20% low: the gain keeps its reset value until the first centring
+    # ends, moves until lock, holds again while the sampler is centred once
+    # more, and moves in calibration
+    params = table_params()
+    start = round(true_gain() * 0.8)
+    run, marks = gamrel_model.lock_run(params, frac_word=FRACTION, gain=start, ratio=256)
+    centred, lock, calibrate = marks["centred"], marks["lock"], marks["calibrate"]
+    assert set(run.gain[:centred].tolist()) == {start} and set(run.ratio[:centred].tolist()) == {256}
+    assert run.gain[lock - 1] != start
+    assert len(set(run.gain[lock:calibrate].tolist())) == 1
+    assert calibrate - lock >= 2 * 16
+
+
+def test_centring_follows_the_phase_error():
+    # A steady -10 ps error: the window in flight at 100 is dropped, and the
+    # windows ending on edges 127, 143 and 159 read early and step the trim
+    # down to 13 (-12 ps), where the window ending on 175 reads late.
+    record = np.full(400, -10e-12)
+    end, trim, at_end, steps = centring(record, 100, 16)
+    assert (end, trim, at_end) == (176, 13, False)
+    assert steps == [(100, 16), (128, 15), (144, 14), (160, 13)]
+    offsets = trim_offsets(200, steps)
+    assert offsets[99] == 0.0 and offsets[150] == pytest.approx(-2 * TRIM_STEP_S) and offsets[199] == pytest.approx(-12e-12)
+
+    # +10 ps walks the other way; the sampler's own offset moves the answer
+    assert centring(-record, 100, 16)[:3] == (176, 19, False)
+    assert centring(record, 100, 16, offset_s=-10e-12)[:2] == (144, 17)
+
+    # window phase: windows end on edges 108, 124, ...
+    assert centring(record, 100, 16, window_phase=7)[0] == 176 - 7
+
+
+@pytest.mark.parametrize("error, trim", [(-200e-12, 0), (200e-12, 31)])
+def test_centring_stops_at_a_trim_end(error, trim):
+    # 16 steps down or 15 up, one a window after the dropped one
+    end, found, at_end, steps = centring(np.full(1000, error), 0, 16)
+    moves = abs(trim - 16)
+    assert (found, at_end) == (trim, True) and len(steps) == moves + 1 and end == 16 * (moves + 2)
+
+
+def test_centring_bad_record_fails():
+    record = np.full(400, -10e-12)
+    assert centring(record, 100, 16, stop=170)[0] is None
+    assert centring(record[:150], 100, 16)[0] is None
+    for bad in (dict(start=400), dict(trim=32), dict(offset_s=float("nan"))):
+        options = dict(start=100, trim=16) | bad
+        with pytest.raises(ValueError):
+            centring(record, options.pop("start"), options.pop("trim"), **options)
+    garbled = record.copy()
+    garbled[150] = np.nan
+    with pytest.raises(ValueError):
+        centring(garbled, 100, 16)
 
 
 def test_first_good_window():
@@ -198,7 +251,7 @@ def test_sampler_offset_for_each_comparison():
 
 
 @pytest.mark.parametrize("change", [
-    dict(gain=4096), dict(frac_word=ONE), dict(lms_start=8), dict(lms_start=-1, sampler_offset_s=0.0),
+    dict(gain=4096), dict(frac_word=ONE), dict(window_phase=16), dict(sampler_offset_s=np.zeros(4)),
     dict(sampler_offset_s=float("nan")), dict(cycles=0),
 ])
 def test_lock_time_bad_input_fails(change):

@@ -52,6 +52,7 @@ class Loop:
             await RisingEdge(dut.ref_clk)
         dut.rst_n.value = 1
         cocotb.start_soon(self.divider())
+        cocotb.start_soon(self.watch_lock())
         # the register port leaves reset two cycles later, through its synchroniser
         for _ in range(3):
             await RisingEdge(dut.ref_clk)
@@ -116,8 +117,9 @@ class Loop:
             code = int(dut.dtc_code.value)
             code_from = get_sim_time("ps") * 1e-12
 
-    async def run(self, cycles):
-        for _ in range(cycles):
+    async def watch_lock(self):
+        # every reference edge, so that a change during a register read is counted too
+        while True:
             await RisingEdge(self.dut.ref_clk)
             if int(self.dut.lock.value):
                 self.lock_seen = True
@@ -125,6 +127,10 @@ class Loop:
             elif self.lock_held:
                 self.lock_held = False
                 self.lock_lost += 1
+
+    async def run(self, cycles):
+        for _ in range(cycles):
+            await RisingEdge(self.dut.ref_clk)
 
     async def status(self):
         value = await self.read(12)
@@ -482,8 +488,11 @@ async def body_top_code(dut):
 # Long calibration with sampler noise
 # ------------------------------------------------------------------------------
 
-async def long_calibration(dut, plant, frac=None, edges=8000):
-    """Calibrate from reset on the reset channel or on N 29 + frac for edges divider edges."""
+async def long_calibration(dut, plant, frac=None, edges=8000, trace=None):
+    """Calibrate from reset on the reset channel or on N 29 + frac for edges divider edges.
+
+    trace, a list, collects the gain and ratio read every 500 reference cycles.
+    """
     loop = Loop(dut, plant)
     await loop.start()
     if frac is not None:
@@ -494,6 +503,8 @@ async def long_calibration(dut, plant, frac=None, edges=8000):
     while loop.edge_count - first < edges:
         await loop.run(500)
         status = await loop.status()
+        if trace is not None:
+            trace.append(await loop.lms())
         if status["calibration"] or status["state"] != STATE_CALIBRATE:
             break
     gain, ratio = await loop.lms()
@@ -517,3 +528,17 @@ async def tap_34_steps(dut):
     # a tap of 34 fine steps wants a ratio of 272, above the limit of 256
     plant = built_plant(stretched_taps(BUILT.dtc_table(), 34.0), sampler_noise_s=1e-12, seed=13)
     await long_calibration(dut, plant, round(0.3712 * ONE))
+
+
+@cocotb.test()
+async def tap_31_steps(dut):
+    # The widest tap in use, 31.0 fine steps (ratio 248), with the fine field
+    # one step from full: the ratio trained from its reset value must stay off
+    # both clamps.
+    plant = built_plant(stretched_taps(BUILT.dtc_table(), 31.0), sampler_noise_s=1e-12, seed=17)
+    trace = []
+    gain, ratio = await long_calibration(dut, plant, round(0.3712 * ONE), trace=trace)
+    ratios = [item[1] for item in trace]
+    dut._log.info(f"ratio from {RESET['ratio']}: {ratios}")
+    assert abs(ratio - 248) <= 4, f"ratio {ratio} for a tap of 31.0 fine steps"
+    assert 192 < min(ratios) and max(ratios) < 256, f"ratio on a clamp: {ratios}"

@@ -6,7 +6,7 @@ BUILD   ?= build
 CORNER  ?= tt
 
 .PHONY: all build run test signoff logic layout-plot reset-table plant-params dr3 loop-dev tables vco-plot divider div-margin \
-        crossings clean
+        crossings lock-grid clean
 
 all: build
 
@@ -106,6 +106,12 @@ div-margin:
 
 crossings:
 	$(PYTHON) benches/sweeps/crossings.py
+
+# Lock time over reset words, sampler offsets and window phases, from a model bench record
+RECORD ?= $(BUILD)/sim_model_$(CORNER)/spec/model/$(CORNER)/model_params.json
+
+lock-grid:
+	$(PYTHON) benches/sweeps/lock_grid.py $(RECORD)
 
 clean:
 	rm -rf $(BUILD)

@@ -172,6 +172,10 @@ module gamrel_sequencer (
 
     assign centre_active = centring && ((state == LOCK && good_windows != 2'd0) || state == CENTRE);
 
+    logic sign_changed;
+
+    assign sign_changed = !centre_first && sampler_early != centre_sign;
+
     // Verify decision, and the pump code from the local slope at the target,
     // searched after each verify. The counts, the channel and the window stay
     // still while it runs, and the decision waits for its code.
@@ -332,25 +336,28 @@ module gamrel_sequencer (
                 if (lock_loop && window_done)
                     window_start <= 1'b1;
 
-                // Sampler centring, one trim step a window. Only the window in flight at
-                // the start is dropped: a step lands within the first few edges of the
-                // next window, and a step a window ends the first centring early enough
-                // for the LMS to act before lock.
+                // Sampler centring, one trim step a window against its majority. Only
+                // the window in flight at the start is dropped: a step lands within the
+                // first few edges of the next window. In lock the trim keeps tracking
+                // after the first change of sign, since the loop may still settle, and
+                // the LMS runs from that change; after lock the centring ends there.
                 if (centre_active && new_sampler_window) begin
                     if (sampler_discard) begin
                         sampler_discard <= 1'b0;
                     end else begin
                         centre_first <= 1'b0;
-                        if (centre_first)
-                            centre_sign <= sampler_early;
-                        if (!centre_first && sampler_early != centre_sign) begin
+                        centre_sign  <= sampler_early;
+                        if (state == CENTRE && sign_changed) begin
                             centring <= 1'b0;
                             centred  <= 1'b1;
                         end else if (sampler_early ? trim == 5'd0 : trim == 5'd31) begin
                             trim_at_end <= 1'b1;
-                            centring    <= 1'b0;
                             centred     <= 1'b1;
+                            if (state == CENTRE)
+                                centring <= 1'b0;
                         end else begin
+                            if (sign_changed)
+                                centred <= 1'b1;
                             // more reference delay makes early more likely
                             trim <= sampler_early ? trim - 5'd1 : trim + 5'd1;
                         end
@@ -564,11 +571,11 @@ module gamrel_sequencer (
     // -------------------------------------------------------------------------
 
     // The sampler is centred from the first good lock window, and the LMS
-    // runs once that centring ends, so that a gain far from the converter's
-    // is mostly corrected by the time lock is declared. An LMS that ran on
-    // the sampler's own offset walked the gain away from a right reset value.
-    // The centring is repeated after lock on the settled loop with the LMS
-    // stopped, and the LMS starts again in calibration.
+    // runs once the window majority has changed sign, so that a gain far from
+    // the converter's is mostly corrected by the time lock is declared. An LMS
+    // that ran on the sampler's own offset walked the gain away from a right
+    // reset value. The centring is repeated after lock on the settled loop
+    // with the LMS stopped, and the LMS starts again in calibration.
     logic lms_state;
 
     assign lms_state = entered && ((state == LOCK && good_windows != 2'd0 && centred) || state == CALIBRATE);

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 import gamrel_model
-from gamrel_model.figures import (LOCK_WINDOW, TRIM_STEP_S, centring, first_good_window, settle_cycles,
-                                  sequencer_us, trim_offsets)
+from gamrel_model import logic
+from gamrel_model.figures import first_good_window, settle_cycles, sequencer_us
 
 ONE       = 1 << 24
 FRACTION  = round(0.3712 * ONE)
@@ -156,9 +156,9 @@ def test_lock_time_counts_the_lms_walk(share):
 
 
 def test_lms_holds_until_the_sampler_is_centred():
-    # g 20% low: the gain keeps its reset value until the first centring
-    # ends, moves until lock, holds again while the sampler is centred once
-    # more, and moves in calibration
+    # g 20% low: the gain keeps its reset value until the window majority
+    # first changes sign, moves until lock, holds again while the sampler is
+    # centred once more, and moves in calibration
     params = table_params()
     start = round(true_gain() * 0.8)
     run, marks = gamrel_model.lock_run(params, frac_word=FRACTION, gain=start, ratio=256)
@@ -167,47 +167,64 @@ def test_lms_holds_until_the_sampler_is_centred():
     assert run.gain[lock - 1] != start
     assert len(set(run.gain[lock:calibrate].tolist())) == 1
     assert calibrate - lock >= 2 * 16
+    # the trim starts from its register at the first good window and moves a code at a time
+    assert set(run.trim[:marks["first"]].tolist()) == {16}
+    assert np.abs(np.diff(run.trim)).max() == 1
 
 
-def test_centring_follows_the_phase_error():
-    # A steady -10 ps error: the window in flight at 100 is dropped, and the
-    # windows ending on edges 127, 143 and 159 read early and step the trim
-    # down to 13 (-12 ps), where the window ending on 175 reads late.
-    record = np.full(400, -10e-12)
-    end, trim, at_end, steps = centring(record, 100, 16)
-    assert (end, trim, at_end) == (176, 13, False)
-    assert steps == [(100, 16), (128, 15), (144, 14), (160, 13)]
-    offsets = trim_offsets(200, steps)
-    assert offsets[99] == 0.0 and offsets[150] == pytest.approx(-2 * TRIM_STEP_S) and offsets[199] == pytest.approx(-12e-12)
-
-    # +10 ps walks the other way; the sampler's own offset moves the answer
-    assert centring(-record, 100, 16)[:3] == (176, 19, False)
-    assert centring(record, 100, 16, offset_s=-10e-12)[:2] == (144, 17)
-
-    # window phase: windows end on edges 108, 124, ...
-    assert centring(record, 100, 16, window_phase=7)[0] == 176 - 7
-
-
-@pytest.mark.parametrize("error, trim", [(-200e-12, 0), (200e-12, 31)])
-def test_centring_stops_at_a_trim_end(error, trim):
-    # 16 steps down or 15 up, one a window after the dropped one
-    end, found, at_end, steps = centring(np.full(1000, error), 0, 16)
-    moves = abs(trim - 16)
-    assert (found, at_end) == (trim, True) and len(steps) == moves + 1 and end == 16 * (moves + 2)
-
-
-def test_centring_bad_record_fails():
-    record = np.full(400, -10e-12)
-    assert centring(record, 100, 16, stop=170)[0] is None
-    assert centring(record[:150], 100, 16)[0] is None
-    for bad in (dict(start=400), dict(trim=32), dict(offset_s=float("nan"))):
-        options = dict(start=100, trim=16) | bad
-        with pytest.raises(ValueError):
-            centring(record, options.pop("start"), options.pop("trim"), **options)
-    garbled = record.copy()
-    garbled[150] = np.nan
+def test_lms_waits_for_a_sampler_beyond_the_trim():
+    # 200 ps of sampler offset: both centrings end at a trim end, the sampler
+    # never toggles and the gain never moves
+    params = table_params()
+    start = round(true_gain() * 0.8)
+    run = gamrel_model.simulate(params, 29, FRACTION, start, 256, 0.0, 1500, 0.9, lms_step=1,
+                                sampler_offset_s=200e-12, centring=(273, 1044))
+    assert run.trim[-1] == 0 and set(run.gain.tolist()) == {start}
+    assert run.centred_at > 273 and run.calibrate_at > 1044
     with pytest.raises(ValueError):
-        centring(garbled, 100, 16)
+        gamrel_model.simulate(params, 29, FRACTION, start, 256, 0.0, 100, 0.9, centring=(50, 20))
+    with pytest.raises(ValueError):
+        gamrel_model.simulate(params, 29, FRACTION, start, 256, 0.0, 100, 0.9, centring=(10, 20), lms_start=5)
+
+
+def windows(state, majorities):
+    """Trim after each window majority fed to a centring."""
+    trims = []
+    for early in majorities:
+        logic.centre_window(state, early)
+        trims.append(int(state[logic.TRIM]))
+    return trims
+
+
+def test_centring_in_lock_tracks_after_the_first_change():
+    # the first window is dropped; early lowers the trim, late raises it
+    state = logic.centre_reset(10)
+    logic.centre_start(state, logic.TRACK, 16)
+    assert windows(state, [1, 1, 1, 0]) == [16, 15, 14, 15]
+    assert state[logic.CENTRED] == 1 and state[logic.CENTRE_MODE] == logic.TRACK
+    assert windows(state, [0, 0, 1]) == [16, 17, 16]
+
+    # late from the start walks up and is not centred before its first change
+    state = logic.centre_reset()
+    logic.centre_start(state, logic.TRACK, 16)
+    assert windows(state, [0, 0, 0]) == [16, 17, 18] and state[logic.CENTRED] == 0
+
+
+def test_centring_after_lock_ends_on_the_first_change():
+    state = logic.centre_reset(12)
+    logic.centre_start(state, logic.SETTLE, -1)
+    assert windows(state, [1, 1, 0, 1]) == [12, 11, 11, 11]
+    assert state[logic.CENTRE_MODE] == 0 and state[logic.CENTRED] == 1 and state[logic.AT_END] == 0
+
+
+@pytest.mark.parametrize("mode, early, trim", [(logic.TRACK, 1, 0), (logic.TRACK, 0, 31),
+                                               (logic.SETTLE, 1, 0), (logic.SETTLE, 0, 31)])
+def test_centring_stops_at_a_trim_end(mode, early, trim):
+    state = logic.centre_reset(trim)
+    logic.centre_start(state, mode, -1)
+    windows(state, [early, early])
+    assert state[logic.TRIM] == trim and state[logic.AT_END] == 1 and state[logic.CENTRED] == 1
+    assert state[logic.CENTRE_MODE] == (logic.TRACK if mode == logic.TRACK else 0)
 
 
 def test_first_good_window():

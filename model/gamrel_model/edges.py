@@ -7,14 +7,18 @@ from dataclasses import dataclass
 import numpy as np
 from numba import njit
 
-from gamrel_model.logic import (FINE_Q, GEAR, GEAR_LAST, RESIDUE_Q, TRAINED, frac_edge, frac_reset, lms_edge, lms_load, lms_reset,
-                                window_edge, window_reset, LATENCY, ONE, WINDOW_EDGES)
+from gamrel_model.logic import (CENTRE_CYCLES, CENTRE_MODE, CENTRED, FINE_Q, GEAR, GEAR_LAST, LATENCY, ONE, RESIDUE_Q,
+                                SETTLE, TRACK, TRAINED, TRIM, WINDOW_EARLY, WINDOW_EDGES, WINDOW_INDEX, centre_reset,
+                                centre_start, centre_window, frac_edge, frac_reset, lms_edge, lms_load, lms_reset,
+                                window_edge, window_reset)
+from gamrel_model.registers import RESET
 from gamrel_model.network import state_space
 
 GAUSS_NODES   = np.array([-math.sqrt(0.6), 0.0, math.sqrt(0.6)])
 GAUSS_WEIGHTS = np.array([5 / 9, 8 / 9, 5 / 9])
 SUBSTEP_S     = 0.5e-9
 INFINITE      = 1e300
+TRIM_STEP_S   = 4e-12              # sampler trim, one code
 
 
 # ------------------------------------------------------------------------------
@@ -101,19 +105,19 @@ def _crossing(z, w, current, duration, need, rates, modes, vt, ft, nodes, weight
 # ------------------------------------------------------------------------------
 
 @njit(cache=False)
-def _decision(t_ref, t_div, sampler_offset, j):
+def _decision(t_ref, t_div, level, j):
     """Sampler bit of comparison j: 1 when the divider edge leads the reference by more than the offset."""
     if j < 0 or j >= t_ref.size:
         return 0
-    if np.isnan(t_ref[j]) or t_div[j] - t_ref[j] < sampler_offset[j]:
+    if np.isnan(t_ref[j]) or t_div[j] - t_ref[j] < level[j]:
         return 1
     return 0
 
 
 @njit(cache=False)
 def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, div_delay, ref_period,
-         mode, nint, frac, frac_state, lms_state, window_state, latency, lms_step, lms_start, pause_begin, pause_end,
-         sampler_offset, phase_step, cycles, nodes, weights):
+         mode, nint, frac, frac_state, lms_state, window_state, centre_state, latency, lms_step, lms_start, pause_begin,
+         pause_end, centre_first, centre_lock, trim_register, sampler_offset, phase_step, cycles, nodes, weights):
     t_ref = np.full(cycles, np.nan)
     t_div = np.full(cycles, np.nan)
     t_vco = np.full(cycles, np.nan)
@@ -123,6 +127,10 @@ def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, d
     frozen = np.zeros(cycles, dtype=np.int64)
     vtunes = np.zeros(cycles)
     early = np.zeros(cycles, dtype=np.int64)
+    trims = np.full(cycles, centre_state[TRIM], dtype=np.int64)
+    level = sampler_offset.copy()
+    sequenced = centre_first >= 0
+    centred_at, calibrate_at = -1, -1
 
     # start: divider edge 0 phase_step after the delayed reference edge 0
     code = 0
@@ -197,16 +205,43 @@ def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, d
                 if up:
                     reset_at = t + overlap
 
+            # sequencer: centring from the first good lock window, and again after lock
+            if sequenced:
+                if k == centre_first:
+                    centre_start(centre_state, TRACK, trim_register)
+                if k == centre_lock:
+                    centre_start(centre_state, SETTLE, -1)
+                if centre_state[CENTRE_MODE] == SETTLE and k - centre_lock >= CENTRE_CYCLES:
+                    centre_state[CENTRE_MODE] = 0
+                    centre_state[CENTRED] = 1
+                if k < cycles:
+                    level[k] = sampler_offset[k] + (centre_state[TRIM] - 16) * TRIM_STEP_S
+                    trims[k] = centre_state[TRIM]
+
             # the LMS reads the bit of comparison k - latency, and runs only on a sampler that toggles
-            bit = _decision(t_ref, t_div, sampler_offset, k - latency)
-            toggling = window_edge(window_state, bit, _decision(t_ref, t_div, sampler_offset, k + 1 - latency))
+            bit = _decision(t_ref, t_div, level, k - latency)
+            index = window_state[WINDOW_INDEX]
+            toggling = window_edge(window_state, bit, _decision(t_ref, t_div, level, k + 1 - latency))
+            if sequenced and window_state[WINDOW_INDEX] != index:
+                centre_window(centre_state, window_state[WINDOW_EARLY])
             if k < cycles:
                 early[k] = bit
             residue_in, fine_in = frac_state[RESIDUE_Q], frac_state[FINE_Q]
             modulus, code_next, residue, fine = frac_edge(frac_state, mode, nint, frac, lms_state[0],
                                                           lms_state[1])
-            paused = pause_begin <= k < pause_end
-            running = lms_step > 0 and k >= lms_start and not paused and toggling == 1
+            if sequenced:
+                centred = centre_state[CENTRED] == 1
+                tracking = centre_first <= k < centre_lock and centred
+                calibrating = k >= centre_lock and centre_state[CENTRE_MODE] == 0 and centred
+                if tracking and centred_at < 0:
+                    centred_at = k
+                if calibrating and calibrate_at < 0:
+                    calibrate_at = k
+                paused = k >= centre_lock and not calibrating
+                running = lms_step > 0 and (tracking or calibrating) and toggling == 1
+            else:
+                paused = pause_begin <= k < pause_end
+                running = lms_step > 0 and k >= lms_start and not paused and toggling == 1
             lms_edge(lms_state, latency, running, lms_step, bit, residue_in, fine_in, clear=paused)
             if k < cycles:
                 gains[k] = lms_state[0]
@@ -226,7 +261,7 @@ def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, d
             up, dn = 0, 0
             reset_at = INFINITE
 
-    return t_ref, t_div, t_vco, counts, gains, ratios, frozen, vtunes, early
+    return t_ref, t_div, t_vco, counts, gains, ratios, frozen, vtunes, early, trims, centred_at, calibrate_at
 
 
 # ------------------------------------------------------------------------------
@@ -246,6 +281,9 @@ class Run:
     vtune:      np.ndarray
     early:      np.ndarray
     f_out_hz:   float
+    trim:       np.ndarray = None
+    centred_at: int = -1
+    calibrate_at: int = -1
 
     def output_phase_rad(self):
         """Oscillator excess phase at its edges, trend removed."""
@@ -265,7 +303,7 @@ def _word(value, bits, name):
 
 def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0, *, fractional=True,
              lms_step=0, lms_start=0, lms_pause=None, sampler_offset_s=0.0, latency=LATENCY, lms_init=None,
-             lms_trained=False, window_phase=0):
+             lms_trained=False, window_phase=0, centring=None, trim=RESET["trim"]):
     """Edge-by-edge run from reset; returns a Run with every comparison's edges and logic state.
 
     The LMS runs from comparison lms_start on; its filters run from the start.
@@ -277,6 +315,15 @@ def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0,
     LMS moves only while the sampler toggled in its present or last window
     of 16 edges, and window_phase is the edge of that window on which
     comparison 0 falls.
+
+    centring (first, lock) runs the sequencer instead of lms_start and
+    lms_pause: from comparison first the sampler is centred from trim, about
+    its own offset sampler_offset_s, at TRIM_STEP_S a code, and the trim keeps
+    tracking; the LMS runs once the window majority has changed sign. From
+    lock the LMS stops while the sampler is centred again from the trim
+    reached, and runs once that centring ends or CENTRE_CYCLES have passed.
+    The run's trim, centred_at and calibrate_at (comparison indices, -1 for
+    none) record the sequence.
     """
     params.check()
     nint = _word(nint, 5, "nint")
@@ -306,6 +353,16 @@ def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0,
     if isinstance(window_phase, (bool, np.bool_)) or not isinstance(window_phase, (int, np.integer)) \
             or not 0 <= window_phase < WINDOW_EDGES:
         raise ValueError(f"window_phase must be an edge 0 to {WINDOW_EDGES - 1}, got {window_phase!r}")
+    centre_first, centre_lock = -1, -1
+    if centring is not None:
+        if lms_start != 0 or lms_pause is not None:
+            raise ValueError("centring runs the LMS as the sequencer does; lms_start and lms_pause must stay unset")
+        marks = tuple(centring)
+        if len(marks) != 2 or not all(isinstance(item, (int, np.integer)) and not isinstance(item, (bool, np.bool_))
+                                      for item in marks) or not 0 <= marks[0] < marks[1]:
+            raise ValueError(f"centring must be two rising comparison indices (first, lock), got {centring!r}")
+        centre_first, centre_lock = int(marks[0]), int(marks[1])
+    trim = _word(trim, 5, "trim")
 
     f_out = (nint + (frac_word / ONE if fractional else 0.0)) * params.ref_hz
     vt, ft = params.band(f_centre_hz=f_out, v_centre=vtune0)
@@ -318,12 +375,13 @@ def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0,
     result = _run(x, rates, modes, inverse, drive, vt, ft, params.dtc_table(), params.icp_a,
                   params.icp_mismatch, params.overlap_s, params.div_delay_s, 1 / params.ref_hz,
                   bool(fractional), nint, frac_word, frac_reset(), lms_state, window_reset(window_phase),
-                  int(latency), lms_step, int(lms_start), int(pause[0]), int(pause[1]), offsets, float(phase_step_s),
-                  cycles, GAUSS_NODES, GAUSS_WEIGHTS)
-    t_ref, t_div, t_vco, counts, gains, ratios, frozen, vtunes, early = result
+                  centre_reset(trim), int(latency), lms_step, int(lms_start), int(pause[0]), int(pause[1]),
+                  centre_first, centre_lock, trim, offsets, float(phase_step_s), cycles, GAUSS_NODES, GAUSS_WEIGHTS)
+    t_ref, t_div, t_vco, counts, gains, ratios, frozen, vtunes, early, trims, centred_at, calibrate_at = result
     if np.any(np.isnan(t_ref)) or np.any(np.isnan(t_div)) or np.any(np.isnan(t_vco)):
         raise RuntimeError("the loop lost edges: the divider or the reference stopped before the last cycle")
-    return Run(t_div - t_ref, t_ref, t_div, t_vco, counts, gains, ratios, frozen, vtunes, early, f_out)
+    return Run(t_div - t_ref, t_ref, t_div, t_vco, counts, gains, ratios, frozen, vtunes, early, f_out, trims,
+               int(centred_at), int(calibrate_at))
 
 
 def step_response(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0, **options):

@@ -5,7 +5,7 @@ import numpy as np
 
 from gamrel_model.edges import simulate
 from gamrel_model.linear import transfers
-from gamrel_model.logic import LATENCY, ONE, WINDOW_EDGES
+from gamrel_model.logic import CENTRE_CYCLES, ONE
 from gamrel_model.registers import RESET
 
 SETTLED_S       = 25e-12
@@ -29,10 +29,6 @@ LOCK_WINDOWS    = 4
 CENTRE_EDGES    = 256
 LONGEST_RUN     = 4
 
-# Sampler centring
-CENTRE_CYCLES   = 2000               # time-out of the centring after lock
-TRIM_STEP_S     = 4e-12              # sampler trim, one code
-TRIM_CODES      = 32
 
 
 # ------------------------------------------------------------------------------
@@ -162,102 +158,34 @@ def first_good_window(div_s, ref_hz):
     raise ValueError(f"none of the first {LOCK_WINDOWS} lock windows counts 256 edges within one")
 
 
-def centring(error_s, start, trim, *, offset_s=0.0, stop=None, latency=LATENCY, window_phase=0):
-    """The sequencer's sampler centring from comparison start: (end, trim, at_end, steps).
-
-    The sampler reads early when e < offset_s + (trim - 16) x TRIM_STEP_S. The
-    window of 16 divider edges in flight at start is discarded. Each later
-    window's majority ends the centring on a change of sign or at a trim end,
-    and otherwise steps the trim one code against it, from the next comparison
-    on. end is the comparison after the deciding window, or None when no
-    window decided before stop (the record's end by default); steps lists
-    (comparison, trim) from start on. The windows fall as in simulate.
-    """
-    error_s = np.asarray(error_s, dtype=float)
-    stop = error_s.size if stop is None else min(int(stop), error_s.size)
-    if not 0 <= start < stop or not 0 <= trim < TRIM_CODES or not np.isfinite(offset_s):
-        raise ValueError(f"centring from comparison {start!r} before {stop}, trim {trim!r}, offset {offset_s!r}")
-    if not np.all(np.isfinite(error_s[:stop])):
-        raise ValueError("the phase error record holds NaN or infinite values")
-    steps = [(int(start), int(trim))]
-
-    def level(comparison):
-        for begin, code in reversed(steps):
-            if comparison >= begin:
-                return offset_s + (code - 16) * TRIM_STEP_S
-        return offset_s + (steps[0][1] - 16) * TRIM_STEP_S
-
-    # a window ends on each edge e with (window_phase + e) % 16 == 15
-    end = start + (WINDOW_EDGES - 1 - window_phase - start) % WINDOW_EDGES + WINDOW_EDGES
-    sign = None
-    while end + 1 <= stop:
-        earlies = sum(1 for edge in range(end - WINDOW_EDGES + 1, end + 1)
-                      if edge - latency >= 0 and error_s[edge - latency] < level(edge - latency))
-        early = earlies > WINDOW_EDGES // 2
-        if sign is not None and early != sign:
-            return end + 1, trim, False, steps
-        if (early and trim == 0) or (not early and trim == TRIM_CODES - 1):
-            return end + 1, trim, True, steps
-        sign = early
-        trim += -1 if early else 1
-        steps.append((end + 1, trim))
-        end += WINDOW_EDGES
-    return None, trim, False, steps
-
-
-def trim_offsets(length, steps, offset_s=0.0):
-    """Sampler offset of each of length comparisons from centring steps (comparison, trim)."""
-    offsets = np.full(int(length), offset_s + (steps[0][1] - 16) * TRIM_STEP_S)
-    for begin, code in steps:
-        offsets[begin:] = offset_s + (code - 16) * TRIM_STEP_S
-    return offsets
-
-
 def lock_run(params, *, nint=RESET["nint"], frac_word=RESET["frac"], gain=RESET["gain"], ratio=RESET["ratio"],
              lms_step=RESET["lms_step"], sampler_offset_s=0.0, window_phase=0, vtune_start=0.9, phase_step_s=0.0,
              cycles=3000):
     """Loop from the released preset as the sequencer runs it; returns the settled Run and its marks.
 
-    The loop starts from the reset gain and ratio with both LMS loops held.
-    The sampler, at its own offset sampler_offset_s (taken as zero), is
-    centred from the trim register at the end of the first good lock window,
-    and the LMS runs once that centring ends. Four good windows declare lock;
-    the LMS then stops while the centring runs again from the trim reached,
-    on the settled loop, and starts again when it ends or when CENTRE_CYCLES
-    have passed. A centring not ended by lock goes on in the second. A run that
-    has not settled is run again twice as long, up to LONGEST_RUN times cycles.
-    The marks are the comparisons first (end of the first good window),
-    centred (end of the first centring, or None), lock, calibrate and settle.
+    The loop starts from the reset gain and ratio. The sampler, at its own
+    offset sampler_offset_s (taken as zero), is centred from the end of the
+    first good lock window, and four good windows declare lock (simulate's
+    centring). A run that has not settled is run again twice as long, up to
+    LONGEST_RUN times cycles. The marks are the comparisons first (end of the
+    first good window), centred (the LMS's start in lock, or None), lock,
+    calibrate and settle.
     """
     if isinstance(sampler_offset_s, (bool, np.bool_)) or not np.isfinite(sampler_offset_s):
         raise ValueError(f"sampler_offset_s must be one finite offset, not {sampler_offset_s!r}")
     if isinstance(cycles, (bool, np.bool_)) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
         raise ValueError(f"cycles must be a count of at least 1, not {cycles!r}")
     length = max(int(cycles), CLOSE_EDGES + LOCK_WINDOWS * LOCK_WINDOW + CENTRE_CYCLES)
-    common = dict(window_phase=window_phase)
 
-    # first centring, on a loop whose LMS is held, so the sampler does not act on it
-    held = simulate(params, nint, frac_word, gain, ratio, phase_step_s, length, vtune_start, **common)
+    # the lock windows, which no LMS move changes by a count
+    held = simulate(params, nint, frac_word, gain, ratio, phase_step_s, length, vtune_start,
+                    window_phase=window_phase)
     first = first_good_window(held.div_s, params.ref_hz)
     lock = first + (LOCK_WINDOWS - 1) * LOCK_WINDOW
-    centred, trim, _, steps = centring(held.error_s, first, RESET["trim"], offset_s=sampler_offset_s, stop=lock,
-                                       **common)
 
-    # second centring, with the LMS stopped from lock on
-    record = held
-    if centred is not None:
-        record = simulate(params, nint, frac_word, gain, ratio, phase_step_s, length, vtune_start,
-                          lms_step=lms_step, lms_start=centred, lms_pause=(lock, length),
-                          sampler_offset_s=trim_offsets(length, steps, sampler_offset_s), **common)
-    calibrate, _, _, more = centring(record.error_s, lock, trim, offset_s=sampler_offset_s,
-                                     stop=lock + CENTRE_CYCLES, **common)
-    calibrate = lock + CENTRE_CYCLES if calibrate is None else calibrate
-    steps += more
-
-    timing = dict(lms_start=calibrate) if centred is None else dict(lms_start=centred, lms_pause=(lock, calibrate))
     while True:
         run = simulate(params, nint, frac_word, gain, ratio, phase_step_s, length, vtune_start, lms_step=lms_step,
-                       sampler_offset_s=trim_offsets(length, steps, sampler_offset_s), **timing, **common)
+                       sampler_offset_s=sampler_offset_s, window_phase=window_phase, centring=(first, lock))
         try:
             settle = settle_cycles(run.error_s)
             break
@@ -265,7 +193,9 @@ def lock_run(params, *, nint=RESET["nint"], frac_word=RESET["frac"], gain=RESET[
             if length >= LONGEST_RUN * int(cycles) or not np.all(np.isfinite(run.error_s)):
                 raise
             length *= 2
-    return run, dict(first=first, centred=centred, lock=lock, calibrate=calibrate, settle=settle)
+    marks = dict(first=first, centred=run.centred_at if run.centred_at >= 0 else None, lock=lock,
+                 calibrate=run.calibrate_at if run.calibrate_at >= 0 else None, settle=settle)
+    return run, marks
 
 
 def lock_time_us(params, *, nint=RESET["nint"], frac_word=RESET["frac"], gain=RESET["gain"], ratio=RESET["ratio"],

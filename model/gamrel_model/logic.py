@@ -25,6 +25,9 @@ GEAR_EDGES     = 64         # votes a gear window
 GEAR_BALANCE   = 16
 RATIO_NEED     = 16         # net votes that move p
 WINDOW_EDGES   = 16         # sampler window of gamrel_div_domain
+TRIM_CODES     = 32
+CENTRE_CYCLES  = 2000       # time-out of the centring after lock
+TRACK, SETTLE  = 1, 2       # centring in lock, tracking on, and after lock
 
 # Accumulator state: acc, error, residue_q, fine_q
 ACC, ERROR, RESIDUE_Q, FINE_Q = range(4)
@@ -39,6 +42,9 @@ ACC, ERROR, RESIDUE_Q, FINE_Q = range(4)
 # Sampler window state: edge in the window, earlies counted, a toggle in this window, in the last window, in
 # either (the LMS's run gate), the last window's majority and its index
 (WINDOW_CYCLE, EARLY_TOTAL, TOGGLED, WINDOW_TOGGLED, RECENT_TOGGLE, WINDOW_EARLY, WINDOW_INDEX) = range(7)
+
+# Centring state: trim, mode (0 none, TRACK or SETTLE), window to drop, last majority (-1 none), centred, trim end
+(TRIM, CENTRE_MODE, DROP, LAST_EARLY, CENTRED, AT_END) = range(6)
 
 
 # ------------------------------------------------------------------------------
@@ -232,3 +238,55 @@ def window_edge(state, early_q, early):
         state[TOGGLED] = 1 if state[TOGGLED] or change else 0
     state[WINDOW_CYCLE] = (state[WINDOW_CYCLE] + 1) % WINDOW_EDGES
     return gate
+
+
+# ------------------------------------------------------------------------------
+# Sampler centring (gamrel_sequencer)
+# ------------------------------------------------------------------------------
+
+def centre_reset(trim=RESET["trim"]):
+    """Centring state with the sampler trim at trim and no centring running."""
+    state = np.zeros(6, dtype=np.int64)
+    state[TRIM], state[LAST_EARLY] = trim, -1
+    return state
+
+
+@njit(cache=False)
+def centre_start(state, mode, trim):
+    """Start a centring: TRACK in lock, from trim, or SETTLE after lock, from the present trim (trim < 0)."""
+    state[CENTRE_MODE] = mode
+    state[DROP] = 1
+    state[LAST_EARLY] = -1
+    state[CENTRED] = 0
+    if trim >= 0:
+        state[TRIM] = trim
+
+
+@njit(cache=False)
+def centre_window(state, early):
+    """One sampler window's majority in a running centring.
+
+    The window in flight at the start is dropped. Each later window steps the
+    trim one code against its majority, and a change of sign marks the
+    sampler centred: in lock the trim keeps tracking, after lock the centring
+    ends there. A trim end marks it centred as well.
+    """
+    if state[CENTRE_MODE] == 0:
+        return
+    if state[DROP]:
+        state[DROP] = 0
+        return
+    changed = state[LAST_EARLY] >= 0 and early != state[LAST_EARLY]
+    state[LAST_EARLY] = early
+    if state[CENTRE_MODE] == SETTLE and changed:
+        state[CENTRE_MODE] = 0
+        state[CENTRED] = 1
+    elif (early and state[TRIM] == 0) or (not early and state[TRIM] == TRIM_CODES - 1):
+        state[AT_END] = 1
+        state[CENTRED] = 1
+        if state[CENTRE_MODE] == SETTLE:
+            state[CENTRE_MODE] = 0
+    else:
+        if changed:
+            state[CENTRED] = 1
+        state[TRIM] += -1 if early else 1

@@ -20,7 +20,7 @@ spec.loader.exec_module(model_bench)
 
 GAINS    = range(RESET["gain"] - 30, RESET["gain"] + 31, 10)
 RATIOS   = range(RESET["ratio"] - 6, RESET["ratio"] + 3, 2)
-OFFSETS  = (-60e-12, -40e-12, -20e-12, 0.0, 20e-12, 40e-12, 60e-12)
+OFFSETS  = (-60e-12, -40e-12, -20e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 20e-12, 40e-12, 60e-12)
 PHASES   = (0, 5, 11)
 
 
@@ -57,8 +57,17 @@ def lock_us(params, vdd, moves, gain=RESET["gain"], ratio=RESET["ratio"], **opti
         return None
 
 
+def settled_error(params, vdd):
+    """Mean phase error (s) that the loop settles to from the reset registers, the LMS held."""
+    nint, frac = model_bench.channel_word(model_bench.CHANNELS[model_bench.MIDDLE])
+    run = gamrel_model.simulate(params, nint, frac, RESET["gain"], RESET["ratio"], 0.0, model_bench.LOCK_CYCLES,
+                                vdd - 0.3)
+    return float(run.error_s[-50:].mean())
+
+
 def main():
-    parser = argparse.ArgumentParser(description="lock time over reset words, sampler offsets and window phases")
+    parser = argparse.ArgumentParser(description="lock time over reset words, sampler offsets about the loop's "
+                                                 "settled error and window phases")
     parser.add_argument("record", help="model_params.json of a model bench run")
     args = parser.parse_args()
     corner, params, vdd, moves = load(args.record)
@@ -68,19 +77,21 @@ def main():
         value = lock_us(params, vdd, moves, gain, ratio)
         found.append(value)
         print(f"lock_time_us_{gain}_{ratio} = {'unsettled' if value is None else f'{value:.2f}'}")
+    settled = settled_error(params, vdd)
+    print(f"settled_error_ps = {settled * 1e12:.2f}")
     for offset in OFFSETS:
-        value = lock_us(params, vdd, moves, sampler_offset_s=offset)
+        value = lock_us(params, vdd, moves, sampler_offset_s=settled + offset)
         print(f"lock_time_us_offset_{offset * 1e12:+.0f}ps = {'unsettled' if value is None else f'{value:.2f}'}")
     for phase in PHASES:
         value = lock_us(params, vdd, moves, window_phase=phase)
         print(f"lock_time_us_phase_{phase} = {'unsettled' if value is None else f'{value:.2f}'}")
-    settled = [value for value in found if value is not None]
+    done = [value for value in found if value is not None]
     print(f"corner = {corner}")
-    print(f"words = {len(found)}, unsettled {len(found) - len(settled)}")
-    if settled:
-        print(f"lock_time_us_words = {min(settled):.2f} to {max(settled):.2f}")
+    print(f"words = {len(found)}, unsettled {len(found) - len(done)}")
+    if done:
+        print(f"lock_time_us_words = {min(done):.2f} to {max(done):.2f}")
     print(f"cpu_minutes = {spice.cpu_minutes():.3f}")
-    return 1 if len(settled) < len(found) else 0
+    return 1 if len(done) < len(found) else 0
 
 
 if __name__ == "__main__":

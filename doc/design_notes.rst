@@ -2847,9 +2847,8 @@ us, among them 1451 with 246 (the converged tt values), which gave
 times the truth) never held over 250 cycles within 4000 (gain walking from
 1419 to 1460), while with 246 and 248 it held after 1250 and 1750 cycles. The
 reset registers are gain 1451 and ratio 248: lock time 35.7, 38.1 and 36.3 us
-at tt, ss and ff, and every logic case passes. The repair of the walk itself
-(the gain LMS held until the sampler is centred, RTL and model) is not
-built.
+at tt, ss and ff, and every logic case passes. The walk and its repair (the LMS
+held until the sampler is centred, RTL and model) are in section 6.4.
 
 **The loop on the extraction** (``signoff sim`` design runs, schematic
 elsewhere): hold wander 13.3, 8.0 and 19.1 ps, start error 518.9, 519.4 and
@@ -2864,3 +2863,227 @@ the same 101 200 time points (the extraction adds 64 devices and about
 and 69.5 minutes of wall time, against about 234 and 49.4; the vco bench,
 which holds no DTC, read 21 to 26% more than in that run
 (``ci_cpu_budget``).
+
+6. The drawn converter on every channel
+=======================================
+
+6.4 Calibration before centring
+-------------------------------
+
+The sampler is now centred as soon as the first lock window counts 256
+edges within one. The centring starts from the trim register, drops the
+sampler window of 16 divider edges that is in flight, and then steps the
+trim one code a window against the window's majority. Both LMS loops are
+held until the majority first changes sign (or the trim reaches an end), and
+then run while the remaining lock windows are counted. The trim keeps
+tracking the majority in the meantime, since the loop's phase may still be
+settling. When four good windows declare lock, the LMS stops, the centring
+runs again from the trim reached, on the settled loop, and ends on its first
+change of sign. The LMS then starts again in calibration (in gear 3 once it
+has reached it). A lock window that is not good stops the LMS and the
+centring, and the next first good window starts both again. The waits of the
+two centrings are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 26 18
+
+   * - Centring
+     - Waits on
+     - Bounded by
+     - Status bit
+   * - in lock, from the first good window
+     - a change of the window majority or a trim end, before the LMS runs
+     - lock declared, or the lock time-out (2000 cycles, back to kick)
+     - trim at its end (5)
+   * - in CENTRE, after lock
+     - a change of the window majority or a trim end
+     - 2000 cycles, on to calibrate
+     - centre time-out (15), trim at its end (5)
+
+A step lands within the first few of the next window's 16 edges, so that
+window is mostly on the new trim and is used rather than dropped. One step a
+window is needed for time: with a dropped window after each step the
+centring at ss took until about comparison 670 after close.
+
+**Walk before centring.** On commit 1a5a217 the LMS ran from the first good
+window on the sampler's own offset, and the lock time from reset at tt was
+35.7 or about 44 us with the reset word (section 5.4). The model's LMS voted
+on every edge, while ``gamrel_div_domain`` runs it only when the sampler
+toggled in the present or the last window of 16 edges. A sampler far from
+the loop's error never toggles, so the model's votes there followed the sign
+of the regressor alone, which walked the gain from 1451 towards 1200. With
+that gate added by hand to the model of 1a5a217 (design runs on the model
+bench records of tt and ss), all 35 words at tt gave 35.67 to 35.88 us, but
+ss gave 44.35 us against the 38.08 us printed, because the RTL held the LMS
+until calibration on a sampler that never toggled. The bimodal lock time was
+the model's, and the figure at ss came from votes that the RTL does not
+make. In the part a walk remains possible wherever the sampler toggles before
+it is centred (an offset within the sawtooth, or noise), hence the hold.
+
+The model now carries the gate (``window_edge``), and
+``tests/test_model_logic.py`` compares its gate, window index and majority
+with ``gamrel_div_domain`` in Icarus on each of 2000 cycles of sampler runs 1
+to 64 edges long. The sequencer's centring runs inside the edge loop
+(``centre_window``, ``simulate(centring=...)``) at 4 ps a trim code about the
+sampler's own offset (taken as zero), each step taking effect from the
+comparison after its window. The few cycles that a window takes to cross
+into the reference domain are left out. ``lock_run`` is one such run from
+the released preset, and ``lock_time_us`` takes its settling.
+
+**Attempts.** The sequences below were tried on the model with the gate
+(design runs on the ss record of the model bench, where the reset gain of
+1451 is 26% above the converter's 1150). The offsets were set from 60 ps
+below to 60 ps above the loop's settled phase error of -52.1 ps. Rows marked
+by hand ran with the sequence changed in a copy of the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 18 30
+
+   * - Sequence
+     - Lock time, sampler offset 0
+     - Worst over the offsets
+   * - as on 1a5a217 (by hand, the gate added)
+     - 44.35 us
+     - not run
+   * - centring from the first good window, a dropped window after each
+       step, ended on the first change, no second centring (by hand)
+     - 40.05 us
+     - not run
+   * - the same with one step a window (by hand)
+     - 38.45 us
+     - 70.0 us (5 ps below)
+   * - the same with a second centring after lock (commits 471ca44 and
+       fd12e84)
+     - 38.25 us
+     - 40.08 us (40 ps below)
+   * - the same ended on the second change of sign (by hand)
+     - 38.45 us
+     - 46.05 us (40 ps below)
+   * - the same ended on the third change of sign (by hand)
+     - 38.58 us
+     - 38.95 us (60 ps above)
+   * - tracking through lock, the LMS from the first change, second
+       centring after lock (built)
+     - 38.25 us
+     - 38.58 us (60 ps below and above)
+
+**Centring ended on a settling loop.** A centring that ends while the loop
+still settles leaves the sampler off the settled error. At an offset 5 ps
+below the settled error (one centring only) the walk met the error at
+-73.9 ps on comparison 384, 21.8 ps from where the loop settled. The LMS
+then reduced the sawtooth only down to that bias, where the sampler stopped
+toggling, and walked the gain and ratio along the line of constant delay to
+1044 and the ratio's lower clamp of 192. With the second centring after
+lock, an offset 40 ps below still ended the first centring on comparison 320
+with the sampler about 40 ps from the settled error, and the error reached
+23 to 28 ps from its mean until calibration (40.08 us). At ss the sawtooth of the reset
+gain spans about 85 ps, so the majority of 16 edges flips on the sawtooth's
+pattern as well as on the error, and ending on a later change of sign did
+not cure it (46.05 us on the second change). A trim that keeps tracking
+follows the settling error, and the LMS that runs behind it shrinks the
+sawtooth, which makes the majority a sharper reading of the error.
+
+**Ratio held too.** With the ratio LMS running from the first good window
+and the gain held until the first centring ended (by hand, the sequence of
+commit 471ca44, offsets from 60 ps below to 60 ps above the settled error at
+tt, ss and ff), the ratio moved at most two codes before the centring ended,
+since it moves once in 16 net votes, and the lock times did not change.
+Votes taken on a sampler that is not yet centred carry a bias and nothing
+that the ratio needs early, so both loops keep one run gate and
+``gamrel_lms`` is unchanged.
+
+**Results.** The model bench (``signoff sim signoff/gamrel.toml model
+--corner X --out build/sim_model_X``, commit 84ecb9f, model from schematic
+blocks with the DTC's extracted table) gave the figures below, with those of
+commit 1a5a217 in brackets (the CI of 6790fe3 for frac_spur at ff). The
+frac_spur figures moved with the gate, which stops votes on words and phases
+where the sampler does not toggle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure (model)
+     - tt
+     - ss
+     - ff
+   * - lock_time from the reset registers (us)
+     - 35.70 (35.70)
+     - 38.25 (38.08)
+     - 37.05 (36.25)
+   * - frac_spur (dBc)
+     - -45.68 (-42.59)
+     - -44.24 (-43.93)
+     - -42.52 (-42.0)
+   * - trained gain and ratio
+     - 1439, 246
+     - 1150, 245
+     - 1825, 256
+
+``make lock-grid CORNER=X`` (commit 84ecb9f, on those records) ran the 35
+reset words of section 5.4 (gains 1421 to 1481 and ratios 242 to 250), the
+sampler's own offset from 60 ps below to 60 ps above the loop's settled
+error (-35.96, -52.09 and -18.88 ps at tt, ss and ff) and three window
+phases. Every case settles, and the spread is that of the settling itself,
+as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Lock time (us, model)
+     - tt
+     - ss
+     - ff
+   * - 35 reset words
+     - 35.67 to 35.88
+     - 38.15 to 38.35
+     - 35.85 to 37.05
+   * - sampler offset within 60 ps of the settled error
+     - 35.70
+     - 36.78 to 38.58
+     - 36.25 to 38.65
+   * - window phase 0, 5, 11
+     - 35.70
+     - 38.15 to 38.25
+     - 36.65 to 37.05
+
+An offset beyond the trim's reach (64 ps down, 60 ps up at 4 ps a code)
+ends both centrings at a trim end with the trim-end bit set, and the LMS
+never runs on a sampler that never toggles. The trim's span is listed as
+``bbpd_trim_span``.
+
+The logic bench (``python3 benches/logic.py``, RTL of commit 8dc68b4 in
+Icarus against the plant on ``tests/cases/plant_params_tt.json``) passed 19
+of 19 cases in 1.85 CPU minutes with 0 unknown outputs in the reset test.
+From the reset gain, 30% high and 30% low the gain and ratio settled at 1450
+and 247, 1453 and 248, and 1449 and 247 (delay scale within 0.3% of the
+plant's 1442), each holding still after 250 cycles, and the sampler offset
+case centred at trim 14 against 14.5. The model's bit-exact tests against
+Icarus (``tests/test_model_logic.py``), the window gate among them, pass.
+
+**Ratio at the widest tap.** The case ``tap_31_steps`` stretches each tap
+of the plant's converter to 31.0 fine steps, the most the fine field holds
+with one code to spare, and calibrates from reset on fraction 0.3712 with
+1 ps rms of sampler noise. Over 8084 edges the ratio read 248 at each read
+(every 500 reference cycles) but the last, 247, off both clamps, with no
+calibration failure and a stuck count of 0. The ratio limits are 192 and 256
+in ``gamrel_lms``, ``gamrel_regs``, the model, the reset table's clamps,
+``gamrel/logic_cosim.py`` and ``RATIO_LIMITS`` of ``benches/loop.py``, and
+``tests/test_ratio_limits.py`` holds every copy to one pair. Taps of 29 to
+31.5 fine steps (ratios 232 to 252) lie 40 codes above the lower limit and 4
+below the upper, which is the fine field's 32 codes, so no limit moves. On
+the present extraction the ratio trains onto 256 at ff, where a tap spans
+32.1 fine steps (DR-23).
+
+**Lock loss during a register read.** ``drifting_loop`` failed once the
+lock windows moved with the new sequence: the loop's lock fell while the
+case read a register, outside the harness's run steps, which alone counted
+lock changes, and the case then stopped on the cleared flag with no loss
+counted. The harness now watches lock on every reference edge.
+
+The lock time's runs take 2 to 3 s more CPU a corner (two edge runs of
+3044 comparisons, against runs of 1108 and 3000 before), and
+``tap_31_steps`` adds about 0.25 CPU minutes to the logic bench.

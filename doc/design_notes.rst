@@ -2923,7 +2923,7 @@ it is centred (an offset within the sawtooth, or noise), hence the hold.
 
 The model now carries the gate (``window_edge``), and
 ``tests/test_model_logic.py`` compares its gate, window index and majority
-with ``gamrel_div_domain`` in Icarus on each of 2000 cycles of sampler runs 1
+with ``gamrel_div_domain`` in Icarus on each of 2002 edges of sampler runs 1
 to 64 edges long. The sequencer's centring runs inside the edge loop
 (``centre_window``, ``simulate(centring=...)``) at 4 ps a trim code about the
 sampler's own offset (taken as zero), each step taking effect from the

@@ -365,15 +365,15 @@ def test_missing_lms_source_fails(tmp_path):
 # Sampler windows and the LMS's run gate against gamrel_div_domain
 # ------------------------------------------------------------------------------
 
-WINDOW_BENCH = ROOT / "tests" / "cases" / "gamrel_div_window_tb.sv"
-WINDOW_LINE  = re.compile(r"^cycle (\d+) early ([01]) gate ([01]) index ([0-3]) window ([01])$")
+WINDOW_BENCH = ROOT / "tests" / "cases" / "gamrel_logic_div_tb.sv"
+WINDOW_LINE  = re.compile(r"^window (\d+) early ([01]) gate ([01]) index ([0-3]) window ([01])$")
 
 
 def window_trace(log, cycles):
-    """(early, gate, index, window) of every cycle of the window bench."""
+    """(early, gate, index, window) of every rising edge of the divider-domain bench with runs set."""
     trace = []
     for line in log.splitlines():
-        if not line.startswith("cycle "):
+        if not line.startswith("window "):
             continue
         match = WINDOW_LINE.match(line.strip())
         if not match or int(match.group(1)) != len(trace):
@@ -398,10 +398,11 @@ def model_windows(bits):
 
 def test_window_gate_matches_rtl_every_cycle(tmp_path):
     sources = [ROOT / "rtl" / name for name in ("gamrel_frac.sv", "gamrel_lms.sv", "gamrel_div_domain.sv")]
-    vvp = cosim.compile_vvp(sources + [WINDOW_BENCH], tmp_path, "window_tb", top="gamrel_div_window_tb")
-    result = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    vvp = cosim.compile_vvp(sources + [WINDOW_BENCH], tmp_path, "window_tb", top="gamrel_logic_div_tb")
+    result = subprocess.run(["vvp", "-n", str(vvp), "+runs=1", "+cycles=2000"], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    rtl = window_trace(result.stdout, 2000)
+    # two rising edges before the bench's cycles
+    rtl = window_trace(result.stdout, 2002)
     model = model_windows([row[0] for row in rtl])
     for cycle, (expected, seen) in enumerate(zip(model, (row[1:] for row in rtl))):
         assert seen == expected, f"cycle {cycle}: RTL {seen}, model {expected}"
@@ -429,9 +430,9 @@ def test_window_gate_known_sequence():
 
 @pytest.mark.parametrize("log", [
     "",
-    "cycle 0 early 1 gate 0 index 0 window 0\ncycle 2 early 1 gate 0 index 0 window 0\n",
-    "cycle 0 early 1 gate x index 0 window 0\ncycle 1 early 1 gate 0 index 0 window 0\n",
-    "cycle 0 early 1 gate 0 index 4 window 0\ncycle 1 early 1 gate 0 index 0 window 0\n",
+    "window 0 early 1 gate 0 index 0 window 0\nwindow 2 early 1 gate 0 index 0 window 0\n",
+    "window 0 early 1 gate x index 0 window 0\nwindow 1 early 1 gate 0 index 0 window 0\n",
+    "window 0 early 1 gate 0 index 4 window 0\nwindow 1 early 1 gate 0 index 0 window 0\n",
 ])
 def test_garbled_window_trace_fails(log):
     with pytest.raises(ValueError):

@@ -25,6 +25,12 @@ module gamrel_logic_div_tb;
     int          cycles;
     int          truth;
     int          lag;
+    int          runs;
+    int          run_left;
+    int          edges_seen;
+    logic [15:0] run_lfsr;
+    logic        edge_early;
+    logic        edge_gate;
     logic [23:0] frac;
     logic [15:0] lfsr;
     logic [23:0] compared [4];
@@ -59,11 +65,15 @@ module gamrel_logic_div_tb;
         lag       = 0;
         lfsr      = 16'hace1;
         cycles    = 3000;
+        runs      = 0;
+        run_left  = 0;
+        run_lfsr  = 16'hace1;
         if ($value$plusargs("frac=%d", value))   frac      = value[23:0];
         if ($value$plusargs("gain=%d", value))   gain_init = value[11:0];
         if ($value$plusargs("truth=%d", value))  truth     = value;
         if ($value$plusargs("lag=%d", value))    lag       = value;
         if ($value$plusargs("cycles=%d", value)) cycles    = value;
+        if ($value$plusargs("runs=%d", value))   runs      = value;
     end
 
     // -------------------------------------------------------------------------
@@ -73,7 +83,9 @@ module gamrel_logic_div_tb;
     // Each rising edge compares the word on the DTC, whose residue is
     // residue_q. The bit leaves the sampler's flop 0.2 ns after the edge; lag
     // hands over the decision of an older comparison instead. A quarter of the
-    // decisions come from the LFSR.
+    // decisions come from the LFSR. With runs set the bit instead holds
+    // still for 1 to 64 edges at a time, so whole sampler windows pass
+    // without a toggle.
     function automatic logic decide(input logic [11:0] gain_now, input logic [23:0] residue_then,
                                     input logic [15:0] noise);
         longint product;
@@ -89,7 +101,28 @@ module gamrel_logic_div_tb;
         compared[1] = compared[0];
         compared[0] = dut.residue_q;
         lfsr = {1'b0, lfsr[15:1]} ^ (lfsr[0] ? 16'hb400 : 16'h0000);
-        #0.2 early = decide(gain, compared[lag], lfsr);
+        #0.2;
+        if (runs == 0) begin
+            early = decide(gain, compared[lag], lfsr);
+        end else begin
+            if (run_left == 0) begin
+                run_lfsr = {1'b0, run_lfsr[15:1]} ^ (run_lfsr[0] ? 16'hb400 : 16'h0000);
+                run_left = 1 + run_lfsr[5:0];
+                early    = ~early;
+            end
+            run_left--;
+        end
+    end
+
+    // sampler bit and LMS gate before each rising edge, the window after it
+    always @(posedge clk) begin
+        if (runs != 0) begin
+            edge_early = early;
+            edge_gate  = dut.lms_run;
+            #0.1 $display("window %0d early %0b gate %0b index %0d window %0b", edges_seen, edge_early, edge_gate,
+                          window_index, window_early);
+            edges_seen++;
+        end
     end
 
     // -------------------------------------------------------------------------
@@ -100,6 +133,7 @@ module gamrel_logic_div_tb;
         clk             = 1'b0;
         rst_n           = 1'b1;
         early           = 1'b0;
+        edges_seen      = 0;
         frac_on         = 1'b0;
         lms_enable      = 1'b0;
         lms_load_count  = 4'd0;

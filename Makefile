@@ -6,7 +6,7 @@ BUILD   ?= build
 CORNER  ?= tt
 
 .PHONY: all build run test signoff logic layout-plot reset-table plant-params dr3 loop-dev tables vco-plot divider div-margin \
-        crossings clean
+        crossings timing clean
 
 all: build
 
@@ -106,6 +106,10 @@ div-margin:
 
 crossings:
 	$(PYTHON) benches/sweeps/crossings.py
+
+# Quick synthesis onto the slow Liberty and OpenSTA, worst path of each clock
+timing:
+	$(PYTHON) -m gamrel.timing --out $(BUILD)/timing
 
 clean:
 	rm -rf $(BUILD)

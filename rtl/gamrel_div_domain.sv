@@ -53,46 +53,37 @@ module gamrel_div_domain (
     // Accumulator and DTC word
     // -------------------------------------------------------------------------
 
-    // The accumulator is held in reset until the loop closes, so it starts
-    // from its defined state on the first edge of the closed loop.
-    logic       frac_rst_n;
-    logic [3:0] frac_p;
-    logic [8:0] frac_code;
-
-    assign frac_rst_n = rst_n & frac_on;
+    // The accumulator is held until the loop closes and starts from its
+    // defined state on an edge of the closed loop.
+    logic [3:0]  frac_p;
+    logic [8:0]  frac_code;
+    logic [23:0] residue;
 
     gamrel_frac accumulator (
         .clk       (clk),
         .ref_d     (ref_d),
-        .rst_n     (frac_rst_n),
+        .rst_n     (rst_n),
+        .run       (frac_on),
         .frac_mode (frac_mode),
         .nint      (nint),
         .frac      (frac),
         .gain      (gain),
         .ratio     (ratio),
         .p         (frac_p),
-        .code      (frac_code)
+        .code      (frac_code),
+        .residue   (residue)
     );
 
     assign p        = frac_on ? frac_p : nint[3:0];
     assign dtc_code = frac_code;
 
-    // The accumulator's ports are shared with the loop benches, so its state is
-    // copied here. residue_q moves with the code on the falling edge of ref_d,
-    // so the pair (residue_q, fine_q) always belongs to the word on the DTC.
-    logic [23:0] residue;
+    // residue_q moves with the code on the falling edge of ref_d, so the pair
+    // (residue_q, fine_q) always belongs to the word on the DTC.
     logic [23:0] residue_q;
     logic [4:0]  fine_q;
 
-    always_ff @(posedge clk or negedge frac_rst_n) begin
-        if (!frac_rst_n)
-            residue <= 24'hffffff;
-        else
-            residue <= frac_mode ? residue + frac : 24'd0;
-    end
-
-    always_ff @(negedge ref_d or negedge frac_rst_n) begin
-        if (!frac_rst_n)
+    always_ff @(negedge ref_d or negedge rst_n) begin
+        if (!rst_n)
             residue_q <= 24'hffffff;
         else
             residue_q <= residue;

@@ -91,7 +91,7 @@ def fractional_residual(stale):
     table = plant_dtc_table()
     gain = round(8 / frequency / 0.75e-12)
     ratio = round(8 * (table[32] - table[0]) / 0.75e-12)
-    state = logic.frac_reset()
+    state = logic.frac_reset(gain, ratio)
     modulus, code, previous, edge = 29, 0, 0, None
     errors = []
     for _ in range(80):

@@ -300,10 +300,11 @@ def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0,
     lms_load(lms_state, gain, ratio)
     if lms_trained:
         lms_state[TRAINED], lms_state[GEAR] = 1, GEAR_LAST
+    frac_state = frac_reset(lms_state[0], lms_state[1])
     x = np.full(3, float(vtune0))
     result = _run(x, rates, modes, inverse, drive, vt, ft, params.dtc_table(), params.icp_a,
                   params.icp_mismatch, params.overlap_s, params.div_delay_s, 1 / params.ref_hz,
-                  bool(fractional), nint, frac_word, frac_reset(), lms_state, int(latency), lms_step,
+                  bool(fractional), nint, frac_word, frac_state, lms_state, int(latency), lms_step,
                   int(lms_start), int(pause[0]), int(pause[1]), offsets, float(phase_step_s), cycles, GAUSS_NODES,
                   GAUSS_WEIGHTS)
     t_ref, t_div, t_vco, counts, gains, ratios, frozen, vtunes, early = result

@@ -24,9 +24,12 @@ GEAR_LAST      = 3          # gear 0 moves g by 8 steps a vote, gear 3 by one
 GEAR_EDGES     = 64         # votes a gear window
 GEAR_BALANCE   = 16
 RATIO_NEED     = 16         # net votes that move p
+WORD_LATENCY   = 6          # edges from the g and p that a word takes to its edge
+TAP_LAST       = 15
 
-# Accumulator state: acc, error, residue_q, fine_q
-ACC, ERROR, RESIDUE_Q, FINE_Q = range(4)
+# Accumulator state: acc, error, residue_q, fine_q, then the g and p of the words in the pipeline, newest first
+ACC, ERROR, RESIDUE_Q, FINE_Q, WORD_GAINS = range(5)
+WORD_RATIOS = WORD_GAINS + WORD_LATENCY
 
 # LMS state: gain, ratio, the regressors' means, frozen, the gain's second mean, edges since load, the stuck
 # count, the gear, votes in the gear's window, p's net votes since its last move, the net votes of g and p in the
@@ -40,8 +43,13 @@ ACC, ERROR, RESIDUE_Q, FINE_Q = range(4)
 # Accumulator and DTC word (gamrel_frac)
 # ------------------------------------------------------------------------------
 
-def frac_reset():
-    return np.array([ONE - 1, 0, ONE - 1, 0], dtype=np.int64)
+def frac_reset(gain=GAIN_RESET, ratio=RATIO_RESET):
+    """State at the start, its word pipeline filled on gain and ratio while the accumulator was held."""
+    state = np.zeros(WORD_RATIOS + WORD_LATENCY, dtype=np.int64)
+    state[ACC] = state[RESIDUE_Q] = ONE - 1
+    state[WORD_GAINS:WORD_RATIOS] = gain
+    state[WORD_RATIOS:] = ratio
+    return state
 
 
 @njit(cache=False)
@@ -52,17 +60,33 @@ def frac_edge(state, mode, nint, frac, gain, ratio):
     residue = total & (ONE - 1) if mode else 0
     modulus = nint + carry
 
-    target = gain * (ONE - residue) + state[ERROR]
-    step = ratio << 24
+    # the word takes g and p from WORD_LATENCY edges before its own
+    word_gain = state[WORD_RATIOS - 1]
+    word_ratio = state[WORD_RATIOS + WORD_LATENCY - 1]
+    for index in range(WORD_LATENCY - 1, 0, -1):
+        state[WORD_GAINS + index] = state[WORD_GAINS + index - 1]
+        state[WORD_RATIOS + index] = state[WORD_RATIOS + index - 1]
+    state[WORD_GAINS] = gain
+    state[WORD_RATIOS] = ratio
+
+    # tap = floor(g x (1 - r) / p), restoring division
+    step = word_ratio << 24
+    remainder = word_gain * (ONE - residue)
     tap = 0
     for bit in range(3, -1, -1):
-        if target >= step << bit:
-            target -= step << bit
+        if remainder >= step << bit:
+            remainder -= step << bit
             tap |= 1 << bit
-    fine = min(target >> FRACTION_BITS, 31)
+
+    # the fed-back error raises the tap once where it fills the remainder to p
+    remainder += state[ERROR]
+    if tap != TAP_LAST and remainder >= step:
+        remainder -= step
+        tap += 1
+    fine = min(remainder >> FRACTION_BITS, 31)
 
     code = (tap << 5 | fine) if mode else 0
-    state[ERROR] = target & ((1 << FRACTION_BITS) - 1) if mode else 0
+    state[ERROR] = remainder & ((1 << FRACTION_BITS) - 1) if mode else 0
     state[ACC] = residue
     state[RESIDUE_Q] = residue
     state[FINE_Q] = code & 31

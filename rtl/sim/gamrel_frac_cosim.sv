@@ -37,17 +37,44 @@ module gamrel_frac_cosim (
         if ($value$plusargs("ratio=%d", value)) ratio     = value[8:0];
     end
 
+    // -------------------------------------------------------------------------
+    // Priming
+    // -------------------------------------------------------------------------
+
+    // The word pipeline fills on a 20 GHz clock of its own after reset, while
+    // the accumulator is held, and the deck's clock takes over before its
+    // first divider edge, which comes nanoseconds later in every bench. The
+    // switch falls while clk is low, so it gives no edge.
+    localparam real PRIME_HALF_PS = 25.0;
+
+    logic priming;
+    logic prime_clk;
+
+    initial begin
+        priming   = 1'b1;
+        prime_clk = 1'b0;
+        @(posedge rst_n);
+        while (!core.primed) begin
+            #(PRIME_HALF_PS) prime_clk = 1'b1;
+            #(PRIME_HALF_PS) prime_clk = 1'b0;
+        end
+        wait (!clk);
+        priming = 1'b0;
+    end
+
     gamrel_frac core (
-        .clk       (clk),
+        .clk       (priming ? prime_clk : clk),
         .ref_d     (refd),
         .rst_n     (rst_n),
+        .run       (!priming),
         .frac_mode (frac_mode),
         .nint      (nint),
         .frac      (frac),
         .gain      (gain),
         .ratio     (ratio),
         .p         (p),
-        .code      (code)
+        .code      (code),
+        .residue   ()
     );
 
 endmodule

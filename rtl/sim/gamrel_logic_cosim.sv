@@ -124,8 +124,10 @@ module gamrel_logic_cosim (
 
     // The channel and its codes are committed first, while the accumulator is
     // still held; bring-up then takes the sequencer from bias straight to
-    // lock. The load ends on the edge that releases the accumulator, so the
-    // deck's first divider edge finds it in its reset state, as gamrel_frac.
+    // lock. The load ends once frac_on has arrived and the word pipeline is
+    // full, which its fill reaches once every seven edges, so the deck's first
+    // divider edge starts the accumulator from its reset state, as
+    // gamrel_frac_cosim does.
     initial begin
         loading  = 1'b1;
         load_clk = 1'b0;
@@ -154,7 +156,7 @@ module gamrel_logic_cosim (
         repeat (12) tick();
 
         write(4'd0, {12'd0, 1'b1, 1'b0, hold, frac_mode});
-        while (!dut.divider_domain.frac_on)
+        while (!dut.divider_domain.frac_on || !dut.divider_domain.accumulator.primed)
             tick();
 
         // A deck clock high at the switch would reach the logic as an edge.

@@ -8,6 +8,7 @@ module gamrel_frac_tb;
     logic        clk;
     logic        ref_d;
     logic        rst_n;
+    logic        run;
     logic        frac_mode;
     logic [4:0]  nint;
     logic [23:0] frac;
@@ -15,6 +16,7 @@ module gamrel_frac_tb;
     logic [8:0]  ratio;
     logic [3:0]  p;
     logic [8:0]  code;
+    logic [23:0] residue;
 
     int unsigned value;
     int          cycles;
@@ -47,11 +49,14 @@ module gamrel_frac_tb;
     // Each line: cycle, p and code 2 ns after the rising edge, code 2 ns
     // after the falling edge. The clock period is 8 ns (125 MHz), and ref_d
     // follows the clock by 1 ns, so the code loads between the two lines.
+    // The word pipeline fills before the accumulator runs, and cycle 0 is
+    // the first edge that it runs.
     always @(clk) ref_d <= #1 clk;
 
     initial begin
         clk   = 1'b0;
         rst_n = 1'b1;
+        run   = 1'b0;
         #1;
         rst_n = 1'b0;
         #1;
@@ -59,6 +64,14 @@ module gamrel_frac_tb;
         #2;
         rst_n = 1'b1;
         #4;
+        while (!dut.primed) begin
+            clk = 1'b1;
+            #4;
+            clk = 1'b0;
+            #2;
+        end
+        run = 1'b1;
+        #2;
         for (int cycle = 0; cycle < cycles; cycle++) begin
             clk = 1'b1;
             #2;

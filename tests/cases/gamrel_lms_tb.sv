@@ -40,17 +40,24 @@ module gamrel_lms_tb;
     logic [23:0] history [LATENCY];
     longint      vote;
 
+    // The word pipeline fills on a clock of its own, so the LMS sees no edge
+    // before cycle 0.
+    logic priming;
+    logic prime_clk;
+
     gamrel_frac frac_path (
-        .clk       (clk),
+        .clk       (priming ? prime_clk : clk),
         .ref_d     (ref_d),
         .rst_n     (rst_n),
+        .run       (!priming),
         .frac_mode (frac_mode),
         .nint      (nint),
         .frac      (frac),
         .gain      (gain),
         .ratio     (ratio),
         .p         (p),
-        .code      (code)
+        .code      (code),
+        .residue   ()
     );
 
     gamrel_lms #(.LATENCY(LATENCY)) lms (
@@ -145,6 +152,8 @@ module gamrel_lms_tb;
         clear = 1'b0;
         early = 1'b0;
         gain_init = gain_first;
+        priming   = 1'b1;
+        prime_clk = 1'b0;
         for (int index = 0; index < LATENCY; index++)
             history[index] = 24'hffffff;
         #1;
@@ -154,6 +163,11 @@ module gamrel_lms_tb;
                  lms.gear);
         #2;
         rst_n = 1'b1;
+        while (!frac_path.primed) begin
+            #1 prime_clk = 1'b1;
+            #1 prime_clk = 1'b0;
+        end
+        priming = 1'b0;
         #2;
         for (int cycle = 0; cycle < cycles; cycle++) begin
             load      = (cycle == 0) || (cycle == reload);

@@ -9,6 +9,7 @@ import pytest
 
 from gamrel import cosim
 from gamrel.spice import ROOT, SimulationError
+from gamrel_model import logic
 
 BENCH = ROOT / "tests" / "cases" / "gamrel_frac_tb.sv"
 ONE = 1 << 24
@@ -47,15 +48,31 @@ def reference(mode, nint, frac, gain, ratio, cycles):
     return rises, falls
 
 
+def model_trace(mode, nint, frac, gain, ratio, cycles):
+    """The model's (p, code) after each rising edge and code after each falling edge."""
+    state = logic.frac_reset(gain, ratio)
+    code, rises, falls = 0, [], []
+    for _ in range(cycles):
+        modulus, code_next, _, _ = logic.frac_edge(state, bool(mode), nint, frac, gain, ratio)
+        p = logic.divider_bits(modulus)
+        rises.append((p, code))
+        code = code_next
+        falls.append((p, code))
+    return rises, falls
+
+
 # ------------------------------------------------------------------------------
 # Icarus run
 # ------------------------------------------------------------------------------
 
-def run_bench(tmp_path, mode=1, nint=29, frac=ONE // 2, gain=3616, ratio=256, cycles=64, sources=None):
+def run_bench(tmp_path, mode=1, nint=29, frac=ONE // 2, gain=3616, ratio=256, cycles=64, sources=None, held=0,
+              first_frac=None):
     sources = list(sources or cosim.FRAC_SOURCES[:1]) + [BENCH]
     vvp = cosim.compile_vvp(sources, tmp_path, "frac_tb")
     args = [f"+mode={mode}", f"+nint={nint}", f"+frac={frac}", f"+gain={gain}", f"+ratio={ratio}",
-            f"+cycles={cycles}"]
+            f"+cycles={cycles}", f"+held={held}"]
+    if first_frac is not None:
+        args.append(f"+first_frac={first_frac}")
     result = subprocess.run(["vvp", "-n", str(vvp)] + args, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     reset, rises, falls = None, [], []
@@ -147,6 +164,46 @@ def test_random_settings_match_reference(tmp_path, seed):
     expected_rises, expected_falls = reference(**settings)
     assert rises == expected_rises
     assert falls == expected_falls
+
+
+# Words near an integer, at 0.3 and 0.5, with large and small gains and taps
+# of 29 to 32 fine steps; the largest gain saturates the tap field.
+WORDS = {
+    "near_integer_above": dict(frac=1678, gain=4000, ratio=232),
+    "near_integer_below": dict(nint=30, frac=ONE - 1678, gain=1000, ratio=256),
+    "three_tenths":       dict(frac=round(0.3 * ONE), gain=1451, ratio=248),
+    "half_off_by_one":    dict(frac=ONE // 2 + 1, gain=3616, ratio=240),
+    "largest_gain":       dict(frac=round(0.3 * ONE), gain=4095, ratio=232),
+    "small_gain":         dict(nint=30, frac=round(0.7 * ONE), gain=200, ratio=256),
+}
+
+
+@pytest.mark.parametrize("name", sorted(WORDS))
+def test_words_match_reference_and_model(tmp_path, name):
+    settings = dict(dict(mode=1, nint=29, cycles=300), **WORDS[name])
+    _, rises, falls = run_bench(tmp_path, **settings)
+    assert (rises, falls) == reference(**settings)
+    assert (rises, falls) == model_trace(**settings)
+
+
+def test_start_waits_for_a_full_pipeline(tmp_path):
+    # run rises after three held edges, before the fill is through: the
+    # accumulator stays at its reset state until the pipeline is full and
+    # then starts as from reset
+    cycles = 40
+    _, rises, falls = run_bench(tmp_path, frac=round(0.3 * ONE), cycles=cycles, held=3)
+    waited = next(index for index, (p, _) in enumerate(rises) if p != 13)
+    assert 1 <= waited <= 6
+    assert rises[:waited] == [(13, 0)] * waited and falls[:waited] == [(13, 0)] * waited
+    expected_rises, expected_falls = reference(1, 29, round(0.3 * ONE), 3616, 256, cycles - waited)
+    assert rises[waited:] == expected_rises and falls[waited:] == expected_falls
+
+
+def test_change_of_channel_while_held_fills_again(tmp_path):
+    # the quarter channel stands for the first held edges, then 0.5
+    _, rises, falls = run_bench(tmp_path, frac=ONE // 2, first_frac=ONE // 4, cycles=8)
+    assert [p for p, _ in rises] == [14, 13] * 4
+    assert [code for _, code in falls] == [226, 0] * 4
 
 
 def test_reference_model_catches_sign_error():

@@ -20,6 +20,9 @@ module gamrel_frac_tb;
 
     int unsigned value;
     int          cycles;
+    int          held;
+    logic [23:0] channel;
+    logic [23:0] first_frac;
 
     gamrel_frac dut (.*);
 
@@ -34,12 +37,20 @@ module gamrel_frac_tb;
         gain      = 12'd3616;
         ratio     = 9'd256;
         cycles    = 64;
+        held      = 0;
         if ($value$plusargs("mode=%d", value))   frac_mode = value[0];
         if ($value$plusargs("nint=%d", value))   nint      = value[4:0];
         if ($value$plusargs("frac=%d", value))   frac      = value[23:0];
         if ($value$plusargs("gain=%d", value))   gain      = value[11:0];
         if ($value$plusargs("ratio=%d", value))  ratio     = value[8:0];
         if ($value$plusargs("cycles=%d", value)) cycles    = value;
+        if ($value$plusargs("held=%d", value))   held      = value;
+
+        // a channel that stands for the first three held edges
+        channel    = frac;
+        first_frac = frac;
+        if ($value$plusargs("first_frac=%d", value)) first_frac = value[23:0];
+        frac = first_frac;
     end
 
     // -------------------------------------------------------------------------
@@ -50,7 +61,8 @@ module gamrel_frac_tb;
     // after the falling edge. The clock period is 8 ns (125 MHz), and ref_d
     // follows the clock by 1 ns, so the code loads between the two lines.
     // The word pipeline fills before the accumulator runs, and cycle 0 is
-    // the first edge that it runs.
+    // the first edge with run high: once the pipeline is full, or after held
+    // edges if held is set.
     always @(clk) ref_d <= #1 clk;
 
     initial begin
@@ -64,10 +76,12 @@ module gamrel_frac_tb;
         #2;
         rst_n = 1'b1;
         #4;
-        while (!dut.primed) begin
+        for (int edge_index = 0; held > 0 ? edge_index < held : !dut.primed; edge_index++) begin
             clk = 1'b1;
             #4;
             clk = 1'b0;
+            if (edge_index == 2)
+                frac = channel;
             #2;
         end
         run = 1'b1;

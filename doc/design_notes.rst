@@ -2864,3 +2864,145 @@ the same 101 200 time points (the extraction adds 64 devices and about
 and 69.5 minutes of wall time, against about 234 and 49.4; the vco bench,
 which holds no DTC, read 21 to 26% more than in that run
 (``ci_cpu_budget``).
+
+6. The drawn converter on every channel
+=======================================
+
+6.6 The DTC word within a divider period
+----------------------------------------
+
+The word of divider edge k, x = g (1 - r) over the tap ratio p with the
+truncation fed back, is now made over six divider edges in
+``rtl/gamrel_frac.sv``, and each edge holds one short stage. A lead
+accumulator runs six edges ahead of ``acc`` and holds 1 - r, so no
+complement is taken on the way. Its wrap bits, six deep, give the modulus of
+each edge, and ``acc`` itself serves only the residue that the LMS reads. The
+stages are:
+
+- the lead, 1 - r of edge k + 6 and its wrap
+- the twelve shifted rows of g x (1 - r) compressed 3 to 2 down to a sum and
+  a carry word
+- their 36-bit sum
+- tap bits 3 and 2 of the restoring division, against one, two and three
+  times the ratio
+- tap bits 1 and 0
+- the gap (p - remainder), whether it is under one fine step, the fine code
+  with and without a carry into it, and the top four bits that e must reach
+
+The fed-back error e has 27 fraction bits. The ratio has none below 2^24, so
+the low 24 bits of e never see the tap raised. They run as a plain
+accumulator one edge ahead of the word and pass their carry on. The loop
+itself is the top three bits, a 4-bit add and compare, which raises the tap
+by one and clears the fine code where remainder + e reaches p below tap 15.
+For ratios of 8 or more (one fine step a tap) the words equal those of the
+floor division that the model carried before, bit for bit. The gain and the
+ratio reach the word six edges after they change, and ``frac_edge`` in
+``model/gamrel_model/logic.py`` keeps the same six-edge line.
+
+**Start-up.** While the accumulator is held (``frac_on`` low) the lead
+restarts from the reset residue every seven edges, and six edges later the
+stages hold the words of edges 0 to 5. The accumulator starts only from a
+full pipeline, so it may start up to six edges after ``frac_on`` rises,
+where it started on the next edge before, and ``p`` and the code stay at 13
+and 0 meanwhile. A change of the channel, gain or ratio while held starts
+the fill again. The loop bench's loader (``rtl/sim/gamrel_logic_cosim.sv``)
+ends its load on an edge that leaves the pipeline full, and
+``gamrel_frac_cosim`` fills it on a 20 GHz clock of its own after reset, so
+the deck's first divider edge starts the accumulator from its reset state in
+both. The tests of the logic block in ngspice (``tests/test_logic_cosim.py``,
+``tests/test_rtl_dr3.py``, ``tests/test_settle_bench.py``) read the same
+words from the first edge as before. The loop, settle and in-lock benches
+were not run on this change.
+
+**Timing.** ``make timing`` synthesises ``gamrel_logic`` as the stock flow
+would (SYNTH_ARGS -noabc, its adder and latch maps, its ABC speed script and
+dont-use list) onto ``sky130_fd_sc_hd__ss_100C_1v60`` and reads OpenSTA with
+every clock at 8 ns, ``refd_clk`` in phase with ``div_clk`` (the half-period
+capture of the code register that holds in lock) and a 5% late derate, with
+no placement and no buffering. The worst paths of design runs on commit
+a2e5a3e, before the change, and on this change are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path (quick synthesis, ss)
+     - Before (ns)
+     - After (ns)
+     - Allowed (ns)
+   * - DTC word, divider edge to divider edge
+     - 42.41
+     - 7.29
+     - 7.7
+   * - DTC word to the code register (falling edge of ref_d)
+     - 0.72
+     - 0.72
+     - 3.6
+   * - Divider domain, worst
+     - 42.41
+     - 14.13
+     - 7.7 and 3.7
+   * - Reference domain, worst
+     - 31.96
+     - 31.90
+     - 7.8
+   * - Reset recovery, worst
+     - 17.33
+     - 17.72
+     - -0.2 and -3.8
+
+The worst path of the word is now the compression of the rows. The lead,
+``acc`` and the low error bits follow at 6.8 to 7.2 ns, and every other
+stage is under 6.3 ns. The divider domain's worst path starts at ``residue_q``,
+launched on the falling edge of ref_d, and runs through the LMS's ratio hold
+into its stuck count in half a period. It read 13.71 ns before the change,
+hidden behind the word path, and it belongs to the LMS. The reference
+domain's worst path runs through the pump-code comparisons, and the reset
+recovery figures come from unbuffered reset nets. Both are later work. The
+cell area grew from 91 857 to 102 313 um², and the accumulator from 73 to
+423 flops, less the 24 of the divider domain's copy of the residue, which
+the accumulator's own residue now serves.
+
+Failures met on the way (``make timing`` design runs):
+
+- **Product in one stage.** The 12 x 25 product took 15.6 ns from the lead
+  (``gamrel_frac`` alone). It is now compressed in one stage and added in
+  the next.
+- **A pipeline that stands still.** The first fill held every stage with a
+  clock enable until the accumulator ran. The enable reached about 400 flops
+  unbuffered and read 8.9 ns (``gamrel_frac`` alone). The fill now repeats every seven edges with no
+  enable, and the start waits for a full pipeline.
+- **Gain straight from the LMS.** The rows took the LMS's gain flops, whose
+  outputs carry three buffers of load, and read 8.2 ns. A local copy of the
+  settings (``gain_seen``, which the fill compares too) feeds the rows, at
+  the cost of one more edge of latency, six in all.
+- **Modulus through the accumulator.** ``p`` took the carry of ``acc + frac``
+  through the clamp of Nint + 1 and read 8.4 ns in the whole logic. The wrap
+  bits of the lead now select between the two clamps of Nint.
+- **Two adders in the loop.** With e + fraction and e - gap both 27 bits wide
+  in the loop, the flow's full-adder extraction rippled them and the loop
+  read 10.1 ns. The low 24 bits now run ahead as their own accumulator, and
+  the loop is 5.9 ns.
+
+**Model.** The model bench at tt (``signoff sim signoff/gamrel.toml model
+--corner tt``, DTC table from the extracted layout) gave the figures below,
+before the change on commit a2e5a3e and after it on commit f0b579d. Jitter
+is an estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (model, tt)
+     - Before
+     - After
+   * - frac_spur (dBc)
+     - -42.59
+     - -42.97
+   * - jitter, estimate (ps)
+     - 0.394
+     - 0.394
+   * - lock_time (us)
+     - 35.7
+     - 35.7
+
+The lock time from the model leaves out the wait of up to six edges
+(0.06 us) at the start of the accumulator.

@@ -168,7 +168,7 @@ def settings(out, sdc=SDC):
         "TIMING_SOURCES":    " ".join(str(ROOT / "rtl" / name) for name in SOURCES),
         "TIMING_INCLUDES":   str(ROOT / "rtl"),
         # The stock flow gives ABC the SDC's period as written (ns here) as its
-        # delay target in ps, so ABC maps for speed alone; the same is done here.
+        # delay target in ps, so ABC maps for speed alone. The same is done here.
         "TIMING_PERIOD_PS":  sdc_period(sdc),
         "TIMING_DONT_USE":   " ".join(dont_use),
         "TIMING_OUT":        str(out),

@@ -6,7 +6,7 @@ BUILD   ?= build
 CORNER  ?= tt
 
 .PHONY: all build run test signoff logic layout-plot reset-table plant-params dr3 loop-dev tables vco-plot divider div-margin \
-        crossings lock-grid clean
+        crossings lock-grid timing clean
 
 all: build
 
@@ -112,6 +112,10 @@ RECORD ?= $(BUILD)/sim_model_$(CORNER)/spec/model/$(CORNER)/model_params.json
 
 lock-grid:
 	$(PYTHON) benches/sweeps/lock_grid.py $(RECORD)
+
+# Quick synthesis onto the slow Liberty and OpenSTA, worst path of each clock
+timing:
+	$(PYTHON) -m gamrel.timing --out $(BUILD)/timing
 
 clean:
 	rm -rf $(BUILD)

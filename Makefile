@@ -6,7 +6,7 @@ BUILD   ?= build
 CORNER  ?= tt
 
 .PHONY: all build run test signoff logic layout-plot reset-table plant-params dr3 loop-dev tables vco-plot divider div-margin \
-        crossings clean
+        crossings dtc-edges dtc-edges-divider clean
 
 all: build
 
@@ -23,7 +23,7 @@ LOGIC_RTL = rtl/gamrel_frac.sv rtl/gamrel_lms.sv rtl/gamrel_sync.sv rtl/gamrel_r
 
 build: $(BUILD)/rtl/gamrel_frac.vvp $(BUILD)/rtl/gamrel_frac_synth.json \
        $(BUILD)/rtl/gamrel_logic.vvp $(BUILD)/rtl/gamrel_logic_synth.json \
-       $(BUILD)/rtl/gamrel_logic_cosim.vvp $(BUILD)/gds/dtc.gds
+       $(BUILD)/rtl/gamrel_logic_cosim.vvp $(BUILD)/gds/dtc.gds $(BUILD)/extracted/dtc.spice
 
 $(BUILD)/rtl/gamrel_frac.vvp: rtl/gamrel_frac.sv rtl/sim/gamrel_frac_cosim.sv
 	mkdir -p $(BUILD)/rtl
@@ -48,6 +48,11 @@ $(BUILD)/rtl/gamrel_logic_synth.json: $(LOGIC_RTL) $(RESET_SVH)
 # The drawn DTC (never committed); layout-plot redraws doc/plots/dtc_layout.png
 $(BUILD)/gds/dtc.gds: layout/dtc.py
 	$(PYTHON) layout/dtc.py --out $@
+
+# Capacitance-only extraction of the drawn DTC (never committed), for the
+# benches that run outside signoff. signoff writes it under build/ whatever BUILD is.
+$(BUILD)/extracted/dtc.spice: $(BUILD)/gds/dtc.gds circuits/dtc.spice signoff/dtc.toml
+	signoff extract signoff/dtc.toml dtc
 
 layout-plot:
 	$(PYTHON) layout/dtc.py --out $(BUILD)/gds/dtc.gds --png doc/plots/dtc_layout.png
@@ -104,7 +109,14 @@ divider:
 div-margin:
 	$(PYTHON) benches/sweeps/div_margin.py
 
-crossings:
+dtc-edges: build
+	$(PYTHON) benches/dtc_edges.py --timing refd --corner tt --corner ss --corner ff
+
+dtc-edges-divider: build
+	$(PYTHON) benches/dtc_edges.py --timing divider --corner tt --corner ss --corner ff
+
+crossings: build
+	$(PYTHON) benches/dtc_edges.py --timing refd --crossing all
 	$(PYTHON) benches/sweeps/crossings.py
 
 clean:

@@ -1,0 +1,31 @@
+# ==============================================================================
+# extracted.py                Design corners with the DTC's extraction
+# ==============================================================================
+from gamrel import spice
+
+NETLIST = spice.ROOT / "build" / "extracted" / "dtc.spice"
+LAYOUT  = spice.ROOT / "build" / "gds" / "dtc.gds"
+
+
+def corner(name, cells, workdir, crossing=None, netlist=None, layout=None):
+    """A design corner (or crossing) with the named schematic cells and the DTC as make build extracts it.
+
+    A missing extraction, or one older than the drawing, fails the run.
+    """
+    netlist = NETLIST if netlist is None else netlist
+    layout = LAYOUT if layout is None else layout
+    if "dtc" in cells:
+        raise spice.SimulationError("the DTC comes from its extraction, not from the cell list")
+    if not netlist.exists():
+        raise spice.SimulationError(f"{netlist} is missing; make build writes it")
+    if layout.exists() and layout.stat().st_mtime > netlist.stat().st_mtime:
+        raise spice.SimulationError(f"{netlist} is older than {layout}; make build extracts it again")
+    if crossing is None:
+        design = spice.dev_corner(name, cells, workdir)
+    else:
+        process, vdd, temp, passives, coil_q = spice.CROSSINGS[crossing]
+        design = spice.dev_corner(process, cells, workdir, vdd=vdd, temp=temp, passives=passives, coil_q=coil_q)
+        design.name = crossing
+    with open(design.netlist, "a") as cells_file:
+        cells_file.write("\n" + netlist.read_text())
+    return design

@@ -2,6 +2,8 @@
 # early_start.py              DTC code change with the divider early
 # ==============================================================================
 import argparse
+import dataclasses
+import math
 import sys
 from pathlib import Path
 
@@ -10,34 +12,43 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import loop  # noqa: E402
-from gamrel import cosim, logic_cosim, measure, spice  # noqa: E402
+from benches import dtc_edges, loop  # noqa: E402
+from gamrel import cosim, edge_count, extracted, logic_cosim, measure, spice  # noqa: E402
+from gamrel_model import logic  # noqa: E402
 from gamrel_model.registers import RESET  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Channel and run
 # ------------------------------------------------------------------------------
 
-# The logic moves the DTC code on the divider's falling edge. With the
-# divider early the code moves sooner against the reference's edges in the
-# converter, and no code change may give ref_d an edge of its own.
+# The logic loads the DTC code on the falling edge of ref_d, whatever the
+# divider's lead, and no code change may give ref_d an edge of its own. The
+# word steps the tap up by four taps or more at each wrap, the steps that
+# gave ref_d a second rising edge while the code moved on the divider's edge.
 
 PERIOD          = 1 / loop.REF_HZ
 HIGH            = 8 / loop.CHANNEL_HZ  # divider output high time, 2.75 ns in the transistor loop at tt
 FIRST_REF       = 8e-9                 # first reference edge, after the logic's load
 CYCLES          = 5                    # reference cycles, a code change in each
 EARLY           = 1e-9                 # divider edge ahead of ref_d
-PATH_DELAY      = 0.62e-9              # reference to ref_d less divider source to div, tt, mean of two codes
 QUIET           = 4.5e-9               # run end after the last reference edge, before its falling edge
 REACH           = 2.5e-9               # longest reference to ref_d delay counted as its own
 LEAD_TOLERANCE  = 0.25e-9              # divider lead that counts as the case asked
-TIME_STEP       = 10e-12
+CHANGE_SPREAD   = 0.5e-9               # tap bit crossings this close are one code change
+TIME_STEP       = 50e-12               # cap; the XSPICE devices hold trtol at 1 below it
 DIV_EDGE        = 50e-12
-CELLS           = ["dtc", "pfd", "cp", "bbpd", "bias_gen"]
-PROBES          = ("v(ref)", "v(refd)", "v(div)", "v(pump_on)", "v(c6)")  # c6 moves at each code change here
+CELLS           = ["pfd", "cp", "bbpd", "bias_gen"]  # and the DTC's extraction
+TAP_BITS        = (5, 6, 7, 8)
+PROBES          = ("v(ref)", "v(refd)", "v(div)", "v(pump_on)") + tuple(f"v(c{bit})" for bit in TAP_BITS)
 
-# Divider leads at which the code moves while the rising or the falling
-# reference edge is inside the converter, at tt
+# Fraction: the largest in tenths whose wraps step the tap up by at least
+# UPWARD taps at the reset gain and ratio, (1 - fraction) x gain / ratio
+UPWARD          = 4
+FRACTION        = math.floor(10 * (1 - UPWARD * RESET["ratio"] / RESET["gain"])) / 10
+
+# Divider leads at which a code loaded on the divider's falling edge would
+# move while the rising or the falling reference edge is inside the
+# converter (tt); loaded on the falling edge of ref_d it moves under neither
 INSIDE_RISE     = 3.2e-9
 INSIDE_FALL     = -2.35e-9
 
@@ -47,18 +58,42 @@ INSIDE_FALL     = -2.35e-9
 # ------------------------------------------------------------------------------
 
 def logic_settings():
-    """The lock registers of the channel from the reset table, gain and ratio of the built DTC at tt."""
-    return loop.logic_settings(RESET["bank"], dict(gain=RESET["gain"] / 8, ratio=RESET["ratio"] / 8),
-                               RESET["pump_code"])
+    """The lock registers at FRACTION from the reset table, gain and ratio of the built DTC at tt."""
+    settings = loop.logic_settings(RESET["bank"], dict(gain=RESET["gain"] / 8, ratio=RESET["ratio"] / 8),
+                                   RESET["pump_code"])
+    return dataclasses.replace(settings, frac=FRACTION)
 
 
-def early_body(vdd, early=EARLY):
+def word_codes():
+    """The code in force at each reference edge: the reset code, then the word of the divider edge before.
+
+    The words come from the model's bit-exact accumulator at the lock
+    registers; the run checks the taps it reads against them.
+    """
+    words = logic_settings().words()
+    state = logic.frac_reset()
+    codes = [0]
+    for _ in range(CYCLES - 1):
+        _, code, _, _ = logic.frac_edge(state, words["mode"], words["nint"], words["frac"], words["gain"],
+                                        words["ratio"])
+        codes.append(int(code))
+    return codes
+
+
+def divider_rises(codes, static, early):
+    """Divider source edges: with ref_d at each code's static delay, less the lead asked."""
+    return (FIRST_REF + PERIOD * np.arange(len(codes)) + np.array([static[code] for code in codes])
+            + dtc_edges.DIVIDER_OFFSET - early - DIV_EDGE / 2)
+
+
+def early_body(vdd, rises):
     """Reference, divider, logic, converter, both detectors and the pump, each on its next stage."""
     level = loop.register_levels(RESET["bank"], RESET["pump_code"])
     trims = " ".join("reg_high" if level[f"t{bit}"] else "reg_low" for bit in range(5))
     pump = " ".join("reg_high" if level[f"i{bit}"] else "reg_low" for bit in range(3))
     codes = " ".join(f"c{bit}" for bit in range(cosim.CODE_BITS))
-    first_div = FIRST_REF + PATH_DELAY - early
+    divider = " ".join(f"{rise:.6e} 0 {rise + DIV_EDGE:.6e} {vdd} {rise + HIGH:.6e} {vdd} "
+                       f"{rise + HIGH + DIV_EDGE:.6e} 0" for rise in rises)
     return f"""
 * supplies: vsup feeds the analog blocks, vdig the logic's kit cells
 vsup   vdd  0 {vdd}
@@ -70,7 +105,7 @@ xreg_low  0    0 0 vdig vdig reg_low  sky130_fd_sc_hd__buf_2
 
 {loop.reference(vdd, FIRST_REF)}
 * divider output, 50 ps edges through kit poly into a kit buffer
-vdivs  div_s 0 pulse(0 {vdd} {first_div:.6e} {DIV_EDGE:.3e} {DIV_EDGE:.3e} {HIGH - DIV_EDGE:.6e} {PERIOD:.6e})
+vdivs  div_s 0 pwl(0 0 {divider})
 xdivr  div_s div_in 0 sky130_fd_pr__res_high_po w=0.35 l=1
 xdivb  div_in 0 0 vdig vdig div sky130_fd_sc_hd__buf_2
 
@@ -100,7 +135,7 @@ def stop_time():
     return FIRST_REF + (CYCLES - 1) * PERIOD + QUIET
 
 
-def early_deck(corner, logic, early=EARLY):
+def early_deck(corner, block, rises, early=EARLY):
     control = f"""
 {spice.LOOP_OPTIONS}
 save {' '.join(PROBES)}
@@ -108,9 +143,8 @@ tran {TIME_STEP:.3e} {stop_time():.6e} 0 {TIME_STEP:.3e}
 wrdata early.data {' '.join(PROBES)}
 rusage all
 """
-    return spice.deck(corner, f"DTC code change with the divider {early * 1e9:.2f} ns early", early_body(corner.vdd, early),
-                      control,
-                      std_cells=True, includes=[logic])
+    return spice.deck(corner, f"DTC code change with the divider {early * 1e9:.2f} ns early",
+                      early_body(corner.vdd, rises), control, std_cells=True, includes=[block])
 
 
 # ------------------------------------------------------------------------------
@@ -127,6 +161,8 @@ def edge_figures(t, ref, refd, div, vdd):
         figures[f"{edge}_missing"], figures[f"{edge}_extra"] = missing, extra
     figures["edge_errors"] = sum(figures[f"{edge}_{kind}"] for edge in ("rise", "fall")
                                  for kind in ("missing", "extra"))
+    periods = edge_count.periods(t, ref, refd, vdd, QUIET - 1e-9)
+    figures["second_edges"] = int(np.sum(np.maximum(periods.rises - 1, 0)))
 
     # The divider's lead is read only where every edge of ref_d has its pair.
     ref_rises = measure.crossings(t, ref, level, "rise")
@@ -142,27 +178,38 @@ def edge_figures(t, ref, refd, div, vdd):
     return figures
 
 
-def code_changes(t, pump_on, div, vdd, loaded):
-    """Divider falling edges after the logic took the deck's clocks, each a code change, with lock held."""
-    falls = measure.crossings(t, div, vdd / 2, "fall")
+def code_changes(t, pump_on, refd, vdd, loaded):
+    """Falling edges of ref_d after the logic took the deck's clocks, each a code load, with lock held."""
+    falls = measure.crossings(t, refd, vdd / 2, "fall")
     left = loop.left_lock(t, pump_on, vdd, loaded + loop.FLAG_DELAY)
     if left is not None:
         raise spice.SimulationError(f"the logic left its lock state at {left * 1e9:.2f} ns")
     return int(np.count_nonzero(falls > loaded))
 
 
-def change_timing(t, ref, refd, tap_bit, vdd, loaded):
+def change_timing(t, ref, refd, tap_bits, vdd, loaded):
     """Code changes that fell while a rising or a falling reference edge was inside the converter.
 
-    A reference edge is inside from its crossing at the converter's input to
-    the next crossing of the same sense at ref_d. Also gives the earliest and
-    latest change after the nearest reference edge of each sense (ns).
+    A change is a crossing of any tap bit, and crossings within CHANGE_SPREAD
+    of the first are one change. A reference edge is inside from its crossing
+    at the converter's input to the next crossing of the same sense at ref_d.
+    Also counts the changes made while the reference was high, from its
+    rising crossing until ref_d has fallen, and gives the earliest and latest
+    change after the nearest reference edge of each sense (ns).
     """
-    changes = measure.crossings(t, tap_bit, vdd / 2, "both")
-    changes = changes[changes > loaded]
+    crossings = np.sort(np.concatenate([measure.crossings(t, bit, vdd / 2, "both") for bit in tap_bits]))
+    crossings = crossings[crossings > loaded]
+    changes = crossings[np.insert(np.diff(crossings) > CHANGE_SPREAD, 0, True)] if crossings.size else crossings
     if changes.size == 0:
         raise ValueError("no code change after the logic's load")
     figures = {}
+    ref_rises = measure.crossings(t, ref, vdd / 2, "rise")
+    refd_falls = measure.crossings(t, refd, vdd / 2, "fall")
+    last_rise = np.searchsorted(ref_rises, changes) - 1
+    last_fall = np.searchsorted(refd_falls, changes) - 1
+    high = (last_rise >= 0) & ((last_fall < 0) | (refd_falls[np.maximum(last_fall, 0)]
+                                                   < ref_rises[np.maximum(last_rise, 0)]))
+    figures["changes_while_high"] = int(np.count_nonzero(high))
     for edge in ("rise", "fall"):
         entries = measure.crossings(t, ref, vdd / 2, edge)
         exits = measure.crossings(t, refd, vdd / 2, edge)
@@ -178,20 +225,33 @@ def change_timing(t, ref, refd, tap_bit, vdd, loaded):
     return figures
 
 
-def run(corner, workdir, early=EARLY):
-    """The short run and its figures; a failed run raises."""
+def static_delays(corner):
+    """Static delay of each code of the word, from the converter's own table runs."""
+    return dtc_edges.static_table(corner, word_codes())
+
+
+def run(corner, workdir, early=EARLY, static=None):
+    """The short run and its figures; a failed run raises. static: the word's static delays, made if None."""
     workdir = Path(workdir)
-    logic = logic_cosim.logic_block(workdir, logic_settings())
-    log = spice.run(early_deck(corner, logic, early), workdir, "early")
+    codes = word_codes()
+    static = static_delays(corner) if static is None else static
+    rises = divider_rises(codes, static, early)
+    block = logic_cosim.logic_block(workdir, logic_settings())
+    log = spice.run(early_deck(corner, block, rises, early), workdir, "early")
     loaded = loop.logic_loaded(log)
     counts = spice.transient_counts(log)
-    t, (ref, refd, div, pump_on, tap_bit) = cosim.read_trace(workdir / "early.data", len(PROBES))
-    if loaded >= FIRST_REF + PATH_DELAY - early:
+    t, (ref, refd, div, pump_on, *tap_bits) = cosim.read_trace(workdir / "early.data", len(PROBES))
+    if loaded >= rises[0]:
         raise spice.SimulationError(f"the logic took the deck's clocks at {loaded * 1e9:.2f} ns, after the "
                                     "first divider edge")
+    taps = edge_count.taps_at(t, ref, tap_bits, corner.vdd)
+    if taps.tolist() != [code >> 5 for code in codes]:
+        raise spice.SimulationError(f"taps {taps.tolist()} at the reference edges, the model's word gives "
+                                    f"{[code >> 5 for code in codes]}")
     figures = edge_figures(t, ref, refd, div, corner.vdd)
-    figures["code_changes"] = code_changes(t, pump_on, div, corner.vdd, loaded)
-    figures.update(change_timing(t, ref, refd, tap_bit, corner.vdd, loaded))
+    figures["code_changes"] = code_changes(t, pump_on, refd, corner.vdd, loaded)
+    figures["upward_steps"] = edge_count.upward_steps(t, ref, tap_bits, corner.vdd, UPWARD)
+    figures.update(change_timing(t, ref, refd, tap_bits, corner.vdd, loaded))
     figures["logic_loaded_ns"] = loaded * 1e9
     figures["points"] = counts["points"]
     return figures
@@ -208,22 +268,37 @@ def is_case(figures, early=EARLY):
 # Main
 # ------------------------------------------------------------------------------
 
+def passed(figures, early=EARLY):
+    """One ref_d edge for each reference edge, the case asked, and every code change while the reference is low."""
+    return (figures["edge_errors"] == 0 and figures["second_edges"] == 0 and is_case(figures, early)
+            and figures["changes_inside_rise"] == 0 and figures["changes_inside_fall"] == 0
+            and figures["changes_while_high"] == 0)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=sorted(spice.DEV_CORNERS), default="tt")
     parser.add_argument("--workdir", default=str(ROOT / "build" / "early_start"))
     parser.add_argument("--early", type=float, default=EARLY * 1e9, help="divider lead (ns), negative when late")
+    parser.add_argument("--check", action="store_true", help="exit non-zero unless the run passes")
     args = parser.parse_args()
-    corner = spice.dev_corner(args.corner, CELLS, Path(args.workdir).resolve() / f"{args.corner}_{args.early:g}")
+    workdir = Path(args.workdir).resolve() / f"{args.corner}_{args.early:g}"
+    corner = extracted.corner(args.corner, CELLS, workdir)
     figures = run(corner, corner.workdir, args.early * 1e-9)
+    print(f"fraction = {FRACTION}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
+    if not args.check:
+        return 0
+    verdict = passed(figures, args.early * 1e-9)
+    print(f"early_start = {'PASS' if verdict else 'FAIL'}")
+    return 0 if verdict else 1
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (spice.SimulationError, ValueError) as failure:
         print(f"early-start bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

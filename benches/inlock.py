@@ -2,6 +2,7 @@
 # inlock.py                   Whole transistor loop started in lock
 # ==============================================================================
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import loop  # noqa: E402
-from gamrel import cosim, inlock_measure, logic_cosim, measure, spice, vco_fit  # noqa: E402
+from gamrel import cosim, edge_count, inlock_measure, logic_cosim, measure, spice, vco_fit  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Channel and run
@@ -23,7 +24,12 @@ from gamrel import cosim, inlock_measure, logic_cosim, measure, spice, vco_fit  
 # are judged for sign; the check is on the sign of the correction, the offset
 # is the pump bench's. Every cycle is judged for its count.
 
-CHANNEL_HZ   = loop.CHANNEL_HZ
+# Fraction 0.3 steps the tap up by four or five taps at each wrap, about
+# three cycles apart: the steps that gave ref_d a second rising edge while
+# the code moved on the divider's falling edge.
+FRACTION     = 0.3
+CHANNEL_HZ   = loop.REF_HZ * (loop.NINT + FRACTION)
+UPWARD       = 4
 TIME_STEP    = loop.TIME_STEP
 PERIOD       = 1 / loop.REF_HZ
 OFFSET       = 30e-12           # divider edge late at the first comparison
@@ -46,8 +52,9 @@ LOADED = {}                     # time the logic takes the deck's clocks in its 
 # into the NMOS drain, so the pump's output current is the first less the second.
 SWITCHES = ("@m.xsynth.xcp.xsw_up_out.msky130_fd_pr__pfet_01v8[id]",
             "@m.xsynth.xcp.xsw_dn_out.msky130_fd_pr__nfet_01v8[id]")
+TAP_BITS = ("v(c5)", "v(c6)", "v(c7)", "v(c8)")
 PROBES   = ("v(refd)", "v(div)", "v(vtune)", "v(xsynth.outp)", "v(xsynth.outn)",
-            "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(pump_on)") + SWITCHES
+            "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(pump_on)") + SWITCHES + TAP_BITS
 
 
 # ------------------------------------------------------------------------------
@@ -279,7 +286,8 @@ def figures(t, traces, vdd):
     if judged == 0:
         raise ValueError(f"no comparison lies beyond {FLOOR * 1e12:.0f} ps, so no sign was judged")
     slope, zero, scatter = inlock_measure.charge_line(errors, charges)
-    return dict(cycles=counted.size, count_cycles=counted.size, sign_cycles=judged,
+    upward = edge_count.upward_steps(t, traces["v(refd)"], [traces[bit] for bit in TAP_BITS], vdd, UPWARD)
+    return dict(cycles=counted.size, count_cycles=counted.size, sign_cycles=judged, upward_steps=upward,
                 count_errors=count_errors, count_worst=count_worst, wrong_sign=wrong,
                 sign_worst_ps=sign_worst * 1e12, start_offset_ps=errors[0] * 1e12,
                 latency_stray=stray, pump_gain_ua=slope * 1e6, zero_charge_ps=zero * 1e12,
@@ -302,9 +310,10 @@ def main():
     workdir = corner.workdir
 
     oscillator = fit_oscillator(corner, workdir / "vco_fit")
-    loop.PUMP.update(loop.sequencer_pump(oscillator.verify_hz))
+    loop.PUMP.update(loop.sequencer_pump(oscillator.verify_hz, FRACTION))
     path = converter(path_delays(corner, workdir))
-    logic = logic_cosim.logic_block(workdir, loop.logic_settings(oscillator.code, path))
+    settings = dataclasses.replace(loop.logic_settings(oscillator.code, path), frac=FRACTION)
+    logic = logic_cosim.logic_block(workdir, settings)
 
     # reference edge placed so that ref_d leads the first divider edge by OFFSET
     divider_edge, start_drift = first_divider_edge(corner, logic, oscillator, workdir)
@@ -329,7 +338,8 @@ def main():
     for name in ("start_offset_ps", "sign_worst_ps", "latency_stray", "pump_gain_ua", "zero_charge_ps",
                  "charge_scatter_ps"):
         print(f"{name} = {result[name]:.4f}")
-    for name in ("cycles", "count_cycles", "sign_cycles", "count_errors", "count_worst", "wrong_sign"):
+    for name in ("cycles", "count_cycles", "sign_cycles", "count_errors", "count_worst", "wrong_sign",
+                 "upward_steps"):
         print(f"{name} = {result[name]}")
     for name, counts in RUNS.items():
         print(f"{name}_points = {counts['points']:.0f}")

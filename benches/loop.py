@@ -69,12 +69,12 @@ def fit_oscillator(corner, workdir):
                        verify=True)
 
 
-def sequencer_pump(verify_hz):
+def sequencer_pump(verify_hz, fraction=FRACTION):
     """Pump code and verify counts that the sequencer takes on the channel from its code's verify levels."""
     if verify_hz is None or len(verify_hz) != 2:
         raise spice.SimulationError("the oscillator fit gave no frequencies at the verify levels")
     low, high = (band.window_count(f_hz, NINT, band.VERIFY_LOG2, REF_HZ) for f_hz in verify_hz)
-    return dict(code=band.pump_code(low, high, NINT, round(FRACTION * ONE)), count_low=low, count_high=high)
+    return dict(code=band.pump_code(low, high, NINT, round(fraction * ONE)), count_low=low, count_high=high)
 
 
 def fit_converter(corner, workdir):

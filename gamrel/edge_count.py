@@ -102,3 +102,23 @@ def judge(found, expected, tolerance):
                 delay_error_period=worst, delays_off=off, delays_unjudged=unjudged,
                 passed=missing == 0 and extra == 0 and off == 0 and unjudged == 0,
                 errors=errors)
+
+
+def taps_at(t, clock, tap_bits, vdd):
+    """The tap code at each rising edge of clock, from its bit traces, least significant first."""
+    if len(tap_bits) == 0:
+        raise ValueError("no tap bits")
+    edges = measure.crossings(t, clock, vdd / 2, "rise")
+    taps = np.zeros(edges.size, dtype=int)
+    for weight, bit in enumerate(tap_bits):
+        t_bit, level = measure._trace(t, bit)
+        taps += (np.interp(edges, t_bit, level) > vdd / 2).astype(int) << weight
+    return taps
+
+
+def upward_steps(t, clock, tap_bits, vdd, least):
+    """Steps of the tap up by least taps or more between consecutive rising edges of clock."""
+    taps = taps_at(t, clock, tap_bits, vdd)
+    if taps.size < 2:
+        raise ValueError(f"{taps.size} clock edges; at least 2 are needed")
+    return int(np.count_nonzero(np.diff(taps) >= least))

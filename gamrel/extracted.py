@@ -4,22 +4,20 @@
 from gamrel import spice
 
 NETLIST = spice.ROOT / "build" / "extracted" / "dtc.spice"
-LAYOUT  = spice.ROOT / "build" / "gds" / "dtc.gds"
 
 
-def corner(name, cells, workdir, crossing=None, netlist=None, layout=None):
+def corner(name, cells, workdir, crossing=None, netlist=None):
     """A design corner (or crossing) with the named schematic cells and the DTC as make build extracts it.
 
-    A missing extraction, or one older than the drawing, fails the run.
+    A missing extraction fails the run. The Makefile extracts the drawing
+    again whenever it is redrawn; file times are not compared here, since a
+    copy of the project and its build need not keep them.
     """
     netlist = NETLIST if netlist is None else netlist
-    layout = LAYOUT if layout is None else layout
     if "dtc" in cells:
         raise spice.SimulationError("the DTC comes from its extraction, not from the cell list")
     if not netlist.exists():
         raise spice.SimulationError(f"{netlist} is missing; make build writes it")
-    if layout.exists() and layout.stat().st_mtime > netlist.stat().st_mtime:
-        raise spice.SimulationError(f"{netlist} is older than {layout}; make build extracts it again")
     if crossing is None:
         design = spice.dev_corner(name, cells, workdir)
     else:

@@ -2,7 +2,6 @@
 # test_dtc_edges.py           ref_d edges through upward tap steps
 # ==============================================================================
 import importlib.util
-import os
 import sys
 from pathlib import Path
 
@@ -123,16 +122,18 @@ def test_fine_step_from_codes_0_and_16():
         dtc_edges.fine_step({0: 0.6e-9})
 
 
-def test_missing_or_stale_extraction_fails(tmp_path):
-    netlist, layout = tmp_path / "dtc.spice", tmp_path / "dtc.gds"
+def test_missing_extraction_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="missing"):
-        extracted.corner("tt", dtc_edges.CELLS, tmp_path / "run", netlist=netlist, layout=layout)
-    netlist.write_text(".subckt dtc\n.ends\n")
-    layout.write_text("")
-    later = netlist.stat().st_mtime + 10
-    os.utime(layout, (later, later))
-    with pytest.raises(spice.SimulationError, match="older"):
-        extracted.corner("tt", dtc_edges.CELLS, tmp_path / "run", netlist=netlist, layout=layout)
+        extracted.corner("tt", dtc_edges.CELLS, tmp_path / "run", netlist=tmp_path / "dtc.spice")
+
+
+def test_extraction_follows_the_schematic_cells(tmp_path):
+    netlist = tmp_path / "dtc.spice"
+    netlist.write_text(".subckt dtc in out\n.ends dtc\n")
+    corner = extracted.corner("tt", dtc_edges.CELLS, tmp_path / "run", netlist=netlist)
+    cells = corner.netlist.read_text()
+    assert cells.index(".subckt pfd") < cells.index(".subckt dtc in out")
+    assert ".subckt bbpd" in cells
 
 
 def test_schematic_dtc_is_refused(tmp_path):

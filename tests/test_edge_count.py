@@ -163,6 +163,41 @@ def test_offset_common_to_every_code_drops_out_and_one_wrong_code_stands_out():
 
 
 # ------------------------------------------------------------------------------
+# Upward tap steps
+# ------------------------------------------------------------------------------
+
+def tap_waves(t, taps, starts):
+    """Tap bits, least significant first, each tap held from half a period before its edge."""
+    bits = []
+    for bit in range(4):
+        level = np.zeros_like(t)
+        for tap, start in zip(taps, starts):
+            level = np.where(t >= start - PERIOD / 2, VDD * ((tap >> bit) & 1), level)
+        bits.append(level)
+    return bits
+
+
+def test_upward_steps_of_four_taps_or_more_are_counted():
+    t, ref, _ = waves()
+    starts = FIRST + PERIOD * np.arange(4)
+    assert edge_count.upward_steps(t, ref, tap_waves(t, [0, 4, 2, 5], starts), VDD, 4) == 1
+    assert edge_count.upward_steps(t, ref, tap_waves(t, [2, 0, 5, 1], starts), VDD, 4) == 1
+    assert edge_count.upward_steps(t, ref, tap_waves(t, [0, 3, 1, 4], starts), VDD, 4) == 0
+    assert edge_count.upward_steps(t, ref, tap_waves(t, [15, 11, 7, 3], starts), VDD, 4) == 0
+    assert edge_count.upward_steps(t, ref, tap_waves(t, [1, 8, 0, 15], starts), VDD, 4) == 2
+
+
+def test_upward_steps_need_edges_and_bits():
+    t, ref, _ = waves()
+    with pytest.raises(ValueError):
+        edge_count.upward_steps(t, np.zeros_like(t), tap_waves(t, [0], [FIRST]), VDD, 4)
+    with pytest.raises(ValueError):
+        edge_count.upward_steps(t, ref, [], VDD, 4)
+    with pytest.raises(ValueError):
+        edge_count.upward_steps(t, ref, [np.zeros(t.size - 1)], VDD, 4)
+
+
+# ------------------------------------------------------------------------------
 # Garbled input
 # ------------------------------------------------------------------------------
 

@@ -66,7 +66,7 @@ def test_converter_steps_and_words():
     assert result["delay"] == pytest.approx(0.67e-9)
     assert result["lsb"] == pytest.approx(lsb)
     assert result["ratio"] == pytest.approx(29.0)
-    assert result["gain"] == pytest.approx(1 / (2.95e9 * lsb))
+    assert result["gain"] == pytest.approx(1 / (inlock.CHANNEL_HZ * lsb))
 
 
 def test_converter_falling_delay_fails():
@@ -174,13 +174,20 @@ def synthetic(errors, short=None, pump_sign=1.0, step=1e-12):
         late = max(ref_edge, div_edge) + 0.6e-9
         up += pump_sign * 500e-6 * ((t >= ref_edge) & (t < late))
         dn += pump_sign * 500e-6 * ((t >= div_edge) & (t < late))
+    # tap code loaded on each falling edge of ref_d, as the product's logic does
+    tap = np.full(t.size, TAPS[0])
+    for edge, value in zip(refd + 3e-9, TAPS[1:]):
+        tap[t >= edge] = value
+
     traces = {"v(refd)": square(refd, 3e-9), "v(div)": square(div, 5e-9), "v(xsynth.outp)": outp,
               "v(xsynth.outn)": outn, inlock.SWITCHES[0]: up, inlock.SWITCHES[1]: dn}
     traces.update({f"v(p{bit})": bits[bit] for bit in range(4)})
+    traces.update({name: VDD * ((tap >> bit) & 1).astype(float) for bit, name in enumerate(inlock.TAP_BITS)})
     return t, traces
 
 
 ERRORS = np.array([30e-12] + [0.0] * 15)
+TAPS   = np.array([4, 2, 0, 4, 2, 0, 5, 3, 1, 4, 2, 0, 4, 2, 0, 4])    # up 4 and 5 within the judged run, then 3
 
 
 def test_figures_in_lock():
@@ -192,6 +199,7 @@ def test_figures_in_lock():
     assert list(asked[:2]) == [30, 29]
     assert charges[0] == pytest.approx(500e-6 * 30e-12, rel=0.1)
     assert result["wrong_sign"] == 0
+    assert result["upward_steps"] == 2
 
 
 def test_figures_catch_a_short_cycle():

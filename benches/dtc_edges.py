@@ -121,14 +121,26 @@ def data_source(codes, bit, vdd):
     return pwl(points, vdd)
 
 
+def divider_pwl(rises, vdd):
+    """Divider output rising at each of rises (the start of its edge) and high for HIGH."""
+    return "pwl(0 0 " + " ".join(f"{rise:.6e} 0 {rise + DIV_EDGE:.6e} {vdd} {rise + HIGH:.6e} {vdd} "
+                                 f"{rise + HIGH + DIV_EDGE:.6e} 0" for rise in rises) + ")"
+
+
 def divider_source(codes, static, vdd):
-    """Divider output rising with ref_d at each code's static delay and high for HIGH."""
-    points = ["0 0"]
-    for time, delay in zip(edge_times(len(codes)), (static[c] for c in codes)):
-        rise = time + delay + DIVIDER_OFFSET - DIV_EDGE / 2
-        points.append(f"{rise:.6e} 0 {rise + DIV_EDGE:.6e} {vdd} {rise + HIGH:.6e} {vdd} "
-                      f"{rise + HIGH + DIV_EDGE:.6e} 0")
-    return "pwl(" + " ".join(points) + ")"
+    """Divider output rising with ref_d at each code's static delay."""
+    rises = edge_times(len(codes)) + np.array([static[c] for c in codes]) + DIVIDER_OFFSET - DIV_EDGE / 2
+    return divider_pwl(rises, vdd)
+
+
+def supplies(vdd):
+    """vsup for the analog blocks, vdig for the kit cells, and the static levels on kit buffers."""
+    return f"""* supplies (vdig for the kit cells) and static levels
+vsup   vdd  0 {vdd}
+vdig   vdig 0 {vdd}
+xreg_high vdig 0 0 vdig vdig reg_high sky130_fd_sc_hd__buf_2
+xreg_low  0    0 0 vdig vdig reg_low  sky130_fd_sc_hd__buf_2
+"""
 
 
 def flops(timing):
@@ -164,12 +176,7 @@ def edges_body(vdd, codes, static, timing):
     data = "\n".join(driven(f"d{bit}", data_source(codes, bit, vdd)) for bit in MOVING)
     reset = f"pwl(0 0 {RESET_END:.3e} 0 {RESET_END + DATA_EDGE:.3e} {vdd})"
     return f"""
-* supplies (vdig for the kit cells) and static levels
-vsup   vdd  0 {vdd}
-vdig   vdig 0 {vdd}
-xreg_high vdig 0 0 vdig vdig reg_high sky130_fd_sc_hd__buf_2
-xreg_low  0    0 0 vdig vdig reg_low  sky130_fd_sc_hd__buf_2
-
+{supplies(vdd)}
 {loop.reference(vdd, FIRST_REF)}
 * divider output, reset and code data, each through kit poly into a kit buffer
 {driven("div", divider_source(codes, static, vdd))}

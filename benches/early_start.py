@@ -92,22 +92,11 @@ def early_body(vdd, rises):
     trims = " ".join("reg_high" if level[f"t{bit}"] else "reg_low" for bit in range(5))
     pump = " ".join("reg_high" if level[f"i{bit}"] else "reg_low" for bit in range(3))
     codes = " ".join(f"c{bit}" for bit in range(cosim.CODE_BITS))
-    divider = " ".join(f"{rise:.6e} 0 {rise + DIV_EDGE:.6e} {vdd} {rise + HIGH:.6e} {vdd} "
-                       f"{rise + HIGH + DIV_EDGE:.6e} 0" for rise in rises)
     return f"""
-* supplies: vsup feeds the analog blocks, vdig the logic's kit cells
-vsup   vdd  0 {vdd}
-vdig   vdig 0 {vdd}
-
-* static register levels
-xreg_high vdig 0 0 vdig vdig reg_high sky130_fd_sc_hd__buf_2
-xreg_low  0    0 0 vdig vdig reg_low  sky130_fd_sc_hd__buf_2
-
+{dtc_edges.supplies(vdd)}
 {loop.reference(vdd, FIRST_REF)}
 * divider output, 50 ps edges through kit poly into a kit buffer
-vdivs  div_s 0 pwl(0 0 {divider})
-xdivr  div_s div_in 0 sky130_fd_pr__res_high_po w=0.35 l=1
-xdivb  div_in 0 0 vdig vdig div sky130_fd_sc_hd__buf_2
+{dtc_edges.driven("div", dtc_edges.divider_pwl(rises, vdd))}
 
 {loop.logic_instance(vdd)}
 * converter and detectors with the wires on ref_d and div

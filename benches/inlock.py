@@ -24,10 +24,12 @@ from gamrel import cosim, edge_count, inlock_measure, logic_cosim, measure, spic
 # are judged for sign; the check is on the sign of the correction, the offset
 # is the pump bench's. Every cycle is judged for its count.
 
-# Fraction 0.3 steps the tap up by four or five taps at each wrap, about
-# three cycles apart: the steps that gave ref_d a second rising edge while
-# the code moved on the divider's falling edge.
-FRACTION     = 0.3
+# At each wrap the tap steps up by about (1 - fraction) x gain / ratio taps,
+# the steps that gave ref_d a second rising edge while the code moved on the
+# divider's falling edge. Fraction 0.12 steps up by four taps or more at
+# every corner (gain / ratio reads 4.7 taps at ss, 5.9 at tt), with the
+# second wrap in the ninth cycle; 0.3 gave only one such step at ss.
+FRACTION     = 0.12
 CHANNEL_HZ   = loop.REF_HZ * (loop.NINT + FRACTION)
 UPWARD       = 4
 TIME_STEP    = loop.TIME_STEP
@@ -286,7 +288,8 @@ def figures(t, traces, vdd):
     if judged == 0:
         raise ValueError(f"no comparison lies beyond {FLOOR * 1e12:.0f} ps, so no sign was judged")
     slope, zero, scatter = inlock_measure.charge_line(errors, charges)
-    upward = edge_count.upward_steps(t, traces["v(refd)"], [traces[bit] for bit in TAP_BITS], vdd, UPWARD)
+    upward = edge_count.upward_steps(t, traces["v(refd)"], [traces[bit] for bit in TAP_BITS], vdd, UPWARD,
+                                     edges=CYCLES)
     return dict(cycles=counted.size, count_cycles=counted.size, sign_cycles=judged, upward_steps=upward,
                 count_errors=count_errors, count_worst=count_worst, wrong_sign=wrong,
                 sign_worst_ps=sign_worst * 1e12, start_offset_ps=errors[0] * 1e12,

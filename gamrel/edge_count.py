@@ -116,9 +116,17 @@ def taps_at(t, clock, tap_bits, vdd):
     return taps
 
 
-def upward_steps(t, clock, tap_bits, vdd, least):
-    """Steps of the tap up by least taps or more between consecutive rising edges of clock."""
+def upward_steps(t, clock, tap_bits, vdd, least, edges=None):
+    """Steps of the tap up by least taps or more between consecutive rising edges of clock.
+
+    edges, if given, limits the count to the first that many edges, all of
+    which must be there.
+    """
     taps = taps_at(t, clock, tap_bits, vdd)
+    if edges is not None:
+        if taps.size < edges:
+            raise ValueError(f"{taps.size} clock edges, {edges} asked")
+        taps = taps[:edges]
     if taps.size < 2:
         raise ValueError(f"{taps.size} clock edges; at least 2 are needed")
     return int(np.count_nonzero(np.diff(taps) >= least))

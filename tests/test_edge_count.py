@@ -187,6 +187,15 @@ def test_upward_steps_of_four_taps_or_more_are_counted():
     assert edge_count.upward_steps(t, ref, tap_waves(t, [1, 8, 0, 15], starts), VDD, 4) == 2
 
 
+def test_upward_steps_within_the_first_edges():
+    t, ref, _ = waves()
+    bits = tap_waves(t, [0, 4, 0, 5], FIRST + PERIOD * np.arange(4))
+    assert edge_count.upward_steps(t, ref, bits, VDD, 4, edges=3) == 1
+    assert edge_count.upward_steps(t, ref, bits, VDD, 4, edges=4) == 2
+    with pytest.raises(ValueError):
+        edge_count.upward_steps(t, ref, bits, VDD, 4, edges=5)
+
+
 def test_upward_steps_need_edges_and_bits():
     t, ref, _ = waves()
     with pytest.raises(ValueError):

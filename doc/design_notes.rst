@@ -2864,3 +2864,308 @@ the same 101 200 time points (the extraction adds 64 devices and about
 and 69.5 minutes of wall time, against about 234 and 49.4; the vco bench,
 which holds no DTC, read 21 to 26% more than in that run
 (``ci_cpu_budget``).
+
+
+6. The drawn converter on every channel
+=======================================
+
+6.1 One reference edge per edge
+-------------------------------
+
+In the entry chain each cell passes w(k) = w(k+1) AND x(k), with the entry
+gate x(k) = NAND3(ind, e1, e2). While the reference is high and the entry is
+at cell s, the cells above s hold w = 1. When the tap code moves up to s'
+then, cell s lets go at once while the new front needs s' - s cells to come
+down, so w(s) to w(0) rise and fall again and ref_d can rise a second time.
+With a first-order accumulator the tap steps up by about (1 - fraction) x 5.9
+taps at every wrap. While the reference is low every entry gate is off
+whatever the enables, so a code change then cannot make an edge.
+
+**Edge bench.** ``benches/dtc_edges.py`` runs the converter's extraction
+alone (``build/extracted/dtc.spice``, which ``make build`` writes with
+``signoff extract signoff/dtc.toml dtc``, capacitance only). It is driven by
+the loop's reference (a sine through 50 Ohm squared by kit cells) and loaded
+as in ``circuits/synth.spice``: the PFD and the sampler, each with the
+divider on its other input, the ref_d wire, about 150 fF of pump switch gates
+on each detector output, and the clock pins of five kit negative-edge flops
+(sky130_fd_sc_hd__dfrtn_1). The bits c4 to c8 come from kit flops whose data
+come from sources through kit poly and kit buffers, and c0 to c3 stay low.
+The flops are clocked in one of two ways:
+
+- on the divider's falling edge (positive-edge flops on the divider's
+  inverse), the timing before this change: the divider rises with ref_d, at
+  each code's static delay, and stays high for 8 oscillator periods at
+  2.95 GHz;
+- on the falling edge of ref_d (the five dfrtn_1 flops themselves).
+
+One run holds twelve reference edges, so that each of the six upward steps
+(tap 0 to 15, 0 to 5 and 1 to 4, each with c4 set and with c4 cleared at the
+same moment) is reached from a downward step. ``gamrel/edge_count.py``
+counts the rising crossings of ref_d at vdd/2 in each reference period and
+reads the sag, the deepest fall of ref_d while the reference is high, which
+shows a runt that does not cross. A run passes with exactly one rise in each
+period, each delay within two fine steps of the converter's static table at
+its code (``gamrel/dtc_fit.py`` runs at the same codes and corner, after the
+offset common to every edge is taken off), every upward step's code change
+in the phase of its timing, and the divider within 0.4 ns of ref_d. The
+delays must lie within a fine step of the table's own runs, so the run keeps
+the table's truncation-error settings with chgtol at 3 fC: the loop's
+settings under a 10 ps cap put up to 5.6 ps of error on a fifteen-tap step.
+
+**Code register on the divider's falling edge** (``make dtc-edges-divider``,
+commit 8f2363e, extracted layout, design runs). The code moved 3.70 to 3.80,
+3.86 to 3.98 and 3.62 to 3.69 ns after the reference rose at tt, ss and ff.
+The table below gives the rising edges of ref_d in the reference period of
+each step, with the sag of a period that held one edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - ss
+     - ff
+   * - tap 0 to 15, c4 set
+     - 2
+     - 2
+     - 2
+   * - tap 0 to 15, c4 cleared
+     - 2
+     - 2
+     - 2
+   * - tap 0 to 5, c4 set
+     - 1 (sag 38 mV)
+     - 1 (2 mV)
+     - 2
+   * - tap 0 to 5, c4 cleared
+     - 1 (sag 54 mV)
+     - 1 (2 mV)
+     - 2
+   * - tap 1 to 4, c4 set
+     - 1 (sag 52 mV)
+     - 1 (2 mV)
+     - 2
+   * - tap 1 to 4, c4 cleared
+     - 1 (sag 211 mV)
+     - 1 (2 mV)
+     - 2
+   * - CPU minutes
+     - 2.17
+     - 2.27
+     - 2.08
+
+Every step of fifteen taps gave a second edge at each corner, and at ff
+every step of three taps or more. The steps that a first-order word takes
+(at most about 5.9 taps) gave second edges at ff, and at tt runts of up to
+211 mV. Cause: the code register followed the divider, whose falling edge
+lands while the reference is high. Fix: the code register, all nine bits,
+loads on the falling edge of ref_d (``rtl/gamrel_frac.sv``), after the
+falling edge has left the chain and about 3 ns before the next rising edge.
+
+**Code register on the falling edge of ref_d** (``make dtc-edges`` at tt, ss
+and ff, and ``benches/dtc_edges.py --timing refd --crossing all`` at the
+crossings, which ``make crossings`` runs; commit 8f2363e, extracted layout,
+design runs). Every step gave exactly one edge, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Steps with one edge
+     - Largest sag (mV)
+     - Code change after the reference rose (ns)
+     - Delay against the table (ps)
+     - Fine step (ps)
+     - CPU minutes
+   * - tt
+     - 6 of 6
+     - 1
+     - 6.49 to 6.61
+     - -0.59 to 1.22
+     - 1.88
+     - 1.51
+   * - ss
+     - 6 of 6
+     - 1
+     - 6.81 to 6.96
+     - -0.73 to 1.19
+     - 2.35
+     - 1.53
+   * - ff
+     - 6 of 6
+     - 4
+     - 6.29 to 6.38
+     - -0.46 to 0.43
+     - 1.48
+     - 1.98
+   * - ss_cold
+     - 6 of 6
+     - 0.4
+     - 7.02 to 7.18
+     - -0.73 to 3.10
+     - 2.30
+     - 1.31
+   * - ff_hot
+     - 6 of 6
+     - 3
+     - 6.29 to 6.40
+     - -0.36 to 1.40
+     - 1.77
+     - 1.29
+   * - ss_passives_low
+     - 6 of 6
+     - 0.6
+     - 6.79 to 6.94
+     - -0.78 to 1.43
+     - 2.35
+     - 1.23
+   * - ff_passives_high
+     - 6 of 6
+     - 3
+     - 6.30 to 6.39
+     - -0.28 to 1.46
+     - 1.48
+     - 2.76
+
+**The static table on such words.** Right after every step, fifteen taps
+included, the delay of each edge lies within 1.5 ps of the static table at
+its code (under one fine step) at tt, ss, ff and three crossings, so the
+code-to-delay table that the model carries holds on words with large tap
+steps. At slow, 1.71 V and -40 C (ss_cold) code 16 read 3.1 ps off the
+table right after a fifteen-tap step down, and 2.0 ps with the table's own
+settings (chgtol 0.2 fC), while the same code
+after a five-tap step read on the table: the chain remembers its last edge
+by about 2 ps (0.9 fine steps) where it is slowest.
+
+Three faults of the bench itself were met and mended while it was written:
+
+- The last reference period was judged over 4.0 ns after the reference's
+  crossing, and at ss_cold the squared reference crosses so late that the
+  run ended 3.98 ns after it. The last period is now judged over 3.5 ns.
+- The delay tolerance was first one fine step, and the memory above failed
+  ss_cold by 0.8 ps. The tolerance is two fine steps, eight times below the
+  nearest wrong code of the sequence (16 fine steps).
+- A divider placed at the tt lag of the squared reference lies 0.15 ns
+  early or late at ss and ff and 0.28 ns early at ss_cold, so the divider is
+  held within 0.4 ns of ref_d and the phase of each code change is checked
+  apart.
+
+**Early start on a large-jump word.** ``benches/early_start.py`` now runs the
+converter's extraction on fraction 0.3, the largest fraction in tenths whose
+wraps step the tap up by four taps or more at the reset gain and ratio
+(1451 and 248, 5.85 taps an oscillator period). Its five reference edges take
+codes 0, 130, 75, 18 and 149 (taps 0, 4, 2, 0 and 4), two upward steps of
+four taps. With a periodic divider the lead read 1.10 to 1.37 ns against the
+1.0 ns asked at tt, because the word spans four taps of delay. The divider
+now rises at each code's static delay less the lead, with the codes from the
+model's bit-exact accumulator (the run checks the taps it reads against
+them), and the lead reads within 0.03 ns at tt. The run also counts the
+second rising edges of ref_d in each period and the code changes made while
+the reference is high (from its rising crossing until ref_d has fallen), and
+fails on either. A 50 ps cap on the time step replaces the 10 ps cap: the
+delays moved by under 6 ps and the run took 2001 points against 5391.
+
+The table below gives the run with the divider 1 ns early
+(``python3 benches/early_start.py --corner X --check``, commit 50c878c,
+extracted layout, design runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lead read (ns)
+     - 0.98
+     - 1.14 to 1.15
+     - 0.85 to 0.86
+   * - missing, extra and second edges
+     - 0
+     - 0
+     - 0
+   * - upward steps of four taps or more
+     - 2
+     - 2
+     - 2
+   * - code changes while the reference is high
+     - 0 of 4
+     - 0 of 4
+     - 0 of 4
+   * - code change after the reference fell (ns)
+     - 1.08 to 1.50
+     - 1.37 to 1.94
+     - 0.88 to 1.23
+   * - CPU minutes
+     - 0.70
+     - 0.65
+     - 0.91
+
+``make test`` runs it at tt with the divider 1 ns early, 3.2 ns early and
+2.35 ns late, the leads at which a code moved on the divider's falling edge
+landed while the rising or the falling reference edge was inside the
+converter. The planted patch ``tests/faults/dtc_code_divider_edge.patch``
+puts the tap bits back on the divider's falling edge. On this word at tt it
+gives no second edge, but every tap change comes 2.68 to 2.95 ns after the
+reference rose, five while the reference is high, so the run at tt prints
+``early_start = FAIL`` (0.70 CPU minutes); it is the [[fault]]
+``dtc_code_divider_edge`` of ``signoff/gamrel.toml``.
+
+**In-lock run on a large-jump word.** At each wrap the tap steps up by about
+(1 - fraction) x gain / ratio taps, where the in-lock run takes gain and
+ratio from its own path fit at the corner: 5.9 taps an oscillator period at
+tt and 4.7 at ss. With fraction 0.3 the ten cycles held four steps of four
+taps or more at tt and ff but only one at ss (``signoff sim
+signoff/gamrel.toml inlock``, commit 50c878c, DTC extracted, schematic
+elsewhere), and every row was met at each corner, ff included, where a
+second edge of ref_d at every wrap had stopped the same run while the code
+moved on the divider's edge (DR-22). The run now takes fraction 0.12 (2.912 GHz, Nint 29), whose
+ten cycles hold two such steps at every corner, the second in the ninth
+cycle. The table below gives the runs of commit 9ccc2c1 (``signoff sim
+signoff/gamrel.toml inlock --corner X``, design runs, DTC extracted,
+schematic elsewhere).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - cycles judged (lock_inlock_cycles)
+     - 10
+     - 10
+     - 10
+   * - count errors (lock_inlock_count)
+     - 0
+     - 0
+     - 0
+   * - corrections of the wrong sign (lock_inlock_sign)
+     - 0
+     - 0
+     - 0
+   * - upward tap steps of four or more
+     - 2
+     - 2
+     - 2
+   * - phase error (ps)
+     - -26.2 to 30.4
+     - -83.4 to 30.0
+     - -24.7 to 30.8
+   * - time points of the main run
+     - 13 319
+     - 11 411
+     - 20 224
+   * - CPU minutes
+     - 8.67
+     - 7.14
+     - 10.88
+
+With fraction 0.3 the runs took 8.70, 8.89 and 12.91 CPU minutes for 13 359,
+11 416 and 20 237 time points, so the word does not change the run's cost;
+the CPU minutes of these design runs were read on a shared, loaded machine.
+
+``make test`` now runs the edge bench at tt (about 1.5 CPU minutes) and the
+three early-start runs on the extraction (0.65 to 0.9 CPU minutes each, and
+about 0.2 for the word's static delays, against 0.54 to 0.61 each on the
+schematic before).

@@ -3165,7 +3165,8 @@ With fraction 0.3 the runs took 8.70, 8.89 and 12.91 CPU minutes for 13 359,
 11 416 and 20 237 time points, so the word does not change the run's cost;
 the CPU minutes of these design runs were read on a shared, loaded machine.
 
-``make test`` now runs the edge bench at tt (about 1.5 CPU minutes) and the
-three early-start runs on the extraction (0.65 to 0.9 CPU minutes each, and
-about 0.2 for the word's static delays, against 0.54 to 0.61 each on the
-schematic before).
+``make test`` now runs the edge bench at tt (1.22 CPU minutes in the
+``make test`` of commit bac4a78, which took 5.4 CPU minutes in all) and the
+three early-start runs on the extraction (0.40, 0.56 and 0.54 CPU minutes,
+after one run of the word's static delays, against 0.56, 0.54 and 0.61 on
+the schematic with a 10 ps cap before).

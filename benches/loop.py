@@ -69,12 +69,12 @@ def fit_oscillator(corner, workdir):
                        verify=True)
 
 
-def sequencer_pump(verify_hz):
+def sequencer_pump(verify_hz, fraction=FRACTION):
     """Pump code and verify counts that the sequencer takes on the channel from its code's verify levels."""
     if verify_hz is None or len(verify_hz) != 2:
         raise spice.SimulationError("the oscillator fit gave no frequencies at the verify levels")
     low, high = (band.window_count(f_hz, NINT, band.VERIFY_LOG2, REF_HZ) for f_hz in verify_hz)
-    return dict(code=band.pump_code(low, high, NINT, round(FRACTION * ONE)), count_low=low, count_high=high)
+    return dict(code=band.pump_code(low, high, NINT, round(fraction * ONE)), count_low=low, count_high=high)
 
 
 def fit_converter(corner, workdir):
@@ -282,7 +282,7 @@ def logic_instance(vdd):
     """
     return f"""* logic, loaded with its lock registers after reset
 vreset rst_n 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 1n 0 1.1n {vdd})
-xlogic ref div rst_n early p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 c8 pump_on logic_preset lock vdig 0
+xlogic ref refd div rst_n early p0 p1 p2 p3 c0 c1 c2 c3 c4 c5 c6 c7 c8 pump_on logic_preset lock vdig 0
 + gamrel_logic_block
 """
 

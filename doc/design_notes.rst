@@ -1681,9 +1681,9 @@ The fine field held a tap within its 32 codes at every corner and crossing
 on the schematic of the multiplexed line that this section describes. The
 drawn converter's capacitance-only extraction did not (30.8, 30.8 and 32.1
 fine steps a tap at tt, ss and ff, 33.6 at ss_cold), and section 6.2 gives
-the repair. Each fine unit is a PMOS gate (w 1.42 um) on a fine node that rises
-through the driver's 3.78 um pull-up, with its source and drain at vdd when
-its bit is set. A single input inversion and an added output stage (ob) give
+the repair. Each fine unit is a PMOS gate (w 1.42 um) on a fine node that
+rises through the driver's 3.78 um pull-up, with its source and drain at
+vdd when its bit is set. A single input inversion and an added output stage (ob) give
 the fine node its rising edge, and a minimum inverter ahead of each switch
 inverter gives the set level vdd. The taps, the tap select and the unit counts
 are unchanged.
@@ -2570,8 +2570,8 @@ On the schematic of the multiplexed line every tap spans fewer than the 32
 codes of the fine field, so no tap boundary leaves a gap at any crossing
 (34.2 and 32.7 fine steps at ss_cold and ff_hot before the fine field was
 resized, section 4.4). These DTC figures do not hold for the drawn
-converter, whose extraction was first run at the crossings in section 6.2. Icp x R1 holds
-within 0.7% over the crossings. The preset's mid level at ss_cold still
+converter, whose extraction was first run at the crossings in section 6.2.
+Icp x R1 holds within 0.7% over the crossings. The preset's mid level at ss_cold still
 moves in the last fifth of its window (``crossing_preset_ss_cold``).
 
 **Pump at the crossings.** The pump bench had not been run at the crossings
@@ -2852,9 +2852,8 @@ us, among them 1451 with 246 (the converged tt values), which gave
 times the truth) never held over 250 cycles within 4000 (gain walking from
 1419 to 1460), while with 246 and 248 it held after 1250 and 1750 cycles. The
 reset registers are gain 1451 and ratio 248: lock time 35.7, 38.1 and 36.3 us
-at tt, ss and ff, and every logic case passes. The repair of the walk itself
-(the gain LMS held until the sampler is centred, RTL and model) is not
-built.
+at tt, ss and ff, and every logic case passes. The walk and its repair (the LMS
+held until the sampler is centred, RTL and model) are in section 6.4.
 
 **The loop on the extraction** (``signoff sim`` design runs, schematic
 elsewhere): hold wander 13.3, 8.0 and 19.1 ps, start error 518.9, 519.4 and
@@ -2872,6 +2871,308 @@ which holds no DTC, read 21 to 26% more than in that run
 
 6. The drawn converter on every channel
 =======================================
+
+6.1 One reference edge per edge
+-------------------------------
+
+In the entry chain each cell passes w(k) = w(k+1) AND x(k), with the entry
+gate x(k) = NAND3(ind, e1, e2). While the reference is high and the entry is
+at cell s, the cells above s hold w = 1. When the tap code moves up to s'
+then, cell s lets go at once while the new front needs s' - s cells to come
+down, so w(s) to w(0) rise and fall again and ref_d can rise a second time.
+With a first-order accumulator the tap steps up by about (1 - fraction) x 5.9
+taps at every wrap. While the reference is low every entry gate is off
+whatever the enables, so a code change then cannot make an edge.
+
+**Edge bench.** ``benches/dtc_edges.py`` runs the converter's extraction
+alone (``build/extracted/dtc.spice``, which ``make build`` writes with
+``signoff extract signoff/dtc.toml dtc``, capacitance only). It is driven by
+the loop's reference (a sine through 50 Ohm squared by kit cells) and loaded
+as in ``circuits/synth.spice``: the PFD and the sampler, each with the
+divider on its other input, the ref_d wire, about 150 fF of pump switch gates
+on each detector output, and the clock pins of five kit negative-edge flops
+(sky130_fd_sc_hd__dfrtn_1). The bits c4 to c8 come from kit flops whose data
+come from sources through kit poly and kit buffers, and c0 to c3 stay low.
+The flops are clocked in one of two ways:
+
+- on the divider's falling edge (positive-edge flops on the divider's
+  inverse), the timing before this change: the divider rises with ref_d, at
+  each code's static delay, and stays high for 8 oscillator periods at
+  2.95 GHz;
+- on the falling edge of ref_d (the five dfrtn_1 flops themselves).
+
+One run holds twelve reference edges, so that each of the six upward steps
+(tap 0 to 15, 0 to 5 and 1 to 4, each with c4 set and with c4 cleared at the
+same moment) is reached from a downward step. ``gamrel/edge_count.py``
+counts the rising crossings of ref_d at vdd/2 in each reference period and
+reads the sag, the deepest fall of ref_d while the reference is high, which
+shows a runt that does not cross. A run passes with exactly one rise in each
+period, each delay within two fine steps of the converter's static table at
+its code (``gamrel/dtc_fit.py`` runs at the same codes and corner, after the
+offset common to every edge is taken off), every upward step's code change
+in the phase of its timing, and the divider within 0.4 ns of ref_d. The
+delays must lie within a fine step of the table's own runs, so the run keeps
+the table's truncation-error settings with chgtol at 3 fC: the loop's
+settings under a 10 ps cap put up to 5.6 ps of error on a fifteen-tap step.
+
+**Code register on the divider's falling edge** (``make dtc-edges-divider``,
+commit 8f2363e, extracted layout, design runs). The code moved 3.70 to 3.80,
+3.86 to 3.98 and 3.62 to 3.69 ns after the reference rose at tt, ss and ff.
+The table below gives the rising edges of ref_d in the reference period of
+each step, with the sag of a period that held one edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - ss
+     - ff
+   * - tap 0 to 15, c4 set
+     - 2
+     - 2
+     - 2
+   * - tap 0 to 15, c4 cleared
+     - 2
+     - 2
+     - 2
+   * - tap 0 to 5, c4 set
+     - 1 (sag 38 mV)
+     - 1 (2 mV)
+     - 2
+   * - tap 0 to 5, c4 cleared
+     - 1 (sag 54 mV)
+     - 1 (2 mV)
+     - 2
+   * - tap 1 to 4, c4 set
+     - 1 (sag 52 mV)
+     - 1 (2 mV)
+     - 2
+   * - tap 1 to 4, c4 cleared
+     - 1 (sag 211 mV)
+     - 1 (2 mV)
+     - 2
+   * - CPU minutes
+     - 2.17
+     - 2.27
+     - 2.08
+
+Every step of fifteen taps gave a second edge at each corner, and at ff
+every step of three taps or more. The steps that a first-order word takes
+(at most about 5.9 taps) gave second edges at ff, and at tt runts of up to
+211 mV. Cause: the code register followed the divider, whose falling edge
+lands while the reference is high. Fix: the code register, all nine bits,
+loads on the falling edge of ref_d (``rtl/gamrel_frac.sv``), after the
+falling edge has left the chain and about 3 ns before the next rising edge.
+
+**Code register on the falling edge of ref_d** (``make dtc-edges`` at tt, ss
+and ff, and ``benches/dtc_edges.py --timing refd --crossing all`` at the
+crossings, which ``make crossings`` runs; commit 8f2363e, extracted layout,
+design runs). Every step gave exactly one edge, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Steps with one edge
+     - Largest sag (mV)
+     - Code change after the reference rose (ns)
+     - Delay against the table (ps)
+     - Fine step (ps)
+     - CPU minutes
+   * - tt
+     - 6 of 6
+     - 1
+     - 6.49 to 6.61
+     - -0.59 to 1.22
+     - 1.88
+     - 1.51
+   * - ss
+     - 6 of 6
+     - 1
+     - 6.81 to 6.96
+     - -0.73 to 1.19
+     - 2.35
+     - 1.53
+   * - ff
+     - 6 of 6
+     - 4
+     - 6.29 to 6.38
+     - -0.46 to 0.43
+     - 1.48
+     - 1.98
+   * - ss_cold
+     - 6 of 6
+     - 0.4
+     - 7.02 to 7.18
+     - -0.73 to 3.10
+     - 2.30
+     - 1.31
+   * - ff_hot
+     - 6 of 6
+     - 3
+     - 6.29 to 6.40
+     - -0.36 to 1.40
+     - 1.77
+     - 1.29
+   * - ss_passives_low
+     - 6 of 6
+     - 0.6
+     - 6.79 to 6.94
+     - -0.78 to 1.43
+     - 2.35
+     - 1.23
+   * - ff_passives_high
+     - 6 of 6
+     - 3
+     - 6.30 to 6.39
+     - -0.28 to 1.46
+     - 1.48
+     - 2.76
+
+**The static table on such words.** Right after every step, fifteen taps
+included, the delay of each edge lies within 1.5 ps of the static table at
+its code (under one fine step) at tt, ss, ff and three crossings, so the
+code-to-delay table that the model carries holds on words with large tap
+steps. At slow, 1.71 V and -40 C (ss_cold) code 16 read 3.1 ps off the
+table right after a fifteen-tap step down, and 2.0 ps with the table's own
+settings (chgtol 0.2 fC), while the same code
+after a five-tap step read on the table: the chain remembers its last edge
+by about 2 ps (0.9 fine steps) where it is slowest.
+
+Three faults of the bench itself were met and mended while it was written:
+
+- The last reference period was judged over 4.0 ns after the reference's
+  crossing, and at ss_cold the squared reference crosses so late that the
+  run ended 3.98 ns after it. The last period is now judged over 3.5 ns.
+- The delay tolerance was first one fine step, and the memory above failed
+  ss_cold by 0.8 ps. The tolerance is two fine steps, eight times below the
+  nearest wrong code of the sequence (16 fine steps).
+- A divider placed at the tt lag of the squared reference lies 0.15 ns
+  early or late at ss and ff and 0.28 ns early at ss_cold, so the divider is
+  held within 0.4 ns of ref_d and the phase of each code change is checked
+  apart.
+
+**Early start on a large-jump word.** ``benches/early_start.py`` now runs the
+converter's extraction on fraction 0.3, the largest fraction in tenths whose
+wraps step the tap up by four taps or more at the reset gain and ratio
+(1451 and 248, 5.85 taps an oscillator period). Its five reference edges take
+codes 0, 130, 75, 18 and 149 (taps 0, 4, 2, 0 and 4), two upward steps of
+four taps. With a periodic divider the lead read 1.10 to 1.37 ns against the
+1.0 ns asked at tt, because the word spans four taps of delay. The divider
+now rises at each code's static delay less the lead, with the codes from the
+model's bit-exact accumulator (the run checks the taps it reads against
+them), and the lead reads within 0.03 ns at tt. The run also counts the
+second rising edges of ref_d in each period and the code changes made while
+the reference is high (from its rising crossing until ref_d has fallen), and
+fails on either. A 50 ps cap on the time step replaces the 10 ps cap: the
+delays moved by under 6 ps and the run took 2001 points against 5391.
+
+The table below gives the run with the divider 1 ns early
+(``python3 benches/early_start.py --corner X --check``, commit 50c878c,
+extracted layout, design runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lead read (ns)
+     - 0.98
+     - 1.14 to 1.15
+     - 0.85 to 0.86
+   * - missing, extra and second edges
+     - 0
+     - 0
+     - 0
+   * - upward steps of four taps or more
+     - 2
+     - 2
+     - 2
+   * - code changes while the reference is high
+     - 0 of 4
+     - 0 of 4
+     - 0 of 4
+   * - code change after the reference fell (ns)
+     - 1.08 to 1.50
+     - 1.37 to 1.94
+     - 0.88 to 1.23
+   * - CPU minutes
+     - 0.70
+     - 0.65
+     - 0.91
+
+``make test`` runs it at tt with the divider 1 ns early, 3.2 ns early and
+2.35 ns late, the leads at which a code moved on the divider's falling edge
+landed while the rising or the falling reference edge was inside the
+converter. The planted patch ``tests/faults/dtc_code_divider_edge.patch``
+puts the tap bits back on the divider's falling edge. On this word at tt it
+gives no second edge, but every tap change comes 2.68 to 2.95 ns after the
+reference rose, five while the reference is high, so the run at tt prints
+``early_start = FAIL`` (0.70 CPU minutes); it is the [[fault]]
+``dtc_code_divider_edge`` of ``signoff/gamrel.toml``.
+
+**In-lock run on a large-jump word.** At each wrap the tap steps up by about
+(1 - fraction) x gain / ratio taps, where the in-lock run takes gain and
+ratio from its own path fit at the corner: 5.9 taps an oscillator period at
+tt and 4.7 at ss. With fraction 0.3 the ten cycles held four steps of four
+taps or more at tt and ff but only one at ss (``signoff sim
+signoff/gamrel.toml inlock``, commit 50c878c, DTC extracted, schematic
+elsewhere), and every row was met at each corner, ff included, where a
+second edge of ref_d at every wrap had stopped the same run while the code
+moved on the divider's edge (DR-22). The run now takes fraction 0.12 (2.912 GHz, Nint 29), whose
+ten cycles hold two such steps at every corner, the second in the ninth
+cycle. The table below gives the runs of commit 9ccc2c1 (``signoff sim
+signoff/gamrel.toml inlock --corner X``, design runs, DTC extracted,
+schematic elsewhere).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - cycles judged (lock_inlock_cycles)
+     - 10
+     - 10
+     - 10
+   * - count errors (lock_inlock_count)
+     - 0
+     - 0
+     - 0
+   * - corrections of the wrong sign (lock_inlock_sign)
+     - 0
+     - 0
+     - 0
+   * - upward tap steps of four or more
+     - 2
+     - 2
+     - 2
+   * - phase error (ps)
+     - -26.2 to 30.4
+     - -83.4 to 30.0
+     - -24.7 to 30.8
+   * - time points of the main run
+     - 13 319
+     - 11 411
+     - 20 224
+   * - CPU minutes
+     - 8.67
+     - 7.14
+     - 10.88
+
+With fraction 0.3 the runs took 8.70, 8.89 and 12.91 CPU minutes for 13 359,
+11 416 and 20 237 time points, so the word does not change the run's cost;
+the CPU minutes of these design runs were read on a shared, loaded machine.
+
+``make test`` now runs the edge bench at tt (1.22 CPU minutes in the
+``make test`` of commit bac4a78, which took 5.4 CPU minutes in all) and the
+three early-start runs on the extraction (0.40, 0.56 and 0.54 CPU minutes,
+after one run of the word's static delays, against 0.56, 0.54 and 0.61 on
+the schematic with a 10 ps cap before).
 
 6.2 Tap ratio over the corners and crossings
 --------------------------------------------
@@ -3365,3 +3666,363 @@ such an extraction. Carrying the chain's y and w nodes and the fine
 driver's gate on metal instead of li is the next step for the drawing.
 The resistive runs took 7.1 to 8.7 CPU minutes each against about 1 for
 the capacitance-only ones.
+
+6.4 Calibration before centring
+-------------------------------
+
+The sampler is now centred as soon as the first lock window counts 256
+edges within one. The centring starts from the trim register, drops the
+sampler window of 16 divider edges that is in flight, and then steps the
+trim one code a window against the window's majority. Both LMS loops are
+held until the majority first changes sign (or the trim reaches an end), and
+then run while the remaining lock windows are counted. The trim keeps
+tracking the majority in the meantime, since the loop's phase may still be
+settling. When four good windows declare lock, the LMS stops, the centring
+runs again from the trim reached, on the settled loop, and ends on its first
+change of sign. The LMS then starts again in calibration (in gear 3 once it
+has reached it). A lock window that is not good stops the LMS and the
+centring, and the next first good window starts both again. The waits of the
+two centrings are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 26 18
+
+   * - Centring
+     - Waits on
+     - Bounded by
+     - Status bit
+   * - in lock, from the first good window
+     - a change of the window majority or a trim end, before the LMS runs
+     - lock declared, or the lock time-out (2000 cycles, back to kick)
+     - trim at its end (5)
+   * - in CENTRE, after lock
+     - a change of the window majority or a trim end
+     - 2000 cycles, on to calibrate
+     - centre time-out (15), trim at its end (5)
+
+A step lands within the first few of the next window's 16 edges, so that
+window is mostly on the new trim and is used rather than dropped. One step a
+window is needed for time: with a dropped window after each step the
+centring at ss took until about comparison 670 after close.
+
+**Walk before centring.** On commit 1a5a217 the LMS ran from the first good
+window on the sampler's own offset, and the lock time from reset at tt was
+35.7 or about 44 us with the reset word (section 5.4). The model's LMS voted
+on every edge, while ``gamrel_div_domain`` runs it only when the sampler
+toggled in the present or the last window of 16 edges. A sampler far from
+the loop's error never toggles, so the model's votes there followed the sign
+of the regressor alone, which walked the gain from 1451 towards 1200. With
+that gate added by hand to the model of 1a5a217 (design runs on the model
+bench records of tt and ss), all 35 words at tt gave 35.67 to 35.88 us, but
+ss gave 44.35 us against the 38.08 us printed, because the RTL held the LMS
+until calibration on a sampler that never toggled. The bimodal lock time was
+the model's, and the figure at ss came from votes that the RTL does not
+make. In the part a walk remains possible wherever the sampler toggles before
+it is centred (an offset within the sawtooth, or noise), hence the hold.
+
+The model now carries the gate (``window_edge``), and
+``tests/test_model_logic.py`` compares its gate, window index and majority
+with ``gamrel_div_domain`` in Icarus on each of 2002 edges of sampler runs 1
+to 64 edges long. The sequencer's centring runs inside the edge loop
+(``centre_window``, ``simulate(centring=...)``) at 4 ps a trim code about the
+sampler's own offset (taken as zero), each step taking effect from the
+comparison after its window. The few cycles that a window takes to cross
+into the reference domain are left out. ``lock_run`` is one such run from
+the released preset, and ``lock_time_us`` takes its settling.
+
+**Attempts.** The sequences below were tried on the model with the gate
+(design runs on the ss record of the model bench, where the reset gain of
+1451 is 26% above the converter's 1150). The offsets were set from 60 ps
+below to 60 ps above the loop's settled phase error of -52.1 ps. Rows marked
+by hand ran with the sequence changed in a copy of the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 18 30
+
+   * - Sequence
+     - Lock time, sampler offset 0
+     - Worst over the offsets
+   * - as on 1a5a217 (by hand, the gate added)
+     - 44.35 us
+     - not run
+   * - centring from the first good window, a dropped window after each
+       step, ended on the first change, no second centring (by hand)
+     - 40.05 us
+     - not run
+   * - the same with one step a window (by hand)
+     - 38.45 us
+     - 70.0 us (5 ps below)
+   * - the same with a second centring after lock (commits 471ca44 and
+       fd12e84)
+     - 38.25 us
+     - 40.08 us (40 ps below)
+   * - the same ended on the second change of sign (by hand)
+     - 38.45 us
+     - 46.05 us (40 ps below)
+   * - the same ended on the third change of sign (by hand)
+     - 38.58 us
+     - 38.95 us (60 ps above)
+   * - tracking through lock, the LMS from the first change, second
+       centring after lock (built)
+     - 38.25 us
+     - 38.58 us (60 ps below and above)
+
+**Centring ended on a settling loop.** A centring that ends while the loop
+still settles leaves the sampler off the settled error. At an offset 5 ps
+below the settled error (one centring only) the walk met the error at
+-73.9 ps on comparison 384, 21.8 ps from where the loop settled. The LMS
+then reduced the sawtooth only down to that bias, where the sampler stopped
+toggling, and walked the gain and ratio along the line of constant delay to
+1044 and the ratio's lower clamp of 192. With the second centring after
+lock, an offset 40 ps below still ended the first centring on comparison 320
+with the sampler about 40 ps from the settled error, and the error reached
+23 to 28 ps from its mean until calibration (40.08 us). At ss the sawtooth of the reset
+gain spans about 85 ps, so the majority of 16 edges flips on the sawtooth's
+pattern as well as on the error, and ending on a later change of sign did
+not cure it (46.05 us on the second change). A trim that keeps tracking
+follows the settling error, and the LMS that runs behind it shrinks the
+sawtooth, which makes the majority a sharper reading of the error.
+
+**Ratio held too.** With the ratio LMS running from the first good window
+and the gain held until the first centring ended (by hand, the sequence of
+commit 471ca44, offsets from 60 ps below to 60 ps above the settled error at
+tt, ss and ff), the ratio moved at most two codes before the centring ended,
+since it moves once in 16 net votes, and the lock times did not change.
+Votes taken on a sampler that is not yet centred carry a bias and nothing
+that the ratio needs early, so both loops keep one run gate and
+``gamrel_lms`` is unchanged.
+
+**Results.** The model bench (``signoff sim signoff/gamrel.toml model
+--corner X --out build/sim_model_X``, commit 84ecb9f, model from schematic
+blocks with the DTC's extracted table) gave the figures below, with those of
+commit 1a5a217 in brackets (the CI of 6790fe3 for frac_spur at ff). The
+frac_spur figures moved with the gate, which stops votes on words and phases
+where the sampler does not toggle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure (model)
+     - tt
+     - ss
+     - ff
+   * - lock_time from the reset registers (us)
+     - 35.70 (35.70)
+     - 38.25 (38.08)
+     - 37.05 (36.25)
+   * - frac_spur (dBc)
+     - -45.68 (-42.59)
+     - -44.24 (-43.93)
+     - -42.52 (-42.0)
+   * - trained gain and ratio
+     - 1439, 246
+     - 1150, 245
+     - 1825, 256
+
+``make lock-grid CORNER=X`` (commit 84ecb9f, on those records) ran the 35
+reset words of section 5.4 (gains 1421 to 1481 and ratios 242 to 250), the
+sampler's own offset from 60 ps below to 60 ps above the loop's settled
+error (-35.96, -52.09 and -18.88 ps at tt, ss and ff) and three window
+phases. Every case settles, and the spread is that of the settling itself,
+as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Lock time (us, model)
+     - tt
+     - ss
+     - ff
+   * - 35 reset words
+     - 35.67 to 35.88
+     - 38.15 to 38.35
+     - 35.85 to 37.05
+   * - sampler offset within 60 ps of the settled error
+     - 35.70
+     - 36.78 to 38.58
+     - 36.25 to 38.65
+   * - window phase 0, 5, 11
+     - 35.70
+     - 38.15 to 38.25
+     - 36.65 to 37.05
+
+An offset beyond the trim's reach (64 ps down, 60 ps up at 4 ps a code)
+ends both centrings at a trim end with the trim-end bit set, and the LMS
+never runs on a sampler that never toggles. The trim's span is listed as
+``bbpd_trim_span``.
+
+The logic bench (``python3 benches/logic.py``, RTL of commit 8dc68b4 in
+Icarus against the plant on ``tests/cases/plant_params_tt.json``) passed 19
+of 19 cases in 1.85 CPU minutes with 0 unknown outputs in the reset test.
+From the reset gain, 30% high and 30% low the gain and ratio settled at 1450
+and 247, 1453 and 248, and 1449 and 247 (delay scale within 0.3% of the
+plant's 1442), each holding still after 250 cycles, and the sampler offset
+case centred at trim 14 against 14.5. The model's bit-exact tests against
+Icarus (``tests/test_model_logic.py``), the window gate among them, pass.
+
+**Ratio at the widest tap.** The case ``tap_31_steps`` stretches each tap
+of the plant's converter to 31.0 fine steps, the most the fine field holds
+with one code to spare, and calibrates from reset on fraction 0.3712 with
+1 ps rms of sampler noise. Over 8084 edges the ratio read 248 at each read
+(every 500 reference cycles) but the last, 247, off both clamps, with no
+calibration failure and a stuck count of 0. The ratio limits are 192 and 256
+in ``gamrel_lms``, ``gamrel_regs``, the model, the reset table's clamps,
+``gamrel/logic_cosim.py`` and ``RATIO_LIMITS`` of ``benches/loop.py``, and
+``tests/test_ratio_limits.py`` holds every copy to one pair. Taps of 29 to
+31.5 fine steps (ratios 232 to 252) lie 40 codes above the lower limit and 4
+below the upper, which is the fine field's 32 codes, so no limit moves. On
+the present extraction the ratio trains onto 256 at ff, where a tap spans
+32.1 fine steps (DR-23).
+
+**Lock loss during a register read.** ``drifting_loop`` failed once the
+lock windows moved with the new sequence: the loop's lock fell while the
+case read a register, outside the harness's run steps, which alone counted
+lock changes, and the case then stopped on the cleared flag with no loss
+counted. The harness now watches lock on every reference edge.
+
+The lock time's runs take 2 to 3 s more CPU a corner (two edge runs of
+3044 comparisons, against runs of 1108 and 3000 before), and
+``tap_31_steps`` adds about 0.25 CPU minutes to the logic bench.
+
+6.6 The DTC word within a divider period
+----------------------------------------
+
+The word of divider edge k, x = g (1 - r) over the tap ratio p with the
+truncation fed back, is now made over six divider edges in
+``rtl/gamrel_frac.sv``, and each edge holds one short stage. A lead
+accumulator runs six edges ahead of ``acc`` and holds 1 - r, so no
+complement is taken on the way. Its wrap bits, six deep, give the modulus of
+each edge, and ``acc`` itself serves only the residue that the LMS reads. The
+stages are:
+
+- the lead, 1 - r of edge k + 6 and its wrap
+- the twelve shifted rows of g x (1 - r) compressed 3 to 2 down to a sum and
+  a carry word
+- their 36-bit sum
+- tap bits 3 and 2 of the restoring division, against one, two and three
+  times the ratio
+- tap bits 1 and 0
+- the gap (p - remainder), whether it is under one fine step, the fine code
+  with and without a carry into it, and the top four bits that e must reach
+
+The fed-back error e has 27 fraction bits. The ratio has none below 2^24, so
+the low 24 bits of e never see the tap raised. They run as a plain
+accumulator one edge ahead of the word and pass their carry on. The loop
+itself is the top three bits, a 4-bit add and compare, which raises the tap
+by one and clears the fine code where remainder + e reaches p below tap 15.
+For ratios of 8 or more (one fine step a tap) the words equal those of the
+floor division that the model carried before, bit for bit. The gain and the
+ratio reach the word six edges after they change, and ``frac_edge`` in
+``model/gamrel_model/logic.py`` keeps the same six-edge line.
+
+**Start-up.** While the accumulator is held (``frac_on`` low) the lead
+restarts from the reset residue every seven edges, and six edges later the
+stages hold the words of edges 0 to 5. The accumulator starts only from a
+full pipeline, so it may start up to six edges after ``frac_on`` rises,
+where it started on the next edge before, and ``p`` and the code stay at 13
+and 0 meanwhile. A change of the channel, gain or ratio while held starts
+the fill again. The loop bench's loader (``rtl/sim/gamrel_logic_cosim.sv``)
+ends its load on an edge that leaves the pipeline full, and
+``gamrel_frac_cosim`` fills it on a 20 GHz clock of its own after reset, so
+the deck's first divider edge starts the accumulator from its reset state in
+both. The tests of the logic block in ngspice (``tests/test_logic_cosim.py``,
+``tests/test_rtl_dr3.py``, ``tests/test_settle_bench.py``) read the same
+words from the first edge as before. The loop, settle and in-lock benches
+were not run on this change.
+
+**Timing.** ``make timing`` synthesises ``gamrel_logic`` as the stock flow
+would (SYNTH_ARGS -noabc, its adder and latch maps, its ABC speed script and
+dont-use list) onto ``sky130_fd_sc_hd__ss_100C_1v60`` and reads OpenSTA with
+every clock at 8 ns, ``refd_clk`` in phase with ``div_clk`` (the half-period
+capture of the code register that holds in lock) and a 5% late derate, with
+no placement and no buffering. The worst paths of design runs on commit
+a2e5a3e, before the change, and on this change are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path (quick synthesis, ss)
+     - Before (ns)
+     - After (ns)
+     - Allowed (ns)
+   * - DTC word, divider edge to divider edge
+     - 42.41
+     - 7.29
+     - 7.7
+   * - DTC word to the code register (falling edge of ref_d)
+     - 0.72
+     - 0.72
+     - 3.6
+   * - Divider domain, worst
+     - 42.41
+     - 14.13
+     - 7.7 and 3.7
+   * - Reference domain, worst
+     - 31.96
+     - 31.90
+     - 7.8
+   * - Reset recovery, worst
+     - 17.33
+     - 17.72
+     - -0.2 and -3.8
+
+The worst path of the word is now the compression of the rows. The lead,
+``acc`` and the low error bits follow at 6.8 to 7.2 ns, and every other
+stage is under 6.3 ns. The divider domain's worst path starts at ``residue_q``,
+launched on the falling edge of ref_d, and runs through the LMS's ratio hold
+into its stuck count in half a period. It read 13.71 ns before the change,
+hidden behind the word path, and it belongs to the LMS. The reference
+domain's worst path runs through the pump-code comparisons, and the reset
+recovery figures come from unbuffered reset nets. Both are later work. The
+cell area grew from 91 857 to 102 313 um², and the accumulator from 73 to
+423 flops, less the 24 of the divider domain's copy of the residue, which
+the accumulator's own residue now serves.
+
+Failures met on the way (``make timing`` design runs):
+
+- **Product in one stage.** The 12 x 25 product took 15.6 ns from the lead
+  (``gamrel_frac`` alone). It is now compressed in one stage and added in
+  the next.
+- **A pipeline that stands still.** The first fill held every stage with a
+  clock enable until the accumulator ran. The enable reached about 400 flops
+  unbuffered and read 8.9 ns (``gamrel_frac`` alone). The fill now repeats every seven edges with no
+  enable, and the start waits for a full pipeline.
+- **Gain straight from the LMS.** The rows took the LMS's gain flops, whose
+  outputs carry three buffers of load, and read 8.2 ns. A local copy of the
+  settings (``gain_seen``, which the fill compares too) feeds the rows, at
+  the cost of one more edge of latency, six in all.
+- **Modulus through the accumulator.** ``p`` took the carry of ``acc + frac``
+  through the clamp of Nint + 1 and read 8.4 ns in the whole logic. The wrap
+  bits of the lead now select between the two clamps of Nint.
+- **Two adders in the loop.** With e + fraction and e - gap both 27 bits wide
+  in the loop, the flow's full-adder extraction rippled them and the loop
+  read 10.1 ns. The low 24 bits now run ahead as their own accumulator, and
+  the loop is 5.9 ns.
+
+**Model.** The model bench at tt (``signoff sim signoff/gamrel.toml model
+--corner tt``, DTC table from the extracted layout) gave the figures below,
+before the change on commit a2e5a3e and after it on commit f0b579d. Jitter
+is an estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (model, tt)
+     - Before
+     - After
+   * - frac_spur (dBc)
+     - -42.59
+     - -42.97
+   * - jitter, estimate (ps)
+     - 0.394
+     - 0.394
+   * - lock_time (us)
+     - 35.7
+     - 35.7
+
+The lock time from the model leaves out the wait of up to six edges
+(0.06 us) at the start of the accumulator.

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 import gamrel_model
-from gamrel_model.figures import CALIBRATE_EDGES, first_good_window, settle_cycles, sequencer_us
+from gamrel_model import logic
+from gamrel_model.figures import first_good_window, settle_cycles, sequencer_us
 
 ONE       = 1 << 24
 FRACTION  = round(0.3712 * ONE)
@@ -138,23 +139,92 @@ def test_lock_time_with_the_right_gain_is_sequencer_plus_settling():
 @pytest.mark.parametrize("share", [1.3, 0.7])
 def test_lock_time_counts_the_lms_walk(share):
     # The sawtooth of a gain off by more than about 15% reaches past 25 ps.
-    # The LMS starts at the first good lock window, moves the gain by at most
-    # 8 steps an edge in its first gear, and has it right before calibration.
+    # The LMS starts once the sampler is centred after the first good lock
+    # window, moves the gain by at most 8 steps an edge in its first gear,
+    # and has it right before lock.
     params = table_params()
     right = round(true_gain())
     right_us = gamrel_model.lock_time_us(params, frac_word=FRACTION, gain=right, ratio=256)
     total = gamrel_model.lock_time_us(params, frac_word=FRACTION, gain=round(right * share), ratio=256)
-    start = first_good_window(gamrel_model.simulate(params, 29, FRACTION, round(right * share), 256, 0.0,
-                                                    CALIBRATE_EDGES, 0.9).div_s, 100e6)
+    run, marks = gamrel_model.lock_run(params, frac_word=FRACTION, gain=round(right * share), ratio=256)
     walk_us = (abs(share - 1) - 0.15) * right / 8 / 100
-    assert start == 16 + 257
-    assert sequencer_us() + start / 100 + walk_us < total < sequencer_us() + CALIBRATE_EDGES / 100
+    assert marks["first"] == 16 + 257 and marks["lock"] == 16 + 4 * 257
+    assert marks["first"] < marks["centred"] < marks["lock"] < marks["calibrate"]
+    assert sequencer_us() + marks["centred"] / 100 + walk_us < total < sequencer_us() + marks["lock"] / 100
+    assert total == pytest.approx(sequencer_us() + marks["settle"] / 100)
     assert total > right_us + 1
 
-    # from the third window on the walk ends later
-    late = gamrel_model.lock_time_us(params, frac_word=FRACTION, gain=round(right * share), ratio=256,
-                                     lms_start=16 + 3 * 257)
-    assert late > sequencer_us() + (16 + 3 * 257) / 100 + walk_us and late > total + 4
+
+def test_lms_holds_until_the_sampler_is_centred():
+    # g 20% low: the gain keeps its reset value until the window majority
+    # first changes sign, moves until lock, holds again while the sampler is
+    # centred once more, and moves in calibration
+    params = table_params()
+    start = round(true_gain() * 0.8)
+    run, marks = gamrel_model.lock_run(params, frac_word=FRACTION, gain=start, ratio=256)
+    centred, lock, calibrate = marks["centred"], marks["lock"], marks["calibrate"]
+    assert set(run.gain[:centred].tolist()) == {start} and set(run.ratio[:centred].tolist()) == {256}
+    assert run.gain[lock - 1] != start
+    assert len(set(run.gain[lock:calibrate].tolist())) == 1
+    assert calibrate - lock >= 2 * 16
+    # the trim starts from its register at the first good window and moves a code at a time
+    assert set(run.trim[:marks["first"]].tolist()) == {16}
+    assert np.abs(np.diff(run.trim)).max() == 1
+
+
+def test_lms_waits_for_a_sampler_beyond_the_trim():
+    # 200 ps of sampler offset: both centrings end at a trim end, the sampler
+    # never toggles and the gain never moves
+    params = table_params()
+    start = round(true_gain() * 0.8)
+    run = gamrel_model.simulate(params, 29, FRACTION, start, 256, 0.0, 1500, 0.9, lms_step=1,
+                                sampler_offset_s=200e-12, centring=(273, 1044))
+    assert run.trim[-1] == 0 and set(run.gain.tolist()) == {start}
+    assert run.centred_at > 273 and run.calibrate_at > 1044
+    with pytest.raises(ValueError):
+        gamrel_model.simulate(params, 29, FRACTION, start, 256, 0.0, 100, 0.9, centring=(50, 20))
+    with pytest.raises(ValueError):
+        gamrel_model.simulate(params, 29, FRACTION, start, 256, 0.0, 100, 0.9, centring=(10, 20), lms_start=5)
+
+
+def windows(state, majorities):
+    """Trim after each window majority fed to a centring."""
+    trims = []
+    for early in majorities:
+        logic.centre_window(state, early)
+        trims.append(int(state[logic.TRIM]))
+    return trims
+
+
+def test_centring_in_lock_tracks_after_the_first_change():
+    # the first window is dropped; early lowers the trim, late raises it
+    state = logic.centre_reset(10)
+    logic.centre_start(state, logic.TRACK, 16)
+    assert windows(state, [1, 1, 1, 0]) == [16, 15, 14, 15]
+    assert state[logic.CENTRED] == 1 and state[logic.CENTRE_MODE] == logic.TRACK
+    assert windows(state, [0, 0, 1]) == [16, 17, 16]
+
+    # late from the start walks up and is not centred before its first change
+    state = logic.centre_reset()
+    logic.centre_start(state, logic.TRACK, 16)
+    assert windows(state, [0, 0, 0]) == [16, 17, 18] and state[logic.CENTRED] == 0
+
+
+def test_centring_after_lock_ends_on_the_first_change():
+    state = logic.centre_reset(12)
+    logic.centre_start(state, logic.SETTLE, -1)
+    assert windows(state, [1, 1, 0, 1]) == [12, 11, 11, 11]
+    assert state[logic.CENTRE_MODE] == 0 and state[logic.CENTRED] == 1 and state[logic.AT_END] == 0
+
+
+@pytest.mark.parametrize("mode, early, trim", [(logic.TRACK, 1, 0), (logic.TRACK, 0, 31),
+                                               (logic.SETTLE, 1, 0), (logic.SETTLE, 0, 31)])
+def test_centring_stops_at_a_trim_end(mode, early, trim):
+    state = logic.centre_reset(trim)
+    logic.centre_start(state, mode, -1)
+    windows(state, [early, early])
+    assert state[logic.TRIM] == trim and state[logic.AT_END] == 1 and state[logic.CENTRED] == 1
+    assert state[logic.CENTRE_MODE] == (logic.TRACK if mode == logic.TRACK else 0)
 
 
 def test_first_good_window():
@@ -198,7 +268,7 @@ def test_sampler_offset_for_each_comparison():
 
 
 @pytest.mark.parametrize("change", [
-    dict(gain=4096), dict(frac_word=ONE), dict(lms_start=8), dict(lms_start=-1, sampler_offset_s=0.0),
+    dict(gain=4096), dict(frac_word=ONE), dict(window_phase=16), dict(sampler_offset_s=np.zeros(4)),
     dict(sampler_offset_s=float("nan")), dict(cycles=0),
 ])
 def test_lock_time_bad_input_fails(change):

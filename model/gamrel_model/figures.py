@@ -5,7 +5,7 @@ import numpy as np
 
 from gamrel_model.edges import simulate
 from gamrel_model.linear import transfers
-from gamrel_model.logic import ONE
+from gamrel_model.logic import CENTRE_CYCLES, ONE
 from gamrel_model.registers import RESET
 
 SETTLED_S       = 25e-12
@@ -22,15 +22,13 @@ VERIFY_US       = 5.36               # one window of 24 + 512 cycles, two a veri
 PUMP_SEARCH_US  = 0.16               # pump-code search of 16 cycles after each verify
 CLOSE_US        = 0.16
 
-# Comparisons from loop close: close, then lock windows of 2^8 cycles and the restart cycle of each; calibration
-# begins after four good windows and the four sampler windows of 16 edges that the shortest centring takes
+# Comparisons from loop close: close, then lock windows of 2^8 cycles and the restart cycle of each
 CLOSE_EDGES     = 16
 LOCK_WINDOW     = 257
 LOCK_WINDOWS    = 4
-CENTRE_WINDOWS  = 4
-CALIBRATE_EDGES = CLOSE_EDGES + LOCK_WINDOWS * LOCK_WINDOW + CENTRE_WINDOWS * 16
 CENTRE_EDGES    = 256
 LONGEST_RUN     = 4
+
 
 
 # ------------------------------------------------------------------------------
@@ -160,40 +158,34 @@ def first_good_window(div_s, ref_hz):
     raise ValueError(f"none of the first {LOCK_WINDOWS} lock windows counts 256 edges within one")
 
 
-def lock_time_us(params, *, nint=RESET["nint"], frac_word=RESET["frac"], gain=RESET["gain"], ratio=RESET["ratio"],
-                 lms_step=RESET["lms_step"], lms_start=None, sampler_offset_s=None, vtune_start=0.9,
-                 phase_step_s=0.0, cycles=3000, **sequencer):
-    """Lock from reset (us): sequencer time plus settling from the released preset.
+def lock_run(params, *, nint=RESET["nint"], frac_word=RESET["frac"], gain=RESET["gain"], ratio=RESET["ratio"],
+             lms_step=RESET["lms_step"], sampler_offset_s=0.0, window_phase=0, vtune_start=0.9, phase_step_s=0.0,
+             cycles=3000):
+    """Loop from the released preset as the sequencer runs it; returns the settled Run and its marks.
 
-    The loop starts from the reset gain and ratio. Both LMS loops run from
-    comparison lms_start on, by default from the end of the first good lock
-    window, as the sequencer enables them, stop while the sampler is centred
-    (the last 64 comparisons before calibration, three lock windows later)
-    and start again from their first gear. Without sampler_offset_s the
-    sampler keeps its own offset, taken as zero, until calibration, and is
-    then centred on the mean phase error of the CENTRE_EDGES comparisons
-    before it. A run that has not settled is run again twice as long, up to
-    LONGEST_RUN times cycles.
+    The loop starts from the reset gain and ratio. The sampler, at its own
+    offset sampler_offset_s (taken as zero), is centred from the end of the
+    first good lock window, and four good windows declare lock (simulate's
+    centring). A run that has not settled is run again twice as long, up to
+    LONGEST_RUN times cycles. The marks are the comparisons first (end of the
+    first good window), centred (the LMS's start in lock, or None), lock,
+    calibrate and settle.
     """
-    if lms_start is not None:
-        if isinstance(lms_start, bool) or not isinstance(lms_start, (int, np.integer)) or lms_start < CLOSE_EDGES:
-            raise ValueError(f"the LMS starts after the loop closes, at comparison {CLOSE_EDGES} or later, "
-                             f"not {lms_start!r}")
-    before = simulate(params, nint, frac_word, gain, ratio, phase_step_s, CALIBRATE_EDGES, vtune_start)
-    if lms_start is None:
-        lms_start = first_good_window(before.div_s, params.ref_hz)
-    calibrate = int(lms_start) + (LOCK_WINDOWS - 1) * LOCK_WINDOW + CENTRE_WINDOWS * 16
-    if sampler_offset_s is None:
-        if calibrate > CALIBRATE_EDGES:
-            before = simulate(params, nint, frac_word, gain, ratio, phase_step_s, calibrate, vtune_start)
-        centred = float(np.mean(before.error_s[calibrate - CENTRE_EDGES:calibrate]))
-    length = int(cycles)
+    if isinstance(sampler_offset_s, (bool, np.bool_)) or not np.isfinite(sampler_offset_s):
+        raise ValueError(f"sampler_offset_s must be one finite offset, not {sampler_offset_s!r}")
+    if isinstance(cycles, (bool, np.bool_)) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise ValueError(f"cycles must be a count of at least 1, not {cycles!r}")
+    length = max(int(cycles), CLOSE_EDGES + LOCK_WINDOWS * LOCK_WINDOW + CENTRE_CYCLES)
+
+    # the lock windows, which no LMS move changes by a count
+    held = simulate(params, nint, frac_word, gain, ratio, phase_step_s, length, vtune_start,
+                    window_phase=window_phase)
+    first = first_good_window(held.div_s, params.ref_hz)
+    lock = first + (LOCK_WINDOWS - 1) * LOCK_WINDOW
+
     while True:
-        offsets = sampler_offset_s if sampler_offset_s is not None else \
-            np.where(np.arange(length) < calibrate, 0.0, centred)
         run = simulate(params, nint, frac_word, gain, ratio, phase_step_s, length, vtune_start, lms_step=lms_step,
-                       lms_start=int(lms_start), lms_pause=(calibrate - CENTRE_WINDOWS * 16, calibrate),
-                       sampler_offset_s=offsets)
+                       sampler_offset_s=sampler_offset_s, window_phase=window_phase, centring=(first, lock))
         try:
             settle = settle_cycles(run.error_s)
             break
@@ -201,7 +193,19 @@ def lock_time_us(params, *, nint=RESET["nint"], frac_word=RESET["frac"], gain=RE
             if length >= LONGEST_RUN * int(cycles) or not np.all(np.isfinite(run.error_s)):
                 raise
             length *= 2
-    return sequencer_us(**sequencer) + settle / params.ref_hz * 1e6
+    marks = dict(first=first, centred=run.centred_at if run.centred_at >= 0 else None, lock=lock,
+                 calibrate=run.calibrate_at if run.calibrate_at >= 0 else None, settle=settle)
+    return run, marks
+
+
+def lock_time_us(params, *, nint=RESET["nint"], frac_word=RESET["frac"], gain=RESET["gain"], ratio=RESET["ratio"],
+                 lms_step=RESET["lms_step"], sampler_offset_s=0.0, window_phase=0, vtune_start=0.9,
+                 phase_step_s=0.0, cycles=3000, **sequencer):
+    """Lock from reset (us): sequencer time plus the settling of lock_run."""
+    _, marks = lock_run(params, nint=nint, frac_word=frac_word, gain=gain, ratio=ratio, lms_step=lms_step,
+                        sampler_offset_s=sampler_offset_s, window_phase=window_phase, vtune_start=vtune_start,
+                        phase_step_s=phase_step_s, cycles=cycles)
+    return sequencer_us(**sequencer) + marks["settle"] / params.ref_hz * 1e6
 
 
 # ------------------------------------------------------------------------------

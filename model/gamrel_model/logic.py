@@ -24,9 +24,16 @@ GEAR_LAST      = 3          # gear 0 moves g by 8 steps a vote, gear 3 by one
 GEAR_EDGES     = 64         # votes a gear window
 GEAR_BALANCE   = 16
 RATIO_NEED     = 16         # net votes that move p
+WINDOW_EDGES   = 16         # sampler window of gamrel_div_domain
+TRIM_CODES     = 32
+CENTRE_CYCLES  = 2000       # time-out of the centring after lock
+TRACK, SETTLE  = 1, 2       # centring in lock, tracking on, and after lock
+WORD_LATENCY   = 6          # edges from the g and p that a word takes to its edge
+TAP_LAST       = 15
 
-# Accumulator state: acc, error, residue_q, fine_q
-ACC, ERROR, RESIDUE_Q, FINE_Q = range(4)
+# Accumulator state: acc, error, residue_q, fine_q, then the g and p of the words in the pipeline, newest first
+ACC, ERROR, RESIDUE_Q, FINE_Q, WORD_GAINS = range(5)
+WORD_RATIOS = WORD_GAINS + WORD_LATENCY
 
 # LMS state: gain, ratio, the regressors' means, frozen, the gain's second mean, edges since load, the stuck
 # count, the gear, votes in the gear's window, p's net votes since its last move, the net votes of g and p in the
@@ -35,13 +42,25 @@ ACC, ERROR, RESIDUE_Q, FINE_Q = range(4)
 (GAIN, RATIO, GAIN_MEAN, RATIO_MEAN, FROZEN, GAIN_MEAN2, FILLED, STUCK, GEAR, GEAR_COUNT, RATIO_VOTES, GAIN_NET,
  RATIO_NET, TRAINED, LINES) = range(15)
 
+# Sampler window state: edge in the window, earlies counted, a toggle in this window, in the last window, in
+# either (the LMS's run gate), the last window's majority and its index
+(WINDOW_CYCLE, EARLY_TOTAL, TOGGLED, WINDOW_TOGGLED, RECENT_TOGGLE, WINDOW_EARLY, WINDOW_INDEX) = range(7)
+
+# Centring state: trim, mode (0 none, TRACK or SETTLE), window to drop, last majority (-1 none), centred, trim end
+(TRIM, CENTRE_MODE, DROP, LAST_EARLY, CENTRED, AT_END) = range(6)
+
 
 # ------------------------------------------------------------------------------
 # Accumulator and DTC word (gamrel_frac)
 # ------------------------------------------------------------------------------
 
-def frac_reset():
-    return np.array([ONE - 1, 0, ONE - 1, 0], dtype=np.int64)
+def frac_reset(gain=GAIN_RESET, ratio=RATIO_RESET):
+    """State at the start, its word pipeline filled on gain and ratio while the accumulator was held."""
+    state = np.zeros(WORD_RATIOS + WORD_LATENCY, dtype=np.int64)
+    state[ACC] = state[RESIDUE_Q] = ONE - 1
+    state[WORD_GAINS:WORD_RATIOS] = gain
+    state[WORD_RATIOS:] = ratio
+    return state
 
 
 @njit(cache=False)
@@ -52,17 +71,33 @@ def frac_edge(state, mode, nint, frac, gain, ratio):
     residue = total & (ONE - 1) if mode else 0
     modulus = nint + carry
 
-    target = gain * (ONE - residue) + state[ERROR]
-    step = ratio << 24
+    # the word takes g and p from WORD_LATENCY edges before its own
+    word_gain = state[WORD_RATIOS - 1]
+    word_ratio = state[WORD_RATIOS + WORD_LATENCY - 1]
+    for index in range(WORD_LATENCY - 1, 0, -1):
+        state[WORD_GAINS + index] = state[WORD_GAINS + index - 1]
+        state[WORD_RATIOS + index] = state[WORD_RATIOS + index - 1]
+    state[WORD_GAINS] = gain
+    state[WORD_RATIOS] = ratio
+
+    # tap = floor(g x (1 - r) / p), restoring division
+    step = word_ratio << 24
+    remainder = word_gain * (ONE - residue)
     tap = 0
     for bit in range(3, -1, -1):
-        if target >= step << bit:
-            target -= step << bit
+        if remainder >= step << bit:
+            remainder -= step << bit
             tap |= 1 << bit
-    fine = min(target >> FRACTION_BITS, 31)
+
+    # the fed-back error raises the tap once where it fills the remainder to p
+    remainder += state[ERROR]
+    if tap != TAP_LAST and remainder >= step:
+        remainder -= step
+        tap += 1
+    fine = min(remainder >> FRACTION_BITS, 31)
 
     code = (tap << 5 | fine) if mode else 0
-    state[ERROR] = target & ((1 << FRACTION_BITS) - 1) if mode else 0
+    state[ERROR] = remainder & ((1 << FRACTION_BITS) - 1) if mode else 0
     state[ACC] = residue
     state[RESIDUE_Q] = residue
     state[FINE_Q] = code & 31
@@ -192,3 +227,90 @@ def lms_edge(state, latency, run, step, early, residue, fine, load=False, gain_i
     if not load and state[FILLED] < REPEATS:
         state[FILLED] += 1
     state[FROZEN] = 1 if dead else 0
+
+
+# ------------------------------------------------------------------------------
+# Sampler windows (gamrel_div_domain)
+# ------------------------------------------------------------------------------
+
+def window_reset(phase=0):
+    """Window state at reset; phase is the window cycle of the first rising edge after it."""
+    state = np.zeros(7, dtype=np.int64)
+    state[WINDOW_CYCLE] = int(phase) % WINDOW_EDGES
+    return state
+
+
+@njit(cache=False)
+def window_edge(state, early_q, early):
+    """One rising divider edge of the sampler windows; returns the LMS's run gate as it stood before the edge.
+
+    early_q is the registered sampler bit that the LMS reads on this edge and
+    early the bit at the sampler's output, which the next edge registers. The
+    LMS runs only while the sampler toggled in this window or the last.
+    """
+    gate = state[RECENT_TOGGLE]
+    change = 1 if early_q != early else 0
+    if state[WINDOW_CYCLE] == WINDOW_EDGES - 1:
+        state[WINDOW_INDEX] = (state[WINDOW_INDEX] + 1) & 3
+        state[WINDOW_EARLY] = 1 if state[EARLY_TOTAL] + early_q > WINDOW_EDGES // 2 else 0
+        state[RECENT_TOGGLE] = 1 if state[TOGGLED] or change or state[WINDOW_TOGGLED] else 0
+        state[WINDOW_TOGGLED] = 1 if state[TOGGLED] or change else 0
+        state[EARLY_TOTAL] = 0
+        state[TOGGLED] = 0
+    else:
+        state[EARLY_TOTAL] += early_q
+        state[TOGGLED] = 1 if state[TOGGLED] or change else 0
+    state[WINDOW_CYCLE] = (state[WINDOW_CYCLE] + 1) % WINDOW_EDGES
+    return gate
+
+
+# ------------------------------------------------------------------------------
+# Sampler centring (gamrel_sequencer)
+# ------------------------------------------------------------------------------
+
+def centre_reset(trim=RESET["trim"]):
+    """Centring state with the sampler trim at trim and no centring running."""
+    state = np.zeros(6, dtype=np.int64)
+    state[TRIM], state[LAST_EARLY] = trim, -1
+    return state
+
+
+@njit(cache=False)
+def centre_start(state, mode, trim):
+    """Start a centring: TRACK in lock, from trim, or SETTLE after lock, from the present trim (trim < 0)."""
+    state[CENTRE_MODE] = mode
+    state[DROP] = 1
+    state[LAST_EARLY] = -1
+    state[CENTRED] = 0
+    if trim >= 0:
+        state[TRIM] = trim
+
+
+@njit(cache=False)
+def centre_window(state, early):
+    """One sampler window's majority in a running centring.
+
+    The window in flight at the start is dropped. Each later window steps the
+    trim one code against its majority, and a change of sign marks the
+    sampler centred: in lock the trim keeps tracking, after lock the centring
+    ends there. A trim end marks it centred as well.
+    """
+    if state[CENTRE_MODE] == 0:
+        return
+    if state[DROP]:
+        state[DROP] = 0
+        return
+    changed = state[LAST_EARLY] >= 0 and early != state[LAST_EARLY]
+    state[LAST_EARLY] = early
+    if state[CENTRE_MODE] == SETTLE and changed:
+        state[CENTRE_MODE] = 0
+        state[CENTRED] = 1
+    elif (early and state[TRIM] == 0) or (not early and state[TRIM] == TRIM_CODES - 1):
+        state[AT_END] = 1
+        state[CENTRED] = 1
+        if state[CENTRE_MODE] == SETTLE:
+            state[CENTRE_MODE] = 0
+    else:
+        if changed:
+            state[CENTRED] = 1
+        state[TRIM] += -1 if early else 1

@@ -5,6 +5,7 @@
 
 module gamrel_logic_cosim (
     input  logic       ref_clk,
+    input  logic       refd_clk,
     input  logic       div_clk,
     input  logic       rst_n,
     input  logic       early,
@@ -78,6 +79,7 @@ module gamrel_logic_cosim (
     // then on the deck's clocks; the switch falls while every clock is low.
     gamrel_logic dut (
         .ref_clk      (loading ? load_clk : ref_clk),
+        .refd_clk     (loading ? load_clk : refd_clk),
         .div_clk      (loading ? load_clk : div_clk),
         .rst_n        (rst_n),
         .addr         (addr),
@@ -122,8 +124,10 @@ module gamrel_logic_cosim (
 
     // The channel and its codes are committed first, while the accumulator is
     // still held; bring-up then takes the sequencer from bias straight to
-    // lock. The load ends on the edge that releases the accumulator, so the
-    // deck's first divider edge finds it in its reset state, as gamrel_frac.
+    // lock. The load ends once frac_on has arrived and the word pipeline is
+    // full, which its fill reaches once every seven edges, so the deck's first
+    // divider edge starts the accumulator from its reset state, as
+    // gamrel_frac_cosim does.
     initial begin
         loading  = 1'b1;
         load_clk = 1'b0;
@@ -152,11 +156,11 @@ module gamrel_logic_cosim (
         repeat (12) tick();
 
         write(4'd0, {12'd0, 1'b1, 1'b0, hold, frac_mode});
-        while (!dut.divider_domain.frac_on)
+        while (!dut.divider_domain.frac_on || !dut.divider_domain.accumulator.primed)
             tick();
 
         // A deck clock high at the switch would reach the logic as an edge.
-        wait (!ref_clk && !div_clk);
+        wait (!ref_clk && !refd_clk && !div_clk);
         loading = 1'b0;
         if (dut.gain_live != gain || dut.ratio_live != ratio)
             $display("logic load failed: gain %0d and ratio %0d live, %0d and %0d asked",

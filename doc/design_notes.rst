@@ -3184,9 +3184,9 @@ least 31 - 3/f fine steps for a fine step of f ps. For the fine steps of
 the present drawing the window runs from 29.3 to 31.0 fine steps at tt,
 from 29.6 at ss, 29.7 at ss_cold and 28.9 at ff, so it is 4 to 7% wide.
 
-``make crossings`` now runs the converter on its capacitance-only
-extraction, written afresh by ``signoff extract signoff/dtc.toml dtc``,
-never on the schematic, whose chain is sized for the drawn wire.
+``make crossings`` now runs the converter on the capacitance-only
+extraction that ``make build`` writes (``signoff extract signoff/dtc.toml
+dtc``), never on the schematic, whose chain is sized for the drawn wire.
 ``benches/sweeps/dtc_ratio.py`` reads the rising delay of codes 0, 1, 2,
 4, 8, 15, 16, 17 and every tap's first and last code, and the falling
 delay of code 511 in a run with the reference's 5 ns high time. The tap is

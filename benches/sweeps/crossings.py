@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gamrel import spice  # noqa: E402
+from gamrel import extracted, spice  # noqa: E402
 import dtc_ratio  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -71,24 +71,16 @@ def main():
     args = parser.parse_args()
     workdir = Path(args.workdir).resolve()
 
-    # The converter runs on its capacitance-only extraction, never its
-    # schematic, whose chain is sized for the drawn wire.
+    # The converter runs on the capacitance-only extraction that make build
+    # writes, never on its schematic, whose chain is sized for the drawn wire.
     benches = args.bench or [*COMMANDS, "dtc"]
-    netlist, extraction = None, None
-    if "dtc" in benches:
-        try:
-            netlist = dtc_ratio.extract()
-        except spice.SimulationError as failure:
-            extraction = failure
 
     failed = []
     for label in args.crossing or list(spice.CROSSINGS):
         for bench in benches:
             if bench == "dtc":
                 try:
-                    if extraction:
-                        raise extraction
-                    code, lines = 0, converter(label, workdir, netlist)
+                    code, lines = 0, converter(label, workdir, extracted.NETLIST)
                 except (spice.SimulationError, ValueError) as failure:
                     code, lines = 1, [f"error = {failure}"]
             else:

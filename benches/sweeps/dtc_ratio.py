@@ -3,7 +3,6 @@
 # ==============================================================================
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,12 +10,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from gamrel import dtc_fit, measure, spice  # noqa: E402
+from gamrel import dtc_fit, extracted, measure, spice  # noqa: E402
 
 FINE      = dtc_fit.FINE
 TAPS      = dtc_fit.CODES // FINE
 LAST      = dtc_fit.CODES - 1
-EXTRACTED = spice.ROOT / "build" / "extracted" / "dtc.spice"
 POINTS    = ["tt", "ss", "ff", *spice.CROSSINGS]
 
 # Each tap's first and last code give the tap and the fine step; codes 1 to 17
@@ -219,33 +217,12 @@ def resize(text, widths):
 # Runs
 # ------------------------------------------------------------------------------
 
-def extract(path=EXTRACTED):
-    """The drawn converter's capacitance-only extraction, written afresh by signoff."""
-    path = Path(path)
-    try:
-        result = subprocess.run(["signoff", "extract", "signoff/dtc.toml", "dtc", "--to", str(path.parent)],
-                                cwd=spice.ROOT, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise spice.SimulationError("signoff is not installed") from None
-    if result.returncode != 0 or not path.exists():
-        raise spice.SimulationError(f"signoff extract failed: {(result.stdout + result.stderr).strip()}")
-    return path
-
-
 def point_corner(label, netlist, workdir):
-    """Design corner of a signoff corner or a crossing, with the converter's netlist."""
+    """Design corner of a signoff corner or a crossing, with the converter's netlist alone."""
     workdir = Path(workdir).resolve()
     if label in spice.CROSSINGS:
-        process, vdd, temp, passives, coil_q = spice.CROSSINGS[label]
-        corner = spice.dev_corner(process, [], workdir, vdd=vdd, temp=temp, passives=passives, coil_q=coil_q)
-    else:
-        corner = spice.dev_corner(label, [], workdir)
-    netlist = Path(netlist)
-    if not netlist.exists():
-        raise spice.SimulationError(f"{netlist} does not exist")
-    corner.name = label
-    corner.netlist = netlist.resolve()
-    return corner
+        return extracted.corner(None, [], workdir, crossing=label, netlist=Path(netlist))
+    return extracted.corner(label, [], workdir, netlist=Path(netlist))
 
 
 def run_point(label, netlist, workdir):
@@ -268,14 +245,15 @@ def run_parts(label, netlist, workdir):
 def main():
     parser = argparse.ArgumentParser(description="tap ratio of the drawn DTC on its extraction")
     parser.add_argument("--point", action="append", choices=POINTS)
-    parser.add_argument("--netlist", help="converter netlist (default: a fresh extraction)")
+    parser.add_argument("--netlist", default=str(extracted.NETLIST),
+                        help="converter netlist (default: the capacitance-only extraction that make build writes)")
     parser.add_argument("--resize", action="append", default=[], metavar="ROLE=W",
                         help="design run with the devices of a role at another width")
     parser.add_argument("--parts", action="store_true", help="the parts of the tap and of the fine step alone")
     parser.add_argument("--workdir", default=str(spice.ROOT / "build" / "dtc_ratio"))
     args = parser.parse_args()
     try:
-        netlist = Path(args.netlist) if args.netlist else extract()
+        netlist = Path(args.netlist)
         if args.resize:
             widths = dict(item.split("=", 1) for item in args.resize)
             netlist_text = resize(netlist.read_text(), widths)

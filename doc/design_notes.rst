@@ -3288,9 +3288,10 @@ edge. The units were then set to 1.37 um, which centres the taps in the
 window.
 
 The attempts below were made on copies of the extraction with devices
-resized by role (``dtc_ratio.py --resize``, which keeps the drawn wire),
-read at codes 0, 31, 32, 480 and 511 only (tap over 15 taps, fine step
-over 31 codes). Each row gives the tap in fine steps at tt, ss, ff, ss_cold
+resized by role, as ``dtc_ratio.py --resize`` makes them (the drawn wire
+kept, the output cell's inverter left at n 2.52 in the last two rows), and
+read at codes 0, 31, 32, 480 and 511 only (tap over 15 taps, fine step over
+31 codes). Each row gives the tap in fine steps at tt, ss, ff, ss_cold
 and ff_hot. The spread is the largest over the smallest.
 
 .. list-table::
@@ -3490,24 +3491,51 @@ of codes 1, 2, 4 and 8 plus one fine step, each less code 0's. The falling
 edge of the longest code leaves the converter at most 2.97 ns after the
 reference falls, so with ref_d falling at 5 ns plus that delay about 2 ns
 remain for the code register, the decoders and the entry gates before the
-next rising edge. The trained ratio therefore lies between about 237 and
-244 (29.6 to 30.5 fine steps in 6.3 fixed point), inside the ratio
-register's limits of 192 and 256 with 45 and 12 codes to spare, and no
-trained ratio rests on a clamp. The model bench at tt on this drawing
-(``signoff sim signoff/gamrel.toml model --corner tt``, design run of
-commit 07a20d3) trains gain 1518 and ratio 237, with a fractional spur of
--45.44 dBc. From the reset registers of the previous drawing (gain 1451,
-ratio 248) it reads a lock time of 45.05 us at tt, and from 1518 with 237
-35.68 us (model, the same run's parameters), so the reset table must move
-with the drawing.
+next rising edge. The ratio that calibration needs therefore lies near
+237 to 244 (29.6 to 30.5 fine steps in 6.3 fixed point), inside the ratio
+register's limits of 192 and 256 with at least 44 and 12 codes to spare.
+The model bench on this drawing (``signoff sim signoff/gamrel.toml model
+--corner X``, design runs of commit b98b677, model from schematic blocks
+with the DTC's extracted table) gave the figures below, with those of the
+drawing of commit 1a5a217 from section 6.4 in brackets.
 
-The model bench at ss and ff (design runs of the same commit) trains gain
-1232 and 1872 and ratio 239 and 237, with fractional spurs of -39.79 and
--39.84 dBc (-43.9 and -42.0 dBc on the previous drawing) and lock times of
-36.88 and 36.45 us from the old reset registers. With reset gain 1518 and
-ratio 240 the model's lock time from the same corners' parameters is
-35.69, 37.98 and 36.35 us at tt, ss and ff, and with 1518 and 237 it is
-35.68, 38.28 and 36.35 us. The reset table is not changed here.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - ss
+     - ff
+   * - trained gain and ratio
+     - 1515, 236 (1439, 246)
+     - 1214, 238 (1150, 245)
+     - 1860, 236 (1825, 256)
+   * - lock_time from the reset registers (us)
+     - 36.05 (35.70)
+     - 38.08 (38.25)
+     - 37.35 (37.05)
+   * - frac_spur (dBc)
+     - -43.54 (-45.68)
+     - -48.32 (-44.24)
+     - -41.42 (-42.52)
+
+The trained ratio at ff no longer rests on the clamp at 256. The reset
+registers (gain 1451, ratio 248) were set for the previous drawing. With
+gain 1515 and ratio 240 the model's lock time from the same records
+(``gamrel_model.lock_time_us`` as the model bench calls it) is 35.68, 38.28
+and 37.15 us at tt, ss and ff, against 36.05, 38.08 and 37.35 us from the
+present registers, so either word locks within the stretch row. The reset
+table is not changed here.
+
+**Code changes on the falling edge of ref_d.** ``make dtc-edges`` and
+``benches/dtc_edges.py --timing refd --crossing all`` (section 6.1, design
+runs of commit b98b677 on this drawing's extraction) gave one ref_d edge for
+every step at tt, ss, ff and the four crossings, no missing or extra edge,
+and every delay within 1.3 ps of the static table. The code changed 6.26
+to 6.36 ns after the reference rose at ff and ff_hot, 6.46 to 6.56 ns at
+tt, 6.76 to 6.90 ns at ss and 6.97 to 7.12 ns at ss_cold, 2.88 ns or more
+before the next rising edge. The runs took 2.09, 2.31 and 2.09 CPU minutes
+at tt, ss and ff and 9.0 for the four crossings.
 
 The dtc bench's CPU minutes above came while the machine carried up to
 eight other simulations, and read 17.0 to 18.7 against 11.6 to 13.7 for

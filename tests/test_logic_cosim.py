@@ -92,7 +92,7 @@ def test_failed_load_is_reported():
 
 def test_default_settings_are_the_reset_values():
     words = logic_cosim.LogicSettings().words()
-    assert words == dict(mode=1, nint=29, frac=0x800000, gain=1451, ratio=248, bank=16, pump=2, step=1, hold=1)
+    assert words == dict(mode=1, nint=29, frac=0x800000, gain=1515, ratio=236, bank=16, pump=2, step=1, hold=1)
 
 
 @pytest.mark.parametrize("settings", [dict(nint=15), dict(nint=32), dict(frac=1.0), dict(gain=512.0),

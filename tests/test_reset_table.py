@@ -6,7 +6,7 @@ import pytest
 from gamrel import reset_table
 from gamrel_model.registers import RESET
 
-GOOD_WORDS = {0: 0x0001, 1: 29, 2: 0x0000, 3: 0x0080, 4: 0x7A22, 5: 0x000A, 6: 16, 7: 1451, 8: 248, 9: 1, 10: 16,
+GOOD_WORDS = {0: 0x0001, 1: 29, 2: 0x0000, 3: 0x0080, 4: 0x7A22, 5: 0x000A, 6: 16, 7: 1515, 8: 236, 9: 1, 10: 16,
               11: 0x0098}
 GOOD_LOG   = "".join(f"read {address} {word:016b}\n" for address, word in GOOD_WORDS.items()) + "read-back done\n"
 
@@ -22,7 +22,7 @@ def test_committed_header_is_the_generators_output():
 def test_header_carries_every_value():
     text = reset_table.header_text()
     assert text.splitlines()[0] == reset_table.NOTICE
-    assert "localparam logic [11:0] RESET_GAIN          = 12'd1451;" in text
+    assert "localparam logic [11:0] RESET_GAIN          = 12'd1515;" in text
     assert "localparam logic [23:0] RESET_FRAC          = 24'h800000;" in text
     assert text.count("localparam") == len(RESET)
 

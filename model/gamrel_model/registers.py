@@ -19,8 +19,8 @@ RESET = {
     "pump_code":     2,
     "pump_auto":     1,
     "bank":          16,
-    "gain":          1451,     # drawn DTC (extracted) at tt, 9.3 fixed point
-    "ratio":         248,      # drawn DTC (extracted), within 246 to 256 of tt, ss, ff, 6.3 fixed point
+    "gain":          1515,     # drawn DTC (extracted) at tt, 9.3 fixed point
+    "ratio":         236,      # drawn DTC (extracted), trained at tt, 6.3 fixed point
     "lms_step":      1,
     "trim":          16,
     "search_log2":   8,

@@ -75,8 +75,7 @@ def fit_oscillator(corner, workdir):
     workdir = Path(workdir)
     scanned = vco_fit.scan(corner, registers, TIME_STEP, workdir)
     code = vco_fit.nearest_code(vco_fit.SCAN_CODES, scanned, CHANNEL_HZ)
-    near = float(np.interp(code, vco_fit.SCAN_CODES, scanned))
-    centre = float(np.clip(corner.vdd / 2 + (CHANNEL_HZ - near) / vco_fit.KVCO_GUESS, 0.45, corner.vdd - 0.45))
+    centre = vco_fit.first_centre(corner.vdd, vco_fit.SCAN_CODES, scanned, code, CHANNEL_HZ)
     for _ in range(2):
         vtunes, found, drift, states, verify_hz = vco_fit.settled_levels(corner, code, centre, registers, TIME_STEP,
                                                                          workdir, verify=(0.3, corner.vdd - 0.3))

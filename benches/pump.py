@@ -41,7 +41,6 @@ SCAN_FROM    = 1.5e-9
 SCAN_STOP    = 3.0e-9
 COMMON_GUESS = 0.53                 # of vdd, the scan's starting tank common mode
 KICK         = 0.05                 # V a side
-KVCO_GUESS   = 60e6
 OFFSETS      = (-0.15, 0.0, 0.15)   # control voltages about the centre, in steps of one
 SETTLE       = 16e-9
 HOLD         = 12e-9
@@ -338,8 +337,7 @@ def lock_point(corner, workdir):
     workdir = Path(workdir)
     scanned, common_mode = scan(corner, workdir)
     code = vco_fit.nearest_code(SCAN_CODES, scanned, CHANNEL_HZ)
-    offset = (CHANNEL_HZ - code_frequency(SCAN_CODES, scanned, code)) / KVCO_GUESS
-    centre = float(np.clip(corner.vdd / 2 + offset, 0.45, corner.vdd - 0.45))
+    centre = vco_fit.first_centre(corner.vdd, SCAN_CODES, scanned, code, CHANNEL_HZ)
     tried = []
     while True:
         vtunes, found, amplitude, common = curve(corner, code, centre, common_mode, workdir)
@@ -358,12 +356,6 @@ def lock_point(corner, workdir):
     nearest = int(np.argmin(np.abs(vtunes - lock)))
     return Lock(code=code, lock_v=lock, kvco=vco_fit.local_gain(vtunes, found, lock),
                 amplitude=float(amplitude[nearest]), common_mode=float(common[nearest]))
-
-
-def code_frequency(codes, frequencies_hz, code):
-    """Frequency of a code between scanned ones, with 1/f^2 linear in the code."""
-    inverse = np.interp(code, np.asarray(codes, dtype=float), 1 / np.asarray(frequencies_hz, dtype=float) ** 2)
-    return float(1 / np.sqrt(inverse))
 
 
 def oscillator(corner):

@@ -65,8 +65,7 @@ def fit_oscillator(corner):
     registers = dict(vg=REGISTERS["vg"], vb=REGISTERS["vb"])
     scanned = vco_fit.scan(corner, registers, FIT_STEP, workdir, codes=SCAN_CODES)
     code = vco_fit.nearest_code(SCAN_CODES, scanned, CHANNEL_HZ)
-    near = float(np.interp(code, SCAN_CODES, scanned))
-    centre = float(np.clip(corner.vdd / 2 + (CHANNEL_HZ - near) / vco_fit.KVCO_GUESS, 0.45, corner.vdd - 0.45))
+    centre = vco_fit.first_centre(corner.vdd, SCAN_CODES, scanned, code, CHANNEL_HZ)
     for _ in range(3):
         vtunes, found, drift, states, verify_hz = vco_fit.settled_levels(corner, code, centre, registers, FIT_STEP,
                                                                          workdir, verify=(0.3, corner.vdd - 0.3))

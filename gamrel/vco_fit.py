@@ -20,6 +20,7 @@ SCAN_CODES   = (0, 8, 16, 24, 31)
 SCAN_STOP    = 4.0e-9            # growth from the kick, then the measured window
 SCAN_FROM    = 2.0e-9
 KVCO_GUESS   = 60e6              # Hz/V, places the first control voltage
+SCAN_HIGH_HZ = 10e6              # scan above the settled run with the divider on, places it too
 SETTLE       = 100e-9            # bias chain and amplitude at the first control voltage
 HOLD         = 25e-9             # each later control voltage
 WINDOW       = 10e-9             # measured end of each hold
@@ -245,6 +246,27 @@ def nearest_code(codes, frequencies_hz, target_hz):
     return int(round(float(np.interp(1 / target_hz ** 2, inverse, codes[order][::-1]))))
 
 
+def code_frequency(codes, frequencies_hz, code):
+    """Frequency of a code between scanned ones, with 1/f^2 linear in the code."""
+    inverse = np.interp(code, np.asarray(codes, dtype=float), 1 / np.asarray(frequencies_hz, dtype=float) ** 2)
+    return float(1 / np.sqrt(inverse))
+
+
+def first_centre(vdd, codes, frequencies_hz, code, target_hz, scan_high_hz=0.0):
+    """Control voltage of the first settled run: the scan's vdd/2 moved by the target's distance at KVCO_GUESS.
+
+    scan_high_hz is how far the short scan reads above the settled run at the
+    same control voltage.
+
+    The code's frequency at vdd/2 comes from 1/f^2 linear in the code, as the
+    code choice takes it. A frequency linear in the code put the middle of a
+    16-code gap about 17 MHz high, and the first settled run of three scanned
+    codes then missed the channel by 0.19 to 0.33 V at every corner.
+    """
+    near = code_frequency(codes, frequencies_hz, code) - scan_high_hz
+    return float(np.clip(vdd / 2 + (target_hz - near) / KVCO_GUESS, 0.45, vdd - 0.45))
+
+
 # ------------------------------------------------------------------------------
 # Settled curve of one code
 # ------------------------------------------------------------------------------
@@ -405,8 +427,13 @@ def fit(corner, target_hz, registers, time_step, workdir, divider=False, codes=S
     codes = sorted(int(code) for code in codes)
     scanned = scan(corner, registers, time_step, workdir, codes)
     code = nearest_code(codes, scanned, target_hz)
-    near = float(np.interp(code, codes, scanned))
-    centre = float(np.clip(corner.vdd / 2 + (target_hz - near) / KVCO_GUESS, 0.45, corner.vdd - 0.45))
+
+    # The scan runs 4 ns from the kick with its bias chain unsettled and no
+    # divider on the tank. With the divider on, the settled run read 6, 12 and
+    # 13 MHz below it at the loop's channel at tt, ss and ff, so its first
+    # window (plus and minus 0.15 V, about 9 MHz) missed at ss and ff and a
+    # second run of 1.6 CPU minutes followed.
+    centre = first_centre(corner.vdd, codes, scanned, code, target_hz, SCAN_HIGH_HZ if divider else 0.0)
     tried = []
     while True:
         vtunes, found, drift, states, verify_hz = settled_levels(corner, code, centre, registers, time_step,

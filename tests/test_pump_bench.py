@@ -205,14 +205,3 @@ def test_kick_moves_the_tank_to_the_common_mode():
     assert ".ic v(vtune)=0.9\n" in kicked
     with pytest.raises(pump.spice.SimulationError):
         pump.kick("xvco a b\n", 0.95)
-
-
-def test_code_frequency_with_inverse_square_linear_in_the_code():
-    # 1/f^2 = a + b code through 3.3 GHz at code 8 and 2.7 GHz at code 30
-    codes = (8, 30)
-    frequencies = np.array([3.3e9, 2.7e9])
-    a_b = np.polyfit(codes, 1 / frequencies ** 2, 1)
-    for code in (8, 13, 19, 30):
-        expected = 1 / np.sqrt(np.polyval(a_b, code))
-        assert pump.code_frequency(codes, frequencies, code) == pytest.approx(expected, rel=1e-9)
-    assert pump.code_frequency(codes, frequencies[::-1], 8) == pytest.approx(2.7e9, rel=1e-9)

@@ -231,3 +231,29 @@ def test_verify_readings_garbled_fail():
         vco_fit.verify_levels([(0.3, 0.31, 2.9e9)])
     with pytest.raises(ValueError):
         vco_fit.verify_levels([(0.3, 0.9, 2.9e9), (1.5, 0.95, 2.95e9)])
+
+
+def test_code_frequency_with_inverse_square_linear_in_the_code():
+    # 1/f^2 = a + b code through 3.3 GHz at code 8 and 2.7 GHz at code 30
+    codes = (8, 30)
+    frequencies = np.array([3.3e9, 2.7e9])
+    a_b = np.polyfit(codes, 1 / frequencies ** 2, 1)
+    for code in (8, 13, 19, 30):
+        expected = 1 / np.sqrt(np.polyval(a_b, code))
+        assert vco_fit.code_frequency(codes, frequencies, code) == pytest.approx(expected, rel=1e-9)
+    assert vco_fit.code_frequency(codes, frequencies[::-1], 8) == pytest.approx(2.7e9, rel=1e-9)
+
+
+def test_first_centre_places_the_channel_at_the_guessed_gain():
+    # code 19 lies at 2.9553 GHz on 1/f^2, not at 3.0 GHz as a straight line
+    # through the scanned codes would give
+    codes, frequencies = (8, 30), np.array([3.3e9, 2.7e9])
+    near = vco_fit.code_frequency(codes, frequencies, 19)
+    assert near == pytest.approx(2.9553e9, rel=1e-4)
+    centre = vco_fit.first_centre(1.8, codes, frequencies, 19, near + 6e6)
+    assert centre == pytest.approx(0.9 + 6e6 / vco_fit.KVCO_GUESS, abs=1e-9)
+    assert vco_fit.first_centre(1.8, codes, frequencies, 19, near - 60e6) == 0.45
+    assert vco_fit.first_centre(1.8, codes, frequencies, 19, near + 60e6) == pytest.approx(1.35)
+
+    # a scan that reads 6 MHz high moves the centre down by 0.1 V
+    assert vco_fit.first_centre(1.8, codes, frequencies, 19, near + 6e6, 6e6) == pytest.approx(centre + 0.1)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gamrel import dtc_fit, pump_measure, spice, vco_fit
+from gamrel import cpu, dtc_fit, pump_measure, spice, vco_fit
 
 FILTER_CELL   = "loop_filter"
 FILTER_PORTS  = ("in", "vtune")
@@ -139,7 +139,7 @@ def element_deck(header, instances):
     control += [f"ac lin 1 {TEST_HZ:.0f} {TEST_HZ:.0f}"]
     control += [f"let c_{tag} = abs(imag(i(v{tag}))) / (2 * pi * {TEST_HZ:.0f})\nprint c_{tag}"
                 for tag, item in zip(names, instances) if item[2].startswith("sky130_fd_pr__cap_")]
-    return "\n".join(lines + [".control"] + control + [".endc", ".end", ""]), names
+    return "\n".join(lines + [".control", cpu.with_reports("\n".join(control)), ".endc", ".end", ""]), names
 
 
 def filter_network(netlist_path, header=None, workdir=None):

@@ -3,13 +3,14 @@
 # ==============================================================================
 import os
 import re
-import resource
 import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from gamrel import cpu
 
 ROOT = Path(__file__).resolve().parent.parent
 STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -74,12 +75,16 @@ def ports(path, name):
 
 
 def deck(corner, title, body, control, std_cells=False, includes=()):
-    """A whole deck: title, models, cells, the body and a control block on one thread."""
+    """A whole deck: title, models, cells, the body and a control block on one thread.
+
+    The control block reports ngspice's analysis times, which run() books
+    in the bench's CPU ledger.
+    """
     lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
     if std_cells:
         lines.append(f".include {STD_CELLS}")
     lines += [f".include {path}" for path in includes]
-    lines += [body.strip(), ".control", "set num_threads=1", control.strip(), ".endc", ".end", ""]
+    lines += [body.strip(), ".control", "set num_threads=1", cpu.with_reports(control), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -111,23 +116,28 @@ def run(text, workdir, name, stops=False):
     path.write_text(text)
     if _design_run:
         (workdir / ".spiceinit").write_text("\n".join(DESIGN_INIT) + "\n")
+    started, spent = time.monotonic(), cpu.child_seconds()
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
+    spent, wall = cpu.child_seconds() - spent, time.monotonic() - started
     output = result.stdout + result.stderr
     log.write_text(output)
     fatal = failure(re.sub(r"(?im)^.*simulation interrupted.*$", "", output) if stops else output)
     if result.returncode != 0 or fatal:
         reason = fatal or f"exit {result.returncode}"
         raise SimulationError(f"{name}: {reason} (see {log})")
+    try:
+        cpu.LEDGER.run(output, spent, wall)
+    except ValueError as garbled:
+        raise SimulationError(f"{name}: {garbled} (see {log})") from None
     return output
 
 
 def cpu_minutes():
     """CPU time of this process and of its finished child processes (ngspice), in minutes."""
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (time.process_time() + children.ru_utime + children.ru_stime) / 60
+    return cpu.seconds() / 60
 
 
 def measures(output):

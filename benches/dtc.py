@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gamrel import dtc_fit, measure, spice
+from gamrel import cpu, dtc_fit, measure, spice
 
 
 def figures(rise):
@@ -88,6 +88,7 @@ def main():
         codes = np.arange(dtc_fit.CODES)
         run = dict(with_power=True)
         measure_figures, table = figures, "dtc_table.csv"
+    cpu.start("table")
     try:
         result = dtc_fit.sweep(corner, codes, **run)
         values = measure_figures(result.rise)
@@ -100,7 +101,7 @@ def main():
         values["power_uw"] = result.power * 1e6
     if args.plot:
         plot(args.plot, codes, result.rise, corner.name)
-    values["cpu_minutes"] = spice.cpu_minutes()
+    values.update(cpu.report())
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
     return 0

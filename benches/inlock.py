@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import loop  # noqa: E402
-from gamrel import cosim, inlock_measure, logic_cosim, measure, spice, vco_fit  # noqa: E402
+from gamrel import cosim, cpu, inlock_measure, logic_cosim, measure, spice, vco_fit  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Channel and run
@@ -301,17 +301,21 @@ def main():
         corner = spice.corner_from_env()
     workdir = corner.workdir
 
+    cpu.start("fits")
     oscillator = fit_oscillator(corner, workdir / "vco_fit")
     loop.PUMP.update(loop.sequencer_pump(oscillator.verify_hz))
     path = converter(path_delays(corner, workdir))
     logic = logic_cosim.logic_block(workdir, loop.logic_settings(oscillator.code, path))
 
     # reference edge placed so that ref_d leads the first divider edge by OFFSET
+    cpu.start("aim")
     divider_edge, start_drift = first_divider_edge(corner, logic, oscillator, workdir)
+    cpu.start("main")
     ref_delay = divider_edge - OFFSET - path["delay"]
     stop = ref_delay + CYCLES * PERIOD + MODULUS_READ
     t, traces = run_deck(corner, logic, oscillator, ref_delay, stop, workdir, "inlock", PROBES)
     result, errors, charges, counted, asked = figures(t, traces, corner.vdd)
+    cpu_figures = cpu.report()
 
     np.savetxt(workdir / "inlock_cycles.csv", np.column_stack([errors, charges, counted, asked]),
                delimiter=",", header="phase error (s), pump charge (C), periods counted, modulus asked")
@@ -333,8 +337,9 @@ def main():
         print(f"{name} = {result[name]}")
     for name, counts in RUNS.items():
         print(f"{name}_points = {counts['points']:.0f}")
-        print(f"{name}_cpu_minutes = {counts['seconds'] / 60:.2f}")
-    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
+        print(f"{name}_analysis_minutes = {counts['seconds'] / 60:.2f}")
+    for name, value in cpu_figures.items():
+        print(f"{name} = {value:.2f}")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "model")]
 
-from gamrel.spice import cpu_minutes  # noqa: E402
+from gamrel import cpu  # noqa: E402
 
 CASES = ["integer_channel", "fractional_channel", "core_never_starts", "reference_just_outside",
          "reference_far_outside", "dead_pump", "hold_bit", "sampler_offset", "lms_from_reset", "lms_gain_high",
@@ -62,6 +62,7 @@ def main():
     cases = options.case or CASES
 
     failing = []
+    cpu.start("cases")
     try:
         from cocotb_tools.runner import get_runner
         runner = get_runner("icarus")
@@ -78,6 +79,7 @@ def main():
                 failing.append(case)
 
     # reset test
+    cpu.start("reset_test")
     unknown = None
     try:
         from gamrel.logic_reset import unknown_outputs
@@ -88,7 +90,8 @@ def main():
 
     print(f"failing cases: {' '.join(failing) if failing else 'none'}")
     print(f"failures = {len(failing)}")
-    print(f"cpu_minutes = {cpu_minutes():.3f}")
+    for name, value in cpu.report().items():
+        print(f"{name} = {value:.3f}")
     if unknown is None:
         return 1
     print(f"unknown_outputs = {unknown}")

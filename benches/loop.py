@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gamrel import block_fits, cosim, dtc_fit, logic_cosim, loop_compare, measure, pump_measure, spice, vco_fit  # noqa: E402
+from gamrel import block_fits, cosim, cpu, dtc_fit, logic_cosim, loop_compare, measure, pump_measure, spice, vco_fit  # noqa: E402
 from gamrel_model import band  # noqa: E402
 from gamrel_model.logic import ONE  # noqa: E402
 from gamrel_model.registers import RESET  # noqa: E402
@@ -491,6 +491,7 @@ def main():
         corner = spice.corner_from_env()
     workdir = corner.workdir
 
+    cpu.start("fits")
     oscillator = fit_oscillator(corner, workdir / "vco_fit")
     PUMP.update(sequencer_pump(oscillator.verify_hz))
     converter = fit_converter(corner, workdir)
@@ -498,15 +499,18 @@ def main():
     logic = logic_cosim.logic_block(workdir, settings)
     params, network = fit_model(corner, oscillator, converter, workdir)
 
+    cpu.start("aim")
     ref_delay = reference_delay(corner, logic, oscillator, workdir)
+    cpu.start("main")
     stop = ref_delay + RUN_TIME
     t, refd, div, vtune, isup = run_loop(corner, logic, oscillator, ref_delay, stop, workdir, "loop")
     errors, t_ref, figures = loop_figures(t, refd, div, isup, corner.vdd)
     figures["lock_vtune_error_mv"] = (measure.window_mean(t, vtune, t_ref[-HOLD], t_ref[-1])
                                       - oscillator.lock_v) * 1e3
+    cpu.start("model")
     model, figures["step_error_pct"] = model_comparison(params, oscillator, converter, errors)
 
-    cpu_minutes = spice.cpu_minutes()
+    cpu_figures = cpu.report()
     np.savetxt(workdir / "phase_error.csv", np.column_stack([t_ref, errors, model]), delimiter=",",
                header="ref_d edge time (s), divider edge minus ref_d edge (s), model (s)")
 
@@ -537,8 +541,9 @@ def main():
     for name, counts in RUNS.items():
         print(f"{name}_points = {counts['points']:.0f}")
         print(f"{name}_iterations_per_point = {counts['iterations'] / counts['points']:.3f}")
-        print(f"{name}_cpu_minutes = {counts['seconds'] / 60:.2f}")
-    print(f"cpu_minutes = {cpu_minutes:.2f}")
+        print(f"{name}_analysis_minutes = {counts['seconds'] / 60:.2f}")
+    for name, value in cpu_figures.items():
+        print(f"{name} = {value:.2f}")
     if args.plot:
         plot(args.plot, t_ref, errors, model, t, vtune, corner.name)
 

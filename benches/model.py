@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import gamrel_model  # noqa: E402
-from gamrel import block_fits, jitter, spice, vco_fit  # noqa: E402
+from gamrel import block_fits, cpu, jitter, spice, vco_fit  # noqa: E402
 from gamrel_model import band, store  # noqa: E402
 from gamrel_model.logic import ONE  # noqa: E402
 from gamrel_model.registers import RESET  # noqa: E402
@@ -198,13 +198,16 @@ def main():
     workdir = Path(corner.workdir)
 
     # blocks at the corner
+    cpu.start("fits")
     filter_values = block_fits.filter_network(corner.netlist, corner.header, workdir)
     bands = choose_bands(corner, workdir)
     points = lock_points(corner, bands)
     overlap = block_fits.pfd_overlap(corner, points[MIDDLE, "lock"]["vtune"], workdir)
+    cpu.start("dtc_table")
     table = block_fits.dtc_table(corner)
 
     # linear figures at each channel's lock point and at the lock-range ends
+    cpu.start("model")
     params = {}
     for key, f_hz in CHANNELS.items():
         params[key] = loop_params(filter_values, points[key, "lock"], overlap, table, f_hz, bands[key]["curve"])
@@ -257,7 +260,7 @@ def main():
     print(f"cpu_minutes_before_jitter = {spice.cpu_minutes():.3f}")
 
     # jitter estimate: sources at the middle channel's lock point, shaped by each channel's loop
-
+    cpu.start("jitter")
     lock = dict(code=bands[MIDDLE]["code"], vg_code=REGISTERS["vg"], vb_code=REGISTERS["vb"], vtune_v=lock_vtune,
                 f_out_hz=CHANNELS[MIDDLE], icp_a=middle.icp_a, kvco_hz_v=middle.kvco_hz_v,
                 pump_code=bands[MIDDLE]["pump_code"])
@@ -272,7 +275,8 @@ def main():
                 print(f"jitter_{name}_fs = {value * 1e15:.2f}")
     if args.plot:
         jitter.plot_phase_noise(ROOT / "doc" / "plots" / f"phase_noise_{corner.name}.png", middle, sources)
-    print(f"cpu_minutes = {spice.cpu_minutes():.3f}")
+    for name, value in cpu.report().items():
+        print(f"{name} = {value:.3f}")
 
 
 if __name__ == "__main__":

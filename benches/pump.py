@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from gamrel import block_fits, measure, pump_measure, spice, vco_fit  # noqa: E402
+from gamrel import block_fits, cpu, measure, pump_measure, spice, vco_fit  # noqa: E402
 from gamrel_model.registers import RESET  # noqa: E402
 
 CELLS = ["pfd", "cp", "vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer",
@@ -401,11 +401,14 @@ def main():
     else:
         corner = spice.corner_from_env()
 
+    cpu.start("fits")
     lock, varactor = oscillator(corner)
     levels = {"lock": lock.lock_v}
     if args.ends:
         levels.update(low=0.3, high=corner.vdd - 0.3)
+    cpu.start("main")
     results = {key: measure_level(corner, vout, f"pump_{key}") for key, vout in levels.items()}
+    cpu_figures = cpu.report()
 
     for key, result in results.items():
         if key == "lock":
@@ -431,7 +434,8 @@ def main():
     print(f"static_error_ps = {1e12 * abs(result['static_offset']):.2f}")
     print(f"ripple_uv = {1e6 * ripple:.3f}")
     print(f"ref_spur_dbc = {pump_measure.spur_dbc(ripple, 1 / PERIOD, lock.kvco):.2f}")
-    print(f"cpu_minutes = {spice.cpu_minutes():.3f}")
+    for name, value in cpu_figures.items():
+        print(f"{name} = {value:.3f}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import divider as divider_bench  # noqa: E402
 from benches import loop as loop_bench  # noqa: E402
-from gamrel import block_fits, cosim, dtc_fit, measure, settle_models, spice, vco_fit  # noqa: E402
+from gamrel import block_fits, cosim, cpu, dtc_fit, measure, settle_models, spice, vco_fit  # noqa: E402
 from gamrel_model.registers import RESET  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -328,6 +328,7 @@ def main():
         corner = spice.corner_from_env()
     workdir = Path(corner.workdir)
 
+    cpu.start("fits")
     code, curve, state, verify_hz = fit_oscillator(corner)
     fits = dict(curve=curve, load=fit_load(corner, curve, state), divider=fit_divider(corner),
                 pump=loop_bench.sequencer_pump(verify_hz))
@@ -335,13 +336,15 @@ def main():
     settings = cosim.FracSettings(nint=NINT, frac=FRACTION, gain=converter["gain"], ratio=converter["ratio"])
     settle_models.logic_block(workdir, settings, fits["divider"], FIRST_COUNT)
 
+    cpu.start("aim")
     ref_delay = reference_delay(corner, fits, args.start_down)
+    cpu.start("main")
     t, traces = run_settle(corner, fits, ref_delay, ref_delay + RUN_TIME, "settle", args.start_down)
     errors, t_ref, t_div, figures = settle_figures(t, traces["refd"], traces["div"], corner.vdd)
     counted = check_run_counts(t, traces, t_div, corner.vdd)
     lock_vtune = measure.window_mean(t, traces["vtune"], t_ref[-HOLD], t_ref[-1])
 
-    cpu_minutes = spice.cpu_minutes()
+    cpu_figures = cpu.report()
     np.savetxt(workdir / "phase_error.csv", np.column_stack([t_ref, errors]), delimiter=",",
                header="ref_d edge time (s), divider edge minus ref_d edge (s)")
 
@@ -366,7 +369,8 @@ def main():
         print(f"{name}_points = {counts['points']:.0f}")
         print(f"{name}_iterations_per_point = {counts['iterations'] / counts['points']:.3f}")
         print(f"{name}_analysis_minutes = {counts['seconds'] / 60:.2f}")
-    print(f"cpu_minutes = {cpu_minutes:.2f}")
+    for name, value in cpu_figures.items():
+        print(f"{name} = {value:.2f}")
     if args.compare:
         loop_times, loop_errors = read_errors(args.compare)
         cycles = int(np.count_nonzero(loop_times - loop_times[0] < 1e-6))

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gamrel import measure, spice  # noqa: E402
+from gamrel import cpu, measure, spice  # noqa: E402
 from gamrel_model.registers import RESET  # noqa: E402
 
 CELLS = ["vco_core", "coil_pi", "vco_bank", "vco_varactor", "vco_bias", "lo_buffer"]
@@ -293,6 +293,7 @@ def bench(corner, workdir):
     vdd = corner.vdd
     vtunes = sweep_points(vdd)
     bands, kvco, rows, currents = [], [], [], []
+    cpu.start("bands")
     for code in range(32):
         frequencies, current = sweep_code(corner, code, vtunes, workdir)
         band, slopes = band_figures(vtunes, frequencies, vdd)
@@ -306,6 +307,7 @@ def bench(corner, workdir):
         writer.writerow(["code", "vtune_v", "f_hz"])
         writer.writerows((code, f"{vtune:.4f}", f"{frequency:.6e}") for code, vtune, frequency in rows)
 
+    cpu.start("startup")
     spice.run(startup_deck(corner), workdir, "startup")
     t, (vd, icore) = spice.read_wrdata(Path(workdir) / "startup.data", 2)
     startup_ns, amplitude_kick, amplitude_register, amplitude_trim = startup_figures(t, vd)
@@ -372,7 +374,7 @@ def main():
     except (spice.SimulationError, ValueError) as failure:
         print(f"vco bench failed: {failure}", file=sys.stderr)
         return 1
-    figures["cpu_minutes"] = spice.cpu_minutes()
+    figures.update(cpu.report())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.plot:

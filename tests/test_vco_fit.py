@@ -231,3 +231,71 @@ def test_verify_readings_garbled_fail():
         vco_fit.verify_levels([(0.3, 0.31, 2.9e9)])
     with pytest.raises(ValueError):
         vco_fit.verify_levels([(0.3, 0.9, 2.9e9), (1.5, 0.95, 2.95e9)])
+
+
+# ------------------------------------------------------------------------------
+# Whole lock range in one settled run
+# ------------------------------------------------------------------------------
+
+def test_lock_range_grid_rises_over_the_permitted_range():
+    offsets = vco_fit.lock_range_offsets()
+    assert offsets[0] == pytest.approx(-0.45) and offsets[-1] == pytest.approx(0.45)
+    assert np.diff(offsets) == pytest.approx([0.15] * 6)
+    assert 0.0 in offsets
+
+
+def fake_bank(monkeypatch, scan_error=0.0, offset=0.0):
+    """A bank falling 40 MHz a code at 60 MHz/V about 0.9 V, whose scan reads scan_error high and whose
+    settled runs read offset high; the settled runs are recorded."""
+    calls = []
+
+    def frequency(code, vtune):
+        return 3.6e9 - 40e6 * code + 60e6 * (vtune - 0.9)
+
+    def scan(corner, registers, time_step, workdir, codes=vco_fit.SCAN_CODES):
+        return np.array([frequency(code, 0.9) + scan_error for code in codes])
+
+    def settled_levels(corner, code, centre, registers, time_step, workdir, divider=False, verify=(),
+                       offsets=vco_fit.OFFSETS):
+        calls.append((code, centre, tuple(offsets)))
+        vtunes = np.array([centre + offset for offset in offsets])
+        states = [dict(outp=1.0, amplitude=1.7, common_mode=0.95) for _ in vtunes]
+        return vtunes, frequency(code, vtunes) + offset, 0.0, states, ()
+
+    monkeypatch.setattr(vco_fit, "scan", scan)
+    monkeypatch.setattr(vco_fit, "settled_levels", settled_levels)
+    return calls
+
+
+def whole_range_fit(target_hz):
+    corner = spice.Corner("tt", 1.8, 27, 11, "header", "netlist", "work")
+    return vco_fit.fit(corner, target_hz, dict(vg=2, vb=2), 10e-12, "work", whole_range=True)
+
+
+def test_whole_range_fit_takes_one_run_about_mid_rail(monkeypatch):
+    calls = fake_bank(monkeypatch)
+    # code 15 spans 2.973 to 3.027 GHz over 0.45 to 1.35 V
+    fit = whole_range_fit(3.006e9)
+    assert [call[0] for call in calls] == [15]
+    assert calls[0][1] == pytest.approx(0.9) and calls[0][2] == vco_fit.lock_range_offsets()
+    assert fit.lock_v == pytest.approx(1.0, abs=1e-6)
+    assert fit.kvco == pytest.approx(60e6)
+
+
+def test_whole_range_fit_moves_the_code_toward_the_channel(monkeypatch):
+    # a scan reading 50 MHz high picks code 16 (2.933 to 2.987 GHz): a lower code is higher
+    calls = fake_bank(monkeypatch, scan_error=50e6)
+    whole_range_fit(3.0e9)
+    assert [call[0] for call in calls] == [16, 15]
+
+    # one reading 50 MHz low picks code 13 (3.053 to 3.107 GHz): higher codes are lower
+    calls = fake_bank(monkeypatch, scan_error=-50e6)
+    whole_range_fit(3.0e9)
+    assert [call[0] for call in calls] == [13, 14, 15]
+
+
+def test_whole_range_fit_that_never_brackets_fails(monkeypatch):
+    calls = fake_bank(monkeypatch, offset=1e9)
+    with pytest.raises(spice.SimulationError, match="no settled fit brackets"):
+        whole_range_fit(3.0e9)
+    assert len(calls) == 3

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gamrel import measure, spice
+from gamrel import cpu, measure, spice
 
 BITS      = 9
 CODES     = 2 ** BITS
@@ -267,7 +267,10 @@ def sweep(corner, codes, name="dtc", with_power=False):
         raise ValueError(f"codes must lie in 0 to {CODES - 1}")
     runs = session(corner, codes, name, 2 * RUN_MAX, RUN_MAX, stop=True)
     rise = np.array([rise_delay(t, v_in, v_out, corner.vdd / 2) for t, v_in, v_out, _ in runs])
-    return Sweep(codes, rise, power(corner) if with_power else None)
+    if not with_power:
+        return Sweep(codes, rise, None)
+    with cpu.group("power"):
+        return Sweep(codes, rise, power(corner))
 
 
 # ------------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from gamrel import dtc_fit, spice
+from gamrel import cpu, dtc_fit, spice
 
 
 def sources(code=5, vdd=1.8):
@@ -90,6 +90,30 @@ def test_power_run_only_when_asked(tmp_path, monkeypatch):
     assert decks == ["dtc", "dtc", "dtc_power"] and len(steps) == 1
     assert powered.power == pytest.approx(1.8e-3, rel=1e-6)
     assert powered.rise == pytest.approx(quiet.rise)
+
+
+def test_energy_runs_are_charged_to_their_own_group(tmp_path, monkeypatch):
+    t = np.linspace(0, dtc_fit.POWER_RUN, 4001)
+    v_in = np.where(t > 0.3e-9, 1.8, 0.0)
+    pulse_out = np.where((t > 0.8e-9) & (t < 3.5e-9), 1.8, 0.0)
+    rise_out = np.where(t > 0.8e-9, 1.8, 0.0)
+    clock = iter(range(0, 10000, 60))
+    ledger = cpu.Ledger(lambda: float(next(clock)))
+    monkeypatch.setattr(cpu, "LEDGER", ledger)
+    names = []
+    monkeypatch.setattr(spice, "run", lambda text, workdir, name, stops=False: names.append(name))
+    monkeypatch.setattr(dtc_fit, "segments", lambda path, count: [(t, v_in, pulse_out if names[-1] == "dtc_power"
+                                                                     else rise_out, np.zeros_like(t))] * count)
+    monkeypatch.setattr(dtc_fit, "step_energy", lambda corner: 0.0)
+    corner = spice.Corner("tt", 1.8, 27, 11, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with ledger.group("table"):
+        dtc_fit.sweep(corner, [0, 511])
+    assert "cpu_power_minutes" not in ledger.figures()
+    with ledger.group("table"):
+        dtc_fit.sweep(corner, [0, 511], with_power=True)
+    figures = ledger.figures()
+    assert figures["cpu_power_minutes"] == pytest.approx(1.0)
+    assert figures["cpu_table_minutes"] == pytest.approx(3.0)
 
 
 def test_energy_run_without_a_falling_output_edge_fails(tmp_path, monkeypatch):

@@ -66,7 +66,7 @@ def fit_oscillator(corner, workdir):
     and the loop's own divider on the tank, and the code's frequency at the verify levels."""
     registers = dict(vg=REGISTERS["vg"], vb=REGISTERS["vb"])
     return vco_fit.fit(corner, CHANNEL_HZ, registers, TIME_STEP, workdir, divider=True, codes=FIT_SCAN,
-                       verify=True, whole_range=True)
+                       verify=True)
 
 
 def sequencer_pump(verify_hz):

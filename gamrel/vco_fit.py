@@ -25,8 +25,6 @@ HOLD         = 25e-9             # each later control voltage
 WINDOW       = 10e-9             # measured end of each hold
 RAMP         = 2e-9              # control steps, gentle enough for the step cap
 OFFSETS      = (0.0, -0.15, 0.15)
-LOCK_RANGE   = 0.45              # V either side of vdd/2 where the sequencer's verify lets a channel lock
-GRID_STEP    = 0.15
 VERIFY_HOLD  = 15e-9             # each verify level, which only feeds the pump code's counts
 VERIFY_WINDOW = 8e-9
 VERIFY_BAND  = 0.1               # V from the level before the reading is moved onto it
@@ -291,12 +289,9 @@ def settled(corner, code, centre, registers, time_step, workdir, divider=False):
     return settled_levels(corner, code, centre, registers, time_step, workdir, divider)[:4]
 
 
-def settled_levels(corner, code, centre, registers, time_step, workdir, divider=False, verify=(), offsets=OFFSETS):
-    """settled(), then the frequency at each verify level (0.3 V and vdd - 0.3 V) in the same run.
-
-    offsets (V about centre) are held in turn, the first through the settling time.
-    """
-    vtunes = [round(centre + offset, 4) for offset in offsets]
+def settled_levels(corner, code, centre, registers, time_step, workdir, divider=False, verify=()):
+    """settled(), then the frequency at each verify level (0.3 V and vdd - 0.3 V) in the same run."""
+    vtunes = [round(centre + offset, 4) for offset in OFFSETS]
     controls = vtunes + [round(level, 4) for level in verify]
     windows = hold_windows(len(vtunes), len(verify))
     points = [f"0 {controls[0]}"]
@@ -398,21 +393,12 @@ def local_gain(vtunes, frequencies_hz, at):
 # Whole fit
 # ------------------------------------------------------------------------------
 
-def lock_range_offsets():
-    """Control voltages about vdd/2 that cover the permitted lock range in GRID_STEP, rising."""
-    count = int(round(LOCK_RANGE / GRID_STEP))
-    return tuple(round(GRID_STEP * k, 4) for k in range(-count, count + 1))
-
-
-def fit(corner, target_hz, registers, time_step, workdir, divider=False, codes=SCAN_CODES, verify=False,
-        whole_range=False):
+def fit(corner, target_hz, registers, time_step, workdir, divider=False, codes=SCAN_CODES, verify=False):
     """Bank code, lock voltage, Kvco and settled bias for a channel, from the loop's bias chain.
 
     The code scan always carries the divider's input estimate; with divider
     the settled runs carry the divider itself. With verify the run also reads
     the code at 0.3 V and vdd - 0.3 V (verify_hz), as the sequencer counts it.
-    With whole_range one settled run holds the whole permitted lock range in
-    steps of GRID_STEP, so no second run is needed to find the lock voltage.
     """
     levels = (0.3, corner.vdd - 0.3) if verify else ()
     workdir = Path(workdir)
@@ -421,27 +407,21 @@ def fit(corner, target_hz, registers, time_step, workdir, divider=False, codes=S
     code = nearest_code(codes, scanned, target_hz)
     near = float(np.interp(code, codes, scanned))
     centre = float(np.clip(corner.vdd / 2 + (target_hz - near) / KVCO_GUESS, 0.45, corner.vdd - 0.45))
-    offsets = OFFSETS
-    if whole_range:
-        centre, offsets = corner.vdd / 2, lock_range_offsets()
     tried = []
     while True:
         vtunes, found, drift, states, verify_hz = settled_levels(corner, code, centre, registers, time_step,
-                                                                 workdir, divider, levels, offsets)
+                                                                 workdir, divider, levels)
         if abs(drift) > DRIFT_LIMIT:
             raise spice.SimulationError(f"code {code}: the frequency still moves by {drift / 1e6:.2f} MHz "
                                         f"over {WINDOW * 1e9 / 2:.0f} ns after {SETTLE * 1e9:.0f} ns")
         if found.min() <= target_hz <= found.max():
             break
         tried.append((code, centre))
-        if whole_range:
-            code += 1 if target_hz < found.min() else -1
-        else:
-            gain = local_gain(vtunes, found, vtunes[0])
-            centre = vtunes[0] + (target_hz - found[0]) / gain
-            if not 0.3 <= centre <= corner.vdd - 0.3:
-                code += 1 if centre < 0.3 else -1
-                centre = corner.vdd / 2
+        gain = local_gain(vtunes, found, vtunes[0])
+        centre = vtunes[0] + (target_hz - found[0]) / gain
+        if not 0.3 <= centre <= corner.vdd - 0.3:
+            code += 1 if centre < 0.3 else -1
+            centre = corner.vdd / 2
         if len(tried) == 3 or not 0 <= code <= 31:
             raise spice.SimulationError(f"no settled fit brackets {target_hz / 1e9:.4f} GHz after {tried}")
     lock = lock_voltage(vtunes, found, target_hz)

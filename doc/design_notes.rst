@@ -2864,3 +2864,222 @@ the same 101 200 time points (the extraction adds 64 devices and about
 and 69.5 minutes of wall time, against about 234 and 49.4; the vco bench,
 which holds no DTC, read 21 to 26% more than in that run
 (``ci_cpu_budget``).
+
+6. The drawn converter on every channel
+=======================================
+
+6.5 CPU time of the benches
+---------------------------
+
+Every bench now prints its CPU time by group beside ``cpu_minutes``, as
+``cpu_GROUP_minutes``, and the groups add up to ``cpu_minutes``. A bench
+names its groups (block fits, the aiming runs, the main run, the model, the
+jitter sources and so on) through ``gamrel/cpu.py``, and whatever runs
+outside a named group is ``cpu_other_minutes``. The operating points of
+every ngspice run form a group of their own (``cpu_operating_points_minutes``),
+together with DC sweeps. ``spice.deck`` adds an rusage report before each
+``reset`` and at the end of the control block, and ``spice.run`` fails when a
+report is missing or garbled. ngspice's analysis times are wall-clock
+seconds, which a loaded machine stretches, so the share of a run's wall-clock
+time that its report gives to DC solutions (total analysis time less the
+transient and AC times) is taken as their share of the run's CPU time.
+ngspice's transient time excludes the transient's initial operating point,
+which therefore counts among the operating points.
+
+The split at tt is given below. Each figure comes from one ``signoff sim
+signoff/gamrel.toml BENCH --corner tt`` run of this change (design runs, not
+a sign-off), on this 8-core machine shared with other runs at a load of 4 to
+8, with the DTC extracted wherever a bench holds it and every other block
+from its schematic. A deck reads more CPU time the more runs share the
+machine, most of all inside CI, where eight benches run at once. No run was
+made on an idle machine. The loop bench took 51.1 CPU
+minutes at tt in the run below and 42.1 here with less beside it (commit
+1a5a217), 32.1 on another machine of this kind and 48.1 in the clean-clone
+CI of 6790fe3. Its figures in the run below are those of 1a5a217 to the
+last digit (hold wander 13.30 ps, start error 518.89 ps, step error 2.09%,
+19.06 mW).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - Named groups (CPU minutes)
+     - Operating points
+     - Rest
+     - cpu_minutes
+   * - loop
+     - fits 6.38, aim 1.46, main run 42.24, model 0.10
+     - 0.91
+     - 0.01
+     - 51.10
+   * - settle
+     - fits 1.98, aim 0.08, main run 8.68
+     - 0.27
+     - 0.01
+     - 11.02
+   * - inlock
+     - fits 1.22, aim 0.92, main run 4.88
+     - 0.98
+     - 0.01
+     - 8.01
+   * - dtc
+     - table 14.90, energy runs 0.91
+     - 0.70
+     - 0.00
+     - 16.52
+   * - vco
+     - band sweeps 3.16, start-up run 2.10
+     - 0.32
+     - 0.01
+     - 5.59
+   * - model
+     - fits 1.09, DTC table 0.67, model 0.28, jitter sources 1.70
+     - 0.41
+     - 0.01
+     - 4.15
+   * - pump, one of eight samples
+     - fits 0.35 to 0.39, main run 0.20 to 0.21
+     - 0.09 to 0.12
+     - 0.01
+     - 0.66 to 0.70
+   * - logic (no corner)
+     - cases 1.54, reset test 0.00
+     - 0
+     - 0.00
+     - 1.54
+
+The dtc bench read 12.0, 13.5 and 16.5 CPU minutes at tt in three runs of
+the same deck as the machine's load changed, so a figure of one run holds
+to about a third.
+
+**Where the time goes.** The loop bench spends 83 to 85% of its time in its
+main run at every corner (design runs at tt, ss and ff). That run takes 101 191 time points, each at the
+10 ps cap, with 3.67 Newton iterations a point, and device evaluation takes
+76% of it and the matrix factor 6%. The kit's ``sky130_fd_pr__res_xhigh_po``
+evaluates its body's voltage coefficient as an expression at every
+iteration. In timing decks of 200 parts (tt, 20 ns at 10 ps) one such
+resistor took 8.2 us of load an iteration, against 1.7 us for an
+``nfet_01v8`` and 0.13 us for a ``res_high_po``. The loop holds 56 of them,
+26 in bias_gen and 20 of those in the preset level legs, and a 20 ns window
+of the tt loop deck ran its transient in 41.1 s instead of 57.5 s with their
+voltage coefficients taken out (a throw-away deck). The settling run spends
+79% of its time in its main run: 37 597 time points, 9 201 of them
+rejected, and three quarters of the accepted ones lie in the 6 ns after
+each reference edge, while the converter's and the detectors' edges run. Operating points take 4 to 5% of the dtc
+bench and 12% of the in-lock bench, whose two runs each take about 2 500
+iterations of gmin stepping, since its divider starts from its operating
+point.
+
+**Attempts.** The attempts below were each measured, and only the CPU report
+itself was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Figures
+     - Kept
+   * - One set of block fits for a corner's loop, settle and in-lock decks
+     - A throw-away configuration under ``build/`` (one corner, the loop
+       filter as its cell) showed that signoff takes a figure
+       ``settle.NAME`` only from a bench named settle ("there is no
+       [[bench]] named settle yet"), and that two benches with one command
+       run it twice, each in its own folder, so the fits cannot be shared
+       without the benches sharing results
+     - not built
+   * - DTC table from one run a tap, the fine code stepped while the
+       reference is low
+     - 224.8 CPU seconds for the 64 codes of taps 0 and 15 at tt, against
+       94.6 from an operating point a code. A code took 393 and 929 time
+       points against 139 and 460, since each falling edge through the
+       chain costs as many points as a rising one, while the operating
+       points are 5% of the bench. The delays read 0.56 ps low on average
+       and up to 0.74 ps off
+     - no
+   * - DTC at trtol 2
+     - steps of taps 0, 1 and 15 moved by up to 0.35 ps
+     - no
+   * - Loop deck without the logic's three idle output buffers (pump_on,
+       preset, lock)
+     - 125.7 s against 126.2 s of analysis for a 60 ns window
+     - no
+   * - Loop deck at reltol 3e-3
+     - 1.5% fewer Newton iterations in a 60 ns window
+     - no
+   * - Loop bench's oscillator fit in one settled run over the whole lock
+       range (seven levels 0.15 V apart about vdd/2), since the first run of
+       three levels missed the channel by 0.19 to 0.33 V at tt, ss and ff
+       and a second run followed
+     - 245 s against 272 s of settled runs at tt, but Kvco became the chord
+       of a grid segment and step_error_pct moved from 2.1, 5.3 and 5.2% to
+       5.3, 8.6 and 7.9% at tt, ss and ff (hold wander 13.9, 10.7 and
+       19.6 ps)
+     - no
+   * - Settling run at xtrtol 7, as the loop deck
+     - 15 894 time points against 37 597 and 261 s against 521 s of
+       analysis at tt, but the behavioural divider's edges were placed so
+       coarsely that the cycles counted between them were no longer whole,
+       and the run's count check failed; xtrtol 3 failed the same way
+     - no
+   * - Settling run with gear integration
+     - 54 780 time points and 13.3 CPU minutes of main run against 8.7,
+       hold wander 12.7 ps against 15.2
+     - no
+   * - In-lock run at xtrtol 7, as the loop deck
+     - 11 439 time points against 13 135 and 8.8 CPU minutes against 8.0
+       (within the machine's noise); the phase errors moved from -27.8 to
+       30.1 ps to -17.2 to 29.8 ps, and 2 comparisons lay beyond the 20 ps
+       floor against 5
+     - no
+   * - vco bench's start-up run at the loop's tolerances
+     - 1.70 against 2.18 CPU minutes, amplitudes 0.2 to 0.8% lower; KLU
+       alone gave 2.33
+     - no
+
+**CI's CPU sum.** The CPU report adds an rusage report and an echoed line to
+every ngspice run and reads them back, well under a CPU second a bench, and
+no run changed, so the CI sum stays at about 315 CPU minutes on the CI of
+6790fe3 and about 225 on the quieter machine. The loop's main runs alone
+take 26 to 42 CPU minutes a corner on these machines, and nothing tried here
+that keeps the run, its time step, its parts and its sources brings them
+near 15. The
+largest saving found lies in the parts: fewer or cheaper resistors than the
+56 xhigh_po (the 20 preset level legs among them) would shorten every deck
+that holds bias_gen or the oscillator. That is a change of the circuits,
+which is not made here. ``loop_bench_time``, ``dtc_bench_time`` and
+``ci_cpu_budget`` stay in ``signoff/pending``.
+
+**Time limits.** Each bench's limit in ``signoff/gamrel.toml`` is now at least
+three times its CPU minutes at its worst corner in the clean-clone CI of
+6790fe3, where eight benches ran at once. The limits are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Worst corner in CI (CPU minutes)
+     - Limit (minutes)
+   * - vco
+     - 7.9
+     - 24
+   * - dtc
+     - 16.0
+     - 50
+   * - loop
+     - 55.0
+     - 165
+   * - settle
+     - 15.5
+     - 47
+   * - inlock
+     - 12.6
+     - 38
+   * - model
+     - 4.5
+     - 15
+   * - pump, a sample
+     - 0.7
+     - 3
+   * - logic
+     - 1.9
+     - 6

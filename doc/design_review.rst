@@ -373,3 +373,94 @@ each finding, its fix and its cover in this design.
        each code), with the pump code from the local slope at the target's
        eighth of the verify span and C1 at 60 pF; lock_corners and
        lock_settle at tt, ss and ff over 1.0 us runs.
+
+5. Findings on the drawn converter
+==================================
+
+The entry-chain converter, its drawing and extraction, the RTL that computes
+and clocks its code, the early-start, dtc and crossing benches and the CPU of
+CI were read, with a clean-clone CI run, short transient runs of the extracted
+converter alone and a quick synthesis of the logic. The table below gives each
+finding, its fix and its cover in this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR-22
+     - In the entry chain the cells above the entry hold w = 1 while the
+       reference is high. The code moved on the divider's falling edge, 3 to
+       4 ns after the reference rose, so a tap that stepped up released the
+       old entry before the new front arrived and ref_d rose a second time
+       (a tap step of 0 to 5 at tt and ff, every wrap of fraction 0.3 at ff).
+     - Breaks lock and frac_spur on most fractional channels
+     - The code register, all nine bits, loads on the falling edge of ref_d
+       (``rtl/gamrel_frac.sv``), where every entry gate is held off whatever
+       the code; the model's event loop and the cocotb plant take the code
+       at the same moment.
+     - ``benches/dtc_edges.py`` on the extraction: the tap steps 0 to 15, 0
+       to 5 and 1 to 4 with c4 set and cleared, one ref_d edge each at tt in
+       ``make test``, at tt, ss and ff in ``make dtc-edges`` and at the four
+       crossings in ``make crossings`` (with the old timing, ``make
+       dtc-edges-divider``, every corner shows second edges). The early-start
+       run on the extraction at fraction 0.3 (two upward steps of four taps)
+       at tt in ``make test``; the planted fault ``dtc_code_divider_edge`` is
+       caught by it at tt. The in-lock bench at fraction 0.12 (two upward
+       steps of four taps or more in its ten cycles) at every corner, rows
+       lock_inlock_cycles, lock_inlock_count and lock_inlock_sign.
+   * - DR-23
+     - On the extraction a tap spanned 30.8, 30.8 and 32.1 fine steps at tt,
+       ss and ff, against a fine field of 32, and the crossings had run only
+       the schematic.
+     - Risks dtc_step and frac_spur at the crossings
+     - The chain, the fine driver and its output stage resized so that tap
+       and fine step track: a tap spans 29.65 to 30.49 fine steps and every
+       boundary step lies within -2.5 to -0.9 ps at tt, ss, ff and the four
+       crossings (capacitance-only extraction).
+     - Rows dtc_range and dtc_step at tt, ss and ff on the extraction;
+       ``make crossings`` runs ``benches/sweeps/dtc_ratio.py`` on the
+       extraction at every crossing; ``tests/test_ratio_limits.py`` holds
+       every copy of the ratio limits to one pair, and the logic bench case
+       tap_31_steps trains the ratio on a tap of 31.0 fine steps off both
+       clamps.
+   * - DR-24
+     - The fine units' gates sat behind a poly bar contacted at one end, up
+       to 23 squares, which the capacitance-only extraction does not see.
+     - Risks dtc_step and the tap ratio
+     - Unit gates strapped on met1 at every second gate, 1.8 to 2.8 gate
+       lengths from a contact; chain gates of the rising edge 2.7 to 3.2.
+     - ``tests/test_dtc_layout.py`` checks the gate reach of the chain and
+       the units. A resistive extraction (design run, doc/design_notes.rst
+       6.3) gives c4 within 0.3% of its share, but li and poly in the chain
+       lengthen the tap by 36% and the fine step by 32%, so the window does
+       not hold there at ff_hot and ss_cold; that stands in
+       ``signoff/pending`` as dtc_resistive_extraction.
+   * - DR-25
+     - CI took about 315 CPU minutes on this machine and 225 on another of
+       its kind, where a 2-core machine allows 160 within CI's 120 minutes.
+     - Can stop every landing
+     - Every bench prints its CPU by group beside cpu_minutes; the loop
+       fit's first settled run is placed from 1/f^2 in the code and the
+       scan's measured offset, so one settled run serves where two ran.
+     - The CPU figures of every bench in CI; ci_cpu_budget, loop_bench_time
+       and dtc_bench_time stay in ``signoff/pending`` with their attempts
+       until the budget is met.
+   * - DR-26
+     - A quick synthesis put the DTC word path at 43.6 ns at the slow corner
+       against an 8 ns divider period, with the fine code's error fed back
+       through the division.
+     - Blocks flow_setup
+     - The word is made over six divider edges from a lead accumulator, the
+       product and division staged, and only the top three error bits kept
+       in the loop; RTL and model bit-exact.
+     - ``make timing`` (Yosys onto the slow Liberty, OpenSTA at 8 ns, 5%
+       derate) reads 7.29 ns on the word path; ``tests/test_rtl_frac.py``
+       holds the RTL against the model and a reference over words near an
+       integer, 0.3 and 0.5 and taps of 29 to 32 fine steps. The other
+       paths of the quick synthesis stand in the flow_setup row of
+       ``signoff/pending``.

@@ -9,7 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gamrel import block_fits, cosim, cpu, dtc_fit, logic_cosim, loop_compare, measure, pump_measure, spice, vco_fit  # noqa: E402
+from gamrel import (block_fits, cosim, cpu, dtc_fit, extracted, logic_cosim, loop_compare, measure,  # noqa: E402
+                    pump_measure, spice, vco_fit)
 from gamrel_model import band  # noqa: E402
 from gamrel_model.logic import ONE  # noqa: E402
 from gamrel_model.registers import RESET  # noqa: E402
@@ -458,7 +459,7 @@ def plot(png, t_ref, errors, model, t, vtune, corner_name):
     mean_vtune = [np.trapezoid(vtune[a:b], t[a:b]) / (t[b - 1] - t[a]) for a, b in zip(bounds[:-1], bounds[1:])]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=100)
     top.plot(t_ref * 1e6, (errors - np.mean(errors[-HOLD:])) * 1e12, ".-", markersize=2, linewidth=0.8,
-             label="transistors (schematic)")
+             label="transistors (schematic, DTC extracted)")
     top.plot(t_ref * 1e6, (model - np.mean(model[-HOLD:])) * 1e12, linewidth=0.8, label="model")
     top.legend(fontsize=7)
     top.axvspan(t_ref[-HOLD] * 1e6, t_ref[-1] * 1e6, color="0.9")
@@ -468,7 +469,7 @@ def plot(png, t_ref, errors, model, t, vtune, corner_name):
     bottom.set_ylabel("vtune, period mean (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title(f"loop bench, {corner_name}, 2.95 GHz, transistors (schematic); hold window shaded",
+    top.set_title(f"loop bench, {corner_name}, 2.95 GHz, transistors, DTC extracted; hold window shaded",
                   fontsize=8)
     figure.tight_layout()
     Path(png).parent.mkdir(parents=True, exist_ok=True)
@@ -486,7 +487,8 @@ def main():
     parser.add_argument("--plot", help="PNG of the lock transient")
     args = parser.parse_args()
     if args.corner:
-        corner = spice.dev_corner(args.corner, CELLS, Path(args.workdir).resolve() / args.corner)
+        corner = extracted.corner(args.corner, [cell for cell in CELLS if cell != "dtc"],
+                                  Path(args.workdir).resolve() / args.corner)
     else:
         corner = spice.corner_from_env()
     workdir = corner.workdir

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import gamrel_model  # noqa: E402
-from gamrel import block_fits, cpu, jitter, spice, vco_fit  # noqa: E402
+from gamrel import block_fits, cpu, extracted, jitter, spice, vco_fit  # noqa: E402
 from gamrel_model import band, store  # noqa: E402
 from gamrel_model.logic import ONE  # noqa: E402
 from gamrel_model.registers import RESET  # noqa: E402
@@ -192,7 +192,8 @@ def main():
     parser.add_argument("--plot", action="store_true", help="write doc/plots/phase_noise_<corner>.png")
     args = parser.parse_args()
     if args.corner:
-        corner = spice.dev_corner(args.corner, CELLS, (Path(args.workdir) / args.corner).resolve())
+        corner = extracted.corner(args.corner, [cell for cell in CELLS if cell != "dtc"],
+                                  (Path(args.workdir) / args.corner).resolve())
     else:
         corner = spice.corner_from_env()
     workdir = Path(corner.workdir)

@@ -255,13 +255,12 @@ def code_frequency(codes, frequencies_hz, code):
 def first_centre(vdd, codes, frequencies_hz, code, target_hz, scan_high_hz=0.0):
     """Control voltage of the first settled run: the scan's vdd/2 moved by the target's distance at KVCO_GUESS.
 
-    scan_high_hz is how far the short scan reads above the settled run at the
-    same control voltage.
-
     The code's frequency at vdd/2 comes from 1/f^2 linear in the code, as the
     code choice takes it. A frequency linear in the code put the middle of a
     16-code gap about 17 MHz high, and the first settled run of three scanned
     codes then missed the channel by 0.19 to 0.33 V at every corner.
+    scan_high_hz is how far the short scan reads above the settled run at the
+    same control voltage.
     """
     near = code_frequency(codes, frequencies_hz, code) - scan_high_hz
     return float(np.clip(vdd / 2 + (target_hz - near) / KVCO_GUESS, 0.45, vdd - 0.45))

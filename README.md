@@ -7,7 +7,9 @@ complementary class-AB LC oscillator whose NMOS gates are biased through
 blocking capacitors and whose NMOS bodies sit on their own forward-biased net.
 A first-order accumulator sets the divider modulus, and its residue sets a
 digital-to-time converter (DTC) on the reference path, so the phase detector
-sees aligned edges on fractional channels. Every analog block is a
+sees aligned edges on fractional channels. The DTC word is made over six
+divider edges and loads into the converter on the falling edge of its own
+output, so the code never moves while a reference edge is in the chain. Every analog block is a
 hand-written transistor-level SPICE subcircuit on the kit, and the
 accumulator and DTC code path are synthesisable SystemVerilog, run inside the
 ngspice loop through d_cosim.
@@ -27,12 +29,13 @@ ngspice loop through d_cosim.
 ## Results
 
 The table below gives the figures of `signoff run signoff/gamrel.toml` in a
-clean-clone run of `.ci/run` on commit 6790fe3, each at its worst over the
+clean-clone run of `.ci/run` on commit 6cf3a74, each at its worst over the
 channels, lock points, samples or values that the bench prints. The source
 column says where each figure comes from: the schematic (kit models with
 junction areas and estimated wire loads, no layout), the DTC's extracted
-layout within otherwise schematic benches, the loop model (gamrel_model, fed
-by block benches at the same corner), or RTL simulation in Icarus. The
+layout (a capacitance-only extraction by Magic, as `signoff` makes it)
+within otherwise schematic benches, the loop model (gamrel_model, fed by
+block benches at the same corner), or RTL simulation in Icarus. The
 jitter is an estimate. Rows not yet met or not yet built stand in
 `signoff/pending` with their reasons.
 
@@ -41,15 +44,15 @@ jitter is an estimate. Rows not yet met or not yet built stand in
 | Coverage, low end (vco_low) | at most 2.90 GHz | 2.722 GHz | 2.605 GHz | 2.845 GHz | schematic |
 | Coverage, high end (vco_high) | at least 3.04 GHz | 3.430 GHz | 3.301 GHz | 3.555 GHz | schematic |
 | Overlap of adjacent bank codes (vco_overlap) | at least 10 MHz | 41.7 MHz | 31.8 MHz | 51.3 MHz | schematic |
-| DTC range (dtc_range) | at least 380 ps | 925.7 ps | 1158.9 ps | 760.6 ps | extracted layout |
-| DTC step (dtc_step) | at most 3 ps | 2.06 ps | 2.55 ps | 1.77 ps | extracted layout |
-| Whole loop, hold wander (lock_typical) | at most 25 ps | 13.3 ps |  |  | schematic, DTC extracted |
-| Whole loop, start error (lock_typical_start) | at least 100 ps | 518.9 ps |  |  | schematic, DTC extracted |
-| Whole loop at every corner, hold wander (lock_corners) | at most 25 ps | 13.3 ps | 8.0 ps | 19.1 ps | schematic, DTC extracted |
-| Model against transistors, step response (model_agreement) | at most 20% | 2.1% | 5.3% | 5.2% | schematic, DTC extracted, and model |
-| Power of the whole loop in lock (power) | at most 50 mW | 19.1 mW |  |  | schematic, DTC extracted |
-| Settling run, hold wander (lock_settle) | at most 25 ps | 15.2 ps | 11.7 ps | 22.4 ps | behavioural oscillator and divider, DTC extracted, schematic elsewhere |
-| Settling run, start error (lock_settle_start) | at least 100 ps | 509.3 ps | 513.3 ps | 532.8 ps | behavioural oscillator and divider, DTC extracted, schematic elsewhere |
+| DTC range (dtc_range) | at least 380 ps | 851.3 ps | 1065.1 ps | 691.9 ps | extracted layout (capacitance only) |
+| DTC step (dtc_step) | at most 3 ps | 2.50 ps | 2.37 ps | 1.80 ps | extracted layout (capacitance only) |
+| Whole loop, hold wander (lock_typical) | at most 25 ps | 13.9 ps |  |  | schematic, DTC extracted |
+| Whole loop, start error (lock_typical_start) | at least 100 ps | 520.7 ps |  |  | schematic, DTC extracted |
+| Whole loop at every corner, hold wander (lock_corners) | at most 25 ps | 13.9 ps | 8.0 ps | 20.4 ps | schematic, DTC extracted |
+| Model against transistors, step response (model_agreement) | at most 20% | 4.7% | 3.6% | 6.5% | schematic, DTC extracted, and model |
+| Power of the whole loop in lock (power) | at most 50 mW | 19.0 mW |  |  | schematic, DTC extracted |
+| Settling run, hold wander (lock_settle) | at most 25 ps | 11.1 ps | 12.2 ps | 22.6 ps | behavioural oscillator and divider, DTC extracted, schematic elsewhere |
+| Settling run, start error (lock_settle_start) | at least 100 ps | 497.1 ps | 512.8 ps | 533.8 ps | behavioural oscillator and divider, DTC extracted, schematic elsewhere |
 | In-lock run, cycles judged (lock_inlock_cycles) | at least 10 | 10 | 10 | 10 | schematic, DTC extracted |
 | In-lock run, count errors (lock_inlock_count) | 0 | 0 | 0 | 0 | schematic, DTC extracted |
 | In-lock run, corrections of the wrong sign (lock_inlock_sign) | 0 | 0 | 0 | 0 | schematic, DTC extracted |
@@ -57,8 +60,8 @@ jitter is an estimate. Rows not yet met or not yet built stand in
 | Loop bandwidth over the lock range, high (bandwidth_high) | at most 2.7 MHz | 2.53 MHz | 2.43 MHz | 2.26 MHz | model |
 | Phase margin over the lock range (phase_margin) | at least 55 deg | 60.4 deg | 57.6 deg | 63.6 deg | model |
 | Rms jitter, 10 kHz to 50 MHz, worst channel, estimate (jitter) | at most 2.0 ps | 0.39 ps | 0.55 ps | 0.34 ps | model, estimate |
-| Fractional spur after calibration (frac_spur) | at most -35 dBc | -42.6 dBc | -43.9 dBc | -42.0 dBc | model, DTC table extracted |
-| Lock time from reset, stretch (lock_time) | at most 40 us | 35.7 us | 38.1 us | 36.3 us | model, DTC table extracted |
+| Fractional spur after calibration (frac_spur) | at most -35 dBc | -43.5 dBc | -48.3 dBc | -41.4 dBc | model, DTC table extracted |
+| Lock time from reset, stretch (lock_time) | at most 40 us | 35.7 us | 38.4 us | 37.1 us | model, DTC table extracted |
 | Reference spur, 8 mismatch samples (ref_spur) | at most -45 dBc |  | -73.4 dBc |  | schematic |
 | Static phase error, 8 samples, stretch (static_phase_error) | at most 20 ps | 30.8 ps |  |  | schematic |
 | Logic bench, failed cases (logic_bench) | 0 | 0 |  |  | RTL |
@@ -78,52 +81,73 @@ itself loaded into its lock registers through d_cosim, vtune preset to the
 fitted lock voltage, the tank on its settled orbit, the divider's latches
 and the detector's flops set by `.ic`, and the divider edge 500 ps late; it
 runs for 1.0 us with no device bypass. With the DTC extracted the loop
-settles within 2.0, 1.7 and 4.6 mV of the fitted lock voltage at tt, ss and
-ff. The lock transient below is the loop bench's tt run in the CI of cad25dd
-(schematic DTC, with the model's response drawn over it), whose hold wander
-the CI of e63d7ce repeated; lock_ss.png and lock_ff.png in `doc/plots` are the other corners. The
-phase noise comes from `python3 benches/model.py --corner tt --plot` (design
-run of commit cad25dd, model from schematic blocks, estimate).
+settles within 3.9, 1.5 and 6.1 mV of the fitted lock voltage at tt, ss and
+ff. The in-lock run takes 2.912 GHz (Nint 29, fraction 0.12), whose ten
+cycles hold two accumulator wraps that step the DTC's tap up by four taps or
+more, at every corner. The lock transient and the phase noise below come
+from `make run` on commit 6cf3a74 (design run at tt, schematic blocks with
+the DTC extracted, the model's response drawn over the transistors; phase
+noise from the model, an estimate). lock_ss.png and lock_ff.png in
+`doc/plots` are the other corners in the CI of cad25dd, with the DTC's
+schematic of that time.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
 ![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
-CPU minutes of the benches in the same run (tt, ss, ff): loop 48.1, 45.3
-and 55.0, dtc 14.2, 13.2 and 16.0, settle 11.5, 10.7 and 15.5, in-lock 7.5,
-7.3 and 12.6, vco 6.3, 6.0 and 7.9, model 4.5, 4.4 and 4.5, pump 10.5 for
-sixteen samples, logic 1.9, the planted faults 0.3 and the transistor checks
-in `make test` about 3: about 315 in all, over the 160 that CI allows
-(`ci_cpu_budget`), with the loop, and the dtc, settle and in-lock benches
-at ff, over 15 a corner (`loop_bench_time`, `dtc_bench_time`). The run took
-69.5 minutes of wall time on 8 cores, over the 60 this machine must keep.
-The clean-clone run of e63d7ce, with the DTC's schematic, took about 177
-CPU minutes and 35.5 minutes of wall time.
+CPU minutes of the benches in the same run (tt, ss, ff): loop 45.6, 42.4
+and 50.5 (of which the 1.0 us main run 41.0, 38.1 and 44.1), dtc 14.9, 14.4
+and 17.2, settle 11.3, 11.2 and 13.3, in-lock 8.7, 8.7 and 11.9, vco 5.7,
+5.4 and 6.9, model 4.2, 3.6 and 4.3, pump 9.4 for sixteen samples, logic
+1.9, the four planted faults about 1.5 and the transistor checks in `make
+test` about 4: about 297 in all, against about 315 in the CI of 6790fe3 and
+over the 160 that CI allows (`ci_cpu_budget`), with the loop bench, and the
+dtc bench at ff, over 15 a corner (`loop_bench_time`, `dtc_bench_time`).
+Every bench prints its CPU by group (`cpu_fits_minutes`,
+`cpu_main_minutes`, `cpu_operating_points_minutes` and so on) beside
+`cpu_minutes`. The run took 69.0 minutes of wall time on 8 cores, over the
+60 this machine must keep.
 
 ## Drawn block
 
 The DTC is the one drawn block so far. `layout/dtc.py` draws it with gdstk
-(`make build` writes `build/gds/dtc.gds`). Every bench of
-`signoff/gamrel.toml` that holds the DTC (dtc, model, loop, settle, in-lock)
-simulates its extracted netlist, so every DTC figure in the results table
-comes from the extracted layout. `signoff/dtc.toml` judges the block alone:
-zero DRC errors in Magic and KLayout, an LVS match in netgen (321 devices,
-13 ports) and the range row on its extracted netlist. Its area is
-4494 um² (dtc.area_um2, `signoff run signoff/dtc.toml` on this change).
+(`make build` writes `build/gds/dtc.gds` and, through `signoff extract`, its
+capacitance-only extraction `build/extracted/dtc.spice`, which the design
+runs use). Every bench of `signoff/gamrel.toml` that holds the DTC (dtc,
+model, loop, settle, in-lock) simulates its capacitance-only extraction, so
+every DTC figure in the results table comes from the extracted layout.
+`signoff/dtc.toml` judges the block alone: zero DRC errors in Magic and
+KLayout, an LVS match in netgen (321 devices, 13 ports) and the range row on
+its extracted netlist. Its area is 4632 um² and its wiring 417.6 fF
+(dtc.area_um2 and dtc.wiring_fF in the clean-clone CI of 6cf3a74).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Drawn DTC range (dtc_drawn_range) | at least 380 ps | 925.7 ps | 1158.9 ps | 760.6 ps | extracted layout |
+| Drawn DTC range (dtc_drawn_range) | at least 380 ps | 851.3 ps | 1065.1 ps | 691.9 ps | extracted layout (capacitance only) |
 
 The tap code picks which of sixteen identical NAND2 and inverter cells the
 reference edge enters, and the edge runs through every cell below the entry
 to one output; no shared selector node sits on the path. The cells are one
-drawing repeated at a 2.9 um pitch, with a cell without entry at each end.
-On the extraction a tap spans 30.8, 30.8 and 32.1 fine steps at tt, ss and
-ff, and the sixteen taps agree within 0.22 ps (`signoff sim
-signoff/gamrel.toml dtc`, design run). doc/design_notes.rst section 5 gives
-the first drawing (a multiplexed line whose shared nodes made the taps
-differ by 3 to 6 ps once drawn) and the steps to the chain.
+drawing repeated at a 2.9 um pitch, with a cell without entry at each end,
+and the fine units' gates are strapped on met1 at every second gate. The
+chain's NAND2 rise, its inverter's fall and the fine driver are sized so
+that a tap and a fine step track over process, supply and temperature: a
+tap spans 29.65, 30.06 and 29.80 fine steps at tt, ss and ff and 29.8 to
+30.5 at the four crossings, so the fine field holds every tap with more than
+one step to spare and every boundary step lies between -2.5 and -0.9 ps
+(design runs on the capacitance-only extraction, doc/design_notes.rst 6.2).
+A resistive extraction, outside CI, lengthens the tap by 36% and the fine
+step by 32% at tt, and at ff_hot and ss_cold the window no longer holds
+there (`dtc_resistive_extraction` in `signoff/pending`, notes 6.3).
+
+The code register loads on the falling edge of ref_d, because a tap that
+steps up while the reference is high gives ref_d a second rising edge
+through the entry chain (notes 6.1). `benches/dtc_edges.py` drives the
+extraction through the largest upward tap steps with the code from kit
+flops and counts one ref_d edge per reference edge at tt in `make test`, at
+tt, ss and ff in `make dtc-edges` and at the crossings in `make crossings`.
+The DTC's code-to-delay table at tt, from the dtc bench of the same CI, is
+in `doc/plots/dtc_tt.png`.
 
 ![DTC layout](doc/plots/dtc_layout.png)
 
@@ -136,8 +160,8 @@ Two commands do all the set-up on a fresh machine of this project's kind
 
 | Command | What it does |
 |---|---|
-| `make run` | The loop model at typical on the default channel (2.95 GHz) from the block benches at tt, with `doc/plots/phase_noise_tt.png` (about 4 CPU minutes), then the whole synthesizer on transistors from a 500 ps phase step with `doc/plots/lock_tt.png` (about 25 CPU minutes) |
-| `make test` | Builds the logic (Icarus, the d_cosim tops and a Yosys synthesis check of `gamrel_frac` and `gamrel_logic`) and runs the tests (pytest), among them five short transistor checks at tt: the vtune preset levels within 0.2 us, the varactor's mean vtune current under full swing at most 0.5 uA, the early-start run (divider 1 ns early through DTC code changes, no extra or missing reference edge), the oscillator bank's binary weights and the loop filter's zero, poles and integrating capacitance against their sizing |
+| `make run` | The loop model at typical on the default channel (2.95 GHz) from the block benches at tt, with `doc/plots/phase_noise_tt.png` (about 5 CPU minutes), then the whole synthesizer on transistors, the DTC extracted, from a 500 ps phase step with `doc/plots/lock_tt.png` (about 45 CPU minutes) |
+| `make test` | Builds the logic (Icarus, the d_cosim tops and a Yosys synthesis check of `gamrel_frac` and `gamrel_logic`) and the DTC's drawing and extraction, and runs the tests (pytest), among them six short transistor checks at tt: the vtune preset levels within 0.2 us, the varactor's mean vtune current under full swing at most 0.5 uA, the DTC's edge count through its largest upward tap steps, the early-start run on the extracted DTC (fraction 0.3 with two upward tap steps of four taps, the divider 1 ns early and at the two leads where a code moved on its falling edge would meet either reference edge inside the converter; no extra or missing reference edge and no code change while the reference is high), the oscillator bank's binary weights and the loop filter's zero, poles and integrating capacitance against their sizing |
 | `make logic` | The logic bench: cocotb cases of `gamrel_logic` closed around the plant model, and the Icarus reset test |
 
 Longer design runs are make targets whose results are recorded in
@@ -145,7 +169,13 @@ Longer design runs are make targets whose results are recorded in
 crossings of process, supply, temperature and passives), `make dr3` (DTC code
 sign in open loop), `make loop-dev` (behavioural loop), `make divider` and
 `make div-margin` (divider at the corners and crossings), `make vco-plot` and
-`make tables` (gm/ID and inverter delay tables).
+`make tables` (gm/ID and inverter delay tables), `make dtc-edges` and `make
+dtc-edges-divider` (the DTC's edge count at tt, ss and ff with the code on
+ref_d's or on the divider's falling edge), `make timing` (a quick synthesis
+of `gamrel_logic` onto the slow Liberty with OpenSTA, worst path of each
+clock) and `make lock-grid` (lock time over reset words and sampler offsets,
+from a model bench record). `make crossings` runs the DTC's edge count and
+its tap ratio on the extraction as well.
 
 The project's sign-off uses the `signoff` command, which must be installed on
 the machine. `signoff run signoff/gamrel.toml` runs the benches at the
@@ -169,8 +199,9 @@ on Icarus, the model uses numba and the layout script gdstk, all from
 | `layout/` | The DTC's layout script (`dtc.py`, gdstk) |
 | `rtl/` | Synthesisable SystemVerilog under the top `gamrel_logic` (registers, sequencer, counters, divider domain, accumulator and LMS), and the d_cosim wrapper and bench models in `rtl/sim/` |
 | `model/` | The Python loop model (`gamrel_model`, numpy and numba), installable with `pip install ./model` |
-| `benches/` | Signoff command benches (`vco.py`, `dtc.py`, `loop.py`, `settle.py`, `inlock.py`, `model.py`, `pump.py`, `logic.py`), transistor checks that `make test` runs at tt (`preset.py`, `varactor.py`, `early_start.py`, `bank.py`, `filter.py`), the last two also catching the planted bank and filter faults, design benches (`bias_start.py`, `bias.py`, `divider.py`, `vco_bias_step.py`), sizing sweeps and crossings in `benches/sweeps/`, the behavioural loop in `benches/dev/` |
-| `gamrel/` | Measurement code, deck helpers, d_cosim helpers and the block fits (Python) |
+| `benches/` | Signoff command benches (`vco.py`, `dtc.py`, `loop.py`, `settle.py`, `inlock.py`, `model.py`, `pump.py`, `logic.py`), transistor checks that `make test` runs at tt (`preset.py`, `varactor.py`, `dtc_edges.py`, `early_start.py`, `bank.py`, `filter.py`), the early-start run and the last two also catching the planted code-timing, bank and filter faults, design benches (`bias_start.py`, `bias.py`, `divider.py`, `vco_bias_step.py`), sizing sweeps and crossings in `benches/sweeps/`, the behavioural loop in `benches/dev/` |
+| `gamrel/` | Measurement code, deck helpers, d_cosim helpers, the block fits, the benches' CPU report and the quick synthesis timing's report reader (Python) |
+| `flow/` | The quick synthesis timing run of `make timing` (Yosys and OpenSTA scripts and the SDC) |
 | `signoff/` | The sign-off configurations (`gamrel.toml`, and `dtc.toml` for the drawn DTC), the locked limits and the pending list |
 | `doc/` | Design notes, review findings, gm/ID and delay tables, plots |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |

@@ -6,7 +6,7 @@ BUILD   ?= build
 CORNER  ?= tt
 
 .PHONY: all build run test signoff logic layout-plot reset-table plant-params dr3 loop-dev tables vco-plot divider div-margin \
-        crossings dtc-edges dtc-edges-divider lock-grid timing clean
+        crossings dtc-edges dtc-edges-divider lock-grid timing area datasheet clean
 
 all: build
 
@@ -128,6 +128,14 @@ lock-grid:
 # Quick synthesis onto the slow Liberty and OpenSTA, worst path of each clock
 timing:
 	$(PYTHON) -m gamrel.timing --out $(BUILD)/timing
+
+# Device area of every block from circuits/*.spice, no layout factor
+area:
+	PYTHONPATH=model:. $(PYTHON) -m gamrel.area
+
+# Rewrites the area table and the unmet figures of doc/datasheet.rst
+datasheet:
+	PYTHONPATH=model:. $(PYTHON) -m gamrel.datasheet doc/datasheet.rst
 
 clean:
 	rm -rf $(BUILD)

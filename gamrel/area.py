@@ -25,7 +25,7 @@ KIND_TITLES = {
     "junction": "Diode and bipolar",
 }
 
-# Terminals of the kit's device subcircuits
+# Kit devices, and the terminals each takes
 MOS       = re.compile(r"^sky130_fd_pr__(special_)?(nfet|pfet)_\w+$")
 MIM       = re.compile(r"^sky130_fd_pr__cap_mim_m3_[12]$")
 VARACTOR  = re.compile(r"^sky130_fd_pr__cap_var_(lvt|hvt)$")
@@ -79,18 +79,18 @@ def number(text, where):
 def logical_lines(text, source):
     """(where, line) with comments taken off and continuations joined."""
     lines = []
-    for number_, raw in enumerate(text.splitlines(), start=1):
+    for line_number, raw in enumerate(text.splitlines(), start=1):
         line = raw.split(";", 1)[0]
         line = re.split(r"\s\$\s", line, maxsplit=1)[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.startswith("+"):
             if not lines:
-                raise AreaError(f"{source}:{number_}: continuation with nothing to continue")
+                raise AreaError(f"{source}:{line_number}: continuation with nothing to continue")
             where, previous = lines[-1]
             lines[-1] = (where, previous + " " + line[1:].strip())
             continue
-        lines.append((f"{source}:{number_}", line.strip()))
+        lines.append((f"{source}:{line_number}", line.strip()))
     return lines
 
 

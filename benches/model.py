@@ -54,7 +54,7 @@ def centre_frequencies(codes, f_hz):
 
 
 def choose_bands(corner, workdir):
-    """Bank code, verify moves, pump code and curve of each channel."""
+    """Bank code, verify moves, pump code and curve of each channel, and the frequency of every code."""
     scanned = block_fits.trap_corrected(vco_fit.scan(corner, REGISTERS, block_fits.TIME_STEP, workdir / "scan"),
                                         block_fits.TIME_STEP)
     centre = centre_frequencies(vco_fit.SCAN_CODES, scanned)
@@ -83,7 +83,7 @@ def choose_bands(corner, workdir):
     for key, f_hz in CHANNELS.items():
         curve = curves[codes[key]]
         result[key] = dict(code=codes[key], moves=moves[key], pump_code=pump_choice(curve, f_hz), curve=curve)
-    return result
+    return result, centre
 
 
 def pump_choice(curve, f_hz):
@@ -169,16 +169,25 @@ def commit():
     return result.stdout.strip() if result.returncode == 0 and result.stdout.strip() else "unknown"
 
 
-def record(corner, params, bands, points):
+def record(corner, params, bands, points, filter_values, centre, sources, figures):
     common = {name: getattr(params[MIDDLE], name) for name in store.COMMON_FIELDS}
     common["icp_mismatch"] = params[MIDDLE].icp_mismatch
+    common["c3_filter"] = filter_values["c3"]
     channels = {}
     for key, value in params.items():
+        tags = ("low", "lock", "high")
+        lock_range = dict(vtune=[points[key, tag]["vtune"] for tag in tags],
+                          load_f=[points[key, tag]["load"] for tag in tags],
+                          icp_up_a=[points[key, tag]["up"] for tag in tags],
+                          icp_dn_a=[points[key, tag]["dn"] for tag in tags],
+                          pump_code=[points[key, tag]["pump_code"] for tag in tags])
         channels[key] = dict(icp_a=value.icp_a, c3=value.c3, kvco_hz_v=value.kvco_hz_v, n_div=value.n_div,
                              f_vtune=value.f_vtune, bank_code=bands[key]["code"],
                              pump_code=bands[key]["pump_code"], verify_moves=bands[key]["moves"],
-                             lock_vtune_v=points[key, "lock"]["vtune"], icp_mismatch=value.icp_mismatch)
-    return store.parameter_record(corner.name, commit(), common, channels)
+                             lock_vtune_v=points[key, "lock"]["vtune"], icp_mismatch=value.icp_mismatch,
+                             lock_range=lock_range, figures=figures[key])
+    return store.parameter_record(corner.name, commit(), common, channels, vdd=corner.vdd, band_centre_hz=centre,
+                                  sources=sources, noise_channel=MIDDLE, figures=figures["middle"])
 
 
 # ------------------------------------------------------------------------------
@@ -201,7 +210,7 @@ def main():
     # blocks at the corner
     cpu.start("fits")
     filter_values = block_fits.filter_network(corner.netlist, corner.header, workdir)
-    bands = choose_bands(corner, workdir)
+    bands, centre = choose_bands(corner, workdir)
     points = lock_points(corner, bands)
     overlap = block_fits.pfd_overlap(corner, points[MIDDLE, "lock"]["vtune"], workdir)
     cpu.start("dtc_table")
@@ -210,9 +219,11 @@ def main():
     # linear figures at each channel's lock point and at the lock-range ends
     cpu.start("model")
     params = {}
+    figures = {}
     for key, f_hz in CHANNELS.items():
         params[key] = loop_params(filter_values, points[key, "lock"], overlap, table, f_hz, bands[key]["curve"])
         fc, margin = gamrel_model.bandwidth_margin(params[key])
+        figures[key] = dict(bandwidth_hz=fc, phase_margin_deg=margin)
         print(f"bandwidth_mhz = {fc / 1e6:.4f}")
         print(f"phase_margin_deg = {margin:.3f}")
         print(f"bandwidth_mhz_{label(key)} = {fc / 1e6:.4f}")
@@ -256,8 +267,8 @@ def main():
                                         vg=REGISTERS["vg"], body=REGISTERS["vb"],
                                         verify_steps=bands[MIDDLE]["moves"], **KICKS)
     print(f"lock_time_us = {lock_us:.3f}")
-
-    store.write_params(workdir / "model_params.json", record(corner, params, bands, points))
+    figures["middle"] = dict(frac_spur_dbc=worst, lock_time_us=lock_us, dtc_gain=trained[0], dtc_ratio=trained[1],
+                             sampler_offset_s=trained[2])
     print(f"cpu_minutes_before_jitter = {spice.cpu_minutes():.3f}")
 
     # jitter estimate: sources at the middle channel's lock point, shaped by each channel's loop
@@ -268,12 +279,17 @@ def main():
     sources = jitter.noise_sources(corner, workdir / "jitter", lock)
     for key in CHANNELS:
         total, parts = gamrel_model.jitter_estimate(params[key], sources)
+        figures[key]["jitter_s"] = total
         print(f"jitter_ps = {total * 1e12:.4f}")
         print(f"jitter_ps_{label(key)} = {total * 1e12:.4f}")
         if key == MIDDLE:
             # shares of the estimate by source, middle channel
             for name, value in parts.items():
                 print(f"jitter_{name}_fs = {value * 1e15:.2f}")
+
+    # the record, sources with it, for the packaged model
+    store.write_params(workdir / "model_params.json",
+                       record(corner, params, bands, points, filter_values, centre, sources, figures))
     if args.plot:
         jitter.plot_phase_noise(ROOT / "doc" / "plots" / f"phase_noise_{corner.name}.png", middle, sources)
     for name, value in cpu.report().items():

@@ -5,8 +5,8 @@ PYTHON  ?= python3
 BUILD   ?= build
 CORNER  ?= tt
 
-.PHONY: all build run test signoff logic layout-plot reset-table plant-params dr3 loop-dev tables vco-plot divider div-margin \
-        crossings dtc-edges dtc-edges-divider lock-grid timing clean
+.PHONY: all build run loop test signoff logic layout-plot reset-table plant-params model-params dr3 loop-dev tables \
+        vco-plot divider div-margin crossings dtc-edges dtc-edges-divider lock-grid timing clean
 
 all: build
 
@@ -67,12 +67,26 @@ plant-params: build
 	signoff sim signoff/gamrel.toml model --corner tt --out $(BUILD)/sim_plant
 	PYTHONPATH=model:. $(PYTHON) -m gamrel.plant_params $(BUILD)/sim_plant/spec/model/tt/model_params.json tests/cases/plant_params_tt.json
 
+# Example parameters of the packaged model: the model bench's record at tt,
+# through signoff so that the DTC is its extracted layout
+model-params: build
+	signoff sim signoff/gamrel.toml model --corner tt --out $(BUILD)/sim_model_params
+	PYTHONPATH=model:. $(PYTHON) -m gamrel.model_params $(BUILD)/sim_model_params/spec/model/tt/model_params.json \
+	    tests/cases/model_params_tt.json
+
 # ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 
+# The model at the corner on the reset word's channel, 2.95 GHz
+CHANNEL ?= 2.95e9
+
 run: build
-	$(PYTHON) benches/model.py --corner $(CORNER) --plot
+	$(PYTHON) benches/model.py --corner $(CORNER) --workdir $(BUILD)/model --plot
+	$(PYTHON) model/examples/channel_report.py $(BUILD)/model/$(CORNER)/model_params.json --channel $(CHANNEL) \
+	    --plot doc/plots/channel_$(CORNER).png
+
+loop: build
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
 
 test: build

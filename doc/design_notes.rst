@@ -4355,3 +4355,175 @@ the logic bench 1.9, the four planted faults about 1.5 (0.3 for three
 before) and the transistor checks in ``make test`` about 4 (about 3 before).
 The dtc bench's table at tt from this run is drawn in
 ``doc/plots/dtc_tt.png``.
+
+7.3 The packaged model
+----------------------
+
+The model installs with ``pip install ./model`` and runs without a circuit
+simulator. ``gamrel_model.report(path, channel_hz)`` and ``python -m
+gamrel_model PARAMS.json --channel F`` give the figures of any channel from
+2.90 to 3.04 GHz from the record that the model bench writes at a corner.
+``model/examples/channel_report.py`` prints them and draws the step response
+and the phase noise by source (``doc/plots/channel_tt.png``). ``make run``
+now runs the model bench at the corner and this example at 2.95 GHz, the
+reset word's channel, and ``make loop`` runs the transistor loop.
+
+**Record.** The bench's record (format ``gamrel-loop-params-2``) now also
+holds the supply, the filter's C3, the scanned frequency of all 32 bank
+codes at vdd/2, the six noise sources of the jitter estimate at the
+2.97 GHz lock point, and for each stored channel the varactor load and the
+pump currents at 0.45 V, at the lock vtune and at 1.35 V, which the bench
+already measured for its lock-range rows. The bench's own figures are kept
+beside them, so that a stored channel's report can be checked against the
+bench. The record is now written after the noise sources. Records of the
+first format still load their stored channels. The example record
+``tests/cases/model_params_tt.json`` is written by ``make model-params``
+from the model bench at tt (``signoff sim signoff/gamrel.toml model
+--corner tt``, commit 441228b, schematic blocks with the extracted DTC
+table). That run took 5.95 CPU minutes (fits 1.64, DTC table 1.28, model
+0.40, jitter sources 2.04, operating points 0.58), against 15 allowed, and
+its rows read as before: bandwidth 1.79 to 2.53 MHz, phase margin 60.4 to
+67.0 degrees, jitter estimate 0.359 to 0.391 ps, fractional spur
+-43.54 dBc and lock time 35.71 us (model, tt).
+
+**Pump mismatch of the outer channels.** ``load_params`` gave every stored
+channel the shared pump mismatch, which the bench takes from 2.97 GHz
+(-0.0454), while the bench's own parameters of 2.90 and 3.04 GHz carry
+-0.0396 and -0.0280. Only the edge-by-edge figures use the mismatch, and no
+bench loaded the outer channels, so no recorded figure moved. A channel's
+own mismatch now replaces the shared one.
+
+**Channels between the lock points.** The bank code is the band search on
+the scanned frequencies followed by the verify on the code's curve, and the
+lock vtune, Kvco (parabola through the three nearest points) and pump code
+come from that curve, each as the bench takes them. The tank's 1/f^2 is its
+capacitance, to which the bank adds linearly in the code at any vtune, so a
+code's curve between measured codes is interpolated in 1/f^2: the measured
+codes' curves less their scanned 1/f^2, linearly in the code, plus the
+code's own scanned 1/f^2. The varactor load, the up current per unit of
+(2 + pump code) and the pump mismatch are read at the lock vtune on each
+neighbouring channel's three points, piecewise linearly, and interpolated
+linearly in frequency between the two channels. Each stored channel is
+reproduced to rounding.
+
+The interpolation was checked by leaving the middle channel out (model, on
+the example record). Code 17's curve, found from codes 21 and 14 and the
+scan, lies 2.52 to 2.62 MHz below the measured one (3.06 to 3.17 MHz with
+1/f^2 linear in the code and no scan), about 38 mV of lock vtune. The load
+at the 2.97 GHz lock vtune from the 2.90 and 3.04 GHz tables reads 0.529 pF
+against 0.521 pF measured, the unit current 127.60 against 127.87 uA and
+the mismatch -0.0485 against -0.0454. With these the bandwidth at 2.97 GHz
+reads 2.081 against 2.086 MHz and the phase margin 63.32 against
+63.38 degrees.
+
+The report over the band is given below (model, tt, example record of
+commit 441228b, design run of ``gamrel_model.report``). Jitter and spurs
+are estimates. The spur is the worst over the bench's spur words on each
+channel's curve, and at every channel it falls on the word 10 or 30 kHz
+below an integer channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel (GHz)
+     - Bank, pump code
+     - Lock vtune (V)
+     - Bandwidth (MHz)
+     - Margin (deg)
+     - Jitter, estimate (ps)
+     - Spur (dBc)
+     - Lock (us)
+   * - 2.90
+     - 21, 3
+     - 0.703
+     - 2.527
+     - 60.53
+     - 0.359
+     - -43.47
+     - 35.54
+   * - 2.92
+     - 20, 2
+     - 0.732
+     - 2.104
+     - 63.59
+     - 0.379
+     - -43.25
+     - 35.65
+   * - 2.94
+     - 19, 2
+     - 0.755
+     - 2.142
+     - 63.45
+     - 0.383
+     - -41.94
+     - 35.63
+   * - 2.95
+     - 19, 2
+     - 0.897
+     - 2.089
+     - 64.39
+     - 0.381
+     - -39.26
+     - 35.50
+   * - 2.96
+     - 18, 2
+     - 0.773
+     - 2.176
+     - 63.31
+     - 0.387
+     - -41.51
+     - 35.62
+   * - 2.97
+     - 17, 2
+     - 0.643
+     - 2.086
+     - 63.38
+     - 0.376
+     - -43.54
+     - 35.71
+   * - 2.98
+     - 17, 2
+     - 0.785
+     - 2.209
+     - 63.12
+     - 0.390
+     - -45.41
+     - 35.60
+   * - 3.00
+     - 16, 2
+     - 0.812
+     - 2.220
+     - 63.09
+     - 0.390
+     - -44.59
+     - 35.57
+   * - 3.02
+     - 15, 2
+     - 0.841
+     - 2.232
+     - 63.06
+     - 0.390
+     - -46.33
+     - 35.61
+   * - 3.04
+     - 14, 2
+     - 0.865
+     - 2.253
+     - 62.94
+     - 0.391
+     - -45.81
+     - 35.63
+
+The spur row is read on the 2.97 GHz channel alone, and 2.95 GHz reads
+4.3 dB above it, still 4.3 dB inside the specification's -35 dBc. The
+noise sources are those of the 2.97 GHz lock point at every channel, as in
+the bench. A report takes 10 to 15 s of one core, and about 10 s more where
+the edge-by-edge model is first compiled.
+
+**Fresh install.** ``tests/test_model_install.py`` copies ``model/`` and the
+example record, creates a virtual environment, installs with ``pip install
+./model`` from the index under an empty HOME and a PATH of the environment
+alone (no ngspice on it), and runs the commands of the usage section of
+``model/README.md``. On this machine the install took 16 s (numpy 2.4.6,
+numba 0.68.1 and llvmlite 0.50.0 as wheels) and the whole test 70 s. The
+test needs the package index, as CI's own install does.

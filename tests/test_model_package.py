@@ -14,6 +14,7 @@ from gamrel import model_params
 from gamrel_model import band, channel, store
 from gamrel_model.__main__ import main as command
 from gamrel_model.logic import ONE
+from gamrel_model.report import moved_band
 
 ROOT    = Path(__file__).resolve().parent.parent
 RECORD  = ROOT / "tests" / "cases" / "model_params_tt.json"
@@ -291,7 +292,7 @@ def test_record_is_copied_with_its_generator(tmp_path):
 def test_moved_band_matches_the_bench():
     params = store.load_params(committed(), "2.97")
     word = round(0.25 * ONE) + 4099
-    ours = gamrel_model.report.__globals__["moved_band"](params, 0.7, 29, word)
+    ours = moved_band(params, 0.7, 29, word)
     theirs = bench().moved_curve(params, 0.7, 29, word)
     assert np.array_equal(ours.f_vtune[1], theirs.f_vtune[1])
 

@@ -4356,6 +4356,9 @@ before) and the transistor checks in ``make test`` about 4 (about 3 before).
 The dtc bench's table at tt from this run is drawn in
 ``doc/plots/dtc_tt.png``.
 
+7. The whole specification
+==========================
+
 7.3 The packaged model
 ----------------------
 

@@ -300,7 +300,7 @@ class Design:
         self.memo[name] = total
         return total
 
-    def instances_below(self, name, times=1, counts=None, order=None):
+    def instances_below(self, name, counts=None, order=None):
         """{cell: instances under one of name} and the cells in depth-first order."""
         counts = {} if counts is None else counts
         order = [] if order is None else order
@@ -310,9 +310,9 @@ class Design:
             if instance.cell not in counts:
                 counts[instance.cell] = 0
                 order.append(instance.cell)
-            counts[instance.cell] += times
+            counts[instance.cell] += 1
             if instance.cell not in COIL_CELLS:
-                self.instances_below(instance.cell, times, counts, order)
+                self.instances_below(instance.cell, counts, order)
         return counts, order
 
 

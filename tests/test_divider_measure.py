@@ -181,3 +181,62 @@ def test_admittance_rejects_short_or_garbled_traces():
         divider.input_admittance(t, np.sin(t), np.cos(t), 3e9, 0.8e-9)
     with pytest.raises(ValueError):
         divider.input_admittance(t, np.sin(t)[:50], np.cos(t), 3e9, 0)
+
+
+# ------------------------------------------------------------------------------
+# Held row with the synth drive
+# ------------------------------------------------------------------------------
+
+CORNER = divider.spice.Corner("tt", 1.8, 27, 11, Path("header.spice"), Path("cells.spice"), Path("."))
+
+
+def test_row_total_sums_counts_only():
+    figures = {"count_errors_29_3g04": 3, "delay_ps_29_3g04": 500.0, "count_errors_31_3g04": 2,
+               "counted_min_31_3g04": 15}
+    assert divider.row_total(figures) == 5
+    assert divider.row_total({"count_errors_29_3g04": 0, "count_errors_31_3g04": 0}) == 0
+
+
+def test_row_total_rejects_missing_or_garbled_counts():
+    with pytest.raises(ValueError):
+        divider.row_total({})
+    with pytest.raises(ValueError):
+        divider.row_total({"delay_ps_29_3g04": 500.0})
+    with pytest.raises(ValueError):
+        divider.row_total({"count_errors_29_3g04": 1.5})
+    with pytest.raises(ValueError):
+        divider.row_total({"count_errors_29_3g04": -1})
+    with pytest.raises(ValueError):
+        divider.row_total({"count_errors_29_3g04": "none"})
+
+
+def test_held_ratio_sets_every_ring_flop():
+    # 29 is p = 13 (p0 high, p1 low); 31 is p = 15 (both high)
+    deck = divider.build(CORNER, 3.04e9, "held", drive="synth", sequence=[29] * 8)
+    ring0 = [line.split()[-1] for line in deck.splitlines() if line.startswith("As0")]
+    ring1 = [line.split()[-1] for line in deck.splitlines() if line.startswith("As1")]
+    assert ring0 == ["ff1"] * 8 and ring1 == ["ff0"] * 8
+    deck = divider.build(CORNER, 3.04e9, "held", drive="synth", sequence=[31] * 8)
+    assert all(line.split()[-1] == "ff1" for line in deck.splitlines() if line.startswith("As"))
+
+
+def test_synth_drive_sits_on_the_tank_through_route_poly():
+    deck = divider.build(CORNER, 3.04e9, "held", drive="synth", sequence=[29] * 8)
+    sources = [line.split() for line in deck.splitlines() if line.startswith("Vinp") or line.startswith("Vinn")]
+    assert [words[3] for words in sources] == ["sin(1.0800", "sin(1.0800"]
+    assert [words[4] for words in sources] == ["0.9", "0.9"]
+    assert deck.count("sky130_fd_pr__res_generic_po w=2 l=4") == 2
+    assert "sky130_fd_pr__cap_mim_m3_1 w=2 l=2" in deck
+    assert any(line.startswith("Xbbpd") and line.split()[2] == "out" for line in deck.splitlines())
+
+
+def test_bench_drive_keeps_its_source_and_load():
+    deck = divider.build(CORNER, 3.04e9, "bench")
+    assert "sin(0.9 0.5 3040000000.0 0 0 0)" in deck
+    assert deck.count("sky130_fd_pr__res_high_po w=1 l=0.6") == 2
+    assert "bbpd" not in deck and "cap_mim" not in deck
+
+
+def test_unknown_drive_fails():
+    with pytest.raises(ValueError):
+        divider.build(CORNER, 3.04e9, "odd", drive="tank")

@@ -6,7 +6,7 @@ BUILD   ?= build
 CORNER  ?= tt
 
 .PHONY: all build run loop test signoff logic layout-plot reset-table plant-params model-params dr3 loop-dev tables \
-        vco-plot divider div-margin crossings dtc-edges dtc-edges-divider lock-grid timing area datasheet clean
+        vco-plot divider div-margin div-sweep crossings dtc-edges dtc-edges-divider lock-grid timing area datasheet clean
 
 all: build
 
@@ -122,6 +122,12 @@ divider:
 
 div-margin:
 	$(PYTHON) benches/sweeps/div_margin.py
+
+# The divider with the synth drive over process, supply, temperature and frequency
+DIV_JOBS ?= 6
+
+div-sweep:
+	$(PYTHON) benches/sweeps/div_sweep.py --jobs $(DIV_JOBS)
 
 dtc-edges: build
 	$(PYTHON) benches/dtc_edges.py --timing refd --corner tt --corner ss --corner ff

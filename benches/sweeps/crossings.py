@@ -137,6 +137,7 @@ def main():
             print(f"{label}.{bench} failed (exit {code}, see {workdir / label / bench})", flush=True)
         if code or misses:
             failed.append(f"{label}.{bench}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
     print(f"failed_runs = {len(failed)}")
     sys.exit(1 if failed else 0)
 

@@ -66,6 +66,7 @@ def main():
         print(f"{label:18} count_errors = {result['count_errors']}   delay_ps = {result['delay_ps']:.1f}"
               f"   power_mw = {result['power_mw']:.3f}")
         failed |= result["count_errors"] > 0
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
     sys.exit(1 if failed else 0)
 
 

@@ -4608,3 +4608,90 @@ the kit's mult scales only mismatch. An unknown device, an element that is
 not a kit device outside the coil, or a garbled line fails the count rather
 than adding nothing, and the kit's flops were refused until the rule for
 their special_nfet devices was added.
+
+8. Repairs on every condition
+=============================
+
+8.1 Last TSPC cell on warm silicon
+----------------------------------
+
+**Failing case.** With fast transistors at 1.89 V and 105 °C (low passives)
+and with typical transistors at 1.89 V and 105 °C, the divider counted p in
+place of 16 + p: 13 input periods where 29 was asked and 15 where 31 was
+asked. The CML cell and the first two TSPC cells divided right, and the last
+TSPC cell (modin tied to vdd, clocked at 350 to 450 MHz) gave one out edge
+for each clk3 edge, so the chain counted 8 + 4 p2 + 2 p1 + p0. The corners put fast transistors at -40 °C and typical at
+27 °C, and the crossings ran fast and hot only at 1.71 V, so no run met it.
+
+**Cause.** The first stage of each TSPC flip-flop had its clocked PMOS next to
+vdd and the data PMOS next to its output (x1, x2, x3). When q1b fell while the
+clock was high, the data PMOS joined the stack node, still at vdd, to x1,
+which rose to 0.71 V by charge sharing. On fast, hot silicon at 1.89 V that
+turned the second stage's NMOS partly on, y1 fell from 2.01 to 0.69 V over
+the long clock-high phase of the last cell, and q1b rose again within the same
+clock cycle. The first two cells run two to four times faster, so y1 had no
+time to fall far.
+
+**Fix.** The clocked PMOS of each first stage now sits next to its output and
+the data PMOS next to vdd, with every size unchanged. In the clock-high phases
+where x1 must stay low it now peaks at 0.020 V, and y1 droops by at most
+0.081 V (ff, 1.89 V, 105 °C, 2.40 GHz, where the phase is longest). The delay
+from input to out is 7 to 10 ps shorter at the crossings and the divider's
+power moves by less than 0.03 mW.
+
+**Row.** ``benches/divider.py --drive synth`` drives the divider as the tank
+does in ``synth`` (0.9 V a side about 0.6 vdd, through 99 Ohm of kit generic
+poly on each side) and loads its output with the PFD flop, the logic's clock
+buffer, the route MIM and the sampler. It holds the ratio at 29 and at 31 for
+eight out periods each, and its count errors have a limit of 0. ``make
+crossings`` runs it at 3.04 GHz at the four crossings and at ff_hot_high
+(fast, 1.89 V, 105 °C, low passives) and tt_hot_high (typical, 1.89 V,
+105 °C, nominal passives), and fails on any count error. The figures below
+are from the schematic (design runs of ``crossings.py --bench
+divider_synth``, commit 28ba3b2 with the cell before and after the fix).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Count errors, cell before
+     - Count errors, cell after
+     - Delay after, ratio 29 (ps)
+   * - ss_cold
+     - 0
+     - 0
+     - 735.4
+   * - ff_hot
+     - 0
+     - 0
+     - 552.2
+   * - ss_passives_low
+     - 0
+     - 0
+     - 728.2
+   * - ff_passives_high
+     - 0
+     - 0
+     - 447.8
+   * - ff_hot_high
+     - 45 (13 and 15 counted)
+     - 0
+     - 483.4
+   * - tt_hot_high
+     - 45 (13 and 15 counted)
+     - 0
+     - 533.2
+
+**Sweep.** ``make div-sweep`` (``benches/sweeps/div_sweep.py``) runs the
+bench's ratio sequence (29, 30 and 31 with every step between them) with the
+synth drive at typical, slow and fast transistors with the passives following
+them, at 1.71, 1.80 and 1.89 V, at -40, 27, 45, 60, 85 and 105 °C, and at
+2.40, 2.90, 3.04 and 3.60 GHz, which reach beyond each corner's oscillator
+coverage. On the fixed cell none of its 216 cases has a count error, the delay
+lies between 439.7 and 744.3 ps and the divider's power between 3.74 and
+4.88 mW (schematic, design run on commit 0f646f3 with the fixed cell, 167.7
+CPU minutes and 28.2 minutes of wall time on six processes). On the cell
+before the fix the same script fails fast and typical transistors at 1.89 V,
+105 °C and 3.04 GHz. The in-lock bench at tt on the fixed cell (``signoff
+sim``, design run) still reads 10 cycles, no count error and no correction
+of the wrong sign.

@@ -464,3 +464,25 @@ finding, its fix and its cover in this design.
        integer, 0.3 and 0.5 and taps of 29 to 32 fine steps. The other
        paths of the quick synthesis stand in the flow_setup row of
        ``signoff/pending``.
+
+6. Findings on every condition
+==============================
+
+The finding below came from runs of the divider at conditions that the
+corners and crossings had not reached.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR-27
+     - At 1.89 V, 105 °C (fast, typical) the last TSPC cell divided by one:
+       29 counted 13.
+     - Breaks lock
+     - Clocked PMOS next to each first stage's output.
+     - ``make crossings`` (ff_hot_high, tt_hot_high), ``make div-sweep``.

@@ -173,14 +173,18 @@ Longer design runs are make targets whose results are recorded in
 `doc/design_notes.rst`: `make crossings` (each block's shortest bench at four
 crossings of process, supply, temperature and passives), `make dr3` (DTC code
 sign in open loop), `make loop-dev` (behavioural loop), `make divider` and
-`make div-margin` (divider at the corners and crossings), `make vco-plot` and
+`make div-margin` (divider at the corners and crossings), `make div-sweep`
+(divider counts with the tank's drive at 1.71 to 1.89 V, -40 to 105 °C and
+2.40 to 3.60 GHz on typical, slow and fast transistors), `make vco-plot` and
 `make tables` (gm/ID and inverter delay tables), `make dtc-edges` and `make
 dtc-edges-divider` (the DTC's edge count at tt, ss and ff with the code on
 ref_d's or on the divider's falling edge), `make timing` (a quick synthesis
 of `gamrel_logic` onto the slow Liberty with OpenSTA, worst path of each
 clock) and `make lock-grid` (lock time over reset words and sampler offsets,
 from a model bench record). `make crossings` runs the DTC's edge count and
-its tap ratio on the extraction as well.
+its tap ratio on the extraction as well, and the divider with the tank's
+drive at its ratio held at 29 and 31 there and at fast and typical
+transistors at 1.89 V and 105 °C, where any count error fails the run.
 
 The project's sign-off uses the `signoff` command, which must be installed on
 the machine. `signoff run signoff/gamrel.toml` runs the benches at the

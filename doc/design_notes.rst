@@ -4695,3 +4695,15 @@ before the fix the same script fails fast and typical transistors at 1.89 V,
 105 °C and 3.04 GHz. The in-lock bench at tt on the fixed cell (``signoff
 sim``, design run) still reads 10 cycles, no count error and no correction
 of the wrong sign.
+
+**Example record.** ``make model-params`` on commit 7f6f90c rewrote
+``tests/cases/model_params_tt.json``. Only the jitter sources moved: the
+divider's share of the estimate at 2.97 GHz rose from 68.7 to 93.9 fs and
+the total from 0.376 to 0.382 ps (model bench at tt, design runs on commits
+0f646f3 and 7f6f90c, schematic, estimates). The fixed cell's edges did not
+cause it. Its edge path still holds the same TSPC stages, but the tracer in
+``gamrel/jitter.py``, which follows the input that crossed last, now enters
+``cml2cmos`` through its weak keeper and counts the other side's two
+inverters as well, so the estimate counts four more devices in series. The
+report at 2.95 GHz reads 0.387 ps against 0.381 ps, with every other
+figure unchanged.

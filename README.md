@@ -216,8 +216,8 @@ model-params`) serves as the example:
 
 From Python, `gamrel_model.report(path, channel_hz)` returns the same
 figures. At tt and 2.95 GHz the model gives a 2.089 MHz bandwidth, 64.39° of
-phase margin, a 0.381 ps rms jitter estimate, a worst fractional spur of
--39.26 dBc and a 35.50 us lock time (model bench record of commit 441228b,
+phase margin, a 0.387 ps rms jitter estimate, a worst fractional spur of
+-39.26 dBc and a 35.50 us lock time (model bench record of commit 7f6f90c,
 schematic blocks with the extracted DTC table; jitter and spurs are
 estimates). `model/README.md` describes the interface and how channels
 between the measured lock points are served.

@@ -182,9 +182,10 @@ def converter(delays):
 def inlock_body(corner, start, ref_delay):
     """The loop bench's supplies, reference, logic and synthesizer, started at the lock voltage.
 
-    The divider starts from its operating point and not from a set latch
-    state. A set state whose output first rises before the logic leaves reset
-    sets the detector's down flop with no reference edge to clear it.
+    The divider starts from the loop bench's latch state, with its output
+    just risen, so that its next rising edge comes a whole count after the
+    logic leaves reset. Its dynamic TSPC nodes left to the operating point
+    gave no operating point at ff.
     """
     return f"""
 * supplies: vsup feeds the analog blocks, vdig the logic's kit cells
@@ -205,6 +206,9 @@ xlon   lon 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * start: filter at the lock voltage, tank and bias at the fit's settled state
 .ic v(vtune)={start.lock_v:.4f} v(xsynth.cpout)={start.lock_v:.4f} v(xsynth.xlf.plate)={start.lock_v:.4f}
 .ic {loop.start_conditions(start)}
+
+* divider latches, output just risen
+{vco_fit.divider_conditions(corner.vdd, "xsynth.xdiv")}
 
 * detector flops cleared
 {loop.detector_conditions(corner.vdd)}

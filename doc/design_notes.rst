@@ -4696,6 +4696,19 @@ before the fix the same script fails fast and typical transistors at 1.89 V,
 sim``, design run) still reads 10 cycles, no count error and no correction
 of the wrong sign.
 
+**In-lock start at ff.** In the clean-clone CI of commit 909ae35 the
+in-lock bench at ff did not finish within its 38 minutes. Its decks started
+the divider from the operating point, and with the fixed cell at ff the
+gmin and source stepping both failed and ngspice's transient operating point
+did not end (the cell before the fix had converged there by true gmin
+stepping alone). The in-lock decks now set the divider's latches as the loop
+bench does, with its output just risen, so the next rising edge comes a
+whole count after the logic leaves reset. ``signoff sim`` of the in-lock
+bench then read 10 cycles, no count error and no wrong sign at tt, ss and
+ff, with the start 16.0, 12.6 and 21.9 mV from the lock voltage (limit
+30 mV) and 5.6, 5.8 and 8.5 CPU minutes (schematic, DTC extracted, design
+runs).
+
 **Example record.** ``make model-params`` on commit 7f6f90c rewrote
 ``tests/cases/model_params_tt.json``. Only the jitter sources moved: the
 divider's share of the estimate at 2.97 GHz rose from 68.7 to 93.9 fs and

@@ -4720,3 +4720,20 @@ cause it. Its edge path still holds the same TSPC stages, but the tracer in
 inverters as well, so the estimate counts four more devices in series. The
 report at 2.95 GHz reads 0.387 ps against 0.381 ps, with every other
 figure unchanged.
+
+8.2 Clean-clone run after the divider repair
+--------------------------------------------
+
+``.ci/run`` on a clean clone of commit 26b9638 (8 cores, empty HOME) passed
+1128 tests, ``signoff/dtc.toml`` ended in SIGNOFF PASS and
+``signoff/gamrel.toml`` in SIGNOFF OPEN with only the three flow rows open,
+in 53.0 minutes of wall time. Every row met in the CI of 6cf3a74 is met
+again. The figures that moved are lock_corners (14.1, 8.1 and 20.0 ps at
+tt, ss and ff), model_agreement at ff (6.6%), lock_settle (11.0, 12.0 and
+23.2 ps), lock_settle_start (499.7, 513.6 and 533.7 ps) and the jitter
+estimate at tt (0.40 ps). The benches took about 237 CPU minutes (loop
+105.6, dtc 38.2, settle 28.1, in-lock 23.8, vco 19.2, model 10.6, pump 9.9,
+logic 1.6), against about 291.5 in the CI of 6cf3a74. The dtc bench, whose
+decks did not change, took 17 to 20% less than there, so most of the fall
+comes from the machine, and the in-lock bench's own share comes from its
+start (section 8.1).

@@ -29,7 +29,7 @@ ngspice loop through d_cosim.
 ## Results
 
 The table below gives the figures of `signoff run signoff/gamrel.toml` in a
-clean-clone run of `.ci/run` on commit 6cf3a74, each at its worst over the
+clean-clone run of `.ci/run` on commit 26b9638, each at its worst over the
 channels, lock points, samples or values that the bench prints. The source
 column says where each figure comes from: the schematic (kit models with
 junction areas and estimated wire loads, no layout), the DTC's extracted
@@ -46,20 +46,20 @@ jitter is an estimate. Rows not yet met or not yet built stand in
 | Overlap of adjacent bank codes (vco_overlap) | at least 10 MHz | 41.7 MHz | 31.8 MHz | 51.3 MHz | schematic |
 | DTC range (dtc_range) | at least 380 ps | 851.3 ps | 1065.1 ps | 691.9 ps | extracted layout (capacitance only) |
 | DTC step (dtc_step) | at most 3 ps | 2.50 ps | 2.37 ps | 1.80 ps | extracted layout (capacitance only) |
-| Whole loop, hold wander (lock_typical) | at most 25 ps | 13.9 ps |  |  | schematic, DTC extracted |
-| Whole loop, start error (lock_typical_start) | at least 100 ps | 520.7 ps |  |  | schematic, DTC extracted |
-| Whole loop at every corner, hold wander (lock_corners) | at most 25 ps | 13.9 ps | 8.0 ps | 20.4 ps | schematic, DTC extracted |
-| Model against transistors, step response (model_agreement) | at most 20% | 4.7% | 3.6% | 6.5% | schematic, DTC extracted, and model |
+| Whole loop, hold wander (lock_typical) | at most 25 ps | 14.1 ps |  |  | schematic, DTC extracted |
+| Whole loop, start error (lock_typical_start) | at least 100 ps | 521.0 ps |  |  | schematic, DTC extracted |
+| Whole loop at every corner, hold wander (lock_corners) | at most 25 ps | 14.1 ps | 8.1 ps | 20.0 ps | schematic, DTC extracted |
+| Model against transistors, step response (model_agreement) | at most 20% | 4.7% | 3.6% | 6.6% | schematic, DTC extracted, and model |
 | Power of the whole loop in lock (power) | at most 50 mW | 19.0 mW |  |  | schematic, DTC extracted |
-| Settling run, hold wander (lock_settle) | at most 25 ps | 11.1 ps | 12.2 ps | 22.6 ps | behavioural oscillator and divider, DTC extracted, schematic elsewhere |
-| Settling run, start error (lock_settle_start) | at least 100 ps | 497.1 ps | 512.8 ps | 533.8 ps | behavioural oscillator and divider, DTC extracted, schematic elsewhere |
+| Settling run, hold wander (lock_settle) | at most 25 ps | 11.0 ps | 12.0 ps | 23.2 ps | behavioural oscillator and divider, DTC extracted, schematic elsewhere |
+| Settling run, start error (lock_settle_start) | at least 100 ps | 499.7 ps | 513.6 ps | 533.7 ps | behavioural oscillator and divider, DTC extracted, schematic elsewhere |
 | In-lock run, cycles judged (lock_inlock_cycles) | at least 10 | 10 | 10 | 10 | schematic, DTC extracted |
 | In-lock run, count errors (lock_inlock_count) | 0 | 0 | 0 | 0 | schematic, DTC extracted |
 | In-lock run, corrections of the wrong sign (lock_inlock_sign) | 0 | 0 | 0 | 0 | schematic, DTC extracted |
 | Loop bandwidth over the lock range, low (bandwidth_low) | at least 1.3 MHz | 1.79 MHz | 1.92 MHz | 1.87 MHz | model |
 | Loop bandwidth over the lock range, high (bandwidth_high) | at most 2.7 MHz | 2.53 MHz | 2.43 MHz | 2.26 MHz | model |
 | Phase margin over the lock range (phase_margin) | at least 55 deg | 60.4 deg | 57.6 deg | 63.6 deg | model |
-| Rms jitter, 10 kHz to 50 MHz, worst channel, estimate (jitter) | at most 2.0 ps | 0.39 ps | 0.55 ps | 0.34 ps | model, estimate |
+| Rms jitter, 10 kHz to 50 MHz, worst channel, estimate (jitter) | at most 2.0 ps | 0.40 ps | 0.55 ps | 0.34 ps | model, estimate |
 | Fractional spur after calibration (frac_spur) | at most -35 dBc | -43.5 dBc | -48.3 dBc | -41.4 dBc | model, DTC table extracted |
 | Lock time from reset, stretch (lock_time) | at most 40 us | 35.7 us | 38.4 us | 37.1 us | model, DTC table extracted |
 | Reference spur, 8 mismatch samples (ref_spur) | at most -45 dBc |  | -73.4 dBc |  | schematic |
@@ -99,18 +99,18 @@ schematic of that time.
 
 ![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
-CPU minutes of the benches in the same run (tt, ss, ff): loop 45.6, 42.4
-and 50.5 (of which the 1.0 us main run 41.0, 38.1 and 44.1), dtc 14.9, 14.4
-and 17.2, settle 11.3, 11.2 and 13.3, in-lock 8.7, 8.7 and 11.9, vco 5.7,
-5.4 and 6.9, model 4.2, 3.6 and 4.3, pump 9.4 for sixteen samples, logic
-1.9, the four planted faults about 1.5 and the transistor checks in `make
-test` about 4: about 297 in all, against about 315 in the CI of 6790fe3 and
-over the 160 that CI allows (`ci_cpu_budget`), with the loop bench, and the
-dtc bench at ff, over 15 a corner (`loop_bench_time`, `dtc_bench_time`).
-Every bench prints its CPU by group (`cpu_fits_minutes`,
-`cpu_main_minutes`, `cpu_operating_points_minutes` and so on) beside
-`cpu_minutes`. The run took 69.0 minutes of wall time on 8 cores, over the
-60 this machine must keep.
+CPU minutes of the benches in the same run (tt, ss, ff): loop 35.3, 32.5
+and 37.7 (of which the 1.0 us main run 31.6, 28.9 and 31.7), dtc 12.3, 11.5
+and 14.4, settle 8.6, 8.8 and 10.7, in-lock 7.0, 7.0 and 9.7, vco 6.1, 5.7
+and 7.3, model 3.5, 3.2 and 3.9, pump 9.9 for sixteen samples, logic 1.6,
+the four planted faults about 1.3 and the transistor checks in `make test`
+about 4: about 242 in all, against about 297 in the CI of 6cf3a74, whose
+unchanged dtc bench took 14.9, 14.4 and 17.2 on the same kind of machine,
+and over the 160 that CI allows (`ci_cpu_budget`), with the loop bench over
+15 a corner (`loop_bench_time`). Every bench prints its CPU by group
+(`cpu_fits_minutes`, `cpu_main_minutes`, `cpu_operating_points_minutes` and
+so on) beside `cpu_minutes`. The run took 53.0 minutes of wall time on 8
+cores.
 
 ## Drawn block
 
@@ -123,7 +123,7 @@ every DTC figure in the results table comes from the extracted layout.
 `signoff/dtc.toml` judges the block alone: zero DRC errors in Magic and
 KLayout, an LVS match in netgen (321 devices, 13 ports) and the range row on
 its extracted netlist. Its area is 4632 um² and its wiring 417.6 fF
-(dtc.area_um2 and dtc.wiring_fF in the clean-clone CI of 6cf3a74).
+(dtc.area_um2 and dtc.wiring_fF in the clean-clone CI of 26b9638).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|

@@ -29,6 +29,9 @@ KICKS       = dict(vg_kick=RESET["vg_kick"], body_kick=RESET["vb_kick"])    # re
 LOCK_CYCLES = 3000
 LOAD_HZ     = 2.95e9                         # tank frequency of the varactor load run, as the pump bench
 
+# Channels within 2.6 MHz of an integer, run from reset: their tones fall inside the loop bandwidth
+NEAR_INTEGER = (2.9006e9, 2.9012e9, 2.9018e9, 2.9026e9, 2.9980e9, 2.9998e9, 3.0012e9, 3.0020e9)
+
 
 def channel_word(f_hz):
     ratio = f_hz / REF_HZ
@@ -290,6 +293,18 @@ def main():
     # the record, sources with it, for the packaged model
     store.write_params(workdir / "model_params.json",
                        record(corner, params, bands, points, filter_values, centre, sources, figures))
+
+    # near-integer channels from the reset registers, calibrated by the sequencer
+    cpu.start("near_integer")
+    for f_hz in NEAR_INTEGER:
+        point = gamrel_model.channel_point(workdir / "model_params.json", f_hz)
+        level, gain, ratio = gamrel_model.reset_spur_dbc(point.params, nint=point.nint, frac_word=point.frac_word,
+                                                         vtune_start=corner.vdd - 0.3)
+        tag = label(f"{f_hz / 1e9:.4f}")
+        print(f"frac_spur_dbc = {level:.2f}")
+        print(f"reset_spur_dbc_{tag} = {level:.2f}")
+        print(f"reset_gain_{tag} = {gain}")
+        print(f"reset_ratio_{tag} = {ratio}")
     if args.plot:
         jitter.plot_phase_noise(ROOT / "doc" / "plots" / f"phase_noise_{corner.name}.png", middle, sources)
     for name, value in cpu.report().items():

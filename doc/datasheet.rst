@@ -1199,8 +1199,8 @@ figure where one was read.
 
    * - Key
      - Reason and best figure
-   * - ``frac_spur_near_integer``
-     - channels within about 2 MHz of an integer, run in the packaged model on the tt record of commit 441228b from the reset registers with the sequencer's centring and calibration, read -34.7 dBc at 2.9006 GHz, -30.1 to -31.8 dBc at 2.9012 GHz, -32.0 dBc at 3.0012 GHz and -25.9 dBc at 3.0020 GHz against the -35 dBc of frac_spur (read from 60 us after calibration starts), because the sign-sign gain LMS settles 2 to 5% off the cancelling gain on a slowly ramping residue; with the LMS stopped at gain 1540 2.9012 GHz reads -47.0 dBc; the frac_spur row judges spur words trained once on the fraction 0.3712 and is not run from reset; not mended
+   * - ``gamrel:spec:frac_spur``
+     - the near-integer channels of the model bench (2.9006 to 2.9026, 2.9980, 2.9998, 3.0012 and 3.0020 GHz), run from the reset registers with the sequencer's centring and calibration and read from 100 us after calibration starts, reach -26.1 dBc at tt (3.0020 GHz), -17.3 dBc at ss and -22.3 dBc at ff (2.9998 GHz) against -35 dBc (design runs on model bench records of commit a895cb9); the sampler's trim stays where the centring after lock ended, up to a trim step from the loop's settled error, and the sign-sign votes on the wraps' lobes settle the gain where a lobe reaches that threshold, or never see a lobe that moves away from it; not mended
    * - ``bandwidth_verify_pull``
      - the pump runs while vtune is preset (synth has no pump-enable pin), so in a design run at tt (schematic: bias_gen, pfd, bbpd, cp at pump code 2 and loop_filter with the preset on) the verify's presets read 1.343 V and 0.405 V against 1.5 V and 0.3 V, and the verify span is about 0.25 V short of the 1.2 V that the pump-code rule takes; counts taken there raise the pump code by one on 27 of 29 channels at 5 MHz spacing and put the bandwidth at up to 3.03 MHz (2.920 GHz) against the 2.7 MHz of bandwidth_high, while the model bench takes its counts at exactly 0.3 V and vdd - 0.3 V and stops its pump while pump_on is low; not mended
 

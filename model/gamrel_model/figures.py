@@ -8,10 +8,12 @@ from gamrel_model.linear import transfers
 from gamrel_model.logic import CENTRE_CYCLES, ONE
 from gamrel_model.registers import RESET
 
-SETTLED_S       = 25e-12
-HOLD_CYCLES     = 50
-JITTER_BAND_HZ  = (10e3, 50e6)
-SPUR_PERIODS    = 6
+SETTLED_S         = 25e-12
+HOLD_CYCLES       = 50
+JITTER_BAND_HZ    = (10e3, 50e6)
+SPUR_PERIODS      = 6
+RESET_SPUR_CYCLES = 14500          # from the released preset; calibration starts near comparison 1100
+RESET_SPUR_READ   = 10000          # comparisons of calibration before the spur is read
 
 # Sequencer times from reset (us), reference cycles of gamrel_sequencer at 100 MHz
 BIAS_US         = 1.0
@@ -119,6 +121,49 @@ def frac_spur_dbc(params, words=None, *, nint=29, vtune0=0.9, gain=None, ratio=2
         levels[word] = float(np.max(tone_dbc(phase - phase.mean(), params.ref_hz, tones)))
     worst = max(levels.values())
     return worst, levels
+
+
+def worst_tone_dbc(phase_rad, sample_hz, tones_hz):
+    """Level (dBc) of the strongest of the tones in an output phase record, its mean removed."""
+    phase_rad = np.asarray(phase_rad, dtype=float)
+    if phase_rad.size < 2 or not np.all(np.isfinite(phase_rad)):
+        raise ValueError("the phase record needs at least two finite samples")
+    if len(tones_hz) == 0:
+        raise ValueError("no tone given")
+    return float(np.max(tone_dbc(phase_rad - phase_rad.mean(), sample_hz, tones_hz)))
+
+
+def reset_spur_dbc(params, *, nint, frac_word, vtune_start, cycles=RESET_SPUR_CYCLES, read_after=RESET_SPUR_READ,
+                   lms_step=RESET["lms_step"], sampler_offset_s=0.0, window_phase=0, min_offset_hz=10e3,
+                   max_offset_hz=10e6):
+    """Fractional spur (dBc) of a channel run from the reset registers, as the chip calibrates it.
+
+    The loop starts from the released preset with the reset gain and ratio
+    and the LMS step, and the sequencer centres the sampler and calibrates
+    (lock_run's sequence). The spur is the strongest of the word's tones, read
+    from read_after comparisons after calibration starts to the end of the
+    run. Returns (dBc, gain, ratio) with the gain and ratio at the end.
+    """
+    tones = word_tones(frac_word, params.ref_hz, min_offset_hz, max_offset_hz)
+    if tones.size == 0:
+        raise ValueError(f"word {frac_word} has no tone between {min_offset_hz} and {max_offset_hz} Hz")
+    for name, value in (("cycles", cycles), ("read_after", read_after)):
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)) or value < 1:
+            raise ValueError(f"{name} must be a count of at least 1, not {value!r}")
+    held = simulate(params, nint, frac_word, RESET["gain"], RESET["ratio"], 0.0,
+                    CLOSE_EDGES + LOCK_WINDOWS * LOCK_WINDOW + 1, vtune_start, window_phase=window_phase)
+    first = first_good_window(held.div_s, params.ref_hz)
+    run = simulate(params, nint, frac_word, RESET["gain"], RESET["ratio"], 0.0, int(cycles), vtune_start,
+                   lms_step=lms_step, sampler_offset_s=sampler_offset_s, window_phase=window_phase,
+                   centring=(first, first + (LOCK_WINDOWS - 1) * LOCK_WINDOW))
+    if run.calibrate_at < 0:
+        raise ValueError("calibration did not start within the run")
+    begin = run.calibrate_at + int(read_after)
+    if cycles - begin < SPUR_PERIODS * params.ref_hz / tones[0]:
+        raise ValueError(f"the run ends {cycles - begin} comparisons after the read starts, under "
+                         f"{SPUR_PERIODS} periods of the {tones[0] / 1e3:.1f} kHz tone")
+    level = worst_tone_dbc(run.output_phase_rad()[begin:], params.ref_hz, tones)
+    return level, int(run.gain[-1]), int(run.ratio[-1])
 
 
 # ------------------------------------------------------------------------------

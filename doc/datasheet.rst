@@ -699,22 +699,25 @@ preset codes and voltages with the divider edge 500 ps late, and runs for
 takes 2.912 GHz (Nint 29, fraction 0.12). The phase noise behind the jitter
 leaves out the sources listed under ``jitter_estimate_scope`` in section 9.
 
-The fractional spur is the worst over the model bench's 17 spur words, all
-run on the band curve of the 2.97 GHz channel (Nint 29), moved in frequency
-so that each word's channel lies at that channel's lock vtune. The words are
-offsets of 10 kHz, 30 kHz, 100 kHz, 300 kHz, 1 MHz, 3 MHz and 5 MHz above and
-below an integer, and the fractions 0.2502, 0.5005 and 0.3712. The gain and
-tap ratio are trained once, on the fraction 0.3712 over 6000 comparisons, and
-each word then runs from them with the LMS in its last gear, for 1000
-comparisons of settling and 2000 to 60 000 recorded comparisons (six periods
-of its lowest tone). No channel is run from the reset registers. Channels
-within about 2 MHz of an integer, run from reset with the sequencer's
-centring and calibration, miss the row, because the gain LMS settles 2 to 5%
-away from the cancelling gain there. The packaged model on the tt record of
-commit 441228b reads -34.7 dBc at 2.9006 GHz, -30.1 to -31.8 dBc at
-2.9012 GHz, -32.0 dBc at 3.0012 GHz and -25.9 dBc at 3.0020 GHz, read from
-60 us after calibration starts. This stands in ``signoff/pending`` as
-``frac_spur_near_integer``.
+The fractional spur is the worst over the model bench's 17 spur words and
+eight channels near an integer. The words run on the band curve of the
+2.97 GHz channel (Nint 29), moved in frequency so that each word's channel
+lies at that channel's lock vtune. They are offsets of 10 kHz, 30 kHz,
+100 kHz, 300 kHz, 1 MHz, 3 MHz and 5 MHz above and below an integer, and
+the fractions 0.2502, 0.5005 and 0.3712. The gain and tap ratio are trained
+once, on the fraction 0.3712 over 6000 comparisons, and each word then runs
+from them with the LMS in its last gear, for 1000 comparisons of settling
+and 2000 to 60 000 recorded comparisons (six periods of its lowest tone).
+The channels 2.9006, 2.9012, 2.9018, 2.9026, 2.9980, 2.9998, 3.0012 and
+3.0020 GHz each run on their own bank curve from the reset registers
+through the sequencer's centring and calibration, and are read from 100 us
+after calibration starts. These channels miss the row: the sampler's trim
+holds after lock up to a step from the loop's settled error, so the gain
+settles 2 to 5% off, or stays where it was when a wrap's step moves away
+from the threshold. They read -26.1 dBc at tt (3.0020 GHz), -17.3 dBc at
+ss and -22.3 dBc at ff (2.9998 GHz), and stand in ``signoff/pending`` under
+``gamrel:spec:frac_spur``. The spur words alone read -43.5, -48.3 and
+-41.4 dBc.
 
 The logic is simulated in these runs as RTL, so the loop's power leaves it
 out. The rows and figures of the OpenROAD flow (routing, setup and hold
@@ -1200,7 +1203,7 @@ figure where one was read.
    * - Key
      - Reason and best figure
    * - ``gamrel:spec:frac_spur``
-     - the near-integer channels of the model bench (2.9006 to 2.9026, 2.9980, 2.9998, 3.0012 and 3.0020 GHz), run from the reset registers with the sequencer's centring and calibration and read from 100 us after calibration starts, reach -26.1 dBc at tt (3.0020 GHz), -17.3 dBc at ss and -22.3 dBc at ff (2.9998 GHz) against -35 dBc (design runs on model bench records of commit a895cb9); the sampler's trim stays where the centring after lock ended, up to a trim step from the loop's settled error, and the sign-sign votes on the wraps' lobes settle the gain where a lobe reaches that threshold, or never see a lobe that moves away from it; not mended
+     - the near-integer channels of the model bench (2.9006 to 2.9026, 2.9980, 2.9998, 3.0012 and 3.0020 GHz), run from the reset registers with the sequencer's centring and calibration and read from 100 us after calibration starts, reach -26.1 dBc at tt (3.0020 GHz), -17.3 dBc at ss and -22.3 dBc at ff (2.9998 GHz) against -35 dBc (signoff sim model at tt, design runs on model bench records of commit a895cb9 at ss and ff); the sampler's trim holds where the centring after lock ended, up to a 4 ps step from the loop's settled error, so the sign-sign votes on a wrap's lobe settle the gain where the lobe reaches that threshold (2 to 5% off), and a lobe that moves away from it never toggles the sampler; attempts recorded on 171 channels (0.2 MHz apart within 10 MHz of 2.90 and 3.00 GHz, 5 MHz apart elsewhere) at tt, ss and ff (doc/design_notes.rst 8.3): votes paired against the last dead edge's bit (2.9020 GHz worse, -27.6 dBc), votes on a wrap's leading edges only (worst -24.0, -13.1 and -17.6 dBc), the trim tracking through calibration (best figure: every channel met, worst -42.7, -43.7 and -40.9 dBc, but the logic bench's lms_from_reset and lms_gain_low cases fail, the gain never holding still over 250 cycles on the trim's steps), tracking with paired votes, with or without the trim step known (ss -12.4 and -12.2 dBc), tracking stopped 2000 or 4000 cycles into calibration (worst -26.5 dBc), leading-edge votes with a re-centring after 32 or 128 quiet windows (ss -13.1 dBc), and tracking with the sampler's changes in a window's first four edges not counted (model met, worst -40.8 dBc, logic bench four cases failed); the next is tracking with an LMS gate that ignores exactly the changes that the trim's steps cause; tests/test_model_reset_spur.py keeps three ideal-converter cases of the fault as listed misses (xfail)
    * - ``bandwidth_verify_pull``
      - the pump runs while vtune is preset (synth has no pump-enable pin), so in a design run at tt (schematic: bias_gen, pfd, bbpd, cp at pump code 2 and loop_filter with the preset on) the verify's presets read 1.343 V and 0.405 V against 1.5 V and 0.3 V, and the verify span is about 0.25 V short of the 1.2 V that the pump-code rule takes; counts taken there raise the pump code by one on 27 of 29 channels at 5 MHz spacing and put the bandwidth at up to 3.03 MHz (2.920 GHz) against the 2.7 MHz of bandwidth_high, while the model bench takes its counts at exactly 0.3 V and vdd - 0.3 V and stops its pump while pump_on is low; not mended
 

@@ -4737,3 +4737,68 @@ logic 1.6), against about 291.5 in the CI of 6cf3a74. The dtc bench, whose
 decks did not change, took 17 to 20% less than there, so most of the fall
 comes from the machine, and the in-lock bench's own share comes from its
 start (section 8.1).
+
+8.3 Near-integer channels calibrated from reset
+-----------------------------------------------
+
+The frac_spur row judged 17 spur words with a gain trained once on the
+fraction 0.3712, so no channel ever ran from the reset registers. The model
+bench now also runs eight channels within 2.6 MHz of an integer (2.9006,
+2.9012, 2.9018, 2.9026, 2.9980, 2.9998, 3.0012 and 3.0020 GHz) from reset
+through the sequencer's centring and calibration, 14 500 comparisons each,
+and reads each channel's own tones from 100 us after calibration starts
+(``gamrel_model.reset_spur_dbc``, 0.04 CPU minutes a corner). The row
+misses there: -26.1 dBc at tt (3.0020 GHz, ``signoff sim`` of the model
+bench on commit e866d2e) and -17.3 and -22.3 dBc at ss and ff (2.9998 GHz,
+on the model bench records of commit a895cb9), against -35 dBc (model,
+DTC table extracted, design runs).
+
+**Cause.** On a channel near an integer the residue wraps every 50 to 500
+comparisons, and each wrap steps the phase error by the gain error times
+an oscillator period. The loop takes the step up within about ten cycles,
+so between wraps the error sits flat, and the sampler's votes fall on each
+wrap's first lobe. After lock the sampler is centred once more and its trim
+then holds, up to one 4 ps step from the flat error. A lobe that moves
+toward that threshold votes the gain until about half of the lobe's eleven
+votes cross it, which leaves the step at about twice the threshold's offset
+(8 ps, 2 to 5% of gain, -26 to -31 dBc). A lobe that moves away never
+toggles the sampler, so the LMS stays held however far the gain is off (at
+ss 2.9998 GHz the gain stays at 1339 against about 1200). With the LMS
+stopped, the converter and the loop cancel the residue on these channels to
+-47 dBc at a gain 20 codes from the best, and every 20 codes of gain error
+adds about 4.5 ps of step and 5 to 8 dB of spur.
+
+**Attempts.** Each ran on 171 channels (0.2 MHz apart within 10 MHz of
+2.90 and 3.00 GHz, 5 MHz apart over the range) at tt, ss and ff, on the
+same records, in the model alone:
+
+- Gain votes paired against the sampler's bit at the last dead edge, so
+  that an offset threshold casts no vote: 2.9012 and 3.0020 GHz improved,
+  but 2.9020 GHz fell to -27.6 dBc at tt, because a lobe on the far side of
+  the threshold still reads nothing.
+- Votes on a wrap's leading edges only (second section at least three
+  quarters of the first): worst -24.0, -13.1 and -17.6 dBc. The offset's
+  effect shrinks, but the blind side stays.
+- The trim kept tracking through calibration: every channel met at every
+  corner, worst -42.7, -43.7 and -40.9 dBc. The threshold then alternates
+  about the flat error, so a lobe is read from either side. The logic bench
+  failed lms_from_reset and lms_gain_low, whose gain and ratio must hold
+  still over 250 cycles within 4000: the trim's steps toggle the sampler
+  every window, and the LMS keeps moving by a step about the right gain
+  (effective gain 1515 and 1510 against 1513). Not landed.
+- Tracking with paired votes, once with the trim of each bit known to the
+  LMS: ss fell to -12.4 and -12.2 dBc.
+- Tracking stopped 2000 or 4000 cycles into calibration: worst -27.9 to
+  -31.9 dBc, the offset back once the trim holds.
+- Leading-edge votes with the sampler re-centred after 32 or 128 windows
+  without a toggle: ss still -13.1 dBc.
+- Tracking with the sampler's changes in the first four edges of a window
+  left out of the LMS's run gate: the model met (worst -40.8 dBc), but in
+  the RTL the trim's step lands later than the fourth edge and the logic
+  bench failed four cases.
+
+The row stays pending. The next attempt is tracking with a run gate that
+ignores exactly the sampler changes that the trim's steps cause, carried
+through the clock-domain crossing with the trim. Three ideal-converter
+cases of the fault stay in ``tests/test_model_reset_spur.py`` as listed
+misses.

@@ -468,8 +468,8 @@ finding, its fix and its cover in this design.
 6. Findings on every condition
 ==============================
 
-The finding below came from runs of the divider at conditions that the
-corners and crossings had not reached.
+The findings below came from conditions that the corners, crossings and
+spur words had not reached.
 
 .. list-table::
    :header-rows: 1
@@ -486,3 +486,8 @@ corners and crossings had not reached.
      - Breaks lock
      - Clocked PMOS next to each first stage's output.
      - ``make crossings`` (ff_hot_high, tt_hot_high), ``make div-sweep``.
+   * - DR-28
+     - 2.9998 GHz from reset at ss: the gain stays 12% off, -17 dBc spur.
+     - Fails spur
+     - None yet: the trim holds after lock; eight attempts recorded.
+     - Model bench near-integer channels; ``gamrel:spec:frac_spur`` pending.

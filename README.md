@@ -72,12 +72,12 @@ lock point (2.90, 2.97 and 3.04 GHz) and both ends of the permitted lock
 range (vdd/2 plus and minus 0.45 V) on its bank code, with the pump code
 that the sequencer takes from the local slope at the target. The
 fractional spur is the worst over the model bench's spur words on the
-2.97 GHz band curve with the gain trained once, not over channels run from
-reset (`doc/datasheet.rst` section 4); channels within about 2 MHz of an
-integer, run from reset, miss it (`frac_spur_near_integer` in
-`signoff/pending`). The one row missed in this run is the stretch row
-static_phase_error, listed in `signoff/pending`. The OpenROAD flow rows (flow_routed, flow_setup,
-flow_hold) are not built yet.
+2.97 GHz band curve with the gain trained once and over eight channels
+within 2.6 MHz of an integer run from the reset registers
+(`doc/datasheet.rst` section 4). The near-integer channels miss it, and
+the row stands in `signoff/pending` (`gamrel:spec:frac_spur`). The stretch
+row static_phase_error is missed as well and listed there. The OpenROAD
+flow rows (flow_routed, flow_setup, flow_hold) are not built yet.
 
 The whole-loop run starts at 2.95 GHz (Nint 29, fraction 0.5) on the bank
 code and pump code of its own settled oscillator fit, with `gamrel_logic`

@@ -6,7 +6,7 @@ BUILD   ?= build
 CORNER  ?= tt
 
 .PHONY: all build run loop test signoff logic layout-plot reset-table plant-params model-params dr3 loop-dev tables \
-        vco-plot divider div-margin div-sweep crossings dtc-edges dtc-edges-divider lock-grid timing area datasheet clean
+        vco-plot divider div-margin div-sweep crossings dtc-edges dtc-edges-divider lock-grid spur-sweep timing area datasheet clean
 
 all: build
 
@@ -144,6 +144,12 @@ RECORD ?= $(BUILD)/sim_model_$(CORNER)/spec/model/$(CORNER)/model_params.json
 
 lock-grid:
 	$(PYTHON) benches/sweeps/lock_grid.py $(RECORD)
+
+# Fractional spur of 171 channels calibrated from reset, from a model bench record
+SPUR_JOBS ?= 6
+
+spur-sweep:
+	$(PYTHON) benches/sweeps/spur_sweep.py $(RECORD) --jobs $(SPUR_JOBS)
 
 # Quick synthesis onto the slow Liberty and OpenSTA, worst path of each clock
 timing:

@@ -15,7 +15,7 @@ from gamrel import cpu  # noqa: E402
 CASES = ["integer_channel", "fractional_channel", "core_never_starts", "reference_just_outside",
          "reference_far_outside", "dead_pump", "hold_bit", "sampler_offset", "lms_from_reset", "lms_gain_high",
          "lms_gain_low", "drifting_loop", "calibration_failure", "channel_commit", "vg_top_code", "body_top_code",
-         "fraction_half_from_reset", "tap_34_steps", "tap_31_steps"]
+         "near_integer_channel", "fraction_half_from_reset", "tap_34_steps", "tap_31_steps"]
 
 
 # ------------------------------------------------------------------------------

@@ -4765,8 +4765,8 @@ votes cross it, which leaves the step at about twice the threshold's offset
 toggles the sampler, so the LMS stays held however far the gain is off (at
 ss 2.9998 GHz the gain stays at 1339 against about 1200). With the LMS
 stopped, the converter and the loop cancel the residue on these channels to
--47 dBc at a gain 20 codes from the best, and every 20 codes of gain error
-adds about 4.5 ps of step and 5 to 8 dB of spur.
+-47 dBc at the best gain, and every 20 codes of gain error from it adds
+about 4.5 ps of step and 5 to 8 dB of spur.
 
 **Attempts.** Each ran on 171 channels (0.2 MHz apart within 10 MHz of
 2.90 and 3.00 GHz, 5 MHz apart over the range) at tt, ss and ff, on the
@@ -4785,7 +4785,7 @@ same records, in the model alone:
   failed lms_from_reset and lms_gain_low, whose gain and ratio must hold
   still over 250 cycles within 4000: the trim's steps toggle the sampler
   every window, and the LMS keeps moving by a step about the right gain
-  (effective gain 1515 and 1510 against 1513). Not landed.
+  (effective gain 1515 and 1510 against 1513).
 - Tracking with paired votes, once with the trim of each bit known to the
   LMS: ss fell to -12.4 and -12.2 dBc.
 - Tracking stopped 2000 or 4000 cycles into calibration: worst -27.9 to
@@ -4797,8 +4797,32 @@ same records, in the model alone:
   the RTL the trim's step lands later than the fourth edge and the logic
   bench failed four cases.
 
-The row stays pending. The next attempt is tracking with a run gate that
-ignores exactly the sampler changes that the trim's steps cause, carried
-through the clock-domain crossing with the trim. Three ideal-converter
-cases of the fault stay in ``tests/test_model_reset_spur.py`` as listed
-misses.
+**Fix.** The trim keeps tracking through calibration on a fraction word
+within 2^20 of an integer (6.25 MHz), and nowhere else (``gamrel_sequencer``
+leaves CENTRE on the first change of sign but goes on centring through
+CALIBRATE, the model sets ``KEEP_TRACKING`` on the centring after lock).
+The faults above reach 4.2 MHz from an integer at ss. On the busier words
+beyond, a held trim leaves a filtered error, and a converged loop there
+still reads a quiet sampler, which holds the LMS (the logic bench's
+lms_from_reset, lms_gain_high and lms_gain_low cases on 0.537). The numba
+functions of the model are now compiled once into the package's cache, which
+takes about 6 CPU seconds from each later process, more than the near-integer
+row and the new logic case add.
+
+After the fix ``signoff sim`` of the model bench reads the eight channels
+at -45.9 to -57.7 dBc at tt, -43.2 to -53.1 dBc at ss and -44.3 to
+-72.8 dBc at ff, and the frac_spur row -43.54, -43.24 and -41.42 dBc with
+the spur words, against -35 dBc. The lock time, bandwidth, margin and
+jitter figures are unchanged (model, DTC table extracted, design runs).
+``make spur-sweep`` on each of those records judged 161 of its 171 channels
+(the other ten have no tone between 10 kHz and 10 MHz): worst -41.70 dBc at
+tt (2.9992 GHz), -42.98 dBc at ss (2.9004 GHz) and -40.73 dBc at ff
+(2.9008 GHz), none missed, about 55 CPU seconds a corner. The same channels
+on the model before the fix, in 30 000-comparison runs, missed 7, 19 and 9
+times, worst -25.9, -17.3 and -22.3 dBc. The logic bench passes its 20
+cases, among them ``near_integer_channel`` (2.9012 GHz from reset: the trim
+moved over codes 6 to 8 in calibration, effective gain 1541 against the
+converter's 1541). ``tests/test_model_reset_spur.py`` holds three
+ideal-converter cases with the sampler off its trim codes, which read -28
+to -30 dBc with the trim held and now read below -40 dBc with the gain
+within 1.5%.

@@ -489,5 +489,6 @@ spur words had not reached.
    * - DR-28
      - 2.9998 GHz from reset at ss: the gain stays 12% off, -17 dBc spur.
      - Fails spur
-     - None yet: the trim holds after lock; eight attempts recorded.
-     - Model bench near-integer channels; ``gamrel:spec:frac_spur`` pending.
+     - Within 2^20 of an integer the trim keeps tracking through calibration.
+     - Model bench near-integer channels, ``make spur-sweep``, logic case
+       near_integer_channel.

@@ -168,9 +168,18 @@ module gamrel_sequencer (
     assign new_sampler_window = sampler_window != sampler_window_seen;
 
     // The centring runs from the first good lock window, and again in CENTRE.
+    // Within 2^20 of an integer (6.25 MHz at 100 MHz) it keeps tracking
+    // through CALIBRATE: there each wrap's step of phase error falls inside the
+    // loop bandwidth, the gain's votes read that step against a threshold on
+    // the flat settled error, and a trim held up to a step off it settles the
+    // gain where the step just reaches the threshold, or never toggles the
+    // sampler.
     logic centre_active;
+    logic near_integer;
 
-    assign centre_active = centring && ((state == LOCK && good_windows != 2'd0) || state == CENTRE);
+    assign near_integer  = frac_mode && (frac[23:20] == 4'h0 || frac[23:20] == 4'hF);
+    assign centre_active = centring && ((state == LOCK && good_windows != 2'd0) || state == CENTRE
+                                        || state == CALIBRATE);
 
     logic sign_changed;
 
@@ -340,14 +349,15 @@ module gamrel_sequencer (
                 // the window in flight at the start is dropped: a step lands within the
                 // first few edges of the next window. In lock the trim keeps tracking
                 // after the first change of sign, since the loop may still settle, and
-                // the LMS runs from that change; after lock the centring ends there.
+                // the LMS runs from that change; after lock the centring ends there,
+                // except near an integer.
                 if (centre_active && new_sampler_window) begin
                     if (sampler_discard) begin
                         sampler_discard <= 1'b0;
                     end else begin
                         centre_first <= 1'b0;
                         centre_sign  <= sampler_early;
-                        if (state == CENTRE && sign_changed) begin
+                        if (state == CENTRE && sign_changed && !near_integer) begin
                             centring <= 1'b0;
                             centred  <= 1'b1;
                         end else if (sampler_early ? trim == 5'd0 : trim == 5'd31) begin

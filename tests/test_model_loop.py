@@ -217,6 +217,36 @@ def test_centring_after_lock_ends_on_the_first_change():
     assert state[logic.CENTRE_MODE] == 0 and state[logic.CENTRED] == 1 and state[logic.AT_END] == 0
 
 
+def test_centring_after_lock_near_an_integer_tracks_on():
+    # centred at the first change of sign, and the trim goes on following the majority
+    state = logic.centre_reset(12)
+    state[logic.KEEP_TRACKING] = 1
+    logic.centre_start(state, logic.SETTLE, -1)
+    assert windows(state, [1, 1, 1]) == [12, 11, 10] and state[logic.CENTRED] == 0
+    assert windows(state, [0]) == [11] and state[logic.CENTRED] == 1
+    assert windows(state, [1, 0, 0]) == [10, 11, 12] and state[logic.CENTRE_MODE] == logic.SETTLE
+    # a trim end once centred holds the trim there and goes on tracking
+    state = logic.centre_reset(2)
+    state[logic.KEEP_TRACKING] = 1
+    logic.centre_start(state, logic.SETTLE, -1)
+    assert windows(state, [0, 0, 1, 1, 1, 1]) == [2, 3, 2, 1, 0, 0]
+    assert state[logic.AT_END] == 1 and state[logic.CENTRE_MODE] == logic.SETTLE
+    assert windows(state, [0, 0]) == [1, 2]
+
+
+@pytest.mark.parametrize("word, tracks", [(round(0.012 * ONE), True), (ONE - round(0.03 * ONE), True),
+                                          (FRACTION, False), (round(0.07 * ONE), False)])
+def test_trim_tracks_in_calibration_near_an_integer_only(word, tracks):
+    # within 2^20 of an integer (6.25 MHz) the trim keeps tracking after lock; elsewhere it holds
+    assert (word < logic.NEAR_INTEGER or word >= ONE - logic.NEAR_INTEGER) == tracks
+    params = table_params()
+    gain = round(true_gain(word=word))
+    run, marks = gamrel_model.lock_run(params, frac_word=word, gain=gain, ratio=256, cycles=6000)
+    trims = run.trim[marks["calibrate"]:]
+    assert (len(set(trims.tolist())) > 1) == tracks
+    assert np.abs(np.diff(trims)).max() <= 1
+
+
 @pytest.mark.parametrize("mode, early, trim", [(logic.TRACK, 1, 0), (logic.TRACK, 0, 31),
                                                (logic.SETTLE, 1, 0), (logic.SETTLE, 0, 31)])
 def test_centring_stops_at_a_trim_end(mode, early, trim):

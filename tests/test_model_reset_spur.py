@@ -75,11 +75,9 @@ def test_reset_spur_bad_input_fails(change):
         gamrel_model.reset_spur_dbc(table_params(), **arguments)
 
 
-# A listed miss (gamrel:spec:frac_spur in signoff/pending): the trim holds where the centring after
-# lock ended, and these settle at -28 to -30 dBc with the gain 3 to 4% off.
-@pytest.mark.xfail(strict=True, reason="near-integer calibration from reset, gamrel:spec:frac_spur pending")
 @pytest.mark.parametrize("gain_share, offset_s", [(0.8, 3e-12), (1.2, 0.0), (1.2, -3e-12)])
 def test_calibration_near_an_integer_with_the_sampler_between_trim_codes(gain_share, offset_s):
+    # with the trim held after lock these settled at -28 to -30 dBc, the gain 3 to 4% off
     params = table_params(gain_share)
     level, gain, _ = gamrel_model.reset_spur_dbc(params, nint=29, frac_word=WORD, vtune_start=1.5,
                                                  sampler_offset_s=offset_s)

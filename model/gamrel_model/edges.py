@@ -7,10 +7,10 @@ from dataclasses import dataclass
 import numpy as np
 from numba import njit
 
-from gamrel_model.logic import (CENTRE_CYCLES, CENTRE_MODE, CENTRED, FINE_Q, GEAR, GEAR_LAST, LATENCY, ONE, RESIDUE_Q,
-                                SETTLE, TRACK, TRAINED, TRIM, WINDOW_EARLY, WINDOW_EDGES, WINDOW_INDEX, centre_reset,
-                                centre_start, centre_window, frac_edge, frac_reset, lms_edge, lms_load, lms_reset,
-                                window_edge, window_reset)
+from gamrel_model.logic import (CENTRE_CYCLES, CENTRE_MODE, CENTRED, FINE_Q, GEAR, GEAR_LAST, KEEP_TRACKING, LATENCY,
+                                NEAR_INTEGER, ONE, RESIDUE_Q, SETTLE, TRACK, TRAINED, TRIM, WINDOW_EARLY, WINDOW_EDGES,
+                                WINDOW_INDEX, centre_reset, centre_start, centre_window, frac_edge, frac_reset,
+                                lms_edge, lms_load, lms_reset, window_edge, window_reset)
 from gamrel_model.registers import RESET
 from gamrel_model.network import state_space
 
@@ -25,7 +25,7 @@ TRIM_STEP_S   = 4e-12              # sampler trim, one code
 # Filter and oscillator between edges
 # ------------------------------------------------------------------------------
 
-@njit(cache=False)
+@njit(cache=True)
 def _modal(rate, duration):
     """exp(rate t) and its integral over 0..t."""
     if rate == 0.0:
@@ -33,7 +33,7 @@ def _modal(rate, duration):
     return math.exp(rate * duration), math.expm1(rate * duration) / rate
 
 
-@njit(cache=False)
+@njit(cache=True)
 def _product(matrix, vector):
     out = np.zeros(3)
     for row in range(3):
@@ -42,7 +42,7 @@ def _product(matrix, vector):
     return out
 
 
-@njit(cache=False)
+@njit(cache=True)
 def _advance(x, current, duration, rates, modes, inverse, drive):
     z = _product(inverse, x)
     w = _product(inverse, drive)
@@ -55,7 +55,7 @@ def _advance(x, current, duration, rates, modes, inverse, drive):
     return out
 
 
-@njit(cache=False)
+@njit(cache=True)
 def _vtune(z, w, current, duration, rates, modes):
     value = 0.0
     for j in range(3):
@@ -64,7 +64,7 @@ def _vtune(z, w, current, duration, rates, modes):
     return value
 
 
-@njit(cache=False)
+@njit(cache=True)
 def _phase(z, w, current, duration, rates, modes, vt, ft, nodes, weights):
     """Oscillator cycles over 0..duration, f(vtune(t)) by 3-point Gauss-Legendre on short pieces."""
     if duration <= 0.0:
@@ -80,7 +80,7 @@ def _phase(z, w, current, duration, rates, modes, vt, ft, nodes, weights):
     return 0.5 * width * total
 
 
-@njit(cache=False)
+@njit(cache=True)
 def _crossing(z, w, current, duration, need, rates, modes, vt, ft, nodes, weights):
     """Time within 0..duration at which the oscillator has run `need` cycles."""
     low, high = 0.0, duration
@@ -104,7 +104,7 @@ def _crossing(z, w, current, duration, need, rates, modes, vt, ft, nodes, weight
 # Event loop
 # ------------------------------------------------------------------------------
 
-@njit(cache=False)
+@njit(cache=True)
 def _decision(t_ref, t_div, level, j):
     """Sampler bit of comparison j: 1 when the divider edge leads the reference by more than the offset."""
     if j < 0 or j >= t_ref.size:
@@ -114,7 +114,7 @@ def _decision(t_ref, t_div, level, j):
     return 0
 
 
-@njit(cache=False)
+@njit(cache=True)
 def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, div_delay, ref_period,
          mode, nint, frac, frac_state, lms_state, window_state, centre_state, latency, lms_step, lms_start, pause_begin,
          pause_end, centre_first, centre_lock, trim_register, sampler_offset, phase_step, cycles, nodes, weights):
@@ -211,8 +211,11 @@ def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, d
                 if k == centre_first:
                     centre_start(centre_state, TRACK, trim_register)
                 if k == centre_lock:
+                    centre_state[KEEP_TRACKING] = 1 if mode and (frac < NEAR_INTEGER or frac >= ONE - NEAR_INTEGER) \
+                        else 0
                     centre_start(centre_state, SETTLE, -1)
-                if centre_state[CENTRE_MODE] == SETTLE and k - centre_lock >= CENTRE_CYCLES:
+                if centre_state[CENTRE_MODE] == SETTLE and not centre_state[CENTRED] \
+                        and k - centre_lock >= CENTRE_CYCLES:
                     centre_state[CENTRE_MODE] = 0
                     centre_state[CENTRED] = 1
                 if k < cycles:
@@ -233,7 +236,7 @@ def _run(x, rates, modes, inverse, drive, vt, ft, dtc, icp, mismatch, overlap, d
             if sequenced:
                 centred = centre_state[CENTRED] == 1
                 tracking = centre_first <= k < centre_lock and centred
-                calibrating = k >= centre_lock and centre_state[CENTRE_MODE] == 0 and centred
+                calibrating = k >= centre_lock and centred
                 if tracking and centred_at < 0:
                     centred_at = k
                 if calibrating and calibrate_at < 0:
@@ -321,7 +324,9 @@ def simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune0,
     its own offset sampler_offset_s, at TRIM_STEP_S a code, and the trim keeps
     tracking; the LMS runs once the window majority has changed sign. From
     lock the LMS stops while the sampler is centred again from the trim
-    reached, and runs once that centring ends or CENTRE_CYCLES have passed.
+    reached, and runs once that centring is centred or CENTRE_CYCLES have
+    passed. On a word within NEAR_INTEGER of an integer the trim keeps
+    tracking from there, as in lock.
     The run's trim, centred_at and calibrate_at (comparison indices, -1 for
     none) record the sequence.
     """

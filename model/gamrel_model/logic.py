@@ -28,6 +28,7 @@ WINDOW_EDGES   = 16         # sampler window of gamrel_div_domain
 TRIM_CODES     = 32
 CENTRE_CYCLES  = 2000       # time-out of the centring after lock
 TRACK, SETTLE  = 1, 2       # centring in lock, tracking on, and after lock
+NEAR_INTEGER   = 1 << 20    # fraction words within this of an integer track on in calibration
 WORD_LATENCY   = 6          # edges from the g and p that a word takes to its edge
 TAP_LAST       = 15
 
@@ -46,8 +47,9 @@ WORD_RATIOS = WORD_GAINS + WORD_LATENCY
 # either (the LMS's run gate), the last window's majority and its index
 (WINDOW_CYCLE, EARLY_TOTAL, TOGGLED, WINDOW_TOGGLED, RECENT_TOGGLE, WINDOW_EARLY, WINDOW_INDEX) = range(7)
 
-# Centring state: trim, mode (0 none, TRACK or SETTLE), window to drop, last majority (-1 none), centred, trim end
-(TRIM, CENTRE_MODE, DROP, LAST_EARLY, CENTRED, AT_END) = range(6)
+# Centring state: trim, mode (0 none, TRACK or SETTLE), window to drop, last majority (-1 none), centred, trim end,
+# and whether a centring after lock goes on tracking once centred (a channel near an integer)
+(TRIM, CENTRE_MODE, DROP, LAST_EARLY, CENTRED, AT_END, KEEP_TRACKING) = range(7)
 
 
 # ------------------------------------------------------------------------------
@@ -63,7 +65,7 @@ def frac_reset(gain=GAIN_RESET, ratio=RATIO_RESET):
     return state
 
 
-@njit(cache=False)
+@njit(cache=True)
 def frac_edge(state, mode, nint, frac, gain, ratio):
     """One rising divider edge; returns (modulus, code, residue, fine) and updates state."""
     total = state[ACC] + frac
@@ -119,7 +121,7 @@ def lms_reset(latency=LATENCY):
     return state
 
 
-@njit(cache=False)
+@njit(cache=True)
 def lms_load(state, gain_init, ratio_init):
     state[FILLED] = 0
     state[TRAINED] = 0
@@ -128,7 +130,7 @@ def lms_load(state, gain_init, ratio_init):
     state[RATIO] = min(max(ratio_init, RATIO_MIN), RATIO_MAX)
 
 
-@njit(cache=False)
+@njit(cache=True)
 def lms_gear_reset(state):
     state[GEAR] = GEAR_LAST if state[TRAINED] else 0
     state[GEAR_COUNT] = 0
@@ -142,7 +144,7 @@ def stuck(state):
     return int(state[STUCK] >= STUCK_LIMIT)
 
 
-@njit(cache=False)
+@njit(cache=True)
 def lms_edge(state, latency, run, step, early, residue, fine, load=False, gain_init=0, ratio_init=0, clear=False):
     """One rising divider edge of gamrel_lms."""
     residue_line = LINES
@@ -240,7 +242,7 @@ def window_reset(phase=0):
     return state
 
 
-@njit(cache=False)
+@njit(cache=True)
 def window_edge(state, early_q, early):
     """One rising divider edge of the sampler windows; returns the LMS's run gate as it stood before the edge.
 
@@ -270,12 +272,12 @@ def window_edge(state, early_q, early):
 
 def centre_reset(trim=RESET["trim"]):
     """Centring state with the sampler trim at trim and no centring running."""
-    state = np.zeros(6, dtype=np.int64)
+    state = np.zeros(7, dtype=np.int64)
     state[TRIM], state[LAST_EARLY] = trim, -1
     return state
 
 
-@njit(cache=False)
+@njit(cache=True)
 def centre_start(state, mode, trim):
     """Start a centring: TRACK in lock, from trim, or SETTLE after lock, from the present trim (trim < 0)."""
     state[CENTRE_MODE] = mode
@@ -286,14 +288,15 @@ def centre_start(state, mode, trim):
         state[TRIM] = trim
 
 
-@njit(cache=False)
+@njit(cache=True)
 def centre_window(state, early):
     """One sampler window's majority in a running centring.
 
     The window in flight at the start is dropped. Each later window steps the
     trim one code against its majority, and a change of sign marks the
     sampler centred: in lock the trim keeps tracking, after lock the centring
-    ends there. A trim end marks it centred as well.
+    ends there unless KEEP_TRACKING is set, and then tracks on. A trim end
+    marks it centred as well.
     """
     if state[CENTRE_MODE] == 0:
         return
@@ -302,14 +305,14 @@ def centre_window(state, early):
         return
     changed = state[LAST_EARLY] >= 0 and early != state[LAST_EARLY]
     state[LAST_EARLY] = early
-    if state[CENTRE_MODE] == SETTLE and changed:
+    if state[CENTRE_MODE] == SETTLE and changed and not state[KEEP_TRACKING]:
         state[CENTRE_MODE] = 0
         state[CENTRED] = 1
     elif (early and state[TRIM] == 0) or (not early and state[TRIM] == TRIM_CODES - 1):
         state[AT_END] = 1
-        state[CENTRED] = 1
-        if state[CENTRE_MODE] == SETTLE:
+        if state[CENTRE_MODE] == SETTLE and not state[CENTRED]:
             state[CENTRE_MODE] = 0
+        state[CENTRED] = 1
     else:
         if changed:
             state[CENTRED] = 1

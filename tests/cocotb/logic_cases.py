@@ -539,6 +539,31 @@ async def long_calibration(dut, plant, frac=None, edges=8000, trace=None):
 
 
 @cocotb.test()
+async def near_integer_channel(dut):
+    # 1.2 MHz above 2.9 GHz each wrap's step falls inside the loop bandwidth:
+    # the trim keeps tracking in calibration and the gain reaches the converter's
+    frac = round(0.012 * ONE)
+    target = (29 + frac / ONE) * 100e6
+    plant = built_plant()
+    gain_truth, ratio_truth = converter_truth(plant, target)
+    loop = Loop(dut, plant)
+    await calibrating(loop, frac, step=RESET["lms_step"])
+    trims = set()
+    for _ in range(16):
+        await loop.run(250)
+        trims.add(int(dut.trim.value))
+    gain, ratio = await loop.lms()
+    effective = effective_gain(gain, ratio, ratio_truth)
+    status = await loop.status()
+    dut._log.info(f"status {status} gain {gain} ratio {ratio} effective {effective:.0f} against "
+                  f"{gain_truth:.0f}, trims {sorted(trims)}")
+    check_lock_on(loop, target, status)
+    assert len(trims) > 1, f"the trim held at {sorted(trims)} in calibration"
+    assert abs(effective / gain_truth - 1) < 0.015, f"delay scale {effective:.0f} against {gain_truth:.0f}"
+    assert status["calibration"] == 0, f"{status}"
+
+
+@cocotb.test()
 async def fraction_half_from_reset(dut):
     # The reset channel's residue repeats every two edges, so the ratio stays on hold.
     gain, ratio = await long_calibration(dut, built_plant(sampler_noise_s=1e-12, seed=11))

@@ -74,10 +74,10 @@ that the sequencer takes from the local slope at the target. The
 fractional spur is the worst over the model bench's spur words on the
 2.97 GHz band curve with the gain trained once and over eight channels
 within 2.6 MHz of an integer run from the reset registers
-(`doc/datasheet.rst` section 4). The near-integer channels miss it, and
-the row stands in `signoff/pending` (`gamrel:spec:frac_spur`). The stretch
-row static_phase_error is missed as well and listed there. The OpenROAD
-flow rows (flow_routed, flow_setup, flow_hold) are not built yet.
+(`doc/datasheet.rst` section 4); `make spur-sweep` runs 171 channels that
+way. The one row missed in this run is the stretch row static_phase_error,
+listed in `signoff/pending`. The OpenROAD flow rows (flow_routed,
+flow_setup, flow_hold) are not built yet.
 
 The whole-loop run starts at 2.95 GHz (Nint 29, fraction 0.5) on the bank
 code and pump code of its own settled oscillator fit, with `gamrel_logic`
@@ -180,8 +180,9 @@ sign in open loop), `make loop-dev` (behavioural loop), `make divider` and
 dtc-edges-divider` (the DTC's edge count at tt, ss and ff with the code on
 ref_d's or on the divider's falling edge), `make timing` (a quick synthesis
 of `gamrel_logic` onto the slow Liberty with OpenSTA, worst path of each
-clock) and `make lock-grid` (lock time over reset words and sampler offsets,
-from a model bench record). `make crossings` runs the DTC's edge count and
+clock), `make lock-grid` (lock time over reset words and sampler offsets,
+from a model bench record) and `make spur-sweep` (the fractional spur of
+171 channels calibrated from reset, from a model bench record). `make crossings` runs the DTC's edge count and
 its tap ratio on the extraction as well, and the divider with the tank's
 drive at its ratio held at 29 and 31 there and at fast and typical
 transistors at 1.89 V and 105 °C, where any count error fails the run.

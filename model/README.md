@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-gamrel_model steps the Gamrel loop edge by edge. The reference passes the DTC with the delay of the current code from a code-to-delay table. The PFD turns the pump up and down with its reset overlap and the down current's mismatch. The pump charge enters the exact filter network (R1 C1, C2, R3, C3 with the varactor's load), which is integrated exactly between edges from its modes. The oscillator runs at f(vtune) from the band table, and the divider counts the modulus set by the accumulator and adds its delay. The accumulator, DTC word and the sign-sign LMS of the gain and tap ratio are bit-exact with rtl/gamrel_frac.sv and rtl/gamrel_lms.sv. The inner loop is compiled with numba. The linear figures come from the same network with the pump, Kvco/N and the sampling delay.
+gamrel_model steps the Gamrel loop edge by edge. The reference passes the DTC with the delay of the current code from a code-to-delay table. The PFD turns the pump up and down with its reset overlap and the down current's mismatch. The pump charge enters the exact filter network (R1 C1, C2, R3, C3 with the varactor's load), which is integrated exactly between edges from its modes. The oscillator runs at f(vtune) from the band table, and the divider counts the modulus set by the accumulator and adds its delay. The accumulator, DTC word and the sign-sign LMS of the gain and tap ratio are bit-exact with rtl/gamrel_frac.sv and rtl/gamrel_lms.sv. The inner loop is compiled with numba, once, into the package's cache. The linear figures come from the same network with the pump, Kvco/N and the sampling delay.
 
 ## 2. Installation
 

@@ -4826,3 +4826,17 @@ converter's 1541). ``tests/test_model_reset_spur.py`` holds three
 ideal-converter cases with the sampler off its trim codes, which read -28
 to -30 dBc with the trim held and now read below -40 dBc with the gain
 within 1.5%.
+
+8.4 Clean-clone run after the near-integer repair
+-------------------------------------------------
+
+``.ci/run`` on a clean clone of commit fe081e7 (8 cores, empty HOME) passed
+1157 tests, ``signoff/dtc.toml`` ended in SIGNOFF PASS and
+``signoff/gamrel.toml`` in SIGNOFF OPEN with only the three flow rows open,
+in 45.2 minutes of wall time. The frac_spur row read -43.54, -43.24 and
+-41.42 dBc at tt, ss and ff over its nine values a corner, the same as the
+design runs of section 8.3, and every other figure repeated that of the CI
+of 26b9638. The benches took about 202 CPU minutes (loop 90.5, dtc 34.2,
+settle 23.6, in-lock 18.7, vco 15.6, model 9.8, pump 8.0, logic 1.6), and
+the unchanged dtc bench 7 to 12% less than there, so most of the fall comes
+from the machine.

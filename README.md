@@ -29,7 +29,7 @@ ngspice loop through d_cosim.
 ## Results
 
 The table below gives the figures of `signoff run signoff/gamrel.toml` in a
-clean-clone run of `.ci/run` on commit 26b9638, each at its worst over the
+clean-clone run of `.ci/run` on commit fe081e7, each at its worst over the
 channels, lock points, samples or values that the bench prints. The source
 column says where each figure comes from: the schematic (kit models with
 junction areas and estimated wire loads, no layout), the DTC's extracted
@@ -60,7 +60,7 @@ jitter is an estimate. Rows not yet met or not yet built stand in
 | Loop bandwidth over the lock range, high (bandwidth_high) | at most 2.7 MHz | 2.53 MHz | 2.43 MHz | 2.26 MHz | model |
 | Phase margin over the lock range (phase_margin) | at least 55 deg | 60.4 deg | 57.6 deg | 63.6 deg | model |
 | Rms jitter, 10 kHz to 50 MHz, worst channel, estimate (jitter) | at most 2.0 ps | 0.40 ps | 0.55 ps | 0.34 ps | model, estimate |
-| Fractional spur after calibration (frac_spur) | at most -35 dBc | -43.5 dBc | -48.3 dBc | -41.4 dBc | model, DTC table extracted |
+| Fractional spur after calibration (frac_spur) | at most -35 dBc | -43.5 dBc | -43.2 dBc | -41.4 dBc | model, DTC table extracted |
 | Lock time from reset, stretch (lock_time) | at most 40 us | 35.7 us | 38.4 us | 37.1 us | model, DTC table extracted |
 | Reference spur, 8 mismatch samples (ref_spur) | at most -45 dBc |  | -73.4 dBc |  | schematic |
 | Static phase error, 8 samples, stretch (static_phase_error) | at most 20 ps | 30.8 ps |  |  | schematic |
@@ -99,17 +99,17 @@ schematic of that time.
 
 ![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
-CPU minutes of the benches in the same run (tt, ss, ff): loop 35.3, 32.5
-and 37.7 (of which the 1.0 us main run 31.6, 28.9 and 31.7), dtc 12.3, 11.5
-and 14.4, settle 8.6, 8.8 and 10.7, in-lock 7.0, 7.0 and 9.7, vco 6.1, 5.7
-and 7.3, model 3.5, 3.2 and 3.9, pump 9.9 for sixteen samples, logic 1.6,
-the four planted faults about 1.3 and the transistor checks in `make test`
-about 4: about 242 in all, against about 297 in the CI of 6cf3a74, whose
-unchanged dtc bench took 14.9, 14.4 and 17.2 on the same kind of machine,
+CPU minutes of the benches in the same run (tt, ss, ff): loop 30.2, 27.4
+and 32.9 (of which the 1.0 us main run 26.5, 24.3 and 27.2), dtc 10.7, 10.4
+and 13.1, settle 6.9, 7.6 and 9.1, in-lock 5.2, 5.4 and 8.2, vco 5.0, 4.6
+and 5.9, model 3.3, 2.9 and 3.5, pump 8.0 for sixteen samples, logic 1.6,
+the four planted faults about 1.4 and the transistor checks in `make test`
+about 4: about 207 in all, against about 242 in the CI of 26b9638, whose
+unchanged dtc bench took 12.3, 11.5 and 14.4 on the same kind of machine,
 and over the 160 that CI allows (`ci_cpu_budget`), with the loop bench over
 15 a corner (`loop_bench_time`). Every bench prints its CPU by group
 (`cpu_fits_minutes`, `cpu_main_minutes`, `cpu_operating_points_minutes` and
-so on) beside `cpu_minutes`. The run took 53.0 minutes of wall time on 8
+so on) beside `cpu_minutes`. The run took 45.2 minutes of wall time on 8
 cores.
 
 ## Drawn block
@@ -123,7 +123,7 @@ every DTC figure in the results table comes from the extracted layout.
 `signoff/dtc.toml` judges the block alone: zero DRC errors in Magic and
 KLayout, an LVS match in netgen (321 devices, 13 ports) and the range row on
 its extracted netlist. Its area is 4632 um² and its wiring 417.6 fF
-(dtc.area_um2 and dtc.wiring_fF in the clean-clone CI of 26b9638).
+(dtc.area_um2 and dtc.wiring_fF in the clean-clone CI of fe081e7).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|

@@ -296,8 +296,9 @@ def main():
 
     # near-integer channels from the reset registers, calibrated by the sequencer
     cpu.start("near_integer")
+    stored = gamrel_model.read_record(workdir / "model_params.json")
     for f_hz in NEAR_INTEGER:
-        point = gamrel_model.channel_point(workdir / "model_params.json", f_hz)
+        point = gamrel_model.channel_point(stored, f_hz)
         level, gain, ratio = gamrel_model.reset_spur_dbc(point.params, nint=point.nint, frac_word=point.frac_word,
                                                          vtune_start=corner.vdd - 0.3)
         tag = label(f"{f_hz / 1e9:.4f}")

@@ -12,13 +12,15 @@ sys.path[:0] = [str(ROOT), str(ROOT / "model")]
 
 import gamrel_model  # noqa: E402
 from gamrel import spice  # noqa: E402
+from gamrel_model.figures import word_tones  # noqa: E402
 
-LIMIT_DBC  = -35.0
-INTEGERS   = (2.90e9, 3.00e9)
-NEAR_SPAN  = 10e6
-NEAR_STEP  = 0.2e6
-WIDE_STEP  = 5e6
-RANGE_HZ   = (2.90e9, 3.04e9)
+LIMIT_DBC    = -35.0
+INTEGERS     = (2.90e9, 3.00e9)
+NEAR_SPAN    = 10e6
+NEAR_STEP    = 0.2e6
+WIDE_STEP    = 5e6
+RANGE_HZ     = (2.90e9, 3.04e9)
+TONE_SPAN_HZ = (10e3, 10e6)
 
 
 def channels():
@@ -36,13 +38,11 @@ def channels():
 def one(task):
     record, vdd, f_hz = task
     point = gamrel_model.channel_point(record, f_hz)
-    try:
-        level, gain, ratio = gamrel_model.reset_spur_dbc(point.params, nint=point.nint, frac_word=point.frac_word,
-                                                         vtune_start=vdd - 0.3)
-    except ValueError as error:
-        if "no tone" in str(error):
-            return f_hz, None, "no tone between 10 kHz and 10 MHz"
-        raise
+    if word_tones(point.frac_word, point.params.ref_hz, *TONE_SPAN_HZ).size == 0:
+        return f_hz, None, "no tone between 10 kHz and 10 MHz"
+    level, gain, ratio = gamrel_model.reset_spur_dbc(point.params, nint=point.nint, frac_word=point.frac_word,
+                                                     vtune_start=vdd - 0.3, min_offset_hz=TONE_SPAN_HZ[0],
+                                                     max_offset_hz=TONE_SPAN_HZ[1])
     return f_hz, level, f"gain {gain} ratio {ratio}"
 
 

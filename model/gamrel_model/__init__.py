@@ -12,6 +12,6 @@ from gamrel_model.report import report
 
 __all__ = ["LoopParams", "ideal_dtc_table", "linear_band", "loop_gain", "bandwidth_margin", "transfers",
            "discrete_response", "simulate", "step_response", "frac_spur_dbc", "lock_run", "lock_time_us",
-           "reset_spur_dbc", "sequencer_us", "spur_words", "jitter_estimate", "output_phase", "converge_lms", "load_params",
-           "load_sources", "parameter_record", "read_record", "write_params", "ChannelPoint", "channel_params",
+           "reset_spur_dbc", "sequencer_us", "spur_words", "jitter_estimate", "output_phase", "converge_lms",
+           "load_params", "load_sources", "parameter_record", "read_record", "write_params", "ChannelPoint", "channel_params",
            "channel_point", "channel_range", "report"]

@@ -150,12 +150,10 @@ def reset_spur_dbc(params, *, nint, frac_word, vtune_start, cycles=RESET_SPUR_CY
     for name, value in (("cycles", cycles), ("read_after", read_after)):
         if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)) or value < 1:
             raise ValueError(f"{name} must be a count of at least 1, not {value!r}")
-    held = simulate(params, nint, frac_word, RESET["gain"], RESET["ratio"], 0.0,
-                    CLOSE_EDGES + LOCK_WINDOWS * LOCK_WINDOW + 1, vtune_start, window_phase=window_phase)
-    first = first_good_window(held.div_s, params.ref_hz)
+    marks = lock_marks(params, nint, frac_word, RESET["gain"], RESET["ratio"], 0.0, vtune_start, window_phase,
+                       CLOSE_EDGES + LOCK_WINDOWS * LOCK_WINDOW + 1)
     run = simulate(params, nint, frac_word, RESET["gain"], RESET["ratio"], 0.0, int(cycles), vtune_start,
-                   lms_step=lms_step, sampler_offset_s=sampler_offset_s, window_phase=window_phase,
-                   centring=(first, first + (LOCK_WINDOWS - 1) * LOCK_WINDOW))
+                   lms_step=lms_step, sampler_offset_s=sampler_offset_s, window_phase=window_phase, centring=marks)
     if run.calibrate_at < 0:
         raise ValueError("calibration did not start within the run")
     begin = run.calibrate_at + int(read_after)
@@ -203,6 +201,14 @@ def first_good_window(div_s, ref_hz):
     raise ValueError(f"none of the first {LOCK_WINDOWS} lock windows counts 256 edges within one")
 
 
+def lock_marks(params, nint, frac_word, gain, ratio, phase_step_s, vtune_start, window_phase, cycles):
+    """Comparisons (first, lock) at the end of the first good lock window and at lock, from a run with the LMS
+    held: no LMS move changes a lock window's count."""
+    held = simulate(params, nint, frac_word, gain, ratio, phase_step_s, cycles, vtune_start, window_phase=window_phase)
+    first = first_good_window(held.div_s, params.ref_hz)
+    return first, first + (LOCK_WINDOWS - 1) * LOCK_WINDOW
+
+
 def lock_run(params, *, nint=RESET["nint"], frac_word=RESET["frac"], gain=RESET["gain"], ratio=RESET["ratio"],
              lms_step=RESET["lms_step"], sampler_offset_s=0.0, window_phase=0, vtune_start=0.9, phase_step_s=0.0,
              cycles=3000):
@@ -222,11 +228,7 @@ def lock_run(params, *, nint=RESET["nint"], frac_word=RESET["frac"], gain=RESET[
         raise ValueError(f"cycles must be a count of at least 1, not {cycles!r}")
     length = max(int(cycles), CLOSE_EDGES + LOCK_WINDOWS * LOCK_WINDOW + CENTRE_CYCLES)
 
-    # the lock windows, which no LMS move changes by a count
-    held = simulate(params, nint, frac_word, gain, ratio, phase_step_s, length, vtune_start,
-                    window_phase=window_phase)
-    first = first_good_window(held.div_s, params.ref_hz)
-    lock = first + (LOCK_WINDOWS - 1) * LOCK_WINDOW
+    first, lock = lock_marks(params, nint, frac_word, gain, ratio, phase_step_s, vtune_start, window_phase, length)
 
     while True:
         run = simulate(params, nint, frac_word, gain, ratio, phase_step_s, length, vtune_start, lms_step=lms_step,

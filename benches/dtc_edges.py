@@ -187,7 +187,7 @@ def edges_body(vdd, codes, static, timing):
 
 * converter, detectors and the wires on ref_d and div
 xdtc   ref refd {pins} vdd 0 dtc
-xpfd   refd div up upb dn dnb vdd 0 pfd
+xpfd   refd div reg_high up upb dn dnb vdd 0 pfd
 xbbpd  refd div early {trims} vdd 0 bbpd
 xwrefd refd 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwdiv  div  0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2

@@ -137,7 +137,7 @@ xreg_low  0    0 0 vdig vdig reg_low  sky130_fd_sc_hd__buf_2
 
 * converter with the detectors and the wire on ref_d, divider input held low
 xdtc   ref refd {codes} vdd 0 dtc
-xpfd   refd reg_low up upb dn dnb vdd 0 pfd
+xpfd   refd reg_low reg_high up upb dn dnb vdd 0 pfd
 xbbpd  refd reg_low early {trims} vdd 0 bbpd
 xwrefd refd 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 """

@@ -120,7 +120,7 @@ xrefb  ref_in 0 0 vdig vdig ref sky130_fd_sc_hd__buf_2
 xdivb  div_in 0 0 vdig vdig div sky130_fd_sc_hd__buf_2
 
 * detector and pump at the loop's pump code
-xpfd   ref div up upb dn dnb vdd 0 pfd
+xpfd   ref div reg_high up upb dn dnb vdd 0 pfd
 xcp    up upb dn dnb cpout iref_cp {i0} {i1} {i2} vdd 0 cp
 
 * output held at the lock voltage by 20 pF and 150 Ohm of kit parts
@@ -200,7 +200,7 @@ def register_levels(code, pump_code=None):
     fields = [("b", code, 5), ("vg", REGISTERS["vg"], 4), ("vb", REGISTERS["vb"], 3),
               ("i", PUMP["code"] if pump_code is None else pump_code, 3), ("t", REGISTERS["trim"], 5), ("s", REGISTERS["preset_level"], 2)]
     level = {f"{prefix}{bit}": value for prefix, word, count in fields for bit, value in enumerate(bits(word, count))}
-    level.update(en=1, preset=0, preset_b=1)
+    level.update(en=1, preset=0, preset_b=1, pump_on=1)
     return level
 
 

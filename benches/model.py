@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import gamrel_model  # noqa: E402
-from gamrel import block_fits, cpu, extracted, jitter, spice, vco_fit  # noqa: E402
-from gamrel_model import band, store  # noqa: E402
+from gamrel import block_fits, cpu, extracted, jitter, spice, vco_fit, verify_preset  # noqa: E402
+from gamrel_model import band, channel, store  # noqa: E402
 from gamrel_model.logic import ONE  # noqa: E402
 from gamrel_model.registers import RESET  # noqa: E402
 
@@ -31,6 +31,10 @@ LOAD_HZ     = 2.95e9                         # tank frequency of the varactor lo
 
 # Channels within 2.6 MHz of an integer, run from reset: their tones fall inside the loop bandwidth
 NEAR_INTEGER = (2.9006e9, 2.9012e9, 2.9018e9, 2.9026e9, 2.9980e9, 2.9998e9, 3.0012e9, 3.0020e9)
+
+# Every channel of the band at 1 MHz, each verify count read as its floor or one more (the window's phase)
+BAND_CHANNELS = np.round(np.arange(2.900e9, 3.040e9 + 1.0, 1e6))
+WINDOW_PHASES = ((0, 0), (0, 1), (1, 0), (1, 1))
 
 
 def channel_word(f_hz):
@@ -56,24 +60,40 @@ def centre_frequencies(codes, f_hz):
     return 1 / np.sqrt(np.interp(np.arange(band.CODES), codes, inverse, left=np.nan, right=np.nan))
 
 
+def preset_cases(curves, codes):
+    """Each channel's oscillator frequency at the nominal verify levels on its searched code, and its modulus."""
+    cases = {}
+    for key, f_hz in CHANNELS.items():
+        curve = curves[codes[key]]
+        cases[label(key)] = dict(low=float(curve["f_hz"][0]), high=float(curve["f_hz"][-1]),
+                                 nint=channel_word(f_hz)[0])
+    return cases
+
+
 def choose_bands(corner, workdir):
-    """Bank code, verify moves, pump code and curve of each channel, and the frequency of every code."""
+    """Bank code, verify moves, pump code, curve and verify levels of each channel, and every code's frequency.
+
+    The first verify runs on the code that the search leaves, so each
+    channel's divider runs at that code's frequency in the preset run
+    (verify_preset), whose vtune at pump code 2 then takes every verify count.
+    """
     scanned = block_fits.trap_corrected(vco_fit.scan(corner, REGISTERS, block_fits.TIME_STEP, workdir / "scan"),
                                         block_fits.TIME_STEP)
     centre = centre_frequencies(vco_fit.SCAN_CODES, scanned)
     codes = {key: band.band_search(centre, *channel_word(f_hz)) for key, f_hz in CHANNELS.items()}
+    curves = block_fits.oscillator_curves(corner, sorted(set(codes.values())), REGISTERS, workdir / "oscillator_0")
+    cpu.start("verify_presets")
+    presets = verify_preset.verify_presets(corner, preset_cases(curves, codes), workdir)
+    cpu.start("fits")
+    levels = {key: tuple(presets[label(key)][level][verify_preset.CODES[0]]["vtune_v"] for level in ("low", "high"))
+              for key in CHANNELS}
     moves = {key: 0 for key in CHANNELS}
-    curves = {}
-    for attempt in range(3):
-        wanted = sorted({code for code in codes.values() if code not in curves})
-        if wanted:
-            curves.update(block_fits.oscillator_curves(corner, wanted, REGISTERS, workdir / f"oscillator_{attempt}"))
+    for attempt in range(1, 4):
         pending = False
         for key, f_hz in CHANNELS.items():
             nint, frac = channel_word(f_hz)
             curve = curves[codes[key]]
-            low, high = (band.window_count(f, nint, band.VERIFY_LOG2, REF_HZ) for f in curve["f_hz"][[0, -1]])
-            move = band.verify_move(low, high, nint, frac)
+            move = band.verify_move(*verify_counts(curve, nint, levels[key]), nint, frac)
             if move and moves[key] == 2:
                 raise spice.SimulationError(f"channel {key} GHz: band failure after two verify moves")
             if move:
@@ -82,18 +102,39 @@ def choose_bands(corner, workdir):
                 pending = True
         if not pending:
             break
+        wanted = sorted({code for code in codes.values() if code not in curves})
+        if wanted:
+            curves.update(block_fits.oscillator_curves(corner, wanted, REGISTERS, workdir / f"oscillator_{attempt}"))
     result = {}
     for key, f_hz in CHANNELS.items():
         curve = curves[codes[key]]
-        result[key] = dict(code=codes[key], moves=moves[key], pump_code=pump_choice(curve, f_hz), curve=curve)
-    return result, centre
+        result[key] = dict(code=codes[key], moves=moves[key], pump_code=pump_choice(curve, f_hz, levels[key]),
+                           curve=curve, levels=levels[key])
+    return result, centre, presets
 
 
-def pump_choice(curve, f_hz):
+def verify_counts(curve, nint, levels, offsets=(0, 0)):
+    """Verify counts on a code's curve with vtune at the preset levels read on transistors."""
+    return channel.verify_counts((curve["vtune"], curve["f_hz"]), nint, REF_HZ, levels, offsets)
+
+
+def pump_choice(curve, f_hz, levels, offsets=(0, 0)):
     """Pump code that the sequencer takes for a target on a code's curve, from its verify counts."""
     nint, frac = channel_word(f_hz)
-    low, high = (band.window_count(f, nint, band.VERIFY_LOG2, REF_HZ) for f in curve["f_hz"][[0, -1]])
-    return band.pump_code(low, high, nint, frac)
+    return band.pump_code(*verify_counts(curve, nint, levels, offsets), nint, frac)
+
+
+def print_presets(presets):
+    """The preset run's vtune and PFD pulses by channel, level and pump code, and the pulses in all."""
+    total = 0
+    for key, by_level in presets.items():
+        for level, by_code in by_level.items():
+            for code, reading in by_code.items():
+                print(f"verify_vtune_v_{key}_{level}_code{code} = {reading['vtune_v']:.4f}")
+                pulses = reading["up_pulses"] + reading["dn_pulses"]
+                print(f"verify_pulses_{key}_{level}_code{code} = {pulses}")
+                total += pulses
+    print(f"verify_pulses = {total}")
 
 
 # ------------------------------------------------------------------------------
@@ -121,7 +162,7 @@ def lock_points(corner, bands):
         points[key, "lock"]["pump_code"] = bands[key]["pump_code"]
         for tag in ("low", "high"):
             target = float(np.interp(points[key, tag]["vtune"], curve["vtune"], curve["f_hz"]))
-            points[key, tag]["pump_code"] = pump_choice(curve, target)
+            points[key, tag]["pump_code"] = pump_choice(curve, target, bands[key]["levels"])
     # The varactor load at the lock-range ends is read on the middle channel's
     # code alone; the other codes take it at the same vtune, as their swings
     # differ by about 2%.
@@ -161,6 +202,44 @@ def moved_curve(params, lock_vtune, nint, word):
 
 
 # ------------------------------------------------------------------------------
+# Every channel of the band
+# ------------------------------------------------------------------------------
+
+def band_figures(record, channels=BAND_CHANNELS, phases=WINDOW_PHASES):
+    """Bandwidth and phase margin of each channel at each window phase of its verify counts, from the record.
+
+    Returns {(channel, phase): (bandwidth_hz, margin_deg, pump_code)}.
+    """
+    figures = {}
+    for f_hz in channels:
+        for phase in phases:
+            point = gamrel_model.channel_point(record, f_hz, count_offsets=phase)
+            fc, margin = gamrel_model.bandwidth_margin(point.params)
+            figures[float(f_hz), phase] = (fc, margin, point.pump_code)
+    return figures
+
+
+def print_band(figures):
+    """The lowest and highest bandwidth and the lowest margin over the band, where each falls, and the codes."""
+    low = min(figures, key=lambda item: figures[item][0])
+    high = max(figures, key=lambda item: figures[item][0])
+    margin = min(figures, key=lambda item: figures[item][1])
+    for name, item in (("bandwidth_mhz", low), ("bandwidth_mhz", high)):
+        print(f"{name} = {figures[item][0] / 1e6:.4f}")
+    print(f"phase_margin_deg = {figures[margin][1]:.3f}")
+    for tag, item, value in (("band_bandwidth_low_mhz", low, figures[low][0] / 1e6),
+                             ("band_bandwidth_high_mhz", high, figures[high][0] / 1e6),
+                             ("band_phase_margin_deg", margin, figures[margin][1])):
+        print(f"{tag} = {value:.4f}")
+        print(f"{tag}_channel_ghz = {item[0] / 1e9:.4f}")
+        print(f"{tag}_window_phase = {item[1][0]}{item[1][1]}")
+    codes = sorted({value[2] for value in figures.values()})
+    print(f"band_channels = {len({item[0] for item in figures})}")
+    print(f"band_pump_code_lowest = {codes[0]}")
+    print(f"band_pump_code_highest = {codes[-1]}")
+
+
+# ------------------------------------------------------------------------------
 # Record and plot
 # ------------------------------------------------------------------------------
 
@@ -187,6 +266,7 @@ def record(corner, params, bands, points, filter_values, centre, sources, figure
         channels[key] = dict(icp_a=value.icp_a, c3=value.c3, kvco_hz_v=value.kvco_hz_v, n_div=value.n_div,
                              f_vtune=value.f_vtune, bank_code=bands[key]["code"],
                              pump_code=bands[key]["pump_code"], verify_moves=bands[key]["moves"],
+                             verify_vtune_v=list(bands[key]["levels"]),
                              lock_vtune_v=points[key, "lock"]["vtune"], icp_mismatch=value.icp_mismatch,
                              lock_range=lock_range, figures=figures[key])
     return store.parameter_record(corner.name, commit(), common, channels, vdd=corner.vdd, band_centre_hz=centre,
@@ -213,7 +293,9 @@ def main():
     # blocks at the corner
     cpu.start("fits")
     filter_values = block_fits.filter_network(corner.netlist, corner.header, workdir)
-    bands, centre = choose_bands(corner, workdir)
+    bands, centre, presets = choose_bands(corner, workdir)
+    print_presets(presets)
+    close_v = bands[MIDDLE]["levels"][1]          # the loop closes from the high verify preset
     points = lock_points(corner, bands)
     overlap = block_fits.pfd_overlap(corner, points[MIDDLE, "lock"]["vtune"], workdir)
     cpu.start("dtc_table")
@@ -266,7 +348,7 @@ def main():
     print(f"dtc_gain = {trained[0]}")
     print(f"dtc_ratio = {trained[1]}")
     lock_us = gamrel_model.lock_time_us(middle, nint=nint, frac_word=frac, gain=RESET["gain"], ratio=RESET["ratio"],
-                                        lms_step=RESET["lms_step"], vtune_start=corner.vdd - 0.3, cycles=LOCK_CYCLES,
+                                        lms_step=RESET["lms_step"], vtune_start=close_v, cycles=LOCK_CYCLES,
                                         vg=REGISTERS["vg"], body=REGISTERS["vb"],
                                         verify_steps=bands[MIDDLE]["moves"], **KICKS)
     print(f"lock_time_us = {lock_us:.3f}")
@@ -300,12 +382,16 @@ def main():
     for f_hz in NEAR_INTEGER:
         point = gamrel_model.channel_point(stored, f_hz)
         level, gain, ratio = gamrel_model.reset_spur_dbc(point.params, nint=point.nint, frac_word=point.frac_word,
-                                                         vtune_start=corner.vdd - 0.3)
+                                                         vtune_start=close_v)
         tag = label(f"{f_hz / 1e9:.4f}")
         print(f"frac_spur_dbc = {level:.2f}")
         print(f"reset_spur_dbc_{tag} = {level:.2f}")
         print(f"reset_gain_{tag} = {gain}")
         print(f"reset_ratio_{tag} = {ratio}")
+
+    # every channel of the band with the pump code that the sequencer takes
+    cpu.start("band")
+    print_band(band_figures(stored))
     if args.plot:
         jitter.plot_phase_noise(ROOT / "doc" / "plots" / f"phase_noise_{corner.name}.png", middle, sources)
     for name, value in cpu.report().items():

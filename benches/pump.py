@@ -108,8 +108,11 @@ xcode0    vss vss vss vdd vdd i0  sky130_fd_sc_hd__buf_2
 xcode1    vdd vss vss vdd vdd i1  sky130_fd_sc_hd__buf_2
 xcode2    vss vss vss vdd vdd i2  sky130_fd_sc_hd__buf_2
 
+* pump enable high, as the logic holds it in lock
+xpumpon   vdd vss vss vdd vdd pump_on  sky130_fd_sc_hd__buf_2
+
 * device under test
-xpfd      ref div up upb dn dnb vdd vss          pfd
+xpfd      ref div pump_on up upb dn dnb vdd vss  pfd
 xcp       up upb dn dnb out ibias i0 i1 i2 vdd vss cp
 
 * output held near {vout} V by 20 pF and a 150 Ohm kit resistor

@@ -135,7 +135,7 @@ def register_levels(pump_code):
     """Level of each static register bit of the blocks on transistors, at the sequencer's pump code."""
     fields = [("i", pump_code, 3), ("t", REGISTERS["trim"], 5), ("s", REGISTERS["preset_level"], 2)]
     level = {f"{prefix}{bit}": value for prefix, word, count in fields for bit, value in enumerate(bits(word, count))}
-    level.update(en=1, preset=0, preset_b=1)
+    level.update(en=1, preset=0, preset_b=1, pump_on=1)
     return {name: "reg_high" if value else "reg_low" for name, value in level.items()}
 
 
@@ -187,7 +187,7 @@ xvref  iref_vco iref_vco 0 0 sky130_fd_pr__nfet_01v8 w=30 l=2 nf=30 ad=4.35 as=8
 
 * reference path and detectors
 xdtc   ref refd {code} vdd 0 dtc
-xpfd   refd div up upb dn dnb vdd 0 pfd
+xpfd   refd div {level['pump_on']} up upb dn dnb vdd 0 pfd
 xbbpd  refd div early {trim} vdd 0 bbpd
 
 * pump and filter

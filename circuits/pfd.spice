@@ -1,11 +1,14 @@
 * ==============================================================================
 * pfd.spice                Tri-state phase-frequency detector
 * ==============================================================================
-.subckt pfd ref div up upb dn dnb vdd vss
+.subckt pfd ref div en up upb dn dnb vdd vss
 
-* state flops, D tied high
-xflop_up   ref vdd reset_b vss vss vdd vdd qup      sky130_fd_sc_hd__dfrtp_1
-xflop_dn   div vdd reset_b vss vss vdd vdd qdn      sky130_fd_sc_hd__dfrtp_1
+* state flops, D on the enable
+* With en low each flop loads a low on its next clock edge and neither output
+* pulses, so the pump steers its whole current into the dump node while vtune
+* is preset. With en high they run as a tri-state detector with D tied high.
+xflop_up   ref en reset_b vss vss vdd vdd qup       sky130_fd_sc_hd__dfrtp_1
+xflop_dn   div en reset_b vss vss vdd vdd qdn       sky130_fd_sc_hd__dfrtp_1
 
 * reset with anti-dead-zone delay
 * The delay buffer keeps both pump branches on for 0.5 to 1 ns after the later edge, so

@@ -536,7 +536,7 @@ xreg_low  0    0 0 vdig vdig reg_low  sky130_fd_sc_hd__buf_2
 xbias     reg_high iref_cp iref_cml iref_vco vpreset reg_low reg_low vdd 0 bias_gen
 xcml      iref_cml iref_cml 0 0 sky130_fd_pr__nfet_01v8 w=25.6 l=1 nf=8 ad=3.71 as=4.64 pd=27.9 ps=34.9
 xvcoin    iref_vco iref_vco 0 0 sky130_fd_pr__nfet_01v8 w=25.6 l=1 nf=8 ad=3.71 as=4.64 pd=27.9 ps=34.9
-xpfd      ref div up upb dn dnb vdd 0 pfd
+xpfd      ref div reg_high up upb dn dnb vdd 0 pfd
 xcp       up upb dn dnb out iref_cp reg_low reg_high reg_low vdd 0 cp
 vout      out 0 dc {vout:.4f}
 """

@@ -513,7 +513,7 @@ xpar   pa_src pa_in 0 sky130_fd_pr__res_high_po w=0.35 l=1
 xpbr   pa_src pb_in 0 sky130_fd_pr__res_high_po w=0.35 l=1
 xpab   pa_in 0 0 vdig vdig pfd_ref sky130_fd_sc_hd__buf_2
 xpbb   pb_in 0 0 vdig vdig pfd_div sky130_fd_sc_hd__buf_2
-xpfd   pfd_ref pfd_div up upb dn dnb vdd 0 pfd
+xpfd   pfd_ref pfd_div reg_high up upb dn dnb vdd 0 pfd
 xcp    up upb dn dnb cp_out cp_iref reg_low reg_high reg_low vdd 0 cp
 xcph   cp_out 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 .ic v(cp_out)={vdd / 2:.4f}

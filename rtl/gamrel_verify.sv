@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 // The verify decision is combinational. The pump code keeps Icp x local
-// slope x 1.2 V at 3.35 x 2^w counts, with Icp = 125 uA x (2 + code) and the
+// slope x 1.2 V at 2.70 x 2^w counts, with Icp = 125 uA x (2 + code) and the
 // local slope taken as the mean slope over the verify span times the
 // varactor's shape at the target's eighth of the span. One subtractor serves
 // every comparison of the search, and the code holds its previous value
@@ -27,8 +27,8 @@ module gamrel_verify (
 
     `include "gamrel_reset.svh"
 
-    // Each threshold sits halfway between codes (3.35 x 2^7).
-    localparam logic [8:0] PUMP_LIMIT = 9'd429;
+    // Each threshold sits halfway between codes (2.70 x 2^7).
+    localparam logic [8:0] PUMP_LIMIT = 9'd345;
 
     // -------------------------------------------------------------------------
     // Verify decision

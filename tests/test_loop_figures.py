@@ -225,7 +225,9 @@ def test_synth_instance_follows_the_port_list(monkeypatch):
     monkeypatch.setattr(loop.spice, "ports", lambda path, name: ports)
     words = loop.synth_instance(16).replace("\n+", " ").split("\n")[-1].split()
     assert words[0] == "xsynth" and words[-1] == "synth"
-    assert words[-5:-1] == ["reg_low", "reg_high", "vdd", "0"]
+    assert words[-6:-1] == ["reg_low", "reg_high", "reg_high", "vdd", "0"]
+    assert words[1 + ports.index("preset")] == "reg_low"
+    assert words[1 + ports.index("pump_on")] == "reg_high"
     assert words[1 + ports.index("b4")] == "reg_high"
     assert words[1 + ports.index("b3")] == "reg_low"
     assert len(words) == len(ports) + 2

@@ -9,7 +9,7 @@ CODES          = 32
 SEARCH_LOG2    = 8
 VERIFY_LOG2    = 9
 PUMP_CODES     = 8
-PUMP_LIMIT     = 429             # 3.35 x 2^7, halfway thresholds of gamrel_sequencer
+PUMP_LIMIT     = 345             # 2.70 x 2^7, halfway thresholds of gamrel_sequencer
 PUMP_SHAPE     = (13, 16, 17, 18, 18, 17, 15, 13)    # local over mean slope by eighth, sixteenths
 ICP_UNIT_A     = 125e-6
 
@@ -85,7 +85,7 @@ def pump_code(count_low, count_high, nint, frac, log2=VERIFY_LOG2):
 
     The local slope is the mean slope over the verify span times the
     varactor's shape at the target's eighth of the span (PUMP_SHAPE), and the
-    code keeps Icp x local slope x 1.2 V at 3.35 x 2^w counts, with
+    code keeps Icp x local slope x 1.2 V at 2.70 x 2^w counts, with
     Icp = 125 uA x (2 + code) and each threshold halfway between codes.
     """
     low, high = sorted((int(count_low), int(count_high)))

@@ -155,15 +155,40 @@ def local_slope(vtune, f_hz, at):
     return float(slope)
 
 
-def verify_counts(curve, nint, ref_hz):
-    return [band.window_count(f_hz, nint, band.VERIFY_LOG2, ref_hz) for f_hz in curve[1][[0, -1]]]
+def verify_counts(curve, nint, ref_hz, levels, offsets=(0, 0)):
+    """Verify counts of a code's curve with vtune preset at levels (low, high).
+
+    offsets adds the window's phase to each count: a count of 2^w reference
+    cycles reads the floor of the divider's cycles in it, or one more.
+    """
+    vtune, f_hz = (np.asarray(item, dtype=float) for item in curve)
+    low, high = (float(level) for level in levels)
+    if not vtune[0] <= low < high <= vtune[-1]:
+        raise ValueError(f"verify levels {low:.4f} and {high:.4f} V lie outside the curve, "
+                         f"{vtune[0]:.4f} to {vtune[-1]:.4f} V")
+    if any(offset not in (0, 1) for offset in offsets):
+        raise ValueError(f"a count's window phase adds 0 or 1, not {offsets!r}")
+    return [band.window_count(float(np.interp(level, vtune, f_hz)), nint, band.VERIFY_LOG2, ref_hz) + offset
+            for level, offset in zip((low, high), offsets)]
 
 
-def choose_code(record, nint, frac, ref_hz, curves):
+def verify_levels(record, key):
+    """(low, high) vtune that a stored channel's verify counts were taken at, from the model bench's preset run."""
+    levels = record["channels"][key].get("verify_vtune_v")
+    try:
+        levels = np.asarray(levels, dtype=float)
+    except (TypeError, ValueError):
+        levels = None
+    if levels is None or levels.shape != (2,) or not np.all(np.isfinite(levels)) or not levels[0] < levels[1]:
+        raise ValueError(f"channel {key}: verify_vtune_v must hold the low and high preset vtune, low first")
+    return float(levels[0]), float(levels[1])
+
+
+def choose_code(record, nint, frac, ref_hz, curves, levels):
     """Bank code after the search and verify, as gamrel_sequencer runs them, and the verify moves."""
     code = band.band_search(bank_centres(record), nint, frac, ref_hz)
     for moves in range(MAX_VERIFY_MOVES + 1):
-        move = band.verify_move(*verify_counts(band_curve(record, code, curves), nint, ref_hz), nint, frac)
+        move = band.verify_move(*verify_counts(band_curve(record, code, curves), nint, ref_hz, levels), nint, frac)
         if not move:
             return code, moves
         if moves == MAX_VERIFY_MOVES or not 0 <= code + move < band.CODES:
@@ -210,16 +235,19 @@ def range_values(table, vtune):
 # Any channel
 # ------------------------------------------------------------------------------
 
-def channel_point(source, channel_hz):
+def channel_point(source, channel_hz, count_offsets=(0, 0)):
     """Loop parameters and lock point of any channel between the lowest and highest stored channel.
 
     The bank code comes from the search on the scan's frequencies and the
     verify on the code's curve (band_curve), the lock vtune and Kvco from that
     curve, and the pump code from its verify counts, each as the logic
-    chooses it. The varactor load, the up current per unit of pump code and
-    the pump mismatch are read at the lock vtune on each neighbouring stored
-    channel's lock-range table, and interpolated linearly in frequency
-    between the two channels.
+    chooses it. The verify counts are read at the preset vtune that the model
+    bench measured with the pump as synth wires it, interpolated linearly in
+    frequency between the neighbouring stored channels, and count_offsets
+    adds the window's phase (0 or 1) to the pump code's low and high count.
+    The varactor load, the up current per unit of pump code and the pump
+    mismatch are read at the lock vtune on each neighbouring stored channel's
+    lock-range table, and interpolated the same way.
     """
     record = read_record(source)
     channels = stored_channels(record)
@@ -239,18 +267,22 @@ def channel_point(source, channel_hz):
     stored = load_params(record, channels[0][1])
     ref_hz = stored.ref_hz
 
-    # bank code, lock point and pump code
-    nint, frac = channel_word(channel_hz, ref_hz)
-    curves = measured_curves(record)
-    code, moves = choose_code(record, nint, frac, ref_hz, curves)
-    vtune, f_hz = band_curve(record, code, curves)
-    lock_vtune = lock_point(vtune, f_hz, channel_hz)
-    pump = band.pump_code(*verify_counts((vtune, f_hz), nint, ref_hz), nint, frac)
-
-    # load and pump currents between the neighbouring stored channels
+    # neighbouring stored channels and their verify levels
     below = max((item for item in channels if item[0] <= channel_hz + 1.0), default=channels[0])
     above = min((item for item in channels if item[0] >= channel_hz - 1.0), default=channels[-1])
     weight = 0.0 if above[0] == below[0] else (channel_hz - below[0]) / (above[0] - below[0])
+    levels = [(1 - weight) * first + weight * second
+              for first, second in zip(verify_levels(record, below[1]), verify_levels(record, above[1]))]
+
+    # bank code, lock point and pump code
+    nint, frac = channel_word(channel_hz, ref_hz)
+    curves = measured_curves(record)
+    code, moves = choose_code(record, nint, frac, ref_hz, curves, levels)
+    vtune, f_hz = band_curve(record, code, curves)
+    lock_vtune = lock_point(vtune, f_hz, channel_hz)
+    pump = band.pump_code(*verify_counts((vtune, f_hz), nint, ref_hz, levels, count_offsets), nint, frac)
+
+    # load and pump currents between the neighbouring stored channels
     values = [range_values(range_table(record, key), lock_vtune) for _, key in (below, above)]
     load, unit, mismatch = ((1 - weight) * first + weight * second for first, second in zip(*values))
 

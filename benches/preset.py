@@ -10,10 +10,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gamrel import spice  # noqa: E402
+from gamrel import spice, verify_preset  # noqa: E402
 from gamrel.measure import worst  # noqa: E402
 
-CELLS = ["bias_gen", "loop_filter", "vco_varactor"]
+CELLS        = ["bias_gen", "loop_filter", "vco_varactor"]
+VERIFY_CELLS = ["bias_gen", "pfd", "cp", "loop_filter", "vco_varactor"]
+
+# The 2.90 GHz channel's verify at tt: bank 21 at 0.3 V and vdd - 0.3 V
+# (model bench record), the divider 0.77% slow and 1.6% fast.
+VERIFY_CASE = {"2p90": dict(low=2.878e9, high=2.947e9, nint=29)}
 
 # ------------------------------------------------------------------------------
 # Levels and run settings
@@ -155,11 +160,38 @@ def measure_corner(corner):
 # Bench
 # ------------------------------------------------------------------------------
 
+def verify_check(corner):
+    """The verify presets with the pump as synth wires it: vtune and PFD pulses, judged by the pulses."""
+    figures = {}
+    total = 0
+    for key, by_level in verify_preset.verify_presets(corner, VERIFY_CASE, corner.workdir).items():
+        for level, by_code in by_level.items():
+            for code, reading in by_code.items():
+                figures[f"verify_vtune_v_{key}_{level}_code{code}"] = reading["vtune_v"]
+                total += reading["up_pulses"] + reading["dn_pulses"]
+    figures["verify_pulses"] = total
+    figures["verify_presets"] = "pass" if total == 0 else "FAIL"
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="loop filter preset bench")
     parser.add_argument("--corner", choices=sorted(spice.DEV_CORNERS), help="design run outside signoff")
     parser.add_argument("--workdir", default=str(ROOT / "build" / "preset"))
+    parser.add_argument("--verify", action="store_true", help="the verify presets with the pump as synth wires it")
+    parser.add_argument("--check", action="store_true", help="with --verify, exit non-zero when the PFD pulses")
     args = parser.parse_args()
+    if args.check and not args.verify:
+        parser.error("--check judges the verify presets; give --verify")
+    if args.verify:
+        if not args.corner:
+            parser.error("--verify is a design run; give --corner")
+        corner = spice.dev_corner(args.corner, VERIFY_CELLS, Path(args.workdir).resolve() / f"verify_{args.corner}")
+        figures = verify_check(corner)
+        for key, value in figures.items():
+            print(f"{key} = {value}" if isinstance(value, str) else f"{key} = {value:.4g}")
+        print(f"cpu_minutes = {spice.cpu_minutes():.3f}")
+        return 1 if args.check and figures["verify_presets"] != "pass" else 0
     if args.corner:
         corner = spice.dev_corner(args.corner, CELLS, Path(args.workdir) / args.corner)
     else:
@@ -167,11 +199,12 @@ def main():
     for key, value in measure_corner(corner).items():
         print(f"{key} = {value:.4g}")
     print(f"cpu_minutes = {spice.cpu_minutes():.3f}")
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (spice.SimulationError, ValueError) as failure:
         print(f"preset bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

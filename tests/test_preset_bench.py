@@ -3,6 +3,7 @@
 # ==============================================================================
 import importlib.util
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -112,3 +113,45 @@ def test_three_levels_within_the_preset_time_at_typical(tmp_path, capsys):
                                                  for level in preset.LEVELS) + f", cpu_minutes = {minutes:.2f}")
     assert set(preset.LEVELS) == {"low", "mid", "high"}
     assert figures["preset_time_us"] <= preset.TIME_LIMIT * 1e6
+
+
+# verify presets with the pump as synth wires it
+
+def verify_readings(pulses):
+    """Readings of one channel at both levels and codes, the given PFD pulses on the high level at code 7."""
+    quiet = dict(vtune_v=0.32, up_pulses=0, dn_pulses=0)
+    return {"2p90": {"low": {2: dict(quiet), 7: dict(quiet)},
+                     "high": {2: dict(quiet, vtune_v=1.487), 7: dict(quiet, vtune_v=1.45, up_pulses=pulses,
+                                                                     dn_pulses=pulses)}}}
+
+
+@pytest.mark.parametrize("pulses, verdict", [(0, "pass"), (1, "FAIL"), (3, "FAIL")])
+def test_verify_check_fails_on_any_pulse(monkeypatch, tmp_path, pulses, verdict):
+    monkeypatch.setattr(preset.verify_preset, "verify_presets", lambda corner, cases, workdir: verify_readings(pulses))
+    corner = type("Corner", (), {"workdir": tmp_path})()
+    figures = preset.verify_check(corner)
+    assert figures["verify_pulses"] == 2 * pulses
+    assert figures["verify_presets"] == verdict
+    assert figures["verify_vtune_v_2p90_high_code7"] == pytest.approx(1.45)
+    assert figures["verify_vtune_v_2p90_low_code2"] == pytest.approx(0.32)
+
+
+def test_check_needs_the_verify_run(monkeypatch):
+    monkeypatch.setattr("sys.argv", ["preset.py", "--check", "--corner", "tt"])
+    with pytest.raises(SystemExit):
+        preset.main()
+
+
+def test_pump_on_fault_ties_the_detector_to_the_supply(tmp_path):
+    patch = ROOT / "tests" / "faults" / "pump_on_unwired.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "synth.spice").write_text((ROOT / "circuits" / "synth.spice").read_text())
+    applied = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stderr
+    words = next(line.split() for line in (tmp_path / "circuits" / "synth.spice").read_text().splitlines()
+                 if line.startswith("xpfd"))
+    assert words[1:4] == ["refd", "div", "vdd"]
+    original = next(line.split() for line in (ROOT / "circuits" / "synth.spice").read_text().splitlines()
+                    if line.startswith("xpfd"))
+    assert original[3] == "pump_on"

@@ -110,6 +110,9 @@ driven by ``gamrel_logic``.
    * - ``preset``, ``preset_b``
      - input
      - vtune preset switches and their complement (``preset``)
+   * - ``pump_on``
+     - input
+     - PFD enable (``pump_on``); while low the PFD stays cleared and the pump steers into its dump node
    * - ``vdd``, ``vss``
      - supply
      - 1.8 V supply and ground
@@ -200,7 +203,7 @@ code on its falling edge. The reference and divider domains each take
      - output
      - 1
      - ``ref_clk``
-     - pump running, the complement of ``preset``
+     - pump running, the complement of ``preset``, to ``pump_on`` of ``synth``
    * - ``pump_code``
      - output
      - 3
@@ -755,7 +758,7 @@ model's ``lock_time_us`` follows them (``model/gamrel_model/figures.py``).
    * - VERIFY
      - 2 x (24 + 512) + 16
      - 10.88 us
-     - counts at vtune 0.3 V and vdd - 0.3 V, then the pump-code search (repeated after each of up to two bank moves)
+     - counts at the 0.3 V and vdd - 0.3 V presets, then the pump-code search (repeated after each of up to two bank moves)
    * - CLOSE
      - 16
      - 0.16 us
@@ -788,9 +791,9 @@ The time from reset to lock, from the model with the DTC table of the
 extracted layout (lock_time, stretch row, CI fe081e7), is given below for a
 channel whose search ends on the bank that the verify keeps. Each verify move
 adds 10.88 us (two windows of 24 + 512 cycles and the 16-cycle pump-code
-search). The figures add to the sequencer's time the settling from
-vdd - 0.3 V, where the verify leaves vtune, until the phase error stays within
-25 ps of its final mean.
+search). The figures add to the sequencer's time the settling from the high
+verify preset, where the verify leaves vtune, until the phase error stays
+within 25 ps of its final mean.
 
 .. list-table::
    :header-rows: 1
@@ -817,7 +820,11 @@ keeping a bit while the band is still fast. The count arithmetic compares
 the window count times Nint with the target at 24 fraction bits.
 
 **Verify.** On the chosen code vtune is preset to 0.3 V and then to vdd -
-0.3 V, and a window is counted at each. If the target lies outside the two
+0.3 V, and a window is counted at each. The reference and the divider keep
+running, but ``pump_on`` is low, so the PFD's flops stay cleared and the pump
+steers into its dump node. vtune therefore sits at the preset buffer's level,
+0.321 V and 1.487 V at tt, whatever the divider's frequency error (model
+bench, schematic). If the target lies outside the two
 counts the bank moves one code toward it (more capacitance when the target
 is below) and the verify repeats, at most twice. A target beyond code 0 or
 31, or still outside after two moves, is a band failure. With
@@ -828,9 +835,12 @@ register's code.
 ``rtl/gamrel_verify.sv`` takes the pump code from the local slope at the
 target. The slope is the mean slope of the verify span times the varactor's
 shape in the eighth of the span that holds the target, and the code keeps
-Icp x local slope x 1.2 V at 3.35 x 2^w counts, with each threshold halfway
+Icp x local slope x 1.2 V at 2.70 x 2^w counts, with each threshold halfway
 between codes. ``gamrel_model.band.pump_code`` follows the same rule bit for
-bit. With ``pump_auto`` clear the register's code is used.
+bit. The target puts the bandwidth near the middle of 1.3 to 2.7 MHz, so a
+count one higher, which the window's phase against the divider can give,
+leaves the bandwidth inside those limits. With ``pump_auto`` clear the
+register's code is used.
 
 **Sampler trim.** From the first good lock window the sampler trim moves one
 step a sampler window against the window's majority, starting from the

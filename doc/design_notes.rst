@@ -2356,7 +2356,7 @@ reference cycles from the cycle after the high-end count.
    * - 1 to 7
      - subtract the span, and count one eighth for each difference that is not negative
    * - 8
-     - load the limit (429 x 2^w) minus 16 x the span times the eighth's shape
+     - load the limit (PUMP_LIMIT x 2^w) minus 16 x the span times the eighth's shape
    * - 9 to 15
      - subtract 4 and then 8 x the shaped span, and count one code for each difference that is not negative
    * - 16

@@ -39,7 +39,8 @@ def target(level, vdd):
 
 def divider_period(f_osc_hz, nint):
     """Divider period during a verify count: the logic counts at modulus nint with the fraction off."""
-    if not np.isfinite(f_osc_hz) or f_osc_hz <= 0 or not isinstance(nint, (int, np.integer)) or nint <= 0:
+    if (not np.isfinite(f_osc_hz) or f_osc_hz <= 0 or isinstance(nint, (bool, np.bool_))
+            or not isinstance(nint, (int, np.integer)) or nint <= 0):
         raise ValueError(f"a divider period needs a positive frequency and modulus, got {f_osc_hz!r}, {nint!r}")
     return nint / f_osc_hz
 
@@ -170,18 +171,25 @@ wrdata {name}.data v(vtune) v(up) v(dn)
 # Readings
 # ------------------------------------------------------------------------------
 
-def window_means(t, trace, spans):
-    """Time-weighted mean of a trace over each (start, end) span, {key: mean}."""
+def checked(t, trace, spans, name):
+    """Time and trace as arrays, or ValueError: matching, finite, on rising time, every span inside the run."""
     t = np.asarray(t, dtype=float)
     trace = np.asarray(trace, dtype=float)
     if t.ndim != 1 or t.shape != trace.shape or t.size < 2:
-        raise ValueError("window_means needs two matching traces")
+        raise ValueError(f"{name} needs two matching traces")
     if not np.all(np.isfinite(t)) or not np.all(np.isfinite(trace)) or np.any(np.diff(t) <= 0):
-        raise ValueError("window_means needs finite traces on rising time points")
-    means = {}
-    for key, (start, end) in spans.items():
+        raise ValueError(f"{name} needs finite traces on rising time points")
+    for start, end in spans.values():
         if not t[0] <= start < end <= t[-1]:
             raise ValueError(f"window {start:.3g} to {end:.3g} s lies outside the run")
+    return t, trace
+
+
+def window_means(t, trace, spans):
+    """Time-weighted mean of a trace over each (start, end) span, {key: mean}."""
+    t, trace = checked(t, trace, spans, "window_means")
+    means = {}
+    for key, (start, end) in spans.items():
         grid = np.concatenate(([start], t[(t > start) & (t < end)], [end]))
         values = np.interp(grid, t, trace)
         means[key] = float(np.trapezoid(values, grid) / (end - start))
@@ -190,8 +198,8 @@ def window_means(t, trace, spans):
 
 def pulses(t, trace, vdd, spans):
     """Count of rising crossings of vdd/2 in each span, {key: count}."""
-    t = np.asarray(t, dtype=float)
-    high = np.asarray(trace, dtype=float) > vdd / 2
+    t, trace = checked(t, trace, spans, "pulses")
+    high = trace > vdd / 2
     rises = t[1:][high[1:] & ~high[:-1]]
     return {key: int(np.count_nonzero((rises >= start) & (rises < end))) for key, (start, end) in spans.items()}
 

@@ -192,14 +192,15 @@ def test_sequence_locks_and_centres(benches):
     assert result["calibration"] == 0 and result["band"] == 0 and result["oscillator"] == 0
 
 
-@pytest.mark.parametrize("kvco, codes", [(60.0, {2}), (30.0, {6, 7}), (120.0, {0})])
+@pytest.mark.parametrize("kvco, codes", [(60.0, {1}), (30.0, {4, 5}), (120.0, {0})])
 def test_pump_code_follows_kvco(benches, kvco, codes):
-    # Icp x local slope held at 3.35 x 2^w counts, Icp = 125 uA x (2 + code).
+    # Icp x local slope held at 2.70 x 2^w counts, Icp = 125 uA x (2 + code).
     # The plant's band is straight, so the local slope is the shape of the
     # target's eighth times the mean: at 60 MHz/V the span counts 13 and 2.95 GHz
-    # lies in eighth 2 (code 2), at 30 MHz/V it counts 6 in eighth 5 (code 7),
+    # lies in eighth 2 (code 1), at 30 MHz/V it counts 6 in eighth 5 (code 5),
     # at 120 MHz/V 25 in eighth 2 (code 0). At 30 MHz/V the span of 6.4
-    # counts reads as 6 or 7 by the window's phase, which gives code 7 or 6.
+    # counts reads as 6 or 7 by the window's phase, and 7 counts put the target
+    # in eighth 4, which gives code 4.
     _, result = sequence(run(benches["gamrel_logic_seq_tb"], f"+kvco={kvco}"))
     assert result["pump"] in codes
 

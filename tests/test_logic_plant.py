@@ -1,7 +1,10 @@
 # ==============================================================================
 # test_logic_plant.py         Edge-level plant of the logic bench
 # ==============================================================================
+import importlib
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +12,8 @@ import pytest
 from gamrel_model import logic
 from gamrel_model.params import LoopParams
 from gamrel_model.plant import COIL_H, Faults, Plant, plant_dtc_table, tt_band_table
+
+COCOTB = Path(__file__).resolve().parent / "cocotb"
 
 
 def open_loop(bank, vtune, modulus=29, edges=60, **options):
@@ -159,6 +164,80 @@ def test_preset_pulls_vtune_to_level():
     assert plant.vtune() == pytest.approx(1.5, abs=1e-3)
 
 
+def preset_run(levels, order, edges=60):
+    """vtune and C1 plate after edges divider edges at each preset level of order in turn."""
+    plant = Plant(sampler_noise_s=0.0, preset_levels=levels)
+    plant.set_controls(bank=16, preset=True, pump_on=False)
+    plant.start(0.0)
+    found = []
+    for level in order:
+        plant.set_controls(preset_level=level)
+        for _ in range(edges):
+            plant.advance(29, 0)
+        found.append((plant.vtune(), plant.x[0]))
+    return found
+
+
+@pytest.mark.parametrize("order", [(1, 2, 0), (2, 1, 0)])
+def test_preset_reaches_the_given_levels(order):
+    # About 600 ns a level, 12 time constants of the C1 plate; the levels are
+    # the model bench's verify vtune at tt and a mid level off vdd / 2.
+    levels = (1.0, 0.3208, 1.487)
+    for level, (vtune, plate) in zip(order, preset_run(levels, order)):
+        assert vtune == pytest.approx(levels[level], abs=1e-4)
+        assert plate == pytest.approx(levels[level], abs=1e-4)
+
+
+def test_preset_follows_its_time_constant():
+    # 200 ns from 1.0 V towards 0.3208 V at the plate's 50 ns leaves e^-4 of the step
+    plant = Plant(sampler_noise_s=0.0, preset_levels=(1.0, 0.3208, 1.487))
+    plant.set_controls(preset=True, preset_level=1)
+    plant.stop(200e-9)
+    assert plant.x[0] == pytest.approx(0.3208 + (1.0 - 0.3208) * math.exp(-4), rel=1e-9)
+    assert plant.vtune() == pytest.approx(0.3208, abs=1e-9)
+
+
+def test_pump_is_idle_while_pump_on_is_low():
+    # Bank 16 runs well above 2.9 GHz, so the pump on pulls vtune down at once
+    def vtune_after(pump_on):
+        plant = Plant(sampler_noise_s=0.0)
+        plant.set_controls(bank=16, preset=False, pump_on=pump_on, pump_code=7)
+        plant.x = [0.9] * 3
+        plant.start(0.0)
+        for _ in range(100):
+            plant.advance(29, 0)
+        return plant.vtune()
+    assert vtune_after(False) == pytest.approx(0.9, abs=1e-12)
+    assert vtune_after(True) < 0.8
+
+
+def bench_cases(monkeypatch):
+    monkeypatch.syspath_prepend(str(COCOTB))
+    return importlib.import_module("logic_cases")
+
+
+def test_bench_plant_presets_to_the_record_levels(monkeypatch):
+    cases = bench_cases(monkeypatch)
+    record = json.loads(cases.RECORD.read_text())
+    low, high = record["channels"]["2.97"]["verify_vtune_v"]
+    assert cases.built_plant().preset_levels == (0.9, low, high)
+    assert 0.30 < low < 0.34 and 1.46 < high < 1.50
+
+
+@pytest.mark.parametrize("levels", [None, [1.487, 0.3208], [0.3208], "garbled"])
+def test_bench_levels_missing_or_garbled_fail(monkeypatch, tmp_path, levels):
+    cases = bench_cases(monkeypatch)
+    record = json.loads(cases.RECORD.read_text())
+    if levels is None:
+        del record["channels"]["2.97"]["verify_vtune_v"]
+    else:
+        record["channels"]["2.97"]["verify_vtune_v"] = levels
+    path = tmp_path / "plant.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(ValueError):
+        cases.preset_levels(path, "2.97")
+
+
 # ------------------------------------------------------------------------------
 # Faults
 # ------------------------------------------------------------------------------
@@ -226,6 +305,16 @@ def test_bad_edge_inputs_fail(modulus, code, code_from):
     plant.start(0.0)
     with pytest.raises(ValueError):
         plant.advance(modulus, code, code_from)
+
+
+@pytest.mark.parametrize("levels", [(0.9, 1.487, 0.3208), (0.2, 0.3208, 1.487), (1.6, 0.3208, 1.487),
+                                    (0.9, 0.3208, 0.3208), (0.9, -0.1, 1.487), (0.9, 0.3208, 1.9),
+                                    (0.9, float("nan"), 1.487), (0.9, 0.3208, float("inf")), (0.9, 0.3208),
+                                    (0.9, 0.3208, 1.487, 1.6), (0.9, "0.3208", 1.487), (0.9, True, 1.487),
+                                    "0.9 0.3 1.5", None, 0.9])
+def test_bad_preset_levels_fail(levels):
+    with pytest.raises(ValueError):
+        Plant(preset_levels=levels)
 
 
 def test_bad_band_fails():

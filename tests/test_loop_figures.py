@@ -278,10 +278,10 @@ def test_loop_body_sets_the_divider_and_the_tank(monkeypatch):
 def test_pump_code_from_the_verify_levels():
     # 2.90 and 2.972 GHz count 512 and 524 at Nint 29; 2.95 GHz lies at 0.74
     # of the span (eighth 5, shape 17/16), and 348 x (5 + 2c) x 17 x 4 stays
-    # within 429 x 512 up to c = 2, so the code is 3
+    # within 345 x 512 up to c = 1, so the code is 2
     chosen = loop.sequencer_pump((2.90e9, 2.972e9))
-    assert chosen == dict(code=3, count_low=512, count_high=524)
-    assert loop.sequencer_pump((2.972e9, 2.90e9))["code"] == 3
+    assert chosen == dict(code=2, count_low=512, count_high=524)
+    assert loop.sequencer_pump((2.972e9, 2.90e9))["code"] == 2
     # 2.92 to 2.956 GHz count 515 to 521, 2.95 GHz lies in the top eighth
     # (shape 13/16) and 174 x (5 + 2c) x 13 x 4 passes for every c, so code 7
     assert loop.sequencer_pump((2.92e9, 2.956e9))["code"] == 7

@@ -7,6 +7,7 @@ import os
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -67,12 +68,45 @@ def test_counts_and_verify_move():
     assert band.verify_move(low, high, nint, frac) == -1
 
 
-@pytest.mark.parametrize("target_hz, expected", [(2.936e9, 2), (2.9015e9, 4), (2.9705e9, 4)])
+def sample_curve():
+    return dict(vtune=np.array([0.3, 0.9, 1.5]), f_hz=np.array([2.90e9, 2.94e9, 2.972e9]))
+
+
+@pytest.mark.parametrize("target_hz, expected", [(2.936e9, 2), (2.9015e9, 3), (2.9705e9, 3)])
 def test_pump_choice_reads_the_verify_levels(target_hz, expected):
-    # 2.90 to 2.972 GHz counts 512 to 524 at Nint 29: the middle of the span
-    # (shape 18/16) takes code 2 and either end (shape 13/16) code 4
-    curve = dict(vtune=np.array([0.3, 0.9, 1.5]), f_hz=np.array([2.90e9, 2.94e9, 2.972e9]))
-    assert model.pump_choice(curve, target_hz) == expected
+    # levels at the curve's ends: 2.90 to 2.972 GHz counts 512 to 524 at Nint 29,
+    # the middle of the span (shape 18/16) takes code 2 and either end (shape 13/16) code 3
+    assert model.pump_choice(sample_curve(), target_hz, (0.3, 1.5)) == expected
+
+
+def test_verify_counts_are_taken_at_the_preset_levels():
+    # 0.6 V reads 2.92 GHz (515.5 counts) and 1.2 V reads 2.956 GHz (521.9), against 512 and 524 at the ends
+    assert model.verify_counts(sample_curve(), 29, (0.6, 1.2)) == [515, 521]
+    assert model.verify_counts(sample_curve(), 29, (0.3, 1.5)) == [512, 524]
+    assert model.verify_counts(sample_curve(), 29, (0.6, 1.2), (1, 0)) == [516, 521]
+    assert model.verify_counts(sample_curve(), 29, (0.6, 1.2), (0, 1)) == [515, 522]
+    assert model.verify_counts(sample_curve(), 29, (0.6, 1.2), (1, 1)) == [516, 522]
+
+
+@pytest.mark.parametrize("offsets, expected", [((0, 0), 5), ((1, 0), 6), ((0, 1), 4), ((1, 1), 5)])
+def test_pump_choice_at_the_preset_levels_and_window_phase(offsets, expected):
+    # counts 515 to 521 put 2.936 GHz in the fifth eighth (shape 18/16): a span of
+    # 6 x 29 takes code 5, 5 x 29 code 6 and 7 x 29 code 4; the curve's ends take code 2
+    nint, frac = model.channel_word(2.936e9)
+    counts = [515 + offsets[0], 521 + offsets[1]]
+    assert model.pump_choice(sample_curve(), 2.936e9, (0.6, 1.2), offsets) == expected
+    assert band.pump_code(*counts, nint, frac) == expected
+    ends = band.pump_code(512 + offsets[0], 524 + offsets[1], nint, frac)
+    assert model.pump_choice(sample_curve(), 2.936e9, (0.3, 1.5), offsets) == ends != expected
+
+
+@pytest.mark.parametrize("levels, offsets", [((0.6, 1.2), (2, 0)), ((0.6, 1.2), (0, -1)), ((0.2, 1.2), (0, 0)),
+                                             ((0.6, 1.6), (0, 0)), ((1.2, 0.6), (0, 0)), ((0.9, 0.9), (0, 0))])
+def test_verify_counts_outside_the_curve_or_phase_fail(levels, offsets):
+    with pytest.raises(ValueError):
+        model.verify_counts(sample_curve(), 29, levels, offsets)
+    with pytest.raises(ValueError):
+        model.pump_choice(sample_curve(), 2.936e9, levels, offsets)
 
 
 def test_pump_current_scales_with_code():
@@ -98,6 +132,109 @@ def test_channel_words():
     assert model.channel_word(2.90e9) == (29, 0)
     assert model.channel_word(3.04e9) == (30, round(0.4 * ONE))
     assert model.channel_word(2.97e9) == (29, round(0.7 * ONE))
+
+
+# ------------------------------------------------------------------------------
+# Verify presets
+# ------------------------------------------------------------------------------
+
+def test_preset_cases_take_each_channel_s_curve_ends_and_modulus():
+    curves = {code: dict(vtune=np.linspace(0.3, 1.5, 5), f_hz=np.linspace(2.80e9, 2.90e9, 5) + 1e7 * code)
+              for code in (9, 14, 20)}
+    codes = {"2.90": 14, "2.97": 9, "3.04": 9}
+    cases = model.preset_cases(curves, codes)
+    assert cases == {"2p90": dict(low=2.94e9, high=3.04e9, nint=29),
+                     "2p97": dict(low=2.89e9, high=2.99e9, nint=29),
+                     "3p04": dict(low=2.89e9, high=2.99e9, nint=30)}
+    assert all(isinstance(case["low"], float) and isinstance(case["nint"], int) for case in cases.values())
+
+
+def test_print_presets_reports_each_reading_and_the_pulses_in_all(capsys):
+    presets = {"2p90": {"low": {2: dict(vtune_v=0.32081, up_pulses=0, dn_pulses=1),
+                                7: dict(vtune_v=0.32219, up_pulses=2, dn_pulses=0)},
+                        "high": {2: dict(vtune_v=1.48702, up_pulses=0, dn_pulses=0),
+                                 7: dict(vtune_v=1.48544, up_pulses=0, dn_pulses=0)}},
+               "3p04": {"low": {2: dict(vtune_v=0.31990, up_pulses=0, dn_pulses=0),
+                                7: dict(vtune_v=0.32000, up_pulses=0, dn_pulses=0)},
+                        "high": {2: dict(vtune_v=1.48800, up_pulses=0, dn_pulses=3),
+                                 7: dict(vtune_v=1.48100, up_pulses=4, dn_pulses=0)}}}
+    model.print_presets(presets)
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 17
+    assert "verify_vtune_v_2p90_low_code2 = 0.3208" in lines
+    assert "verify_vtune_v_2p90_low_code7 = 0.3222" in lines
+    assert "verify_vtune_v_3p04_high_code7 = 1.4810" in lines
+    assert "verify_pulses_2p90_low_code2 = 1" in lines and "verify_pulses_2p90_low_code7 = 2" in lines
+    assert "verify_pulses_3p04_high_code2 = 3" in lines and "verify_pulses_3p04_high_code7 = 4" in lines
+    assert lines[-1] == "verify_pulses = 10"
+
+
+# ------------------------------------------------------------------------------
+# Every channel of the band
+# ------------------------------------------------------------------------------
+
+def printed(text):
+    values = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        values.setdefault(name, []).append(value)
+    return values
+
+
+BAND_KEYS = [(f_hz, phase) for f_hz in (2.90e9, 2.97e9, 3.04e9) for phase in model.WINDOW_PHASES]
+
+
+@pytest.mark.parametrize("low, high, margin", [(1, 10, 6), (10, 1, 11), (11, 0, 4)])
+def test_print_band_finds_the_worst_where_it_falls(capsys, low, high, margin):
+    # twelve unequal figures; the lowest and highest bandwidth and the lowest margin at the given places
+    figures = {key: (2.0e6 + 0.01e6 * index, 62.0 + 0.1 * index, 2 + index % 3) for index, key in enumerate(BAND_KEYS)}
+    figures[BAND_KEYS[low]] = (1.6e6, 63.0, 1)
+    figures[BAND_KEYS[high]] = (2.7e6, 61.0, 5)
+    figures[BAND_KEYS[margin]] = (2.05e6, 54.5, 3)
+    model.print_band(figures)
+    values = printed(capsys.readouterr().out)
+    assert values["bandwidth_mhz"] == ["1.6000", "2.7000"]
+    assert values["phase_margin_deg"] == ["54.500"]
+    for tag, index, value in (("band_bandwidth_low_mhz", low, "1.6000"), ("band_bandwidth_high_mhz", high, "2.7000"),
+                              ("band_phase_margin_deg", margin, "54.5000")):
+        f_hz, phase = BAND_KEYS[index]
+        assert values[tag] == [value]
+        assert values[f"{tag}_channel_ghz"] == [f"{f_hz / 1e9:.4f}"]
+        assert values[f"{tag}_window_phase"] == [f"{phase[0]}{phase[1]}"]
+    assert values["band_channels"] == ["3"]
+    assert values["band_pump_code_lowest"] == ["1"] and values["band_pump_code_highest"] == ["5"]
+
+
+def test_band_figures_evaluate_every_channel_and_window_phase(monkeypatch):
+    calls = []
+    source = {"record": "stub"}
+
+    def channel_point(record, channel_hz, count_offsets=(0, 0)):
+        assert record is source
+        calls.append((float(channel_hz), tuple(count_offsets)))
+        return SimpleNamespace(params=(float(channel_hz), tuple(count_offsets)), pump_code=sum(count_offsets))
+
+    def bandwidth_margin(params):
+        channel_hz, (low, high) = params
+        return channel_hz / 1e3 + 100 * low + 10 * high, 60.0 + low - high
+
+    monkeypatch.setattr(model, "gamrel_model", SimpleNamespace(channel_point=channel_point,
+                                                               bandwidth_margin=bandwidth_margin))
+    figures = model.band_figures(source, channels=[2.95e9, 3.01e9])
+    assert sorted(calls) == sorted(figures) == sorted((f_hz, phase) for f_hz in (2.95e9, 3.01e9)
+                                                      for phase in model.WINDOW_PHASES)
+    assert figures[2.95e9, (1, 0)] == (2.95e6 + 100, 61.0, 1)
+    assert figures[3.01e9, (0, 1)] == (3.01e6 + 10, 59.0, 1)
+    assert figures[3.01e9, (1, 1)] == (3.01e6 + 110, 60.0, 2)
+
+    # the band's every channel at 1 MHz, its ends included, each at four phases
+    calls.clear()
+    figures = model.band_figures(source)
+    channels = sorted({f_hz for f_hz, _ in figures})
+    assert len(channels) == 141 and len(figures) == 141 * 4 == len(set(calls))
+    assert channels[0] == 2.90e9 and channels[-1] == 3.04e9
+    assert np.diff(channels) == pytest.approx(1e6, abs=1e-3)
+    assert {phase for _, phase in figures} == {(0, 0), (0, 1), (1, 0), (1, 1)}
 
 
 # ------------------------------------------------------------------------------

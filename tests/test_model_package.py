@@ -51,7 +51,7 @@ def unit_current(channel_index):
     return 127e-6 + 1e-6 * channel_index
 
 
-def synthetic(scan_high_hz=10e6):
+def synthetic(scan_high_hz=10e6, levels=((0.3208, 1.487),) * 3):
     """Three stored channels on codes from the search, their curves exact, and the scan about scan_high_hz above.
 
     The scan's offset is one capacitance at every code, so that the curves
@@ -72,7 +72,8 @@ def synthetic(scan_high_hz=10e6):
                              n_div=f_hz / 100e6, f_vtune=(vtune, curve), bank_code=code, pump_code=2,
                              lock_range=dict(vtune=tags, load_f=[load(index, v) for v in tags],
                                              icp_up_a=[unit_current(index) * 4] * 3,
-                                             icp_dn_a=[unit_current(index) * 4 * 0.96] * 3, pump_code=[2] * 3))
+                                             icp_dn_a=[unit_current(index) * 4 * 0.96] * 3, pump_code=[2] * 3),
+                             verify_vtune_v=list(levels[index]))
     freq = np.logspace(4, np.log10(5e7), 11)
     sources = {"oscillator": ("vco_dbc", freq, -80 - 20 * np.log10(freq / 1e4))}
     return store.parameter_record("tt", "0" * 40, common, channels, vdd=1.8, band_centre_hz=centre,
@@ -209,6 +210,90 @@ def test_channel_words():
 
 
 # ------------------------------------------------------------------------------
+# Verify counts at the preset levels
+# ------------------------------------------------------------------------------
+
+def test_verify_counts_read_the_curve_at_the_levels():
+    # 2.90 to 2.972 GHz over 0.3 to 1.5 V at Nint 29: 0.6 V counts 515, 1.2 V counts 521
+    curve = (np.array([0.3, 0.9, 1.5]), np.array([2.90e9, 2.94e9, 2.972e9]))
+    assert channel.verify_counts(curve, 29, 100e6, (0.6, 1.2)) == [515, 521]
+    assert channel.verify_counts(curve, 29, 100e6, (0.3, 1.5)) == [512, 524]
+    assert channel.verify_counts(curve, 29, 100e6, (0.6, 1.2), (1, 0)) == [516, 521]
+    assert channel.verify_counts(curve, 29, 100e6, (0.6, 1.2), (0, 1)) == [515, 522]
+
+
+@pytest.mark.parametrize("levels, offsets", [((0.29, 1.2), (0, 0)), ((0.6, 1.51), (0, 0)), ((1.2, 0.6), (0, 0)),
+                                             ((0.9, 0.9), (0, 0)), ((0.6, 1.2), (2, 0)), ((0.6, 1.2), (0, -1))])
+def test_verify_levels_outside_the_curve_or_a_wrong_phase_fail(levels, offsets):
+    curve = (np.array([0.3, 0.9, 1.5]), np.array([2.90e9, 2.94e9, 2.972e9]))
+    with pytest.raises(ValueError):
+        channel.verify_counts(curve, 29, 100e6, levels, offsets)
+
+
+def test_verify_levels_of_a_stored_channel():
+    assert channel.verify_levels(synthetic(levels=((0.32, 1.49), (0.33, 1.47), (0.31, 1.48))), "2.97") == (0.33, 1.47)
+    assert channel.verify_levels(committed(), "2.90") == pytest.approx((0.3208, 1.4870), abs=5e-4)
+
+
+@pytest.mark.parametrize("levels", [None, "0.32 1.49", [0.32], [0.32, 1.49, 1.5], [[0.32, 1.49]], ["low", "high"],
+                                    [1.49, 0.32], [0.32, 0.32], [float("nan"), 1.49], [0.32, float("inf")]])
+def test_missing_or_garbled_verify_levels_fail(levels):
+    data = synthetic()
+    if levels is None:
+        del data["channels"]["2.97"]["verify_vtune_v"]
+    else:
+        data["channels"]["2.97"]["verify_vtune_v"] = levels
+    with pytest.raises(ValueError, match="verify_vtune_v"):
+        channel.verify_levels(data, "2.97")
+
+
+@pytest.mark.parametrize("key, channel_hz", [("2.90", 2.93e9), ("2.97", 2.95e9), ("2.97", 3.00e9), ("3.04", 3.02e9)])
+def test_record_without_verify_levels_fails(key, channel_hz):
+    data = committed()
+    del data["channels"][key]["verify_vtune_v"]
+    with pytest.raises(ValueError, match="verify_vtune_v"):
+        channel.channel_point(data, channel_hz)
+
+
+def test_verify_levels_are_interpolated_between_stored_channels():
+    # unequal levels on the two lower channels: each channel between them takes its
+    # pump code from counts at the levels weighted by its place
+    record = synthetic(levels=((0.32, 1.48), (0.62, 1.18), (0.32, 1.48)))
+    moved = 0
+    for channel_hz in np.arange(2.905e9, 2.97e9, 5e6):
+        point = channel.channel_point(record, channel_hz)
+        weight = (channel_hz - 2.90e9) / 0.07e9
+        levels = (0.32 + 0.30 * weight, 1.48 - 0.30 * weight)
+        curve = channel.band_curve(record, point.bank_code)
+        interpolated = band.pump_code(*channel.verify_counts(curve, point.nint, 100e6, levels), point.nint,
+                                      point.frac_word)
+        assert point.pump_code == interpolated, channel_hz
+        below = band.pump_code(*channel.verify_counts(curve, point.nint, 100e6, (0.32, 1.48)), point.nint,
+                               point.frac_word)
+        moved += below != interpolated
+    assert moved > 0
+
+
+def test_window_phase_moves_the_pump_code_by_one_at_most():
+    record = committed()
+    changed = 0
+    for channel_hz in np.round(np.arange(2.90e9, 3.04e9 + 1, 1e6)):
+        floor = channel.channel_point(record, channel_hz)
+        for offsets in ((1, 0), (0, 1)):
+            point = channel.channel_point(record, channel_hz, count_offsets=offsets)
+            assert point.bank_code == floor.bank_code and point.lock_vtune_v == floor.lock_vtune_v
+            assert abs(point.pump_code - floor.pump_code) <= 1, (channel_hz, offsets)
+            changed += point.pump_code != floor.pump_code
+    assert changed > 0
+
+
+@pytest.mark.parametrize("offsets", [(2, 0), (0, -1)])
+def test_window_phase_outside_0_and_1_fails(offsets):
+    with pytest.raises(ValueError):
+        channel.channel_point(committed(), 2.95e9, count_offsets=offsets)
+
+
+# ------------------------------------------------------------------------------
 # Missing or garbled records
 # ------------------------------------------------------------------------------
 
@@ -254,14 +339,23 @@ def test_record_without_its_sources_or_supply_fails(tmp_path, damage):
         gamrel_model.report(path, 2.95e9)
 
 
+def first_format():
+    """The committed record cut to the first format's fields: shared values and the stored channels alone."""
+    record = committed()
+    fields = ("bank_code", "c3", "f_vtune", "icp_a", "icp_mismatch", "kvco_hz_v", "lock_vtune_v", "n_div",
+              "pump_code", "verify_moves")
+    return dict(format="gamrel-loop-params-1", corner=record["corner"], commit=record["commit"],
+                generator=record["generator"], common={name: record["common"][name] for name in store.COMMON_FIELDS},
+                channels={key: {name: entry[name] for name in fields} for key, entry in record["channels"].items()})
+
+
 def test_record_of_the_first_format_serves_its_stored_channels_only():
-    plant = json.loads((ROOT / "tests" / "cases" / "plant_params_tt.json").read_text())
-    assert plant["format"] == "gamrel-loop-params-1"
-    store.load_params(plant, "2.97")
-    with pytest.raises(ValueError):
-        channel.channel_point(plant, 2.95e9)
-    with pytest.raises(ValueError):
-        store.load_sources(plant)
+    first = first_format()
+    assert store.load_params(first, "2.97").icp_a == store.load_params(committed(), "2.97").icp_a
+    with pytest.raises(ValueError, match="c3_filter"):
+        channel.channel_point(first, 2.95e9)
+    with pytest.raises(ValueError, match="noise sources"):
+        store.load_sources(first)
 
 
 # ------------------------------------------------------------------------------

@@ -46,24 +46,26 @@ def test_eighths_of_the_span():
 
 def test_code_follows_the_local_slope():
     # Span 72 MHz (mean 60 MHz/V): span x Nint = 348, so the condition is
-    # 348 x (5 + 2c) x shape x 4 <= 429 x 512. In the middle (shape 18) codes
-    # 0 and 1 pass and the code is 2; at an end (shape 13) codes 0 to 3 pass
-    # and the code is 4, since the slope there is about 0.8 of the mean.
+    # 348 x (5 + 2c) x shape x 4 <= 345 x 512. In the middle (shape 18) codes
+    # 0 and 1 pass and the code is 2; at an end (shape 13) codes 0 to 2 pass
+    # and the code is 3, since the slope there is about 0.8 of the mean.
     low, high = counts(2.90e9, 2.972e9, 29)
     middle = word(2.936e9)
     end = word(2.9015e9)
     assert band.pump_code(low, high, *middle) == 2
     assert band.pump_code(high, low, *middle) == 2
-    assert band.pump_code(low, high, *end) == 4
-    assert band.pump_code(high, low, *end) == 4
+    assert band.pump_code(low, high, *end) == 3
+    assert band.pump_code(high, low, *end) == 3
 
 
-@pytest.mark.parametrize("span_hz, expected", [(72e6, 2), (48e6, 5), (100e6, 1), (150e6, 0), (24e6, 7)])
+@pytest.mark.parametrize("span_hz, expected", [(72e6, 2), (48e6, 3), (85e6, 1), (100e6, 0), (150e6, 0),
+                                                (24e6, 7)])
 def test_code_rises_as_the_span_falls(span_hz, expected):
     # Target in the middle eighths: the code is one above the largest c with
-    # (2.5 + c) x counted span x 1.125 within 3.35 x 100 MHz. The spans count
-    # 12, 8, 17, 26 and 4 (5.66 MHz a count), so 68.0 MHz gives 2, 45.3 MHz 5,
-    # 96.3 MHz 1, 147.2 MHz 0 and 22.7 MHz 7.
+    # (2.5 + c) x counted span x 1.125 within 2.70 x 100 MHz, and 0 when no c
+    # passes. The spans count 12, 8, 15, 17, 26 and 4 (5.66 MHz a count), so
+    # 68.0 MHz gives 2, 45.3 MHz 3, 85.0 MHz 1, 96.3 and 147.2 MHz 0 and
+    # 22.7 MHz 7.
     low, high = counts(2.90e9, 2.90e9 + span_hz, 29)
     nint, frac = word(2.90e9 + span_hz / 2)
     assert band.pump_code(low, high, nint, frac) == expected

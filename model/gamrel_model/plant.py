@@ -88,6 +88,22 @@ def stretched_taps(table_s, fine_per_tap):
     return table[0] + (codes >> 5) * fine_per_tap * step + fine.reshape(-1)
 
 
+def check_preset_levels(levels):
+    """(mid, low, high) preset vtune as floats, or ValueError."""
+    try:
+        values = list(levels)
+    except TypeError:
+        raise ValueError(f"preset levels must be a (mid, low, high) sequence, got {levels!r}") from None
+    if isinstance(levels, (str, bytes)) or len(values) != 3 or \
+            any(isinstance(value, (bool, str, bytes)) or not _finite(value) for value in values):
+        raise ValueError(f"preset levels must be three finite numbers (mid, low, high), got {levels!r}")
+    mid, low, high = (float(value) for value in values)
+    if not 0 <= low < mid < high <= VDD:
+        raise ValueError(f"preset levels need 0 <= low < mid < high <= {VDD} V, got mid {mid}, low {low}, "
+                         f"high {high}")
+    return mid, low, high
+
+
 # ------------------------------------------------------------------------------
 # Plant
 # ------------------------------------------------------------------------------
@@ -107,15 +123,17 @@ class Plant:
     Times are absolute seconds on the bench's clock, reference edge j at
     ref_t0_s + j / ref_hz. The divider's delay is applied to the reference side
     of the PFD, which moves the pump pulses by that delay, small against the
-    filter's time constants. The preset pulls the filter nodes to their level
-    with preset_tau_s (C1 plate) and preset_tau_s / 10 (the other nodes).
+    filter's time constants. The preset pulls the filter nodes to the level of
+    preset_level in preset_levels (mid, low, high) with preset_tau_s (C1 plate)
+    and preset_tau_s / 10 (the other nodes).
     """
 
     def __init__(self, params=None, band=None, faults=None, ref_t0_s=0.0, sampler_offset_s=0.0,
                  trim_step_s=4e-12, sampler_noise_s=0.5e-12, sampler_delay_s=0.2e-9,
-                 preset_tau_s=50e-9, startup_s=10e-9, seed=1):
+                 preset_tau_s=50e-9, startup_s=10e-9, preset_levels=PRESET_LEVELS, seed=1):
         self.params = (params or LoopParams(c3=0.63e-12, dtc_table_s=plant_dtc_table())).check()
         self.vtune_grid, self.freq = check_band(band if band is not None else tt_band_table())
+        self.preset_levels = check_preset_levels(preset_levels)
         self.kvco = np.diff(self.freq, axis=1) / np.diff(self.vtune_grid)[None, :]
         self.dtc = self.params.dtc_table()
         self.faults = faults or Faults()
@@ -150,7 +168,7 @@ class Plant:
         self.trim = RESET["trim"]
 
         # state
-        self.x = [VDD / 2] * 3
+        self.x = [self.preset_levels[0]] * 3
         self.running = False
         self.t = 0.0
         self.ref_next = 0
@@ -178,7 +196,7 @@ class Plant:
         if preset is not None:
             self.preset = bool(preset)
         if preset_level is not None:
-            self.preset_level = _code(preset_level, len(PRESET_LEVELS), "preset_level")
+            self.preset_level = _code(preset_level, len(self.preset_levels), "preset_level")
         if pump_on is not None:
             self.pump_on = bool(pump_on)
         if pump_code is not None:
@@ -356,7 +374,7 @@ class Plant:
         kvco = float(self.kvco[self.bank, index])
 
         if self.preset:
-            level = PRESET_LEVELS[self.preset_level]
+            level = self.preset_levels[self.preset_level]
             taus = (self.preset_tau, self.preset_tau / 10, self.preset_tau / 10)
 
             def state(t):

@@ -2,6 +2,7 @@
 # logic_cases.py              gamrel_logic closed around the plant (cocotb)
 # ==============================================================================
 import dataclasses
+import json
 from pathlib import Path
 
 import cocotb
@@ -9,6 +10,8 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+from gamrel_model.channel import verify_levels
+from gamrel_model.params import VDD
 from gamrel_model.plant import Faults, Plant, plant_dtc_table, stretched_taps
 from gamrel_model.registers import RESET
 from gamrel_model.store import load_params
@@ -17,9 +20,21 @@ STATE_TRIM, STATE_SEARCH, STATE_CENTRE, STATE_CALIBRATE, STATE_FAILED = 2, 3, 7,
 ONE = 1 << 24
 REFD_LAG_PS = 600      # ref_d behind the reference, which clocks the code register
 
-# The built converter and the blocks of the model bench at tt, middle channel
+
+def preset_levels(path, key):
+    """(mid, low, high) preset vtune: vdd / 2 and the verify levels of the model bench's preset run.
+
+    The model bench does not run the mid preset, so it stays at vdd / 2. A
+    record without verify_vtune_v raises.
+    """
+    low, high = verify_levels(json.loads(Path(path).read_text()), key)
+    return VDD / 2, low, high
+
+
+# The built converter, the blocks and the preset levels of the model bench at tt, middle channel
 RECORD = Path(__file__).resolve().parents[1] / "cases" / "plant_params_tt.json"
 BUILT  = load_params(RECORD, "2.97")
+LEVELS = preset_levels(RECORD, "2.97")
 
 
 # ------------------------------------------------------------------------------
@@ -215,9 +230,9 @@ def effective_gain(gain, ratio, ratio_truth):
 
 
 def built_plant(table=None, **options):
-    """Plant on the model bench's blocks at tt, with the built converter unless given another table."""
+    """Plant on the model bench's blocks and preset levels at tt, with the built converter unless given another."""
     params = dataclasses.replace(BUILT, dtc_table_s=BUILT.dtc_table() if table is None else table)
-    return Plant(params=params, **options)
+    return Plant(params=params, preset_levels=LEVELS, **options)
 
 
 def fine_plant(fine_step_s, **options):

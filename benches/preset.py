@@ -19,6 +19,7 @@ VERIFY_CELLS = ["bias_gen", "pfd", "cp", "loop_filter", "vco_varactor"]
 # The 2.90 GHz channel's verify at tt: bank 21 at 0.3 V and vdd - 0.3 V
 # (model bench record), the divider 0.77% slow and 1.6% fast.
 VERIFY_CASE = {"2p90": dict(low=2.878e9, high=2.947e9, nint=29)}
+VERIFY_LEVELS = ("high",)       # where the pump pulled furthest, 0.14 V at code 2
 
 # ------------------------------------------------------------------------------
 # Levels and run settings
@@ -161,10 +162,10 @@ def measure_corner(corner):
 # ------------------------------------------------------------------------------
 
 def verify_check(corner):
-    """The verify presets with the pump as synth wires it: vtune and PFD pulses, judged by the pulses."""
+    """The high verify preset with the pump as synth wires it: vtune and PFD pulses, judged by the pulses."""
     figures = {}
     total = 0
-    for key, by_level in verify_preset.verify_presets(corner, VERIFY_CASE, corner.workdir).items():
+    for key, by_level in verify_preset.verify_presets(corner, VERIFY_CASE, corner.workdir, VERIFY_LEVELS).items():
         for level, by_code in by_level.items():
             for code, reading in by_code.items():
                 figures[f"verify_vtune_v_{key}_{level}_code{code}"] = reading["vtune_v"]

@@ -4840,3 +4840,71 @@ of 26b9638. The benches took about 202 CPU minutes (loop 90.5, dtc 34.2,
 settle 23.6, in-lock 18.7, vco 15.6, model 9.8, pump 8.0, logic 1.6), and
 the unchanged dtc bench 7 to 12% less than there, so most of the fall comes
 from the machine.
+
+8.5 Pump idle while vtune is preset
+-----------------------------------
+
+The logic's ``pump_on`` (the complement of ``preset``) reached no pin of
+``synth``, and neither ``pfd`` nor ``cp`` had an enable. During the search and
+verify the reference and the divider keep running, so the PFD pumped against
+the divider's frequency error into the filter's input, and R1 and R3 pulled
+vtune against the preset gates and the preset buffer. A design run at tt
+(bias_gen, pfd, bbpd, cp at pump code 2 and loop_filter with the preset on,
+the varactor and route on vtune, schematic) read the verify presets at
+1.343 V and 0.405 V for the 2.90 GHz channel on bank 21, where the divider
+runs 1.6% fast and 0.77% slow, and the mid level 173 mV high at pump code 7
+with the divider 10% slow. The verify span was then about 0.25 V short of the
+1.2 V that the pump-code rule takes. Counts read there, on the bank curves of
+the model bench's tt record, raised the pump code by one on 27 of 29 channels
+5 MHz apart and put the bandwidth at up to 3.03 MHz (2.920 GHz, model). The
+model bench had taken its counts from the oscillator curve at exactly 0.3 V
+and vdd - 0.3 V, and the model's plant stops its pump while ``pump_on`` is
+low, which the circuit could not do. Its three judged channels also sat at
+2.49 to 2.55 MHz on code 3 at tt, so one count of window phase, worth about
+8% of the 12 to 13 counts of a verify span, could cross 2.7 MHz as well.
+
+**Fix in the circuit.** The PFD's flops take their D from a new pin ``en``
+(``circuits/pfd.spice``), and ``synth`` ties it to a new input ``pump_on``
+from the logic. With ``pump_on`` low each flop loads a low on its next edge,
+so neither output pulses and the current-steering pump keeps its whole
+current in the dump node. In lock ``pump_on`` is high and the flops run as
+before, D at the logic's high level instead of the supply, with the reset
+path unchanged. Every bench that instantiates ``pfd`` drives ``en`` from a kit
+buffer at the level that the logic holds there.
+
+**The verify presets on transistors.** The model bench now runs
+``gamrel/verify_preset.py``: bias_gen, pfd, cp, loop_filter and the route
+loads as ``synth``'s own instance lines, the varactor on vtune, the logic's
+levels on kit buffers with ``pump_on`` low, and the reference and the divider
+through kit poly into kit buffers. Each of the three channels runs three
+reference cycles at pump code 2 (the first verify) and three at code 7 (the
+largest a repeated verify can run at), its divider at its searched code's
+frequency at that level, in one run a level (0.38 CPU minutes a corner).
+vtune reads 0.321 and 1.487 V at tt, 0.322 and 1.395 V at ss and 0.319 and
+1.580 V at ff, within 0.3 mV across channels and codes, with no PFD pulse
+(model bench design runs, schematic). These are the preset buffer's own
+levels (``preset_level_error``). The bench takes every verify count on the
+oscillator curves at the code-2 vtune, stores it in the record
+(``verify_vtune_v``), and prints the pulses as ``verify_pulses``, which the
+project's row ``verify_pump_idle`` holds at 0. The packaged model reads its
+counts at the stored levels, and the logic bench's plant presets to them.
+With the PFD's enable tied to the supply (the planted fault
+``pump_on_unwired``) the same run reads 16 pulses and vtune 0.359 and
+1.471 V at code 2 (``benches/preset.py --verify --corner tt``).
+
+**Margin in the pump code.** A count of 2^9 reference cycles reads the floor
+of the divider's cycles in it or one more, according to the window's phase.
+The model bench now judges the bandwidth and margin rows on every channel
+from 2.90 to 3.04 GHz at 1 MHz, each with both counts at their floor and
+with either or both one higher, from its own record. With the limit at 429
+(3.35 x 2^7) that read up to 3.05 MHz at tt and 3.01 MHz at ss with
+margins down to 53.1 degrees (model, on the records of the CI of fe081e7,
+the counts taken 20 mV above 0.3 V and 35 mV below vdd - 0.3 V). The limit is now 345 (2.70 x 2^7)
+in ``rtl/gamrel_verify.sv`` and ``gamrel_model.band``, which puts the middle
+of the spread at the geometric middle of 1.3 to 2.7 MHz. Over the band and
+the four window phases this reads 1.53 to 2.24 MHz at tt, 1.54 to 2.24 MHz at
+ss and 1.39 to 2.13 MHz at ff, with margins of at least 62.7, 59.9 and
+65.3 degrees (model, design runs on the preset levels above). 350 left
+2.58 MHz and 57.0 degrees at ss, and 340 moved the low end of the 3.04 GHz
+channel's lock range at tt from code 2 to code 1. The transistor benches at
+the new codes (loop, settle, in-lock) are in section 8.6.

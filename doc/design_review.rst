@@ -492,3 +492,9 @@ spur words had not reached.
      - Within 2^20 of an integer the trim keeps tracking through calibration.
      - Model bench near-integer channels, ``make spur-sweep``, logic case
        near_integer_channel.
+   * - DR-29
+     - Pump ran during the verify presets: spans 0.25 V short, bandwidth 3.0 MHz.
+     - Fails bandwidth
+     - pump_on enables the PFD through synth; pump-code target 2.70 x 2^w.
+     - Model bench preset run, verify_pump_idle, every channel and window
+       phase, fault pump_on_unwired.

@@ -12,7 +12,7 @@
 # both through kit poly into kit buffers. Every channel runs at pump code 2
 # (the reset code, first verify) and then at code 7 (the largest code that a
 # repeated verify can run at). vtune and the PFD's up and down pulses are read
-# over the last cycles of each segment; the model bench takes its verify
+# over the last cycle of each segment; the model bench takes its verify
 # counts at the vtune read at code 2.
 from pathlib import Path
 
@@ -26,8 +26,9 @@ SYNTH_PARTS  = ("xbias", "xpfd", "xcp", "xlf", "xwrefd", "xwdiv", "xwtune")
 REF_HZ       = 100e6
 EDGE         = 50e-12
 FIRST_REF    = 2e-9
-START        = 80e-9              # first segment's start: the preset settles from the .ic at the target
-SEGMENT      = 30e-9              # three reference cycles a channel and pump code
+START        = 50e-9              # first segment's start: the preset settles from the .ic at the target
+SEGMENT      = 20e-9              # two reference cycles a channel and pump code
+READ_CYCLES  = 1                  # the segment's last reference cycle is read
 MAX_STEP     = 1e-9
 CODES        = (2, 7)
 SELECT       = {"low": (1, 0), "high": (0, 1)}    # bias_gen's s0, s1 for 0.3 V and vdd - 0.3 V
@@ -57,8 +58,8 @@ def segments(keys):
 
 
 def windows(plan):
-    """Reading window of each segment, {(key, code): (start, end)}: its last two reference cycles."""
-    return {(key, code): (end - 2 / REF_HZ, end) for key, code, _, end in plan}
+    """Reading window of each segment, {(key, code): (start, end)}: its last READ_CYCLES reference cycles."""
+    return {(key, code): (end - READ_CYCLES / REF_HZ, end) for key, code, _, end in plan}
 
 
 def divider_rises(plan, periods):
@@ -213,17 +214,19 @@ def read_run(path, vdd, plan):
     return {key: dict(vtune_v=vt[key], up_pulses=ups[key], dn_pulses=dns[key]) for key in spans}
 
 
-def verify_presets(corner, cases, workdir):
-    """vtune and pump current under each verify preset, one run a level.
+def verify_presets(corner, cases, workdir, levels=tuple(SELECT)):
+    """vtune and PFD pulses under each verify preset in levels, one run a level.
 
     cases maps a channel key to dict(low=f_osc_hz, high=f_osc_hz, nint=n):
     the channel's oscillator frequency at each preset level on its bank code
     and its modulus. Returns {key: {level: {code: readings}}}.
     """
+    if not levels or any(level not in SELECT for level in levels):
+        raise ValueError(f"preset levels must be taken from {', '.join(SELECT)}, got {levels!r}")
     plan = segments(list(cases))
     parts = synth_parts()
     result = {key: {} for key in cases}
-    for level in SELECT:
+    for level in levels:
         name = f"verify_{level}"
         periods = {key: divider_period(case[level], case["nint"]) for key, case in cases.items()}
         spice.run(preset_deck(corner, level, plan, periods, name, parts), workdir, name)

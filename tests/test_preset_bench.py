@@ -127,13 +127,20 @@ def verify_readings(pulses):
 
 @pytest.mark.parametrize("pulses, verdict", [(0, "pass"), (1, "FAIL"), (3, "FAIL")])
 def test_verify_check_fails_on_any_pulse(monkeypatch, tmp_path, pulses, verdict):
-    monkeypatch.setattr(preset.verify_preset, "verify_presets", lambda corner, cases, workdir: verify_readings(pulses))
+    asked = []
+
+    def presets(corner, cases, workdir, levels):
+        asked.append((cases, levels))
+        return verify_readings(pulses)
+
+    monkeypatch.setattr(preset.verify_preset, "verify_presets", presets)
     corner = type("Corner", (), {"workdir": tmp_path})()
     figures = preset.verify_check(corner)
     assert figures["verify_pulses"] == 2 * pulses
     assert figures["verify_presets"] == verdict
     assert figures["verify_vtune_v_2p90_high_code7"] == pytest.approx(1.45)
     assert figures["verify_vtune_v_2p90_low_code2"] == pytest.approx(0.32)
+    assert asked == [(preset.VERIFY_CASE, ("high",))]
 
 
 def test_check_needs_the_verify_run(monkeypatch):

@@ -11,6 +11,14 @@ from gamrel import block_fits, spice, verify_preset
 
 VDD      = 1.8
 KEYS     = ["2p90", "3p04"]
+
+
+@pytest.fixture
+def laid_out(monkeypatch):
+    """The segment timing that the hand-placed pulses and periods below are laid out on."""
+    monkeypatch.setattr(verify_preset, "START", 80e-9)
+    monkeypatch.setattr(verify_preset, "SEGMENT", 30e-9)
+    monkeypatch.setattr(verify_preset, "READ_CYCLES", 2)
 BUFFER   = "sky130_fd_sc_hd__buf_2"
 
 
@@ -150,22 +158,24 @@ def test_segments_run_each_channel_at_code_2_then_7():
     assert [(key, code) for key, code, _, _ in plan] == [(key, code) for key in keys for code in (2, 7)]
     assert plan[0][2] == verify_preset.START
     for (_, _, begin, end), following in zip(plan, plan[1:] + [None]):
-        assert end - begin == pytest.approx(3 / verify_preset.REF_HZ, rel=1e-12)
+        assert end - begin == pytest.approx(verify_preset.SEGMENT, rel=1e-12)
         if following:
             assert following[2] == end
 
 
-def test_windows_are_the_last_two_reference_cycles_of_each_segment():
+def test_windows_are_the_last_cycles_of_each_segment():
     plan = verify_preset.segments(KEYS)
     spans = verify_preset.windows(plan)
     assert set(spans) == {(key, code) for key in KEYS for code in (2, 7)}
     for key, code, begin, end in plan:
         start, stop = spans[key, code]
         assert stop == end and begin < start
-        assert stop - start == pytest.approx(2 / verify_preset.REF_HZ, rel=1e-12)
+        assert stop - start == pytest.approx(verify_preset.READ_CYCLES / verify_preset.REF_HZ, rel=1e-12)
+        assert stop - start <= end - begin
 
 
 @pytest.mark.parametrize("first, second", [(9.7e-9, 10.3e-9), (10.3e-9, 9.7e-9)])
+@pytest.mark.usefixtures("laid_out")
 def test_divider_runs_at_each_segment_s_period(first, second):
     plan = verify_preset.segments(KEYS)
     periods = {KEYS[0]: first, KEYS[1]: second}
@@ -293,6 +303,7 @@ def write_run(path, stop=201e-9, slope=1e6, garble=None):
     np.savetxt(path, np.column_stack(columns))
 
 
+@pytest.mark.usefixtures("laid_out")
 def test_read_run_reads_vtune_and_pulses(tmp_path):
     plan = verify_preset.segments(KEYS)
     path = tmp_path / "verify_low.data"
@@ -310,6 +321,7 @@ def test_read_run_reads_vtune_and_pulses(tmp_path):
 
 
 @pytest.mark.parametrize("garble", ["absent", "columns", "text", "short", "nan vtune", "nan dn"])
+@pytest.mark.usefixtures("laid_out")
 def test_garbled_run_fails(tmp_path, garble):
     plan = verify_preset.segments(KEYS)
     path = tmp_path / "verify_low.data"
@@ -373,6 +385,7 @@ def test_preset_deck_runs_the_body_and_writes_the_readings(tmp_path):
     assert float(tran[2]) == pytest.approx(plan[-1][3] + 1e-9)
 
 
+@pytest.mark.usefixtures("laid_out")
 def test_verify_presets_runs_each_level_at_its_own_frequency(tmp_path, monkeypatch):
     # one stub run a level: the deck is kept and a run file with a level's own slope is written
     decks = {}

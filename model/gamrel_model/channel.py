@@ -25,6 +25,7 @@ class ChannelPoint:
     verify_moves: int
     pump_code:    int
     lock_vtune_v: float
+    verify_vtune_v: tuple            # low and high verify presets that the counts were read at
     below:        str                # stored channel at or below, and its weight
     above:        str
     weight:       float
@@ -292,8 +293,8 @@ def channel_point(source, channel_hz, count_offsets=(0, 0)):
                         n_div=channel_hz / ref_hz, div_delay_s=stored.div_delay_s, ref_hz=ref_hz,
                         dtc_table_s=stored.dtc_table(), loop_delay_s=stored.loop_delay_s).check()
     return ChannelPoint(params=params, channel_hz=channel_hz, nint=nint, frac_word=frac, bank_code=code,
-                        verify_moves=moves, pump_code=pump, lock_vtune_v=lock_vtune, below=below[1],
-                        above=above[1], weight=weight)
+                        verify_moves=moves, pump_code=pump, lock_vtune_v=lock_vtune, verify_vtune_v=tuple(levels),
+                        below=below[1], above=above[1], weight=weight)
 
 
 def channel_params(source, channel_hz):

@@ -18,7 +18,6 @@ PHASE_STEP_S   = 100e-12
 STEP_CYCLES    = 800
 STEP_SETTLED   = 0.05            # of the phase step
 LOCK_CYCLES    = 3000
-PRESET_BELOW_V = 0.3             # vtune after the verify's preset, below vdd
 TRAIN_WORD     = round(0.3712 * ONE)
 SPUR_OFFSETS   = (10e3, 10e6)
 
@@ -71,9 +70,9 @@ def report(source, channel_hz, *, phase_step_s=PHASE_STEP_S, step_cycles=STEP_CY
     if frac and word_tones(frac, params.ref_hz, *SPUR_OFFSETS).size:
         own = frac_spur_dbc(params, [frac], nint=nint, vtune0=lock_vtune, trained=trained)[0]
 
-    # lock from reset
+    # lock from reset, the loop closed from the high verify preset
     lock_us = lock_time_us(params, nint=nint, frac_word=frac, gain=RESET["gain"], ratio=RESET["ratio"],
-                           lms_step=RESET["lms_step"], vtune_start=vdd - PRESET_BELOW_V, cycles=LOCK_CYCLES,
+                           lms_step=RESET["lms_step"], vtune_start=point.verify_vtune_v[1], cycles=LOCK_CYCLES,
                            verify_steps=point.verify_moves)
 
     # phase step

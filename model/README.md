@@ -44,20 +44,20 @@ The functions are listed below.
 | discrete_response(params, phase_step_s, cycles) | e[k] of the small-signal sampled loop |
 | load_params(path, channel) | LoopParams of one stored channel from the model bench's model_params.json |
 | load_sources(path) | noise sources of the jitter estimate from a model_params.json |
-| channel_point(path, channel_hz) | LoopParams and lock point (bank code, verify moves, pump code, lock vtune) of any channel from 2.90 to 3.04 GHz |
+| channel_point(path, channel_hz, count_offsets=(0, 0)) | LoopParams and lock point (bank code, verify moves, pump code, lock vtune) of any channel from 2.90 to 3.04 GHz; count_offsets adds the window's phase (0 or 1) to the pump code's low and high verify count |
 | channel_params(path, channel_hz) | LoopParams of any channel from 2.90 to 3.04 GHz |
 | report(path, channel_hz, phase_step_s=100e-12) | figures of one channel as a dict (section 5) |
 | band.band_search, band.verify_move, band.pump_code | bank code, verify step and pump code as gamrel_sequencer chooses them from counts |
 
 A jitter source is a tuple (kind, frequency_hz, psd), covering 10 kHz to 50 MHz. The kinds are vco_dbc (free-running oscillator, dBc/Hz), input_dbc (at the PFD input, dBc/Hz), input_s2 (time noise at the PFD input, s²/Hz), pump_a2 (pump output current, A²/Hz), vtune_v2 (vtune with the pump open, V²/Hz) and output_dbc (already at the output, dBc/Hz). Jitter and phase noise from the model are estimates.
 
-The model bench writes model_params.json into its run folder at each corner. It holds the corner, the commit, the supply, the fields shared by all channels (pump mismatch, overlap, R1, C1, C2, R3, the filter's C3, divider delay, reference, DTC table, sampling delay), the frequency of each bank code at vdd/2 from the bench's code scan and the noise sources of the jitter estimate, taken at the 2.97 GHz lock point. For each of the channels 2.90, 2.97 and 3.04 GHz it holds the up current at the chosen pump code and its mismatch, C3 with the varactor's load, Kvco and the band table at the lock point, with the bank code, pump code and lock vtune beside them, and the varactor load and pump currents at 0.45 V, at the lock vtune and at 1.35 V. The bench's own figures (bandwidth, phase margin and jitter of each channel, and the spur and lock time of 2.97 GHz) are kept with them. The parameters of a stored channel are loaded as shown below.
+The model bench writes model_params.json into its run folder at each corner. It holds the corner, the commit, the supply, the fields shared by all channels (pump mismatch, overlap, R1, C1, C2, R3, the filter's C3, divider delay, reference, DTC table, sampling delay), the frequency of each bank code at vdd/2 from the bench's code scan and the noise sources of the jitter estimate, taken at the 2.97 GHz lock point. For each of the channels 2.90, 2.97 and 3.04 GHz it holds the up current at the chosen pump code and its mismatch, C3 with the varactor's load, Kvco and the band table at the lock point, with the bank code, pump code, lock vtune and the vtune of the low and high verify presets (verify_vtune_v) beside them, and the varactor load and pump currents at 0.45 V, at the lock vtune and at 1.35 V. The bench's own figures (bandwidth, phase margin and jitter of each channel, and the spur and lock time of 2.97 GHz) are kept with them. The parameters of a stored channel are loaded as shown below.
 
     import gamrel_model
     params = gamrel_model.load_params("model_params.json", "2.97")
     fc, margin = gamrel_model.bandwidth_margin(params)
 
-The sequencer times of lock_time_us follow gamrel_sequencer at 100 MHz: 1 us of bias, 0.5 us of kick, 0.1 us a trim step, seven search windows of 24 + 256 cycles, two verify windows of 24 + 512 cycles and a pump-code search of 16 cycles for each verify, and 16 cycles of close. The lock time adds the settling from the high verify level, vdd - 0.3 V, at which the preset leaves vtune.
+The sequencer times of lock_time_us follow gamrel_sequencer at 100 MHz: 1 us of bias, 0.5 us of kick, 0.1 us a trim step, seven search windows of 24 + 256 cycles, two verify windows of 24 + 512 cycles and a pump-code search of 16 cycles for each verify, and 16 cycles of close. The lock time adds the settling from the high verify preset, at which the preset leaves vtune.
 
 ## 4. LMS
 
@@ -99,4 +99,4 @@ The noise sources are those of the 2.97 GHz lock point at every channel, shaped 
 
 ## 6. Channels between the lock points
 
-A channel from 2.90 to 3.04 GHz is served from the three measured lock points as the logic would lock it. The bank code is the band search on the scanned frequency of each code, followed by the verify on the code's curve, and the lock vtune, Kvco and pump code come from that curve as the bench takes them. A measured code keeps its curve. Another code's curve is interpolated in 1/f^2, the tank's capacitance, to which the bank adds linearly in the code at any vtune: the 1/f^2 of the measured codes on either side, less each one's 1/f^2 in the scan, is interpolated linearly in the code, and the code's own 1/f^2 in the scan is added. The varactor load on vtune, the up current per unit of (2 + pump code) and the pump mismatch are read at the lock vtune, piecewise linearly over 0.45 V, the lock vtune and 1.35 V, on each neighbouring stored channel, and interpolated linearly in frequency between the two. At a stored channel every parameter is the stored one.
+A channel from 2.90 to 3.04 GHz is served from the three measured lock points as the logic would lock it. The bank code is the band search on the scanned frequency of each code, followed by the verify on the code's curve, and the lock vtune, Kvco and pump code come from that curve as the bench takes them. The verify counts are read on the curve at the vtune of the verify presets, which the model bench measures on transistors with the pump idle as the circuit holds it (about 0.321 V and 1.487 V at tt), interpolated linearly in frequency between the neighbouring stored channels. A measured code keeps its curve. Another code's curve is interpolated in 1/f^2, the tank's capacitance, to which the bank adds linearly in the code at any vtune: the 1/f^2 of the measured codes on either side, less each one's 1/f^2 in the scan, is interpolated linearly in the code, and the code's own 1/f^2 in the scan is added. The varactor load on vtune, the up current per unit of (2 + pump code) and the pump mismatch are read at the lock vtune, piecewise linearly over 0.45 V, the lock vtune and 1.35 V, on each neighbouring stored channel, and interpolated linearly in frequency between the two. At a stored channel every parameter is the stored one.

@@ -71,7 +71,7 @@ def fit_oscillator(corner, workdir):
 
 
 def sequencer_pump(verify_hz, fraction=FRACTION):
-    """Pump code and verify counts that the sequencer takes on the channel from its code's verify levels."""
+    """Pump code and verify counts of the sequencer's rule on the code's frequencies at 0.3 V and vdd - 0.3 V."""
     if verify_hz is None or len(verify_hz) != 2:
         raise spice.SimulationError("the oscillator fit gave no frequencies at the verify levels")
     low, high = (band.window_count(f_hz, NINT, band.VERIFY_LOG2, REF_HZ) for f_hz in verify_hz)

@@ -696,7 +696,14 @@ sensitivities.
 The bandwidth and margin rows judge nine points a corner: the lock points of
 2.90, 2.97 and 3.04 GHz and both ends of the lock range (vdd/2 plus and minus
 0.45 V) on each channel's bank code, with the pump code that the sequencer
-takes. The whole-loop run starts at 2.95 GHz (Nint 29, fraction 0.5) from
+takes. They also judge every channel from 2.90 to 3.04 GHz at 1 MHz through
+the packaged model on the bench's record, each with its two verify counts at
+their floor and with either or both one higher, as the window's phase against
+the divider can leave them. The verify counts are read on the oscillator
+curves at the vtune of a transistor run of the verify presets (bias_gen, pfd,
+cp, loop_filter and the route loads as ``synth`` wires them, the varactor on
+vtune, each channel's divider at its own frequency, pump codes 2 and 7), in
+which the PFD gives no pulse (verify_pump_idle). The whole-loop run starts at 2.95 GHz (Nint 29, fraction 0.5) from
 preset codes and voltages with the divider edge 500 ps late, and runs for
 1.0 us with ``gamrel_logic`` in the loop through d_cosim. The in-lock run
 takes 2.912 GHz (Nint 29, fraction 0.12). The phase noise behind the jitter

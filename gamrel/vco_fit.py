@@ -419,7 +419,9 @@ def fit(corner, target_hz, registers, time_step, workdir, divider=False, codes=S
 
     The code scan always carries the divider's input estimate; with divider
     the settled runs carry the divider itself. With verify the run also reads
-    the code at 0.3 V and vdd - 0.3 V (verify_hz), as the sequencer counts it.
+    the code at 0.3 V and vdd - 0.3 V (verify_hz), the levels asked of the
+    preset. The preset buffer leaves vtune about 20 mV above the first and 10
+    to 15 mV below the second, where the model bench takes its counts.
     """
     levels = (0.3, corner.vdd - 0.3) if verify else ()
     workdir = Path(workdir)

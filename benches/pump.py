@@ -108,9 +108,6 @@ xcode0    vss vss vss vdd vdd i0  sky130_fd_sc_hd__buf_2
 xcode1    vdd vss vss vdd vdd i1  sky130_fd_sc_hd__buf_2
 xcode2    vss vss vss vdd vdd i2  sky130_fd_sc_hd__buf_2
 
-* pump enable high, as the logic holds it in lock
-xpumpon   vdd vss vss vdd vdd pump_on  sky130_fd_sc_hd__buf_2
-
 * device under test
 xpfd      ref div pump_on up upb dn dnb vdd vss  pfd
 xcp       up upb dn dnb out ibias i0 i1 i2 vdd vss cp
@@ -120,6 +117,11 @@ vmeter    out out_h 0
 xhold_c   out_h vss               sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xhold_r   hold out_h vss          sky130_fd_pr__res_high_po w=5.73 l=2
 vhold     hold 0 {vout}
+
+* pump enable high, as the logic holds it in lock. It comes after the devices
+* under test so that each sample's mismatch draws for the PFD and pump stay
+* those of the bench without it (draws follow the deck's order).
+xpumpon   vdd vss vss vdd vdd pump_on  sky130_fd_sc_hd__buf_2
 """
 
 

@@ -294,7 +294,7 @@ reset values are generated into ``rtl/gamrel_reset.svh`` from
      - 2:0, 3
      - ``pump_code``, ``pump_auto``
      - 2, 1
-     - pump code, taken from the verify search when ``pump_auto`` is set
+     - pump code, set by the verify's pump-code search when ``pump_auto`` is set (section 6)
    * - 6
      - BANK
      - 4:0
@@ -455,7 +455,7 @@ corner.
 ==========
 
 The table below gives the figures of ``signoff run signoff/gamrel.toml`` in
-the clean-clone run of ``.ci/run`` on commit fe081e7 (CI fe081e7), each at its
+the clean-clone run of ``.ci/run`` on commit 5b77289 (CI 5b77289), each at its
 worst over the channels, lock points, samples or values that its bench
 prints. The source is the schematic (kit models with junction areas and
 estimated wire loads), the model (``gamrel_model``, fed by block benches at
@@ -481,77 +481,77 @@ sensitivities.
      - 2.605 GHz
      - 2.845 GHz
      - schematic
-     - CI fe081e7
+     - CI 5b77289
    * - Coverage, high end (vco_high)
      - at least 3.04 GHz
      - 3.430 GHz
      - 3.301 GHz
      - 3.555 GHz
      - schematic
-     - CI fe081e7
+     - CI 5b77289
    * - Overlap of adjacent bank codes (vco_overlap)
      - at least 10 MHz
      - 41.7 MHz
      - 31.8 MHz
      - 51.3 MHz
      - schematic
-     - CI fe081e7
+     - CI 5b77289
    * - DTC range (dtc_range)
      - at least 380 ps
      - 851.3 ps
      - 1065.1 ps
      - 691.9 ps
      - extracted layout (capacitance only)
-     - CI fe081e7
+     - CI 5b77289
    * - DTC step (dtc_step)
      - at most 3 ps
      - 2.50 ps
      - 2.37 ps
      - 1.80 ps
      - extracted layout (capacitance only)
-     - CI fe081e7
+     - CI 5b77289
    * - Drawn DTC range, alone (dtc_drawn_range)
      - at least 380 ps
      - 851.3 ps
      - 1065.1 ps
      - 691.9 ps
      - extracted layout (capacitance only)
-     - CI fe081e7, ``signoff/dtc.toml``
+     - CI 5b77289, ``signoff/dtc.toml``
    * - Whole loop, hold wander (lock_typical)
      - at most 25 ps
-     - 14.1 ps
+     - 16.1 ps
      -
      -
      - schematic, DTC extracted
-     - CI fe081e7
+     - CI 5b77289
    * - Whole loop, start error (lock_typical_start)
      - at least 100 ps
-     - 521.0 ps
+     - 531.0 ps
      -
      -
      - schematic, DTC extracted
-     - CI fe081e7
+     - CI 5b77289
    * - Whole loop at every corner, hold wander (lock_corners)
      - at most 25 ps
-     - 14.1 ps
-     - 8.1 ps
-     - 20.0 ps
+     - 16.1 ps
+     - 10.0 ps
+     - 23.7 ps
      - schematic, DTC extracted
-     - CI fe081e7
+     - CI 5b77289
    * - Model against transistors, step response (model_agreement)
      - at most 20%
-     - 4.7%
-     - 3.6%
-     - 6.6%
+     - 3.9%
+     - 5.3%
+     - 5.0%
      - schematic, DTC extracted, and model
-     - CI fe081e7
+     - CI 5b77289
    * - Power of the whole loop in lock (power)
      - at most 50 mW
-     - 19.0 mW
+     - 18.8 mW
      -
      -
      - schematic, DTC extracted
-     - CI fe081e7
+     - CI 5b77289
    * - Power of the logic
      -
      - not yet built
@@ -561,109 +561,116 @@ sensitivities.
      -
    * - Settling run, hold wander (lock_settle)
      - at most 25 ps
-     - 11.0 ps
-     - 12.0 ps
-     - 23.2 ps
+     - 13.7 ps
+     - 13.4 ps
+     - 24.2 ps
      - behavioural oscillator and divider, DTC extracted, schematic elsewhere
-     - CI fe081e7
+     - CI 5b77289
    * - Settling run, start error (lock_settle_start)
      - at least 100 ps
-     - 499.7 ps
-     - 513.6 ps
-     - 533.7 ps
+     - 521.7 ps
+     - 524.3 ps
+     - 551.5 ps
      - behavioural oscillator and divider, DTC extracted, schematic elsewhere
-     - CI fe081e7
+     - CI 5b77289
    * - In-lock run, cycles judged (lock_inlock_cycles)
      - at least 10
      - 10
      - 10
      - 10
      - schematic, DTC extracted
-     - CI fe081e7
+     - CI 5b77289
    * - In-lock run, count errors (lock_inlock_count)
      - 0
      - 0
      - 0
      - 0
      - schematic, DTC extracted
-     - CI fe081e7
+     - CI 5b77289
    * - In-lock run, corrections of the wrong sign (lock_inlock_sign)
      - 0
      - 0
      - 0
      - 0
      - schematic, DTC extracted
-     - CI fe081e7
-   * - Loop bandwidth over the lock range, low (bandwidth_low)
+     - CI 5b77289
+   * - Loop bandwidth over the band and lock range, low (bandwidth_low)
      - at least 1.3 MHz
-     - 1.79 MHz
-     - 1.92 MHz
-     - 1.87 MHz
+     - 1.53 MHz
+     - 1.54 MHz
+     - 1.39 MHz
      - model
-     - CI fe081e7
-   * - Loop bandwidth over the lock range, high (bandwidth_high)
+     - CI 5b77289
+   * - Loop bandwidth over the band and lock range, high (bandwidth_high)
      - at most 2.7 MHz
-     - 2.53 MHz
-     - 2.43 MHz
-     - 2.26 MHz
+     - 2.24 MHz
+     - 2.24 MHz
+     - 2.13 MHz
      - model
-     - CI fe081e7
-   * - Phase margin over the lock range (phase_margin)
+     - CI 5b77289
+   * - Phase margin over the band and lock range (phase_margin)
      - at least 55 deg
-     - 60.4 deg
-     - 57.6 deg
-     - 63.6 deg
+     - 62.2 deg
+     - 59.9 deg
+     - 65.3 deg
      - model
-     - CI fe081e7
+     - CI 5b77289
    * - Rms jitter, 10 kHz to 50 MHz, worst channel (jitter)
      - at most 2.0 ps
-     - 0.40 ps
-     - 0.55 ps
-     - 0.34 ps
+     - 0.43 ps
+     - 0.54 ps
+     - 0.32 ps
      - model, estimate
-     - CI fe081e7
+     - CI 5b77289
    * - Fractional spur after calibration (frac_spur)
      - at most -35 dBc
      - -43.5 dBc
-     - -43.2 dBc
-     - -41.4 dBc
+     - -42.2 dBc
+     - -42.6 dBc
      - model, DTC table from the extracted layout
-     - CI fe081e7
+     - CI 5b77289
    * - Lock time from reset, stretch (lock_time)
      - at most 40 us
      - 35.7 us
      - 38.4 us
-     - 37.1 us
+     - 37.2 us
      - model, DTC table from the extracted layout
-     - CI fe081e7
+     - CI 5b77289
+   * - PFD pulses under the verify presets (verify_pump_idle)
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - CI 5b77289
    * - Reference spur, 8 mismatch samples (ref_spur)
      - at most -45 dBc
      -
      - -73.4 dBc
      -
      - schematic
-     - CI fe081e7
+     - signoff sim, commit a893228 (design run)
    * - Static phase error, 8 samples, stretch (static_phase_error)
      - at most 20 ps
      - 30.8 ps (missed)
      -
      -
      - schematic
-     - CI fe081e7
+     - signoff sim, commit a893228 (design run)
    * - Logic bench, failed cases (logic_bench)
      - 0
      - 0
      -
      -
      - RTL
-     - CI fe081e7
+     - CI 5b77289
    * - Logic reset test, unknown outputs (logic_reset)
      - 0
      - 0
      -
      -
      - RTL
-     - CI fe081e7
+     - CI 5b77289
    * - Logic routed, violations (flow_routed)
      - 0
      - not yet built
@@ -721,9 +728,9 @@ and 2000 to 60 000 recorded comparisons (six periods of its lowest tone).
 The channels 2.9006, 2.9012, 2.9018, 2.9026, 2.9980, 2.9998, 3.0012 and
 3.0020 GHz each run on their own bank curve from the reset registers through
 the sequencer's centring and calibration, and are read from 100 us after
-calibration starts. Their worst reads -45.9, -43.2 and -44.3 dBc at tt, ss
-and ff (2.9998, 2.9998 and 2.9012 GHz), and the spur words' worst -43.5,
--48.3 and -41.4 dBc (model, DTC table extracted, CI fe081e7). ``make spur-
+calibration starts. Their worst reads -45.4, -42.2 and -44.3 dBc at tt, ss
+and ff (2.9026, 2.9998 and 2.9012 GHz), and the spur words' worst -43.5,
+-46.1 and -42.6 dBc (model, DTC table extracted, CI 5b77289). ``make spur-
 sweep`` runs 171 channels, 0.2 MHz apart within 10 MHz of 2.90 and 3.00 GHz
 and 5 MHz apart over the range, the same way, from a model bench record.
 
@@ -795,7 +802,7 @@ sequence from KICK, and the fourth failure ends in FAILED. A commit of a new
 channel restarts from SEARCH, or from KICK after FAILED.
 
 The time from reset to lock, from the model with the DTC table of the
-extracted layout (lock_time, stretch row, CI fe081e7), is given below for a
+extracted layout (lock_time, stretch row, CI 5b77289), is given below for a
 channel whose search ends on the bank that the verify keeps. Each verify move
 adds 10.88 us (two windows of 24 + 512 cycles and the 16-cycle pump-code
 search). The figures add to the sequencer's time the settling from the high
@@ -812,7 +819,7 @@ within 25 ps of its final mean.
    * - Lock time from reset (us)
      - 35.7
      - 38.4
-     - 37.1
+     - 37.2
 
 The accumulator starts up to six divider edges after the loop closes, once
 its six-edge pipeline is full, which the model leaves out (0.06 us at most).
@@ -936,7 +943,7 @@ Only the DTC is drawn. Its area and that of the logic are the figures below.
    * - DTC (``dtc``)
      - 4632.2
      - drawn layout (``dtc.area_um2``), wiring 417.6 fF
-     - CI fe081e7, ``signoff/dtc.toml``
+     - CI 5b77289, ``signoff/dtc.toml``
    * - Logic (``gamrel_logic``)
      - not yet built
      - placed area of the OpenROAD flow (``flow.logic_area_um2``)
@@ -1222,10 +1229,10 @@ figure where one was read.
    * - Key
      - Reason and best figure
    * - ``loop_bench_time``
-     - the whole-loop bench took 30.2, 27.4 and 32.9 CPU minutes at tt, ss and ff in the clean-clone CI of commit fe081e7, its 1.0 us main run 26.5, 24.3 and 27.2 and its fits 2.1 to 2.3 (35.3, 32.5 and 37.7 in that of 26b9638, whose unchanged dtc bench ran 7 to 12% slower; 45.6, 42.4 and 50.5 in that of 6cf3a74, whose unchanged dtc bench ran 17 to 20% slower than in 26b9638's; 48.1, 45.3 and 55.0 in that of 6790fe3; 32.1, 31.5 and 37.5 on another machine of this kind), against the 15 a corner aimed at and the 30 allowed; in the CI of 6cf3a74 the 1.0 us main run took 41.0, 38.1 and 44.1 of it (101 191 time points at the 10 ps cap, 3.67 Newton iterations a point, 76% device evaluation), the block fits 2.5 to 3.1 and the two aiming runs 1.0 to 1.3; the kit's xhigh_po resistors cost about five MOSFETs each in evaluation, and the loop's 56 of them (20 in bias_gen's preset level legs) take about 29% of its transient time (doc/design_notes.rst 6.5); attempts recorded: 8, 10 and 12 ps steps (12 ps held accuracy at ss in 18.2 minutes), xtrtol 7, three scanned codes, a one-run code scan (failed), a cheaper pump deck, the logic's three idle output buffers left out (no gain), reltol 3e-3 (1.5% fewer iterations), one settled fit over the whole lock range (step_error_pct moved from 2.1, 5.3 and 5.2% to 5.3, 8.6 and 7.9%, not kept), one set of fits for the loop, settle and in-lock benches (signoff runs each bench's command on its own and takes BENCH.NAME only from a bench of that name, so not built), the fit's first settled run placed from 1/f^2 and the scan's offset (kept: one settled run where two ran, fits from 3.8 to 6.4 down to 2.5 to 3.1 minutes, notes 6.7)
+     - the whole-loop bench took 39.9, 32.9 and 40.8 CPU minutes at tt, ss and ff in the clean-clone CI of commit 5b77289, its 1.0 us main run 34.7, 28.8 and 33.7 and its fits 2.7 to 3.0, on a machine whose unchanged dtc and vco benches took 13 to 35% more than in the CI of fe081e7, with the run at ss on the same 101 242 time points and 3.37 Newton iterations a point (30.2, 27.4 and 32.9 in the CI of fe081e7, its main run 26.5, 24.3 and 27.2; 35.3, 32.5 and 37.7 in that of 26b9638, whose unchanged dtc bench ran 7 to 12% slower; 45.6, 42.4 and 50.5 in that of 6cf3a74, whose unchanged dtc bench ran 17 to 20% slower than in 26b9638's; 48.1, 45.3 and 55.0 in that of 6790fe3; 32.1, 31.5 and 37.5 on another machine of this kind), against the 15 a corner aimed at and the 30 allowed; in the CI of 6cf3a74 the 1.0 us main run took 41.0, 38.1 and 44.1 of it (101 191 time points at the 10 ps cap, 3.67 Newton iterations a point, 76% device evaluation), the block fits 2.5 to 3.1 and the two aiming runs 1.0 to 1.3; the kit's xhigh_po resistors cost about five MOSFETs each in evaluation, and the loop's 56 of them (20 in bias_gen's preset level legs) take about 29% of its transient time (doc/design_notes.rst 6.5); attempts recorded: 8, 10 and 12 ps steps (12 ps held accuracy at ss in 18.2 minutes), xtrtol 7, three scanned codes, a one-run code scan (failed), a cheaper pump deck, the logic's three idle output buffers left out (no gain), reltol 3e-3 (1.5% fewer iterations), one settled fit over the whole lock range (step_error_pct moved from 2.1, 5.3 and 5.2% to 5.3, 8.6 and 7.9%, not kept), one set of fits for the loop, settle and in-lock benches (signoff runs each bench's command on its own and takes BENCH.NAME only from a bench of that name, so not built), the fit's first settled run placed from 1/f^2 and the scan's offset (kept: one settled run where two ran, fits from 3.8 to 6.4 down to 2.5 to 3.1 minutes, notes 6.7)
    * - ``dtc_bench_time``
-     - the dtc bench on the drawn DTC's extraction took 10.7, 10.4 and 13.1 CPU minutes at tt, ss and ff in the clean-clone CI of commit fe081e7 (its 512 delay runs 9.8, 9.4 and 10.6, operating points 0.5, 0.5 and 2.0, energy runs 0.4 to 0.5), 12.3, 11.5 and 14.4 in that of 26b9638 and 14.9, 14.4 and 17.2 in that of 6cf3a74 on the same decks (14.2, 13.2 and 16.0 in that of 6790fe3), over the 8 minutes planned and at ff within 4% of the 15-minute aim, which the same decks have passed by up to 15% on this kind of machine; attempts recorded: code bits through 1 kOhm (14 to 17% less), the energy run (1.1% of the bench), the long runs' tails (1.2% of its time points), the rising edge alone with the power from eight runs of both edges (the entry chain took 19.0 CPU minutes at tt with both edges in every run), one run a tap with the fine code stepped while the reference is low (2.4 times the CPU of runs from their own operating points, since each falling edge costs as many time points as a rising one, and delays up to 0.74 ps off), trtol 2 (steps moved by up to 0.35 ps)
+     - the dtc bench on the drawn DTC's extraction took 12.7, 12.0 and 14.8 CPU minutes at tt, ss and ff in the clean-clone CI of commit 5b77289 on unchanged decks, 10.7, 10.4 and 13.1 in that of fe081e7 (its 512 delay runs 9.8, 9.4 and 10.6, operating points 0.5, 0.5 and 2.0, energy runs 0.4 to 0.5), 12.3, 11.5 and 14.4 in that of 26b9638 and 14.9, 14.4 and 17.2 in that of 6cf3a74 on the same decks (14.2, 13.2 and 16.0 in that of 6790fe3), over the 8 minutes planned and at ff within 4% of the 15-minute aim, which the same decks have passed by up to 15% on this kind of machine; attempts recorded: code bits through 1 kOhm (14 to 17% less), the energy run (1.1% of the bench), the long runs' tails (1.2% of its time points), the rising edge alone with the power from eight runs of both edges (the entry chain took 19.0 CPU minutes at tt with both edges in every run), one run a tap with the fine code stepped while the reference is low (2.4 times the CPU of runs from their own operating points, since each falling edge costs as many time points as a rising one, and delays up to 0.74 ps off), trtol 2 (steps moved by up to 0.35 ps)
    * - ``ci_cpu_budget``
-     - the clean-clone CI of commit fe081e7 took about 207 CPU minutes (benches 202.0: loop 90.5, dtc 34.2, settle 23.6, in-lock 18.7, vco 15.6, model 9.8, pump 8.0, logic 1.6; four planted faults about 1.4; make test's transistor checks about 4) against 160 allowed, and 45.2 minutes of wall time on 8 cores, its unchanged dtc bench 7 to 12% faster than in that of 26b9638, which took about 242 and 53.0 minutes; that of 6cf3a74 took about 297 and 69.0 minutes, and its unchanged dtc bench ran 17 to 20% slower, so most of the fall is the machine's; the CI of 6790fe3 took about 315 and 69.5, and another machine of this kind ran those decks in about 225; attempts recorded: planted faults moved to the shortest benches that catch them (31 to 0.23), the settle run shortened to 1.0 us, the in-lock run to 10 cycles, the dtc bench on the rising edge alone, xtrtol 7 and 3 and gear integration in the settle run (its divider count check fails at xtrtol 7 and 3, and gear took 13.3 CPU minutes of main run against 8.7), xtrtol 7 in the in-lock run (no CPU gain within the machine's noise, its phase errors moved), the loop's tolerances in the vco bench's start-up run (22% less, amplitudes 0.2 to 0.8% lower, not kept), one settled run in the loop's oscillator fit (kept, about 10 CPU minutes less); the loop bench (loop_bench_time) is the largest share, and its main run alone took 24 to 44 CPU minutes a corner over these runs
+     - the clean-clone CI of commit 5b77289 took about 262 CPU minutes (benches 257.3: loop 113.6, dtc 39.5, settle 31.6, in-lock 26.9, vco 20.1, model 13.5, pump 10.2, logic 1.9; five planted faults 0.9; make test's transistor checks about 4) against 160 allowed, and 57.9 minutes of wall time on 8 cores; its unchanged dtc and vco benches took 13 to 35% more than in the CI of fe081e7 and the settling runs and the loop's run at ss the same time points and Newton iterations, so the rise is the machine's, while the model bench's verify-preset runs (0.27 to 0.30 CPU minutes a corner) and the pump_on_unwired fault (0.16) add about 1.0 CPU minute, not offset elsewhere; the CI of fe081e7 took about 207 (benches 202.0: loop 90.5, dtc 34.2, settle 23.6, in-lock 18.7, vco 15.6, model 9.8, pump 8.0, logic 1.6; four planted faults about 1.4) and 45.2 minutes of wall time, its unchanged dtc bench 7 to 12% faster than in that of 26b9638, which took about 242 and 53.0 minutes; that of 6cf3a74 took about 297 and 69.0 minutes, and its unchanged dtc bench ran 17 to 20% slower, so most of the fall is the machine's; the CI of 6790fe3 took about 315 and 69.5, and another machine of this kind ran those decks in about 225; attempts recorded: planted faults moved to the shortest benches that catch them (31 to 0.23), the settle run shortened to 1.0 us, the in-lock run to 10 cycles, the dtc bench on the rising edge alone, xtrtol 7 and 3 and gear integration in the settle run (its divider count check fails at xtrtol 7 and 3, and gear took 13.3 CPU minutes of main run against 8.7), xtrtol 7 in the in-lock run (no CPU gain within the machine's noise, its phase errors moved), the loop's tolerances in the vco bench's start-up run (22% less, amplitudes 0.2 to 0.8% lower, not kept), one settled run in the loop's oscillator fit (kept, about 10 CPU minutes less); the loop bench (loop_bench_time) is the largest share, and its main run alone took 24 to 44 CPU minutes a corner over these runs
 
 .. unmet figures, generated: end

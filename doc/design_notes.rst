@@ -4850,26 +4850,26 @@ verify the reference and the divider keep running, so the PFD pumped against
 the divider's frequency error into the filter's input, and R1 and R3 pulled
 vtune against the preset gates and the preset buffer. A design run at tt
 (bias_gen, pfd, bbpd, cp at pump code 2 and loop_filter with the preset on,
-the varactor and route on vtune, schematic) read the verify presets at
-1.343 V and 0.405 V for the 2.90 GHz channel on bank 21, where the divider
-runs 1.6% fast and 0.77% slow, and the mid level 173 mV high at pump code 7
-with the divider 10% slow. The verify span was then about 0.25 V short of the
-1.2 V that the pump-code rule takes. Counts read there, on the bank curves of
-the model bench's tt record, raised the pump code by one on 27 of 29 channels
-5 MHz apart and put the bandwidth at up to 3.03 MHz (2.920 GHz, model). The
+the varactor and route on vtune, schematic) read the verify presets at 1.343 V
+and 0.405 V for the 2.90 GHz channel on bank 21, where the divider runs 1.6%
+fast and 0.77% slow, and the mid level 173 mV high at pump code 7 with the
+divider 10% slow. The verify span was then about 0.25 V short of the 1.2 V
+that the pump-code rule takes. Counts read there, on the bank curves of the
+model bench's tt record, raised the pump code by one on 27 of 29 channels 5
+MHz apart and put the bandwidth at up to 3.03 MHz (2.920 GHz, model). The
 model bench had taken its counts from the oscillator curve at exactly 0.3 V
 and vdd - 0.3 V, and the model's plant stops its pump while ``pump_on`` is
 low, which the circuit could not do. Its three judged channels also sat at
-2.49 to 2.55 MHz on code 3 at tt, so one count of window phase, worth about
-8% of the 12 to 13 counts of a verify span, could cross 2.7 MHz as well.
+2.49 to 2.55 MHz on code 3 at tt, so one count of window phase, worth about 8%
+of the 12 to 13 counts of a verify span, could cross 2.7 MHz as well.
 
 **Fix in the circuit.** The PFD's flops take their D from a new pin ``en``
 (``circuits/pfd.spice``), and ``synth`` ties it to a new input ``pump_on``
 from the logic. With ``pump_on`` low each flop loads a low on its next edge,
-so neither output pulses and the current-steering pump keeps its whole
-current in the dump node. In lock ``pump_on`` is high and the flops run as
-before, D at the logic's high level instead of the supply, with the reset
-path unchanged. Every bench that instantiates ``pfd`` drives ``en`` from a kit
+so neither output pulses and the current-steering pump keeps its whole current
+in the dump node. In lock ``pump_on`` is high and the flops run as before, D
+at the logic's high level instead of the supply, with the reset path
+unchanged. Every bench that instantiates ``pfd`` drives ``en`` from a kit
 buffer at the level that the logic holds there.
 
 **The verify presets on transistors.** The model bench now runs
@@ -4879,32 +4879,110 @@ levels on kit buffers with ``pump_on`` low, and the reference and the divider
 through kit poly into kit buffers. Each of the three channels runs three
 reference cycles at pump code 2 (the first verify) and three at code 7 (the
 largest a repeated verify can run at), its divider at its searched code's
-frequency at that level, in one run a level (0.38 CPU minutes a corner).
-vtune reads 0.321 and 1.487 V at tt, 0.322 and 1.395 V at ss and 0.319 and
-1.580 V at ff, within 0.3 mV across channels and codes, with no PFD pulse
-(model bench design runs, schematic). These are the preset buffer's own
-levels (``preset_level_error``). The bench takes every verify count on the
-oscillator curves at the code-2 vtune, stores it in the record
-(``verify_vtune_v``), and prints the pulses as ``verify_pulses``, which the
-project's row ``verify_pump_idle`` holds at 0. The packaged model reads its
-counts at the stored levels, and the logic bench's plant presets to them.
-With the PFD's enable tied to the supply (the planted fault
-``pump_on_unwired``) the same run reads 16 pulses and vtune 0.359 and
-1.471 V at code 2 (``benches/preset.py --verify --corner tt``).
+frequency at that level, in one run a level. vtune reads 0.321 and 1.487 V at
+tt, 0.322 and 1.395 V at ss and 0.319 and 1.580 V at ff, within 0.4 mV across
+channels and codes, with no PFD pulse (model bench design runs, schematic).
+These are the preset buffer's own levels (``preset_level_error``). The bench
+takes every verify count on the oscillator curves at the code-2 vtune, stores
+it in the record (``verify_vtune_v``), and prints the pulses as
+``verify_pulses``, which the project's row ``verify_pump_idle`` holds at 0.
+The packaged model reads its counts at the stored levels, and the logic
+bench's plant presets to them. With the PFD's enable tied to the supply (the
+planted fault ``pump_on_unwired``) the high preset of the 2.90 GHz channel
+reads four PFD pulses in its two read cycles and vtune 1.489 and 1.479 V at
+codes 2 and 7 (``benches/preset.py --verify --corner tt --check``, which fails
+on it).
 
 **Margin in the pump code.** A count of 2^9 reference cycles reads the floor
 of the divider's cycles in it or one more, according to the window's phase.
-The model bench now judges the bandwidth and margin rows on every channel
-from 2.90 to 3.04 GHz at 1 MHz, each with both counts at their floor and
-with either or both one higher, from its own record. With the limit at 429
-(3.35 x 2^7) that read up to 3.05 MHz at tt and 3.01 MHz at ss with
-margins down to 53.1 degrees (model, on the records of the CI of fe081e7,
-the counts taken 20 mV above 0.3 V and 35 mV below vdd - 0.3 V). The limit is now 345 (2.70 x 2^7)
+The model bench now judges the bandwidth and margin rows on every channel from
+2.90 to 3.04 GHz at 1 MHz, each with both counts at their floor and with
+either or both one higher, from its own record. With the limit at 429 (3.35 x
+2^7) that read up to 3.05 MHz at tt and 3.01 MHz at ss with margins down to
+53.1 degrees (model, on the records of the CI of fe081e7, the counts taken 20
+mV above 0.3 V and 35 mV below vdd - 0.3 V). The limit is now 345 (2.70 x 2^7)
 in ``rtl/gamrel_verify.sv`` and ``gamrel_model.band``, which puts the middle
-of the spread at the geometric middle of 1.3 to 2.7 MHz. Over the band and
-the four window phases this reads 1.53 to 2.24 MHz at tt, 1.54 to 2.24 MHz at
-ss and 1.39 to 2.13 MHz at ff, with margins of at least 62.7, 59.9 and
-65.3 degrees (model, design runs on the preset levels above). 350 left
-2.58 MHz and 57.0 degrees at ss, and 340 moved the low end of the 3.04 GHz
-channel's lock range at tt from code 2 to code 1. The transistor benches at
-the new codes (loop, settle, in-lock) are in section 8.6.
+of the spread at the geometric middle of 1.3 to 2.7 MHz. Over the band and the
+four window phases this reads 1.53 to 2.24 MHz at tt, 1.54 to 2.24 MHz at ss
+and 1.39 to 2.13 MHz at ff, with margins of at least 62.7, 59.9 and 65.3
+degrees (model, design runs on the preset levels above). 350 left 2.58 MHz and
+57.0 degrees at ss, and 340 moved the low end of the 3.04 GHz channel's lock
+range at tt from code 2 to code 1. The transistor benches at the new codes
+(loop, settle, in-lock) are in section 8.6.
+
+8.6 Transistor benches at the new pump codes
+--------------------------------------------
+
+The loop, settle and in-lock benches take their pump code from the same rule
+on their own oscillator fits, read at 0.3 V and vdd - 0.3 V. With the limit at
+345 the loop bench's counts (512 and 525 at tt and ss, 511 and 524 at ff) give
+code 1 at tt and ss and code 2 at ff, where they gave 2, 2 and 3. The settle
+bench moved from code 2 to 1 at every corner and the in-lock bench from 2, 3
+and 3 to 1, 2 and 2. ``signoff sim`` of each at tt, ss and ff (commit 44f18e1,
+schematic, DTC extracted) met every row, as listed below against the CI of
+fe081e7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Whole loop, phase error wander over the hold window (ps)
+     - 16.06 (14.05)
+     - 10.01 (8.10)
+     - 23.74 (20.01)
+   * - Whole loop, model against transistors (%)
+     - 3.94
+     - 5.27
+     - 4.99
+   * - Whole loop, supply power (mW)
+     - 18.80 (19.03)
+     - 15.48
+     - 22.99
+   * - Settling run, phase error wander over the hold window (ps)
+     - 13.73 (11.02)
+     - 13.36 (12.03)
+     - 24.16 (23.17)
+   * - In-lock run, count errors and corrections of the wrong sign
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
+The lower bandwidth leaves more of the 500 ps step's tail in the hold window,
+so the wander rose by 1.0 to 3.7 ps, and at ff it stands 1.3 ps (loop) and
+0.8 ps (settle) inside the 25 ps row. The settling runs and the loop's run at
+ss took the same time points and Newton iterations as in the CI of fe081e7
+within 0.3%, so the code leaves the benches' CPU as it was.
+
+8.7 Clean-clone run with the pump idle in the presets
+-----------------------------------------------------
+
+``.ci/run`` on a clean clone of commit 5b77289 (8 cores, empty HOME) passed
+1284 tests, ``signoff/dtc.toml`` ended in SIGNOFF PASS and
+``signoff/gamrel.toml`` in SIGNOFF OPEN with only the three flow rows open,
+and all five planted faults were caught, in 57.9 minutes of wall time. The
+verify presets read no PFD pulse at any corner. The bandwidth rows read 1.53
+to 2.24 MHz at tt, 1.54 to 2.24 MHz at ss and 1.39 to 2.13 MHz at ff over the
+nine lock-range points and the 141 channels at four window phases, the margin
+at least 62.2, 59.9 and 65.3 degrees, the jitter estimate 0.43, 0.54 and
+0.32 ps, the fractional spur -43.5, -42.2 and -42.6 dBc and the lock time
+35.7, 38.4 and 37.2 us (model). The transistor benches repeated the figures
+of section 8.6. The pump bench's static phase error read 3.8 to 25.2 ps over
+its eight samples at tt and the reference spur -71.7 dBc at worst at ss,
+where the CI of fe081e7 read 5.2 to 30.8 ps and -73.4 dBc with the same
+PFD and pump. ngspice draws each device's mismatch in the deck's order, and
+the enable's kit buffer stood ahead of the PFD, so every sample had taken
+other draws. The buffer now follows the devices under test (commit a893228),
+and ``signoff sim`` of the pump bench reads 5.2 to 30.8 ps at tt (5.2 to
+51.3 ps at ss) and -73.4 dBc at ss again, the samples that
+``pump_compliance`` records (schematic, design runs).
+
+The benches took about 257 CPU minutes (loop 113.6, dtc 39.5, settle 31.6,
+in-lock 26.9, vco 20.1, model 13.5, pump 10.2, logic 1.9) and the faults 0.9,
+against 202 and 1.4 in the CI of fe081e7. The dtc and vco benches, whose
+decks did not change, took 13 to 35% more, and the settling runs and the
+loop's run at ss the same time points and iterations, so the machine ran
+slower. The verify-preset runs took 0.27 to 0.30 CPU minutes a corner of the
+model bench and the new fault 0.16, about 1.0 CPU minute added in all.

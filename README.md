@@ -29,7 +29,7 @@ ngspice loop through d_cosim.
 ## Results
 
 The table below gives the figures of `signoff run signoff/gamrel.toml` in a
-clean-clone run of `.ci/run` on commit fe081e7, each at its worst over the
+clean-clone run of `.ci/run` on commit 5b77289, each at its worst over the
 channels, lock points, samples or values that the bench prints. The source
 column says where each figure comes from: the schematic (kit models with
 junction areas and estimated wire loads, no layout), the DTC's extracted
@@ -46,31 +46,38 @@ jitter is an estimate. Rows not yet met or not yet built stand in
 | Overlap of adjacent bank codes (vco_overlap) | at least 10 MHz | 41.7 MHz | 31.8 MHz | 51.3 MHz | schematic |
 | DTC range (dtc_range) | at least 380 ps | 851.3 ps | 1065.1 ps | 691.9 ps | extracted layout (capacitance only) |
 | DTC step (dtc_step) | at most 3 ps | 2.50 ps | 2.37 ps | 1.80 ps | extracted layout (capacitance only) |
-| Whole loop, hold wander (lock_typical) | at most 25 ps | 14.1 ps |  |  | schematic, DTC extracted |
-| Whole loop, start error (lock_typical_start) | at least 100 ps | 521.0 ps |  |  | schematic, DTC extracted |
-| Whole loop at every corner, hold wander (lock_corners) | at most 25 ps | 14.1 ps | 8.1 ps | 20.0 ps | schematic, DTC extracted |
-| Model against transistors, step response (model_agreement) | at most 20% | 4.7% | 3.6% | 6.6% | schematic, DTC extracted, and model |
-| Power of the whole loop in lock (power) | at most 50 mW | 19.0 mW |  |  | schematic, DTC extracted |
-| Settling run, hold wander (lock_settle) | at most 25 ps | 11.0 ps | 12.0 ps | 23.2 ps | behavioural oscillator and divider, DTC extracted, schematic elsewhere |
-| Settling run, start error (lock_settle_start) | at least 100 ps | 499.7 ps | 513.6 ps | 533.7 ps | behavioural oscillator and divider, DTC extracted, schematic elsewhere |
+| Whole loop, hold wander (lock_typical) | at most 25 ps | 16.1 ps |  |  | schematic, DTC extracted |
+| Whole loop, start error (lock_typical_start) | at least 100 ps | 531.0 ps |  |  | schematic, DTC extracted |
+| Whole loop at every corner, hold wander (lock_corners) | at most 25 ps | 16.1 ps | 10.0 ps | 23.7 ps | schematic, DTC extracted |
+| Model against transistors, step response (model_agreement) | at most 20% | 3.9% | 5.3% | 5.0% | schematic, DTC extracted, and model |
+| Power of the whole loop in lock (power) | at most 50 mW | 18.8 mW |  |  | schematic, DTC extracted |
+| Settling run, hold wander (lock_settle) | at most 25 ps | 13.7 ps | 13.4 ps | 24.2 ps | behavioural oscillator and divider, DTC extracted, schematic elsewhere |
+| Settling run, start error (lock_settle_start) | at least 100 ps | 521.7 ps | 524.3 ps | 551.5 ps | behavioural oscillator and divider, DTC extracted, schematic elsewhere |
 | In-lock run, cycles judged (lock_inlock_cycles) | at least 10 | 10 | 10 | 10 | schematic, DTC extracted |
 | In-lock run, count errors (lock_inlock_count) | 0 | 0 | 0 | 0 | schematic, DTC extracted |
 | In-lock run, corrections of the wrong sign (lock_inlock_sign) | 0 | 0 | 0 | 0 | schematic, DTC extracted |
-| Loop bandwidth over the lock range, low (bandwidth_low) | at least 1.3 MHz | 1.79 MHz | 1.92 MHz | 1.87 MHz | model |
-| Loop bandwidth over the lock range, high (bandwidth_high) | at most 2.7 MHz | 2.53 MHz | 2.43 MHz | 2.26 MHz | model |
-| Phase margin over the lock range (phase_margin) | at least 55 deg | 60.4 deg | 57.6 deg | 63.6 deg | model |
-| Rms jitter, 10 kHz to 50 MHz, worst channel, estimate (jitter) | at most 2.0 ps | 0.40 ps | 0.55 ps | 0.34 ps | model, estimate |
-| Fractional spur after calibration (frac_spur) | at most -35 dBc | -43.5 dBc | -43.2 dBc | -41.4 dBc | model, DTC table extracted |
-| Lock time from reset, stretch (lock_time) | at most 40 us | 35.7 us | 38.4 us | 37.1 us | model, DTC table extracted |
-| Reference spur, 8 mismatch samples (ref_spur) | at most -45 dBc |  | -73.4 dBc |  | schematic |
-| Static phase error, 8 samples, stretch (static_phase_error) | at most 20 ps | 30.8 ps |  |  | schematic |
+| Loop bandwidth over the band and lock range, low (bandwidth_low) | at least 1.3 MHz | 1.53 MHz | 1.54 MHz | 1.39 MHz | model |
+| Loop bandwidth over the band and lock range, high (bandwidth_high) | at most 2.7 MHz | 2.24 MHz | 2.24 MHz | 2.13 MHz | model |
+| Phase margin over the band and lock range (phase_margin) | at least 55 deg | 62.2 deg | 59.9 deg | 65.3 deg | model |
+| Rms jitter, 10 kHz to 50 MHz, worst channel, estimate (jitter) | at most 2.0 ps | 0.43 ps | 0.54 ps | 0.32 ps | model, estimate |
+| Fractional spur after calibration (frac_spur) | at most -35 dBc | -43.5 dBc | -42.2 dBc | -42.6 dBc | model, DTC table extracted |
+| Lock time from reset, stretch (lock_time) | at most 40 us | 35.7 us | 38.4 us | 37.2 us | model, DTC table extracted |
+| PFD pulses under the verify presets (verify_pump_idle) | 0 | 0 | 0 | 0 | schematic |
+| Reference spur, 8 mismatch samples (ref_spur) | at most -45 dBc |  | -73.4 dBc |  | schematic (signoff sim, commit a893228) |
+| Static phase error, 8 samples, stretch (static_phase_error) | at most 20 ps | 30.8 ps |  |  | schematic (signoff sim, commit a893228) |
 | Logic bench, failed cases (logic_bench) | 0 | 0 |  |  | RTL |
 | Logic reset test, unknown outputs (logic_reset) | 0 | 0 |  |  | RTL |
 
 The bandwidth and margin rows judge nine points a corner: each channel's
 lock point (2.90, 2.97 and 3.04 GHz) and both ends of the permitted lock
 range (vdd/2 plus and minus 0.45 V) on its bank code, with the pump code
-that the sequencer takes from the local slope at the target. The
+that the sequencer takes from the local slope at the target. They also
+judge every channel from 2.90 to 3.04 GHz at 1 MHz through the packaged
+model, each verify count at its floor or one more (the window's phase). The
+verify counts are read at the vtune of a transistor run of the verify
+presets with the pump as `synth` wires it: `pump_on` low holds the PFD
+cleared, so the pump steers into its dump node while vtune is preset
+(row verify_pump_idle, planted fault pump_on_unwired). The
 fractional spur is the worst over the model bench's spur words on the
 2.97 GHz band curve with the gain trained once and over eight channels
 within 2.6 MHz of an integer run from the reset registers
@@ -99,17 +106,17 @@ schematic of that time.
 
 ![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
-CPU minutes of the benches in the same run (tt, ss, ff): loop 30.2, 27.4
-and 32.9 (of which the 1.0 us main run 26.5, 24.3 and 27.2), dtc 10.7, 10.4
-and 13.1, settle 6.9, 7.6 and 9.1, in-lock 5.2, 5.4 and 8.2, vco 5.0, 4.6
-and 5.9, model 3.3, 2.9 and 3.5, pump 8.0 for sixteen samples, logic 1.6,
-the four planted faults about 1.4 and the transistor checks in `make test`
-about 4: about 207 in all, against about 242 in the CI of 26b9638, whose
-unchanged dtc bench took 12.3, 11.5 and 14.4 on the same kind of machine,
-and over the 160 that CI allows (`ci_cpu_budget`), with the loop bench over
-15 a corner (`loop_bench_time`). Every bench prints its CPU by group
+CPU minutes of the benches in the same run (tt, ss, ff): loop 39.9, 32.9
+and 40.8 (of which the 1.0 us main run 34.7, 28.8 and 33.7), dtc 12.7, 12.0
+and 14.8, settle 9.5, 10.0 and 12.1, in-lock 7.6, 7.0 and 12.3, vco 6.2, 5.9
+and 7.9, model 4.3, 4.2 and 5.0, pump 10.2 for sixteen samples, logic 1.9,
+the five planted faults 0.9 and the transistor checks in `make test` about
+4: about 262 in all, against about 207 in the CI of fe081e7, whose unchanged
+dtc and vco benches took 13 to 35% less, and over the 160 that CI allows
+(`ci_cpu_budget`), with the loop bench over 15 a corner
+(`loop_bench_time`). Every bench prints its CPU by group
 (`cpu_fits_minutes`, `cpu_main_minutes`, `cpu_operating_points_minutes` and
-so on) beside `cpu_minutes`. The run took 45.2 minutes of wall time on 8
+so on) beside `cpu_minutes`. The run took 57.9 minutes of wall time on 8
 cores.
 
 ## Drawn block
@@ -123,7 +130,7 @@ every DTC figure in the results table comes from the extracted layout.
 `signoff/dtc.toml` judges the block alone: zero DRC errors in Magic and
 KLayout, an LVS match in netgen (321 devices, 13 ports) and the range row on
 its extracted netlist. Its area is 4632 um² and its wiring 417.6 fF
-(dtc.area_um2 and dtc.wiring_fF in the clean-clone CI of fe081e7).
+(dtc.area_um2 and dtc.wiring_fF in the clean-clone CI of 5b77289).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|

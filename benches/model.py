@@ -126,15 +126,8 @@ def pump_choice(curve, f_hz, levels, offsets=(0, 0)):
 
 def print_presets(presets):
     """The preset run's vtune and PFD pulses by channel, level and pump code, and the pulses in all."""
-    total = 0
-    for key, by_level in presets.items():
-        for level, by_code in by_level.items():
-            for code, reading in by_code.items():
-                print(f"verify_vtune_v_{key}_{level}_code{code} = {reading['vtune_v']:.4f}")
-                pulses = reading["up_pulses"] + reading["dn_pulses"]
-                print(f"verify_pulses_{key}_{level}_code{code} = {pulses}")
-                total += pulses
-    print(f"verify_pulses = {total}")
+    for name, value in verify_preset.reading_figures(presets).items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
 # ------------------------------------------------------------------------------

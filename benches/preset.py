@@ -163,15 +163,9 @@ def measure_corner(corner):
 
 def verify_check(corner):
     """The high verify preset with the pump as synth wires it: vtune and PFD pulses, judged by the pulses."""
-    figures = {}
-    total = 0
-    for key, by_level in verify_preset.verify_presets(corner, VERIFY_CASE, corner.workdir, VERIFY_LEVELS).items():
-        for level, by_code in by_level.items():
-            for code, reading in by_code.items():
-                figures[f"verify_vtune_v_{key}_{level}_code{code}"] = reading["vtune_v"]
-                total += reading["up_pulses"] + reading["dn_pulses"]
-    figures["verify_pulses"] = total
-    figures["verify_presets"] = "pass" if total == 0 else "FAIL"
+    figures = verify_preset.reading_figures(verify_preset.verify_presets(corner, VERIFY_CASE, corner.workdir,
+                                                                         VERIFY_LEVELS))
+    figures["verify_presets"] = "pass" if figures["verify_pulses"] == 0 else "FAIL"
     return figures
 
 

@@ -234,3 +234,18 @@ def verify_presets(corner, cases, workdir, levels=tuple(SELECT)):
         for key in cases:
             result[key][level] = {code: readings[key, code] for code in CODES}
     return result
+
+
+def reading_figures(presets):
+    """{name: value}: vtune and PFD pulses of each channel, level and pump code, and verify_pulses, their total."""
+    figures = {}
+    total = 0
+    for key, by_level in presets.items():
+        for level, by_code in by_level.items():
+            for code, reading in by_code.items():
+                pulses = reading["up_pulses"] + reading["dn_pulses"]
+                figures[f"verify_vtune_v_{key}_{level}_code{code}"] = reading["vtune_v"]
+                figures[f"verify_pulses_{key}_{level}_code{code}"] = pulses
+                total += pulses
+    figures["verify_pulses"] = total
+    return figures

@@ -411,3 +411,22 @@ def test_verify_presets_runs_each_level_at_its_own_frequency(tmp_path, monkeypat
                 reading = result[key][level][code]
                 assert reading["vtune_v"] == pytest.approx(0.3 + slope * (start + end) / 2, abs=1e-6)
                 assert reading["up_pulses"] == sum(start <= rise * 1e-9 < end for rise in UP[key, code])
+
+
+def test_reading_figures_name_each_reading_and_total_the_pulses():
+    presets = {"2p90": {"low": {2: dict(vtune_v=0.321, up_pulses=0, dn_pulses=0),
+                                7: dict(vtune_v=0.320, up_pulses=1, dn_pulses=0)},
+                        "high": {2: dict(vtune_v=1.487, up_pulses=0, dn_pulses=2),
+                                 7: dict(vtune_v=1.486, up_pulses=0, dn_pulses=0)}}}
+    figures = verify_preset.reading_figures(presets)
+    assert figures["verify_vtune_v_2p90_low_code7"] == pytest.approx(0.320)
+    assert figures["verify_vtune_v_2p90_high_code2"] == pytest.approx(1.487)
+    assert figures["verify_pulses_2p90_low_code7"] == 1
+    assert figures["verify_pulses_2p90_high_code2"] == 2
+    assert figures["verify_pulses"] == 3
+    assert len(figures) == 9
+
+
+def test_reading_figures_of_a_garbled_reading_fail():
+    with pytest.raises(KeyError):
+        verify_preset.reading_figures({"2p90": {"low": {2: dict(vtune_v=0.321, up_pulses=0)}}})

@@ -19,7 +19,7 @@ VERIFY_CELLS = ["bias_gen", "pfd", "cp", "loop_filter", "vco_varactor"]
 # The 2.90 GHz channel's verify at tt: bank 21 at 0.3 V and vdd - 0.3 V
 # (model bench record), the divider 0.77% slow and 1.6% fast.
 VERIFY_CASE = {"2p90": dict(low=2.878e9, high=2.947e9, nint=29)}
-VERIFY_LEVELS = ("high",)       # where the pump pulled furthest, 0.14 V at code 2
+VERIFY_LEVELS = ("high",)       # where the pump pulled furthest, 0.15 V at code 2
 
 # ------------------------------------------------------------------------------
 # Levels and run settings

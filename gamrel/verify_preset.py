@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gamrel import block_fits, spice
+from gamrel import block_fits, measure, spice
 
 SYNTH        = spice.ROOT / "circuits" / "synth.spice"
 SYNTH_PARTS  = ("xbias", "xpfd", "xcp", "xlf", "xwrefd", "xwdiv", "xwtune")
@@ -172,36 +172,18 @@ wrdata {name}.data v(vtune) v(up) v(dn)
 # Readings
 # ------------------------------------------------------------------------------
 
-def checked(t, trace, spans, name):
-    """Time and trace as arrays, or ValueError: matching, finite, on rising time, every span inside the run."""
-    t = np.asarray(t, dtype=float)
-    trace = np.asarray(trace, dtype=float)
-    if t.ndim != 1 or t.shape != trace.shape or t.size < 2:
-        raise ValueError(f"{name} needs two matching traces")
-    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(trace)) or np.any(np.diff(t) <= 0):
-        raise ValueError(f"{name} needs finite traces on rising time points")
-    for start, end in spans.values():
-        if not t[0] <= start < end <= t[-1]:
-            raise ValueError(f"window {start:.3g} to {end:.3g} s lies outside the run")
-    return t, trace
-
-
 def window_means(t, trace, spans):
     """Time-weighted mean of a trace over each (start, end) span, {key: mean}."""
-    t, trace = checked(t, trace, spans, "window_means")
-    means = {}
-    for key, (start, end) in spans.items():
-        grid = np.concatenate(([start], t[(t > start) & (t < end)], [end]))
-        values = np.interp(grid, t, trace)
-        means[key] = float(np.trapezoid(values, grid) / (end - start))
-    return means
+    return {key: measure.window_mean(t, trace, start, end) for key, (start, end) in spans.items()}
 
 
 def pulses(t, trace, vdd, spans):
     """Count of rising crossings of vdd/2 in each span, {key: count}."""
-    t, trace = checked(t, trace, spans, "pulses")
-    high = trace > vdd / 2
-    rises = t[1:][high[1:] & ~high[:-1]]
+    rises = measure.crossings(t, trace, vdd / 2, "rise")
+    first, last = float(np.asarray(t, dtype=float)[0]), float(np.asarray(t, dtype=float)[-1])
+    for start, end in spans.values():
+        if not first <= start < end <= last:
+            raise ValueError(f"window {start:.3g} to {end:.3g} s lies outside the run")
     return {key: int(np.count_nonzero((rises >= start) & (rises < end))) for key, (start, end) in spans.items()}
 
 
@@ -243,9 +225,9 @@ def reading_figures(presets):
     for key, by_level in presets.items():
         for level, by_code in by_level.items():
             for code, reading in by_code.items():
-                pulses = reading["up_pulses"] + reading["dn_pulses"]
+                count = reading["up_pulses"] + reading["dn_pulses"]
                 figures[f"verify_vtune_v_{key}_{level}_code{code}"] = reading["vtune_v"]
-                figures[f"verify_pulses_{key}_{level}_code{code}"] = pulses
-                total += pulses
+                figures[f"verify_pulses_{key}_{level}_code{code}"] = count
+                total += count
     figures["verify_pulses"] = total
     return figures
